@@ -1,0 +1,43 @@
+bias reference: start-up from a zero supply and unit currents
+.include header.spice
+.include cells.spice
+.option method=gear
+
+* SUPPLY RAMP
+vsup VDD 0 pwl(0 0 2n 0 12n {vdd})
+vss VSS 0 0
+xbias vbn vbp VDD VSS bias
+
+* UNIT LOADS
+vdn dn 0 0.35
+nunit_n dn vbn VSS VSS nmos_lvt l=60n nfin=4
+vdp dp 0 0.35
+nunit_p dp vbp VDD VDD pmos_lvt l=60n nfin=4
+vdn2 dn2 0 0.2
+nunit_n2 dn2 vbn VSS VSS nmos_lvt l=60n nfin=4
+vdp2 dp2 0 {vdd-0.2}
+nunit_p2 dp2 vbp VDD VDD pmos_lvt l=60n nfin=4
+
+.control
+tran 20p 200n uic
+meas tran vbn_final avg v(vbn) from=180n to=200n
+meas tran vbp_final avg v(vbp) from=180n to=200n
+let vbn_settle = vbn_final * 0.99
+meas tran t_start when v(vbn)=vbn_settle rise=1
+let startup_ns = (t_start - 12n) * 1e9
+meas tran in_unit avg i(vdn) from=180n to=200n
+meas tran ip_unit avg i(vdp) from=180n to=200n
+meas tran in_unit_02 avg i(vdn2) from=180n to=200n
+meas tran ip_unit_02 avg i(vdp2) from=180n to=200n
+meas tran isupply avg i(vsup) from=180n to=200n
+meas tran vkick avg v(xbias.kick) from=180n to=200n
+print vbn_final vbp_final startup_ns vkick
+let in_ua = -in_unit * 1e6
+let ip_ua = ip_unit * 1e6
+let in_ua_02 = -in_unit_02 * 1e6
+let ip_ua_02 = ip_unit_02 * 1e6
+let bias_ua = -isupply * 1e6 - in_ua - in_ua_02 + ip_ua + ip_ua_02
+print in_ua ip_ua in_ua_02 ip_ua_02 bias_ua
+rusage time
+.endc
+.end

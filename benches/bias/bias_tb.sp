@@ -3,10 +3,12 @@ bias reference: start-up from a zero supply and unit currents
 .include cells.spice
 .option method=gear
 
-* SUPPLY RAMP
-vsup VDD 0 pwl(0 0 2n 0 12n {vdd})
+* SUPPLY RAMPS
+vsup VDD 0 pwl(0 0 2n 0 3n {vdd})
+vslow VDDS 0 pwl(0 0 2n 0 1002n {vdd})
 vss VSS 0 0
 xbias vbn vbp VDD VSS bias
+xslow vbns vbps VDDS VSS bias
 
 * UNIT LOADS
 vdn dn 0 0.35
@@ -19,19 +21,23 @@ vdp2 dp2 0 {vdd-0.2}
 nunit_p2 dp2 vbp VDD VDD pmos_lvt l=60n nfin=4
 
 .control
-tran 20p 200n uic
+tran 10p 1200n 0 0.2n uic
 meas tran vbn_final avg v(vbn) from=180n to=200n
 meas tran vbp_final avg v(vbp) from=180n to=200n
+meas tran vbn_slow avg v(vbns) from=1180n to=1200n
 let vbn_settle = vbn_final * 0.99
-meas tran t_start when v(vbn)=vbn_settle rise=1
-let startup_ns = (t_start - 12n) * 1e9
+let vbn_slow_settle = vbn_slow * 0.99
+meas tran t_start when v(vbn)=$&vbn_settle rise=1
+meas tran t_start_slow when v(vbns)=$&vbn_slow_settle rise=1
+let startup_ns = max(t_start - 2.95n, 0) * 1e9
+let startup_slow_ns = max(t_start_slow - 952n, 0) * 1e9
 meas tran in_unit avg i(vdn) from=180n to=200n
 meas tran ip_unit avg i(vdp) from=180n to=200n
 meas tran in_unit_02 avg i(vdn2) from=180n to=200n
 meas tran ip_unit_02 avg i(vdp2) from=180n to=200n
 meas tran isupply avg i(vsup) from=180n to=200n
 meas tran vkick avg v(xbias.kick) from=180n to=200n
-print vbn_final vbp_final startup_ns vkick
+print vbn_final vbp_final vbn_slow startup_ns startup_slow_ns vkick
 let in_ua = -in_unit * 1e6
 let ip_ua = ip_unit * 1e6
 let in_ua_02 = -in_unit_02 * 1e6

@@ -19,8 +19,8 @@ Vsel2 sel2 0 {s2*vdd}
 * CLOCK DRIVER
 * pulse source through a kit inverter, as the ring output stage would drive it
 Vclk clkin 0 pulse(0 {vdd} 0 20p 20p {tclk/2-20p} {tclk})
-Ndrvp fin clkin VDD VDD pmos_lvt l=20n nfin=6
-Ndrvn fin clkin VSS VSS nmos_lvt l=20n nfin=6
+Ndrvp fin clkin VDD VDD pmos_lvt l=20n nfin=2
+Ndrvn fin clkin VSS VSS nmos_lvt l=20n nfin=2
 Cfin fin 0 {cwire}
 
 * DIVIDER AND LOAD
@@ -34,14 +34,14 @@ Cld fbload 0 {cwire}
 .tran 0.5p {8*nratio*tclk + 1n} 0 1p uic
 
 * MEASUREMENTS
-* ratio over four output cycles, after the chain has settled into its sequence
-.meas tran tfb2 when v(fbclk)={vdd/2} rise=2
-.meas tran tfb6 when v(fbclk)={vdd/2} rise=6
+* ratio over four output cycles, skipping the start-up edges of the uic start
+.meas tran tfb2 when v(fbclk)={vdd/2} rise=1 td={2*nratio*tclk}
+.meas tran tfb6 when v(fbclk)={vdd/2} rise=5 td={2*nratio*tclk}
 .meas tran tout param='(tfb6-tfb2)/4'
 .meas tran ratio param='tout/tclk'
 .meas tran fout param='1/tout'
-.meas tran edge_rise trig v(fin) val={0.1*vdd} rise=10 targ v(fin) val={0.9*vdd} rise=10
-.meas tran edge_fall trig v(fin) val={0.9*vdd} fall=10 targ v(fin) val={0.1*vdd} fall=10
+.meas tran edge_rise trig v(fin) val={0.1*vdd} td={20*tclk} rise=1 targ v(fin) val={0.9*vdd} td={20*tclk} rise=1
+.meas tran edge_fall trig v(fin) val={0.9*vdd} td={20*tclk} fall=1 targ v(fin) val={0.1*vdd} td={20*tclk} fall=1
 .meas tran fb_high trig v(fbclk) val={vdd/2} rise=3 targ v(fbclk) val={vdd/2} fall=3
 .meas tran idd avg i(Vdd) from={2*nratio*tclk} to={7*nratio*tclk}
 

@@ -19,13 +19,19 @@ LOCK_CYCLES = 10
 LEAST_VCTRL_OFFSET_V = 0.030
 LEAST_PHASE_ERROR_S = 0.5e-9
 
-# Start state at each N: band, pump code and the preset control voltage. The preset sits at
-# least 30 mV from the lock value so that the run shows a frequency pull-in as well.
+# Start state at each N: band, pump code and the preset control voltage, about 32 mV below the
+# lock value read off the ring's tuning curves at tt, so that the run shows a frequency pull-in.
+# The pump code holds Icp*R1*Kvco/N near a 12 MHz bandwidth.
 PRESETS = {
-    13: {"band": 6, "cp_code": 7, "vctrl": 0.30},
+    8: {"band": 2, "cp_code": 4, "vctrl": 0.332},
+    9: {"band": 3, "cp_code": 4, "vctrl": 0.312},
+    10: {"band": 4, "cp_code": 4, "vctrl": 0.275},
+    11: {"band": 4, "cp_code": 5, "vctrl": 0.332},
+    12: {"band": 5, "cp_code": 5, "vctrl": 0.315},
+    13: {"band": 6, "cp_code": 5, "vctrl": 0.283},
 }
 REFERENCE_DELAY_S = 1.0e-9
-STOP_S = 800e-9
+STOP_S = 400e-9
 MAX_STEP_S = 2e-12
 
 STANDIN_DIR = ROOT / "benches" / "loop" / "standins"
@@ -91,10 +97,10 @@ def deck(header, cells, n, preset, standins, stop_s):
         + " lo hi lo lo lo hi lo lo fbclk count_clk cmp_out clkout VDD VSS pll_core",
         "cload clkout 0 40f",
         "",
-        f".ic v(xcore.vctrl)={preset['vctrl']} v(xcore.vc1)={preset['vctrl']}",
+        f".ic v(xcore.vctrl)={preset['vctrl']} v(xcore.vc1)={preset['vctrl']} v(xcore.xring.n1)=0",
         ".option method=trap",
         ".save v(refclk) v(fbclk) v(clkout) v(xcore.vctrl) v(xcore.tap) i(vsupply)",
-        f".tran 1p {stop_s:.6g} 0 {MAX_STEP_S:.4g}",
+        f".tran 1p {stop_s:.6g} 0 {MAX_STEP_S:.4g} uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -114,6 +120,8 @@ def analyse(data, vdd, n, preset, stop_s):
         raise ngspice.SimulationError(f"run ended at {time[-1] * 1e9:.1f} ns, short of {stop_s * 1e9:.0f} ns")
     level = vdd / 2
     reference = measure.crossings(time, data["v(refclk)"], level, "rise")
+    # Crossings before the first source edge come from the supply start, not from the reference.
+    reference = reference[reference > REFERENCE_DELAY_S - 50e-12]
     feedback = measure.crossings(time, data["v(fbclk)"], level, "rise")
     errors = measure.phase_errors(reference, feedback)
     first = np.nonzero(np.isfinite(errors))[0]

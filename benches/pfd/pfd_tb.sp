@@ -50,7 +50,7 @@ xpfd2 ref2 fb2 up2 upb2 dn2 dnb2 VDD VSS pfd
 xl2 up2 upb2 dn2 dnb2 hi vbn vbp vctrl VDD VSS load
 
 .control
-tran 1p 14n
+tran 2p 14n 0 2p
 let half = 0.5 * v(VDD)[0]
 meas tran up0_w trig v(up0) val=$&half rise=3 targ v(up0) val=$&half fall=3
 meas tran dn0_w trig v(dn0) val=$&half rise=3 targ v(dn0) val=$&half fall=3

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Usage: benches/bias/run.sh CORNER [name=value ...]
+# Usage: benches/BLOCK/run.sh CORNER [name=value ...], DECKS="deck.sp ..." to pick decks
 set -e
 root=$(cd "$(dirname "$0")/../.." && pwd)
 bench=$(basename "$(cd "$(dirname "$0")" && pwd)")
@@ -20,11 +20,11 @@ for cell in $CELLS; do
 done
 
 cd "$run"
-for deck in "$root"/benches/$bench/*.sp; do
+for deck in $(cd "$root/benches/$bench" && ls ${DECKS:-*.sp}); do
     name=$(basename "$deck" .sp)
-    cp "$deck" .
-    ngspice -b "$name.sp" > "$name.log" 2>&1
-    grep -q "CPU time since last call\|Total analysis time\|elapsed" "$name.log" || true
+    cp "$root/benches/$bench/$deck" .
+    ngspice -b "$name.sp" > "$name.log" 2>&1 || echo "$name: ngspice exit status $?"
+    grep -q "Total analysis time" "$name.log" || echo "$name: run did not complete"
     grep -E "^[a-z_0-9]+ *= " "$name.log" | sed "s/^/$name: /"
-    grep -iE "error|abort|singular|timestep too small" "$name.log" | head -5 || true
+    grep -iE "error|abort|singular|timestep too small" "$name.log" | head -5 | sed "s/^/$name: /" || true
 done

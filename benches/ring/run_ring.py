@@ -1,108 +1,95 @@
 #!/usr/bin/env python3
-"""Sweep the ring and its V-to-I over band and vctrl at one corner and print the tuning table."""
+"""Sweep vi and ring over band and vctrl at one corner and print the tuning table and range figures."""
 import argparse
 import concurrent.futures
 import csv
+import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+BENCH = pathlib.Path(__file__).resolve().parent / "ring.sp"
 sys.path.insert(0, str(ROOT / "tools"))
 import header  # noqa: E402
 
-DECK = """ring tuning point: corner {corner} band {band} vctrl {vctrl:.3f} V
-{header}
-.include {netlist}/vi.spice
-.include {netlist}/ring.spice
-.param vctrl={vctrl}
 
-* SUPPLIES
-vring vdd_ring 0 {{vdd}}
-vaux vdd_aux 0 {{vdd}}
-
-* BIAS: 5 uA into the reference diode
-ibias vdd_aux vbn 5u
-Nref vbn vbn 0 0 nmos_lvt l=60n nfin=4
-
-* CONTROL AND BAND
-vctl vctrl 0 {{vctrl}}
-vb0 band0 0 {b0}
-vb1 band1 0 {b1}
-vb2 band2 0 {b2}
-
-* DEVICE UNDER TEST
-xvi vctrl vbn vpr vnr vdd_ring 0 vi
-xring vpr vnr band0 band1 band2 out vdd_ring 0 ring
-cw_vpr vpr 0 {{cwire}}
-cw_vnr vnr 0 {{cwire}}
-cw_out out 0 {{cwire}}
-
-* LOAD: first divider cell and corrector input, with their route
-cw_route out 0 0.5f
-Nlp1 l1 out vdd_aux vdd_aux pmos_lvt l=20n nfin=4
-Nln1 l1 out 0 0 nmos_lvt l=20n nfin=4
-Nlp2 l2 out vdd_aux vdd_aux pmos_lvt l=20n nfin=4
-Nln2 l2 out 0 0 nmos_lvt l=20n nfin=4
-cl1 l1 0 1f
-cl2 l2 0 1f
-
-* START
-.ic v(xring.n1)=0
-.option method=trap
-.control
-tran 1p {tstop}n 0 {tmax}p
-wrdata {data} v(out) i(vring)
-quit
-.endc
-.end
-"""
-
-
-def bits(band, vdd):
-    return [f"{vdd}" if band >> k & 1 else "0" for k in range(3)]
+def point_deck(template, corner_header, band, vctrl, data, tstop, tmax):
+    bits = " ".join(f"bit{k}={band >> k & 1}" for k in range(3))
+    netlist = ROOT / "build" / "netlist"
+    lines = []
+    for line in template.splitlines():
+        if line.startswith(".include header.spice"):
+            lines.append(corner_header.rstrip())
+        elif line.startswith(".include ../../netlist/"):
+            lines.append(f".include {netlist / line.rsplit('/', 1)[1]}")
+        elif line.startswith(".param vctrl="):
+            lines.append(f".param vctrl={vctrl} {bits}")
+        elif line.startswith("tran "):
+            lines.append(f"tran 1p {tstop}n 0 {tmax}p")
+        elif line.startswith("wrdata "):
+            lines.append(re.sub(r"^wrdata \S+", f"wrdata {data}", line))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def measure(data, vdd, settle):
+    """Frequency (GHz), supply current (uA) and duty (%) of out over whole cycles after settle."""
     table = np.loadtxt(data)
     time, vout, current = table[:, 0], table[:, 1], table[:, 3]
     level = vdd / 2
-    rising = np.nonzero((vout[:-1] < level) & (vout[1:] >= level))[0]
-    edges = time[rising] + (level - vout[rising]) * (time[rising + 1] - time[rising]) / (vout[rising + 1] - vout[rising])
-    edges = edges[edges > settle]
-    if len(edges) < 5:
-        return float("nan"), float("nan"), len(edges)
-    period = (edges[-1] - edges[0]) / (len(edges) - 1)
-    window = (time >= edges[0]) & (time <= edges[-1])
+
+    def crossings(upward):
+        if upward:
+            index = np.nonzero((vout[:-1] < level) & (vout[1:] >= level))[0]
+        else:
+            index = np.nonzero((vout[:-1] >= level) & (vout[1:] < level))[0]
+        slope = (vout[index + 1] - vout[index]) / (time[index + 1] - time[index])
+        edges = time[index] + (level - vout[index]) / slope
+        return edges[edges > settle]
+
+    rising, falling = crossings(True), crossings(False)
+    if len(rising) < 5:
+        return math.nan, math.nan, math.nan
+    period = (rising[-1] - rising[0]) / (len(rising) - 1)
+    window = (time >= rising[0]) & (time <= rising[-1])
     charge = np.trapezoid(-current[window], time[window])
-    return 1e-9 / period, charge / (edges[-1] - edges[0]) * 1e6, len(edges)
+    falls = falling[(falling > rising[0]) & (falling < rising[-1])]
+    high = np.mean(falls - rising[:len(falls)]) if len(falls) else math.nan
+    return 1e-9 / period, charge / (rising[-1] - rising[0]) * 1e6, 100 * high / period
 
 
-def run_point(args, corner_header, vdd, band, vctrl):
+def run_point(args, template, corner_header, vdd, band, vctrl):
     rundir = ROOT / "build" / "run" / args.run
     decks = rundir / "decks"
     decks.mkdir(parents=True, exist_ok=True)
     stem = f"{args.tag}_b{band}_v{vctrl * 1000:.0f}"
-    deck = decks / f"{stem}.sp"
-    data = decks / f"{stem}.dat"
-    b0, b1, b2 = bits(band, vdd)
-    deck.write_text(DECK.format(corner=args.tag, band=band, vctrl=vctrl, header=corner_header,
-                                netlist=ROOT / "build" / "netlist", b0=b0, b1=b1, b2=b2, tstop=args.tstop,
-                                tmax=args.tmax, data=data))
-    if data.exists():
-        data.unlink()
-    log = decks / f"{stem}.log"
+    deck, data, log = (decks / f"{stem}{suffix}" for suffix in (".sp", ".dat", ".log"))
+    deck.write_text(point_deck(template, corner_header, band, vctrl, data, args.tstop, args.tmax))
+    data.unlink(missing_ok=True)
     with open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=rundir, stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     cpu = usage.ru_utime + usage.ru_stime
-    if status != 0 or not data.exists():
-        return band, vctrl, float("nan"), float("nan"), cpu
-    frequency, current, _ = measure(data, vdd, args.settle * 1e-9)
-    return band, vctrl, frequency, current, cpu
+    finished = "ngspice-" in log.read_text() and data.exists()
+    if os.waitstatus_to_exitcode(status) != 0 or not finished:
+        return band, vctrl, math.nan, math.nan, math.nan, cpu
+    return (band, vctrl, *measure(data, vdd, args.settle * 1e-9), cpu)
+
+
+def crossing(vctrls, frequencies, target):
+    """vctrl and slope (GHz/V) where one band's curve reaches target, or None."""
+    for k in range(len(vctrls) - 1):
+        f_a, f_b = frequencies[k], frequencies[k + 1]
+        if f_a <= target <= f_b and f_b > f_a:
+            slope = (f_b - f_a) / (vctrls[k + 1] - vctrls[k])
+            return vctrls[k] + (target - f_a) / slope, slope
+    return None
 
 
 def main(argv):
@@ -112,9 +99,10 @@ def main(argv):
     parser.add_argument("--bands", default="0-7")
     parser.add_argument("--vctrl", help="comma list of control voltages (default 0.20, mid, vdd-0.20)")
     parser.add_argument("--step", type=float, help="even vctrl step over the window")
-    parser.add_argument("--tstop", type=float, default=8)
-    parser.add_argument("--settle", type=float, default=2)
-    parser.add_argument("--tmax", type=float, default=1)
+    parser.add_argument("--targets", default="2.0,3.25", help="frequencies (GHz) to locate in the bands")
+    parser.add_argument("--tstop", type=float, default=7)
+    parser.add_argument("--settle", type=float, default=1.5)
+    parser.add_argument("--tmax", type=float, default=2)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--run", default="ring")
     parser.add_argument("--tag")
@@ -123,14 +111,14 @@ def main(argv):
 
     overrides = dict(item.split("=", 1) for item in args.overrides)
     corner_header = header.header(args.corner, overrides)
-    vdd = float(next(line.split("=")[1] for line in corner_header.splitlines() if line.startswith(".param vdd=")))
+    vdd = float(re.search(r"^\.param vdd=(\S+)", corner_header, re.M).group(1))
     args.tag = args.tag or "_".join([args.corner] + [item.replace("=", "") for item in args.overrides])
     low, high = 0.20, round(vdd - 0.20, 4)
     if args.vctrl:
         vctrls = [float(v) for v in args.vctrl.split(",")]
     elif args.step:
         count = int(round((high - low) / args.step))
-        vctrls = list(np.round(np.linspace(low, high, count + 1), 4))
+        vctrls = [round(float(v), 4) for v in np.linspace(low, high, count + 1)]
     else:
         vctrls = [low, round((low + high) / 2, 4), high]
     bands = []
@@ -138,31 +126,67 @@ def main(argv):
         first, _, last = item.partition("-")
         bands += range(int(first), int(last or first) + 1)
 
+    # NETLIST
+    subprocess.run([sys.executable, str(ROOT / "tools" / "netlist.py"), str(ROOT / "xschem" / "ring.sch"),
+                    str(ROOT / "xschem" / "vi.sch")], check=True, stdout=subprocess.DEVNULL)
+
+    # SWEEP
+    template = BENCH.read_text()
     points = [(band, vctrl) for band in bands for vctrl in vctrls]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda point: run_point(args, corner_header, vdd, *point), points))
+        results = list(pool.map(lambda point: run_point(args, template, corner_header, vdd, *point), points))
 
-    print(f"corner {args.tag}  vdd {vdd} V")
-    print(f"{'band':>4} {'vctrl_v':>8} {'f_ghz':>7} {'i_ua':>7} {'cpu_s':>6}")
-    for band, vctrl, frequency, current, cpu in results:
-        print(f"{band:>4} {vctrl:>8.3f} {frequency:>7.3f} {current:>7.1f} {cpu:>6.1f}")
+    print(f"corner {args.tag}, vdd {vdd} V, vctrl window {low} to {high} V")
+    print(f"{'band':>4} {'vctrl_v':>8} {'f_ghz':>7} {'i_ua':>7} {'duty':>6} {'cpu_s':>6}")
+    for band, vctrl, frequency, current, duty, cpu in results:
+        print(f"{band:>4} {vctrl:>8.3f} {frequency:>7.3f} {current:>7.1f} {duty:>6.1f} {cpu:>6.1f}")
     if args.csv:
         with open(args.csv, "w", newline="") as handle:
             writer = csv.writer(handle)
-            writer.writerow(["band", "vctrl_v", "f_ghz", "i_ua"])
-            for band, vctrl, frequency, current, _ in results:
-                writer.writerow([band, f"{vctrl:.3f}", f"{frequency:.4f}", f"{current:.1f}"])
+            writer.writerow(["band", "vctrl_v", "f_ghz"])
+            for band, vctrl, frequency, *_ in results:
+                writer.writerow([band, f"{vctrl:.3f}", f"{frequency:.4f}"])
 
-    table = {(band, vctrl): frequency for band, vctrl, frequency, _, _ in results}
-    ends = {band: (table[(band, vctrls[0])], table[(band, vctrls[-1])]) for band in bands}
-    print(f"{'band':>4} {'f_low':>7} {'f_high':>7} {'tune_pct':>8} {'overlap_pct':>11}")
+    # BAND ENDS
+    table = {(band, vctrl): (frequency, current) for band, vctrl, frequency, current, _, _ in results}
+    ends = {band: (table[(band, vctrls[0])][0], table[(band, vctrls[-1])][0]) for band in bands}
+    print(f"{'band':>4} {'f_low':>7} {'f_high':>7} {'tune_pct':>8} {'step':>6} {'overlap_pct':>11}")
+    overlaps, tunes = [], []
     for band in bands:
         f_low, f_high = ends[band]
-        overlap = ""
-        if band + 1 in ends and band + 1 in bands:
-            overlap = f"{(f_high / ends[band + 1][0] - 1) * 100:.1f}"
-        print(f"{band:>4} {f_low:>7.3f} {f_high:>7.3f} {(f_high / f_low - 1) * 100:>8.1f} {overlap:>11}")
-    print(f"cpu_max_s = {max(r[4] for r in results):.1f}")
+        tunes.append((f_high / f_low - 1) * 100)
+        step = overlap = ""
+        if band + 1 in ends:
+            step = f"{ends[band + 1][0] / f_low:.3f}"
+            overlaps.append((f_high / ends[band + 1][0] - 1) * 100)
+            overlap = f"{overlaps[-1]:.1f}"
+        print(f"{band:>4} {f_low:>7.3f} {f_high:>7.3f} {tunes[-1]:>8.1f} {step:>6} {overlap:>11}")
+
+    # TARGETS
+    for target in (float(t) for t in args.targets.split(",")):
+        found = []
+        for band in bands:
+            curve = [table[(band, v)] for v in vctrls]
+            hit = crossing(vctrls, [f for f, _ in curve], target)
+            if hit:
+                f_low, f_high = ends[band]
+                margin = min(math.log(target / f_low), math.log(f_high / target))
+                current = np.interp(hit[0], vctrls, [i for _, i in curve])
+                found.append((margin, band, hit[0], hit[1], current))
+        for margin, band, vctrl, slope, current in sorted(found, reverse=True):
+            print(f"target {target:.3f} GHz: band {band} at vctrl {vctrl:.3f} V, kvco {slope:.2f} GHz/V, "
+                  f"supply {current:.0f} uA, {margin * 100:.1f}% inside")
+        if not found:
+            print(f"target {target:.3f} GHz: no band holds it")
+
+    # FIGURES
+    if bands[0] == 0 and bands[-1] == 7:
+        print(f"f_low_ghz = {ends[0][0]:.4f}")
+        print(f"f_high_ghz = {ends[7][1]:.4f}")
+    if overlaps:
+        print(f"overlap_min_pct = {min(overlaps):.2f}")
+    print(f"tune_min_pct = {min(tunes):.2f}")
+    print(f"cpu_max_s = {max(r[5] for r in results):.1f}")
 
 
 if __name__ == "__main__":

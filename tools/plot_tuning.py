@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""Plot the ring's tuning curves (frequency against vctrl for every band) from a ring bench table."""
+import argparse
+import csv
+import pathlib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", help="CSV with columns band, vctrl_v, f_ghz")
+    parser.add_argument("--label", required=True, help="the run that made the table, printed on the plot")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "ring_tuning_tt.png"))
+    args = parser.parse_args()
+
+    curves = {}
+    with open(args.table, newline="") as handle:
+        for row in csv.DictReader(handle):
+            curves.setdefault(int(row["band"]), []).append((float(row["vctrl_v"]), float(row["f_ghz"])))
+    if not curves:
+        raise SystemExit(f"plot_tuning: {args.table} holds no rows")
+
+    figure, axis = plt.subplots(figsize=(6.4, 4.2))
+    for band in sorted(curves):
+        points = sorted(curves[band])
+        axis.plot([p[0] for p in points], [p[1] for p in points], label=f"band {band}")
+    for target in (2.0, 3.25):
+        axis.axhline(target, color="0.5", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    axis.set_title("Ring tuning curves, typical corner (schematic)", fontsize=10)
+    figure.text(0.01, 0.005, f"{args.label}; plotted by tools/plot_tuning.py", fontsize=6)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(args.out, dpi=110)
+
+
+if __name__ == "__main__":
+    main()

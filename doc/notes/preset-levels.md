@@ -1,0 +1,14 @@
+# Control-voltage preset levels and settling
+
+## What failed
+The first driver passed the low level through nmos switches and the high level through pmos switches, from a 2.5:1:1:2.5 ladder of 200 ohm units gated at both ends. At tt the high level settled to 0.41 V instead of 0.45 V and took 81 ns to come within 5 mV. Once both ends of the ladder opened in code 00, every tap floated.
+
+## Cause
+A single pmos passing 0.45 V has only 0.45 V of gate drive, so its resistance rose as vc1 approached the tap. The two ladder switches dropped about 100 mV between them at 0.45 mA, which pulled all three levels down.
+
+## Fix
+All three levels now pass through transmission gates (nmos_rvt and pmos_rvt, nfin=64 towards vc1 and nfin=2 towards vctrl). The rvt devices keep leakage low in code 00. The ladder units are 140 ohm, only its top is switched (pmos_lvt, nfin=96), and the top resistor is 2.1 units so the levels stay near 0.25, 0.35 and 0.45 V. With the bottom tied to VSS no tap floats when the driver is off.
+
+From 0 V the filter reaches the high level within 5 mV in 24 ns at tt and 37 ns at ss (125 C, 0.665 V), the largest possible step. From 0 V to mid-rail it takes 16 ns at tt and 23 ns at ss. The ladder draws 0.72 mA at tt while a level is selected.
+
+In code 00 the pass gates leak about 1.6 nA from the filter at tt and 49 nA at ss and 125 C, where vc1 drifts by 3.7 mV/us.

@@ -14,7 +14,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l0s lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l0g lab=clk}
 C {lab_pin.sym} 20 30 0 0 {name=l0d lab=ratio1}
 C {lab_pin.sym} 20 0 0 0 {name=l0b lab=VDD}
-T {long L pull-up, near-constant current against N2} 40 -60 0 0 0.15 0.15 {}
+T {l=60n, near-constant current against N2} 40 -60 0 0 0.15 0.15 {}
 C {nfet.sym} 260 0 0 0 {name=N2 model=nmos_lvt l=60n nfin=2}
 C {lab_pin.sym} 280 -30 0 0 {name=l1d lab=ratio1}
 C {lab_pin.sym} 240 0 0 0 {name=l1g lab=verr}

@@ -123,10 +123,10 @@ C {lab_pin.sym} 280 600 0 0 {name=l19b lab=VDD}
 C {res.sym} 520 600 0 0 {name=R2 value="\{60k*rfactor\}" m=1}
 C {lab_pin.sym} 520 570 0 0 {name=l20p lab=outa}
 C {lab_pin.sym} 520 630 0 0 {name=l20m lab=VSS}
-C {capa.sym} 780 600 0 0 {name=C1 value="\{100f*cfactor\}" m=1}
+C {capa.sym} 780 600 0 0 {name=C1 value="\{150f*cfactor\}" m=1}
 C {lab_pin.sym} 780 570 0 0 {name=l21p lab=outa}
 C {lab_pin.sym} 780 630 0 0 {name=l21m lab=VSS}
-T {time constant near 6 ns} 820 540 0 0 0.15 0.15 {}
+T {time constant near 9 ns} 820 540 0 0 0.15 0.15 {}
 C {res.sym} 1040 600 0 0 {name=R3 value="\{5k*rfactor\}" m=1}
 C {lab_pin.sym} 1040 570 0 0 {name=l22p lab=VDD}
 C {lab_pin.sym} 1040 630 0 0 {name=l22m lab=source_b}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 280 800 0 0 {name=l25b lab=VDD}
 C {res.sym} 520 800 0 0 {name=R4 value="\{60k*rfactor\}" m=1}
 C {lab_pin.sym} 520 770 0 0 {name=l26p lab=outb}
 C {lab_pin.sym} 520 830 0 0 {name=l26m lab=VSS}
-C {capa.sym} 780 800 0 0 {name=C2 value="\{100f*cfactor\}" m=1}
+C {capa.sym} 780 800 0 0 {name=C2 value="\{150f*cfactor\}" m=1}
 C {lab_pin.sym} 780 770 0 0 {name=l27p lab=outb}
 C {lab_pin.sym} 780 830 0 0 {name=l27m lab=VSS}
 C {res.sym} 1040 800 0 0 {name=R10 value="\{150k*16*rfactor\}" m=1}

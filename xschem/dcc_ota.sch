@@ -95,32 +95,40 @@ C {lab_pin.sym} 540 370 0 0 {name=l14s lab=verr}
 C {lab_pin.sym} 500 400 0 0 {name=l14g lab=cal}
 C {lab_pin.sym} 540 430 0 0 {name=l14d lab=comp_sw}
 C {lab_pin.sym} 540 400 0 0 {name=l14b lab=VDD}
-C {res.sym} 780 400 0 0 {name=R2 value="\{80k*rfactor\}" m=1}
-C {lab_pin.sym} 780 370 0 0 {name=l15p lab=VDD}
-C {lab_pin.sym} 780 430 0 0 {name=l15m lab=vmid}
-C {res.sym} 1040 400 0 0 {name=R3 value="\{120k*rfactor\}" m=1}
-C {lab_pin.sym} 1040 370 0 0 {name=l16p lab=vmid}
+C {capa.sym} 780 400 0 0 {name=C2 value="\{30f*cfactor\}" m=1}
+C {lab_pin.sym} 780 370 0 0 {name=l15p lab=stage1}
+C {lab_pin.sym} 780 430 0 0 {name=l15m lab=VSS}
+T {filters the trim-clock ripple at stage1 while cal=1} 820 340 0 0 0.15 0.15 {}
+C {capa.sym} 1040 400 0 0 {name=C3 value="\{30f*cfactor\}" m=1}
+C {lab_pin.sym} 1040 370 0 0 {name=l16p lab=mirror}
 C {lab_pin.sym} 1040 430 0 0 {name=l16m lab=VSS}
-C {pfet.sym} 1300 400 0 0 {name=N14 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1320 370 0 0 {name=l17s lab=vmid}
-C {lab_pin.sym} 1280 400 0 0 {name=l17g lab=en}
-C {lab_pin.sym} 1320 430 0 0 {name=l17d lab=verr}
-C {lab_pin.sym} 1320 400 0 0 {name=l17b lab=VDD}
-T {holds verr while en=0} 1340 340 0 0 0.15 0.15 {}
-C {nfet.sym} 0 600 0 0 {name=N15 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 570 0 0 {name=l18d lab=verr}
-C {lab_pin.sym} -20 600 0 0 {name=l18g lab=preset}
-C {lab_pin.sym} 20 630 0 0 {name=l18s lab=vmid}
-C {lab_pin.sym} 20 600 0 0 {name=l18b lab=VSS}
-T {forces verr while preset=1} 40 540 0 0 0.15 0.15 {}
-C {nfet.sym} 260 600 0 0 {name=N16 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 280 570 0 0 {name=l19d lab=stage1}
-C {lab_pin.sym} 240 600 0 0 {name=l19g lab=enb}
-C {lab_pin.sym} 280 630 0 0 {name=l19s lab=VSS}
-C {lab_pin.sym} 280 600 0 0 {name=l19b lab=VSS}
-T {keeps the second stage off while the supply floats} 300 540 0 0 0.15 0.15 {}
-C {nfet.sym} 520 600 0 0 {name=N17 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 540 570 0 0 {name=l20d lab=stage1}
+T {matches C2, so comparator kickback is common mode} 1080 340 0 0 0.15 0.15 {}
+C {res.sym} 1300 400 0 0 {name=R2 value="\{80k*rfactor\}" m=1}
+C {lab_pin.sym} 1300 370 0 0 {name=l17p lab=VDD}
+C {lab_pin.sym} 1300 430 0 0 {name=l17m lab=vmid}
+C {res.sym} 0 600 0 0 {name=R3 value="\{120k*rfactor\}" m=1}
+C {lab_pin.sym} 0 570 0 0 {name=l18p lab=vmid}
+C {lab_pin.sym} 0 630 0 0 {name=l18m lab=VSS}
+C {pfet.sym} 260 600 0 0 {name=N14 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 280 570 0 0 {name=l19s lab=vmid}
+C {lab_pin.sym} 240 600 0 0 {name=l19g lab=en}
+C {lab_pin.sym} 280 630 0 0 {name=l19d lab=verr}
+C {lab_pin.sym} 280 600 0 0 {name=l19b lab=VDD}
+T {holds verr while en=0} 300 540 0 0 0.15 0.15 {}
+C {nfet.sym} 520 600 0 0 {name=N15 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 540 570 0 0 {name=l20d lab=verr}
 C {lab_pin.sym} 500 600 0 0 {name=l20g lab=preset}
-C {lab_pin.sym} 540 630 0 0 {name=l20s lab=VSS}
+C {lab_pin.sym} 540 630 0 0 {name=l20s lab=vmid}
 C {lab_pin.sym} 540 600 0 0 {name=l20b lab=VSS}
+T {forces verr while preset=1} 560 540 0 0 0.15 0.15 {}
+C {nfet.sym} 780 600 0 0 {name=N16 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 800 570 0 0 {name=l21d lab=stage1}
+C {lab_pin.sym} 760 600 0 0 {name=l21g lab=enb}
+C {lab_pin.sym} 800 630 0 0 {name=l21s lab=VSS}
+C {lab_pin.sym} 800 600 0 0 {name=l21b lab=VSS}
+T {keeps the second stage off while the supply floats} 820 540 0 0 0.15 0.15 {}
+C {nfet.sym} 1040 600 0 0 {name=N17 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1060 570 0 0 {name=l22d lab=stage1}
+C {lab_pin.sym} 1020 600 0 0 {name=l22g lab=preset}
+C {lab_pin.sym} 1060 630 0 0 {name=l22s lab=VSS}
+C {lab_pin.sym} 1060 600 0 0 {name=l22b lab=VSS}

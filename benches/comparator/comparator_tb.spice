@@ -40,6 +40,7 @@ Cout out 0 {cwire}
 run
 rusage all
 wrdata comparator_wave.txt v(clk) v(out) v(inp) v(inn) v(xcmp.outp) v(xcmp.outn)
+quit
 .endc
 
 .end

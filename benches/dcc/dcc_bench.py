@@ -61,7 +61,7 @@ def deck(args, header):
         for index, (start, code) in enumerate(steps):
             value = "{vdd}" if (code >> bit) & 1 else "0"
             if index:
-                points.append(f"{start}n {points[-1].split()[1]} {start + 0.05}n {value}")
+                points.append(f"{start}n {points[-1].split()[-1]} {start + 0.05}n {value}")
             else:
                 points.append(f"0 {value}")
         controls.append(f"vtrim{bit} trim{bit} 0 pwl({' '.join(points)})")
@@ -113,7 +113,7 @@ cw_cmp cmp_out 0 {{cwire}}
 .save {saves}
 
 .control
-tran {args.step}p {args.stop}n 0 {args.step}p
+tran {args.step}p {args.stop}n 0 {args.step}p{' uic' if args.uic else ''}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -179,6 +179,7 @@ def main(argv=None):
     parser.add_argument("--preset-until", type=float, default=0.0, help="ns, 0 for no preset")
     parser.add_argument("--cmp-period", type=float, default=0.0, help="ns, 0 holds cmp_clk low")
     parser.add_argument("--name", default=None)
+    parser.add_argument("--uic", action="store_true", help="skip the operating point (it fails at ff, -40 C)")
     parser.add_argument("--reuse", action="store_true", help="measure the last run's data again")
     parser.add_argument("--at", action="append", default=[], help="header override name=value")
     args = parser.parse_args(argv)

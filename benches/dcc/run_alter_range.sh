@@ -10,4 +10,4 @@ python3 "$root/tools/header.py" "$corner" > "$folder/header.spice"
 sed "s#ROOT#$root#" "$root/benches/dcc/alter_range.sp" > "$folder/alter_range.sp"
 cd "$folder"
 ngspice -b alter_range.sp > alter_range.log 2>&1
-grep "^alter" alter_range.log
+grep "^alter period" alter_range.log

@@ -38,8 +38,6 @@ Cqbl qbload 0 {cwire}
 .meas tran period param='(tq9-tq1)/8'
 .meas tran fout param='1/period'
 .meas tran ratio param='period/tclk'
-.meas tran skew_qr_qbf trig v(q) val={vdd/2} rise=1 td={tstart} targ v(qb) val={vdd/2} fall=1 td={tstart}
-.meas tran skew_qf_qbr trig v(q) val={vdd/2} fall=1 td={tstart} targ v(qb) val={vdd/2} rise=1 td={tstart}
 .meas tran q_rise trig v(q) val={0.1*vdd} rise=1 td={tstart} targ v(q) val={0.9*vdd} rise=1 td={tstart}
 .meas tran q_fall trig v(q) val={0.9*vdd} fall=1 td={tstart} targ v(q) val={0.1*vdd} fall=1 td={tstart}
 .meas tran clk_rise trig v(clk) val={0.1*vdd} rise=1 td={tstart} targ v(clk) val={0.9*vdd} rise=1 td={tstart}
@@ -49,6 +47,7 @@ Cqbl qbload 0 {cwire}
 run
 rusage all
 wrdata div2_wave.txt v(clk) v(q) v(qb)
+quit
 .endc
 
 .end

@@ -35,15 +35,14 @@ Cld fbload 0 {cwire}
 
 * MEASUREMENTS
 * ratio over four output cycles, skipping the start-up edges of the uic start
-.meas tran tfb2 when v(fbclk)={vdd/2} rise=1 td={2*nratio*tclk}
-.meas tran tfb6 when v(fbclk)={vdd/2} rise=5 td={2*nratio*tclk}
-.meas tran tout param='(tfb6-tfb2)/4'
+.meas tran tfirst when v(fbclk)={vdd/2} rise=1 td={2*nratio*tclk}
+.meas tran tfifth when v(fbclk)={vdd/2} rise=5 td={2*nratio*tclk}
+.meas tran tout param='(tfifth-tfirst)/4'
 .meas tran ratio param='tout/tclk'
 .meas tran fout param='1/tout'
 .meas tran edge_rise trig v(fin) val={0.1*vdd} td={20*tclk} rise=1 targ v(fin) val={0.9*vdd} td={20*tclk} rise=1
 .meas tran edge_fall trig v(fin) val={0.9*vdd} td={20*tclk} fall=1 targ v(fin) val={0.1*vdd} td={20*tclk} fall=1
 .meas tran fb_high trig v(fbclk) val={vdd/2} rise=3 targ v(fbclk) val={vdd/2} fall=3
 .meas tran idd avg i(Vdd) from={2*nratio*tclk} to={7*nratio*tclk}
-
 
 .end

@@ -4,18 +4,17 @@ import argparse
 import concurrent.futures
 import csv
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 BENCH = pathlib.Path(__file__).resolve().parent / "ring.sp"
-sys.path.insert(0, str(ROOT / "tools"))
-import header  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import common  # noqa: E402
+from revel import measure as clock  # noqa: E402
 
 
 def point_deck(template, corner_header, band, vctrl, data, tstop, tmax):
@@ -32,7 +31,8 @@ def point_deck(template, corner_header, band, vctrl, data, tstop, tmax):
         elif line.startswith("tran "):
             lines.append(f"tran 1p {tstop}n 0 {tmax}p")
         elif line.startswith("wrdata "):
-            lines.append(re.sub(r"^wrdata \S+", f"wrdata {data}", line))
+            lines += ["set wr_singlescale", "set wr_vecnames", re.sub(r"^wrdata \S+", f"wrdata {data}", line),
+                      "rusage all"]
         else:
             lines.append(line)
     return "\n".join(lines) + "\n"
@@ -40,46 +40,34 @@ def point_deck(template, corner_header, band, vctrl, data, tstop, tmax):
 
 def measure(data, vdd, settle):
     """Frequency (GHz), supply current (uA) and duty (%) of out over whole cycles after settle."""
-    table = np.loadtxt(data)
-    time, vout, current = table[:, 0], table[:, 1], table[:, 3]
+    table = clock.read_wrdata(data, ["v(out)", "i(vring)"])
+    time, vout, current = table["time"], table["v(out)"], table["i(vring)"]
     level = vdd / 2
-
-    def crossings(upward):
-        if upward:
-            index = np.nonzero((vout[:-1] < level) & (vout[1:] >= level))[0]
-        else:
-            index = np.nonzero((vout[:-1] >= level) & (vout[1:] < level))[0]
-        slope = (vout[index + 1] - vout[index]) / (time[index + 1] - time[index])
-        edges = time[index] + (level - vout[index]) / slope
-        return edges[edges > settle]
-
-    rising, falling = crossings(True), crossings(False)
-    if len(rising) < 5:
+    rising = clock.crossings(time, vout, level, "rise")
+    cycles = np.count_nonzero(rising > settle) - 1
+    if cycles < 4:
         return math.nan, math.nan, math.nan
-    period = (rising[-1] - rising[0]) / (len(rising) - 1)
+    rising = rising[-(cycles + 1):]
     window = (time >= rising[0]) & (time <= rising[-1])
     charge = np.trapezoid(-current[window], time[window])
-    falls = falling[(falling > rising[0]) & (falling < rising[-1])]
-    high = np.mean(falls - rising[:len(falls)]) if len(falls) else math.nan
-    return 1e-9 / period, charge / (rising[-1] - rising[0]) * 1e6, 100 * high / period
+    try:
+        duty = clock.duty(time, vout, level, cycles=cycles)
+    except clock.MeasureError:
+        duty = math.nan
+    return 1e-9 * clock.frequency(time, vout, level, cycles), charge / (rising[-1] - rising[0]) * 1e6, duty
 
 
 def run_point(args, template, corner_header, vdd, band, vctrl):
-    rundir = ROOT / "build" / "run" / args.run
-    decks = rundir / "decks"
-    decks.mkdir(parents=True, exist_ok=True)
+    decks = ROOT / "build" / "run" / args.run / "decks"
     stem = f"{args.tag}_b{band}_v{vctrl * 1000:.0f}"
-    deck, data, log = (decks / f"{stem}{suffix}" for suffix in (".sp", ".dat", ".log"))
-    deck.write_text(point_deck(template, corner_header, band, vctrl, data, args.tstop, args.tmax))
+    data = decks / f"{stem}.dat"
     data.unlink(missing_ok=True)
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=rundir, stdout=handle, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    cpu = usage.ru_utime + usage.ru_stime
-    finished = "ngspice-" in log.read_text() and data.exists()
-    if os.waitstatus_to_exitcode(status) != 0 or not finished:
-        return band, vctrl, math.nan, math.nan, math.nan, cpu
-    return (band, vctrl, *measure(data, vdd, args.settle * 1e-9), cpu)
+    try:
+        log = common.simulate(decks, stem, point_deck(template, corner_header, band, vctrl, data, args.tstop,
+                                                       args.tmax))
+    except common.SimulationError:
+        return band, vctrl, math.nan, math.nan, math.nan, math.nan
+    return (band, vctrl, *measure(data, vdd, args.settle * 1e-9), common.cpu_seconds(log))
 
 
 def crossing(vctrls, frequencies, target):
@@ -109,9 +97,8 @@ def main(argv):
     parser.add_argument("--csv")
     args = parser.parse_args(argv)
 
-    overrides = dict(item.split("=", 1) for item in args.overrides)
-    corner_header = header.header(args.corner, overrides)
-    vdd = float(re.search(r"^\.param vdd=(\S+)", corner_header, re.M).group(1))
+    corner_header = common.corner_header(args.corner, args.overrides)
+    vdd = common.supply(corner_header)
     args.tag = args.tag or "_".join([args.corner] + [item.replace("=", "") for item in args.overrides])
     low, high = 0.20, round(vdd - 0.20, 4)
     if args.vctrl:
@@ -127,8 +114,7 @@ def main(argv):
         bands += range(int(first), int(last or first) + 1)
 
     # NETLIST
-    subprocess.run([sys.executable, str(ROOT / "tools" / "netlist.py"), str(ROOT / "xschem" / "ring.sch"),
-                    str(ROOT / "xschem" / "vi.sch")], check=True, stdout=subprocess.DEVNULL)
+    common.netlist(["ring", "vi"])
 
     # SWEEP
     template = BENCH.read_text()

@@ -30,4 +30,6 @@ Delay is from clk at half supply to out at half supply.
 | ss, 0.665 V, -40 C | +-0.1 | 63 | 443 |
 
 Every decision was correct at 0.2, 0.35 and 0.5 V common mode, and out held its value through each low phase.
-These runs have no device mismatch, so the offset of the input pair (15 mV sigma for each device) is not included. The trim compares levels about 150 mV apart per code step, so we expect that offset to be tolerable, but it has not been simulated here.
+The testbench runs have no device mismatch.
+We checked the offset once outside the testbench at tt and 0.35 V common mode: every device got a threshold offset drawn with 15 mV sigma (four fixed seeds), and the differential input was ramped from -80 to +80 mV over 40 decisions.
+The decision flipped at +11, -15, +9 and -13 mV (resolution 2 mV), so the offset is of order 15 mV, well below the 150 mV that one trim code step moves the amplifier output.

@@ -49,11 +49,13 @@ The ratio is the fbclk period over four output cycles divided by the fin period.
 | tt, 0.70 V, 25 C | 2.0, 3.25 | 8 to 13 | every ratio exact |
 | tt | 4.5, 5.5 | 8, 13 | exact |
 | tt | 7.0, 8.5, 10 | 13 | exact |
-| ss, 0.665 V, 125 C | 3.25 | 8 to 13 | every ratio exact |
+| ss, 0.665 V, 125 C | 2.0, 3.25 | 8 to 13 | every ratio exact |
 | ss | 5.0, 6.5 | 13 | exact |
 | ff, 0.735 V, -40 C | 2.0, 3.25, 4.5 | 8, 13 | exact |
 | ss, 0.665 V, -40 C | 2.0, 3.25 | 8, 13 | exact |
 | ff, 0.665 V, 125 C | 2.0, 3.25 | 8, 13 | exact |
+| ss, cwire doubled to 0.3 fF | 3.25 | 13 | exact |
+| ss, one-fin input inverter (31 and 22 ps edges) | 3.25 | 13 | exact |
 
 Supply power of the bench (divider, input inverter and load) is 8 to 10 uW at 3.25 GHz and 5 to 6 uW at 2.0 GHz.
 Each run takes 60 to 130 s of CPU.

@@ -31,7 +31,7 @@ PRESETS = {
     13: {"band": 6, "cp_code": 5, "vctrl": 0.283},
 }
 REFERENCE_DELAY_S = 1.0e-9
-STOP_S = 400e-9
+STOP_S = 380e-9
 MAX_STEP_S = 2e-12
 
 STANDIN_DIR = ROOT / "benches" / "loop" / "standins"

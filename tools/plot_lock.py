@@ -32,6 +32,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="loop.dat written by benches/loop/loop.py")
     parser.add_argument("--vdd", type=float, default=0.7)
+    parser.add_argument("--start-ns", type=float, default=0.95,
+                        help="ignore reference crossings before this time (supply start)")
     parser.add_argument("--label", required=True, help="the run that made the data, printed on the plot")
     parser.add_argument("--out", default=str(ROOT / "doc" / "lock_transient_tt.png"))
     args = parser.parse_args()
@@ -40,6 +42,7 @@ def main():
     time = data["time"]
     level = args.vdd / 2
     reference = measure.crossings(time, data["v(refclk)"], level, "rise")
+    reference = reference[reference > args.start_ns * 1e-9]
     feedback = measure.crossings(time, data["v(fbclk)"], level, "rise")
     error = measure.phase_errors(reference, feedback)
     centres, duties = duty_per_reference_cycle(time, data["v(clkout)"], level, reference)

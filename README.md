@@ -23,7 +23,35 @@ until the two averages agree, so no reference voltage is needed.
 
 ## Results
 
-RESULTS_TABLE
+The first closed loop has every analog block on transistors, the corrector included, and
+locks at the typical corner. All figures below come from schematics (no layout exists on ASAP7),
+at tt, 0.7 V and 25 °C, with trim at mid-code 16 and no mismatch.
+
+| Figure | Value | Run |
+|---|---|---|
+| Lock (phase error within 20 ps for ten reference cycles, no slip) | locked at 305 ns | loop bench, `signoff run` at tt, N = 13 |
+| Output frequency over the last ten reference cycles | 3.2503 GHz (+0.010%) | same run |
+| Phase error at lock (last cycle / worst of the last ten) | 10.9 ps / 14.7 ps | same run |
+| Duty at the 40 fF load after lock | 49.90% | same run |
+| Start state | vctrl 34 mV below its lock value, first reference edge 1.0 ns off | same run |
+| Core supply power in lock, N = 13 | 0.455 mW | same run |
+| Run cost | 191,154 accepted points, 652,698 Newton iterations, 2,440 CPU s | same run |
+| Ring range at tt, bands 0 to 7 over vctrl 0.2 to 0.5 V | 1.16 to 4.92 GHz | `benches/ring/run_ring.py tt` (design run, tap loaded by two 4-fin inverters) |
+| Kvco at 3.25 GHz (band 6) | 5.55 GHz/V | same design run |
+| Corrector alone, 3.25 GHz, input duty 35% / 65% | 50.07% / 50.08%, settled in 107 / 116 ns | `benches/dcc/dcc_bench.py` (design runs; the 65% run predates the last 30 fF on the OTA mirror node) |
+
+The lock transient is plotted in `doc/lock_transient_tt.png` and the ring's tuning curves in
+`doc/ring_tuning_tt.png`. Kvco came out near 5.5 GHz/V against the 3 GHz/V of the plan, because
+each band tunes by 57 to 64% to keep 35% at the slow corner with fast passives. The loop bench
+therefore runs the pump at code 5 (25 uA) for N = 13, which puts Icp·R1·Kvco/(2πN) near 13.6 MHz. Only
+N = 13 has been run on transistors. The presets for N = 8 to 12 in `benches/loop/loop.py` are
+read off the ring's tuning table and have not been run.
+
+The loop bench starts from `uic`, because the operating point of the whole loop does not
+converge, and limits the time step to 2 ps (see `doc/notes/loop-timestep.md`). The bias takes
+about 4 ns to start, so the first reference edges act on a core that is still settling. At ss and
+ff the bench stops with a message, because the short transistor run and the model comparison
+that those corners need are not built.
 
 Every other row of the specification is open and listed, with its reason, in `signoff/pending`,
 which CI prints.
@@ -42,11 +70,11 @@ which CI prints.
 | Divider cell | `xschem/div23.sch` | `fin modin p fout modout VDD VSS` |
 | Divider | `spice/divider.spice` | `fin sel0 sel1 sel2 fbclk VDD VSS` (N = 8 + sel) |
 | Half-rate divider | `xschem/div2.sch` | `clk q qb VDD VSS` |
-| Duty-alter | `xschem/dcc_alter.sch` | see the schematic |
-| Clock mux | `xschem/dcc_mux.sch` | see the schematic |
-| Output buffer | `xschem/clk_buffer.sch` | see the schematic |
-| Detector | `xschem/dcc_detector.sch` | see the schematic |
-| OTA | `xschem/dcc_ota.sch` | see the schematic |
+| Duty-alter | `xschem/dcc_alter.sch` | `clk verr out VDD VSS` |
+| Clock mux | `xschem/dcc_mux.sch` | `run trim sel out selb VDD VSS` |
+| Output buffer | `xschem/clk_buffer.sch` | `in out outn VDD VSS` |
+| Detectors | `xschem/dcc_detector.sch` | `inp inn swap trim0 trim1 trim2 trim3 trim4 vbp outa outb VDD VSS` |
+| OTA | `xschem/dcc_ota.sch` | `ina inb en cal calb preset vbp verr stage1 mirror VDD VSS` |
 | Comparator | `xschem/dcc_comparator.sch` | `clk inp inn out VDD VSS` |
 | Corrector | `spice/dcc.spice` | `clkin en cal swap verr_preset cmp_clk trim0..trim4 vbn vbp clkout count_clk cmp_out VDD VSS` |
 | PLL core | `spice/pll_core.spice` | every block, with the logic's control bits as ports |
@@ -54,6 +82,15 @@ which CI prints.
 `tools/netlist.py` netlists each leaf with xschem and adds the estimated wire load `{cwire}`
 (0.15 fF) from every local net to ground. Resistors and capacitors are ideal and scale with
 `{rfactor}` and `{cfactor}`. The core adds `{cwire}` on the nets between blocks.
+
+## Documents
+
+- `doc/design_review.rst`: the plan's review findings, their fixes and the test that covers each.
+- `doc/notes/`: one short note for each design failure met so far, with its cause and fix, and
+  the design notes of the blocks.
+- `doc/lock_transient_tt.png` is drawn by `tools/plot_lock.py` from the `loop.dat` that the loop
+  bench leaves in its run folder. `doc/ring_tuning_tt.png` is drawn by `tools/plot_tuning.py`
+  from the table that `benches/ring/run_ring.py tt --step 0.05 --csv FILE` writes.
 
 ## Sign-off
 
@@ -71,7 +108,8 @@ bash .ci/run                       # installs the Python packages, builds, runs 
 make loop N=13 CORNER=tt           # the whole transistor loop at one corner (after the first command)
 ```
 
-`make loop` prints lock, lock time, frequency, phase error and the duty at the load, with the
+A CI run on an 8-core machine took 41 minutes of wall time, almost all of it the loop bench at
+tt. `make loop` prints lock, lock time, frequency, phase error and the duty at the load, with the
 run's accepted time points, Newton iterations and CPU seconds. `make test` is the test command
 that CI runs: it builds the netlists, runs pytest, then `signoff run signoff/revel_duty.toml`
 whole. `make unit` runs pytest alone. The targets `benches`, `model`, `noise`, `logic`,

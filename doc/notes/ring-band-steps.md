@@ -13,8 +13,8 @@ A bank of three binary-weighted capacitors cannot give equal ratios. Any three c
 eight sums that are symmetric about their midpoint, while equal frequency ratios need capacitance
 that grows geometrically. Over the capacitance ratio of about 2.6 that the range needs, a linear
 code gives steps from 1.10 (band 0 to 1) to 1.22 (band 6 to 7) if the frequency follows 1/C. The
-largest step then falls at the top, where the tuning is weakest at ss. We worked this out by hand
-and built no such bank.
+largest step then falls at the top, where the tuning is weakest at ss. This follows from the
+arithmetic of the sums, so no such bank was built.
 
 ## Fix
 

@@ -1,3 +1,6 @@
+# The packages pinned in requirements.txt, once .ci/run has built build/venv, serve the benches
+# that signoff starts as well as the targets here.
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 PYTHON ?= python3
 CONFIG := signoff/revel_duty.toml
 N ?= 13

@@ -120,5 +120,7 @@ so, and the item is listed in ``signoff/pending``.
      - serious
      - A two-bit preset (off, low, middle, high) drives both vctrl and the C1 node through the
        ``vctrl_preset`` cell, so that the 11 pF settles within the 40 ns count delay.
-     - The preset cell is in the core. Its levels after 40 ns with the real filter are not
-       yet benched or used by the model.
+     - ``benches/cp/preset_tb.sp`` with the real filter (design runs): 0.245, 0.343 and
+       0.441 V at tt, each within 5 mV of its level 16 to 24 ns after a step from 0 V or from
+       another level, 37 ns at ss and 125 °C. Not built yet: the model taking these levels,
+       listed in ``signoff/pending``.

@@ -66,6 +66,19 @@ def window(time, value, start=None, stop=None):
     return time[keep], value[keep]
 
 
+def mean(time, value):
+    """Time average of a trace, by the trapezoid rule.
+
+    The simulator's steps are short at clock edges and long between them, so a plain mean of
+    the samples weights the edges; this weights each sample by the time it stands for.
+    """
+    time, value = _as_trace(time, value)
+    span = time[-1] - time[0]
+    if not span > 0:
+        raise MeasureError("mean needs a trace that spans some time")
+    return float(np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2) / span)
+
+
 # FREQUENCY AND DUTY
 
 def frequency(time, value, level, cycles=None):

@@ -31,6 +31,23 @@ def test_crossings_interpolate_between_samples():
     assert measure.crossings(time, value, 0.25, "both") == pytest.approx([0.25, 2.75])
 
 
+def test_mean_weights_samples_by_time():
+    # 1 V for 99 ms in dense samples, a 1 ms ramp to 0 V, then one long 0 V step to 1 s: the
+    # time average is 0.0995 V, while a plain mean of the samples would give 0.98 V.
+    time = np.concatenate([np.linspace(0.0, 0.1, 101), [1.0]])
+    value = np.concatenate([np.ones(100), [0.0, 0.0]])
+    assert measure.mean(time, value) == pytest.approx(0.0995, rel=1e-9)
+    time, value = pulse_train(1e-9, 0.3, 10, edge=1e-12)
+    assert measure.mean(time, value) == pytest.approx(0.3 * 0.7, rel=1e-3)
+
+
+def test_mean_rejects_bad_traces():
+    with pytest.raises(measure.MeasureError):
+        measure.mean([1.0, 1.0], [0.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.mean([0.0, 1.0], [0.0, float("nan")])
+
+
 def test_frequency_of_known_clock():
     time, value = pulse_train(1 / 3.25e9, 0.5, 40)
     assert measure.frequency(time, value, 0.35) == pytest.approx(3.25e9, rel=1e-4)

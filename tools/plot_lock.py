@@ -14,6 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from revel import measure  # noqa: E402
+from tools.figure import finish as figure_finish  # noqa: E402
 
 
 def duty_per_reference_cycle(time, clock, level, reference):
@@ -56,12 +57,8 @@ def main():
     axes[2].plot(centres * 1e9, duties, ".-", markersize=3, linewidth=0.6)
     axes[2].set_ylabel("clkout duty (%)")
     axes[2].set_xlabel("time (ns)")
-    for axis in axes:
-        axis.grid(True, linewidth=0.3)
-    figure.suptitle("Lock transient, N = 13, typical corner (schematic)", fontsize=10)
-    figure.text(0.01, 0.005, f"{args.label}; plotted by tools/plot_lock.py", fontsize=6)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(args.out, dpi=110)
+    figure_finish(figure, axes, "Lock transient, N = 13, typical corner (schematic)", args.label,
+                  "tools/plot_lock.py", args.out)
 
 
 if __name__ == "__main__":

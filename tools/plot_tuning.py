@@ -3,6 +3,7 @@
 import argparse
 import csv
 import pathlib
+import sys
 
 import matplotlib
 
@@ -10,6 +11,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools.figure import finish as figure_finish  # noqa: E402
 
 
 def main():
@@ -34,12 +38,9 @@ def main():
         axis.axhline(target, color="0.5", linewidth=0.6, linestyle="--")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
-    axis.set_title("Ring tuning curves, typical corner (schematic)", fontsize=10)
-    figure.text(0.01, 0.005, f"{args.label}; plotted by tools/plot_tuning.py", fontsize=6)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(args.out, dpi=110)
+    figure_finish(figure, [axis], "Ring tuning curves, typical corner (schematic)", args.label,
+                  "tools/plot_tuning.py", args.out)
 
 
 if __name__ == "__main__":

@@ -214,7 +214,7 @@ def main(argv=None):
     else:
         settle = ((starts[outside[-1] + 1] if outside.size else starts[after][0]) - enable) * 1e9
     t, current = measure.window(time, -data["vdd_dcc#branch"], stop - 20e-9, stop)
-    power = float(np.trapezoid(current, t) / (t[-1] - t[0])) * vdd * 1e3
+    power = measure.mean(t, current) * vdd * 1e3
     t, verr = measure.window(time, data["xdcc.verr"], stop - 20e-9, stop)
 
     figures = {
@@ -222,7 +222,7 @@ def main(argv=None):
         "duty_before_pct": duty_before,
         "duty_pct": duty_after,
         "settle_ns": settle,
-        "verr_v": float(np.mean(verr)),
+        "verr_v": measure.mean(t, verr),
         "verr_ripple_mv": float(np.ptp(verr) * 1e3),
         "power_mw": power,
         "cpu_s": stats["cpu_s"],

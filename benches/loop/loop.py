@@ -36,6 +36,11 @@ MAX_STEP_S = 2e-12
 
 STANDIN_DIR = ROOT / "benches" / "loop" / "standins"
 SPICE_LEVELS = ["divider", "dcc", "pll_core"]
+# The core's single control bits after trim0..4, in port order, as the logic leaves them once the
+# corrector runs: gates not swapped, pump on, preset off, error voltage released, corrector on,
+# not calibrating, trim comparator clock low.
+CONTROL_BITS = {"dcc_swap": 0, "cp_en": 1, "pre0": 0, "pre1": 0, "verr_preset": 0, "dcc_en": 1,
+                "dcc_cal": 0, "cmp_clk": 0}
 KIT_CELLS = ["TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 
 
@@ -64,6 +69,7 @@ def deck(header, cells, n, preset, standins, stop_s):
     code = bits(preset["cp_code"], 4)
     select = bits(n - 8, 3)
     trim = bits(16, 5)
+    tied = band + code + select + trim + list(CONTROL_BITS.values())
     lines = [
         f"* revel-duty whole loop, N = {n}",
         f".include {header}",
@@ -92,9 +98,7 @@ def deck(header, cells, n, preset, standins, stop_s):
         "xtielo VSS VDD lo TIELOx1_ASAP7_75t_R",
         "",
         "* CORE AND PHY CLOCK-TREE LOAD",
-        "xcore refclk " + " ".join(tie[b] for b in band) + " " + " ".join(tie[b] for b in code) + " "
-        + " ".join(tie[b] for b in select) + " " + " ".join(tie[b] for b in trim)
-        + " lo hi lo lo lo hi lo lo fbclk count_clk cmp_out clkout VDD VSS pll_core",
+        "xcore refclk " + " ".join(tie[b] for b in tied) + " fbclk count_clk cmp_out clkout VDD VSS pll_core",
         "cload clkout 0 40f",
         "",
         f".ic v(xcore.vctrl)={preset['vctrl']} v(xcore.vc1)={preset['vctrl']} v(xcore.xring.n1)=0",
@@ -134,10 +138,8 @@ def analyse(data, vdd, n, preset, stop_s):
     window_time, clkout = measure.window(time, data["v(clkout)"], start=tail_start)
     frequency = measure.frequency(window_time, clkout, level)
     duty = measure.duty(window_time, clkout, level)
-    _, vctrl = measure.window(time, data["v(xcore.vctrl)"], start=tail_start)
-    vctrl_final = float(np.mean(vctrl))
-    _, supply = measure.window(time, data["i(vsupply)"], start=tail_start)
-    power_mw = -float(np.mean(supply)) * vdd * 1e3
+    vctrl_final = measure.mean(*measure.window(time, data["v(xcore.vctrl)"], start=tail_start))
+    power_mw = -measure.mean(*measure.window(time, data["i(vsupply)"], start=tail_start)) * vdd * 1e3
 
     figures = {
         "locked": int(result["locked"]),

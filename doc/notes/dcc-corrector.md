@@ -26,14 +26,14 @@ Detector B feeds the mirror side of the OTA. A clkout duty above 50% raises dete
 | cmp_out | 1 when the OTA first stage sits above its mirror gate, that is, when detector B reads above detector A. The trial bit is then kept (the code must rise) |
 
 ## Figures at tt
-Schematic figures, no mismatch, trim code 16, bench benches/dcc/dcc_bench.py (enable at 10 ns, 200 ns run, 2 ps largest step). Duty is taken at the vdd/2 crossings of clkout, the mean over the last 20 ns. The settle time runs from enable to the first cycle after which every cycle stays within 50 +- 1.5%.
+Schematic figures, no mismatch, trim code 16, from `benches/dcc/dcc_bench.py --freq F --duty D --enable 10 --stop 200` (2 ps largest step), run on the cells as committed with the loop bench's first lock. Duty is taken at the vdd/2 crossings of clkout, the mean over the last 20 ns. The settle time runs from enable to the first cycle after which every cycle stays within 50 +- 1.5%.
 
 | Frequency | Input duty | Duty with en=0 | Duty after | Settle | verr |
 |---|---|---|---|---|---|
-| 3.25 GHz | 34.9% | 66.9% | 50.06% | 105 ns | 0.512 V |
-| 3.25 GHz | 64.9% | 36.9% | 50.08% | 116 ns | 0.359 V |
-| 2.0 GHz | 35.0% | 66.2% | 50.04% | 102 ns | 0.530 V |
-| 2.0 GHz | 65.0% | 36.1% | 50.07% | 122 ns | 0.336 V |
+| 3.25 GHz | 34.9% | 66.9% | 50.07% | 107 ns | 0.513 V |
+| 3.25 GHz | 64.9% | 36.9% | 50.08% | 115 ns | 0.359 V |
+| 2.0 GHz | 35.0% | 66.2% | 50.03% | 102 ns | 0.530 V |
+| 2.0 GHz | 65.0% | 36.2% | 50.08% | 122 ns | 0.336 V |
 
 The whole cell, with its 40 fF load, the half-rate divider and the comparator, draws 0.12 to 0.14 mW at 3.25 GHz and 0.08 to 0.11 mW at 2.0 GHz.
 

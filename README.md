@@ -35,7 +35,7 @@ at tt, 0.7 V and 25 °C, with trim at mid-code 16 and no mismatch.
 | Duty at the 40 fF load after lock | 49.90% | same run |
 | Start state | vctrl 34 mV below its lock value, first reference edge 1.0 ns off | same run |
 | Core supply power in lock, N = 13 | 0.455 mW | same run |
-| Run cost | 191,154 accepted points, 652,698 Newton iterations, 2,135 to 2,440 CPU s | same run, and the same deck through `make loop N=13 CORNER=tt` |
+| Run cost | 191,154 accepted points, 652,698 Newton iterations, 1,796 to 2,440 CPU s | same run, and the same deck through `make loop N=13 CORNER=tt`, on this machine |
 | Ring range at tt, bands 0 to 7 over vctrl 0.2 to 0.5 V | 1.16 to 4.92 GHz | `benches/ring/run_ring.py tt` (design run, tap loaded by two 4-fin inverters) |
 | Kvco at 3.25 GHz (band 6) | 5.55 GHz/V | same design run |
 | Corrector alone, 3.25 GHz, input duty 35% / 65% | 50.07% / 50.08%, settled in 107 / 115 ns | `benches/dcc/dcc_bench.py --freq 3.25 --duty 35` and `--duty 65`, enable at 10 ns, 200 ns run (design runs) |
@@ -108,8 +108,8 @@ bash .ci/run                       # installs the Python packages, builds, runs 
 make loop N=13 CORNER=tt           # the whole transistor loop at one corner (after the first command)
 ```
 
-A CI run on an 8-core machine took 41 minutes of wall time, almost all of it the loop bench at
-tt. `make loop` prints lock, lock time, frequency, phase error and the duty at the load, with the
+A CI run on a clean clone, on an 8-core machine, took 31 to 41 minutes of wall time, almost all
+of it the loop bench at tt. `make loop` prints lock, lock time, frequency, phase error and the duty at the load, with the
 run's accepted time points, Newton iterations and CPU seconds. It then exits non-zero, because
 the loop bench's other row, model_agreement, gets no value until the model is built. `make test` is the test command
 that CI runs: it builds the netlists, runs pytest, then `signoff run signoff/revel_duty.toml`

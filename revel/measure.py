@@ -73,10 +73,7 @@ def mean(time, value):
     the samples weights the edges; this weights each sample by the time it stands for.
     """
     time, value = _as_trace(time, value)
-    span = time[-1] - time[0]
-    if not span > 0:
-        raise MeasureError("mean needs a trace that spans some time")
-    return float(np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2) / span)
+    return float(np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2) / (time[-1] - time[0]))
 
 
 # FREQUENCY AND DUTY

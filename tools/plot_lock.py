@@ -12,9 +12,11 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
 
+import loop  # noqa: E402
+from figure import finish as figure_finish  # noqa: E402
 from revel import measure  # noqa: E402
-from tools.figure import finish as figure_finish  # noqa: E402
 
 
 def duty_per_reference_cycle(time, clock, level, reference):
@@ -33,8 +35,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="loop.dat written by benches/loop/loop.py")
     parser.add_argument("--vdd", type=float, default=0.7)
-    parser.add_argument("--start-ns", type=float, default=0.95,
-                        help="ignore reference crossings before this time (supply start)")
     parser.add_argument("--label", required=True, help="the run that made the data, printed on the plot")
     parser.add_argument("--out", default=str(ROOT / "doc" / "lock_transient_tt.png"))
     args = parser.parse_args()
@@ -42,8 +42,7 @@ def main():
     data = measure.read_wrdata(args.data, ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xcore.vctrl)"])
     time = data["time"]
     level = args.vdd / 2
-    reference = measure.crossings(time, data["v(refclk)"], level, "rise")
-    reference = reference[reference > args.start_ns * 1e-9]
+    reference = loop.reference_edges(time, data["v(refclk)"], level)
     feedback = measure.crossings(time, data["v(fbclk)"], level, "rise")
     error = measure.phase_errors(reference, feedback)
     centres, duties = duty_per_reference_cycle(time, data["v(clkout)"], level, reference)

@@ -3,17 +3,15 @@
 import argparse
 import csv
 import pathlib
-import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from figure import finish as figure_finish  # noqa: E402
 
-from tools.figure import finish as figure_finish  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def main():

@@ -118,14 +118,18 @@ def deck(header, cells, n, preset, standins, stop_s):
     return "\n".join(lines) + "\n"
 
 
+def reference_edges(time, refclk, level):
+    """Rising reference edges, without the crossings that the supply start makes before the first."""
+    edges = measure.crossings(time, refclk, level, "rise")
+    return edges[edges > REFERENCE_DELAY_S - 50e-12]
+
+
 def analyse(data, vdd, n, preset, stop_s):
     time = data["time"]
     if time[-1] < 0.999 * stop_s:
         raise ngspice.SimulationError(f"run ended at {time[-1] * 1e9:.1f} ns, short of {stop_s * 1e9:.0f} ns")
     level = vdd / 2
-    reference = measure.crossings(time, data["v(refclk)"], level, "rise")
-    # Crossings before the first source edge come from the supply start, not from the reference.
-    reference = reference[reference > REFERENCE_DELAY_S - 50e-12]
+    reference = reference_edges(time, data["v(refclk)"], level)
     feedback = measure.crossings(time, data["v(fbclk)"], level, "rise")
     errors = measure.phase_errors(reference, feedback)
     first = np.nonzero(np.isfinite(errors))[0]

@@ -43,9 +43,9 @@ at tt, 0.7 V and 25 °C, with trim at mid-code 16 and no mismatch.
 The lock transient is plotted in `doc/lock_transient_tt.png` and the ring's tuning curves in
 `doc/ring_tuning_tt.png`. Kvco came out near 5.5 GHz/V against the 3 GHz/V of the plan, because
 each band tunes by 57 to 64% to keep 35% at the slow corner with fast passives. The loop bench
-therefore runs the pump at code 5 (25 uA) for N = 13, which puts Icp·R1·Kvco/(2πN) near 13.6 MHz. Only
-N = 13 has been run on transistors. The presets for N = 8 to 12 in `benches/loop/loop.py` are
-read off the ring's tuning table and have not been run.
+therefore runs the pump at code 5 (25 uA) for N = 13, which puts Icp·R1·Kvco/(2πN) near
+13.6 MHz. Only N = 13 has been run on transistors. The presets for N = 8 to 12 in
+`benches/loop/loop.py` are read off the ring's tuning table and have not been run.
 
 The loop bench starts from `uic`, because the operating point of the whole loop does not
 converge, and limits the time step to 2 ps (see `doc/notes/loop-timestep.md`). The bias takes
@@ -109,12 +109,13 @@ make loop N=13 CORNER=tt           # the whole transistor loop at one corner (af
 ```
 
 A CI run on a clean clone, on an 8-core machine, took 31 to 41 minutes of wall time, almost all
-of it the loop bench at tt. `make loop` prints lock, lock time, frequency, phase error and the duty at the load, with the
-run's accepted time points, Newton iterations and CPU seconds. It then exits non-zero, because
-the loop bench's other row, model_agreement, gets no value until the model is built. `make test` is the test command
-that CI runs: it builds the netlists, runs pytest, then `signoff run signoff/revel_duty.toml`
-whole. `make unit` runs pytest alone. The targets `benches`, `model`, `noise`, `logic`,
-`wires` and `datasheet` are not built yet and exit with an error saying so.
+of it the loop bench at tt. `make loop` prints lock, lock time, frequency, phase error and the
+duty at the load, with the run's accepted time points, Newton iterations and CPU seconds. It
+then exits non-zero, because the loop bench's other row, model_agreement, gets no value until
+the model is built. `make test` is the test command that CI runs: it builds the netlists, runs
+pytest, then `signoff run signoff/revel_duty.toml` whole. `make unit` runs pytest alone. The
+targets `benches`, `model`, `noise`, `logic`, `wires` and `datasheet` are not built yet and exit
+with an error saying so.
 
 ## Requirements
 

@@ -12,14 +12,17 @@ import matplotlib.pyplot as plt  # noqa: E402
 from figure import finish as figure_finish  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = {"tt": "typical", "ss": "slow", "ff": "fast"}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", help="CSV with columns band, vctrl_v, f_ghz")
     parser.add_argument("--label", required=True, help="the run that made the table, printed on the plot")
-    parser.add_argument("--out", default=str(ROOT / "doc" / "ring_tuning_tt.png"))
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--out", help="default doc/ring_tuning_CORNER.png")
     args = parser.parse_args()
+    out = args.out or str(ROOT / "doc" / f"ring_tuning_{args.corner}.png")
 
     curves = {}
     with open(args.table, newline="") as handle:
@@ -37,8 +40,8 @@ def main():
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
     axis.legend(fontsize=7, ncol=2)
-    figure_finish(figure, [axis], "Ring tuning curves, typical corner (schematic)", args.label,
-                  "tools/plot_tuning.py", args.out)
+    figure_finish(figure, [axis], f"Ring tuning curves, {CORNERS[args.corner]} corner (schematic)", args.label,
+                  "tools/plot_tuning.py", out)
 
 
 if __name__ == "__main__":

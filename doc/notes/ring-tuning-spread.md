@@ -28,3 +28,8 @@ The least tuning is now 41.5% (ss, 125 C), and ff at -40 C tunes by 73 to 80%. M
 remaining spread comes from the threshold of the vctrl device, which falls with temperature. The
 price is a Kvco of about 5.5 GHz/V at 3.25 GHz at tt (4.4 to 5.5 GHz/V over the nine cases), above
 the 3 GHz/V that the loop budget assumed.
+
+The inverters have since gone to minimum length with 100 and 80 fins (see the note Ring inverters
+at twice minimum length), and the band2 current leg is gone. With the capacitor bank the least
+tuning is 46.0% (ss, 125 C) and the most 88.3% (ff, -40 C), over the nine signoff runs of the ring
+bench.

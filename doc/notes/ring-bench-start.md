@@ -1,0 +1,37 @@
+# Ring bench start-up and time step
+
+## What failed
+
+- With the divider cells and the half-rate divider on the tap, the operating point did not
+  converge (gmin and source stepping failed, then the transient operating point stopped on the
+  bias node vbn).
+- Started from `uic` with only the bias nodes given, vbp began at 1.07 V and the ring's period was
+  still drifting by 0.6% a cycle after 3 ns.
+- Started with one ring node low and the others at zero, the ring launched several edges at once.
+  Band 2 showed periods of 230, 436 and 312 ps before it settled at 641 ps, so skipping two edges
+  still left a short period in the average and put band 2 only 2.6% above band 3.
+- At ff, runs with a 3 ps step stopped now and then with 'Timestep too small' on vbn, with trap
+  and with gear alike, at the same time point when repeated. 4 ps stopped early in every case.
+
+## Cause
+
+- The dynamic nodes of the TSPC cells have no DC path in one clock phase, so the operating point
+  has no unique solution (the divider bench met the same).
+- Under `uic` a node without an initial value starts at zero, the supply included. Its step to
+  vdd couples through every gate and bias capacitor, so the bias and V-to-I nodes start far from
+  their operating point and settle slowly.
+- With all three ring nodes low, every stage starts to pull up at once.
+- The step failures repeat at one time point for any step size, which points at the device
+  models rather than at step control.
+
+## Fix
+
+- The bench first finds the operating point of the bias and V-to-I alone at each control voltage
+  and starts the ring run from `uic` with those values.
+- Every source node gets its own value in `.ic`, so nothing steps at time zero.
+- The ring starts with n1 and n3 low and n2 high, one edge in flight. Its first period is then
+  within 0.2% of the settled one, so one edge is skipped and two whole cycles are measured, and a
+  run whose periods differ by more than 1% fails. At 6 GHz the periods of a settled run still
+  differ by up to 0.6% with a 3 ps step.
+- The bench runs gear with a 3 ps step, which gave the periods of trap at 2 ps within 0.1%. A run
+  that stops on the step is run once more at 2 ps, and the bench prints how many were.

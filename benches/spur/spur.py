@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "cp"))
+sys.path.insert(0, str(ROOT / "benches" / "ring"))
+
+import currents  # noqa: E402
+import pumpsim  # noqa: E402
+import tuning  # noqa: E402
+from revel import measure as clock  # noqa: E402
+from revel import model  # noqa: E402
+
+REFERENCE_HZ = 250e6
+N_RATIO = 13
+FIRST_EDGE_S = 0.3e-9
+SETTLE_EDGES = 1
+PROBE_DELAY_S = 25e-12
+MAX_STEP_S = 5e-12
+R1_OHM = 8e3
+C1_F = 11e-12
+C2_F = 0.35e-12
+SEARCH_START_BAND = 6
+KVCO_SPAN_V = 0.04
+MISMATCH_CELLS = ("pfd", "cp", "vctrl_preset")
+
+
+class SpurError(RuntimeError):
+    """A spur run that can't give its figure."""
+
+
+# RING GAIN
+
+def ring_gain(header, netlist, folder, vdd, target_hz=N_RATIO * REFERENCE_HZ):
+    """Band, lock control voltage and Kvco (Hz/V) where the ring reaches target_hz.
+
+    A band is run KVCO_SPAN_V either side of the middle of the control window, starting at
+    band 6. Where the line through the two points reaches the target outside the window, the
+    next band towards it is run. A band that reaches it in the outer quarters of the window
+    gives way to its neighbour when that one reaches it nearer the middle. Where the chosen
+    band reaches it more than KVCO_SPAN_V from the middle, it is run again about that voltage,
+    and Kvco is the slope of the last pair.
+    """
+    # One ngspice process at a time, so that the bench keeps to a single worker.
+    tuning.JOBS = 1
+    low, high = tuning.window(vdd)
+    middle = (low + high) / 2
+    cost = dict.fromkeys(pumpsim.COST_KEYS, 0)
+
+    def line(band, centre):
+        points = [round(centre - KVCO_SPAN_V, 4), round(centre + KVCO_SPAN_V, 4)]
+        result = tuning.measure(header, netlist, folder / f"band{band}", bands=[band], vctrl=points)
+        pumpsim.add_cost(cost, result)
+        f_low, f_high = result["freq_hz"][band]
+        kvco = (f_high - f_low) / (points[1] - points[0])
+        if kvco <= 0:
+            raise SpurError(f"band {band} does not rise with vctrl")
+        return kvco, points[0] + (target_hz - f_low) / kvco
+
+    band, tried = SEARCH_START_BAND, set()
+    while True:
+        tried.add(band)
+        kvco, lock = line(band, middle)
+        step = -1 if lock < low else 1 if lock > high else 0
+        if step == 0:
+            break
+        if band + step not in model.BANDS or band + step in tried:
+            raise SpurError(f"no band reaches {target_hz / 1e9:.3g} GHz inside the control window")
+        band += step
+
+    # Like the band search, prefer the neighbour that holds the target nearer the middle.
+    if abs(lock - middle) > (high - low) / 4:
+        other = band - 1 if lock < middle else band + 1
+        if other in model.BANDS and other not in tried:
+            other_kvco, other_lock = line(other, middle)
+            if low <= other_lock <= high and abs(other_lock - middle) < abs(lock - middle):
+                band, kvco, lock = other, other_kvco, other_lock
+    if abs(lock - middle) > KVCO_SPAN_V:
+        kvco, lock = line(band, min(max(lock, low + KVCO_SPAN_V), high - KVCO_SPAN_V))
+    return {"band": band, "vctrl": lock, "kvco_hz_per_v": kvco, **cost}
+
+
+# LOCKED DETECTOR, PUMP AND FILTER
+
+def with_mismatch(netlist_text, seed, sigma, cells=MISMATCH_CELLS):
+    """The netlist with a delvtrand drawn for every transistor of the named subcircuits."""
+    generator = np.random.default_rng(seed)
+    out, inside = [], None
+    for line in netlist_text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = words[1] if len(words) > 1 and words[1] in cells else None
+        elif head == ".ends":
+            inside = None
+        elif inside and re.match(r"(?i)^n\S*\s", line):
+            line += f" delvtrand={generator.normal(0.0, sigma):.6g}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def deck(header, netlist, vdd, code, vctrl, offset_s):
+    period = 1 / REFERENCE_HZ
+    stop = FIRST_EDGE_S + (SETTLE_EDGES + 0.77) * period
+    code_bits = ["hi" if bit else "lo" for bit in currents.bits(code)]
+    return "\n".join([
+        f"* detector, pump and filter in lock, feedback {offset_s * 1e12:.3f} ps late",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* SUPPLY, BIAS AND TIES",
+        "vsupply VDD 0 {vdd}",
+        "vground VSS 0 0",
+        "xbias vbn vbp VDD VSS bias",
+        "xtiehi VSS VDD hi TIEHIx1_ASAP7_75t_R",
+        "xtielo VSS VDD lo TIELOx1_ASAP7_75t_R",
+        "",
+        "* REFERENCE AND FEEDBACK THROUGH KIT INVERTERS",
+        f"vref refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE_S:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
+        f"vfb fbsrc 0 pulse(0 {{vdd}} {FIRST_EDGE_S + offset_s:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
+        "xrefa VSS VDD refsrc refb INVx2_ASAP7_75t_R",
+        "xrefb VSS VDD refb ref INVx2_ASAP7_75t_R",
+        "xfba VSS VDD fbsrc fbb INVx2_ASAP7_75t_R",
+        "xfbb VSS VDD fbb fb INVx2_ASAP7_75t_R",
+        "",
+        "* DETECTOR, PUMP, FILTER, PRESET DRIVER OFF, V-TO-I INPUT",
+        "xpfd ref fb up upb dn dnb VDD VSS pfd",
+        "xcp up upb dn dnb " + " ".join(code_bits) + " hi vbn vbp vctrl VDD VSS cp",
+        "xfilter vctrl vc1 VSS loop_filter",
+        "xpreset lo lo vctrl vc1 VDD VSS vctrl_preset",
+        "xvi vctrl vbn vpr vnr VDD VSS vi",
+        *(f"cw_{net} {net} 0 {{cwire}}" for net in ("ref", "fb", "up", "upb", "dn", "dnb", "vctrl", "vc1",
+                                                       "vbn", "vbp", "vpr", "vnr")),
+        ".option rshunt=1e12",
+        f".ic v(vctrl)={vctrl:.6g} v(vc1)={vctrl:.6g}",
+        ".option method=trap",
+        ".save v(vctrl) v(vc1) v(ref)",
+        ".control",
+        f"tran 1p {stop:.6g} 0 {MAX_STEP_S:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata lock.dat v(vctrl) v(vc1) v(ref)",
+        "rusage all",
+        "echo run completed",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def cycle(table, vdd, cfactor):
+    """Net charge (C) and vctrl ripple fundamental (complex, V) over the last whole cycle.
+
+    The cycle runs from a quarter period before the last reference edge to a quarter period
+    before the next one, which the run never reaches, so it holds exactly one edge.
+    """
+    time = table["time"]
+    edges = clock.crossings(time, table["v(ref)"], vdd / 2, "rise")
+    if edges.size < SETTLE_EDGES + 1:
+        raise clock.MeasureError(f"{edges.size} reference edges, fewer than {SETTLE_EDGES + 1}")
+    period = 1 / REFERENCE_HZ
+    start = edges[-1] - period / 4
+    stop = start + period
+    if time[-1] < stop:
+        raise clock.MeasureError("the run ended inside the last cycle")
+    ends = np.array([start, stop])
+    charge = cfactor * (C1_F * np.diff(np.interp(ends, time, table["v(vc1)"]))[0]
+                        + C2_F * np.diff(np.interp(ends, time, table["v(vctrl)"]))[0])
+    return charge, fundamental(time, table["v(vctrl)"], start, stop)
+
+
+def fundamental(time, value, start, stop, points=800):
+    """Phasor (V) of the reference-frequency part of a trace over one period, drift removed."""
+    grid = np.linspace(start, stop, points, endpoint=False)
+    sampled = np.interp(grid, time, value)
+    drift = (np.interp(stop, time, value) - sampled[0]) / (stop - start)
+    ripple = sampled - drift * (grid - start)
+    return complex(2 * np.mean(ripple * np.exp(-2j * np.pi * REFERENCE_HZ * grid)))
+
+
+def spur_dbc(amplitude_v, kvco_hz_per_v):
+    """Reference sideband of a ring swept by a sinusoidal vctrl (narrow-band FM)."""
+    beta = kvco_hz_per_v * amplitude_v / REFERENCE_HZ
+    return float(20 * np.log10(beta / 2))
+
+
+def lock_offset(first, second):
+    """Feedback delay (s) at zero net charge, by the line through two (delay, charge) runs."""
+    (delay_a, charge_a), (delay_b, charge_b) = first, second
+    if charge_a == charge_b:
+        raise SpurError("two runs gave the same net charge, so the delay at lock is undefined")
+    return delay_a - charge_a * (delay_b - delay_a) / (charge_b - charge_a)
+
+
+def locked(header, netlist_text, folder, conditions, code, vctrl):
+    """Static phase offset and vctrl ripple of the loop held where its net charge is zero.
+
+    The first run puts both inputs in phase, the second delays the feedback by PROBE_DELAY_S
+    against the sign of the first run's charge. The charge and the ripple phasor both move
+    linearly with the delay, so the offset and the ripple at lock come from the line through
+    the two runs. A span of 25 ps keeps the offset clear of the few attocoulombs of numerical
+    noise in each run's charge, which smaller spans showed.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text(netlist_text)
+    cost = dict.fromkeys(pumpsim.COST_KEYS, 0)
+    runs = []
+    delay = 0.0
+    for index in range(2):
+        run_folder = folder / f"run{index}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        (run_folder / "lock.dat").unlink(missing_ok=True)
+        _, part = pumpsim.run(deck(pathlib.Path(header).resolve(), netlist.resolve(), conditions["vdd"], code,
+                                   vctrl, delay), run_folder, "lock")
+        pumpsim.add_cost(cost, part)
+        table = pumpsim.read_table(run_folder / "lock.dat", ["v(vctrl)", "v(vc1)", "v(ref)"])
+        charge, phasor = cycle(table, conditions["vdd"], conditions["cfactor"])
+        runs.append((delay, charge, phasor))
+        delay = -PROBE_DELAY_S if charge > 0 else PROBE_DELAY_S
+    offset = lock_offset(runs[0][:2], runs[1][:2])
+    share = (offset - runs[0][0]) / (runs[1][0] - runs[0][0])
+    phasor = runs[0][2] + share * (runs[1][2] - runs[0][2])
+    return {"static_phase_offset_s": offset, "ripple_v": abs(phasor), "charge_in_phase_c": runs[0][1],
+            "charge_probe_c": runs[1][1], **cost}
+
+
+# BENCH
+
+def environment():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and folder):
+        raise SystemExit("spur: run through signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR unset)")
+    return pathlib.Path(header), pathlib.Path(netlist), pathlib.Path(folder)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds; 0 runs the nominal circuit")
+    args = parser.parse_args(argv)
+    header, netlist, folder = environment()
+    conditions = pumpsim.corner(header)
+    netlist_text = netlist.read_text()
+
+    gain = ring_gain(header, netlist, folder / "ring", conditions["vdd"])
+    code = model.cp_code(N_RATIO, gain["band"])
+    total = pumpsim.add_cost(dict.fromkeys(pumpsim.COST_KEYS, 0), gain)
+
+    pump = currents.measure(header, netlist, folder / "pump", codes=sorted({code, 15}), points=3)
+    pumpsim.add_cost(total, pump)
+    unit = (pump["up_a"][15][1] + pump["down_a"][15][1]) / 30
+    icp = (pump["up_a"][code][1] + pump["down_a"][code][1]) / 2
+
+    print(f"band = {gain['band']}")
+    print(f"cp_code = {code}")
+    print(f"kvco_ghz_per_v = {gain['kvco_hz_per_v'] / 1e9:.6g}")
+    print(f"vctrl_lock_v = {gain['vctrl']:.6g}")
+    print(f"unit_step_ua = {unit * 1e6:.6g}")
+    print(f"icp_ua = {icp * 1e6:.6g}")
+    print(f"icp_r1_mv = {icp * R1_OHM * conditions['rfactor'] * 1e3:.6g}")
+    print(f"unit_icp_r1_mv = {unit * R1_OHM * conditions['rfactor'] * 1e3:.6g}")
+
+    seeds = list(range(1, args.seeds + 1)) or [None]
+    spurs, offsets = [], []
+    for seed in seeds:
+        text = netlist_text if seed is None else with_mismatch(netlist_text, seed, pumpsim.parameter(
+            header.read_text(), "vtsigma"))
+        name = "nominal" if seed is None else f"seed{seed}"
+        result = locked(header, text, folder / name, conditions, code, gain["vctrl"])
+        pumpsim.add_cost(total, result)
+        spur = spur_dbc(result["ripple_v"], gain["kvco_hz_per_v"])
+        spurs.append(spur)
+        offsets.append(result["static_phase_offset_s"])
+        if seed is not None:
+            print(f"# seed {seed}: spur {spur:.2f} dBc, static phase offset "
+                  f"{result['static_phase_offset_s'] * 1e12:.2f} ps, ripple {result['ripple_v'] * 1e6:.2f} uV")
+        else:
+            print(f"ripple_uv = {result['ripple_v'] * 1e6:.6g}")
+            print(f"charge_in_phase_fc = {result['charge_in_phase_c'] * 1e15:.6g}")
+            print(f"charge_probe_fc = {result['charge_probe_c'] * 1e15:.6g}")
+
+    worst_offset = max(offsets, key=abs)
+    print(f"ref_spur_dbc = {max(spurs):.6g}")
+    print(f"static_phase_offset_ps = {worst_offset * 1e12:.6g}")
+    for key in pumpsim.COST_KEYS:
+        print(f"{key} = {total[key]:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,98 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+from revel import measure as clock
+
+SPEC = importlib.util.spec_from_file_location("spur_bench", pathlib.Path(__file__).with_name("spur.py"))
+spur = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(spur)
+
+PERIOD = 1 / spur.REFERENCE_HZ
+
+
+def locked_table(amplitude, drift_v_per_s=0.0, vc1_step=0.0):
+    time = np.linspace(0, spur.FIRST_EDGE_S + 1.9 * PERIOD, 20000)
+    reference = np.where(((time - spur.FIRST_EDGE_S) % PERIOD) < PERIOD / 2, 0.7, 0.0)
+    reference[time < spur.FIRST_EDGE_S] = 0.0
+    vctrl = 0.35 + drift_v_per_s * time + amplitude * np.sin(2 * np.pi * spur.REFERENCE_HZ * time)
+    vc1 = 0.35 + vc1_step * time / time[-1]
+    return {"time": time, "v(vctrl)": vctrl, "v(vc1)": vc1, "v(ref)": reference}
+
+
+def test_fundamental_of_known_ripple_with_drift():
+    time = np.linspace(0, 2 * PERIOD, 4001)
+    value = 0.3 + 1e3 * time + 2e-4 * np.cos(2 * np.pi * spur.REFERENCE_HZ * time)
+    assert abs(spur.fundamental(time, value, 0, PERIOD)) == pytest.approx(2e-4, rel=0.01)
+
+
+def test_spur_of_known_modulation():
+    # 100 uV at 6 GHz/V sweeps 600 kHz, beta 2.4e-3, sideband -58.4 dBc
+    assert spur.spur_dbc(100e-6, 6e9) == pytest.approx(20 * np.log10(2.4e-3 / 2), abs=0.01)
+    assert spur.spur_dbc(200e-6, 6e9) - spur.spur_dbc(100e-6, 6e9) == pytest.approx(6.02, abs=0.01)
+
+
+def test_lock_offset_in_both_orders():
+    assert spur.lock_offset((0.0, 1e-16), (-25e-12, -1.5e-16)) == pytest.approx(-10e-12)
+    assert spur.lock_offset((0.0, -1e-16), (25e-12, 1.5e-16)) == pytest.approx(10e-12)
+    with pytest.raises(spur.SpurError):
+        spur.lock_offset((0.0, 1e-16), (25e-12, 1e-16))
+
+
+def test_cycle_charge_sign_and_ripple():
+    charge, phasor = spur.cycle(locked_table(1e-4, vc1_step=1e-3), 0.7, 1.0)
+    assert charge > 0
+    assert abs(phasor) == pytest.approx(1e-4, rel=0.02)
+    charge, _ = spur.cycle(locked_table(1e-4, vc1_step=-1e-3), 0.7, 1.0)
+    assert charge < 0
+
+
+def test_cycle_needs_a_settling_edge():
+    table = locked_table(1e-4)
+    keep = table["time"] < spur.FIRST_EDGE_S + 0.9 * PERIOD
+    with pytest.raises(clock.MeasureError):
+        spur.cycle({key: value[keep] for key, value in table.items()}, 0.7, 1.0)
+
+
+def test_mismatch_reaches_only_the_named_cells():
+    text = ".subckt cp a b\nN1 a b VSS VSS nmos_lvt l=20n nfin=1\nR1 a b 1k\n.ends\n" \
+           ".subckt ring a b\nN2 a b VSS VSS nmos_lvt l=20n nfin=1\n.ends\n"
+    first = spur.with_mismatch(text, 1, 0.015)
+    assert first.count("delvtrand=") == 1
+    assert "N1 a b VSS VSS nmos_lvt l=20n nfin=1 delvtrand=" in first
+    assert spur.with_mismatch(text, 1, 0.015) == first
+    assert spur.with_mismatch(text, 2, 0.015) != first
+
+
+def fake_ring(monkeypatch, start_hz, ratio=1.15, slope=2.0):
+    """Bands as straight lines, f = start * ratio**band * (1 + slope * (v - 0.2))."""
+    def measure(header, netlist, folder, bands, vctrl):
+        band = bands[0]
+        return {"freq_hz": {band: [start_hz * ratio ** band * (1 + slope * (v - 0.2)) for v in vctrl]},
+                "cpu_s": 1.0, "accepted_points": 10, "newton_iterations": 20}
+    monkeypatch.setattr(spur.tuning, "measure", measure)
+
+
+def test_ring_gain_finds_the_band_and_its_slope(monkeypatch, tmp_path):
+    fake_ring(monkeypatch, 3.25e9 / 1.15 ** 6 / (1 + 2.0 * 0.12))
+    gain = spur.ring_gain("h", "n", tmp_path, 0.7)
+    assert gain["band"] == 6
+    assert gain["vctrl"] == pytest.approx(0.32, abs=1e-6)
+    assert gain["kvco_hz_per_v"] == pytest.approx(3.25e9 / (1 + 2.0 * 0.12) * 2.0, rel=1e-6)
+    assert gain["cpu_s"] == pytest.approx(1.0)
+
+
+def test_ring_gain_moves_down_and_prefers_the_middle(monkeypatch, tmp_path):
+    # Band 4 reaches the target near the window's foot, band 3 nearer its middle.
+    fake_ring(monkeypatch, 3.25e9 / 1.15 ** 4 / (1 + 2.0 * 0.03))
+    gain = spur.ring_gain("h", "n", tmp_path, 0.7)
+    assert gain["band"] == 3
+    assert 0.25 < gain["vctrl"] < 0.45
+
+
+def test_ring_gain_fails_when_no_band_reaches(monkeypatch, tmp_path):
+    fake_ring(monkeypatch, 1e9, ratio=1.01)
+    with pytest.raises(spur.SpurError):
+        spur.ring_gain("h", "n", tmp_path, 0.7)

@@ -10,3 +10,5 @@ Both output devices are l=60n FinFETs whose current rises by about 10 % as their
 A quarter-size replica of the up source, the closed switches and the down sink sits beside the pump. An nmos_slvt differential pair compares the replica node with vctrl and drives the gate of the up source and its replica (vpa), so the up current equals the down current at whatever voltage vctrl has. The slvt input pair and the slvt up source keep the amplifier inside its common-mode and output range from 0.2 V to vdd - 0.2 V. A 0.5 pF capacitor from vpa to VDD sets the dominant pole of this loop.
 
 After the fix, benches/cp/cp_dc_tb.sp gives at most 0.2 % between up and down at tt and ff for every code, and 1.4 % at ss (code 15, vctrl 0.465 V).
+
+The replica has since grown to full size and every current device is a row of unit instances, as the note on matching under device mismatch describes. With that pump, benches/cp/currents.py gives at most 0.66% between up and down for codes 1 to 15 at tt, ss and ff.

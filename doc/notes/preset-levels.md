@@ -12,3 +12,12 @@ All three levels now pass through transmission gates (nmos_rvt and pmos_rvt, nfi
 From 0 V the filter reaches the high level within 5 mV in 24 ns at tt and 37 ns at ss (125 C, 0.665 V), the largest possible step. From 0 V to mid-rail it takes 16 ns at tt and 23 ns at ss. The ladder draws 0.72 mA at tt while a level is selected.
 
 In code 00 the pass gates leak about 1.6 nA from the filter at tt and 49 nA at ss and 125 C, where vc1 drifts by 3.7 mV/us.
+
+## Preset levels for the model
+`benches/cp/preset.py` drives the three codes through kit inverters into the driver and the filter, 40 ns each, high level first from 0 V. At ff the step from the low to the middle level stopped with a time step too small, at the input inverter's output or vbn, until every node got a 1 TOhm shunt (`.option rshunt=1e12`), and with the disabled pump in the run only a 20 ps largest step got through, at 40 CPU seconds. The pump is therefore left out of this run, since its off-state leak (under 11 nA) is nothing against the ladder's 0.7 mA. The run takes about 2 CPU seconds a corner.
+
+| Corner | Low | Middle | High |
+|---|---|---|---|
+| tt | 0.245 V | 0.343 V | 0.440 V |
+| ss | 0.228 V | 0.317 V | 0.405 V |
+| ff | 0.260 V | 0.364 V | 0.467 V |

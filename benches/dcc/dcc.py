@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Corrector bench: trim by the logic's own module, then input duty 35, 50 and 65% after a verr preset."""
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "dcc"))
+import corrector  # noqa: E402
+
+UNTRIMMED_NS = 64
+RUNNING = [(35.0, 92.0), (50.0, 64.0), (65.0, 64.0)]
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_F_OUT"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"dcc: run through signoff ({', '.join(missing)} unset)")
+    return {name: os.environ[name] for name in names}
+
+
+def main():
+    env = environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    f_out = float(env["SIGNOFF_F_OUT"])
+    plan = corrector.schedule(UNTRIMMED_NS, RUNNING)
+    waves, statistics = corrector.run(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], plan,
+                                      f_out, vdd)
+
+    trim, trials = corrector.trim_figures(waves, plan, vdd)
+    for trial in trials:
+        print(f"trial at {trial['time_ns']:.1f} ns: swap {trial['swap']}, code {trial['code']},"
+              f" cmp_out {trial['cmp_out']}")
+    phases = corrector.phase_figures(waves, plan, vdd)
+    for phase in plan.phases:
+        if phase.name in phases:
+            figures = phases[phase.name]
+            print(f"{phase.name}: input {figures['input_duty_pct']:.2f}%, clkout {figures['duty_pct']:.3f}%,"
+                  f" drift over the last window {figures['drift_pct']:+.3f}%, verr {figures['verr_v']:.3f} V")
+
+    release = corrector.preset_release(waves, trim["trim_done_ns"] * 1e-9, vdd)
+    running = [phase for phase in plan.phases if phase.name.startswith("run")]
+    after = [phases[phase.name]["duty_pct"] for phase in running]
+    untrimmed = phases["untrimmed"]["duty_pct"]
+    figures = {
+        "duty_min_pct": min(after),
+        "duty_max_pct": max(after),
+        "untrimmed_duty_pct": untrimmed,
+        "untrimmed_error_pct": abs(untrimmed - 50.0),
+        "worst_drift_pct": max(abs(phases[phase.name]["drift_pct"]) for phase in running),
+        **trim,
+        **statistics,
+    }
+    # The other figures are printed before the settling time, which fails the run when it can't be measured.
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    print(f"settle_ns = {corrector.settle_ns(waves, running[0], vdd, release):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (corrector.BenchError, corrector.measure.MeasureError, corrector.ngspice.SimulationError) as error:
+        raise SystemExit(f"dcc: {error}")

@@ -1,0 +1,67 @@
+import pathlib
+import re
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import corrector  # noqa: E402
+import dcc_mismatch  # noqa: E402
+
+NETLIST = """.subckt dcc_ota a b VDD VSS
+N1 a b VDD VDD pmos_lvt l=60n nfin=1
+R1 a VSS 10k
+N2 b a VSS VSS nmos_lvt l=60n nfin=1
+.ends
+.subckt bias vbn vbp VDD VSS
+N1 vbn vbn VSS VSS nmos_lvt l=60n nfin=4
+.ends
+"""
+
+
+def test_mismatch_goes_only_to_the_named_cells():
+    text, count = dcc_mismatch.with_mismatch(NETLIST, ["dcc_ota"], 0.015, 3)
+    assert count == 2
+    marked = [line for line in text.splitlines() if "delvtrand" in line]
+    assert [line.split()[0] for line in marked] == ["N1", "N2"]
+    assert "delvtrand" not in text.split(".subckt bias")[1]
+
+
+def test_mismatch_is_fixed_per_seed_and_differs_between_seeds():
+    first, _ = dcc_mismatch.with_mismatch(NETLIST, ["dcc_ota"], 0.015, 3)
+    again, _ = dcc_mismatch.with_mismatch(NETLIST, ["dcc_ota"], 0.015, 3)
+    other, _ = dcc_mismatch.with_mismatch(NETLIST, ["dcc_ota"], 0.015, 4)
+    assert first == again
+    assert first != other
+    values = [float(v) for v in re.findall(r"delvtrand=(\S+)", first)]
+    assert all(abs(value) < 0.1 for value in values)
+
+
+def test_mismatch_needs_a_transistor():
+    with pytest.raises(corrector.BenchError):
+        dcc_mismatch.with_mismatch(NETLIST, ["dcc_detector"], 0.015, 1)
+
+
+def test_clock_source_has_the_phase_duty():
+    plan = corrector.schedule(0, [(35.0, 20.0), (65.0, 20.0)], trim=False)
+    text = corrector.clock_source(plan, 2.0e9, 0.7)
+    body = text.split("pwl(", 1)[1].replace("+", " ").replace(")", " ")
+    values = [float(item[:-1]) if item.endswith("n") else float(item) for item in body.split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    rises = times[1:][(levels[1:] > 0.35) & (levels[:-1] < 0.35)]
+    falls = times[1:][(levels[1:] < 0.35) & (levels[:-1] > 0.35)]
+    early = [f - r for r, f in zip(rises, falls) if r < 25]
+    late = [f - r for r, f in zip(rises, falls) if r > 32]
+    assert np.mean(early) == pytest.approx(0.35 * 0.5, abs=0.001)
+    assert np.mean(late) == pytest.approx(0.65 * 0.5, abs=0.001)
+
+
+def test_schedule_places_the_trim_on_refclk_edges():
+    plan = corrector.schedule(40, [(35.0, 100.0), (65.0, 80.0)])
+    cycles = corrector.settle_cycles()
+    assert (plan.start_ns - 2.0) % corrector.REFCLK_NS == pytest.approx(0.0)
+    assert plan.done_ns - plan.start_ns == pytest.approx(8 * (cycles + 1) * corrector.REFCLK_NS)
+    names = [phase.name for phase in plan.phases]
+    assert names == ["untrimmed", "trim", "run0", "run1"]
+    assert [phase.preset for phase in plan.phases] == [True, False, True, False]

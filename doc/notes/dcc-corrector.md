@@ -1,54 +1,64 @@
 # Duty-cycle corrector
 
-The corrector follows the negative-feedback scheme of "Duty Cycle Correction Using Negative Feedback Loop: An analog solution" (section II): a ratioed duty-alter stage, two average-value detectors and an amplifier that drives the error voltage until the detector outputs agree. No reference voltage is used. spice/dcc.spice holds the cell `dcc`.
+The corrector follows the negative-feedback scheme of "Duty Cycle Correction Using Negative Feedback Loop: An analog solution" (Sections II.A to II.C): a ratioed duty-alter stage, two average-value detectors and an amplifier that drives the error voltage until the detector outputs agree. No reference voltage is used. spice/dcc.spice holds the cell `dcc`.
 
 ## Signal path
 - dcc_alter has two ratioed stages. Each has a clock-driven PMOS pull-up and a verr-driven NMOS pull-down (both l=60n), followed by an inverter. A higher verr lengthens the high time of the alter output.
 - dcc_mux is a pass-gate mux. It passes the alter output while cal=0 and the half-rate trim clock (div2 qb) while cal=1.
 - clk_buffer is three tapered inverters into the 40 fF load. clkout is inverted with respect to clkin. A small inverter at the load node gives clkout_n, which the detectors use only while swap=1.
 - dcc_detector holds both detectors. A cross-coupled NOR pair makes two gate signals that are never both high. Detector A steers its source current into its RC while the selected phase is high, detector B while it is low. swap=1 selects clkout_n instead of clkout.
-- dcc_ota is a two-stage amplifier with a Miller capacitor and zero-nulling resistor. The capacitor connects on the verr side through a switch that opens while cal=1. Equal 30 fF capacitors on the first-stage output and the mirror gate filter the trim-clock ripple and the comparator kickback.
+- dcc_ota is a two-stage amplifier with a Miller capacitor and zero-nulling resistor. The capacitor connects on the verr side through a switch that opens while cal=1.
 
-## Loop sense
 Detector B feeds the mirror side of the OTA. A clkout duty above 50% raises detector A, which raises verr and so lowers the clkout duty.
+
+## Matching
+Threshold mismatch is held down by averaging and degeneration, so that the untrimmed error stays well inside the trim range.
+
+| Part | Construction |
+|---|---|
+| Detector sources | 16 unit PMOS (l=60n, 1 fin) per detector, 30 kOhm to VDD under each group (about 0.13 V) |
+| Detector bias | A replica group (one 16-fin PMOS with the same resistor and a mid-code copy of the DAC load) carries one vbn unit current and sets the gate of both groups |
+| OTA input pair | 16 unit PMOS (l=60n, 1 fin) per side on a 4-fin tail from vbp |
+| OTA load | 16 unit NMOS (l=60n, 1 fin) per side, in weak inversion so the mirror level stays near 0.22 V |
+| OTA second stage | 32-fin NMOS, twice a load group, so there is no systematic offset against the 4-fin PMOS current source |
+
+The replica's own mismatch moves both detectors together and cancels. The detector resistors are 150 kOhm and the capacitors 33 fF, so the outputs sit near 0.33 V at 50% duty with a time constant near 5 ns.
+
+## Trim
+The trim DAC is a set of ideal resistors (5 MOhm for the LSB, halving up to bit 4) from trim[4:0] into the source node of detector A, with a fixed mid-code copy (code 16) on detector B. A higher code raises detector A's current and lowers the output duty. Because the DAC moves the source bias, its step follows the same degeneration as the threshold offsets it cancels.
+
+The logic's dcc_trim runs two 4-bit SAR passes on the half-rate clock, the second with swap=1, and loads the sum of the two pass codes. During trim:
+- the mux sends the trim clock to the buffer, the Miller capacitor is switched out, and stage1 integrates the detector difference;
+- after each strobe falls, a one-shot in the OTA shorts stage1 to the mirror gate for about 10 ns while the detectors settle to the new code, so each decision sees only the new residual;
+- the comparator decides on stage1 against the mirror gate (the OTA's own balanced level) at the rising edge of cmp_clk.
+
+cmp_out is 1 when stage1 is above the mirror gate, that is, when detector B reads above detector A. The code must then rise, which is the trim module's rule. TRIM_SETTLE_CYCLES is 5 (20 ns a step, 160 ns for both passes).
 
 ## Control
 
 | Signal | Effect |
 |---|---|
-| en=0 | OTA supply off, verr held at the preset level (0.42 V from an 80k/120k divider) |
+| en=0 | OTA supply off, verr held at the preset level (0.42 V from a 6k/9k divider) |
 | en=1 | Loop runs |
-| verr_preset=1 | OTA supply off, verr forced to the preset level |
+| verr_preset=1 | OTA supply off, verr forced to the preset level through a 16-fin pass gate |
 | cal=1 | Trim clock to the buffer, Miller capacitor switched out. en must be 1 for the OTA to run |
 | swap=1 | Detector phases exchanged |
-| trim[4:0] | Resistor DAC into the source of detector A. Each step raises detector A's current by about 1.5%. Code 16 matches detector B |
-| cmp_clk | Comparator strobe, on the rising edge |
-| cmp_out | 1 when the OTA first stage sits above its mirror gate, that is, when detector B reads above detector A. The trial bit is then kept (the code must rise) |
+| trim[4:0] | DAC into the source of detector A, mid-code 16 matches detector B |
+| cmp_clk | Comparator strobe on the rising edge; also starts the stage1 reset on its falling edge |
+| cmp_out | 1 asks for a higher trim code |
+| vbn | Sets the detector current through the replica |
+| vbp | Sets the OTA tail and second-stage currents |
 
-## Figures at tt
-Schematic figures, no mismatch, trim code 16, from `benches/dcc/dcc_bench.py --freq F --duty D --enable 10 --stop 200` (2 ps largest step), run on the cells as committed with the loop bench's first lock. Duty is taken at the vdd/2 crossings of clkout, the mean over the last 20 ns. The settle time runs from enable to the first cycle after which every cycle stays within 50 +- 1.5%.
+## Results
+Schematic figures from the dcc bench (benches/dcc/dcc.py through `signoff sim`, 4 ps largest step, no mismatch). The tt runs used the earlier phase order (35, 65 and 50% for 92, 72 and 40 ns) and the ss run the present one (35, 50 and 65% for 92, 64 and 64 ns). All three used the earlier 2.8 MOhm DAC LSB.
 
-| Frequency | Input duty | Duty with en=0 | Duty after | Settle | verr |
-|---|---|---|---|---|---|
-| 3.25 GHz | 34.9% | 66.9% | 50.07% | 107 ns | 0.513 V |
-| 3.25 GHz | 64.9% | 36.9% | 50.08% | 115 ns | 0.359 V |
-| 2.0 GHz | 35.0% | 66.2% | 50.03% | 102 ns | 0.530 V |
-| 2.0 GHz | 65.0% | 36.2% | 50.08% | 122 ns | 0.336 V |
+| Corner, f_out | Pass codes | Final | Trim clock duty, pass 1 / 2 | After trim, 35% / 50% / 65% input | Settle | CPU s |
+|---|---|---|---|---|---|---|
+| tt, 2.0 GHz | 7 + 8 | 15 | 50.08 / 50.08% | 50.94 / 52.66 / 43.90% | 4.8 ns | 1,223 |
+| tt, 3.25 GHz | 7 + 7 | 14 | 50.13 / 50.14% | 51.89 / 52.36 / 49.62% | not reached | 1,479 |
+| ss, 3.25 GHz | 7 + 8 | 15 | 50.19 / 50.21% | 51.19 / 48.85 / 49.09% | 8.5 ns | 1,365 |
 
-The whole cell, with its 40 fF load, the half-rate divider and the comparator, draws 0.12 to 0.14 mW at 3.25 GHz and 0.08 to 0.11 mW at 2.0 GHz.
+The tt duties at 50 and 65% come from phases that had not settled (drift of 2.9 to 7.6% over their last 15 ns), and the tt figures were read again from the same runs with a 2 ns guard before each phase end. The ff run at 3.25 GHz stopped 1.5 ns into the supply ramp with "Timestep too small" at vbp. ss and ff at 2.0 GHz were not run. The residual above 50% at 35% input is described in dcc-full-rate-offset.md.
 
-The trim path was run with en=1 and cal=1 at 3.25 GHz (trim clock 1.6 GHz, clkout duty 50.17%), 60 ns a code:
+A short run from a verr preset at mid-code and input duty 35% (benches/dcc/dcc_preset.py, tt, 3.25 GHz) gives 49.75% after 90 ns (320 CPU s). With tests/faults/dcc_detector_phase.patch applied to a copy it gives 42.20%.
 
-| swap | Code | Detector A - B | stage1 - mirror | cmp_out |
-|---|---|---|---|---|
-| 0 | 8 | -27.2 mV | +138 mV | 1 |
-| 0 | 16 | +2.7 mV | -157 mV | 0 |
-| 0 | 24 | +30.7 mV | -276 mV | 0 |
-| 1 | 8 | -27.9 mV | +139 mV | 1 |
-| 1 | 16 | -1.3 mV | +54 mV | 1 |
-| 1 | 24 | +29.9 mV | -275 mV | 0 |
-
-One DAC step moves the detector difference by 3.6 mV, which is 0.44% of duty, and the OTA first stage has a gain near 55, about 200 mV per step near balance. The mean of the two code-16 rows is 0.2 of a step, so a trim without mismatch should end within one code of 16.
-
-## Open items
-- vbn is not used inside the cell.

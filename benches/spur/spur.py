@@ -139,14 +139,17 @@ def deck(header, netlist, vdd, code, vctrl, offset_s):
         *(f"cw_{net} {net} 0 {{cwire}}" for net in ("ref", "fb", "up", "upb", "dn", "dnb", "vctrl", "vc1",
                                                        "vbn", "vbp", "vpr", "vnr")),
         ".option rshunt=1e12",
-        f".ic v(vctrl)={vctrl:.6g} v(vc1)={vctrl:.6g}",
+        "* Start the detector idle. Its latches hold either state with both inputs low, and an",
+        "* output left on by the operating point charges C2 before the first edge, so the R1 C2",
+        "* settling would read as ripple.",
+        f".ic v(vctrl)={vctrl:.6g} v(vc1)={vctrl:.6g} v(xpfd.upb_int)={vdd:.4g} v(xpfd.dnb_int)={vdd:.4g}",
         ".option method=trap",
-        ".save v(vctrl) v(vc1) v(ref)",
+        ".save v(vctrl) v(vc1) v(ref) v(up) v(dn)",
         ".control",
         f"tran 1p {stop:.6g} 0 {MAX_STEP_S:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata lock.dat v(vctrl) v(vc1) v(ref)",
+        "wrdata lock.dat v(vctrl) v(vc1) v(ref) v(up) v(dn)",
         "rusage all",
         "echo run completed",
         ".endc",
@@ -173,6 +176,13 @@ def cycle(table, vdd, cfactor):
     charge = cfactor * (C1_F * np.diff(np.interp(ends, time, table["v(vc1)"]))[0]
                         + C2_F * np.diff(np.interp(ends, time, table["v(vctrl)"]))[0])
     return charge, fundamental(time, table["v(vctrl)"], start, stop)
+
+
+def idle_start(table, vdd):
+    """Fail unless both detector outputs start low."""
+    for name in ("v(up)", "v(dn)"):
+        if table[name][0] >= vdd / 2:
+            raise SpurError(f"{name} starts at {table[name][0]:.3f} V, so the detector did not start idle")
 
 
 def fundamental(time, value, start, stop, points=800):
@@ -220,7 +230,8 @@ def locked(header, netlist_text, folder, conditions, code, vctrl):
         _, part = pumpsim.run(deck(pathlib.Path(header).resolve(), netlist.resolve(), conditions["vdd"], code,
                                    vctrl, delay), run_folder, "lock")
         pumpsim.add_cost(cost, part)
-        table = pumpsim.read_table(run_folder / "lock.dat", ["v(vctrl)", "v(vc1)", "v(ref)"])
+        table = pumpsim.read_table(run_folder / "lock.dat", ["v(vctrl)", "v(vc1)", "v(ref)", "v(up)", "v(dn)"])
+        idle_start(table, conditions["vdd"])
         charge, phasor = cycle(table, conditions["vdd"], conditions["cfactor"])
         runs.append((delay, charge, phasor))
         delay = -PROBE_DELAY_S if charge > 0 else PROBE_DELAY_S

@@ -96,3 +96,16 @@ def test_ring_gain_fails_when_no_band_reaches(monkeypatch, tmp_path):
     fake_ring(monkeypatch, 1e9, ratio=1.01)
     with pytest.raises(spur.SpurError):
         spur.ring_gain("h", "n", tmp_path, 0.7)
+
+
+def test_idle_start_passes_with_both_outputs_low():
+    time = np.array([0.0, 1e-12])
+    spur.idle_start({"time": time, "v(up)": np.array([0.001, 0.5]), "v(dn)": np.array([0.0, 0.0])}, 0.7)
+
+
+@pytest.mark.parametrize("name", ["v(up)", "v(dn)"])
+def test_idle_start_fails_with_either_output_on(name):
+    table = {"time": np.array([0.0, 1e-12]), "v(up)": np.zeros(2), "v(dn)": np.zeros(2)}
+    table[name][0] = 0.65
+    with pytest.raises(spur.SpurError):
+        spur.idle_start(table, 0.7)

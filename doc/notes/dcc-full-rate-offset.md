@@ -16,4 +16,5 @@ Two parts, of which only the first is confirmed.
 - The rest of the error grows with f_out (about +1.3% at 3.25 GHz and +0.4% at 2.0 GHz once the truncation is taken out), which points at charge or delay lost at each clock edge that the half-rate trim clock sees only half as often. The detector output capacitors are 33 fF, so the steering switches' charge injection and the drain charge that each switch takes from its RC weigh about 4.5 times more than with the first-cut 150 fF. No run has yet separated these.
 
 ## Fix
-Open. Loading c1 + c2 + 1 would remove the truncation, but rtl/dcc_trim.sv belongs to the logic, so the change is requested there. The rows duty_low and duty_high stay in signoff/pending with these figures.
+- The truncation is removed. The trim module now loads c1 + c2 + 1, the middle of the interval that the two passes leave, and its Icarus self-check and the logic bench expect that code (the logic bench now holds the trim to within one DAC code of the ideal balance). No dcc bench run has been made since this change, so the tt figures above still show the truncated codes.
+- The part that grows with f_out is open. The rows duty_low and duty_high stay in signoff/pending with these figures.

@@ -8,3 +8,5 @@ The reset loop (NOR, two inverters, the reset device of the flip-flop, the NAND 
 
 ## Fix
 The first inverter of the delay pair now uses l=80n at nfin=1. The pulse, measured at vdd/2 with a pump as load, is 32 ps at ff/-40 C, 42 ps at tt and 58 ps at ss/125 C.
+
+The static detector described in the note on PFD outputs held only while the input was high has no delay inverters. Its latch adds a gate to the reset loop, and the width is set by its clear path instead.

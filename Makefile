@@ -3,12 +3,14 @@
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 PYTHON ?= python3
 CONFIG := signoff/revel_duty.toml
+LONG := benches/long/revel_duty_long.toml
 N ?= 13
 CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist loop unit test signoff benches model noise logic wires datasheet clean
+.PHONY: all netlist loop benches model logic dcc dcc-mismatch settle crossings unit test signoff \
+	noise wires datasheet clean
 
 all: netlist
 
@@ -22,6 +24,31 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc tools/netlist.py
 loop: netlist
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)
 
+# BLOCK BENCHES AND MODEL
+# benches writes the parameters that the model reads; model adds the transistor phase step.
+benches: netlist
+	$(PYTHON) benches/model/model_bench.py --corner $(CORNER) --write build/params_$(CORNER).json
+
+model: netlist
+	$(PYTHON) benches/model/model_bench.py --corner $(CORNER) --loop
+
+# LOGIC
+logic:
+	signoff sim $(CONFIG) logic reset --out build/signoff-logic
+
+# LONG RUNS (outside CI)
+dcc: netlist
+	signoff sim $(LONG) dcc --corner $(CORNER) --out build/signoff-dcc
+
+dcc-mismatch: netlist
+	signoff sim $(LONG) dcc_mismatch --corner tt --out build/signoff-dcc-mismatch
+
+settle: netlist
+	signoff sim $(LONG) loop_settle --corner $(CORNER) --out build/signoff-settle
+
+crossings: netlist
+	$(PYTHON) benches/crossings/run.py -j 2
+
 # TESTS
 unit:
 	$(PYTHON) -m pytest -q tests benches
@@ -32,7 +59,7 @@ signoff: netlist
 test: netlist unit signoff
 
 # NOT BUILT YET
-benches model noise logic wires datasheet:
+noise wires datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

@@ -4,15 +4,21 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it and reported only faults they could show. The first ten findings
 were folded into the plan before any circuit was drawn. DR-11 to DR-13 come from a second
-reading of the plan and the specification, made without simulation, and were checked against
-the design as it stood when the first closed loop was built.
+reading of the plan and the specification, made without simulation. DR-14 to DR-19 come from
+the review of the first closed loop. The second table holds the faults that the design runs
+of the repaired blocks found on their own.
 
-Each row names the test or run that covers it. Where that test is not built yet the row says
-so, and the item is listed in ``signoff/pending``.
+Each row names the test or run that covers it. Figures are from the schematics. Where a test
+is not built, or a row is still missed, the row says so and the item is listed in
+``signoff/pending``. Runs named "long run" are make targets outside CI (``make dcc``,
+``make dcc-mismatch``, ``make settle``), because one run costs more than the CI budget allows.
+
+Findings of the plan reviews
+----------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 6 30 8 28 28
 
    * - Id
      - Failing case
@@ -27,8 +33,10 @@ so, and the item is listed in ``signoff/pending``.
      - The OTA settles at each trial code with its dominant capacitor switched out, and the
        comparator decides on its output against the OTA's balanced level (the gate of its
        mirror load).
-     - Not built yet: logic bench cases with comparator offsets of -5, 0 and +5 LSB, the dcc
-       bench at tt ending at mid-code ±1, and the mismatch run printing final and ideal codes.
+     - Logic bench cases with a comparator that breaks ties both ways and offsets of -5, 0
+       and +5 LSB, each ending within one DAC code of the ideal balance (42 cases, no
+       failure). The dcc bench (long run) at tt ended at codes 15 and 14 at 2.0 and 3.25 GHz,
+       before the trim result was centred (D-3). Mid-code ±1 is not yet shown on transistors.
    * - DR-2
      - The half-rate trim clock's own duty error (5 ps of rise/fall difference is 0.8% at
        3.25 GHz) was trimmed into the detectors.
@@ -36,66 +44,70 @@ so, and the item is listed in ``signoff/pending``.
      - The mux sits between the duty-alter stage and the buffer. Two SAR passes, the second
        with the detector gates swapped, and the mean code is loaded into a 5-bit DAC. The
        half-rate divider sits inside ``spice/dcc.spice``.
-     - Not built yet: the dcc bench printing clkout's duty during trim, and a test copy of the
-       divider with 5 ps of rise/fall difference.
+     - The dcc bench prints clkout's duty during trim (50.08 to 50.21% in both passes at tt).
+       The test copy of the divider with 5 ps of rise/fall difference is not built.
    * - DR-3
      - At 2% sigma untrimmed error, 16 codes of 0.6% reach only ±4.5%, so a 20-seed run
        fails with a 19 to 84% chance.
      - serious
-     - Degenerated detector sources, at least 16 repeated instances for the sources and the
-       OTA pair and load, an ideal-resistor DAC, and an LSB of 0.8% (range ±6%).
-     - Not built yet: the mismatch run and the model's trim Monte Carlo. The first-cut
-       corrector uses wide single devices, not repeated instances.
+     - Degenerated detector sources, 16 repeated instances for the sources and for the OTA
+       pair and loads, and an ideal-resistor DAC.
+     - Built. An operating-point estimate over 20 seeds (``benches/dcc/offset_estimate.py``)
+       gives 0.95% sigma untrimmed error, leaving out switch charge and gate skew. The
+       transient mismatch run (long run) and the model's trim Monte Carlo have not been run.
    * - DR-4
      - A trim made at -40 °C drifts by about 0.7% at 125 °C, because the untrimmed error
        follows mobility while a bias-ratioed DAC does not.
      - serious
      - The DAC shifts the detector source bias, and a re-trim can be requested through the
        registers.
-     - Not built yet: the drift make target.
+     - The re-trim register is in the logic. The drift make target is not built.
    * - DR-5
      - Counting fbclk over 32 reference cycles resolves only 3.1%, coarser than the band
        overlap, so the search kept a band that cannot hold the target.
      - serious
      - Count count_clk (the ring divided by two) against 16N, with end checks 3% inside the
        window and a counter that can't wrap at the fast corner.
-     - Not built yet: logic bench cases between bands 6 and 7, at a low band boundary at
-       N = 8, and with a short top band.
+     - Logic bench cases with targets in the gap between bands, band 0 starting at 1.97 GHz
+       at N = 8 (locks) and a top band 1.5% short (fail asserted).
    * - DR-6
      - One count of tolerance in each window held lock on a loop railed 1.5% slow, and a loss
        of lock retried only the old band.
      - serious
      - A running fbclk minus refclk difference, never cleared while locked. A loss of lock or a
        write to N or the band restarts the band search.
-     - Not built yet: logic bench cases for a short top band, a band shifted after lock and N
-       rewritten while ready.
+     - Logic bench cases: a short top band fails at the time-out, a band shifted 2% after
+       lock drops lock after 111 cycles and relocks, and N written from 8 to 13 while ready
+       relocks at 3.25 GHz. See also D-2.
    * - DR-7
      - At ss the RC products are ×1.44, so with the C2 pole at five times the bandwidth the
        margin is 46.9° at 16 MHz.
      - serious
-     - The C2 pole sits at 6.5 times the typical bandwidth (C2 near 0.35 pF), and the loop gain
-       is held within ×0.6 to ×1.6 of typical at every corner.
-     - Not built yet: the model bench at ss and the pump bench printing Icp·R1 per corner.
+     - The C2 pole sits at 6.5 times the typical bandwidth (C2 0.35 pF), and the loop gain is
+       held within ×0.6 to ×1.6 of typical at every corner.
+     - The model bench at every N and band: least margin 68.4° (tt), 68.7° (ss) and 65.8° (ff).
+       The spur bench prints Icp·R1 at each corner (×0.977 at ss and ×1.059 at ff of tt). At
+       the passives-against-transistors crossings the model gives 63.0° and 67.7°.
    * - DR-8
      - A 1.6 to 4.4 GHz typical range puts band 0 above 2.0 GHz at ff, and binary capacitor
        steps stop bands 6 and 7 overlapping at ss.
      - serious
      - The band code is decoded to near-equal frequency ratios, each band tunes at least 35%,
        and the range is sized at all nine process and temperature cases.
-     - Not built yet: the ring bench rows range_low, range_high and band_overlap. The ring's
-       own design runs are listed in its notes.
+     - range_low, range_high and band_overlap at -40, 25 and 125 °C at every corner: band 0
+       reaches 1.853 GHz or lower, band 7 3.529 GHz or higher, and adjacent bands overlap by
+       26% or more. The fast, hot, low-supply crossing gives 1.848 to 6.069 GHz.
    * - DR-9
      - Summed over the benches, CI needed 59 to 118 minutes on eight cores.
      - serious
-     - One whole-loop run at tt, the first 150 ns at ss and ff, one enable transient in the
-       dcc bench, 60 ns SAR steps and ten mismatch seeds in CI.
-     - The loop bench prints accepted time points, Newton iterations and CPU seconds, and CI
-       prints them. The dcc and mismatch rows of that table are not built yet.
+     - Superseded by DR-19.
+     - The cost table that CI prints for every run.
    * - DR-10
      - Four address bits and 8-bit data cannot reach the 48-entry cp_code table.
      - minor
      - The table is reached through an index register and a data register.
-     - Not built yet: the cocotb read-back of all 48 entries and the reset test.
+     - The logic bench writes and reads back all 48 entries, and the reset test checks the
+       reset values against ``rtl/cp_table_pkg.sv``.
    * - DR-11
      - With band 4 ending at 3.075 GHz and band 5 starting at 2.925 GHz (5% overlap, row
        met), N = 12 is 2.5% inside each, short of the 3% end check. The search bounces
@@ -105,22 +117,127 @@ so, and the item is listed in ``signoff/pending``.
      - Each neighbour is checked at most once and the band with the larger end margin is
        kept. Fail is asserted only when no band's window holds the target, and the search
        has its own time-out.
-     - Not built yet: logic bench cases for both targets, which must lock.
+     - Logic bench cases for both targets, which lock.
    * - DR-12
-     - A four-step SAR always finishes, so a pass that saturates (5% detector imbalance with
-       3% trim-clock duty error, or 8% imbalance) reports ready with 1 to 2% of error left.
+     - A four-step SAR always finishes, so a pass that saturates reports ready with 1 to 2%
+       of error left.
      - serious
-     - Fail is asserted when either pass ends at code 0 or 15, and the DAC range covers the
-       imbalance plus the trim clock's duty error, with a bit added if needed to keep the LSB.
-     - Not built yet: the logic and the dcc bench.
+     - Fail is asserted only when a pass's extra compare at the DAC's end code still asks to
+       go beyond it (DR-18), and the DAC range covers the imbalance plus the trim clock's
+       duty error.
+     - The logic bench's saturating-trim case asserts fail. The DAC step is 0.55, 0.39 and
+       0.72% a code at tt, ss and ff (operating points), so a pass reaches ±5.9% or more
+       against 3.65% needed. No transient run has confirmed the range yet.
    * - DR-13
      - The band search counts at three control voltages, but a single preset bit gives one
        level, so both end counts return the mid-window frequency and the search never
        succeeds on the real core.
      - serious
      - A two-bit preset (off, low, middle, high) drives both vctrl and the C1 node through the
-       ``vctrl_preset`` cell, so that the 11 pF settles within the 40 ns count delay.
-     - ``benches/cp/preset_tb.sp`` with the real filter (design runs): 0.245, 0.343 and
-       0.441 V at tt, each within 5 mV of its level 16 to 24 ns after a step from 0 V or from
-       another level, 37 ns at ss and 125 °C. Not built yet: the model taking these levels,
-       listed in ``signoff/pending``.
+       ``vctrl_preset`` cell.
+     - The model bench reads the three levels from ``benches/cp/preset.py`` at each corner
+       (0.245, 0.343 and 0.440 V at tt). The logic waits 48 ns, because at the slow, cold
+       crossing the driver takes 43.3 ns to settle within 5 mV.
+   * - DR-14
+     - band2 switched a second starve leg, so the ring current changed by 80% between bands
+       3 and 4 and that step moved from 1.04 to 1.38 over the corners.
+     - serious
+     - Every band step is a switched capacitor with the same ring current in every band. The
+       code is decoded by series switches on cross-term capacitors, so band k carries the
+       band-7 load times about 1.15 to the power 7 - k.
+     - The ring bench at every corner and temperature prints each step (band 3 to 4 now
+       1.124 to 1.202) and the overlap rows.
+   * - DR-15
+     - Up and down currents at code 7 differed by 67% sigma with 15 mV per device.
+     - serious
+     - Legs, mirrors, replica and amplifier pairs are rows of repeated unit devices, with a
+       full-size replica.
+     - spur_mismatch at tt over ten seeds: worst -75.2 dBc, worst static phase offset
+       21.8 ps. A 30-seed design run gives 16.3% sigma up/down difference at code 7. The
+       pump current itself still spreads 19% sigma under mismatch, which no row checks.
+   * - DR-16
+     - A 5 µA pump step left codes 3 and 4 for a 9 MHz loop, 33% apart.
+     - serious
+     - The pump makes its own reference of VDD/(16·Rset), with Rset scaled like R1, and a
+       1.47 µA step at tt. The generated table holds codes 8 to 15.
+     - ``tests/test_model.py`` checks the committed table, and the model bench gives 8.64 to
+       9.35 MHz at tt, 6.75 to 8.65 MHz at ss and 10.30 to 13.33 MHz at ff.
+   * - DR-17
+     - The spur script used a fixed gain of 3 GHz/V and left the filter unloaded, so the
+       preset driver's leakage went unseen.
+     - minor
+     - The spur bench measures the ring's gain at its own corner, switches the preset driver
+       off on the filter and loads it with the V-to-I input.
+     - reference_spur at every corner: -82.0, -55.6 and -82.8 dBc at tt, ss and ff, with the
+       static phase offset printed (7.2, 21.2 and 6.3 ps).
+   * - DR-18
+     - A trim pass that fails on its end codes nulls only about -5.6 to +5.1%, so 0.8 to 1.1%
+       of parts fail trim.
+     - serious
+     - The pass compares once more at its end code and asserts fail only when the residual
+       lies beyond the DAC's end.
+     - The trim module's self-check (966 cases against a reference) and the logic bench's
+       saturating-trim case. The mismatch run that prints each seed's codes is a long run
+       and has not been run.
+   * - DR-19
+     - The tt whole loop cost 1,800 to 2,440 CPU s at a 2 ps step, and CI took 31 to 41
+       minutes on eight cores.
+     - serious
+     - A 3 ps step (1.42 times cheaper), a lock watch that ends the run once lock has held,
+       a start aligned to the first feedback edge, no unjudged 150 ns runs at ss and ff, and
+       the corrector and settling benches moved to long runs.
+     - The cost table that CI prints. The tt loop still cost 3,419 CPU s on a fully loaded
+       machine, over its 20 minutes, and one dcc run costs 1,200 to 1,500 CPU s. Both are in
+       ``signoff/pending``.
+
+Findings of the design runs
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D-1
+     - The dynamic phase detector held each output only while its input was high. fbclk is
+       one ring cycle wide (308 ps at 3.25 GHz), so with the feedback leading by more than
+       that, dn fell early and the loop ran away (vctrl from 0.447 to 0.53 V in 80 ns at tt).
+     - blocking
+     - Each side has a static arm latch and a static output latch, set by its input's rising
+       edge and held until the reset.
+     - The pfd bench and its row pfd_lead_sign at tt, ss and ff (the old schematic fails it at
+       all three), and the fault that gates the hold with the input.
+   * - D-2
+     - The DR-6 rule (within one count over four windows) still passed any steady error below
+       1.56%, and a loop railed 1.3% slow asserted lock.
+     - serious
+     - The means of the first and the last window must also agree within half a count.
+     - Logic bench case railed_loop_never_locks.
+   * - D-3
+     - Each trim pass leaves its residual between DAC codes 2c and 2c + 2, so loading c1 + c2
+       left the corrector one DAC code low on average and up to two (0.54% a code at tt).
+     - serious
+     - The trim module loads c1 + c2 + 1.
+     - The trim module's self-check and the logic bench, which now holds the trim within one
+       DAC code of the ideal balance. No dcc bench run has been made since the change.
+   * - D-4
+     - The preset levels sit inside the control window, so the counts at the low and high
+       levels understate the band's ends, and a band 0 starting at 1.97 GHz failed at N = 8.
+     - serious
+     - The search extends the two counts to the window's ends by 4/16 and 5/16 of their span.
+     - Logic bench case band0_starts_at_1g97.
+   * - D-5
+     - A refclk that stopped while ready froze ready and lock high.
+     - serious
+     - A watchdog on count_clk masks ready and lock when refclk stops.
+     - Logic bench case refclk_stops_while_ready.
+   * - D-6
+     - The ring is fastest hot, so the range ends lie at ff and 125 °C (band 0) and at ss and
+       -40 °C (band 7), not at the two cases that the plan named.
+     - serious
+     - The range was sized from all nine process and temperature cases.
+     - The ring bench at -40, 25 and 125 °C at every corner.

@@ -21,7 +21,7 @@ def square(time, edges_rise, width, vdd=0.7, edge=10e-12):
 
 def synthetic_run(stop=200e-9, step=2e-12, lag=None, duty=0.5, frequency=3.25e9):
     time = np.arange(0.0, stop, step)
-    reference = np.arange(loop_bench.REFERENCE_DELAY_S, stop - 4e-9, 4e-9)
+    reference = np.arange(1e-9, stop - 4e-9, 4e-9)
     lag = 600e-12 * np.exp(-np.arange(reference.size) / 8.0) if lag is None else lag
     feedback = reference + lag
     period = 1 / frequency
@@ -81,3 +81,213 @@ def test_garbled_data_fails():
     with pytest.raises(measure.MeasureError):
         loop_bench.analyse({"time": np.array([0.0, 1.0]), "v(refclk)": np.array([0.0, np.nan])},
                            0.7, 13, {"vctrl": 0.3}, 1.0)
+
+
+# START STATE
+
+def test_lock_voltage_on_a_known_curve():
+    vctrls = [0.2, 0.35, 0.5]
+    curve = [2.0e9 + 5e9 * (v - 0.2) + 2e9 * (v - 0.2) ** 2 for v in vctrls]
+    target = 2.0e9 + 5e9 * 0.12 + 2e9 * 0.12 ** 2
+    assert loop_bench.lock_voltage(vctrls, curve, target) == pytest.approx(0.32, abs=1e-6)
+    assert loop_bench.lock_voltage(vctrls[::-1], curve[::-1], target) == pytest.approx(0.32, abs=1e-6)
+    assert loop_bench.lock_voltage(vctrls, curve, 5e9) is None
+    with pytest.raises(loop_bench.StartError):
+        loop_bench.lock_voltage([0.2, 0.35], [2e9, np.nan], 2.1e9)
+
+
+def band_table(ratio=1.12, tuning=0.45, lowest=1.3e9):
+    """Bands that step by `ratio` and each tune by `tuning` linearly over 0.2 to 0.5 V."""
+    def frequencies(band, vctrls):
+        start = lowest * ratio ** band
+        return [start * (1 + tuning * (v - 0.2) / 0.3) for v in vctrls]
+    return frequencies
+
+
+def test_band_choice_follows_the_logic():
+    frequencies = band_table()
+    band, margin = loop_bench.choose_band(frequencies, 13, (0.2, 0.5))
+    low, high = frequencies(band, [0.2, 0.5])
+    assert low < 3.25e9 < high
+    assert margin == pytest.approx(loop_bench.end_margin(low, high, 3.25e9))
+    assert margin >= loop_bench.BAND_MARGIN_PCT
+    assert loop_bench.choose_band(frequencies, 8, (0.2, 0.5))[0] < band
+
+
+def test_band_choice_takes_the_neighbour_with_the_larger_margin():
+    # The binary search ends on band 4, whose top sits 1% above the target; band 5 holds it well.
+    def frequencies(band, vctrls):
+        middle = {4: 3.00e9, 5: 3.40e9}.get(band, 1e9 if band < 4 else 9e9)
+        return [middle * (1 + 0.25 * (v - 0.35) / 0.15) * (3.2825e9 / 3.75e9 if band == 4 else 1) for v in vctrls]
+    band, _ = loop_bench.choose_band(frequencies, 13, (0.2, 0.5))
+    assert band == 5
+
+
+def test_band_choice_fails_when_no_band_holds_the_target():
+    with pytest.raises(loop_bench.StartError):
+        loop_bench.choose_band(band_table(lowest=0.5e9, ratio=1.05), 13, (0.2, 0.5))
+
+
+def test_end_margin_is_signed():
+    assert loop_bench.end_margin(3.0e9, 3.5e9, 3.25e9) == pytest.approx(100 * 0.25 / 3.25)
+    assert loop_bench.end_margin(3.3e9, 3.5e9, 3.25e9) < 0
+
+
+# CONTROL BLOCK AND LOG
+
+def test_control_block_places_the_reference_against_the_feedback():
+    text = "\n".join(loop_bench.control_block(0.7, 1.0e-9, 600e-9, True))
+    assert "let reference_start = 2 * first_feedback - earlier_feedback - 1.01e-09" in text
+    assert f"while held lt {loop_bench.LOCK_CYCLES + 1}" in text
+    assert "if error le 2e-11" in text
+    assert "if check gt 6e-07" in text
+    leading = "\n".join(loop_bench.align_lines(0.7, -0.6e-9))
+    assert "let reference_start = first_feedback + 5.9e-10" in leading
+    assert "earlier_feedback" not in leading
+    spaced = "\n".join(loop_bench.align_lines(0.7, 0.25e-9, spacing=4e-9))
+    assert "let reference_start = first_feedback + 3.74e-09" in spaced
+
+
+def test_pause_lines_do_not_hide_errors():
+    log = ("1 : condition met: stop  when time > 2e-09\ndoAnalyses: pause requested\nsimulation interrupted\n"
+           "run simulation interrupted\n")
+    assert not ngspice.FATAL.search(loop_bench.PAUSE_LINES.sub("", log))
+    failed = log + "doAnalyses: TRAN:  Timestep too small; time = 1e-08\n"
+    assert ngspice.FATAL.search(loop_bench.PAUSE_LINES.sub("", failed))
+
+
+def test_printed_value_must_be_in_the_log():
+    assert loop_bench.printed("reference_start = 3.11E-09\n", "reference_start") == pytest.approx(3.11e-9)
+    with pytest.raises(ngspice.SimulationError):
+        loop_bench.printed("watch_held = 4\n", "reference_start")
+
+
+# TEN-CYCLE AND SETTLING MEASUREMENTS
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / "loop" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop_cycles = load("loop_cycles")
+loop_settle = load("loop_settle")
+
+
+def ring_and_divider(ratio, cycles_per_step=None, stop=50e-9, delay=22e-12, drift_s=0.0):
+    """Ring edges and the feedback edges that a divide-by-`ratio` makes from every ratio-th one.
+
+    drift_s moves the ring phase linearly over the run, as a loop that corrects a phase error does.
+    """
+    period = 4e-9 / ratio
+    count = int((stop + 3e-9) / period)
+    tap = -3e-9 + period * np.arange(count) + drift_s * np.arange(count) / count
+    feedback = tap[ratio::ratio] + delay
+    return tap, feedback
+
+
+def test_cycle_counts_in_lock_and_through_a_phase_move():
+    reference = 1e-9 + 4e-9 * np.arange(11)
+    tap, feedback = ring_and_divider(13)
+    assert list(loop_cycles.cycle_counts(reference, feedback, tap)) == [13] * 10
+    tap, feedback = ring_and_divider(13, drift_s=-0.5e-9)
+    assert loop_cycles.count_error(loop_cycles.cycle_counts(reference, feedback, tap), 13) == 0
+    tap, feedback = ring_and_divider(8)
+    assert loop_cycles.count_error(loop_cycles.cycle_counts(reference, feedback, tap), 13) == 5
+
+
+def test_cycle_counts_catch_a_wrong_division_and_a_slip():
+    reference = 1e-9 + 4e-9 * np.arange(11)
+    tap, _ = ring_and_divider(13)
+    wrong = tap[12::12] + 22e-12
+    assert loop_cycles.count_error(loop_cycles.cycle_counts(reference, wrong, tap), 13) != 0
+    tap, feedback = ring_and_divider(13)
+    slipped = np.delete(feedback, 4)
+    counts = loop_cycles.cycle_counts(reference, slipped, tap)
+    assert 26 in counts or 0 in counts
+    doubled = np.sort(np.append(feedback, feedback[5] + 2e-9))
+    assert loop_cycles.count_error(loop_cycles.cycle_counts(reference, doubled, tap), 13) != 0
+
+
+def test_count_error_picks_the_worst_in_both_orders():
+    assert loop_cycles.count_error([13, 14, 13, 11], 13) == 2
+    assert loop_cycles.count_error([11, 13, 14, 13][::-1], 13) == 2
+    assert loop_cycles.count_error([13, 15, 12], 13) == 2
+    assert loop_cycles.count_error([13, 0, 26], 13) == 13
+    assert loop_cycles.count_error([13] * 10, 13) == 0
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.count_error([], 13)
+
+
+def test_cycle_counts_need_cover():
+    reference = 1e-9 + 4e-9 * np.arange(11)
+    tap, feedback = ring_and_divider(13, stop=20e-9)
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.cycle_counts(reference, feedback, tap)
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.cycle_counts(reference, np.array([2e-9, 1e-9, 3e-9]), tap)
+
+
+FILTER = (11e-12, 0.35e-12)
+
+
+def filter_nodes(reference, errors, current=16e-6, r1=8e3):
+    """vc1 and vctrl of the R1-C1 || C2 filter after an up (positive error) or down pulse at each
+    reference edge, the pulse's charge landing on C2 and reaching C1 through R1."""
+    c1, c2 = FILTER
+    time = np.linspace(0.0, reference[-1] + 4e-9, 40001)
+    step = time[1] - time[0]
+    vc1 = np.empty(time.size)
+    vctrl = np.empty(time.size)
+    node1 = node2 = 0.4
+    for k, now in enumerate(time):
+        pump = sum(current * np.sign(e) for edge, e in zip(reference, errors) if edge <= now < edge + abs(e))
+        flow = (node2 - node1) / r1
+        node2 += (pump - flow) * step / c2
+        node1 += flow * step / c1
+        vc1[k], vctrl[k] = node1, node2
+    return time, vc1, vctrl
+
+
+def test_correction_sign_on_a_leading_and_a_lagging_start():
+    reference = 3e-9 + 4e-9 * np.arange(10)
+    for sign in (-1, 1):
+        errors = sign * 250e-12 * np.exp(-np.arange(10) / 3.0)
+        time, vc1, vctrl = filter_nodes(reference, errors)
+        changes = loop_cycles.corrections(reference, time, vc1, vctrl, FILTER)
+        assert changes[0] == pytest.approx(sign * 16e-6 * 250e-12 / sum(FILTER), rel=0.02)
+        assert loop_cycles.correction_ok(errors, changes) == 1
+        assert loop_cycles.correction_ok(errors, -changes) == 0
+
+
+def test_correction_needs_an_offset_and_a_whole_trace():
+    reference = 3e-9 + 4e-9 * np.arange(10)
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.correction_ok(np.full(10, 50e-12), np.full(10, 1e-4))
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.correction_ok(np.full(10, -150e-12), np.full(9, -1e-4))
+    time, vc1, vctrl = filter_nodes(reference[:3], np.full(3, 150e-12))
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.corrections(reference, time, vc1, vctrl, FILTER)
+
+
+def test_filter_capacitors_from_the_cell():
+    text = (".subckt loop_filter vctrl vc1 VSS\nR1 vctrl vc1 {8k*rfactor} m=1\n"
+            "C1 vc1 VSS {11p*cfactor} m=1\nC2 vctrl VSS {350f*cfactor} m=1\n.ends\n")
+    assert loop_cycles.filter_capacitors(text) == pytest.approx((11e-12, 0.35e-12))
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.filter_capacitors(text.replace("C2 vctrl", "C3 vctrl"))
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.filter_capacitors(".subckt cp a b\n.ends\n")
+
+
+def test_oscillator_fit_reproduces_the_points():
+    vctrls = [0.2, 0.35, 0.5]
+    frequencies = [2.3e9, 2.98e9, 3.70e9]
+    c0, c1, c2 = loop_settle.oscillator_fit(vctrls, frequencies)
+    assert c0 + c1 * 0.35 + c2 * 0.35 ** 2 == pytest.approx(2.98e9, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        loop_settle.oscillator_fit(vctrls, frequencies[::-1])
+    with pytest.raises(measure.MeasureError):
+        loop_settle.oscillator_fit(vctrls[:2], frequencies[:2])

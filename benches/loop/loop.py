@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
 """Whole revel-duty loop on transistors: preset band and control voltage, phase error, lock."""
 import argparse
+import math
 import os
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "ring"))
 
 from revel import measure, ngspice  # noqa: E402
 
@@ -19,20 +22,28 @@ LOCK_CYCLES = 10
 LEAST_VCTRL_OFFSET_V = 0.030
 LEAST_PHASE_ERROR_S = 0.5e-9
 
-# Start state at each N: band, pump code and the preset control voltage, about 32 mV below the
-# lock value read off the ring's tuning curves at tt, so that the run shows a frequency pull-in.
-# The pump code holds Icp*R1*Kvco/N near a 12 MHz bandwidth.
-PRESETS = {
-    8: {"band": 2, "cp_code": 4, "vctrl": 0.332},
-    9: {"band": 3, "cp_code": 4, "vctrl": 0.312},
-    10: {"band": 4, "cp_code": 4, "vctrl": 0.275},
-    11: {"band": 4, "cp_code": 5, "vctrl": 0.332},
-    12: {"band": 5, "cp_code": 5, "vctrl": 0.315},
-    13: {"band": 6, "cp_code": 5, "vctrl": 0.283},
-}
-REFERENCE_DELAY_S = 1.0e-9
-STOP_S = 380e-9
-MAX_STEP_S = 2e-12
+# START STATE
+# The preset sits below the lock value and the first reference edge leads the feedback edge, so
+# the loop starts slow and lagging and both errors ask for up pulses. The detector clips a down
+# pulse at the end of the feedback pulse (one ring cycle), so a start with the feedback leading by
+# more than that would get the wrong sign.
+PRESET_OFFSET_V = -0.040
+START_PHASE_S = 1.0e-9
+BAND_MARGIN_PCT = 3.0
+DIVIDER_RATIOS = range(8, 14)
+
+# RUN LENGTH
+# The reference is held low until two feedback edges have passed ALIGN_AFTER_S, by which time the
+# bias has started. Its first edge is then placed START_PHASE_S before the next feedback edge
+# that their spacing predicts. At tt the run stops once lock has held one cycle more than the
+# figure needs, and never later than LONGEST_S. At ss and ff it is the first 150 ns.
+ALIGN_AFTER_S = 5.0e-9
+LONGEST_S = 500e-9
+SHORT_RUN_S = 150e-9
+WATCH_CYCLES = LOCK_CYCLES + 1
+MAX_STEP_S = 3e-12
+EDGE_S = 20e-12
+SUPPLY_START_S = 0.5e-9
 
 STANDIN_DIR = ROOT / "benches" / "loop" / "standins"
 SPICE_LEVELS = ["divider", "dcc", "pll_core"]
@@ -42,10 +53,25 @@ SPICE_LEVELS = ["divider", "dcc", "pll_core"]
 CONTROL_BITS = {"dcc_swap": 0, "cp_en": 1, "pre0": 0, "pre1": 0, "verr_preset": 0, "dcc_en": 1,
                 "dcc_cal": 0, "cmp_clk": 0}
 KIT_CELLS = ["TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
+SAVED = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xcore.vctrl)", "v(xcore.tap)", "i(vsupply)"]
+COST_KEYS = ("accepted_points", "newton_iterations", "cpu_s")
+
+# Lines that ngspice prints each time a stop condition pauses the run
+PAUSE_LINES = re.compile(r"(?im)^.*(condition met: stop|doAnalyses: pause requested|simulation interrupted).*$")
+
+
+class StartError(RuntimeError):
+    """No band holds the target, or the tuning points give no lock voltage."""
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
+
+
+def add_cost(total, part):
+    for key in COST_KEYS:
+        total[key] = total.get(key, 0) + part[key]
+    return total
 
 
 def drop_subcircuits(text, names):
@@ -63,13 +89,254 @@ def drop_subcircuits(text, names):
     return "\n".join(out) + "\n"
 
 
-def deck(header, cells, n, preset, standins, stop_s):
+def corner_supply(header):
+    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", pathlib.Path(header).read_text())
+    if not found:
+        raise StartError(f"{header} sets no vdd")
+    return float(found[-1])
+
+
+def signoff_paths(header=None, netlist=None, folder=None):
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not (header and netlist):
+        raise StartError("no corner header or cell netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST unset)")
+    folder = pathlib.Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+    return pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve(), folder.resolve()
+
+
+# BAND CHOICE AND LOCK VOLTAGE
+
+def lock_voltage(vctrls, frequencies, target_hz):
+    """Control voltage where a band's curve reaches target_hz.
+
+    A quadratic through three points, or the line through two, with the root taken inside
+    the span of the points; None when the curve does not reach the target there.
+    """
+    vctrls = np.asarray(vctrls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if vctrls.size != frequencies.size or vctrls.size < 2 or not np.all(np.isfinite(frequencies)):
+        raise StartError("a lock voltage needs two or more finite tuning points")
+    order = np.argsort(vctrls)
+    vctrls, frequencies = vctrls[order], frequencies[order]
+    if not frequencies.min() <= target_hz <= frequencies.max():
+        return None
+    degree = 2 if vctrls.size >= 3 else 1
+    roots = np.roots(np.polyfit(vctrls, frequencies - target_hz, degree))
+    inside = [r.real for r in roots if abs(r.imag) < 1e-9 and vctrls[0] - 1e-6 <= r.real <= vctrls[-1] + 1e-6]
+    if not inside:
+        return None
+    middle = 0.5 * (vctrls[0] + vctrls[-1])
+    return float(min(inside, key=lambda root: abs(root - middle)))
+
+
+def end_margin(f_low, f_high, target_hz):
+    """Smaller distance (%) of the target from a band's two end frequencies; negative outside."""
+    return 100 * min(target_hz - f_low, f_high - target_hz) / target_hz
+
+
+def choose_band(frequencies, n, window):
+    """The band that the logic's search keeps, given frequencies(band, vctrls) in Hz.
+
+    A three-step binary search at the middle of the window (which stands for the middle preset
+    level) keeps each bit whose band is still too slow, then the band is judged at both ends. A band less than BAND_MARGIN_PCT inside is
+    compared with its neighbour on the target's side, and the larger end margin is kept.
+    Returns (band, margin_pct); StartError when no band's window holds the target.
+    """
+    target = n * REFERENCE_HZ
+    low, high = window
+    middle = round(0.5 * (low + high), 4)
+    band = 0
+    for bit in (4, 2, 1):
+        if frequencies(band | bit, [middle])[0] < target:
+            band |= bit
+
+    best, best_margin, checked = None, -math.inf, set()
+    while band not in checked:
+        checked.add(band)
+        f_low, f_high = frequencies(band, [low, high])
+        margin = end_margin(f_low, f_high, target)
+        if margin > best_margin:
+            best, best_margin = band, margin
+        if margin >= BAND_MARGIN_PCT:
+            break
+        toward_high = (f_high - target) < (target - f_low)
+        neighbour = band + 1 if toward_high else band - 1
+        if not 0 <= neighbour <= 7:
+            break
+        band = neighbour
+    if best_margin < 0:
+        raise StartError(f"no band's window holds {target / 1e9:.3f} GHz")
+    return best, best_margin
+
+
+def pump_code(n, band):
+    """The reset code that the logic loads for N and band, from rtl/cp_table_pkg.sv."""
+    from revel import model
+    return model.cp_code(n, band)
+
+
+def start_state(corner, n, header=None, netlist=None, folder=None, offset_v=PRESET_OFFSET_V,
+                phase_s=START_PHASE_S):
+    """Band, pump code, preset control voltage and starting phase error for N at this corner.
+
+    The ring is run through benches/ring/tuning.py at the corner's header (its real loads on
+    the tap), the band is the one the logic's search keeps, and the preset lies offset_v from
+    the voltage where that band reaches N times the reference (below it when negative). Also returns the lock voltage,
+    the tuning points and their cost.
+    """
+    import tuning
+
+    # One ngspice run at a time, so that a loop bench holds a single worker of the pool.
+    tuning.JOBS = 1
+    header, netlist, folder = signoff_paths(header, netlist, folder)
+    vdd = corner_supply(header)
+    window = tuning.window(vdd)
+    if n not in DIVIDER_RATIOS:
+        raise StartError(f"N = {n} is outside 8 to 13")
+    target = n * REFERENCE_HZ
+    points, cost = {}, {}
+
+    def frequencies(band, vctrls):
+        wanted = [round(v, 4) for v in vctrls if (band, round(v, 4)) not in points]
+        if wanted:
+            result = tuning.measure(header, netlist, folder / "tuning" / f"band{band}", bands=[band],
+                                    vctrl=wanted)
+            add_cost(cost, result)
+            points.update({(band, v): f for v, f in zip(wanted, result["freq_hz"][band])})
+        return [points[band, round(v, 4)] for v in vctrls]
+
+    band, margin = choose_band(frequencies, n, window)
+    middle = round(0.5 * (window[0] + window[1]), 4)
+    vctrls = [window[0], middle, window[1]]
+    lock = lock_voltage(vctrls, frequencies(band, vctrls), target)
+    if lock is None:
+        raise StartError(f"band {band} does not reach {target / 1e9:.3f} GHz inside its window")
+    code = pump_code(n, band)
+    return {
+        "corner": corner,
+        "n": n,
+        "band": band,
+        "cp_code": code,
+        "vctrl": round(lock + offset_v, 4),
+        "phase_s": phase_s,
+        "lock_vctrl": lock,
+        "band_margin_pct": margin,
+        "window_v": list(window),
+        "band_curve": dict(zip(vctrls, frequencies(band, vctrls))),
+        "tuning_points": {f"band{b}_v{v:.3f}": f for (b, v), f in sorted(points.items())},
+        **{key: cost.get(key, 0) for key in COST_KEYS},
+    }
+
+
+# WHOLE-LOOP DECK
+
+def align_lines(vdd, phase_s, align_after=ALIGN_AFTER_S, spacing=None):
+    """Control lines that start the reference with a phase error of phase_s.
+
+    The run pauses on the rising feedback edges after align_after. A positive phase_s (feedback
+    lagging) places the first reference edge that long before the next feedback edge, expected
+    `spacing` after the last one, or as far after it as the two last edges were apart when
+    spacing is None. A negative phase_s places it that long after the last feedback edge.
+    """
+    half = vdd / 2
+    period = 1 / REFERENCE_HZ
+    names = ["first_feedback"] if spacing or phase_s <= 0 else ["earlier_feedback", "first_feedback"]
+    lines = [f"stop when time > {align_after:.6g}", "run"]
+    for name in names:
+        lines += [
+            "delete all",
+            f"stop when v(fbclk) < {half:.6g}",
+            "resume",
+            "delete all",
+            f"stop when v(fbclk) > {half:.6g}",
+            "resume",
+            f"meas tran {name} when v(fbclk)={half:.6g} rise=last",
+        ]
+    # The source edge is placed half its rise early, so that its crossing lands on the wanted time.
+    if phase_s <= 0:
+        lines.append(f"let reference_start = first_feedback + {-phase_s - EDGE_S / 2:.6g}")
+    elif spacing:
+        lines.append(f"let reference_start = first_feedback + {spacing - phase_s - EDGE_S / 2:.6g}")
+    else:
+        lines.append(f"let reference_start = 2 * first_feedback - earlier_feedback - {phase_s + EDGE_S / 2:.6g}")
+    lines += [
+        "delete all",
+        f"alter @vref[pulse] = [ 0 {vdd:.6g} $&reference_start {EDGE_S:.4g} {EDGE_S:.4g}"
+        f" {period / 2 - EDGE_S:.6g} {period:.6g} ]",
+        "echo reference_start = $&reference_start",
+    ]
+    return lines
+
+
+def watch_lines(vdd, stop_s, feedback="v(fbclk)"):
+    """Control lines that end the run once lock has held WATCH_CYCLES cycles, or at stop_s.
+
+    The run pauses half a period after every reference edge from reference_start on and counts
+    the cycles whose last feedback edge lies within the lock tolerance of the last reference
+    edge. The bench judges lock from the data afterwards, so this only chooses where to stop.
+    A transient that aborts makes resume start a new one from zero, so the watch ends as soon
+    as a pause lands well short of its check time. The stop command receives the check time
+    rounded to six digits, so a pause may land up to a few picoseconds before it.
+    """
+    half = vdd / 2
+    period = 1 / REFERENCE_HZ
+    return [
+        "let held = 0",
+        "let stalled = 0",
+        f"let check = reference_start + {period / 2:.6g}",
+        f"while held lt {WATCH_CYCLES}",
+        f"  if check gt {stop_s:.6g}",
+        "    break",
+        "  end",
+        "  delete all",
+        "  stop when time > $&check",
+        "  resume",
+        "  let points = length(time)",
+        "  let now = time[points - 1]",
+        "  let floor = check - 1e-9",
+        "  if now lt floor",
+        "    let stalled = 1",
+        "    break",
+        "  end",
+        f"  meas tran last_reference when v(refclk)={half:.6g} rise=last",
+        f"  meas tran last_feedback when {feedback}={half:.6g} rise=last",
+        "  let error = abs(last_feedback - last_reference)",
+        f"  if error le {LOCK_TOLERANCE_S:.6g}",
+        "    let held = held + 1",
+        "  else",
+        "    let held = 0",
+        "  end",
+        f"  let check = check + {period:.6g}",
+        "end",
+        "echo watch_held = $&held",
+        "echo watch_stalled = $&stalled",
+        "if stalled eq 0",
+        f"  if held lt {WATCH_CYCLES}",
+        "    delete all",
+        "    resume",
+        "  end",
+        "end",
+    ]
+
+
+def output_lines(data_file, vectors):
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {data_file} " + " ".join(vectors),
+            "echo run completed", "rusage all"]
+
+
+def control_block(vdd, phase_s, stop_s, watch):
+    """Reference alignment, then the lock watch or a run to stop_s, then the data file."""
+    lines = [".control", *align_lines(vdd, phase_s)]
+    lines += watch_lines(vdd, stop_s) if watch else ["resume"]
+    return lines + output_lines("loop.dat", SAVED) + [".endc"]
+
+
+def deck(header, cells, n, state, vdd, stop_s, watch, standins=(), control=None, saved=SAVED, driven=None):
     tie = {1: "hi", 0: "lo"}
-    band = bits(preset["band"], 3)
-    code = bits(preset["cp_code"], 4)
-    select = bits(n - 8, 3)
-    trim = bits(16, 5)
-    tied = band + code + select + trim + list(CONTROL_BITS.values())
+    tied = [tie[b] for b in bits(state["band"], 3) + bits(state["cp_code"], 4) + bits(n - 8, 3) + bits(16, 5)]
+    tied += [(driven or {}).get(name, tie[value]) for name, value in CONTROL_BITS.items()]
+    period = 1 / REFERENCE_HZ
     lines = [
         f"* revel-duty whole loop, N = {n}",
         f".include {header}",
@@ -88,8 +355,8 @@ def deck(header, cells, n, preset, standins, stop_s):
         "vground VSS 0 0",
         "",
         "* REFERENCE THROUGH KIT INVERTERS",
-        f"vref refsrc 0 pulse(0 {{vdd}} {REFERENCE_DELAY_S:.4g} 20p 20p {0.5 / REFERENCE_HZ - 20e-12:.6g}"
-        f" {1 / REFERENCE_HZ:.6g})",
+        "* Held low until the control block places its first edge after the first feedback edge.",
+        f"vref refsrc 0 pulse(0 {{vdd}} 1 {EDGE_S:.4g} {EDGE_S:.4g} {period / 2 - EDGE_S:.6g} {period:.6g})",
         "xrefa VSS VDD refsrc refb INVx2_ASAP7_75t_R",
         "xrefb VSS VDD refb refclk INVx4_ASAP7_75t_R",
         "",
@@ -98,38 +365,69 @@ def deck(header, cells, n, preset, standins, stop_s):
         "xtielo VSS VDD lo TIELOx1_ASAP7_75t_R",
         "",
         "* CORE AND PHY CLOCK-TREE LOAD",
-        "xcore refclk " + " ".join(tie[b] for b in tied) + " fbclk count_clk cmp_out clkout VDD VSS pll_core",
+        "xcore refclk " + " ".join(tied) + " fbclk count_clk cmp_out clkout VDD VSS pll_core",
         "cload clkout 0 40f",
         "",
-        f".ic v(xcore.vctrl)={preset['vctrl']} v(xcore.vc1)={preset['vctrl']} v(xcore.xring.n1)=0",
+        "* START",
+        "* The whole loop has no operating point, so it starts from uic with the filter at the preset",
+        "* and one ring node low. Bias nodes set from their operating point were kicked above VDD by the",
+        "* pump's gate coupling at the start, so the bias starts from zero.",
+        f".ic v(xcore.vctrl)={state['vctrl']} v(xcore.vc1)={state['vctrl']} v(xcore.xring.n1)=0",
         ".option method=trap",
-        ".save v(refclk) v(fbclk) v(clkout) v(xcore.vctrl) v(xcore.tap) i(vsupply)",
+        ".save " + " ".join(saved),
         f".tran 1p {stop_s:.6g} 0 {MAX_STEP_S:.4g} uic",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata loop.dat v(refclk) v(fbclk) v(clkout) v(xcore.vctrl) v(xcore.tap) i(vsupply)",
-        "echo run completed",
-        "rusage all",
-        ".endc",
+        *(control or control_block(vdd, state["phase_s"], stop_s, watch)),
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def reference_edges(time, refclk, level):
-    """Rising reference edges, without the crossings that the supply start makes before the first."""
+def run_paused(deck_text, folder, name):
+    """Run a deck whose control block pauses and resumes the transient; returns the log.
+
+    ngspice reports each pause as an interrupted simulation, so those lines are set aside
+    before the log is searched for errors. The other checks are those of revel/ngspice.py.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck_text)
+    log_path = folder / f"{name}.log"
+    with log_path.open("w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise ngspice.SimulationError(f"ngspice exited {result.returncode}; see {log_path}")
+    fatal = ngspice.FATAL.search(PAUSE_LINES.sub("", text))
+    if fatal:
+        raise ngspice.SimulationError(f"ngspice reported '{fatal.group(0).strip()}'; see {log_path}")
+    if "run completed" not in text:
+        raise ngspice.SimulationError(f"ngspice did not report 'run completed'; see {log_path}")
+    return text
+
+
+def printed(log, name):
+    found = re.findall(rf"(?im)^{name}\s*=\s*(\S+)", log)
+    if not found:
+        raise ngspice.SimulationError(f"the log has no {name}")
+    return float(found[-1])
+
+
+# ANALYSIS
+
+def reference_edges(time, refclk, level, start=SUPPLY_START_S):
+    """Rising reference edges, without the crossings that the supply start makes before `start`."""
     edges = measure.crossings(time, refclk, level, "rise")
-    return edges[edges > REFERENCE_DELAY_S - 50e-12]
+    return edges[edges > start]
 
 
-def analyse(data, vdd, n, preset, stop_s):
+def analyse(data, vdd, n, preset, stop_s, reference_start=SUPPLY_START_S):
     time = data["time"]
     if time[-1] < 0.999 * stop_s:
         raise ngspice.SimulationError(f"run ended at {time[-1] * 1e9:.1f} ns, short of {stop_s * 1e9:.0f} ns")
     level = vdd / 2
-    reference = reference_edges(time, data["v(refclk)"], level)
+    reference = reference_edges(time, data["v(refclk)"], level, reference_start - 50e-12)
     feedback = measure.crossings(time, data["v(fbclk)"], level, "rise")
     errors = measure.phase_errors(reference, feedback)
     first = np.nonzero(np.isfinite(errors))[0]
@@ -161,50 +459,90 @@ def analyse(data, vdd, n, preset, stop_s):
     return figures
 
 
+def edges_and_trace(data, vdd, reference_start):
+    level = vdd / 2
+    time = data["time"]
+    return {
+        "reference_edges_s": reference_edges(time, data["v(refclk)"], level, reference_start - 50e-12),
+        "feedback_edges_s": measure.crossings(time, data["v(fbclk)"], level, "rise"),
+        "vctrl_trace": {"time_s": time, "vctrl_v": data["v(xcore.vctrl)"]},
+    }
+
+
+# TRANSISTOR RUN
+
+def run_transistor(header, netlist, folder, corner, n, stop_s=None, state=None, standins=()):
+    """The whole loop on transistors from its start state at this corner.
+
+    With stop_s None the tt run stops once lock has held and the ss and ff runs are the first
+    150 ns; a given stop_s runs exactly that long. Returns the printed figures, the start
+    state, the reference and feedback edge times, the vctrl trace and the summed cost of every
+    ngspice run made here (tuning included).
+    """
+    header, netlist, folder = signoff_paths(header, netlist, folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner_supply(header)
+    state = state or start_state(corner, n, header, netlist, folder)
+    cost = {key: state.get(key, 0) for key in COST_KEYS}
+    watch = stop_s is None and corner == "tt"
+    if stop_s is None:
+        stop_s = LONGEST_S if corner == "tt" else SHORT_RUN_S
+
+    cells_text = netlist.read_text()
+    missing = [cell for cell in KIT_CELLS if not re.search(rf"(?im)^\.subckt {cell}\b", cells_text)]
+    if missing:
+        raise StartError(f"the bench's netlist lacks {', '.join(missing)}")
+    cells = folder / "loop_cells.spice"
+    cells.write_text(drop_subcircuits(cells_text, set(standins)))
+
+    log = run_paused(deck(header, cells, n, state, vdd, stop_s, watch, standins), folder, "loop")
+    add_cost(cost, ngspice.statistics(log))
+    reference_start = printed(log, "reference_start")
+    if watch and printed(log, "watch_stalled"):
+        raise ngspice.SimulationError(f"the transient stopped short of a lock check; see {folder / 'loop.log'}")
+    data = measure.read_wrdata(folder / "loop.dat", SAVED)
+    if watch and printed(log, "watch_held") >= WATCH_CYCLES:
+        stop_s = data["time"][-1]
+    figures = analyse(data, vdd, n, state, stop_s, reference_start)
+    figures["run_ns"] = data["time"][-1] * 1e9
+    return {**figures, **cost, **edges_and_trace(data, vdd, reference_start), "state": state,
+            "stop_s": stop_s}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stop-ns", type=float, default=STOP_S * 1e9)
+    parser.add_argument("--stop-ns", type=float, help="fixed run length (default: until lock at tt, 150 ns else)")
     parser.add_argument("--standins", default=os.environ.get("LOOP_STANDINS", ""),
                         help="comma-separated blocks replaced by benches/loop/standins (design runs only)")
     args = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    if not (corner and header and netlist):
+    if not (corner and os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST")):
         raise SystemExit("loop: run through signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER unset)")
-    if corner != "tt":
-        raise SystemExit(f"loop: at corner {corner} the model comparison and its short transistor run are "
-                         "not built; only the typical corner runs the whole loop")
     n = int(float(os.environ.get("SIGNOFF_N", "13")))
-    if n not in PRESETS:
-        raise SystemExit(f"loop: no preset for N = {n} (have {sorted(PRESETS)})")
-    preset = PRESETS[n]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    stop_s = args.stop_ns * 1e-9
+    stop_s = args.stop_ns * 1e-9 if args.stop_ns else None
+
+    # At ss and ff this bench's only row is model_agreement, which this script does not print,
+    # so the 150 ns transistor run is left to `make model` to keep it out of the CI budget.
+    if corner != "tt" and stop_s is None:
+        raise SystemExit(f"loop: at {corner} the transistor response is compared with the model only by "
+                         f"benches/model/model_bench.py --loop (make model CORNER={corner})")
     standins = [name for name in args.standins.split(",") if name]
 
-    cells_text = pathlib.Path(netlist).read_text()
-    missing = [cell for cell in KIT_CELLS if not re.search(rf"(?im)^\.subckt {cell}\b", cells_text)]
-    if missing:
-        raise SystemExit(f"loop: the bench's netlist lacks {', '.join(missing)}")
-    cells = folder / "loop_cells.spice"
-    cells.write_text(drop_subcircuits(cells_text, set(standins)))
-
-    log = ngspice.run(deck(header, cells, n, preset, standins, stop_s), folder, "loop")
-    statistics = ngspice.statistics(log)
-    data = measure.read_wrdata(folder / "loop.dat",
-                               ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xcore.vctrl)", "i(vsupply)"])
-    figures = analyse(data, vdd, n, preset, stop_s)
-    figures.update(statistics)
+    result = run_transistor(None, None, None, corner, n, stop_s, standins=standins)
+    state = result["state"]
     if standins:
         print(f"# stand-ins in this run: {', '.join(standins)} (not a transistor result)")
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    if abs(figures["vctrl_offset_mv"]) < LEAST_VCTRL_OFFSET_V * 1e3:
+    print(f"# start: band {state['band']}, pump code {state['cp_code']} (rtl/cp_table_pkg.sv), "
+          f"preset {state['vctrl']:.4f} V, lock voltage from the ring run {state['lock_vctrl']:.4f} V")
+    printed_keys = ["locked", "lock_time_ns", "freq_ghz", "freq_error_pct", "phase_error_ps",
+                    "worst_phase_error_ps", "duty_pct", "vctrl_final_v", "vctrl_offset_mv",
+                    "initial_phase_error_ps", "core_power_mw", "run_ns", *COST_KEYS]
+    for key in printed_keys:
+        print(f"{key} = {result[key]:.6g}")
+    if abs(result["vctrl_offset_mv"]) < LEAST_VCTRL_OFFSET_V * 1e3:
         raise SystemExit("loop: the preset control voltage was within 30 mV of the lock value")
-    if abs(figures["initial_phase_error_ps"]) < LEAST_PHASE_ERROR_S * 1e12:
+    if abs(result["initial_phase_error_ps"]) < LEAST_PHASE_ERROR_S * 1e12:
         raise SystemExit("loop: the first reference edge had less than 0.5 ns of phase error")
 
 

@@ -1,0 +1,222 @@
+#!/usr/bin/env python3
+"""Ten reference cycles of the whole core on transistors, started in lock with a phase offset."""
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import loop  # noqa: E402
+from loop import REFERENCE_HZ  # noqa: E402
+from revel import measure, ngspice  # noqa: E402
+
+CYCLES = 10
+# The first reference edge comes this long before the next feedback edge that the spacing of
+# the two feedback edges past ALIGN_AFTER_S predicts, so the feedback lags and the pump must raise
+# the control voltage. Only this sign is run, because the detector clips a leading feedback at the
+# end of its one-cycle pulse.
+OFFSET_S = 0.25e-9
+# Cycles with less phase error than this are not judged for the correction, because the reset
+# pulse moves vc1 by as much as a 50 ps error does.
+LEAST_ERROR_S = 100e-12
+# The reference waits for the feedback edges after this time. At tt the kick of an up pulse on
+# vctrl was an eighth of Icp t / C2 at 13 ns after the supply start and reached it only near 30 ns,
+# so a start at 5 ns put the first cycles on a pump that was still starting.
+ALIGN_AFTER_S = 30e-9
+# The logic presets verr while the loop starts, so the corrector and buffer run from the first
+# cycles. The preset is released when the reference waits for its feedback edges.
+PRESET_RELEASE_S = ALIGN_AFTER_S
+SAVED = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xcore.vctrl)", "v(xcore.vc1)", "v(xcore.tap)", "i(vsupply)"]
+
+
+def control_lines(vdd):
+    period = 1 / REFERENCE_HZ
+    return [
+        ".control",
+        *loop.align_lines(vdd, OFFSET_S, ALIGN_AFTER_S),
+        f"let stop_time = reference_start + {(CYCLES + 0.5) * period:.6g}",
+        "delete all",
+        "stop when time > $&stop_time",
+        "resume",
+        *loop.output_lines("cycles.dat", SAVED),
+        ".endc",
+    ]
+
+
+# MEASUREMENTS
+
+def cycle_counts(reference, feedback, tap):
+    """Ring rising edges in each reference cycle, counted between feedback edges.
+
+    Cycle k runs from the first feedback edge at or after half a period before reference edge k
+    to the same edge of cycle k + 1, both moved half a ring period early. The divider retimes
+    every feedback edge on a ring edge, so the boundaries sit between ring edges however the
+    phase moves, and a cycle without its own feedback edge, or with two, counts 0 or 2N.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    tap = np.asarray(tap, dtype=float)
+    if reference.size < 2 or feedback.size < 2 or tap.size < 2:
+        raise measure.MeasureError("need two reference, feedback and ring edges")
+    for edges in (reference, feedback, tap):
+        if np.any(np.diff(edges) <= 0):
+            raise measure.MeasureError("edges must increase strictly")
+    half_period = 0.5 * float(np.median(np.diff(reference)))
+    position = np.searchsorted(feedback, reference - half_period)
+    if position[-1] >= feedback.size:
+        raise measure.MeasureError("the last reference cycle has no feedback edge")
+    bounds = feedback[position] - 0.5 * float(np.median(np.diff(tap)))
+    if tap[0] > bounds[0] or tap[-1] < bounds[-1]:
+        raise measure.MeasureError("the ring edges do not cover every reference cycle")
+    return np.diff(np.searchsorted(tap, bounds))
+
+
+def count_error(counts, n):
+    """Largest distance of the ring cycles in one reference cycle from N, 0 when every cycle holds N.
+
+    The row bounds it from above only, so it is the size of the error, without its sign.
+    """
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise measure.MeasureError("no reference cycle to count")
+    value, _ = measure.worst(counts - n, against=0)
+    return int(abs(value))
+
+
+def filter_capacitors(netlist_text):
+    """C1 and C2 of the loop filter cell, in farads before cfactor, from the cell netlist."""
+    body = re.search(r"(?ims)^\.subckt\s+loop_filter\b(.*?)^\.ends", netlist_text)
+    if not body:
+        raise measure.MeasureError("the netlist has no loop_filter cell")
+    values = {}
+    for name, nodes in (("C1", r"vc1\s+VSS"), ("C2", r"vctrl\s+VSS")):
+        found = re.search(rf"(?im)^{name}\s+{nodes}\s+\{{\s*([0-9.]+)([fp])\s*\*\s*cfactor\s*\}}", body.group(1))
+        if not found:
+            raise measure.MeasureError(f"the loop_filter cell has no readable {name}")
+        values[name] = float(found.group(1)) * {"f": 1e-15, "p": 1e-12}[found.group(2)]
+    return values["C1"], values["C2"]
+
+
+def corrections(reference, time, vc1, vctrl, capacitors):
+    """Change of the filter's charge-weighted voltage over each reference cycle.
+
+    The voltage (C1 vc1 + C2 vctrl) / (C1 + C2) moves only with the pump's charge, so charge
+    that a pulse of the previous cycle left on C2 and that reaches C1 later does not count again.
+    Each cycle runs from half a period before its reference edge to half a period after.
+    """
+    c1, c2 = capacitors
+    reference = np.asarray(reference, dtype=float)
+    time, vc1 = measure.window(time, vc1)
+    _, vctrl = measure.window(time, vctrl)
+    if reference.size < 2:
+        raise measure.MeasureError("need two reference edges")
+    period = float(np.median(np.diff(reference)))
+    if reference[0] - period / 2 < time[0] or reference[-1] + period / 2 > time[-1]:
+        raise measure.MeasureError("the trace does not span every reference cycle")
+    settled = (c1 * vc1 + c2 * vctrl) / (c1 + c2)
+    return np.interp(reference + period / 2, time, settled) - np.interp(reference - period / 2, time, settled)
+
+
+def correction_ok(errors, changes, least=LEAST_ERROR_S):
+    """1 when the control voltage moves against the phase error in every cycle that has one.
+
+    A lagging feedback edge (positive error) must raise the filter voltage and a leading one
+    lower it. Cycles with less than `least` of error are not judged, and the first cycle must
+    be judged, because it carries the offset applied at the start.
+    """
+    errors = np.asarray(errors, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    if errors.size == 0 or errors.size != changes.size or not np.all(np.isfinite(changes)):
+        raise measure.MeasureError("need one finite change for each phase error")
+    if not np.isfinite(errors[0]) or abs(errors[0]) < least:
+        raise measure.MeasureError("the first cycle has no phase offset to correct")
+    judged = np.isfinite(errors) & (np.abs(np.nan_to_num(errors)) >= least)
+    return int(np.all(np.sign(changes[judged]) == np.sign(errors[judged])))
+
+
+def analyse(data, vdd, n, reference_start, capacitors):
+    time = data["time"]
+    level = vdd / 2
+    period = 1 / REFERENCE_HZ
+    reference = loop.reference_edges(time, data["v(refclk)"], level, reference_start - 50e-12)
+    if reference.size < CYCLES + 1:
+        raise measure.MeasureError(f"{reference.size} reference edges, fewer than {CYCLES + 1}")
+    reference = reference[:CYCLES + 1]
+    feedback = measure.crossings(time, data["v(fbclk)"], level, "rise")
+    tap = measure.crossings(time, data["v(xcore.tap)"], level, "rise")
+    errors = measure.phase_errors(reference, feedback)
+    counts = cycle_counts(reference, feedback, tap)
+    changes = corrections(reference[:CYCLES], time, data["v(xcore.vc1)"], data["v(xcore.vctrl)"], capacitors)
+
+    span_time, supply = measure.window(time, data["i(vsupply)"], reference[0], reference[-1])
+    clock_time, clkout = measure.window(time, data["v(clkout)"], reference[0], reference[-1])
+    if measure.crossings(clock_time, clkout, level, "rise").size < CYCLES:
+        raise measure.MeasureError("clkout does not toggle over the ten cycles, so the power lacks the buffer")
+    return {
+        "count_error": count_error(counts, n),
+        "correction_ok": correction_ok(errors[:CYCLES], changes),
+        "power_mw": -measure.mean(span_time, supply) * vdd * 1e3,
+        "freq_ghz": measure.frequency(*measure.window(time, data["v(xcore.tap)"], reference[0], reference[-1]),
+                                      level) / 1e9,
+        "duty_pct": measure.duty(clock_time, clkout, level),
+        "first_phase_error_ps": errors[0] * 1e12,
+        "last_phase_error_ps": errors[CYCLES - 1] * 1e12,
+        "filter_change_mv": float(np.sum(changes)) * 1e3,
+        "counts": counts,
+        "errors_s": errors,
+        "changes_v": changes,
+        "stop_s": reference[0] + (CYCLES + 0.5) * period,
+    }
+
+
+def run_cycles(header, netlist, folder, corner, n, state=None):
+    header, netlist, folder = loop.signoff_paths(header, netlist, folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = loop.corner_supply(header)
+    state = state or loop.start_state(corner, n, header, netlist, folder, offset_v=0.0, phase_s=OFFSET_S)
+    cost = {key: state.get(key, 0) for key in loop.COST_KEYS}
+
+    longest = ALIGN_AFTER_S + (CYCLES + 4) / REFERENCE_HZ
+    text = loop.deck(header, netlist, n, state, vdd, longest, False, control=control_lines(vdd), saved=SAVED,
+                     driven={"verr_preset": "preset"})
+    preset = [
+        "* VERR PRESET DURING THE START, THROUGH KIT INVERTERS",
+        f"vpreset presetsrc 0 pulse({{vdd}} 0 {PRESET_RELEASE_S:.4g} {loop.EDGE_S:.4g} {loop.EDGE_S:.4g} 1 2)",
+        "xpreseta VSS VDD presetsrc presetb INVx2_ASAP7_75t_R",
+        "xpresetb VSS VDD presetb preset INVx2_ASAP7_75t_R",
+    ]
+    text = text.replace("* CONTROL BITS THROUGH TIE CELLS", "\n".join(preset) + "\n\n* CONTROL BITS THROUGH TIE CELLS")
+    log = loop.run_paused(text, folder, "cycles")
+    loop.add_cost(cost, ngspice.statistics(log))
+    reference_start = loop.printed(log, "reference_start")
+    data = measure.read_wrdata(folder / "cycles.dat", SAVED)
+    figures = analyse(data, vdd, n, reference_start, filter_capacitors(netlist.read_text()))
+    if data["time"][-1] < 0.999 * figures["stop_s"]:
+        raise ngspice.SimulationError(f"run ended at {data['time'][-1] * 1e9:.1f} ns, short of ten cycles")
+    return {**figures, **cost, "state": state}
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not (corner and os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST")):
+        raise SystemExit("loop_cycles: run through signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER unset)")
+    n = int(float(os.environ.get("SIGNOFF_N", "13")))
+    result = run_cycles(None, None, None, corner, n)
+    state = result["state"]
+    print(f"# start: band {state['band']}, pump code {state['cp_code']} (rtl/cp_table_pkg.sv), "
+          f"vctrl {state['vctrl']:.4f} V from the ring run, reference {OFFSET_S * 1e9:.2f} ns early "
+          "(one sign run)")
+    print("# counts per reference cycle: " + " ".join(str(int(c)) for c in result["counts"]))
+    print("# phase error (ps): " + " ".join(f"{e * 1e12:.0f}" for e in result["errors_s"][:CYCLES]))
+    print("# filter voltage change (mV): " + " ".join(f"{c * 1e3:.3f}" for c in result["changes_v"]))
+    for key in ["count_error", "correction_ok", "power_mw", "freq_ghz", "duty_pct", "first_phase_error_ps",
+                "last_phase_error_ps", "filter_change_mv", *loop.COST_KEYS]:
+        print(f"{key} = {result[key]:.6g}")
+
+
+if __name__ == "__main__":
+    main()

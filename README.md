@@ -5,7 +5,7 @@ revel-duty is an integer-N clock PLL for the PHY of a DDR memory interface. It m
 oscillator's output through an analog duty-cycle corrector before it leaves the IP, because both
 clock edges capture data in the PHY. The design is pre-layout on the ASAP7 0.7 V FinFET
 predictive models. Leaf cells are xschem schematics, the levels above them are hand-written
-SPICE, and benches are plain ngspice decks driven from Python.
+SPICE, the control logic is SystemVerilog, and the loop model and benches are Python.
 
 ```
 refclk ─► PFD ─up/dn─► CP ─► filter ─vctrl─► V-to-I ─► ring (band[2:0]) ─► tap ─┬─► ÷N (2/3 chain) ─ fbclk ─► PFD, logic
@@ -19,42 +19,46 @@ The corrector follows "Duty Cycle Correction Using Negative Feedback Loop: An an
 (S. Patil, S. B. Rudraswamy), Sections II.A to II.C. A duty-alter stage has its PMOS driven by the
 clock and its NMOS by the error voltage. Two average-value detectors, gated by the two phases of
 the output buffer, each steer a matched current into an RC, and an OTA drives the error voltage
-until the two averages agree, so no reference voltage is needed.
+until the two averages agree, so no reference voltage is needed. A two-pass successive-approximation
+trim of the detectors' balance, run on the half-rate clock with the detector gates swapped in the
+second pass, removes the detectors' own offset and the trim clock's duty error.
 
 ## Results
 
-The first closed loop has every analog block on transistors, the corrector included, and
-locks at the typical corner. All figures below come from schematics (no layout exists on ASAP7),
-at tt, 0.7 V and 25 °C, with trim at mid-code 16 and no mismatch.
+All figures come from schematics, because nothing analog is drawn on ASAP7, or from the sampled
+loop model with parameters measured on the schematics at the same corner. tt is 0.70 V and
+25 °C, ss 0.665 V and 125 °C with passives ×1.2, ff 0.735 V and -40 °C with passives ×0.8.
+Every row of the specification that is not met, and every part not yet built, is listed with its
+best figure in `signoff/pending`, which CI prints.
 
-| Figure | Value | Run |
-|---|---|---|
-| Lock (phase error within 20 ps for ten reference cycles, no slip) | locked at 305 ns | loop bench, `signoff run` at tt, N = 13 |
-| Output frequency over the last ten reference cycles | 3.2503 GHz (+0.010%) | same run |
-| Phase error at lock (last cycle / worst of the last ten) | 10.9 ps / 14.7 ps | same run |
-| Duty at the 40 fF load after lock | 49.90% | same run |
-| Start state | vctrl 34 mV below its lock value, first reference edge 1.0 ns off | same run |
-| Core supply power in lock, N = 13 | 0.455 mW | same run |
-| Run cost | 191,154 accepted points, 652,698 Newton iterations, 1,796 to 2,440 CPU s | same run, and the same deck through `make loop N=13 CORNER=tt`, on this machine |
-| Ring range at tt, bands 0 to 7 over vctrl 0.2 to 0.5 V | 1.16 to 4.92 GHz | `benches/ring/run_ring.py tt` (design run, tap loaded by two 4-fin inverters) |
-| Kvco at 3.25 GHz (band 6) | 5.55 GHz/V | same design run |
-| Corrector alone, 3.25 GHz, input duty 35% / 65% | 50.07% / 50.08%, settled in 107 / 115 ns | `benches/dcc/dcc_bench.py --freq 3.25 --duty 35` and `--duty 65`, enable at 10 ns, 200 ns run (design runs) |
+| Figure | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|
+| Whole loop on transistors, N = 13, from a preset 38 mV below lock and 1.1 ns of phase error | LOCK_TT | not run | not run | schematic | `signoff sim … loop --corner tt` |
+| Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.294 to 4.695 GHz | 0.934 to 3.529 GHz | 1.853 to 6.155 GHz | schematic | `signoff sim … ring --corner C` |
+| Least overlap of adjacent bands | 34.9% | 26.0% | 43.1% | schematic | same |
+| Kvco at 3.25 GHz | 6.21 GHz/V (band 6) | 4.85 GHz/V (band 7, 125 °C) | 6.49 GHz/V (band 4, -40 °C) | schematic | `benches/ring/ring_bench.py --corner C --points 7` |
+| Loop bandwidth over every N and band | 8.64 to 9.40 MHz | 6.75 to 8.65 MHz | 10.30 to 13.33 MHz | model | `signoff sim … model --corner C` |
+| Least phase margin | 68.4° | 68.7° | 65.8° | model | same |
+| Cold start, reset to ready, worst N | 2.61 µs | 2.10 µs | 2.61 µs | model with the RTL in Icarus | same |
+| Reference spur, N = 13 | -82.0 dBc | -55.6 dBc | -82.8 dBc | schematic | `signoff sim … spur --corner C` |
+| Static phase offset | 7.2 ps | 21.2 ps | 6.3 ps | schematic | same |
+| Reference spur over ten mismatch seeds (worst) | -75.2 dBc | | | schematic | `signoff sim … spur_mismatch --corner tt` |
+| Pump step, Icp·R1 against tt | 1.47 µA, ×1 | ×0.977 | ×1.059 | schematic | `benches/cp/currents.py` |
+| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 49.73% | | | schematic | `signoff sim … dcc_preset --corner tt` |
+| Duty after trim, 35 / 50 / 65% input | 50.94 / 52.66 / 43.90% (2.0 GHz, unsettled) | 51.19 / 48.85 / 49.09% (3.25 GHz) | no figure | schematic | `make dcc` (long run), before the trim result was centred |
+| Supply power in lock, N = 13, corrector and buffer included | POWER_TT | | | schematic | `signoff sim … loop_cycles --corner tt` |
+| Logic bench cases / failures | 42 / 0 | | | RTL in Icarus around the model | `signoff sim … logic` |
+| Unknown outputs after reset | 0 | | | RTL in Icarus | `signoff sim … reset` |
 
-The lock transient is plotted in `doc/lock_transient_tt.png` and the ring's tuning curves in
-`doc/ring_tuning_tt.png`. Kvco came out near 5.5 GHz/V against the 3 GHz/V of the plan, because
-each band tunes by 57 to 64% to keep 35% at the slow corner with fast passives. The loop bench
-therefore runs the pump at code 5 (25 uA) for N = 13, which puts Icp·R1·Kvco/(2πN) near
-13.6 MHz. Only N = 13 has been run on transistors. The presets for N = 8 to 12 in
-`benches/loop/loop.py` are read off the ring's tuning table and have not been run.
+The duty rows (duty_low, duty_high, duty_settle, the mismatch rows), model_agreement,
+lock_settle, lock_count, lock_correction, jitter and the logic's flow rows are not met or not
+built. Their best figures and reasons are in `signoff/pending`. The corrector and settling
+benches cost 1,000 to 1,500 CPU s a run, so they run as make targets outside CI.
 
-The loop bench starts from `uic`, because the operating point of the whole loop does not
-converge, and limits the time step to 2 ps (see `doc/notes/loop-timestep.md`). The bias takes
-about 4 ns to start, so the first reference edges act on a core that is still settling. At ss and
-ff the bench stops with a message, because the short transistor run and the model comparison
-that those corners need are not built.
-
-Every other row of the specification is open and listed, with its reason, in `signoff/pending`,
-which CI prints.
+The tuning curves at the three corners are `doc/ring_tuning_tt.png`, `doc/ring_tuning_ss.png`
+and `doc/ring_tuning_ff.png`, drawn by `tools/plot_tuning.py --corner C` from the table that
+`benches/ring/ring_bench.py --corner C --points 7 --table FILE` writes. The lock transient at tt
+is `doc/lock_transient_tt.png`, drawn by `tools/plot_lock.py` from the whole-loop run.
 
 ## Blocks
 
@@ -73,31 +77,51 @@ which CI prints.
 | Duty-alter | `xschem/dcc_alter.sch` | `clk verr out VDD VSS` |
 | Clock mux | `xschem/dcc_mux.sch` | `run trim sel out selb VDD VSS` |
 | Output buffer | `xschem/clk_buffer.sch` | `in out outn VDD VSS` |
-| Detectors | `xschem/dcc_detector.sch` | `inp inn swap trim0 trim1 trim2 trim3 trim4 vbp outa outb VDD VSS` |
-| OTA | `xschem/dcc_ota.sch` | `ina inb en cal calb preset vbp verr stage1 mirror VDD VSS` |
+| Detectors | `xschem/dcc_detector.sch` | `inp inn swap trim0 trim1 trim2 trim3 trim4 vbn outa outb VDD VSS` |
+| OTA | `xschem/dcc_ota.sch` | `ina inb en cal calb preset strobe vbp verr stage1 mirror VDD VSS` |
 | Comparator | `xschem/dcc_comparator.sch` | `clk inp inn out VDD VSS` |
 | Corrector | `spice/dcc.spice` | `clkin en cal swap verr_preset cmp_clk trim0..trim4 vbn vbp clkout count_clk cmp_out VDD VSS` |
 | PLL core | `spice/pll_core.spice` | every block, with the logic's control bits as ports |
+| Control logic | `rtl/*.sv` (top `revel_ctrl`) | see below |
 
 `tools/netlist.py` netlists each leaf with xschem and adds the estimated wire load `{cwire}`
 (0.15 fF) from every local net to ground. Resistors and capacitors are ideal and scale with
-`{rfactor}` and `{cfactor}`. The core adds `{cwire}` on the nets between blocks.
+`{rfactor}` and `{cfactor}`. The core adds `{cwire}` on the nets between blocks. The ring's band
+steps are switched capacitors decoded by series switches, so band k carries the band-7 load times
+about 1.15 to the power 7 - k with the same ring current in every band. The pump makes its own
+reference current of VDD/(16·Rset), so Icp·R1 follows the supply, and every current-setting
+device is a row of repeated units. Each PFD output is held in a static latch until the reset.
 
-## Documents
+## Control logic
 
-- `doc/design_review.rst`: the plan's review findings, their fixes and the test that covers each.
-- `doc/notes/`: one short note for each design failure met so far, with its cause and fix, and
-  the design notes of the blocks.
-- `doc/lock_transient_tt.png` is drawn by `tools/plot_lock.py` from the `loop.dat` that the loop
-  bench leaves in its run folder. `doc/ring_tuning_tt.png` is drawn by `tools/plot_tuning.py`
-  from the table that `benches/ring/run_ring.py tt --step 0.05 --csv FILE` writes.
+revel_ctrl runs on refclk. It steps through bias wait, band search, lock, duty trim and run, and
+restarts from the band search after a loss of lock or a write of N or of the band override.
+`doc/notes/logic-design.md` describes the sequence, the band search, the lock detector and the
+trim.
 
-## Sign-off
+| Port | Direction | Function |
+|---|---|---|
+| refclk, rst_n | in | 250 MHz reference, asynchronous reset (active low) |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | in | register writes |
+| reg_rdata[7:0] | out | register read data |
+| ready, lock, fail | out | start-up done, lock detector flag, band search, lock or trim failed |
+| band[2:0], cp_code[3:0], div_sel[2:0], trim[4:0], dcc_swap, cp_en, pre[1:0], verr_preset, dcc_en, dcc_cal, cmp_clk | out | core controls |
+| fbclk, count_clk, cmp_out | in | from the core |
 
-The project's sign-off is `signoff`, a command installed on the development machines (read
-`signoff help`). Its configuration is `signoff/revel_duty.toml`, which includes the locked
-limits `signoff/revel_duty.limits.toml` unchanged. Only a last line of `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+| Address | Register | Access | Bits |
+|---|---|---|---|
+| 0x0 | DIV_N | read, write | [3:0] N, 8 to 13 (reset 13); any other value is refused and sets STATUS[3] |
+| 0x1 | BAND_OVERRIDE | read, write | [3] enable, [2:0] band |
+| 0x2 | COMMAND | write | [0] re-trim request |
+| 0x3 | STATUS | read | [0] ready, [1] lock, [2] fail, [3] N refused, [4] band search failed, [5] lock time-out, [6] trim failed, [7] refclk lost |
+| 0x4 | STATE | read | [6:3] sequencer state, [2:0] band |
+| 0x5 | TRIM | read | [4:0] trim code |
+| 0x6 | CP_INDEX | read, write | [5:0] table index, (N - 8) * 8 + band |
+| 0x7 | CP_DATA | read, write | [3:0] cp_code table entry at CP_INDEX |
+
+The cp_code table's reset values are in `rtl/cp_table_pkg.sv`, generated by `revel/cp_table.py`
+from the model's parameters at tt. Icarus has no array parameters, so its builds use a flattened
+copy of the table made through Yosys (read_slang).
 
 ## Use
 
@@ -108,20 +132,44 @@ bash .ci/run                       # installs the Python packages, builds, runs 
 make loop N=13 CORNER=tt           # the whole transistor loop at one corner (after the first command)
 ```
 
-A CI run on a clean clone, on an 8-core machine, took 31 to 41 minutes of wall time, almost all
-of it the loop bench at tt. `make loop` prints lock, lock time, frequency, phase error and the
-duty at the load, with the run's accepted time points, Newton iterations and CPU seconds. It
-then exits non-zero, because the loop bench's other row, model_agreement, gets no value until
-the model is built. `make test` is the test command that CI runs: it builds the netlists, runs
-pytest, then `signoff run signoff/revel_duty.toml` whole. `make unit` runs pytest alone. The
-targets `benches`, `model`, `noise`, `logic`, `wires` and `datasheet` are not built yet and exit
-with an error saying so.
+| Target | What it runs |
+|---|---|
+| `make test` | the test command that CI runs: netlists, pytest, then `signoff run signoff/revel_duty.toml` whole |
+| `make unit` | pytest alone |
+| `make loop N=13 CORNER=tt` | the whole transistor loop from a preset band, control voltage and phase error, printing lock, frequency, phase error and duty (tt only; at ss and ff the loop bench stops at once) |
+| `make benches CORNER=ff` | the block benches at that corner, writing the model's parameters to `build/params_ff.json` |
+| `make model CORNER=ss` | the sampled model and its comparison with the transistor loop on a phase step |
+| `make logic` | the cocotb bench around the model and the Icarus reset test |
+| `make dcc CORNER=tt`, `make dcc-mismatch`, `make settle CORNER=ss` | the corrector bench, its ten-seed mismatch run and the settling run with behavioural oscillator and dividers (long runs, `benches/long/revel_duty_long.toml`) |
+| `make crossings` | the blocks' shortest benches at the range crossings (`doc/notes/crossings.md`) |
+
+The targets `noise`, `wires` and `datasheet` are not built yet and exit with an error saying so.
+The logic's OpenROAD flow is not built either.
+
+Every bench prints its accepted time points, Newton iterations and CPU seconds, and CI prints
+the table of every run with their sum (`tools/cpu_table.py`). CI_COST
+
+## Sign-off
+
+The project's sign-off is `signoff`, a command installed on the development machines (read
+`signoff help`). Its configuration is `signoff/revel_duty.toml`, which includes the locked
+limits `signoff/revel_duty.limits.toml` unchanged. Only a last line of `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+`benches/long/revel_duty_long.toml` includes the same configuration and adds the long runs, which
+CI does not make.
+
+## Documents
+
+- `doc/design_review.rst`: the review findings, their fixes and the test that covers each.
+- `doc/notes/`: a short note for each design failure met so far, with its cause and fix, and the
+  design notes of the blocks.
 
 ## Requirements
 
 - ngspice 45 with OSDI and the ASAP7 BSIM-CMG model compiled to
-  `/opt/pdk/asap7/models/osdi/bsimcmg.osdi`, the ASAP7 kit under `$PDK_ROOT`, xschem 3.4 and
-  `signoff`. These come with the machine image and are not in a package registry, so `.ci/run`
-  fails when one is missing.
-- Python 3.11 with the packages pinned in `requirements.txt` (numpy, pytest, matplotlib), which
-  `.ci/run` installs into `build/venv`. No Debian package is needed beyond the image.
+  `/opt/pdk/asap7/models/osdi/bsimcmg.osdi`, the ASAP7 kit under `$PDK_ROOT`, xschem 3.4,
+  Icarus Verilog 13, Yosys with read_slang and `signoff`. These come with the machine image and
+  are not in a package registry, so `.ci/run` fails when one is missing.
+- Python 3.11 with the packages pinned in `requirements.txt` (numpy, scipy, python-control,
+  pytest, matplotlib, cocotb), which `.ci/run` installs into `build/venv`. No Debian package is
+  needed beyond the image.

@@ -52,9 +52,9 @@ A refclk counter and the synchronised fbclk count both run free and are never cl
 
 ## Duty trim
 
-dcc_trim runs two 4-bit passes, the second with dcc_swap = 1. Pass code c drives DAC code 2c and starts at 8. At each trial code the module waits TRIM_SETTLE_CYCLES (revel_pkg), raises cmp_clk for one cycle and samples cmp_out at the edge that lowers it. cmp_out = 1 keeps the trial bit. A pass that ends at code 15 or 0 compares once more at DAC code 31 or 0, and fail is asserted only when that compare still asks to go beyond the end. The sum of the two pass codes, which is the mean of the two DAC codes, is loaded at the end. dcc_cal is high from start until the load, and done stays high until the next start.
+dcc_trim runs two 4-bit passes, the second with dcc_swap = 1. Pass code c drives DAC code 2c and starts at 8. At each trial code the module waits TRIM_SETTLE_CYCLES (revel_pkg), raises cmp_clk for one cycle and samples cmp_out at the edge that lowers it. cmp_out = 1 keeps the trial bit. A pass that ends at code 15 or 0 compares once more at DAC code 31 or 0, and fail is asserted only when that compare still asks to go beyond the end. The sum of the two pass codes plus one is loaded at the end. dcc_cal is high from start until the load, and done stays high until the next start.
 
-Each pass returns the largest trial code below its balance point, so the loaded code is up to two DAC steps low (0.88% of duty at tt) and one step low on average, against the 0.4% of the duty budget's quantisation line. A comparison at the odd DAC code above each pass result would remove the bias, but the trim interface fixes the pass at even codes.
+Each pass returns the largest trial code below its balance point, so its balance lies between DAC codes 2c and 2c + 2. The plain sum c1 + c2 left the corrector up to two DAC steps low (0.88% of duty at tt) and one step low on average, against the 0.4% of the duty budget's quantisation line. Adding one loads the middle of that interval, which leaves the loaded code within one DAC step of the balance.
 
 ## Registers
 

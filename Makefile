@@ -9,7 +9,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist loop benches model logic dcc dcc-mismatch settle crossings unit test signoff \
+.PHONY: all netlist loop benches model logic dcc dcc-mismatch settle cycles crossings unit test signoff \
 	noise wires datasheet clean
 
 all: netlist
@@ -45,6 +45,9 @@ dcc-mismatch: netlist
 
 settle: netlist
 	signoff sim $(LONG) loop_settle --corner $(CORNER) --out build/signoff-settle
+
+cycles: netlist
+	signoff sim $(LONG) loop_cycles --corner $(CORNER) --out build/signoff-cycles
 
 crossings: netlist
 	$(PYTHON) benches/crossings/run.py -j 2

@@ -19,7 +19,7 @@ def read_log(path):
 
 def main(argv):
     if len(argv) != 1:
-        raise SystemExit("usage: cpu_table.py SPEC_FOLDER (build/signoff/revel_duty/spec)")
+        raise SystemExit("usage: cpu_table.py RUN_FOLDER (build/signoff/revel_duty)")
     spec = pathlib.Path(argv[0])
     logs = sorted(spec.rglob("command.log"))
     if not logs:

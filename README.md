@@ -33,7 +33,7 @@ best figure in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Whole loop on transistors, N = 13, from a preset 38 mV below lock and 1.1 ns of phase error | LOCK_TT | not run | not run | schematic | `signoff sim … loop --corner tt` |
+| Whole loop on transistors, N = 13, from a preset 38 mV below lock and 1.1 ns of phase error | locked at 341.6 ns, 3.2504 GHz, 13.9 ps last phase error, 49.90% duty at the load | not run | not run | schematic | `benches/loop/loop.py` at tt, before the phase detector was given its static latches; CI's loop run gives the present figure |
 | Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.294 to 4.695 GHz | 0.934 to 3.529 GHz | 1.853 to 6.155 GHz | schematic | `signoff sim … ring --corner C` |
 | Least overlap of adjacent bands | 34.9% | 26.0% | 43.1% | schematic | same |
 | Kvco at 3.25 GHz | 6.21 GHz/V (band 6) | 4.85 GHz/V (band 7, 125 °C) | 6.49 GHz/V (band 4, -40 °C) | schematic | `benches/ring/ring_bench.py --corner C --points 7` |
@@ -46,19 +46,20 @@ best figure in `signoff/pending`, which CI prints.
 | Pump step, Icp·R1 against tt | 1.47 µA, ×1 | ×0.977 | ×1.059 | schematic | `benches/cp/currents.py` |
 | Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 49.73% | | | schematic | `signoff sim … dcc_preset --corner tt` |
 | Duty after trim, 35 / 50 / 65% input | 50.94 / 52.66 / 43.90% (2.0 GHz, unsettled) | 51.19 / 48.85 / 49.09% (3.25 GHz) | no figure | schematic | `make dcc` (long run), before the trim result was centred |
-| Supply power in lock, N = 13, corrector and buffer included | POWER_TT | | | schematic | `signoff sim … loop_cycles --corner tt` |
+| Core supply power in lock, N = 13, corrector and buffer included | 0.421 mW | | | schematic | same whole-loop run |
 | Logic bench cases / failures | 42 / 0 | | | RTL in Icarus around the model | `signoff sim … logic` |
 | Unknown outputs after reset | 0 | | | RTL in Icarus | `signoff sim … reset` |
 
 The duty rows (duty_low, duty_high, duty_settle, the mismatch rows), model_agreement,
-lock_settle, lock_count, lock_correction, jitter and the logic's flow rows are not met or not
-built. Their best figures and reasons are in `signoff/pending`. The corrector and settling
-benches cost 1,000 to 1,500 CPU s a run, so they run as make targets outside CI.
+lock_settle, lock_count, lock_correction, power, jitter and the logic's flow rows are not met or
+not built. Their best figures and reasons are in `signoff/pending`. The corrector and settling
+benches cost 1,000 to 1,500 CPU s a run and the ten-cycle bench about 700, so they run as make
+targets outside CI.
 
 The tuning curves at the three corners are `doc/ring_tuning_tt.png`, `doc/ring_tuning_ss.png`
 and `doc/ring_tuning_ff.png`, drawn by `tools/plot_tuning.py --corner C` from the table that
 `benches/ring/ring_bench.py --corner C --points 7 --table FILE` writes. The lock transient at tt
-is `doc/lock_transient_tt.png`, drawn by `tools/plot_lock.py` from the whole-loop run.
+is `doc/lock_transient_tt.png`, drawn by `tools/plot_lock.py` from the same whole-loop run.
 
 ## Blocks
 
@@ -140,14 +141,17 @@ make loop N=13 CORNER=tt           # the whole transistor loop at one corner (af
 | `make benches CORNER=ff` | the block benches at that corner, writing the model's parameters to `build/params_ff.json` |
 | `make model CORNER=ss` | the sampled model and its comparison with the transistor loop on a phase step |
 | `make logic` | the cocotb bench around the model and the Icarus reset test |
-| `make dcc CORNER=tt`, `make dcc-mismatch`, `make settle CORNER=ss` | the corrector bench, its ten-seed mismatch run and the settling run with behavioural oscillator and dividers (long runs, `benches/long/revel_duty_long.toml`) |
+| `make dcc CORNER=tt`, `make dcc-mismatch`, `make settle CORNER=ss`, `make cycles CORNER=ff` | the corrector bench, its ten-seed mismatch run, the settling run with behavioural oscillator and dividers, and the ten reference cycles on transistors started in lock (long runs, `benches/long/revel_duty_long.toml`) |
 | `make crossings` | the blocks' shortest benches at the range crossings (`doc/notes/crossings.md`) |
 
 The targets `noise`, `wires` and `datasheet` are not built yet and exit with an error saying so.
 The logic's OpenROAD flow is not built either.
 
 Every bench prints its accepted time points, Newton iterations and CPU seconds, and CI prints
-the table of every run with their sum (`tools/cpu_table.py`). CI_COST
+the table of every run with their sum (`tools/cpu_table.py`). By the runs recorded while the
+blocks were designed, one CI run simulates about 90 CPU minutes, of which the tt whole loop takes
+1,600 to 3,400 CPU s (3 ps largest step, ended once lock has held eleven cycles). That loop is
+still over its 20 CPU minutes, and the item stays in `signoff/pending`.
 
 ## Sign-off
 

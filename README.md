@@ -33,7 +33,7 @@ best figure in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Whole loop on transistors, N = 13, from a preset 38 mV below lock and 1.1 ns of phase error | locked at 341.6 ns, 3.2504 GHz, 13.9 ps last phase error, 49.90% duty at the load | not run | not run | schematic | `benches/loop/loop.py` at tt, before the phase detector was given its static latches; CI's loop run gives the present figure |
+| Whole loop on transistors, N = 13, from a preset 38 mV below lock and 1.4 ns of phase error | locked at 397.7 ns, 3.2505 GHz (+0.015%), phase error 13.6 ps last and 19.0 ps worst of the last ten, 49.97% duty at the load | not run | not run | schematic | `signoff sim … loop --corner tt --at n=13` (150,590 points, 551,000 Newton iterations, 4,289 CPU s beside a full CI run) |
 | Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.294 to 4.695 GHz | 0.934 to 3.529 GHz | 1.853 to 6.155 GHz | schematic | `signoff sim … ring --corner C` |
 | Least overlap of adjacent bands | 34.9% | 26.0% | 43.1% | schematic | same |
 | Kvco at 3.25 GHz | 6.21 GHz/V (band 6) | 4.85 GHz/V (band 7, 125 °C) | 6.49 GHz/V (band 4, -40 °C) | schematic | `benches/ring/ring_bench.py --corner C --points 7` |
@@ -46,7 +46,7 @@ best figure in `signoff/pending`, which CI prints.
 | Pump step, Icp·R1 against tt | 1.47 µA, ×1 | ×0.977 | ×1.059 | schematic | `benches/cp/currents.py` |
 | Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 49.73% | | | schematic | `signoff sim … dcc_preset --corner tt` |
 | Duty after trim, 35 / 50 / 65% input | 50.94 / 52.66 / 43.90% (2.0 GHz, unsettled) | 51.19 / 48.85 / 49.09% (3.25 GHz) | no figure | schematic | `make dcc` (long run), before the trim result was centred |
-| Core supply power in lock, N = 13, corrector and buffer included | 0.421 mW | | | schematic | same whole-loop run |
+| Core supply power in lock, N = 13, corrector and buffer included | 0.419 mW | | | schematic | same whole-loop run |
 | Logic bench cases / failures | 42 / 0 | | | RTL in Icarus around the model | `signoff sim … logic` |
 | Unknown outputs after reset | 0 | | | RTL in Icarus | `signoff sim … reset` |
 
@@ -149,8 +149,8 @@ The logic's OpenROAD flow is not built either.
 
 Every bench prints its accepted time points, Newton iterations and CPU seconds, and CI prints
 the table of every run with their sum (`tools/cpu_table.py`). By the runs recorded while the
-blocks were designed, one CI run simulates about 90 CPU minutes, of which the tt whole loop takes
-1,600 to 3,400 CPU s (3 ps largest step, ended once lock has held eleven cycles). That loop is
+blocks were designed, one CI run simulates about 90 to 120 CPU minutes, of which the tt whole loop takes
+1,600 to 4,300 CPU s (3 ps largest step, ended once lock has held eleven cycles). That loop is
 still over its 20 CPU minutes, and the item stays in `signoff/pending`.
 
 ## Sign-off

@@ -187,7 +187,8 @@ Findings of the plan reviews
        a start aligned to the first feedback edge, no unjudged 150 ns runs at ss and ff, and
        the corrector and settling benches moved to long runs.
      - The cost table that CI prints. The tt loop still cost 3,419 CPU s on a fully loaded
-       machine, over its 20 minutes, and one dcc run costs 1,200 to 1,500 CPU s. Both are in
+       machine, and 4,289 CPU s (lock at 397.7 ns) once the phase detector was latched, over
+       its 20 minutes. One dcc run costs 1,200 to 1,500 CPU s. Both are in
        ``signoff/pending``.
 
 Findings of the design runs

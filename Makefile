@@ -9,7 +9,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist loop benches model logic dcc dcc-mismatch settle cycles crossings unit test signoff \
+.PHONY: all netlist loop benches model logic dcc dcc-mismatch settle cycles crossings trim-mc unit test signoff \
 	noise wires datasheet clean
 
 all: netlist
@@ -21,16 +21,18 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc tools/netlist.py
 	$(PYTHON) tools/netlist.py $<
 
 # WHOLE LOOP
+# The model bench again, going on to the whole transistor loop and the comparison, at any corner
+# (the signoff loop bench runs it at tt alone).
 loop: netlist
-	signoff sim $(CONFIG) loop --corner $(CORNER) --at n=$(N)
+	SIGNOFF_N=$(N) $(PYTHON) benches/model/model_bench.py --corner $(CORNER) --loop
 
 # BLOCK BENCHES AND MODEL
-# benches writes the parameters that the model reads; model adds the transistor phase step.
+# benches writes the parameters that the model reads.
 benches: netlist
 	$(PYTHON) benches/model/model_bench.py --corner $(CORNER) --write build/params_$(CORNER).json
 
 model: netlist
-	$(PYTHON) benches/model/model_bench.py --corner $(CORNER) --loop
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff-model-$(CORNER)
 
 # LOGIC
 logic:
@@ -38,19 +40,29 @@ logic:
 
 # LONG RUNS (outside CI)
 dcc: netlist
-	signoff sim $(LONG) dcc --corner $(CORNER) --out build/signoff-dcc
+	signoff sim $(LONG) dcc --corner $(CORNER) --out build/signoff-dcc-$(CORNER) -j 2
 
 dcc-mismatch: netlist
 	signoff sim $(LONG) dcc_mismatch --corner tt --out build/signoff-dcc-mismatch
 
 settle: netlist
-	signoff sim $(LONG) loop_settle --corner $(CORNER) --out build/signoff-settle
+	signoff sim $(LONG) loop_settle --corner $(CORNER) --out build/signoff-settle-$(CORNER)
 
 cycles: netlist
-	signoff sim $(LONG) loop_cycles --corner $(CORNER) --out build/signoff-cycles
+	signoff sim $(LONG) loop_cycles --corner $(CORNER) --out build/signoff-cycles-$(CORNER) -j 2
 
 crossings: netlist
 	$(PYTHON) benches/crossings/run.py -j 2
+
+# TRIM MONTE CARLO (model)
+# The untrimmed sigma is the operating-point estimate of benches/dcc/offset_estimate.py (20 seeds, tt);
+# the DAC step comes from the parameter file that make benches writes for the corner.
+TRIM_SIGMA_PCT ?= 0.95
+build/params_%.json: $(NETLISTS)
+	$(PYTHON) benches/model/model_bench.py --corner $* --write $@
+
+trim-mc: build/params_$(CORNER).json
+	$(PYTHON) -m revel.trim --params $< --sigma-pct $(TRIM_SIGMA_PCT)
 
 # TESTS
 unit:

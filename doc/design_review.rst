@@ -11,7 +11,8 @@ of the repaired blocks found on their own.
 Each row names the test or run that covers it. Figures are from the schematics. Where a test
 is not built, or a row is still missed, the row says so and the item is listed in
 ``signoff/pending``. Runs named "long run" are make targets outside CI (``make dcc``,
-``make dcc-mismatch``, ``make settle``), because one run costs more than the CI budget allows.
+``make dcc-mismatch``, ``make settle``, ``make cycles``, and ``make loop`` at ss and ff), because
+one run costs more than the CI budget allows.
 
 Findings of the plan reviews
 ----------------------------
@@ -54,7 +55,9 @@ Findings of the plan reviews
        pair and loads, and an ideal-resistor DAC.
      - Built. An operating-point estimate over 20 seeds (``benches/dcc/offset_estimate.py``)
        gives 0.95% sigma untrimmed error, leaving out switch charge and gate skew. The
-       transient mismatch run (long run) and the model's trim Monte Carlo have not been run.
+       model's trim Monte Carlo (``make trim-mc``, ``revel/trim.py`` with its tests) finds no
+       miss in 10,000 samples at tt, ss or ff at that sigma, and 2.0% of samples at ss at 2%
+       sigma. The transient mismatch run (long run) has not been run.
    * - DR-4
      - A trim made at -40 °C drifts by about 0.7% at 125 °C, because the untrimmed error
        follows mobility while a bias-ratioed DAC does not.
@@ -184,12 +187,13 @@ Findings of the plan reviews
        minutes on eight cores.
      - serious
      - A 3 ps step (1.42 times cheaper), a lock watch that ends the run once lock has held,
-       a start aligned to the first feedback edge, no unjudged 150 ns runs at ss and ff, and
-       the corrector and settling benches moved to long runs.
-     - The cost table that CI prints. The tt loop still cost 3,419 CPU s on a fully loaded
-       machine, and 4,289 CPU s (lock at 397.7 ns) once the phase detector was latched, over
-       its 20 minutes. One dcc run costs 1,200 to 1,500 CPU s. Both are in
-       ``signoff/pending``.
+       a phase-step start from the ring run's lock voltage that serves lock_typical and the
+       model comparison in one run, the transistor loop at tt alone in CI, and the corrector,
+       settling and ten-cycle benches moved to long runs.
+     - The cost table that CI prints. The tt loop still costs about 3,100 CPU s (2,685 s for the
+       loop, lock at 258.0 ns, plus 386 s of block runs), over its 20 minutes. One dcc run costs
+       1,300 to 1,800 CPU s, one settling run 510 to 2,384 and one ten-cycle run 737 to 1,192.
+       All are in ``signoff/pending``.
 
 Findings of the design runs
 ---------------------------
@@ -242,3 +246,63 @@ Findings of the design runs
      - serious
      - The range was sized from all nine process and temperature cases.
      - The ring bench at -40, 25 and 125 °C at every corner.
+   * - D-7
+     - Every transistor loop bench held the reference low while the bias started, with the pump
+       on. The latched detector (D-1) holds dn from the first feedback edge until a reference
+       edge comes, so the pump sank its full current through the wait: at tt and N = 8 vctrl fell
+       by 143 mV in 30 ns and the ring ran 12% slow, and the ten-cycle run ended short.
+     - blocking (benches)
+     - The benches start as the product does: cp_en is held low through kit inverters while the
+       filter sits at its preset, and raised at the first reference edge (settling run) or before
+       it (whole loop), or the detector is kept clear by a reference pulse after each feedback
+       edge (ten-cycle run). The ten-cycle run fails when up or dn is high just before its first
+       reference edge.
+     - loop_cycles at N = 8 and 13 at tt, ss and ff (long run: count_error 0, correction_ok 1 in
+       all six), loop_settle at tt and ff (long run), the loop bench at tt.
+   * - D-8
+     - While cp_en is low the pump holds the up source's gate (vpa) at VDD. After cp_en rises the
+       replica amplifier slews it into its 0.5 pF capacitor at about 10 mV/ns, so for 20 to 40 ns
+       the pump sinks without sourcing (settled at 36 to 40 ns at tt and ss). The loop slips one
+       cycle after release in every settling run, and the sequencer and the model assume a pump
+       that acts at once.
+     - serious
+     - Open. Keeping the replica amplifier biased while the legs are off, or parking vpa near its
+       working level, would remove it. The benches wait for it (40 and 60 ns).
+     - The ten-cycle run fails when vpa still moves by more than 1 mV/ns at its first reference
+       edge. Listed in ``signoff/pending`` (pump_wake).
+   * - D-9
+     - At ss and 125 °C the filter leaks about 69 nA, 49 nA of it through the preset driver's
+       pass gates, against the 13.3 µA pump current at code 11. The loop settles to a static
+       phase offset of 21 ps (69 nA / 13.3 µA × 4 ns), just outside the 20 ps lock window, so the
+       settling run at ss never locks.
+     - serious
+     - Open. The pass gates' leakage, or its ratio to the pump current, must come down by about
+       a half.
+     - loop_settle at ss (long run, 21.5 ps at 800 ns) and the spur bench's static phase offset
+       (21.2 ps at ss). Listed in ``signoff/pending`` (revel_duty:spec:lock_settle).
+   * - D-10
+     - The ring inside the whole core runs 0.4 to 0.75% faster than the ring bench predicts at the
+       same control voltage, with a gain of 5.7 to 6.4 against 5.47 GHz/V at tt, and the
+       transistor loop corrects 10 to 30% faster a cycle than the model.
+     - serious
+     - Open. The model's ring gain comes from the ring bench, whose loads differ from the core's.
+     - model_agreement (33.8% at tt in the loop bench, 34.9% at ss in a long run). Listed in
+       ``signoff/pending``.
+   * - D-11
+     - After each 15% step of input duty the corrector's first stage slewed its 1.5 pF Miller
+       capacitor, verr moved at about 2.5 mV/ns, and the 50 and 65% phases were still moving
+       after 64 ns at tt. The duties that the bench printed were not results.
+     - serious
+     - The Miller capacitor is 0.75 pF, and the dcc bench fails any phase whose last two 10 ns
+       windows differ by more than 0.15%.
+     - The dcc bench (long run): settled 49.94 to 50.07% at tt at both frequencies and 49.61 to
+       49.72% at ff 3.25 GHz. At ss the tail is about 12 ns a step and the bench's phases were
+       lengthened; ss is not yet met.
+   * - D-12
+     - At the end of the verr preset the OTA's second-stage source came on while stage1 still
+       sat at VSS, so verr jumped from 0.41 to 0.59 V and clkout stopped for about 6 ns.
+     - serious
+     - The preset no longer switches the OTA supply, and a 4-fin NMOS holds stage1 at the
+       mirror gate during the preset.
+     - duty_preset in CI (50.02% at tt, 90 ns after the release) and the dcc bench's untrimmed
+       and 35% phases.

@@ -148,6 +148,36 @@ def test_control_block_places_the_reference_against_the_feedback():
     assert "let reference_start = first_feedback + 3.74e-09" in spaced
 
 
+def test_step_start_places_the_reference_after_the_feedback():
+    text = "\n".join(loop_bench.step_lines(0.7, -0.3e-9, 30e-9))
+    assert "stop when time > 3e-08" in text
+    assert "let reference_start = first_feedback + 2.9e-10" in text
+    assert text.index("alter @vref") < text.index("echo reference_start")
+    with pytest.raises(ValueError):
+        loop_bench.step_lines(0.7, 0.3e-9)
+
+
+def test_deck_drives_the_pump_enable_from_its_source():
+    state = {"band": 5, "cp_code": 11, "vctrl": 0.41, "phase_s": -0.3e-9}
+    text = loop_bench.deck("h.spice", "c.spice", 13, state, 0.7, 2e-7, True, control=[".control", ".endc"],
+                           driven={"cp_en": "pump_enable"}, sources=loop_bench.pump_enable_lines(30e-9))
+    core = next(line for line in text.splitlines() if line.startswith("xcore "))
+    ports = core.split()[1:-5]
+    assert ports[list(loop_bench.CONTROL_BITS).index("cp_en") + 16] == "pump_enable"
+    assert "xpumpb VSS VDD pumpb pump_enable INVx2_ASAP7_75t_R" in text
+    assert "vpump pumpsrc 0 pulse(0 {vdd} 3e-08 " in text
+    assert text.index("vpump pumpsrc") < text.index("xcore ")
+    plain = loop_bench.deck("h.spice", "c.spice", 13, state, 0.7, 2e-7, True, control=[".control", ".endc"])
+    assert "vpump" not in plain
+
+
+def test_start_frequency_from_the_feedback_before_the_reference():
+    feedback = 2e-9 + np.arange(10) * 4.02e-9
+    assert loop_bench.start_frequency(feedback, 30e-9, 13) == pytest.approx(13 / 4.02e-9)
+    with pytest.raises(measure.MeasureError):
+        loop_bench.start_frequency(feedback, 5e-9, 13)
+
+
 def test_pause_lines_do_not_hide_errors():
     log = ("1 : condition met: stop  when time > 2e-09\ndoAnalyses: pause requested\nsimulation interrupted\n"
            "run simulation interrupted\n")

@@ -30,15 +30,9 @@ C {lab_pin.sym} 280 0 0 0 {name=l1b lab=VSS}
 C {pfet.sym} 520 0 0 0 {name=N3 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 540 -30 0 0 {name=l2s lab=VDD}
 C {lab_pin.sym} 500 0 0 0 {name=l2g lab=enb}
-C {lab_pin.sym} 540 30 0 0 {name=l2d lab=header}
+C {lab_pin.sym} 540 30 0 0 {name=l2d lab=supply}
 C {lab_pin.sym} 540 0 0 0 {name=l2b lab=VDD}
 T {off while en=0} 560 -60 0 0 0.15 0.15 {}
-C {pfet.sym} 780 0 0 0 {name=N4 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 800 -30 0 0 {name=l3s lab=header}
-C {lab_pin.sym} 760 0 0 0 {name=l3g lab=preset}
-C {lab_pin.sym} 800 30 0 0 {name=l3d lab=supply}
-C {lab_pin.sym} 800 0 0 0 {name=l3b lab=VDD}
-T {off while preset=1} 820 -60 0 0 0.15 0.15 {}
 C {pfet.sym} 1040 0 0 0 {name=N5 model=pmos_lvt l=60n nfin=4}
 C {lab_pin.sym} 1060 -30 0 0 {name=l4s lab=supply}
 C {lab_pin.sym} 1020 0 0 0 {name=l4g lab=vbp}
@@ -383,10 +377,10 @@ C {res.sym} 1300 2200 0 0 {name=R1 value="\{10k*rfactor\}" m=1}
 C {lab_pin.sym} 1300 2170 0 0 {name=l71p lab=stage1}
 C {lab_pin.sym} 1300 2230 0 0 {name=l71m lab=comp}
 T {zero nulling} 1340 2140 0 0 0.15 0.15 {}
-C {capa.sym} 0 2400 0 0 {name=C1 value="\{1.5p*cfactor\}" m=1}
+C {capa.sym} 0 2400 0 0 {name=C1 value="\{0.75p*cfactor\}" m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l72p lab=comp}
 C {lab_pin.sym} 0 2430 0 0 {name=l72m lab=comp_sw}
-T {dominant capacitor, switched out in trim} 40 2340 0 0 0.15 0.15 {}
+T {dominant capacitor, switched out in trim. 0.75 pF lets the tail (about 4 uA) slew verr at 5 mV/ns} 40 2340 0 0 0.15 0.15 {}
 C {nfet.sym} 260 2400 0 0 {name=N72 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 280 2370 0 0 {name=l73d lab=comp_sw}
 C {lab_pin.sym} 240 2400 0 0 {name=l73g lab=calb}
@@ -446,10 +440,11 @@ C {lab_pin.sym} -20 2800 0 0 {name=l84g lab=enb}
 C {lab_pin.sym} 20 2830 0 0 {name=l84s lab=VSS}
 C {lab_pin.sym} 20 2800 0 0 {name=l84b lab=VSS}
 T {keeps the second stage off while the supply floats} 40 2740 0 0 0.15 0.15 {}
-C {nfet.sym} 260 2800 0 0 {name=N80 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 260 2800 0 0 {name=N80 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 280 2770 0 0 {name=l85d lab=stage1}
 C {lab_pin.sym} 240 2800 0 0 {name=l85g lab=preset}
-C {lab_pin.sym} 280 2830 0 0 {name=l85s lab=VSS}
+C {lab_pin.sym} 280 2830 0 0 {name=l85s lab=mirror}
+T {holds stage1 at the mirror gate during the preset, so the OTA stays biased and restarts balanced} 300 2860 0 0 0.15 0.15 {}
 C {lab_pin.sym} 280 2800 0 0 {name=l85b lab=VSS}
 C {pfet.sym} 520 2800 0 0 {name=N81 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 540 2770 0 0 {name=l86s lab=VDD}

@@ -29,15 +29,7 @@ def deck(header, netlist, vctrls, codes, vdd):
         return f"{vdd * bit:.6g}"
 
     lines = [
-        "* charge pump currents over vctrl",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "* SUPPLY AND BIAS",
-        "vsupply VDD 0 {vdd}",
-        "vground VSS 0 0",
-        "xbias vbn vbp VDD VSS bias",
-        "",
+        *pumpsim.deck_head("charge pump currents over vctrl", header, netlist, ties=False),
         "* STATIC SWITCH, CODE AND ENABLE LEVELS",
         "vup up 0 {vdd}",
         "vupb upb 0 0",

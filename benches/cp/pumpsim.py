@@ -40,6 +40,39 @@ def corner(header):
             "cfactor": parameter(text, "cfactor"), "temp": temperature(text)}
 
 
+# DECK PARTS
+
+def deck_head(title, header, netlist, ties=True):
+    """Title, corner header, cells, supply and bias, with the kit's tie cells on hi and lo."""
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", "",
+             "* SUPPLY AND BIAS", "vsupply VDD 0 {vdd}", "vground VSS 0 0", "xbias vbn vbp VDD VSS bias"]
+    if ties:
+        lines += ["xtiehi VSS VDD hi TIEHIx1_ASAP7_75t_R", "xtielo VSS VDD lo TIELOx1_ASAP7_75t_R"]
+    return lines + [""]
+
+
+def buffered_clocks(reference, feedback):
+    """Reference and feedback sources, each through two kit inverters onto ref and fb."""
+    return ["* REFERENCE AND FEEDBACK THROUGH KIT INVERTERS",
+            f"vref refsrc 0 {reference}", f"vfb fbsrc 0 {feedback}",
+            "xrefa VSS VDD refsrc refb INVx2_ASAP7_75t_R", "xrefb VSS VDD refb ref INVx2_ASAP7_75t_R",
+            "xfba VSS VDD fbsrc fbb INVx2_ASAP7_75t_R", "xfbb VSS VDD fbb fb INVx2_ASAP7_75t_R", ""]
+
+
+def detector_pump(code_bits):
+    """Detector, pump at the given code bits with its enable tied high, and loop filter."""
+    return ["xpfd ref fb up upb dn dnb VDD VSS pfd",
+            "xcp up upb dn dnb " + " ".join(code_bits) + " hi vbn vbp vctrl VDD VSS cp",
+            "xfilter vctrl vc1 VSS loop_filter"]
+
+
+def transient_tail(stop_s, max_step_s, data_file, vectors):
+    """Trap transient that writes the vectors to data_file and reports its cost."""
+    return [".option method=trap", ".save " + " ".join(vectors), ".control",
+            f"tran 1p {stop_s:.6g} 0 {max_step_s:.4g}", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {data_file} " + " ".join(vectors), "rusage all", "echo run completed", ".endc", ".end"]
+
+
 # RUNS
 
 def cost(log_text, cpu_s):

@@ -242,7 +242,7 @@ def corrector(folder, crossing):
                 leaves=["bias", "div2", "dcc_alter", "dcc_mux", "clk_buffer", "dcc_detector", "dcc_ota",
                         "dcc_comparator"], kit=KIT[2:])
     environment = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
-                   "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{vdd}"}
+                   "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{vdd}", "SIGNOFF_CORNER": CROSSINGS[crossing][0]}
     output = bench_command("benches/dcc/dcc_preset.py", folder, environment)
     v = printed(output, ["duty_pct", "input_duty_pct", "verr_v", *STATISTICS])
     ok = DUTY_PCT[0] <= v["duty_pct"] <= DUTY_PCT[1]
@@ -319,7 +319,8 @@ def main(argv=None):
 
     rows = []
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(one, crossing, block, args.rundir) for block in blocks for crossing in crossings]
+        rundir = str(pathlib.Path(args.rundir).resolve())
+        futures = [pool.submit(one, crossing, block, rundir) for block in blocks for crossing in crossings]
         for future in concurrent.futures.as_completed(futures):
             row = future.result()
             rows.append(row)

@@ -22,10 +22,14 @@ CORRECTOR_CELLS = ["div2", "dcc_alter", "dcc_mux", "clk_buffer", "dcc_detector",
 
 REFCLK_NS = 4.0
 MAX_STEP_PS = 4
+# At ff and -40 C a 4 ps step stops with "Timestep too small" on the first input clock edges, so that
+# corner runs with 3 ps.
+CORNER_STEP_PS = {"ff": 3}
 EDGE_PS = 20
 PRESET_NS = 6 * REFCLK_NS
-WINDOW_NS = 15.0
+WINDOW_NS = 10.0
 GUARD_NS = 2.0
+SETTLED_PCT = 0.15      # largest duty change between the last two windows of a judged phase
 SAVED = ["clkin", "clkout", "xdcc.verr", "cal", "swap", "trim0", "trim1", "trim2", "trim3", "trim4",
          "verr_preset", "busy", "done", "fail", "first0", "first1", "first2", "first3", "cmp_clk", "cmp_out",
          "xdcc.stage1", "xdcc.mirror"]
@@ -36,6 +40,13 @@ class BenchError(RuntimeError):
 
 
 # SCHEDULE
+
+def step_for(corner):
+    """Largest time step in ps for the named corner."""
+    if not corner:
+        raise BenchError("no corner name for the time step")
+    return CORNER_STEP_PS.get(corner, MAX_STEP_PS)
+
 
 def settle_cycles():
     text = (ROOT / "rtl" / "revel_pkg.sv").read_text()
@@ -136,7 +147,9 @@ def preset_request(plan, vdd):
     return "vpreset_request preset_request 0 pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, folder, plan, f_out, vdd, extra_lines=(), title="corrector with trim", trim_code=16):
+def deck(header, netlist, folder, plan, f_out, vdd, extra_lines=(), title="corrector with trim", trim_code=16,
+         step_ps=None):
+    step_ps = step_ps or MAX_STEP_PS
     cosim = compile_trim(folder) if plan.start_ns is not None else None
     edge = EDGE_PS * 1e-12
     lines = [
@@ -222,7 +235,7 @@ def deck(header, netlist, folder, plan, f_out, vdd, extra_lines=(), title="corre
         "",
         ".option method=trap",
         ".save " + " ".join(f"v({name})" for name in saved) + " i(vsupply)",
-        f".tran 1p {plan.stop_ns:.6g}n 0 {MAX_STEP_PS}p uic",
+        f".tran 1p {plan.stop_ns:.6g}n 0 {step_ps:g}p uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -268,12 +281,13 @@ def read_data(path, names):
     return data
 
 
-def run(header, netlist, folder, plan, f_out, vdd, extra_lines=(), title="corrector with trim", trim_code=16):
+def run(header, netlist, folder, plan, f_out, vdd, extra_lines=(), title="corrector with trim", trim_code=16,
+        step_ps=None):
     """Simulate the plan; returns the waveforms and the run's statistics."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    log = ngspice.run(deck(header, netlist, folder, plan, f_out, vdd, extra_lines, title, trim_code), folder,
-                      "corrector")
+    log = ngspice.run(deck(header, netlist, folder, plan, f_out, vdd, extra_lines, title, trim_code, step_ps),
+                      folder, "corrector")
     statistics = ngspice.statistics(log)
     names = [f"v({name})" for name in saved_vectors(plan)]
     data = read_data(folder / "corrector.dat", names + ["i(vsupply)"])
@@ -318,7 +332,7 @@ def trim_figures(waves, plan, vdd):
         "trim_done_ns": done * 1e9,
         "trim_steps": len(trials),
         "pass1_code": first,
-        "pass2_code": final - first,
+        "pass2_code": final - first - 1,   # the module loads the sum of the pass codes plus one
         "final_code": final,
         "trim_fail": level(waves, "fail", after, vdd),
     }
@@ -349,6 +363,14 @@ def phase_figures(waves, plan, vdd):
         figures[phase.name] = {"duty_pct": last, "drift_pct": last - before, "input_duty_pct": source,
                                "verr_v": measure.mean(*measure.window(time, waves["xdcc.verr"], stop - window, stop))}
     return figures
+
+
+def unsettled(phases, names):
+    """The named phases whose duty still moved by more than SETTLED_PCT between their last two windows."""
+    missing = [name for name in names if name not in phases]
+    if missing:
+        raise BenchError(f"no figures for phase {', '.join(missing)}")
+    return [name for name in names if not abs(phases[name]["drift_pct"]) <= SETTLED_PCT]
 
 
 def settle_ns(waves, phase, vdd, release_s):

@@ -8,12 +8,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "dcc"))
 import corrector  # noqa: E402
 
-UNTRIMMED_NS = 64
-RUNNING = [(35.0, 92.0), (50.0, 64.0), (65.0, 64.0)]
+UNTRIMMED_NS = 94
+RUNNING = [(35.0, 104.0), (50.0, 92.0), (65.0, 80.0)]
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_F_OUT"]
+    names = ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+             "SIGNOFF_F_OUT"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"dcc: run through signoff ({', '.join(missing)} unset)")
@@ -26,7 +27,7 @@ def main():
     f_out = float(env["SIGNOFF_F_OUT"])
     plan = corrector.schedule(UNTRIMMED_NS, RUNNING)
     waves, statistics = corrector.run(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], plan,
-                                      f_out, vdd)
+                                      f_out, vdd, step_ps=corrector.step_for(env["SIGNOFF_CORNER"]))
 
     trim, trials = corrector.trim_figures(waves, plan, vdd)
     for trial in trials:
@@ -41,21 +42,25 @@ def main():
 
     release = corrector.preset_release(waves, trim["trim_done_ns"] * 1e-9, vdd)
     running = [phase for phase in plan.phases if phase.name.startswith("run")]
-    after = [phases[phase.name]["duty_pct"] for phase in running]
-    untrimmed = phases["untrimmed"]["duty_pct"]
-    figures = {
-        "duty_min_pct": min(after),
-        "duty_max_pct": max(after),
-        "untrimmed_duty_pct": untrimmed,
-        "untrimmed_error_pct": abs(untrimmed - 50.0),
-        "worst_drift_pct": max(abs(phases[phase.name]["drift_pct"]) for phase in running),
-        **trim,
-        **statistics,
-    }
+    moving = corrector.unsettled(phases, ["untrimmed"] + [phase.name for phase in running])
+    figures = {**trim, **statistics}
+    if not any(phase.name in moving for phase in running):
+        after = [phases[phase.name]["duty_pct"] for phase in running]
+        figures.update(duty_min_pct=min(after), duty_max_pct=max(after),
+                       worst_drift_pct=max(abs(phases[phase.name]["drift_pct"]) for phase in running))
+    if "untrimmed" not in moving:
+        figures.update(untrimmed_duty_pct=phases["untrimmed"]["duty_pct"],
+                       untrimmed_error_pct=abs(phases["untrimmed"]["duty_pct"] - 50.0))
+
     # The other figures are printed before the settling time, which fails the run when it can't be measured.
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     print(f"settle_ns = {corrector.settle_ns(waves, running[0], vdd, release):.6g}")
+
+    # A duty read from a phase that is still moving is no result, so the run fails.
+    if moving:
+        raise corrector.BenchError(f"phase {', '.join(moving)} still moved by more than {corrector.SETTLED_PCT}%"
+                                   f" over its last {corrector.WINDOW_NS:g} ns")
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ import model_figures  # noqa: E402
 
 SEEDS = range(1, 11)
 FREQUENCIES = [2.0e9, 3.25e9]   # seeds alternate between the two
-RUNNING = [(35.0, 92.0), (65.0, 96.0)]
+RUNNING = [(35.0, 104.0), (65.0, 96.0)]
 PARALLEL_RUNS = 2
 
 
@@ -39,7 +39,8 @@ def with_mismatch(text, cells, sigma, seed):
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VTSIGMA"]
+    names = ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+             "SIGNOFF_VTSIGMA"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"dcc_mismatch: run through signoff ({', '.join(missing)} unset)")
@@ -74,7 +75,8 @@ def main():
     def simulate(job):
         seed, f_out, _, seed_folder, netlist = job
         return corrector.run(env["SIGNOFF_HEADER"], netlist, seed_folder, plan, f_out, vdd,
-                             title=f"corrector mismatch seed {seed}")
+                             title=f"corrector mismatch seed {seed}",
+                             step_ps=corrector.step_for(env["SIGNOFF_CORNER"]))
 
     # Two seeds run side by side, each ngspice on one thread.
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
@@ -82,23 +84,25 @@ def main():
 
     duties, untrimmed = [], []
     failures = 0
+    moving = []
     for (seed, f_out, count, _, _), (waves, statistics) in zip(jobs, results):
         for key in totals:
             totals[key] += statistics[key]
         trim, _ = corrector.trim_figures(waves, plan, vdd)
         phases = corrector.phase_figures(waves, plan, vdd)
         after = [phases[name]["duty_pct"] for name in ("run0", "run1")]
+        moving += [f"seed {seed} {name}" for name in corrector.unsettled(phases, ["run0", "run1"])]
 
         # A higher code lowers the output duty by one DAC step, so the residual points at the ideal code.
         residual = float(np.mean(after)) - 50.0
         ideal = trim["final_code"] + residual / step["dac_step_pct"]
         error = (ideal - 16) * step["dac_step_pct"]
-        at_end = trim["final_code"] in (0, 30) or bool(trim["trim_fail"])
+        at_end = trim["final_code"] in (1, 31) or bool(trim["trim_fail"])
         failures += int(at_end)
         duties += after
         untrimmed.append(error)
         print(f"seed {seed} at {f_out / 1e9:g} GHz ({count} devices): codes {trim['pass1_code']} + "
-              f"{trim['pass2_code']} = {trim['final_code']}, ideal {ideal:.2f}, duty {after[0]:.3f}% / "
+              f"{trim['pass2_code']} + 1 = {trim['final_code']}, ideal {ideal:.2f}, duty {after[0]:.3f}% / "
               f"{after[1]:.3f}%, untrimmed error {error:+.2f}%{', at the end of the range' if at_end else ''}")
 
     figures = {
@@ -109,10 +113,15 @@ def main():
         "trim_end_failures": failures,
         **totals,
     }
+    # A duty read from a phase that is still moving is no result.
+    if moving:
+        del figures["duty_min_pct"], figures["duty_max_pct"]
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     if failures:
         raise corrector.BenchError(f"{failures} seeds ended at an end of the trim range, which counts as a failure")
+    if moving:
+        raise corrector.BenchError(f"{', '.join(moving)} still moved by more than {corrector.SETTLED_PCT}%")
 
 
 if __name__ == "__main__":

@@ -14,14 +14,15 @@ F_OUT_HZ = 3.25e9
 
 
 def main():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    names = ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"dcc_preset: run through signoff ({', '.join(missing)} unset)")
     vdd = float(os.environ["SIGNOFF_VDD"])
     plan = corrector.schedule(0, [(INPUT_DUTY, RUN_NS)], trim=False)
     waves, statistics = corrector.run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                      os.environ["SIGNOFF_DIR"], plan, F_OUT_HZ, vdd, title="corrector from preset")
+                                      os.environ["SIGNOFF_DIR"], plan, F_OUT_HZ, vdd, title="corrector from preset",
+                                      step_ps=corrector.step_for(os.environ["SIGNOFF_CORNER"]))
     phase = corrector.phase_figures(waves, plan, vdd)["run0"]
     figures = {
         "duty_pct": phase["duty_pct"],

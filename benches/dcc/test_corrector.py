@@ -65,3 +65,32 @@ def test_schedule_places_the_trim_on_refclk_edges():
     names = [phase.name for phase in plan.phases]
     assert names == ["untrimmed", "trim", "run0", "run1"]
     assert [phase.preset for phase in plan.phases] == [True, False, True, False]
+
+
+def test_unsettled_takes_drift_of_either_sign():
+    phases = {"run0": {"drift_pct": 0.05}, "run1": {"drift_pct": -0.4}, "run2": {"drift_pct": 0.3},
+              "run3": {"drift_pct": -0.1}}
+    assert corrector.unsettled(phases, ["run0", "run1", "run2", "run3"]) == ["run1", "run2"]
+    assert corrector.unsettled(phases, ["run3", "run0"]) == []
+
+
+def test_unsettled_needs_every_phase_and_a_number():
+    with pytest.raises(corrector.BenchError):
+        corrector.unsettled({"run0": {"drift_pct": 0.0}}, ["run0", "run1"])
+    assert corrector.unsettled({"run0": {"drift_pct": float("nan")}}, ["run0"]) == ["run0"]
+
+
+def test_step_is_smaller_only_at_the_fast_corner():
+    assert corrector.step_for("ff") < corrector.MAX_STEP_PS
+    assert corrector.step_for("tt") == corrector.MAX_STEP_PS
+    assert corrector.step_for("ss") == corrector.MAX_STEP_PS
+    with pytest.raises(corrector.BenchError):
+        corrector.step_for("")
+
+
+def test_deck_carries_the_step_it_is_given():
+    plan = corrector.schedule(0, [(35.0, 20.0)], trim=False)
+    text = corrector.deck("header.spice", "cells.spice", ".", plan, 2.0e9, 0.7, step_ps=3)
+    assert re.search(r"^\.tran 1p \S+ 0 3p uic$", text, re.M)
+    text = corrector.deck("header.spice", "cells.spice", ".", plan, 2.0e9, 0.7)
+    assert re.search(rf"^\.tran 1p \S+ 0 {corrector.MAX_STEP_PS}p uic$", text, re.M)

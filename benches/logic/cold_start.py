@@ -29,7 +29,7 @@ def cold_start_times(params_path, folder, ratios=RATIOS):
         out.unlink()
     runner = get_runner("icarus")
     runner.build(sources=icarus.sources(folder) + [HERE / "revel_tb.sv"], hdl_toplevel="revel_tb",
-                 build_args=["-g2012"], defines={"CP_TABLE_FLAT": 1}, build_dir=folder / "sim",
+                 build_args=["-g2012"], defines={"CP_TABLE_FLAT": 1}, includes=[HERE], build_dir=folder / "sim",
                  timescale=("1ps", "1fs"), always=True, log_file=folder / "build.log")
     # Under pytest the runner exits when the case fails, and the missing results file says so below.
     with contextlib.suppress(SystemExit):

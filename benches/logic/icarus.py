@@ -5,6 +5,7 @@ import shutil
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+HERE = pathlib.Path(__file__).resolve().parent
 RTL = ROOT / "rtl"
 CP_TABLE = RTL / "cp_table_pkg.sv"
 ENTRIES = 48
@@ -84,7 +85,7 @@ def compile_bench(folder, top, bench_files, image="bench.vvp", table=CP_TABLE, r
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / image
-    command = ["iverilog", "-g2012", "-DCP_TABLE_FLAT", "-s", top, "-o", str(output),
+    command = ["iverilog", "-g2012", "-DCP_TABLE_FLAT", "-I", str(HERE), "-s", top, "-o", str(output),
                *map(str, sources(folder, table, rtl)), *map(str, bench_files)]
     run = subprocess.run(command, capture_output=True, text=True)
     if run.returncode != 0:

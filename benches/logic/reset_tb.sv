@@ -14,21 +14,7 @@ module reset_tb;
   logic       count_clk = 1'b0;
   logic       cmp_out = 1'b0;
 
-  logic [7:0] reg_rdata;
-  logic       ready;
-  logic       lock;
-  logic       fail;
-  logic [2:0] band;
-  logic [3:0] cp_code;
-  logic [2:0] div_sel;
-  logic [4:0] trim;
-  logic       dcc_swap;
-  logic       cp_en;
-  logic [1:0] pre;
-  logic       verr_preset;
-  logic       dcc_en;
-  logic       dcc_cal;
-  logic       cmp_clk;
+  `include "revel_outputs.svh"
 
   revel_ctrl dut (.*);
 

@@ -25,7 +25,7 @@ def run_cases(folder, params_dir, testcase=None, toplevel="revel_tb", module="ca
     folder.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=icarus.sources(folder) + [HERE / "revel_tb.sv"], hdl_toplevel=toplevel,
-                 build_args=["-g2012"], defines={"CP_TABLE_FLAT": 1}, build_dir=folder / "sim",
+                 build_args=["-g2012"], defines={"CP_TABLE_FLAT": 1}, includes=[HERE], build_dir=folder / "sim",
                  timescale=("1ps", "1fs"), always=True, log_file=folder / "build.log")
     results = folder / "results.xml"
     if results.exists():

@@ -19,18 +19,37 @@ from revel import measure, ngspice  # noqa: E402
 REFERENCE_HZ = 250e6
 LOCK_TOLERANCE_S = 20e-12
 LOCK_CYCLES = 10
-LEAST_VCTRL_OFFSET_V = 0.030
-LEAST_PHASE_ERROR_S = 0.5e-9
+LEAST_PHASE_ERROR_S = 0.15e-9
 
 # START STATE
-# The preset sits below the lock value and the first reference edge leads the feedback edge, so
-# the loop starts slow and lagging and both errors ask for up pulses. The detector clips a down
-# pulse at the end of the feedback pulse (one ring cycle), so a start with the feedback leading by
-# more than that would get the wrong sign.
+# Defaults of start_state(), which the settling run keeps: the preset below the lock value and the
+# feedback lagging, so that both errors ask for up pulses.
 PRESET_OFFSET_V = -0.040
 START_PHASE_S = 1.0e-9
 BAND_MARGIN_PCT = 3.0
 DIVIDER_RATIOS = range(8, 14)
+
+# PHASE-STEP START
+# Only a leading feedback gives the latched detector a known first state: the feedback edges
+# before the first reference edge leave dn set, and that edge clears it. The ring in the core runs
+# 0.4 to 0.75% faster than the ring run predicts, which with a lead never crosses zero, so the
+# preset sits a few mV below the ring run's lock voltage.
+STEP_PHASE_S = -0.2e-9
+STEP_OFFSET_V = -0.004
+
+# The bias starts from zero and settles with a time constant near 10 ns. A ring still 0.1% fast at
+# the first reference edge acts as a frequency step that the model does not see, and a bias started
+# from its operating point is kicked above the supply.
+STEP_ALIGN_AFTER_S = 60e-9
+
+# cp_en stays low while the reference is held, as the sequencer holds it, because a pump that is on
+# lets the latched dn drag vctrl down. At tt the pump does almost nothing for about 12 ns after its
+# enable and acts fully from about 16 ns, so it is enabled before the reference starts and the
+# model comparison begins PUMP_WAKE_S after the enable. At ff it woke before the reference started
+# and dragged the ring 7% slow.
+PUMP_LEAD_S = 10e-9
+PUMP_WAKE_S = 20e-9
+STEP_LONGEST_S = 300e-9
 
 # RUN LENGTH
 # The reference is held low until two feedback edges have passed ALIGN_AFTER_S, by which time the
@@ -42,6 +61,9 @@ LONGEST_S = 500e-9
 SHORT_RUN_S = 150e-9
 WATCH_CYCLES = LOCK_CYCLES + 1
 MAX_STEP_S = 3e-12
+# At ff the whole loop stopped with 'Timestep too small' within the first 4 ns at 3 ps, with trap,
+# with gear and with a 1 ns supply ramp, and ran at 2 ps.
+CORNER_MAX_STEP_S = {"ff": 2e-12}
 EDGE_S = 20e-12
 SUPPLY_START_S = 0.5e-9
 
@@ -54,6 +76,7 @@ CONTROL_BITS = {"dcc_swap": 0, "cp_en": 1, "pre0": 0, "pre1": 0, "verr_preset": 
                 "dcc_cal": 0, "cmp_clk": 0}
 KIT_CELLS = ["TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 SAVED = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xcore.vctrl)", "v(xcore.tap)", "i(vsupply)"]
+STEP_SAVED = SAVED + ["v(xcore.vc1)"]
 COST_KEYS = ("accepted_points", "newton_iterations", "cpu_s")
 
 # Lines that ngspice prints each time a stop condition pauses the run
@@ -177,13 +200,14 @@ def pump_code(n, band):
 
 
 def start_state(corner, n, header=None, netlist=None, folder=None, offset_v=PRESET_OFFSET_V,
-                phase_s=START_PHASE_S):
+                phase_s=START_PHASE_S, points=None):
     """Band, pump code, preset control voltage and starting phase error for N at this corner.
 
     The ring is run through benches/ring/tuning.py at the corner's header (its real loads on
     the tap), the band is the one the logic's search keeps, and the preset lies offset_v from
     the voltage where that band reaches N times the reference (below it when negative). Also returns the lock voltage,
-    the tuning points and their cost.
+    the tuning points and their cost. Tuning points already measured at this corner can be given
+    as points, a dict of frequencies keyed by (band, vctrl); only the missing ones are run.
     """
     import tuning
 
@@ -195,7 +219,8 @@ def start_state(corner, n, header=None, netlist=None, folder=None, offset_v=PRES
     if n not in DIVIDER_RATIOS:
         raise StartError(f"N = {n} is outside 8 to 13")
     target = n * REFERENCE_HZ
-    points, cost = {}, {}
+    points = {(band, round(v, 4)): f for (band, v), f in (points or {}).items()}
+    cost = {}
 
     def frequencies(band, vctrls):
         wanted = [round(v, 4) for v in vctrls if (band, round(v, 4)) not in points]
@@ -269,6 +294,28 @@ def align_lines(vdd, phase_s, align_after=ALIGN_AFTER_S, spacing=None):
     return lines
 
 
+def step_lines(vdd, phase_s, align_after=STEP_ALIGN_AFTER_S):
+    """Control lines of the phase-step start: the reference lagging the feedback by -phase_s.
+
+    The run pauses on the first rising feedback edge after align_after and places the first
+    reference edge -phase_s after it.
+    """
+    if phase_s >= 0:
+        raise ValueError("the phase-step start needs the feedback leading (phase_s < 0)")
+    return align_lines(vdd, phase_s, align_after)
+
+
+def pump_enable_lines(start_s):
+    """cp_en from a source that rises at start_s, through two kit inverters."""
+    return [
+        "* PUMP ENABLE THROUGH KIT INVERTERS",
+        f"vpump pumpsrc 0 pulse(0 {{vdd}} {start_s:.6g} {EDGE_S:.4g} {EDGE_S:.4g} 1 2)",
+        "xpumpa VSS VDD pumpsrc pumpb INVx2_ASAP7_75t_R",
+        "xpumpb VSS VDD pumpb pump_enable INVx2_ASAP7_75t_R",
+        "",
+    ]
+
+
 def watch_lines(vdd, stop_s, feedback="v(fbclk)"):
     """Control lines that end the run once lock has held WATCH_CYCLES cycles, or at stop_s.
 
@@ -332,7 +379,8 @@ def control_block(vdd, phase_s, stop_s, watch):
     return lines + output_lines("loop.dat", SAVED) + [".endc"]
 
 
-def deck(header, cells, n, state, vdd, stop_s, watch, standins=(), control=None, saved=SAVED, driven=None):
+def deck(header, cells, n, state, vdd, stop_s, watch, standins=(), control=None, saved=SAVED, driven=None,
+         sources=(), max_step_s=None):
     tie = {1: "hi", 0: "lo"}
     tied = [tie[b] for b in bits(state["band"], 3) + bits(state["cp_code"], 4) + bits(n - 8, 3) + bits(16, 5)]
     tied += [(driven or {}).get(name, tie[value]) for name, value in CONTROL_BITS.items()]
@@ -360,6 +408,7 @@ def deck(header, cells, n, state, vdd, stop_s, watch, standins=(), control=None,
         "xrefa VSS VDD refsrc refb INVx2_ASAP7_75t_R",
         "xrefb VSS VDD refb refclk INVx4_ASAP7_75t_R",
         "",
+        *sources,
         "* CONTROL BITS THROUGH TIE CELLS",
         "xtiehi VSS VDD hi TIEHIx1_ASAP7_75t_R",
         "xtielo VSS VDD lo TIELOx1_ASAP7_75t_R",
@@ -375,7 +424,7 @@ def deck(header, cells, n, state, vdd, stop_s, watch, standins=(), control=None,
         f".ic v(xcore.vctrl)={state['vctrl']} v(xcore.vc1)={state['vctrl']} v(xcore.xring.n1)=0",
         ".option method=trap",
         ".save " + " ".join(saved),
-        f".tran 1p {stop_s:.6g} 0 {MAX_STEP_S:.4g} uic",
+        f".tran 1p {stop_s:.6g} 0 {max_step_s or MAX_STEP_S:.4g} uic",
         *(control or control_block(vdd, state["phase_s"], stop_s, watch)),
         ".end",
     ]
@@ -465,28 +514,48 @@ def edges_and_trace(data, vdd, reference_start):
     return {
         "reference_edges_s": reference_edges(time, data["v(refclk)"], level, reference_start - 50e-12),
         "feedback_edges_s": measure.crossings(time, data["v(fbclk)"], level, "rise"),
-        "vctrl_trace": {"time_s": time, "vctrl_v": data["v(xcore.vctrl)"]},
+        "vctrl_trace": {"time_s": time, "vctrl_v": data["v(xcore.vctrl)"], **(
+            {"vc1_v": data["v(xcore.vc1)"]} if "v(xcore.vc1)" in data else {})},
     }
 
 
 # TRANSISTOR RUN
 
-def run_transistor(header, netlist, folder, corner, n, stop_s=None, state=None, standins=()):
-    """The whole loop on transistors from its start state at this corner.
+PRINTED = ["locked", "lock_time_ns", "freq_ghz", "freq_error_pct", "phase_error_ps", "worst_phase_error_ps",
+           "duty_pct", "vctrl_final_v", "vctrl_offset_mv", "initial_phase_error_ps", "start_freq_error_pct",
+           "core_power_mw", "run_ns"]
 
-    With stop_s None the tt run stops once lock has held and the ss and ff runs are the first
-    150 ns; a given stop_s runs exactly that long. Returns the printed figures, the start
-    state, the reference and feedback edge times, the vctrl trace and the summed cost of every
-    ngspice run made here (tuning included).
+
+def check_start(result):
+    """A start whose first reference edge came too close to its feedback edge is no phase step."""
+    if abs(result["initial_phase_error_ps"]) < LEAST_PHASE_ERROR_S * 1e12:
+        raise SystemExit(f"loop: the first reference edge had less than {LEAST_PHASE_ERROR_S * 1e12:.0f} ps "
+                         "of phase error")
+
+def start_frequency(feedback, reference_start, n):
+    """Ring frequency from the last two feedback edges before the first reference edge."""
+    before = np.asarray(feedback)[np.asarray(feedback) < reference_start]
+    if before.size < 2:
+        raise measure.MeasureError("fewer than two feedback edges before the first reference edge")
+    return n / (before[-1] - before[-2])
+
+
+def run_transistor(header, netlist, folder, corner, n, stop_s=None, state=None, standins=(), watch=True):
+    """The whole loop on transistors from the phase-step start at this corner.
+
+    With stop_s None the run lasts STEP_LONGEST_S from the first reference edge at tt and
+    SHORT_RUN_S at ss and ff; with watch it ends earlier, once lock has held. A given stop_s is
+    the absolute stop time. Returns the printed figures, the start state, the reference and
+    feedback edge times, the vctrl trace, the time the pump was enabled, the ring frequency at
+    the start and the summed cost of every ngspice run made here (tuning included).
     """
     header, netlist, folder = signoff_paths(header, netlist, folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner_supply(header)
-    state = state or start_state(corner, n, header, netlist, folder)
+    state = state or start_state(corner, n, header, netlist, folder, offset_v=STEP_OFFSET_V, phase_s=STEP_PHASE_S)
     cost = {key: state.get(key, 0) for key in COST_KEYS}
-    watch = stop_s is None and corner == "tt"
     if stop_s is None:
-        stop_s = LONGEST_S if corner == "tt" else SHORT_RUN_S
+        stop_s = STEP_ALIGN_AFTER_S + 1 / REFERENCE_HZ + (STEP_LONGEST_S if corner == "tt" else SHORT_RUN_S)
 
     cells_text = netlist.read_text()
     missing = [cell for cell in KIT_CELLS if not re.search(rf"(?im)^\.subckt {cell}\b", cells_text)]
@@ -495,23 +564,33 @@ def run_transistor(header, netlist, folder, corner, n, stop_s=None, state=None, 
     cells = folder / "loop_cells.spice"
     cells.write_text(drop_subcircuits(cells_text, set(standins)))
 
-    log = run_paused(deck(header, cells, n, state, vdd, stop_s, watch, standins), folder, "loop")
+    pump_start = STEP_ALIGN_AFTER_S - PUMP_LEAD_S
+    control = [".control", *step_lines(vdd, state["phase_s"])]
+    control += watch_lines(vdd, stop_s) if watch else ["resume"]
+    control += output_lines("loop.dat", STEP_SAVED) + [".endc"]
+    text = deck(header, cells, n, state, vdd, stop_s, watch, standins, control=control, saved=STEP_SAVED,
+                driven={"cp_en": "pump_enable"}, sources=pump_enable_lines(pump_start),
+                max_step_s=CORNER_MAX_STEP_S.get(corner, MAX_STEP_S))
+    log = run_paused(text, folder, "loop")
     add_cost(cost, ngspice.statistics(log))
     reference_start = printed(log, "reference_start")
     if watch and printed(log, "watch_stalled"):
         raise ngspice.SimulationError(f"the transient stopped short of a lock check; see {folder / 'loop.log'}")
-    data = measure.read_wrdata(folder / "loop.dat", SAVED)
+    data = measure.read_wrdata(folder / "loop.dat", STEP_SAVED)
     if watch and printed(log, "watch_held") >= WATCH_CYCLES:
         stop_s = data["time"][-1]
     figures = analyse(data, vdd, n, state, stop_s, reference_start)
     figures["run_ns"] = data["time"][-1] * 1e9
-    return {**figures, **cost, **edges_and_trace(data, vdd, reference_start), "state": state,
-            "stop_s": stop_s}
+    edges = edges_and_trace(data, vdd, reference_start)
+    start_hz = start_frequency(edges["feedback_edges_s"], reference_start, n)
+    figures["start_freq_error_pct"] = 100 * (start_hz / (n * REFERENCE_HZ) - 1)
+    return {**figures, **cost, **edges, "state": state, "stop_s": stop_s, "pump_start_s": pump_start,
+            "reference_start_s": reference_start, "start_freq_hz": start_hz}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stop-ns", type=float, help="fixed run length (default: until lock at tt, 150 ns else)")
+    parser.add_argument("--stop-ns", type=float, help="absolute stop time (default: lock watch, see run_transistor)")
     parser.add_argument("--standins", default=os.environ.get("LOOP_STANDINS", ""),
                         help="comma-separated blocks replaced by benches/loop/standins (design runs only)")
     args = parser.parse_args()
@@ -521,12 +600,6 @@ def main():
         raise SystemExit("loop: run through signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER unset)")
     n = int(float(os.environ.get("SIGNOFF_N", "13")))
     stop_s = args.stop_ns * 1e-9 if args.stop_ns else None
-
-    # At ss and ff this bench's only row is model_agreement, which this script does not print,
-    # so the 150 ns transistor run is left to `make model` to keep it out of the CI budget.
-    if corner != "tt" and stop_s is None:
-        raise SystemExit(f"loop: at {corner} the transistor response is compared with the model only by "
-                         f"benches/model/model_bench.py --loop (make model CORNER={corner})")
     standins = [name for name in args.standins.split(",") if name]
 
     result = run_transistor(None, None, None, corner, n, stop_s, standins=standins)
@@ -535,15 +608,9 @@ def main():
         print(f"# stand-ins in this run: {', '.join(standins)} (not a transistor result)")
     print(f"# start: band {state['band']}, pump code {state['cp_code']} (rtl/cp_table_pkg.sv), "
           f"preset {state['vctrl']:.4f} V, lock voltage from the ring run {state['lock_vctrl']:.4f} V")
-    printed_keys = ["locked", "lock_time_ns", "freq_ghz", "freq_error_pct", "phase_error_ps",
-                    "worst_phase_error_ps", "duty_pct", "vctrl_final_v", "vctrl_offset_mv",
-                    "initial_phase_error_ps", "core_power_mw", "run_ns", *COST_KEYS]
-    for key in printed_keys:
+    for key in [*PRINTED, *COST_KEYS]:
         print(f"{key} = {result[key]:.6g}")
-    if abs(result["vctrl_offset_mv"]) < LEAST_VCTRL_OFFSET_V * 1e3:
-        raise SystemExit("loop: the preset control voltage was within 30 mV of the lock value")
-    if abs(result["initial_phase_error_ps"]) < LEAST_PHASE_ERROR_S * 1e12:
-        raise SystemExit("loop: the first reference edge had less than 0.5 ns of phase error")
+    check_start(result)
 
 
 if __name__ == "__main__":

@@ -16,28 +16,89 @@ from revel import measure, ngspice  # noqa: E402
 
 CYCLES = 10
 # The first reference edge comes this long before the next feedback edge that the spacing of
-# the two feedback edges past ALIGN_AFTER_S predicts, so the feedback lags and the pump must raise
-# the control voltage. Only this sign is run, because the detector clips a leading feedback at the
-# end of its one-cycle pulse.
+# the last two feedback edges predicts, so the feedback lags and the pump must raise the control
+# voltage.
 OFFSET_S = 0.25e-9
 # Cycles with less phase error than this are not judged for the correction, because the reset
 # pulse moves vc1 by as much as a 50 ps error does.
 LEAST_ERROR_S = 100e-12
-# The reference waits for the feedback edges after this time. At tt the kick of an up pulse on
-# vctrl was an eighth of Icp t / C2 at 13 ns after the supply start and reached it only near 30 ns,
-# so a start at 5 ns put the first cycles on a pump that was still starting.
-ALIGN_AFTER_S = 30e-9
+
+# START
+# The detector latches dn on every feedback edge until a reference edge clears it. A reference
+# held low through the start therefore leaves dn asserted, and the pump drags vctrl down (143 mV
+# in 30 ns at tt and N = 8). Every feedback edge after FOLLOW_AFTER_S gets a reference pulse
+# FOLLOW_LAG_S behind it instead, so the detector stays within a reset pulse of lock while the
+# ring's frequency settles.
+# cp_en is held low as the sequencer holds it during the preset, and rises PUMP_DELAY_S after
+# the first following pulse. The up source's gate starts parked at VDD and reaches its level only
+# 36 to 40 ns after the supply start at tt and ss, so the ten cycles wait for the second feedback
+# edge after ALIGN_AFTER_S.
+FOLLOW_AFTER_S = 2e-9
+FOLLOW_LAG_S = 50e-12
+FOLLOW_WIDTH_S = 1e-9
+PUMP_DELAY_S = 0.1e-9
+ALIGN_AFTER_S = 40e-9
 # The logic presets verr while the loop starts, so the corrector and buffer run from the first
-# cycles. The preset is released when the reference waits for its feedback edges.
+# cycles. The preset is released when the ten cycles are placed.
 PRESET_RELEASE_S = ALIGN_AFTER_S
-SAVED = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xcore.vctrl)", "v(xcore.vc1)", "v(xcore.tap)", "i(vsupply)"]
+IDLE_CHECK_S = 0.1e-9
+# The up source's gate slews at about 10 mV/ns while the pump starts and moves by under
+# 0.1 mV/ns once settled.
+PUMP_SPAN_S = 4e-9
+PUMP_SLEW_LIMIT = 1e6
+# At ff the whole loop stops with 'Timestep too small' within its first nanoseconds at 3 ps and
+# runs at 2 ps (doc/notes/loop-timestep.md).
+CORNER_MAX_STEP_S = {"ff": 2e-12}
+SAVED = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xcore.vctrl)", "v(xcore.vc1)", "v(xcore.tap)", "i(vsupply)",
+         "v(xcore.up)", "v(xcore.dn)", "v(xcore.xcp.vnl)", "v(xcore.xcp.vpa)"]
 
 
 def control_lines(vdd):
+    """Reference pulses that follow the feedback, the pump enable, then the ten offset cycles."""
+    half = vdd / 2
     period = 1 / REFERENCE_HZ
+    edge = loop.EDGE_S
     return [
         ".control",
-        *loop.align_lines(vdd, OFFSET_S, ALIGN_AFTER_S),
+        f"stop when time > {FOLLOW_AFTER_S:.6g}",
+        "run",
+        "let earlier_feedback = 0",
+        "let last_feedback = 0",
+        "let pump_start = 0",
+        "let following = 1",
+        "while following gt 0",
+        "  delete all",
+        f"  stop when v(fbclk) < {half:.6g}",
+        "  resume",
+        "  delete all",
+        f"  stop when v(fbclk) > {half:.6g}",
+        "  resume",
+        f"  meas tran feedback_edge when v(fbclk)={half:.6g} rise=last",
+        "  let earlier_feedback = last_feedback",
+        "  let last_feedback = feedback_edge",
+        # The source edge is placed half its rise early, so that its crossing lands on the wanted time.
+        f"  let follow_start = last_feedback + {FOLLOW_LAG_S - edge / 2:.6g}",
+        f"  alter @vref[pulse] = [ 0 {vdd:.6g} $&follow_start {edge:.4g} {edge:.4g} {FOLLOW_WIDTH_S:.6g} 1 ]",
+        "  if pump_start eq 0",
+        f"    let pump_start = follow_start + {PUMP_DELAY_S:.6g}",
+        f"    alter @vpump[pulse] = [ 0 {vdd:.6g} $&pump_start {edge:.4g} {edge:.4g} 1 2 ]",
+        "  end",
+        f"  if last_feedback gt {ALIGN_AFTER_S:.6g}",
+        "    if earlier_feedback gt 0",
+        "      let following = 0",
+        "    end",
+        "  end",
+        "end",
+        # The ten cycles are placed once the last following pulse has cleared dn and fallen.
+        f"let placed = last_feedback + {FOLLOW_LAG_S + FOLLOW_WIDTH_S + 0.3e-9:.6g}",
+        "delete all",
+        "stop when time > $&placed",
+        "resume",
+        f"let reference_start = 2 * last_feedback - earlier_feedback - {OFFSET_S + edge / 2:.6g}",
+        f"alter @vref[pulse] = [ 0 {vdd:.6g} $&reference_start {edge:.4g} {edge:.4g}"
+        f" {period / 2 - edge:.6g} {period:.6g} ]",
+        "echo reference_start = $&reference_start",
+        "echo pump_start = $&pump_start",
         f"let stop_time = reference_start + {(CYCLES + 0.5) * period:.6g}",
         "delete all",
         "stop when time > $&stop_time",
@@ -138,15 +199,54 @@ def correction_ok(errors, changes, least=LEAST_ERROR_S):
     return int(np.all(np.sign(changes[judged]) == np.sign(errors[judged])))
 
 
+def detector_idle(time, up, dn, at, level):
+    """Raise MeasureError unless up and dn are both below level at time `at`.
+
+    A dn still latched by an earlier feedback edge when the first reference edge comes makes the
+    detector read every following cycle as a feedback edge that leads by a period less the offset.
+    """
+    time, up = measure.window(time, up)
+    _, dn = measure.window(time, dn)
+    if not time[0] <= at <= time[-1]:
+        raise measure.MeasureError("the detector outputs do not reach the first reference edge")
+    for name, value in (("up", up), ("dn", dn)):
+        if np.interp(at, time, value) >= level:
+            raise measure.MeasureError(f"{name} is asserted before the first reference edge")
+
+
+def pump_started(time, gate, at, span=PUMP_SPAN_S, limit=PUMP_SLEW_LIMIT):
+    """Raise MeasureError when the up source's gate still moves faster than limit (V/s) over the
+    span before `at`, because the up current is then still building up."""
+    time, gate = measure.window(time, gate)
+    if not time[0] <= at - span or at > time[-1]:
+        raise measure.MeasureError("the up source's gate does not cover the span before the first reference edge")
+    slope = (np.interp(at, time, gate) - np.interp(at - span, time, gate)) / span
+    if abs(slope) > limit:
+        raise measure.MeasureError(f"the up source's gate still moves by {slope * 1e-6:.2f} mV/ns "
+                                   "before the first reference edge")
+
+
+def start_frequency(feedback, reference_start, n):
+    """Ring frequency from the last two feedback edges before the first reference edge."""
+    feedback = np.asarray(feedback, dtype=float)
+    if not np.all(np.isfinite(feedback)) or np.any(np.diff(feedback) <= 0):
+        raise measure.MeasureError("feedback edges must be finite and increase strictly")
+    before = feedback[feedback < reference_start]
+    if before.size < 2:
+        raise measure.MeasureError("need two feedback edges before the first reference edge")
+    return n / (before[-1] - before[-2])
+
+
 def analyse(data, vdd, n, reference_start, capacitors):
     time = data["time"]
     level = vdd / 2
-    period = 1 / REFERENCE_HZ
     reference = loop.reference_edges(time, data["v(refclk)"], level, reference_start - 50e-12)
     if reference.size < CYCLES + 1:
         raise measure.MeasureError(f"{reference.size} reference edges, fewer than {CYCLES + 1}")
     reference = reference[:CYCLES + 1]
     feedback = measure.crossings(time, data["v(fbclk)"], level, "rise")
+    detector_idle(time, data["v(xcore.up)"], data["v(xcore.dn)"], reference[0] - IDLE_CHECK_S, level)
+    pump_started(time, data["v(xcore.xcp.vpa)"], reference[0])
     tap = measure.crossings(time, data["v(xcore.tap)"], level, "rise")
     errors = measure.phase_errors(reference, feedback)
     counts = cycle_counts(reference, feedback, tap)
@@ -163,14 +263,24 @@ def analyse(data, vdd, n, reference_start, capacitors):
         "freq_ghz": measure.frequency(*measure.window(time, data["v(xcore.tap)"], reference[0], reference[-1]),
                                       level) / 1e9,
         "duty_pct": measure.duty(clock_time, clkout, level),
+        "start_freq_error_pct": 100 * (start_frequency(feedback, reference[0], n) / (n * REFERENCE_HZ) - 1),
         "first_phase_error_ps": errors[0] * 1e12,
         "last_phase_error_ps": errors[CYCLES - 1] * 1e12,
         "filter_change_mv": float(np.sum(changes)) * 1e3,
         "counts": counts,
         "errors_s": errors,
         "changes_v": changes,
-        "stop_s": reference[0] + (CYCLES + 0.5) * period,
     }
+
+
+def with_max_step(text, max_step_s):
+    """The deck with its .tran largest step set to max_step_s (unchanged when None)."""
+    if max_step_s is None:
+        return text
+    found = re.subn(r"(?m)^(\.tran\s+\S+\s+\S+\s+\S+\s+)\S+(\s+uic\s*)$", rf"\g<1>{max_step_s:.4g}\g<2>", text)
+    if found[1] != 1:
+        raise ngspice.SimulationError("the deck has no single .tran line with a largest step")
+    return found[0]
 
 
 def run_cycles(header, netlist, folder, corner, n, state=None):
@@ -180,24 +290,37 @@ def run_cycles(header, netlist, folder, corner, n, state=None):
     state = state or loop.start_state(corner, n, header, netlist, folder, offset_v=0.0, phase_s=OFFSET_S)
     cost = {key: state.get(key, 0) for key in loop.COST_KEYS}
 
-    longest = ALIGN_AFTER_S + (CYCLES + 4) / REFERENCE_HZ
+    # The ten cycles start within two feedback periods of ALIGN_AFTER_S, so this end leaves room
+    # for a ring 20% slow.
+    longest = ALIGN_AFTER_S + (CYCLES + 6) / REFERENCE_HZ
     text = loop.deck(header, netlist, n, state, vdd, longest, False, control=control_lines(vdd), saved=SAVED,
-                     driven={"verr_preset": "preset"})
-    preset = [
+                     driven={"verr_preset": "preset", "cp_en": "pump_enable"})
+    edge = loop.EDGE_S
+    sources = [
         "* VERR PRESET DURING THE START, THROUGH KIT INVERTERS",
-        f"vpreset presetsrc 0 pulse({{vdd}} 0 {PRESET_RELEASE_S:.4g} {loop.EDGE_S:.4g} {loop.EDGE_S:.4g} 1 2)",
+        f"vpreset presetsrc 0 pulse({{vdd}} 0 {PRESET_RELEASE_S:.4g} {edge:.4g} {edge:.4g} 1 2)",
         "xpreseta VSS VDD presetsrc presetb INVx2_ASAP7_75t_R",
         "xpresetb VSS VDD presetb preset INVx2_ASAP7_75t_R",
+        "",
+        "* PUMP ENABLE THROUGH KIT INVERTERS",
+        "* Held low until the control block sets its edge.",
+        f"vpump pumpsrc 0 pulse(0 {{vdd}} 1 {edge:.4g} {edge:.4g} 1 2)",
+        "xpumpa VSS VDD pumpsrc pumpb INVx2_ASAP7_75t_R",
+        "xpumpb VSS VDD pumpb pump_enable INVx2_ASAP7_75t_R",
     ]
-    text = text.replace("* CONTROL BITS THROUGH TIE CELLS", "\n".join(preset) + "\n\n* CONTROL BITS THROUGH TIE CELLS")
+    text = text.replace("* CONTROL BITS THROUGH TIE CELLS", "\n".join(sources) + "\n\n* CONTROL BITS THROUGH TIE CELLS")
+    text = with_max_step(text, CORNER_MAX_STEP_S.get(corner))
     log = loop.run_paused(text, folder, "cycles")
     loop.add_cost(cost, ngspice.statistics(log))
     reference_start = loop.printed(log, "reference_start")
+    pump_start = loop.printed(log, "pump_start")
     data = measure.read_wrdata(folder / "cycles.dat", SAVED)
+    stop_s = reference_start + (CYCLES + 0.5) / REFERENCE_HZ
+    if data["time"][-1] < 0.999 * stop_s:
+        raise ngspice.SimulationError(f"run ended at {data['time'][-1] * 1e9:.1f} ns, short of ten cycles "
+                                      f"at {stop_s * 1e9:.1f} ns")
     figures = analyse(data, vdd, n, reference_start, filter_capacitors(netlist.read_text()))
-    if data["time"][-1] < 0.999 * figures["stop_s"]:
-        raise ngspice.SimulationError(f"run ended at {data['time'][-1] * 1e9:.1f} ns, short of ten cycles")
-    return {**figures, **cost, "state": state}
+    return {**figures, **cost, "state": state, "pump_start_s": pump_start, "reference_start_s": reference_start}
 
 
 def main():
@@ -208,13 +331,13 @@ def main():
     result = run_cycles(None, None, None, corner, n)
     state = result["state"]
     print(f"# start: band {state['band']}, pump code {state['cp_code']} (rtl/cp_table_pkg.sv), "
-          f"vctrl {state['vctrl']:.4f} V from the ring run, reference {OFFSET_S * 1e9:.2f} ns early "
-          "(one sign run)")
+          f"vctrl {state['vctrl']:.4f} V from the ring run, pump enabled at {result['pump_start_s'] * 1e9:.2f} ns, "
+          f"reference {OFFSET_S * 1e9:.2f} ns early from {result['reference_start_s'] * 1e9:.2f} ns (one sign run)")
     print("# counts per reference cycle: " + " ".join(str(int(c)) for c in result["counts"]))
     print("# phase error (ps): " + " ".join(f"{e * 1e12:.0f}" for e in result["errors_s"][:CYCLES]))
     print("# filter voltage change (mV): " + " ".join(f"{c * 1e3:.3f}" for c in result["changes_v"]))
-    for key in ["count_error", "correction_ok", "power_mw", "freq_ghz", "duty_pct", "first_phase_error_ps",
-                "last_phase_error_ps", "filter_change_mv", *loop.COST_KEYS]:
+    for key in ["count_error", "correction_ok", "power_mw", "freq_ghz", "start_freq_error_pct", "duty_pct",
+                "first_phase_error_ps", "last_phase_error_ps", "filter_change_mv", *loop.COST_KEYS]:
         print(f"{key} = {result[key]:.6g}")
 
 

@@ -24,7 +24,9 @@ START_PHASE_CYCLES = 0.55
 # Slope of the feedback edges, in units of the largest slope of the cosine that shapes them,
 # about 20 ps at 250 MHz
 EDGE_GAIN = 32
-SAVED = ["v(refclk)", "v(fbclk)", "v(vctrl)", "v(phase)"]
+# The logic raises cp_en one flip-flop delay after the reference edge that releases the preset.
+RELEASE_DELAY_S = 50e-12
+SAVED = ["v(refclk)", "v(fbclk)", "v(fbfree)", "v(vctrl)", "v(phase)", "v(cpen)"]
 
 
 # OSCILLATOR FIT
@@ -42,6 +44,15 @@ def oscillator_fit(vctrls, frequencies):
     return float(c0), float(c1), float(c2)
 
 
+def release_lines(vdd):
+    """Control lines that raise cp_en after the first reference edge, as the sequencer does."""
+    return [
+        f"let release = reference_start + {RELEASE_DELAY_S:.4g}",
+        f"alter @venable[pulse] = [ 0 {vdd:.6g} $&release {loop.EDGE_S:.4g} {loop.EDGE_S:.4g} 1 2 ]",
+        "echo release = $&release",
+    ]
+
+
 def settle_deck(header, cells, n, state, fit, delay_s, vdd, window):
     c0, c1, c2 = fit
     low, high = window
@@ -54,6 +65,8 @@ def settle_deck(header, cells, n, state, fit, delay_s, vdd, window):
     width = np.pi / n
     gain = EDGE_GAIN / np.sin(width)
     clamp = f"min(max(v(vctrl),{low - 0.1:.4g}),{high + 0.1:.4g})"
+    pulse = (f"{vdd:.6g}/2*(1+tanh({gain:.6g}*(cos(6.283185307*({REFERENCE_HZ:.6g}*time+v(phase)"
+             f"+{START_PHASE_CYCLES - lag:.6g})-{width:.6g})-{np.cos(width):.6g})))")
     lines = [
         f"* revel-duty settling run, N = {n}",
         f".include {header}",
@@ -73,10 +86,16 @@ def settle_deck(header, cells, n, state, fit, delay_s, vdd, window):
         "xtiehi VSS VDD hi TIEHIx1_ASAP7_75t_R",
         "xtielo VSS VDD lo TIELOx1_ASAP7_75t_R",
         "",
+        "* PUMP ENABLE",
+        "* cp_en stays low until the control block releases it just after the first reference edge.",
+        f"venable enablesrc 0 pulse(0 {{vdd}} 1 {loop.EDGE_S:.4g} {loop.EDGE_S:.4g} 1 2)",
+        "xenablea VSS VDD enablesrc enableb INVx2_ASAP7_75t_R",
+        "xenableb VSS VDD enableb cpen INVx2_ASAP7_75t_R",
+        "",
         "* BIAS, PHASE DETECTOR, PUMP, FILTER, PRESET DRIVER OFF",
         "xbias vbn vbp VDD VSS bias",
         "xpfd refclk fbclk up upb dn dnb VDD VSS pfd",
-        "xcp up upb dn dnb " + " ".join(tie[b] for b in code) + " hi vbn vbp vctrl VDD VSS cp",
+        "xcp up upb dn dnb " + " ".join(tie[b] for b in code) + " cpen vbn vbp vctrl VDD VSS cp",
         "xfilter vctrl vc1 VSS loop_filter",
         "xpreset lo lo vctrl vc1 VDD VSS vctrl_preset",
         "",
@@ -88,14 +107,20 @@ def settle_deck(header, cells, n, state, fit, delay_s, vdd, window):
         f"bphase 0 phase i={{1e-9*(({c0:.8g}+({c1:.8g})*{clamp}+({c2:.8g})*{clamp}*{clamp})/{n}"
         f"-{REFERENCE_HZ:.6g})}}",
         "cphase phase 0 1e-9",
-        f"bdivider fbraw 0 v={{{vdd:.6g}/2*(1+tanh({gain:.6g}*(cos(6.283185307*({REFERENCE_HZ:.6g}*time"
-        f"+v(phase)+{START_PHASE_CYCLES - lag:.6g})-{width:.6g})-{np.cos(width):.6g})))}}",
+        "* Feedback edges are held back until the release. A lone feedback edge would latch dn and pair",
+        "* each later feedback edge with the next reference edge, which a slow feedback clock does not do.",
+        f"bdivider fbraw 0 v={{{pulse}*min(max(v(enablesrc)/{vdd:.6g},0),1)}}",
         "xfba VSS VDD fbraw fbb INVx2_ASAP7_75t_R",
         "xfbb VSS VDD fbb fbclk INVx4_ASAP7_75t_R",
         "",
+        "* FREE-RUNNING COPY FOR THE REFERENCE ALIGNMENT",
+        f"bfree freeraw 0 v={{{pulse}}}",
+        "xfreea VSS VDD freeraw freeb INVx2_ASAP7_75t_R",
+        "xfreeb VSS VDD freeb fbfree INVx4_ASAP7_75t_R",
+        "",
         "* WIRE LOAD OF THE NETS BETWEEN BLOCKS",
         *(f"cw_{net} {net} 0 {{cwire}}" for net in
-          ("up", "upb", "dn", "dnb", "vbn", "vbp", "vctrl", "vc1", "vpr", "vnr", "fbclk")),
+          ("up", "upb", "dn", "dnb", "vbn", "vbp", "vctrl", "vc1", "vpr", "vnr", "fbclk", "fbfree", "cpen")),
         "",
         "* START",
         f".ic v(vctrl)={state['vctrl']} v(vc1)={state['vctrl']} v(phase)=0",
@@ -103,7 +128,8 @@ def settle_deck(header, cells, n, state, fit, delay_s, vdd, window):
         ".save " + " ".join(SAVED),
         f".tran 1p {LONGEST_S:.6g} 0 {MAX_STEP_S:.4g} uic",
         ".control",
-        *loop.align_lines(vdd, state["phase_s"]),
+        *(line.replace("v(fbclk)", "v(fbfree)") for line in loop.align_lines(vdd, state["phase_s"])),
+        *release_lines(vdd),
         *loop.watch_lines(vdd, LONGEST_S),
         *loop.output_lines("settle.dat", SAVED),
         ".endc",
@@ -118,6 +144,10 @@ def analyse(data, vdd, n, state, stop_s, reference_start):
         raise ngspice.SimulationError(f"run ended at {time[-1] * 1e9:.1f} ns, short of {stop_s * 1e9:.0f} ns")
     level = vdd / 2
     reference = loop.reference_edges(time, data["v(refclk)"], level, reference_start - 50e-12)
+    release = loop.reference_edges(time, data["v(cpen)"], level)
+    if (release.size != 1 or reference.size == 0 or not reference[0] < release[0] < reference[0] + 0.5e-9
+            or data["v(cpen)"][-1] < level):
+        raise measure.MeasureError("cp_en did not rise once, just after the first reference edge, and stay high")
     feedback = measure.crossings(time, data["v(fbclk)"], level, "rise")
     errors = measure.phase_errors(reference, feedback)
     first = np.nonzero(np.isfinite(errors))[0]
@@ -134,6 +164,7 @@ def analyse(data, vdd, n, state, stop_s, reference_start):
         "vctrl_final_v": vctrl_final,
         "vctrl_offset_mv": (state["vctrl"] - vctrl_final) * 1e3,
         "initial_phase_error_ps": errors[first[0]] * 1e12,
+        "release_delay_ps": (release[0] - reference[0]) * 1e12,
     }
 
 
@@ -178,8 +209,8 @@ def main():
     print(f"# start: band {state['band']}, pump code {state['cp_code']} (rtl/cp_table_pkg.sv), "
           f"preset {state['vctrl']:.4f} V, lock voltage from the ring run {state['lock_vctrl']:.4f} V")
     for key in ["locked", "lock_time_ns", "phase_error_ps", "worst_phase_error_ps", "vctrl_final_v",
-                "vctrl_offset_mv", "initial_phase_error_ps", "kvco_ghz_per_v", "divider_delay_ps", "run_ns",
-                *loop.COST_KEYS]:
+                "vctrl_offset_mv", "initial_phase_error_ps", "release_delay_ps", "kvco_ghz_per_v",
+                "divider_delay_ps", "run_ns", *loop.COST_KEYS]:
         print(f"{key} = {result[key]:.6g}")
 
 

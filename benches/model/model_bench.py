@@ -141,72 +141,90 @@ def report(points, uncovered):
 
 # TRANSISTOR LOOP AND COMPARISON
 
-# The comparison is a phase step from the lock voltage that the ring run predicts. A frequency
-# step in the same direction as the phase error leaves a response that never crosses zero.
-PHASE_STEP_S = -1.0e-9
-TRANSISTOR_FIGURES = ["locked", "lock_time_ns", "freq_ghz", "freq_error_pct", "phase_error_ps",
-                      "worst_phase_error_ps", "duty_pct", "vctrl_final_v", "vctrl_offset_mv",
-                      "initial_phase_error_ps", "core_power_mw", "run_ns"]
-
-
 def model_response(params, n, transistor, reference, errors):
-    """Phase errors of the sampled model from the transistor run's own start.
+    """Phase errors of the sampled model from the transistor run's state at the first compared edge.
 
-    The model starts half a period before the first reference edge, with the first edge's
-    measured phase error, and as far from its own lock voltage as the transistor run starts from
-    the lock voltage of its ring run. Both lock voltages come from the same ring curves, so a
-    difference of interpolation does not act as a frequency step that the transistors never saw.
+    The two ring curves are aligned on the frequency at which the transistor ring ran before the
+    reference started, with the pump off and the filter at the preset: the model's voltages are
+    the transistor's plus the difference between the model's voltage for that frequency and the
+    preset. vctrl and the C1 node are taken half a period before the first compared edge, where
+    the model starts with that edge's measured phase error.
     """
     state = transistor["state"]
-    period = 1 / params["reference_hz"]
+    aligned = model.lock_vctrl(params, state["band"], transistor["start_freq_hz"])
+    if aligned is None:
+        raise SystemExit(f"model_bench: band {state['band']} of the model does not reach the transistor ring's "
+                         f"starting {transistor['start_freq_hz'] / 1e9:.4f} GHz")
     trace = transistor["vctrl_trace"]
-    start = float(np.interp(reference[0] - period / 2, trace["time_s"], trace["vctrl_v"]))
-    lock = model.lock_vctrl(params, state["band"], n * params["reference_hz"])
-    if lock is None:
-        raise SystemExit(f"model_bench: band {state['band']} of the model does not reach N = {n}")
-    loop = model.SampledLoop(params, n, state["band"], state["cp_code"], lock + start - state["lock_vctrl"],
-                             phase_s=float(errors[0]))
+    time = np.asarray(trace["time_s"])
+    shift = aligned - float(np.interp(transistor["reference_start_s"], time, trace["vctrl_v"]))
+    sample = reference[0] - 0.5 / params["reference_hz"]
+    loop = model.SampledLoop(params, n, state["band"], state["cp_code"],
+                             float(np.interp(sample, time, trace["vctrl_v"])) + shift, phase_s=float(errors[0]))
+    loop.vc1 = float(np.interp(sample, time, trace["vc1_v"])) + shift
     return np.array([loop.step()["phase_error_s"] for _ in range(reference.size)])
 
 
-def compare(params, n, transistor):
+def compare(params, n, transistor, wake_s=0.0):
+    """Agreement of the model with the transistor run from the first reference edge wake_s after the
+    pump was enabled."""
     reference = np.asarray(transistor["reference_edges_s"])
+    reference = reference[reference > transistor["pump_start_s"] + wake_s]
+    if reference.size < 4:
+        raise SystemExit("model_bench: the transistor run has fewer than four reference edges with the pump awake")
     errors = measure.phase_errors(reference, transistor["feedback_edges_s"])
     slips = measure.slips(reference, transistor["feedback_edges_s"])
-    if not np.all(np.isfinite(errors)) or np.any(slips[1:]):
-        slipped = int(np.count_nonzero(slips[1:] | ~np.isfinite(errors[1:])))
+    if not np.all(np.isfinite(errors)) or np.any(slips):
+        slipped = int(np.count_nonzero(slips | ~np.isfinite(errors)))
         raise SystemExit(f"model_bench: the transistor loop slipped {slipped} of {reference.size} reference cycles, "
                          "so it gave no phase-step response to compare")
     modelled = model_response(params, n, transistor, reference, errors)
     if not np.all(np.isfinite(modelled)):
-        raise SystemExit("model_bench: the model slipped a cycle from the transistor run's start")
+        raise SystemExit("model_bench: the model slipped a cycle from the transistor run's state")
     on_transistors = agreement.features(reference, errors)
     in_model = agreement.features(reference, modelled)
     found = agreement.differences(on_transistors, in_model)
     worst, name = agreement.worst(found)
-    figures = {"agreement_error_pct": worst}
+    figures = {"agreement_error_pct": worst, "compared_from_ns": reference[0] * 1e9}
     for label, features in (("transistor", on_transistors), ("model", in_model)):
         figures[f"zero_crossing_ns_{label}"] = features["zero_crossing_s"] * 1e9
         figures[f"overshoot_pct_{label}"] = features["overshoot_pct"]
         if features["settle_s"] is not None:
             figures[f"settle_ns_{label}"] = features["settle_s"] * 1e9
-    print(f"# agreement: worst difference in {name}; "
+    print(f"# agreement over {reference.size} reference cycles: worst difference in {name}; "
           + ", ".join(f"{key} {value:.1f}%" for key, value in found.items())
           + ("" if "settle" in found else "; the 5% settling is not reached in both, so it is not compared"))
+    print("# phase error (ps), transistors: " + " ".join(f"{e * 1e12:.0f}" for e in errors))
+    print("# phase error (ps), model:       " + " ".join(f"{e * 1e12:.0f}" for e in modelled))
     return figures
+
+
+def ring_points(params):
+    """The block run's ring frequencies keyed by (band, vctrl), as the loop's start state takes them."""
+    vctrls = params["ring"]["vctrl"]
+    return {(int(band), round(v, 4)): f for band, curve in params["ring"]["freq_hz"].items()
+            for v, f in zip(vctrls, curve)}
 
 
 def transistor_loop(params, corner, header_path, netlist, folder, n):
     loop = blocks.load("benches/loop/loop.py", "run_transistor")
     if loop is None:
         raise SystemExit("model_bench: benches/loop/loop.py has no run_transistor()")
-    state = loop.start_state(corner, n, header_path, netlist, folder / "loop", offset_v=0.0, phase_s=PHASE_STEP_S)
+    state = loop.start_state(corner, n, header_path, netlist, folder / "loop", offset_v=loop.STEP_OFFSET_V,
+                             phase_s=loop.STEP_PHASE_S, points=ring_points(params))
     result = loop.run_transistor(header_path, netlist, folder / "loop", corner, n, state=state)
-    state = result["state"]
+    loop.check_start(result)
     print(f"# transistor start: band {state['band']}, pump code {state['cp_code']}, preset {state['vctrl']:.4f} V, "
-          f"run {result['run_ns']:.1f} ns")
-    figures = {key: result[key] for key in TRANSISTOR_FIGURES}
-    figures.update(compare(params, n, result))
+          f"ring {result['start_freq_hz'] / 1e9:.4f} GHz before the reference started, pump enabled at "
+          f"{result['pump_start_s'] * 1e9:.2f} ns, run {result['run_ns']:.1f} ns")
+    print("# transistor loop cost: " + ", ".join(f"{key} {result[key]:.6g}" for key in blocks.STATISTICS))
+    figures = {key: result[key] for key in loop.PRINTED}
+    # A response that can't be compared leaves agreement_error_pct unprinted, so its row fails,
+    # while the lock figures of the same run still stand.
+    try:
+        figures.update(compare(params, n, result, loop.PUMP_WAKE_S))
+    except SystemExit as error:
+        print(f"# agreement: no figure, {error}", file=sys.stderr)
     return figures, {key: result[key] for key in blocks.STATISTICS}
 
 
@@ -220,9 +238,16 @@ def main(argv=None):
     parser.add_argument("--params", help="judge this parameter file instead of measuring the blocks")
     parser.add_argument("--loop", action="store_true",
                         help="go on to the whole transistor loop and compare it with the model")
+    parser.add_argument("--loop-corners", help="comma-separated corners at which --loop runs; the bench fails "
+                                               "at once elsewhere (default: every corner)")
     args = parser.parse_args(argv)
 
     corner, header_path, netlist, folder = corner_files(args)
+    # The whole loop costs 30 to 45 CPU minutes a corner, so CI runs it at tt alone and make loop
+    # runs the other corners. A corner left out fails here, before any block is simulated.
+    if args.loop and args.loop_corners and corner not in args.loop_corners.split(","):
+        raise SystemExit(f"model_bench: the whole transistor loop at {corner} is a long run outside CI "
+                         f"(make loop CORNER={corner}), so this bench gives no figure here")
     params_path = folder / "params.json"
     if args.params:
         data = json.loads(pathlib.Path(args.params).read_text())

@@ -57,45 +57,18 @@ def deck(header, netlist, vdd, code):
     period = 1 / REFERENCE_HZ
     stop = max(window(name)[1] for name in CASES) + 50e-12
     bits = ["hi" if bit else "lo" for bit in currents.bits(code)]
+    reference = (f"pulse(0 {{vdd}} {FIRST_EDGE_S:.6g} {EDGE_S:.3g} {EDGE_S:.3g} "
+                 f"{period / 2 - EDGE_S:.6g} {period:.6g})")
     lines = [
-        "* PFD with a one-ring-cycle feedback pulse, leading, lagging and in phase",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "* SUPPLY AND BIAS",
-        "vsupply VDD 0 {vdd}",
-        "vground VSS 0 0",
-        "xbias vbn vbp VDD VSS bias",
-        "xtiehi VSS VDD hi TIEHIx1_ASAP7_75t_R",
-        "xtielo VSS VDD lo TIELOx1_ASAP7_75t_R",
-        "",
-        "* REFERENCE AND FEEDBACK THROUGH KIT INVERTERS",
-        f"vref refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE_S:.6g} {EDGE_S:.3g} {EDGE_S:.3g} "
-        f"{period / 2 - EDGE_S:.6g} {period:.6g})",
-        f"vfb fbsrc 0 pwl({feedback_pwl(vdd)})",
-        "xrefa VSS VDD refsrc refb INVx2_ASAP7_75t_R",
-        "xrefb VSS VDD refb ref INVx2_ASAP7_75t_R",
-        "xfba VSS VDD fbsrc fbb INVx2_ASAP7_75t_R",
-        "xfbb VSS VDD fbb fb INVx2_ASAP7_75t_R",
-        "",
+        *pumpsim.deck_head("PFD with a one-ring-cycle feedback pulse, leading, lagging and in phase",
+                           header, netlist),
+        *pumpsim.buffered_clocks(reference, f"pwl({feedback_pwl(vdd)})"),
         "* DETECTOR, PUMP AND FILTER",
-        "xpfd ref fb up upb dn dnb VDD VSS pfd",
-        "xcp up upb dn dnb " + " ".join(bits) + " hi vbn vbp vctrl VDD VSS cp",
-        "xfilter vctrl vc1 VSS loop_filter",
+        *pumpsim.detector_pump(bits),
         *(f"cw_{net} {net} 0 {{cwire}}" for net in ("ref", "fb", "up", "upb", "dn", "dnb", "vctrl", "vc1")),
         f".ic v(vctrl)={vdd / 2:.4g} v(vc1)={vdd / 2:.4g}",
         ".option rshunt=1e12",
-        ".option method=trap",
-        ".save " + " ".join(SAVED),
-        ".control",
-        f"tran 1p {stop:.6g} 0 {MAX_STEP_S:.4g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata lead_sign.dat " + " ".join(SAVED),
-        "rusage all",
-        "echo run completed",
-        ".endc",
-        ".end",
+        *pumpsim.transient_tail(stop, MAX_STEP_S, "lead_sign.dat", SAVED),
     ]
     return "\n".join(lines) + "\n"
 

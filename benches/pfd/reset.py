@@ -21,43 +21,16 @@ def deck(header, netlist, vdd):
     period = 1 / REFERENCE_HZ
     stop = FIRST_EDGE_S + (EDGES - 1) * period + TAIL_S
     code = ["hi" if bit else "lo" for bit in currents.bits(CODE)]
+    clock = f"pulse(0 {{vdd}} {FIRST_EDGE_S:.4g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})"
     lines = [
-        "* PFD reset pulse with the pump as load",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "* SUPPLY AND BIAS",
-        "vsupply VDD 0 {vdd}",
-        "vground VSS 0 0",
-        "xbias vbn vbp VDD VSS bias",
-        "xtiehi VSS VDD hi TIEHIx1_ASAP7_75t_R",
-        "xtielo VSS VDD lo TIELOx1_ASAP7_75t_R",
-        "",
-        "* REFERENCE AND FEEDBACK IN PHASE THROUGH KIT INVERTERS",
-        f"vclock clocksrc 0 pulse(0 {{vdd}} {FIRST_EDGE_S:.4g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
-        "xrefa VSS VDD clocksrc refb INVx2_ASAP7_75t_R",
-        "xrefb VSS VDD refb ref INVx2_ASAP7_75t_R",
-        "xfba VSS VDD clocksrc fbb INVx2_ASAP7_75t_R",
-        "xfbb VSS VDD fbb fb INVx2_ASAP7_75t_R",
-        "",
+        *pumpsim.deck_head("PFD reset pulse with the pump as load", header, netlist),
+        *pumpsim.buffered_clocks(clock, clock),
         "* DETECTOR, PUMP AND FILTER",
-        "xpfd ref fb up upb dn dnb VDD VSS pfd",
-        "xcp up upb dn dnb " + " ".join(code) + " hi vbn vbp vctrl VDD VSS cp",
-        "xfilter vctrl vc1 VSS loop_filter",
+        *pumpsim.detector_pump(code),
         *(f"cw_{net} {net} 0 {{cwire}}" for net in ("ref", "fb", "up", "upb", "dn", "dnb", "vctrl", "vc1")),
         ".option rshunt=1e12",
         f".ic v(vctrl)={vdd / 2:.4g} v(vc1)={vdd / 2:.4g}",
-        ".option method=trap",
-        ".save v(up) v(dn)",
-        ".control",
-        f"tran 1p {stop:.6g} 0 {MAX_STEP_S:.4g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata reset.dat v(up) v(dn)",
-        "rusage all",
-        "echo run completed",
-        ".endc",
-        ".end",
+        *pumpsim.transient_tail(stop, MAX_STEP_S, "reset.dat", ["v(up)", "v(dn)"]),
     ]
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,124 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+from revel import measure, ngspice
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("loop_cycles", ROOT / "benches" / "loop" / "loop_cycles.py")
+loop_cycles = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop_cycles)
+
+
+def pulse(time, start, stop, vdd=0.7, edge=10e-12):
+    return vdd * (np.clip((time - start) / edge + 0.5, 0, 1) - np.clip((time - stop) / edge + 0.5, 0, 1))
+
+
+# DETECTOR STATE AT THE FIRST REFERENCE EDGE
+
+def test_detector_idle_between_pulses():
+    time = np.linspace(0.0, 10e-9, 10001)
+    up = pulse(time, 6e-9, 6.25e-9)
+    dn = pulse(time, 2e-9, 2.05e-9)
+    loop_cycles.detector_idle(time, up, dn, 5.9e-9, 0.35)
+
+
+def test_detector_idle_catches_either_output_held():
+    time = np.linspace(0.0, 10e-9, 10001)
+    held = pulse(time, 2e-9, 6.05e-9)
+    quiet = np.zeros(time.size)
+    with pytest.raises(measure.MeasureError, match="dn"):
+        loop_cycles.detector_idle(time, quiet, held, 5.9e-9, 0.35)
+    with pytest.raises(measure.MeasureError, match="up"):
+        loop_cycles.detector_idle(time, held, quiet, 5.9e-9, 0.35)
+    loop_cycles.detector_idle(time, held, quiet, 6.2e-9, 0.35)
+
+
+def test_detector_idle_needs_a_whole_trace():
+    time = np.linspace(0.0, 10e-9, 101)
+    quiet = np.zeros(time.size)
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.detector_idle(time, quiet, quiet, 12e-9, 0.35)
+    garbled = quiet.copy()
+    garbled[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.detector_idle(time, quiet, garbled, 5e-9, 0.35)
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.detector_idle(time, quiet[:-1], quiet, 5e-9, 0.35)
+
+
+# RING FREQUENCY AT THE START
+
+def test_start_frequency_from_the_last_two_feedback_edges():
+    feedback = np.array([2.0e-9, 6.2e-9, 10.2e-9, 14.2e-9])
+    assert loop_cycles.start_frequency(feedback, 14.0e-9, 13) == pytest.approx(13 / 4.0e-9)
+    slow = np.array([2.0e-9, 6.0e-9, 10.4e-9])
+    assert loop_cycles.start_frequency(slow, 14.0e-9, 8) == pytest.approx(8 / 4.4e-9)
+    assert loop_cycles.start_frequency(slow, 14.0e-9, 8) < 2.0e9
+    fast = np.array([2.0e-9, 6.0e-9, 9.6e-9])
+    assert loop_cycles.start_frequency(fast, 14.0e-9, 8) > 2.0e9
+
+
+def test_start_frequency_needs_two_edges_in_order():
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.start_frequency(np.array([2.0e-9, 20e-9]), 14.0e-9, 13)
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.start_frequency(np.array([6.0e-9, 2.0e-9]), 14.0e-9, 13)
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.start_frequency(np.array([2.0e-9, np.nan, 6.0e-9]), 14.0e-9, 13)
+
+
+# CONTROL BLOCK
+
+def test_control_block_follows_the_feedback_then_places_the_offset():
+    text = "\n".join(loop_cycles.control_lines(0.7))
+    assert "let follow_start = last_feedback + 4e-11" in text
+    assert "alter @vref[pulse] = [ 0 0.7 $&follow_start 2e-11 2e-11 1e-09 1 ]" in text
+    assert "let pump_start = follow_start + 1e-10" in text
+    assert "if last_feedback gt 4e-08" in text
+    assert "let reference_start = 2 * last_feedback - earlier_feedback - 2.6e-10" in text
+    assert "let stop_time = reference_start + 4.2e-08" in text
+    assert text.index("let placed") < text.index("let reference_start")
+
+
+def test_largest_step_is_set_per_corner():
+    deck = "* deck\n.tran 1p 1.04e-07 0 3e-12 uic\n.control\n.endc\n"
+    assert ".tran 1p 1.04e-07 0 2e-12 uic" in loop_cycles.with_max_step(deck, 2e-12)
+    assert loop_cycles.with_max_step(deck, None) == deck
+    with pytest.raises(ngspice.SimulationError):
+        loop_cycles.with_max_step(deck.replace(".tran", "*tran"), 2e-12)
+    with pytest.raises(ngspice.SimulationError):
+        loop_cycles.with_max_step(deck + deck, 2e-12)
+
+
+# PUMP START
+
+def gate_trace(start=12e-9, slew=10e6, level=0.45, stop=60e-9):
+    """The up source's gate parked at VDD, slewing down from start and settling at 37 ns."""
+    time = np.linspace(0.0, stop, 6001)
+    return time, np.maximum(0.7 - slew * np.clip(time - start, 0, None), level)
+
+
+def test_pump_started_once_the_gate_has_settled():
+    time, gate = gate_trace()
+    loop_cycles.pump_started(time, gate, 45e-9)
+    with pytest.raises(measure.MeasureError, match="still moves by -10.00 mV/ns"):
+        loop_cycles.pump_started(time, gate, 30e-9)
+    rising = 0.9 - gate
+    with pytest.raises(measure.MeasureError, match="still moves by 10.00 mV/ns"):
+        loop_cycles.pump_started(time, rising, 30e-9)
+    loop_cycles.pump_started(time, rising, 45e-9)
+
+
+def test_pump_started_needs_the_span():
+    time, gate = gate_trace()
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.pump_started(time, gate, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.pump_started(time, gate, 70e-9)
+    garbled = gate.copy()
+    garbled[10] = np.inf
+    with pytest.raises(measure.MeasureError):
+        loop_cycles.pump_started(time, garbled, 45e-9)

@@ -33,7 +33,8 @@ best figure in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Whole loop on transistors, N = 13, from a preset 38 mV below lock and 1.4 ns of phase error | locked at 397.7 ns, 3.2505 GHz (+0.015%), phase error 13.6 ps last and 19.0 ps worst of the last ten, 49.97% duty at the load | not run | not run | schematic | `signoff sim … loop --corner tt --at n=13` (150,590 points, 551,000 Newton iterations, 4,289 CPU s beside a full CI run) |
+| Whole loop on transistors, N = 13, from the ring run's lock voltage less 4 mV and the feedback 200 ps ahead | locked at 258.0 ns, 3.2505 GHz (+0.015%), phase error 13.6 ps last and 18.8 ps worst of the last ten, 49.97% duty at the load | not locked 150 ns after the first reference edge (53 ps and falling) | lock held, but the pump woke before the reference and pulled the ring 7.2% slow, so the response never crossed zero | schematic | `signoff sim … loop --corner tt --at n=13` (100,191 points, 368,092 Newton iterations, 2,685 CPU s, blocks 386 s more); ss and ff by `make loop CORNER=C` |
+| Model against transistors on the same phase step, worst of zero crossing, overshoot and settling | 33.8% | 34.9% | no figure | model and schematic | same runs |
 | Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.294 to 4.695 GHz | 0.934 to 3.529 GHz | 1.853 to 6.155 GHz | schematic | `signoff sim … ring --corner C` |
 | Least overlap of adjacent bands | 34.9% | 26.0% | 43.1% | schematic | same |
 | Kvco at 3.25 GHz | 6.21 GHz/V (band 6) | 4.85 GHz/V (band 7, 125 °C) | 6.49 GHz/V (band 4, -40 °C) | schematic | `benches/ring/ring_bench.py --corner C --points 7` |
@@ -44,17 +45,24 @@ best figure in `signoff/pending`, which CI prints.
 | Static phase offset | 7.2 ps | 21.2 ps | 6.3 ps | schematic | same |
 | Reference spur over ten mismatch seeds (worst) | -75.2 dBc | | | schematic | `signoff sim … spur_mismatch --corner tt` |
 | Pump step, Icp·R1 against tt | 1.47 µA, ×1 | ×0.977 | ×1.059 | schematic | `benches/cp/currents.py` |
-| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 49.73% | | | schematic | `signoff sim … dcc_preset --corner tt` |
-| Duty after trim, 35 / 50 / 65% input | 50.94 / 52.66 / 43.90% (2.0 GHz, unsettled) | 51.19 / 48.85 / 49.09% (3.25 GHz) | no figure | schematic | `make dcc` (long run), before the trim result was centred |
-| Core supply power in lock, N = 13, corrector and buffer included | 0.419 mW | | | schematic | same whole-loop run |
+| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 50.02% | | | schematic | `signoff sim … dcc_preset --corner tt` |
+| Duty after trim, least to greatest over 35, 50 and 65% input | 49.96 to 50.02% (2.0 GHz), 49.94 to 50.07% (3.25 GHz) | no figure at 3.25 GHz (50 and 65% still moving); 2.0 GHz see below | 49.61 to 49.72% (3.25 GHz); 2.0 GHz stopped in the trim | schematic | `make dcc CORNER=C` (long run, 1,292 to 1,828 CPU s a run) |
+| Corrector settling, verr preset release to within 50 ±1.5% | 30.8 ns (2.0 GHz), 25.1 ns (3.25 GHz) | | 25.1 ns (3.25 GHz) | schematic | same |
+| Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | `make cycles CORNER=C` (long run, 737 to 1,192 CPU s a run) |
+| Supply power in lock at 3.25 GHz, corrector and buffer included | 0.422 mW | | | schematic | same, N = 13 |
+| Settling run, behavioural oscillator and dividers fitted at the corner | locked at 305.8 ns | not locked at 800 ns, 21.5 ps static offset (D-9) | locked at 113.8 ns | schematic | `make settle CORNER=C` (long run, 510 to 2,384 CPU s) |
 | Logic bench cases / failures | 42 / 0 | | | RTL in Icarus around the model | `signoff sim … logic` |
 | Unknown outputs after reset | 0 | | | RTL in Icarus | `signoff sim … reset` |
 
-The duty rows (duty_low, duty_high, duty_settle, the mismatch rows), model_agreement,
-lock_settle, lock_count, lock_correction, power, jitter and the logic's flow rows are not met or
-not built. Their best figures and reasons are in `signoff/pending`. The corrector and settling
-benches cost 1,000 to 1,500 CPU s a run and the ten-cycle bench about 700, so they run as make
-targets outside CI.
+The whole transistor loop costs 30 to 45 CPU minutes a corner, so CI runs it at tt alone and
+the loop bench gives no figure at ss and ff. The corrector bench (1,300 to 1,800 CPU s a run), its
+mismatch run, the settling run (510 to 2,384 CPU s) and the ten-cycle run (737 to 1,192 CPU s) are
+make targets outside CI for the same reason. Their rows stay in `signoff/pending` with the
+figures above, also where the long run meets them (lock_count, lock_correction, power, and the
+duty rows at tt). model_agreement, lock_settle at ss, the duty rows at ss and at ff 2.0 GHz, the
+mismatch rows, jitter and the logic's flow rows are not met or not built. The figures in the
+table are from the runs named in its last column, made on the present schematics, and each is a
+single run.
 
 The tuning curves at the three corners are `doc/ring_tuning_tt.png`, `doc/ring_tuning_ss.png`
 and `doc/ring_tuning_ff.png`, drawn by `tools/plot_tuning.py --corner C` from the table that
@@ -137,21 +145,22 @@ make loop N=13 CORNER=tt           # the whole transistor loop at one corner (af
 |---|---|
 | `make test` | the test command that CI runs: netlists, pytest, then `signoff run signoff/revel_duty.toml` whole |
 | `make unit` | pytest alone |
-| `make loop N=13 CORNER=tt` | the whole transistor loop from a preset band, control voltage and phase error, printing lock, frequency, phase error and duty (tt only; at ss and ff the loop bench stops at once) |
+| `make loop N=13 CORNER=ss` | the block benches and the model, then the whole transistor loop from the ring run's lock voltage with a phase error, printing lock, frequency, phase error, duty and the comparison with the model, at any corner (the signoff loop bench runs it at tt alone) |
 | `make benches CORNER=ff` | the block benches at that corner, writing the model's parameters to `build/params_ff.json` |
-| `make model CORNER=ss` | the sampled model and its comparison with the transistor loop on a phase step |
+| `make model CORNER=ss` | the block benches and the sampled model through signoff (bandwidth, margin, cold start) |
 | `make logic` | the cocotb bench around the model and the Icarus reset test |
 | `make dcc CORNER=tt`, `make dcc-mismatch`, `make settle CORNER=ss`, `make cycles CORNER=ff` | the corrector bench, its ten-seed mismatch run, the settling run with behavioural oscillator and dividers, and the ten reference cycles on transistors started in lock (long runs, `benches/long/revel_duty_long.toml`) |
 | `make crossings` | the blocks' shortest benches at the range crossings (`doc/notes/crossings.md`) |
+| `make trim-mc CORNER=ss` | the Monte Carlo of the two-pass trim in the model, with that corner's DAC step (`doc/notes/trim-monte-carlo.md`) |
 
 The targets `noise`, `wires` and `datasheet` are not built yet and exit with an error saying so.
 The logic's OpenROAD flow is not built either.
 
 Every bench prints its accepted time points, Newton iterations and CPU seconds, and CI prints
 the table of every run with their sum (`tools/cpu_table.py`). By the runs recorded while the
-blocks were designed, one CI run simulates about 90 to 120 CPU minutes, of which the tt whole loop takes
-1,600 to 4,300 CPU s (3 ps largest step, ended once lock has held eleven cycles). That loop is
-still over its 20 CPU minutes, and the item stays in `signoff/pending`.
+blocks were designed, one CI run simulates about 110 to 120 CPU minutes, of which the tt whole
+loop takes about 3,100 CPU s (3 ps largest step, ended once lock has held ten cycles). That loop
+is still over its 20 CPU minutes, and the item stays in `signoff/pending` (loop_run_cost).
 
 ## Sign-off
 

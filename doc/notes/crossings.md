@@ -2,8 +2,7 @@
 
 The ss corner pairs slow transistors with slow passives, heat and low supply, and the ff corner
 pairs fast transistors with fast passives, cold and high supply. The specification's ranges also
-allow the crossings below. We ran the shortest bench of every block but the corrector once at each
-of them, outside CI, and the loop model at the two crossings of passives against transistors:
+allow the crossings below. We ran the shortest bench of every block once at each of them, outside CI, and the loop model at the two crossings of passives against transistors:
 
 - slow and cold (`ss_cold`): ss models, -40 C, 0.665 V, rfactor and cfactor 1.2
 - fast and hot at low supply (`ff_hot_low`): ff models, 125 C, 0.665 V, rfactor and cfactor 0.8
@@ -30,10 +29,10 @@ All figures are from the schematic. A target marked (spec) is a row of the speci
 | Bias | ff_hot_low | 2.1 ns, 8.40 and 8.08 uA | same | pass | 2.1 | `run.py --crossing ff_hot_low --block bias` |
 | Bias | ss_fast_passives | 5.1 ns (7.7 ns with the 1 us ramp), 8.84 and 8.75 uA | same | pass | 2.3 | `run.py --crossing ss_fast_passives --block bias` |
 | Bias | ff_slow_passives | 1.9 ns, 2.99 and 2.90 uA | same | pass | 2.0 | `run.py --crossing ff_slow_passives --block bias` |
-| PFD | ss_cold | up 47.9 ps, down 47.5 ps | 30 to 60 ps, no missing pulse (design) | pass | 9.6 | `run.py --crossing ss_cold --block pfd` |
-| PFD | ff_hot_low | 43.7 and 43.3 ps | same | pass | 10.1 | `run.py --crossing ff_hot_low --block pfd` |
-| PFD | ss_fast_passives | 58.0 and 57.5 ps | same | pass | 8.5 | `run.py --crossing ss_fast_passives --block pfd` |
-| PFD | ff_slow_passives | 32.9 and 32.7 ps | same | pass | 8.6 | `run.py --crossing ff_slow_passives --block pfd` |
+| PFD | ss_cold | up 47.2 ps, down 46.7 ps | 30 to 60 ps, no missing pulse (design) | pass | 11.2 | `run.py --crossing ss_cold --block pfd` |
+| PFD | ff_hot_low | 42.5 and 42.0 ps | same | pass | 9.0 | `run.py --crossing ff_hot_low --block pfd` |
+| PFD | ss_fast_passives | 56.9 and 56.1 ps | same | pass | 9.8 | `run.py --crossing ss_fast_passives --block pfd` |
+| PFD | ff_slow_passives | 32.2 and 31.9 ps | same | pass | 9.0 | `run.py --crossing ff_slow_passives --block pfd` |
 | Charge pump | ss_cold | worst up/down -0.05%, unit Icp·R1 10.81 mV | within 5% over 0.20 V to vdd - 0.20 V (design) | pass | 38.7 | `run.py --crossing ss_cold --block pump` |
 | Charge pump | ff_hot_low | +0.61%, 11.91 mV | same | pass | 14.2 | `run.py --crossing ff_hot_low --block pump` |
 | Charge pump | ss_fast_passives | +0.92%, 11.23 mV | same | pass | 24.5 | `run.py --crossing ss_fast_passives --block pump` |
@@ -54,9 +53,12 @@ All figures are from the schematic. A target marked (spec) is a row of the speci
 | Comparator | ff_hot_low | 18 of 18, 44 ps | same | pass | 50.7 | `run.py --crossing ff_hot_low --block comparator` |
 | Comparator | ss_fast_passives | 18 of 18, 56 ps | same | pass | 47.5 | `run.py --crossing ss_fast_passives --block comparator` |
 | Comparator | ff_slow_passives | 18 of 18, 63 ps | same | pass | 49.9 | `run.py --crossing ff_slow_passives --block comparator` |
+| Corrector | ss_cold | duty 57.09% 90 ns after the verr preset, still falling by 5.84% over the last 10 ns window, verr 0.476 V | 50 ±1.5% after 90 ns (design check of duty_preset) | fail | 206.0 | `run.py --crossing ss_cold --block corrector` |
+| Corrector | ff_hot_low | 50.22%, settled, verr 0.477 V | same | pass | 273.0 | `run.py --crossing ff_hot_low --block corrector` |
+| Corrector | ss_fast_passives | 50.90%, settled, verr 0.455 V | same | pass | 251.6 | `run.py --crossing ss_fast_passives --block corrector` |
+| Corrector | ff_slow_passives | 61.91%, still falling by 2.39% over the last window, verr 0.490 V | same | fail | 317.2 | `run.py --crossing ff_slow_passives --block corrector` |
 | Loop model | ss_fast_passives | bandwidth 7.52 to 9.99 MHz, margin 63.0°, cold start 2.56 us | 5 to 16 MHz, 50°, 4 us (spec) | pass | 149.3 | `run.py --crossing ss_fast_passives --block model` |
 | Loop model | ff_slow_passives | 7.86 to 10.19 MHz, 67.7°, 2.56 us | same | pass | 255.1 | `run.py --crossing ff_slow_passives --block model` |
-| Corrector | all four | not run | 50 ± 1.5% from trim code 16 (spec) | not run | | `run.py --block corrector` |
 
 Each `run.py` above is `python3 benches/crossings/run.py`. The runs of this script took 2,211 CPU
 seconds in all, of which the divider took 1,143 and the two preset runs that found no operating
@@ -75,6 +77,17 @@ point (below) 15.5. The ring rows add 320 CPU seconds from the ring's own runs.
   to the high level, which the band search makes, is not in the deck and was not run. The driver has
   not been changed, and the case is listed as `crossing_preset_ss_cold`.
 
+- Corrector, slow passives and cold. The short preset check (`benches/dcc/dcc_preset.py`: trim
+  code 16, verr preset, input duty 35% at 3.25 GHz, judged 90 ns after the start) ends at 57.09%
+  (ss_cold) and 61.91% (ff_slow_passives), both still falling by 5.8% and 2.4% between its last two
+  10 ns windows. With the passives 1.2 times larger and the devices at -40 C, the corrector's loop
+  has not finished slewing verr from the preset level to the 35% operating point in that window.
+  Both fast-passives crossings settle inside it (50.22 and 50.90%). The check was not lengthened,
+  so whether these two crossings settle within the 300 ns of duty_settle, and where, was not run.
+  The corrector has not been changed, and the case is listed as `crossing_corrector_slow_passives`.
+  These runs used the corrector with its 0.75 pF Miller capacitor and the OTA that no longer
+  switches its supply at the preset (design review D-11 and D-12), 1,047.9 CPU seconds in all.
+
 ## Notes on the runs
 
 - The preset deck (`benches/cp/preset_tb.sp`) found no operating point at -40 C (both ss_cold and
@@ -84,12 +97,13 @@ point (below) 15.5. The ring rows add 320 CPU seconds from the ring's own runs.
 - The PFD rows use `benches/pfd/reset.py`, which counts the second of two reference edges with both
   inputs in phase. An edge without an up or a down pulse, or with a different number of each, fails
   the row.
+  The PFD rows above were run again after the detector was given its static output latches (design
+  review D-1), with the same script and the same four crossings (39.1 CPU seconds in all). The
+  widths moved by under 1.3 ps from the first runs and every row still passes.
 - The bias bench has no current target. The unit currents span 0.60 to 1.78 times the 4.96 uA that
   the same script gives at tt (`--crossing tt --block bias`, 2.2 CPU seconds).
 - The loop model at the passives crossings also runs the corrector's model figures. The duty step per
   DAC code came out at 0.66% (ss_fast_passives) and 1.38% (ff_slow_passives), against about 0.44% at
   tt. These are model inputs, not judged here.
-- The corrector was not run at any crossing, because its design was not final when these runs were
-  made. Its shortest bench is `benches/dcc/dcc_preset.py` (trim code 16, verr preset, input duty
-  35%, 3.25 GHz), which the script runs with `--block corrector`. That bench took 320 CPU seconds in
-  a signoff run at tt, so the four crossings will add about 22 CPU minutes.
+- The corrector rows come from `benches/dcc/dcc_preset.py`, the corrector's shortest bench, which
+  the script runs with `--block corrector` and the crossing's process name for its time step.

@@ -7,7 +7,7 @@ The corrector follows the negative-feedback scheme of "Duty Cycle Correction Usi
 - dcc_mux is a pass-gate mux. It passes the alter output while cal=0 and the half-rate trim clock (div2 qb) while cal=1.
 - clk_buffer is three tapered inverters into the 40 fF load. clkout is inverted with respect to clkin. A small inverter at the load node gives clkout_n, which the detectors use only while swap=1.
 - dcc_detector holds both detectors. A cross-coupled NOR pair makes two gate signals that are never both high. Detector A steers its source current into its RC while the selected phase is high, detector B while it is low. swap=1 selects clkout_n instead of clkout.
-- dcc_ota is a two-stage amplifier with a Miller capacitor and zero-nulling resistor. The capacitor connects on the verr side through a switch that opens while cal=1.
+- dcc_ota is a two-stage amplifier with a Miller capacitor (0.75 pF) and zero-nulling resistor (10 kOhm). The capacitor connects on the verr side through a switch that opens while cal=1.
 
 Detector B feeds the mirror side of the OTA. A clkout duty above 50% raises detector A, which raises verr and so lowers the clkout duty.
 
@@ -32,7 +32,7 @@ The logic's dcc_trim runs two 4-bit SAR passes on the half-rate clock, the secon
 - after each strobe falls, a one-shot in the OTA shorts stage1 to the mirror gate for about 10 ns while the detectors settle to the new code, so each decision sees only the new residual;
 - the comparator decides on stage1 against the mirror gate (the OTA's own balanced level) at the rising edge of cmp_clk.
 
-cmp_out is 1 when stage1 is above the mirror gate, that is, when detector B reads above detector A. The code must then rise, which is the trim module's rule. TRIM_SETTLE_CYCLES is 5 (20 ns a step, 160 ns for both passes).
+cmp_out is 1 when stage1 is above the mirror gate, that is, when detector B reads above detector A. The code must then rise, which is the trim module's rule. TRIM_SETTLE_CYCLES is 5, so a trial takes 24 ns with its strobe cycle and both passes take 192 ns.
 
 ## Control
 
@@ -40,7 +40,7 @@ cmp_out is 1 when stage1 is above the mirror gate, that is, when detector B read
 |---|---|
 | en=0 | OTA supply off, verr held at the preset level (0.42 V from a 6k/9k divider) |
 | en=1 | Loop runs |
-| verr_preset=1 | OTA supply off, verr forced to the preset level through a 16-fin pass gate |
+| verr_preset=1 | OTA biased with stage1 held at the mirror gate, verr forced to the preset level through a 16-fin pass gate |
 | cal=1 | Trim clock to the buffer, Miller capacitor switched out. en must be 1 for the OTA to run |
 | swap=1 | Detector phases exchanged |
 | trim[4:0] | DAC into the source of detector A, mid-code 16 matches detector B |
@@ -50,15 +50,17 @@ cmp_out is 1 when stage1 is above the mirror gate, that is, when detector B read
 | vbp | Sets the OTA tail and second-stage currents |
 
 ## Results
-Schematic figures from the dcc bench (benches/dcc/dcc.py through `signoff sim`, 4 ps largest step, no mismatch). The tt runs used the earlier phase order (35, 65 and 50% for 92, 72 and 40 ns) and the ss run the present one (35, 50 and 65% for 92, 64 and 64 ns). All three used the earlier 2.8 MOhm DAC LSB.
+Schematic figures from the dcc bench (benches/dcc/dcc.py through `signoff sim`, no mismatch). A run trims once and then steps the input duty. The phases are 98 ns untrimmed at 50% from a verr preset, 192 ns of trim, then 35% for 104 ns (from the preset after the trim), 50% for 92 ns and 65% for 80 ns. Each duty is the mean over the last 10 ns window of its phase, and the run fails when that window differs from the one before by more than 0.15%.
 
-| Corner, f_out | Pass codes | Final | Trim clock duty, pass 1 / 2 | After trim, 35% / 50% / 65% input | Settle | CPU s |
-|---|---|---|---|---|---|---|
-| tt, 2.0 GHz | 7 + 8 | 15 | 50.08 / 50.08% | 50.94 / 52.66 / 43.90% | 4.8 ns | 1,223 |
-| tt, 3.25 GHz | 7 + 7 | 14 | 50.13 / 50.14% | 51.89 / 52.36 / 49.62% | not reached | 1,479 |
-| ss, 3.25 GHz | 7 + 8 | 15 | 50.19 / 50.21% | 51.19 / 48.85 / 49.09% | 8.5 ns | 1,365 |
+| Corner, f_out | Run | Pass codes | Final | Trim clock duty, pass 1 / 2 | Untrimmed | After trim, 35% / 50% / 65% input | Settle | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt, 2.0 GHz | build/signoff-dcc-tt-2g0-a4 | 7 + 8 | 16 | 50.08 / 50.08% | 50.08% | 50.02 / 49.96 / 50.02% | 30.8 ns | 1,292 |
+| tt, 3.25 GHz | build/signoff-dcc-tt-3g25-a4 | 7 + 8 | 16 | 50.13 / 50.14% | 50.03% | 50.07 / 50.04 / 49.95% | 25.1 ns | 1,560 |
+| ss, 3.25 GHz | build/signoff-dcc-ss-3g25-a4 | 7 + 7 | 15 | 50.19 / 50.20% | 51.34%, moving | 51.30 / 51.05 / 51.15%, the last two moving | 41.7 ns | 1,530 |
+| ff, 3.25 GHz | build/signoff-dcc-ff-3g25-a4 | 7 + 8 | 16 | 50.14 / 50.15% | 49.73% | 49.73 / 49.71 / 49.61% | 25.1 ns | 1,828 |
 
-The tt duties at 50 and 65% come from phases that had not settled (drift of 2.9 to 7.6% over their last 15 ns), and the tt figures were read again from the same runs with a 2 ns guard before each phase end. The ff run at 3.25 GHz stopped 1.5 ns into the supply ramp with "Timestep too small" at vbp. ss and ff at 2.0 GHz were not run. The residual above 50% at 35% input is described in dcc-full-rate-offset.md.
+These runs used phases of 78 ns untrimmed and 72 and 60 ns at 50 and 65% input. At ss the loop's tail is slower (dcc-loop-slew.md), so the ss run failed its settling judgement, and the untrimmed, 50% and 65% phases are now 98, 92 and 80 ns. No run has been made with these lengths. ff runs with a 3 ps step (dcc-timestep.md). ss at 2.0 GHz has not been run, and ff at 2.0 GHz stopped during the trim (dcc-timestep.md).
 
-A short run from a verr preset at mid-code and input duty 35% (benches/dcc/dcc_preset.py, tt, 3.25 GHz) gives 49.75% after 90 ns (320 CPU s). With tests/faults/dcc_detector_phase.patch applied to a copy it gives 42.20%.
+The final code is the sum of the pass codes plus one. The settle time runs from the preset release after the trim until every later cycle stays within 50 ±1.5%.
 
+A short run from a verr preset at mid-code and input duty 35% (benches/dcc/dcc_preset.py, tt, 3.25 GHz, build/signoff-dcc-preset-a3) gives 50.02% after 90 ns (258 CPU s). With tests/faults/dcc_detector_phase.patch applied to a copy the earlier design gave 42.20%. That case has not been rerun since the OTA changes (dcc-loop-slew.md, dcc-preset-release.md).

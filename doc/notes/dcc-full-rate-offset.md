@@ -18,3 +18,6 @@ Two parts, of which only the first is confirmed.
 ## Fix
 - The truncation is removed. The trim module now loads c1 + c2 + 1, the middle of the interval that the two passes leave, and its Icarus self-check and the logic bench expect that code (the logic bench now holds the trim to within one DAC code of the ideal balance). No dcc bench run has been made since this change, so the tt figures above still show the truncated codes.
 - The part that grows with f_out is open. The rows duty_low and duty_high stay in signoff/pending with these figures.
+
+## Rerun
+With the centred result, the 5 MOhm LSB and the faster OTA (dcc-loop-slew.md, dcc-preset-release.md), the dcc bench at tt loaded code 16 at both frequencies (passes 7 and 8) and settled within 0.07% of 50% at every input duty (build/signoff-dcc-tt-2g0-a4 and -3g25-a4). An earlier run at 3.25 GHz with the same trim module (build/signoff-dcc-tt-3g25-a2) decided the first trial of the swapped pass the other way, loaded code 15 and settled at 50.45 to 50.53%. That trial sits at the balance point, where the comparator sees only a few tens of mV, so either code can come out. At 0.55% a code both results are inside the specification's 48.5 to 51.5%. No growth with f_out beyond half a code is left at tt.

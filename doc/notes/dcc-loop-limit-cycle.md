@@ -10,6 +10,6 @@ With the OTA's pair and loads split into 16 unit devices a side and each load gr
 ## Fix
 - The load groups sit directly on VSS (16 unit devices a side in weak inversion, mirror near 0.22 V), and the second stage is a plain 32-fin NMOS.
 - The detector time constant is 5 ns (150 kOhm, 33 fF), with the outputs near 0.33 V at 50%.
-- The Miller capacitor is 1.5 pF.
+- The Miller capacitor is 1.5 pF (since reduced to 0.75 pF, dcc-loop-slew.md).
 
 A design run at 2.0 GHz, tt and input duty 35% from a verr preset (benches/dcc/step_check.py, 4 ps step, 110 ns) then settled at 49.97% about 50 ns after the preset was released, with one undershoot to 43%.

@@ -42,32 +42,91 @@ detector drops dn when fbclk falls, one ring cycle after its rising edge, and ke
 whole high time of the reference, so a feedback edge that leads by more than one ring cycle gives
 a net up pulse. The start now has the preset 40 mV below the lock voltage and the reference edge
 1.0 ns ahead of the feedback edge, the side on which the detector's sign holds over the whole
-period. The same behaviour limits the model comparison to lagging phase steps.
+period. The detector has since been given static latches (design review D-1), after which only
+a leading start gives the right sign (below).
 
 A second fault was in the start itself. Setting the bias nodes to their operating point with
 `.ic` let the pump's gate coupling lift vbp to 1.0 V at the supply step. At 3 ns vbp was still at
 1.0 V and the ring ran 6% slower than the ring run predicts at that vctrl. The bias now starts from
 zero and the reference waits 5 ns for it.
 
-## Result
+## Why the preset start locked late
 
-The whole loop with the final ring and pump, run as `benches/loop/loop.py` at tt and N = 13
-(schematic, band 5 and pump code 11 from the logic's search and the table):
+The runs with the preset 40 mV below the lock voltage and the feedback lagging by 1.0 ns locked at
+341.6 ns before the detector was given its static latches and at 397.7 ns after (design runs
+`build/run/loop/final_tt` and the signoff run of `benches/loop/loop.py`, read again here). The
+second run's data show three causes, none of them in the loop's own settling:
 
-| Figure | Value |
-|---|---|
-| Start | preset 0.371 V, 37.7 mV below the final vctrl; first reference edge 1.14 ns ahead of the feedback edge |
-| Locked at | 341.6 ns (phase error 13.9 ps in the last cycle, 19.0 ps worst of the last ten) |
-| Frequency, duty at the 40 fF load | 3.25043 GHz (+0.013%), 49.90% |
-| Core power | 0.421 mW |
-| Run | 383.6 ns, 131,880 accepted points, 482,583 Newton iterations, 3,419 CPU s |
+- The pump was on while the reference was held low. The latched detector holds dn from the first
+  feedback edge until a reference edge comes, so the pump pulled vctrl from 0.371 V to 0.305 V
+  between 10.6 and 16 ns, before the first reference edge.
+- The first reference edge met a detector that already held dn. It reset the detector, and the
+  next feedback edge, 1 ns later, set dn again until the following reference edge, so a 1 ns lag
+  was taken as a 3 ns lead. The loop slipped in its second cycle and swung to -1.8 ns, then to
+  +1.24 ns, and the last 250 ns were the tail of that swing. Only a leading start gives the
+  detector the right first state.
+- The bias starts from zero and settles with a time constant near 10 ns. With the pump off and
+  the filter at 0.4111 V (the ring run's lock voltage for 3.25 GHz, band 5) the ring in the core
+  ran at 3.55 GHz at 5 ns, 3.272 GHz at 30 ns and 3.264 GHz from 55 ns on (design run
+  `build/run/loop/diag_pumpoff`, 60 ns, pump held off). A reference started at 5 ns therefore
+  met a ring 5 to 8% fast. Settled, the ring in the core runs 0.44% above the ring run's
+  prediction at that voltage.
 
-The run is 31% shorter in points and 26% in Newton iterations than the first loop, but the CPU
-time per iteration was twice that of the first loop's runs, most likely because the machine was
-fully loaded by other runs (load average 7 to 10 on eight cores while it ran). At the first
-loop's 3.2 ms per iteration it would cost about 1,550 s, still above the 20 CPU minutes of the
-budget. The lock takes longer than the first loop's 305 ns because the
-pump table now aims at a 9 MHz bandwidth, and the last 250 ns are the slow tail of the loop zero
-(R1 C1 = 88 ns), in which the phase error falls by about 5% a cycle. The settling run with the
-same start locked at 333.8 ns (loop-settle.md), so the run length follows from the loop design and
-not from the bench.
+The same causes explain the model comparison at tt, which started at 5 ns with a 1 ns lead and had
+not locked by 394 ns. A bias started from its operating point instead (`.ic` on vbn and vbp, pump
+off) lifted vbp to 1.05 V at the supply step, and it came down only after 18 ns (design run
+`build/run/loop/diag_biasic`, 30 ns), so that start is no quicker.
+
+## Phase-step start
+
+The start now follows the sequencer. The filter starts 4 mV below the ring run's lock voltage and the pump
+is held off (cp_en low, through kit inverters) while the reference is held low. The reference
+waits 60 ns for the bias. Its first edge is placed 200 ps after a feedback edge, so the feedback
+leads and that edge clears the latched dn. cp_en rises 10 ns before the alignment time.
+
+The pump wakes slowly after cp_en rises, because the disabled pump parks its reference current
+mirror. On its own, with up held on, it gave under 0.01 uA for 15 ns and reached its 16.3 uA
+only 50 ns after the enable (design run `build/run/loop/pumpstart`, tt, code 11). In the loop,
+where its switches toggle, it acted fully from about 16 ns after the enable. Until then the
+phase error grows by the ring's frequency error, about 17 ps a cycle at tt.
+
+## Attempts
+
+Each tt attempt is the loop bench through `signoff sim signoff/revel_duty.toml loop --corner tt
+--at n=13` (N = 13, band 5, pump code 11), on this machine shared with other runs, with the
+model bench's block runs (120 to 390 CPU s) not counted below.
+
+| Attempt | Start | Accepted points | Newton iterations | CPU s | Outcome |
+|---|---|---|---|---|---|
+| 1 | 40 ns wait, 400 ps lead, cp_en 1 ns after the first reference edge | 84,115 | 305,065 | 2,233 | locked at 209.9 ns, run 251.9 ns. The error grew to 482 ps before the pump woke and overshot by 32 ps, which took 20 cycles to fall under 20 ps |
+| 2 | 40 ns wait, 200 ps lead, cp_en 10 ns before the alignment | 45,312 | 164,645 | 1,330 | lock held from 93.7 ns, run 135.7 ns. The error grew from -214 to -230 ps and then fell without crossing zero, because the ring ran 0.49% fast, so the comparison had no zero crossing and the bench exited without figures |
+| 3 | 60 ns wait, as attempt 2 | | | | stopped at the alignment, because the model showed no zero crossing for a 200 to 300 ps lead with the ring 0.44 to 0.75% fast at any corner |
+| 4 | 60 ns wait, preset 4 mV below the lock voltage, 200 ps lead, cp_en 10 ns before the alignment | 100,191 | 368,092 | 2,685 | locked at 258.0 ns, run 300.0 ns, 3.25047 GHz, 13.6 ps last and 18.8 ps worst of the last ten, 49.97% duty, 0.420 mW. The ring ran 0.31% slow at the start and the error overshot to 81 ps, whose tail set the lock time. Agreement 33.8% |
+
+The same start at ss and ff, through the same command with `--corner ss` and `--corner ff`:
+
+| Corner | Accepted points | Newton iterations | CPU s (loop, blocks) | Outcome |
+|---|---|---|---|---|
+| ss, 3 ps | 71,460 | 253,340 | 1,891, 181 | 150 ns after the first reference edge, not locked (phase error 53 ps and falling), agreement 34.9% |
+| ff, 2 ps | 96,239 | 333,611 | 2,509, 187 | lock held from about 150 ns, run 192.2 ns. The pump woke before the first reference edge and dragged vctrl down through the latched dn, so the ring ran at 3.015 GHz (7.2% slow) when the reference started. The error jumped from -211 to +267 ps in one cycle and never crossed zero, so the bench exited without figures |
+
+At the first runs' ss and ff starts (40 ns wait, 400 ps lead) the loop cost 1,908 CPU s (ss,
+64,786 points, 150 ns after the first reference edge) and 2,489 CPU s (ff, 89,997 points,
+locked within the 150 ns).
+
+## Cost against the budget
+
+The whole loop costs 9 to 12 CPU s a nanosecond on this machine at 3 ps (about 27 ms an
+accepted point and about 7 ms a Newton iteration), more than twice the 3.2 ms an iteration of
+the first loop's runs, because the machine was shared with other runs throughout.
+The 60 ns that the bias needs before the reference starts alone cost 550 to 700 CPU s. No start
+found here brings the tt run under its 20 CPU minutes at this rate, and the three corners together
+cost about 131 CPU minutes against the bench's 40 (block runs included).
+
+These changes were found to be needed and have not been run:
+
+- At ff the pump wakes within 12 ns of its enable, so cp_en must rise after the first reference
+  edge there (as in the first runs) or closer to it.
+- At tt a preset 4 mV below the lock voltage made the ring 0.31% slow at the start and the
+  overshoot 81 ps, whose tail sets the lock time. A 2 to 3 mV offset, as the model gives it, would
+  still cross zero with less overshoot.

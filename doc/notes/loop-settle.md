@@ -2,16 +2,16 @@
 
 ## Design
 
-The settling run (benches/loop/loop_settle.py, rows lock_settle) shows at every corner that the
-loop reaches and holds lock from its preset. The PFD, pump, filter, preset driver (off), bias and
-V-to-I are transistors, and the reference reaches the PFD through two kit inverters. The ring and
-the divider are replaced by one behavioural source, fitted at the corner inside the same script:
+The settling run (benches/loop/loop_settle.py, row lock_settle) shows at every corner that the loop
+reaches and holds lock from its preset. The PFD, pump, filter, preset driver (off), bias and V-to-I
+are transistors, and the reference reaches the PFD through two kit inverters. The ring and the
+divider are replaced by one behavioural source, fitted at the corner inside the same script:
 
 - The ring's tuning curve for the chosen band comes from `benches/ring/tuning.py` (the ring with
-  its real tap loads) at the window ends and middle, and a quadratic through the three points
-  gives f(vctrl). The control voltage is clamped 0.1 V outside the window in that expression.
-- The divider's delay comes from `benches/divider/delay.py` at the corner, at N and N times
-  250 MHz.
+  its real tap loads) at the window ends and middle, and a quadratic through the three points gives
+  f(vctrl). The control voltage is clamped 0.1 V outside the window in that expression.
+- The divider's delay comes from `benches/divider/delay.py` at the corner, at N and N times 250
+  MHz.
 - A capacitor integrates f(vctrl)/N less 250 MHz, which is the feedback phase against the
   reference. A tanh of the sine of that phase, lagged by the divider delay, passes two kit
   inverters (INVx2, INVx4) into the PFD, which sees real edges.
@@ -19,48 +19,148 @@ the divider are replaced by one behavioural source, fitted at the corner inside 
 The V-to-I stays on the filter node, so vctrl carries its real load, and its outputs are left
 without the ring's gates.
 
-The start state is that of the whole loop (see loop-run-cost.md): the band that the logic's search
-keeps, the pump code from rtl/cp_table_pkg.sv, the preset 40 mV below the lock voltage of the
-ring run, and the first reference edge 1.0 ns ahead of the feedback edge. The behavioural feedback
-is high for one ring cycle in N, as the divider's output is, because the detector's down pulse
-ends with it. The run pauses half a period after each reference edge and ends once lock has held
-for eleven cycles, or at 800 ns.
+The start state is that of the whole loop (note "Whole loop: run cost"): the band that the logic's
+search keeps, the pump code from rtl/cp_table_pkg.sv, the preset 40 mV below the lock voltage of
+the ring run, and the first reference edge 1.0 ns ahead of the feedback edge. The behavioural
+feedback is high for one ring cycle in N, as the divider's output is, because the detector's down
+pulse ends with it. The run pauses half a period after each reference edge and ends once lock has
+held for eleven cycles, or at 800 ns.
 
 | Figure | Meaning |
 |---|---|
 | locked | phase error within 20 ps for the last ten reference cycles, no slip |
 | lock_time_ns | first reference edge from which lock holds to the end |
 | vctrl_offset_mv | preset less the mean control voltage over the last ten cycles |
+| release_delay_ps | cp_en crossing less the first reference edge at the PFD |
 | kvco_ghz_per_v, divider_delay_ps | the fitted oscillator slope at the lock voltage and divider delay |
 
-## Time step
+## Release from the preset
 
-The deck has quiet stretches between edges, but a largest step of 7 or 10 ps stopped with
-"Timestep too small" at the first edge that a kit inverter passed into the PFD, and 4 ps stopped at
-25 ns with one start state (see loop-timestep.md). The run keeps 3 ps, the step of the whole loop,
-so its cost grows with the lock time and not with the activity of the circuit.
+In the product the sequencer holds cp_en low while the preset drives the filter, and raises it one
+flip-flop delay after the reference edge that ends the preset (rtl/sequencer.sv). The settling deck
+follows this. The filter starts at the preset voltage with the preset driver off, cp_en comes from
+a source through two kit inverters, and the control block raises that source 50 ps after the first
+reference edge. The bench checks that cp_en rises once, within 0.5 ns after the first reference
+edge, and stays high.
+
+Before this change the pump was enabled from the start, while the reference was held low for the
+alignment (about 13.8 ns), and the feedback ran from 2 ns. Releasing cp_en alone did not make the
+start follow the product. In a design run at tt with cp_en released but the feedback running free
+(40 ns, 104.6 CPU s, outside signoff) dn was latched from the first feedback edge at 1.98 ns for
+11.9 ns, and the detector then paired every feedback edge with the next reference edge: dn pulses
+of 3.05, 2.76 and 2.48 ns against up pulses of 41 ps, although the feedback lagged by 1 ns. The PFD
+therefore gets no feedback edge before the release. The behavioural feedback is multiplied by the
+enable source, and a free-running copy with its own two kit inverters (fbfree) serves the
+alignment. In the product the feedback is slower than the reference during the preset, so its
+detector pairs each reference edge with the feedback edge after it, as the deck now does. The 3 ps
+design run of the present deck (first row of the table under Time step and cost) gave up pulses of
+1.03, 1.31 and 1.59 ns after the release and dn only for the 39 ps reset.
+
+## Pump start after cp_en
+
+In the same run the pump gave no up current for about 33 ns after cp_en rose at 13.9 ns, although
+the up pulses grew from 1.0 to 3.1 ns. While cp_en is low the pump parks vpa at VDD. After the
+release vpa stayed at 0.700 V until 26 ns and then fell by about 9 mV/ns (0.684 V at 28 ns, 0.499 V
+at 48 ns, 0.449 V at 56 ns), which is the replica amplifier's 5 uA tail slewing its 0.5 pF
+compensation capacitor. vc1 began to rise at 48 ns. Meanwhile the lag grows by the preset's
+frequency error, about 0.25 ns a cycle, so at every corner it passed 2 ns and the feedback slipped
+one reference cycle. The detector treats that as a frequency error. The sampled model
+(revel/model.py SampledLoop, tests/cases/params_*.json, model runs outside CI) with the pump held
+off for 6 to 10 cycles also slips once and locks within 30 ns of its time without the delay (296 ns
+at tt, 456 ns at ss).
+
+Part of this delay is the deck's and not the product's. The bias starts from zero at t = 0 and
+settles with a time constant near 10 ns (note "Whole loop: run cost"), and the amplifier's tail is
+biased from vbn, so the 12 ns before vpa began to move can include the bias start. In the product
+the bias has had its 100 ns wait long before the release. The slew itself, about 20 ns from VDD to
+0.5 V, is the pump's. A later release, through the align_after parameter of the alignment, would
+remove the bias part at about 130 CPU s a corner. It has not been run, so every figure below
+includes it.
+
+## Static phase offset at ss
+
+At ss the phase error settles towards about 21 ps of lag rather than zero, so the 20 ps window is
+not held and a later end does not help. We fitted s + A exp(-t/tau) to the per-cycle errors that
+the lock watch prints and compared the tail with the sampled model from the same start
+(tests/cases/params_ss.json and params_tt.json, model runs outside CI):
+
+| Run | Fit from | Offset s | tau | Model tau |
+|---|---|---|---|---|
+| ss, present deck, 800 ns | 300 ns | 20.7 ps | 106.2 ns | 102.1 ns |
+| ss, present deck, 800 ns | 200 ns | 21.1 ps | 102.9 ns | 102.1 ns |
+| ss, previous deck, 566 ns | 240 ns | 22.4 ps | 101.5 ns | 102.1 ns |
+| tt, previous deck, 376 ns | 150 ns | 7.2 ps | 63.4 ns | 64.0 ns |
+
+The slow tail is therefore the loop's own (R1 C1 is 127 ns at ss), and only the offset is missing
+from the model. It agrees with the static phase offset of the spur bench at ss (21.6 ps, band 6,
+code 11, note "Reference spur bench"). With both inputs in phase the filter loses about 69 nA at ss
+and 125 C, 49 nA of it through the preset driver's pass gates, and the pump must replace that
+charge once a cycle, which takes 69 nA / 13.3 uA x 4 ns = 21 ps of lag. The row can be met at ss
+only once that leakage, or its ratio to the pump current, is cut in the preset driver or the pump.
+
+## Time step and cost
+
+The deck has quiet stretches between edges, but larger steps stop with "Timestep too small" at a
+switching edge (note "Whole loop: time step too small above a few picoseconds"). The run keeps 3
+ps, the step of the whole loop, so it takes about 333 points a nanosecond whatever the circuit
+does, at 7 to 9 ms of CPU a point. A corner costs 2 CPU minutes in the budget, which at this step
+would allow about 40 ns, while the loop locks at 114 ns (ff) and 306 ns (tt) and the ss run goes on
+to 800 ns. The tuning points and the divider run add 60 to 70 s.
+
+We tried larger steps on the present deck at tt, mostly over its first 60 ns (release, pump start
+and the first slip), with the fit and start of the tt run. These were design runs of the bench's
+deck outside signoff:
+
+| Largest step | Other change | Result | Accepted points | Newton iterations | CPU s |
+|---|---|---|---|---|---|
+| 3 ps | none (also saving up, dn, vc1, vpa) | ran 60 ns | 20,050 | 42,818 | 151.8 |
+| 4 ps | none | ran 60 ns | 15,054 | 32,560 | 124.5 |
+| 5 ps | none | ran 60 ns | 12,055 | 26,390 | 102.7 |
+| 10 ps | trtol=1 | stopped at 6.6 ns at the first edge of the free feedback copy | | | |
+| 10 ps | feedback edge gain 8 (about 80 ps edges) | stopped at 13.8 ns at the first reference edge (xrefa) | 1,403 | 6,861 | 15.5 |
+| 5 ps | none, run to lock | locked at 309.8 ns, run 351.8 ns, 13.2 ps last and 18.7 ps worst | 70,632 | 154,431 | 537.3 |
+
+The tt run of the bench at 3 ps took 116,173 points, 247,693 iterations and 928.9 CPU s in ngspice
+for the same lock (305.8 ns, 18.8 ps worst), so 5 ps was 1.7 times cheaper there and moved the lock
+time by one cycle. A run that stops before the alignment leaves the control block without
+reference_start, and ngspice then kept restarting the transient, so the trtol=1 run was ended by
+hand and printed no statistics.
+
+Even at 5 ps a corner would cost about 350 (ff) to 1,400 CPU s (ss), far above its 2 minutes, and 5
+ps has been run to lock only at tt. The 4 ps case that stopped at 25 ns in an earlier start state
+(note "Whole loop: time step too small above a few picoseconds") shows that one start does not
+prove a step, so the bench keeps 3 ps until 5 ps has run at ss and ff. The bench therefore stays a
+long run.
 
 ## A false stall in the lock watch
 
-The first runs with the watch ended after 32 checks, reporting that the transient had stopped
-short of its check time. ngspice substitutes `$&check` into the stop command with six significant
-digits, so the pause can land a picosecond before the exact check time. The watch now treats only
-a pause more than 1 ns short of its check as a restarted transient.
+The first runs with the watch ended after 32 checks, reporting that the transient had stopped short
+of its check time. ngspice substitutes `$&check` into the stop command with six significant digits,
+so the pause can land a picosecond before the exact check time. The watch now treats only a pause
+more than 1 ns short of its check as a restarted transient.
 
 ## Results
 
-Schematic, run through `signoff sim signoff/revel_duty.toml loop_settle --corner CORNER`, N = 13.
+Schematic, `signoff sim benches/long/revel_duty_long.toml loop_settle --corner CORNER`, N = 13. The
+CPU seconds include the ring tuning points and the divider run, and were measured on a machine that
+other runs shared.
 
-| Corner | Band, pump code | Preset, lock voltage (V) | Locked at | Run | Accepted points | Newton iterations | CPU s |
-|---|---|---|---|---|---|---|---|
-| tt | 5, 11 | 0.371, 0.411 | 333.8 ns | 375.8 ns | 137,820 | 304,510 | 977.5 |
-| ss | 6, 11 | 0.353, 0.393 | not reached | stopped by hand at 566 ns | | | |
+| Corner | Band, pump code | Preset, lock voltage (V) | Locked | Run | Last error, worst of ten | Accepted points | Newton iterations | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5, 11 | 0.371, 0.411 | at 305.8 ns | 347.8 ns | 13.3 ps, 18.8 ps | 128,464 | 284,849 | 981.1 |
+| ss | 6, 11 | 0.353, 0.393 | no | 800 ns | 21.5 ps, 21.8 ps | 279,502 | 609,176 | 2,384.4 |
+| ff | 3, 14 | 0.383, 0.423 | at 113.8 ns | 155.8 ns | -7.4 ps, 8.6 ps | 66,472 | 167,166 | 510.3 |
 
-At ss the phase error was 36 ps at 566 ns and fell by about 1.6% a cycle, so the run would have
-needed most of its 800 ns. ff was not run in this round.
+The feedback slipped one reference cycle after the release at every corner (see above). The sampled
+model locks at 296 ns at tt from the same start without the pump's start delay. The fitted slope at
+the lock voltage was 5.46, 4.99 and 5.63 GHz/V at tt, ss and ff, and the divider delay 22.6, 30.1
+and 17.7 ps. The ss run took about 40 minutes on a shared machine, so the bench allows 60.
 
-The CPU seconds include the ring tuning points and the divider run, and were measured on a
-machine that other runs shared. The fitted slope at the lock voltage was 5.46 GHz/V and the
-divider delay 22.6 ps. Against the 2 CPU minutes a corner that CI can give this bench, the run is
-about eight times too long, because the transistor PFD and pump hold the step at 3 ps for the
-whole settling time.
+Earlier runs, of which only the first reached its end:
+
+| Corner and deck | Result | Cost |
+|---|---|---|
+| tt, previous deck (pump enabled from the start, free feedback) | locked at 333.8 ns, run 375.8 ns | 137,820 points, 304,510 iterations, 977.5 CPU s |
+| ss, previous deck | stopped by hand at 566 ns, phase error 35 ps | not printed |
+| ss, cp_en released, free feedback | stopped by hand at 294 ns after a slip, phase error 222 ps | about 720 CPU s (ngspice) |
+| ss, present deck, 30 minute bench limit | stopped by hand at 354 ns, before the limit would have ended it | not printed |

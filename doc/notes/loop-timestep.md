@@ -46,3 +46,22 @@ for the error and check that the data reach the stop time, so a run that stops e
 as a result. A run that pauses and resumes (lock watch, reference alignment) ends its watch as
 soon as a pause lands short of its check time, because `resume` after an aborted transient starts
 a new one from zero.
+
+## The fast corner
+
+At ff (0.735 V, -40 °C) the whole loop stopped with "Timestep too small" at 3 ps, always within
+the first few nanoseconds, while the bias is still starting. Each attempt below ran the N = 13
+deck with the phase-step start (pump held off, reference held low) for the first 45 ns.
+
+| Attempt | Result |
+|---|---|
+| 3 ps, trap, as at tt and ss | stopped at 3.31 ns |
+| 3 ps, trap, supply ramped from 0 over 1 ns | stopped at 1.02 ns, just after the end of the ramp |
+| 3 ps, gear | stopped at 36 ps |
+| 2 ps, trap | ran to 45 ns (22,517 points, 533 CPU s) |
+
+The loop bench therefore runs ff with a 2 ps largest step (`CORNER_MAX_STEP_S` in
+`benches/loop/loop.py`) and tt and ss with 3 ps. The first whole ff run at 2 ps went through its
+179.8 ns without a stop (89,997 points, 309,543 Newton iterations, 2,489 CPU s). It costs ff about
+1.5 times the points of the other corners for the same length. A bias started from its operating point was not tried at ff,
+because the note above records that such a start lifted vbp above the supply at tt.

@@ -51,16 +51,23 @@ plant and the loop comparison both use it. A test holds its response to a 20 ps 
 
 ## Comparison with the transistor loop
 
-With `--loop` the model bench goes on to the corner's whole transistor loop
-(`benches/loop/loop.py`), started from the band and code of the table with the preset at the
-lock voltage that the ring run predicts, and the first reference edge 1 ns after the first
-feedback edge. The run is a phase step, because a frequency step in the same direction as the
-phase error gives a response that never crosses zero. At tt the run lasts until lock has held,
-at ss and ff it is the first 150 ns.
+With `--loop` the model bench goes on to the corner's whole transistor loop through
+`benches/loop/loop.py`, and the signoff bench `loop` is this command. The start state takes the
+band and pump code that the logic would choose from the block run's own ring points, so no ring
+is run twice. The filter starts at the lock voltage of the ring run, the pump is held off and the
+reference is held low while the bias settles. The first reference edge then comes 200 ps after a
+feedback edge, so the run is a phase step with the feedback leading (the start is described in
+loop-run-cost.md). The run stops once lock has held for eleven cycles, or 300 ns (tt) and 150 ns
+(ss, ff) after the first reference edge.
 
-The model starts from the same first phase error and as far from its own lock voltage as the
-transistor run starts from its final vctrl, so an error of a few mV in the model's lock voltage
-does not act as a frequency step. Three features of the phase-error response are compared:
+The ring in the core does not run exactly where the ring run puts it (0.44 to 0.5% fast at tt,
+N = 13, band 5), and an error of that size acts as a frequency step. The model is therefore
+started from the transistor run's own state. The two ring curves are aligned on the frequency
+that the transistor ring ran at before the reference started, with the pump off and the filter
+at the preset. The model starts half a period before the first reference edge that comes 20 ns
+after the pump enable, with that edge's measured phase error and the transistor's vctrl and C1
+node voltages (shifted by the alignment). Three features of the phase-error response from there
+are compared:
 
 - the first zero crossing after the largest error, as a share of the transistor time,
 - the overshoot beyond zero, as a share of the largest error, compared in percentage points,
@@ -69,16 +76,55 @@ does not act as a frequency step. Three features of the phase-error response are
 The largest of these differences is agreement_error_pct. A transistor run that slips a cycle
 gives no phase-step response, and the bench then stops with an error rather than a figure.
 
-At ss (`signoff sim signoff/revel_duty.toml loop --corner ss`) the transistor loop slipped. From
-the preset of 0.3934 V, which the ring run gives for 3.25 GHz in band 6, the ring in the loop ran
-at 3.41 GHz. The error grew from -1.0 ns to -1.86 ns in seven cycles and slipped, and vctrl then
-climbed to 0.46 V with the ring at 3.6 GHz, which is the wrong direction for a leading feedback
-edge. The model from the same start crosses zero at 39 ns with 12% overshoot. The transistor run
-cost 1,409 CPU seconds (50,018 accepted points) for its 150 ns.
+### Runs
 
-At tt the model locks within 20 ps by 216 ns from the same start, but the transistor run had not
-stopped for lock by 394 ns, when it was ended without a figure. ff has not been run. The loop bench therefore still calls
-`benches/loop/loop.py`, and model_agreement has no figure at any corner.
+Every figure below is from the schematic through `signoff sim signoff/revel_duty.toml loop --corner C
+--at n=13`, against the model with parameters from the same run's block benches. The first runs
+waited 40 ns for the bias and led by 400 ps with cp_en rising 1 ns after the first reference
+edge. Their comparisons were read again afterwards from the saved data with the present rule
+(from 20 ns after the pump enable), so those figures are design figures and not signoff output.
+
+| Corner | Start | Transistor zero crossing, overshoot | Model zero crossing, overshoot | Agreement error |
+|---|---|---|---|---|
+| tt | 40 ns wait, 400 ps lead | 34.9 ns, 9.4% | 57.5 ns, 2.9% | 72.5% (5% settling 160 against 44 ns) |
+| ss | 40 ns wait, 400 ps lead | 54.3 ns, 5.8% | no crossing in 32 cycles | no figure |
+| ff | 40 ns wait, 400 ps lead | 19.1 ns, 14.2% | 27.0 ns, 9.3% | 41.1% |
+
+A second tt run (40 ns wait, 200 ps lead, cp_en 10 ns before the alignment, preset at the lock
+voltage) locked at 93.7 ns but never crossed zero, because the ring ran 0.49% fast, so it gave no
+comparison. The configured bench (60 ns wait, preset 4 mV below the lock voltage, 200 ps lead,
+cp_en 10 ns before the alignment) gave these signoff figures:
+
+| Corner | Transistor zero crossing, overshoot | Model zero crossing, overshoot | Agreement error | Run |
+|---|---|---|---|---|
+| tt | 12.3 ns, 54.1% | 16.5 ns, 44.1% | 33.8% (5% settling not reached) | 300.0 ns, 100,191 points, 2,685 CPU s |
+| ss | 18.3 ns, 42.2% | 24.6 ns, 29.6% | 34.9% (5% settling not reached) | 214 ns, 71,460 points, 1,891 CPU s |
+| ff | no crossing | | no figure | 192.2 ns, 96,239 points, 2,509 CPU s |
+
+At ff the pump woke before the first reference edge and dragged the filter through the latched
+dn, so the ring ran 7.2% slow when the reference started and the response never crossed zero
+(loop-run-cost.md).
+
+In all these runs the transistors corrected the error 10 to 30% faster per cycle than the model in
+the first cycles after the pump woke (at ss with the settled bias, 41 to 48 ps a cycle against 35
+to 39 ps). In the first runs they then crossed zero and overshot where the model kept a slow tail.
+Two causes were found:
+
+- The bias was still settling when the reference started, and the ring kept slowing by about
+  0.1% (tt) over the response. That is a frequency step towards the lag that the model never
+  sees, and it ends the model's slow tail early on transistors. The wait is now 60 ns.
+- The ring in the core has a higher gain than the ring run gives. Over the tt response of the
+  second run (200 ps lead, 40 ns wait) the core's frequency against its mean vctrl gives 5.7 to
+  6.4 GHz/V, depending on how much of the change is put down to the bias drift, against 5.47 GHz/V
+  in the model at the same voltage. A seven-point ring run at tt (`benches/ring/ring_bench.py
+  --points 7`) gives 5.6 GHz/V there, so the three-point curve of the model bench is not the
+  cause.
+
+model_agreement therefore stays unmet, at 33.8% (tt) and 34.9% (ss) with no figure at ff. Closing
+it needs the model's ring gain and offset measured on the ring as it runs in the core, which the
+ring run does not give. The first runs used the corrector's OTA before its Miller capacitor was
+halved, the second tt run the halved capacitor, and the configured runs the OTA whose preset no
+longer switches its supply.
 
 ## Pump code table
 

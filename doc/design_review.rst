@@ -190,8 +190,9 @@ Findings of the plan reviews
        a phase-step start from the ring run's lock voltage that serves lock_typical and the
        model comparison in one run, the transistor loop at tt alone in CI, and the corrector,
        settling and ten-cycle benches moved to long runs.
-     - The cost table that CI prints. The tt loop still costs about 3,100 CPU s (2,685 s for the
-       loop, lock at 258.0 ns, plus 386 s of block runs), over its 20 minutes. One dcc run costs
+     - The cost table that CI prints. The tt loop bench still costs 2,255 to 3,071 CPU s (block
+       runs and the whole loop, lock at 258.0 ns), over its 20 minutes, and a whole CI run
+       printed 85.7 CPU minutes. One dcc run costs
        1,300 to 1,800 CPU s, one settling run 510 to 2,384 and one ten-cycle run 737 to 1,192.
        All are in ``signoff/pending``.
 
@@ -306,3 +307,13 @@ Findings of the design runs
        mirror gate during the preset.
      - duty_preset in CI (50.02% at tt, 90 ns after the release) and the dcc bench's untrimmed
        and 35% phases.
+   * - D-13
+     - In the ten-seed mismatch run at tt, two seeds at 3.25 GHz settled at 59.2% and 75.6% with
+       35% input after trims to codes 16 and 14, with verr near 0.39 and 0.32 V where 35% input
+       needs about 0.51 V, while the same seeds gave 50.8% and 50.0% at 65% input. The other
+       eight seeds gave 49.2 to 50.8%.
+     - serious
+     - Open. A false balance of the loop at high output duty, such as a detector source out
+       of headroom, is suspected and not shown.
+     - The dcc_mismatch bench (long run, one run outside signoff with five seeds at a time).
+       Listed in ``signoff/pending`` (duty_mismatch_low and duty_mismatch_high).

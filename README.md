@@ -46,9 +46,10 @@ best figure in `signoff/pending`, which CI prints.
 | Reference spur over ten mismatch seeds (worst) | -75.2 dBc | | | schematic | `signoff sim … spur_mismatch --corner tt` |
 | Pump step, Icp·R1 against tt | 1.47 µA, ×1 | ×0.977 | ×1.059 | schematic | `benches/cp/currents.py` |
 | Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 50.02% | | | schematic | `signoff sim … dcc_preset --corner tt` |
-| Duty after trim, least to greatest over 35, 50 and 65% input | 49.96 to 50.02% (2.0 GHz), 49.94 to 50.07% (3.25 GHz) | no figure at 3.25 GHz (50 and 65% still moving); 2.0 GHz see below | 49.61 to 49.72% (3.25 GHz); 2.0 GHz stopped in the trim | schematic | `make dcc CORNER=C` (long run, 1,292 to 1,828 CPU s a run) |
-| Corrector settling, verr preset release to within 50 ±1.5% | 30.8 ns (2.0 GHz), 25.1 ns (3.25 GHz) | | 25.1 ns (3.25 GHz) | schematic | same |
+| Duty after trim, least to greatest over 35, 50 and 65% input | 49.96 to 50.02% (2.0 GHz), 49.94 to 50.07% (3.25 GHz) | 51.21 to 51.30% (3.25 GHz); 50.60 to 50.98% at 2.0 GHz, but two phases still moved by 0.16 and 0.28% in their last 10 ns, so no figure | 49.61 to 49.72% (3.25 GHz); 2.0 GHz stopped in the trim | schematic | `make dcc CORNER=C` (long run, 1,292 to 1,828 CPU s a run) |
+| Corrector settling, verr preset release to within 50 ±1.5% | 30.8 ns (2.0 GHz), 25.1 ns (3.25 GHz) | 42.0 ns (3.25 GHz) | 25.1 ns (3.25 GHz) | schematic | same |
 | Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | `make cycles CORNER=C` (long run, 737 to 1,192 CPU s a run) |
+| Duty after trim over ten mismatch seeds, 35 and 65% input | eight seeds 49.23 to 50.79%; two seeds at 3.25 GHz 59.19% and 75.59% at 35% input (D-13) | | | schematic | `benches/dcc/dcc_mismatch.py` outside signoff, five seeds at a time (7,689 CPU s) |
 | Supply power in lock at 3.25 GHz, corrector and buffer included | 0.422 mW | | | schematic | same, N = 13 |
 | Settling run, behavioural oscillator and dividers fitted at the corner | locked at 305.8 ns | not locked at 800 ns, 21.5 ps static offset (D-9) | locked at 113.8 ns | schematic | `make settle CORNER=C` (long run, 510 to 2,384 CPU s) |
 | Logic bench cases / failures | 42 / 0 | | | RTL in Icarus around the model | `signoff sim … logic` |
@@ -59,7 +60,7 @@ the loop bench gives no figure at ss and ff. The corrector bench (1,300 to 1,800
 mismatch run, the settling run (510 to 2,384 CPU s) and the ten-cycle run (737 to 1,192 CPU s) are
 make targets outside CI for the same reason. Their rows stay in `signoff/pending` with the
 figures above, also where the long run meets them (lock_count, lock_correction, power, and the
-duty rows at tt). model_agreement, lock_settle at ss, the duty rows at ss and at ff 2.0 GHz, the
+duty rows at tt and at 3.25 GHz). model_agreement, lock_settle at ss, the duty rows at 2.0 GHz at ss and ff, the
 mismatch rows, jitter and the logic's flow rows are not met or not built. The figures in the
 table are from the runs named in its last column, made on the present schematics, and each is a
 single run.
@@ -157,10 +158,11 @@ The targets `noise`, `wires` and `datasheet` are not built yet and exit with an 
 The logic's OpenROAD flow is not built either.
 
 Every bench prints its accepted time points, Newton iterations and CPU seconds, and CI prints
-the table of every run with their sum (`tools/cpu_table.py`). By the runs recorded while the
-blocks were designed, one CI run simulates about 110 to 120 CPU minutes, of which the tt whole
-loop takes about 3,100 CPU s (3 ps largest step, ended once lock has held ten cycles). That loop
-is still over its 20 CPU minutes, and the item stays in `signoff/pending` (loop_run_cost).
+the table of every run with their sum (`tools/cpu_table.py`). A CI run on a clean clone printed
+85.7 CPU minutes in all and took 44 minutes on eight cores, of which the tt loop bench took
+2,255 CPU s (block runs and the whole loop at a 3 ps largest step, ended once lock had held ten
+cycles). That loop is still over its 20 CPU minutes, and the item stays in `signoff/pending`
+(loop_run_cost).
 
 ## Sign-off
 

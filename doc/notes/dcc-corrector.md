@@ -57,10 +57,12 @@ Schematic figures from the dcc bench (benches/dcc/dcc.py through `signoff sim`, 
 | tt, 2.0 GHz | build/signoff-dcc-tt-2g0-a4 | 7 + 8 | 16 | 50.08 / 50.08% | 50.08% | 50.02 / 49.96 / 50.02% | 30.8 ns | 1,292 |
 | tt, 3.25 GHz | build/signoff-dcc-tt-3g25-a4 | 7 + 8 | 16 | 50.13 / 50.14% | 50.03% | 50.07 / 50.04 / 49.95% | 25.1 ns | 1,560 |
 | ss, 3.25 GHz | build/signoff-dcc-ss-3g25-a4 | 7 + 7 | 15 | 50.19 / 50.20% | 51.34%, moving | 51.30 / 51.05 / 51.15%, the last two moving | 41.7 ns | 1,530 |
+| ss, 2.0 GHz | build/signoff-integ-dcc-ss-2.0e9 (lengthened phases) | 7 + 7 | 15 | 50.10 / 50.11% | 51.04%, moving | 50.98 / 50.60 / 50.87%, the 50% phase moving by +0.16% | 37.3 ns | 1,380 |
+| ss, 3.25 GHz | build/signoff-integ-dcc-ss-3.25e9 (lengthened phases) | 7 + 7 | 15 | 50.19 / 50.20% | 51.00% | 51.30 / 51.21 / 51.26% | 42.0 ns | 1,514 |
 | ff, 3.25 GHz | build/signoff-dcc-ff-3g25-a4 | 7 + 8 | 16 | 50.14 / 50.15% | 49.73% | 49.73 / 49.71 / 49.61% | 25.1 ns | 1,828 |
 
-These runs used phases of 78 ns untrimmed and 72 and 60 ns at 50 and 65% input. At ss the loop's tail is slower (dcc-loop-slew.md), so the ss run failed its settling judgement, and the untrimmed, 50% and 65% phases are now 98, 92 and 80 ns. No run has been made with these lengths. ff runs with a 3 ps step (dcc-timestep.md). ss at 2.0 GHz has not been run, and ff at 2.0 GHz stopped during the trim (dcc-timestep.md).
+These runs used phases of 78 ns untrimmed and 72 and 60 ns at 50 and 65% input. At ss the loop's tail is slower (dcc-loop-slew.md), so the ss run failed its settling judgement, and the untrimmed, 50% and 65% phases are now 98, 92 and 80 ns. With these lengths ss at 3.25 GHz settled and met the rows, while at 2.0 GHz the untrimmed and 50% phases still moved by 0.28 and 0.16% in their last window, so that run gave no figure. ff runs with a 3 ps step (dcc-timestep.md). ff at 2.0 GHz stopped during the trim (dcc-timestep.md).
 
 The final code is the sum of the pass codes plus one. The settle time runs from the preset release after the trim until every later cycle stays within 50 ±1.5%.
 
-A short run from a verr preset at mid-code and input duty 35% (benches/dcc/dcc_preset.py, tt, 3.25 GHz, build/signoff-dcc-preset-a3) gives 50.02% after 90 ns (258 CPU s). With tests/faults/dcc_detector_phase.patch applied to a copy the earlier design gave 42.20%. That case has not been rerun since the OTA changes (dcc-loop-slew.md, dcc-preset-release.md).
+A short run from a verr preset at mid-code and input duty 35% (benches/dcc/dcc_preset.py, tt, 3.25 GHz, build/signoff-dcc-preset-a3) gives 50.02% after 90 ns (258 CPU s). With tests/faults/dcc_detector_phase.patch applied to a copy it gives 0% with the present OTA (239 CPU s, a design run of the same bench), against 42.20% with the earlier design, so the row is missed either way. CI reruns the fault.

@@ -9,7 +9,7 @@ The first-cut corrector built each detector source and each side of the OTA pair
 - The trim DAC is 5 MOhm for the LSB. It moves the source bias, so its step follows the same degeneration as the offsets it cancels.
 
 ## Figures
-The untrimmed error below is a design run from operating points (benches/dcc/offset_estimate.py, 20 fixed seeds, every corrector transistor given a delvtrand drawn with 15 mV sigma, tt, 45.9 CPU s for the 20 seeds). It leaves out switch charge and gate skew. The transient mismatch bench (benches/dcc/dcc_mismatch.py) has not been run.
+The untrimmed error below is a design run from operating points (benches/dcc/offset_estimate.py, 20 fixed seeds, every corrector transistor given a delvtrand drawn with 15 mV sigma, tt, 45.9 CPU s for the 20 seeds). It leaves out switch charge and gate skew. The transient mismatch run is below.
 
 | Figure | Value |
 |---|---|
@@ -27,3 +27,22 @@ The DAC step comes from operating points of the detectors with their outputs hel
 | ff | 0.72% | 0.36% | ±10.8% |
 
 Three sigma of the untrimmed error plus the trim clock's 0.8% is 3.65%, inside the reach of a pass at every corner, and half an LSB stays inside 0.4%. The corner dcc bench runs at tt were made with the earlier 2.8 MOhm LSB (0.95% a code at tt, half an LSB 0.48%), which was replaced once the held-output measurement showed the step.
+
+## Transient mismatch run
+One run of benches/dcc/dcc_mismatch.py was made outside signoff with the corner header of a tt dcc run, the present cells and five seeds at a time instead of two (build/run/integ-dcc-mismatch, schematic, 7,689 CPU s for the ten seeds). Every corrector transistor has a delvtrand drawn with 15 mV sigma, the trim runs, and the input duty then steps to 35% and 65%.
+
+| Seed | f_out | Pass codes, final | After trim, 35% / 65% input |
+|---|---|---|---|
+| 1 | 2.0 GHz | 7 + 8, 16 | 50.68 / 50.79% |
+| 2 | 3.25 GHz | 7 + 7, 15 | 50.63 / 50.48% |
+| 3 | 2.0 GHz | 7 + 9, 17 | 50.55 / 50.52% |
+| 4 | 3.25 GHz | 7 + 8, 16 | 49.73 / 49.58% |
+| 5 | 2.0 GHz | 6 + 6, 13 | 50.28 / 50.32% |
+| 6 | 3.25 GHz | 7 + 8, 16 | 59.19 / 50.76%, both moving |
+| 7 | 2.0 GHz | 7 + 8, 16 | 50.68 / 50.35%, the first moving |
+| 8 | 3.25 GHz | 7 + 7, 15 | 50.53 / 50.35%, the first moving |
+| 9 | 2.0 GHz | 7 + 8, 16 | 49.23 / 49.23% |
+| 10 | 3.25 GHz | 7 + 6, 14 | 75.59 / 49.99%, both moving |
+
+Eight seeds hold 50 ±1.5% and no seed ends at an end of the trim range, so the trim itself reaches. Seeds 6 and 10 fail at 35% input. There verr sat near 0.39 and 0.32 V late in the phase, while 35% input needs about 0.51 V (seed 1), so the loop rested on the wrong side rather than at the end of its range. The same two seeds held 50% at 65% input. The cause has not been found. A false balance at high output duty, such as a detector source running out of headroom (dcc-detector-headroom.md), is suspected and not shown. The bench's own untrimmed figures (3.93% sigma, 11.70% worst) are derived from the after-trim duties, so they rest on these two seeds and do not stand for an offset.
+

@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -83,14 +84,25 @@ def test_control_block_follows_the_feedback_then_places_the_offset():
     assert text.index("let placed") < text.index("let reference_start")
 
 
-def test_largest_step_is_set_per_corner():
-    deck = "* deck\n.tran 1p 1.04e-07 0 3e-12 uic\n.control\n.endc\n"
-    assert ".tran 1p 1.04e-07 0 2e-12 uic" in loop_cycles.with_max_step(deck, 2e-12)
-    assert loop_cycles.with_max_step(deck, None) == deck
-    with pytest.raises(ngspice.SimulationError):
-        loop_cycles.with_max_step(deck.replace(".tran", "*tran"), 2e-12)
-    with pytest.raises(ngspice.SimulationError):
-        loop_cycles.with_max_step(deck + deck, 2e-12)
+def test_largest_step_is_set_per_corner(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    state = {"band": 5, "cp_code": 11, "vctrl": 0.41, "phase_s": 0.25e-9, "lock_vctrl": 0.41}
+    decks = []
+
+    def captured(text, folder, name):
+        decks.append(text)
+        raise ngspice.SimulationError("deck captured")
+
+    monkeypatch.setattr(loop_cycles.loop, "run_paused", captured)
+    for corner in ("tt", "ff"):
+        with pytest.raises(ngspice.SimulationError):
+            loop_cycles.run_cycles(header, netlist, tmp_path, corner, 13, state=state)
+    assert re.search(r"(?m)^\.tran 1p \S+ 0 3e-12 uic$", decks[0])
+    assert re.search(r"(?m)^\.tran 1p \S+ 0 2e-12 uic$", decks[1])
+    assert decks[0].count("xpumpb VSS VDD pumpb pump_enable") == 1
 
 
 # PUMP START

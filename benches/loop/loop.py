@@ -256,7 +256,7 @@ def start_state(corner, n, header=None, netlist=None, folder=None, offset_v=PRES
 
 # WHOLE-LOOP DECK
 
-def align_lines(vdd, phase_s, align_after=ALIGN_AFTER_S, spacing=None):
+def align_lines(vdd, phase_s, align_after=ALIGN_AFTER_S, spacing=None, feedback="v(fbclk)"):
     """Control lines that start the reference with a phase error of phase_s.
 
     The run pauses on the rising feedback edges after align_after. A positive phase_s (feedback
@@ -271,12 +271,12 @@ def align_lines(vdd, phase_s, align_after=ALIGN_AFTER_S, spacing=None):
     for name in names:
         lines += [
             "delete all",
-            f"stop when v(fbclk) < {half:.6g}",
+            f"stop when {feedback} < {half:.6g}",
             "resume",
             "delete all",
-            f"stop when v(fbclk) > {half:.6g}",
+            f"stop when {feedback} > {half:.6g}",
             "resume",
-            f"meas tran {name} when v(fbclk)={half:.6g} rise=last",
+            f"meas tran {name} when {feedback}={half:.6g} rise=last",
         ]
     # The source edge is placed half its rise early, so that its crossing lands on the wanted time.
     if phase_s <= 0:
@@ -531,6 +531,7 @@ def check_start(result):
     if abs(result["initial_phase_error_ps"]) < LEAST_PHASE_ERROR_S * 1e12:
         raise SystemExit(f"loop: the first reference edge had less than {LEAST_PHASE_ERROR_S * 1e12:.0f} ps "
                          "of phase error")
+
 
 def start_frequency(feedback, reference_start, n):
     """Ring frequency from the last two feedback edges before the first reference edge."""

@@ -46,9 +46,6 @@ IDLE_CHECK_S = 0.1e-9
 # 0.1 mV/ns once settled.
 PUMP_SPAN_S = 4e-9
 PUMP_SLEW_LIMIT = 1e6
-# At ff the whole loop stops with 'Timestep too small' within its first nanoseconds at 3 ps and
-# runs at 2 ps (doc/notes/loop-timestep.md).
-CORNER_MAX_STEP_S = {"ff": 2e-12}
 SAVED = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xcore.vctrl)", "v(xcore.vc1)", "v(xcore.tap)", "i(vsupply)",
          "v(xcore.up)", "v(xcore.dn)", "v(xcore.xcp.vnl)", "v(xcore.xcp.vpa)"]
 
@@ -273,16 +270,6 @@ def analyse(data, vdd, n, reference_start, capacitors):
     }
 
 
-def with_max_step(text, max_step_s):
-    """The deck with its .tran largest step set to max_step_s (unchanged when None)."""
-    if max_step_s is None:
-        return text
-    found = re.subn(r"(?m)^(\.tran\s+\S+\s+\S+\s+\S+\s+)\S+(\s+uic\s*)$", rf"\g<1>{max_step_s:.4g}\g<2>", text)
-    if found[1] != 1:
-        raise ngspice.SimulationError("the deck has no single .tran line with a largest step")
-    return found[0]
-
-
 def run_cycles(header, netlist, folder, corner, n, state=None):
     header, netlist, folder = loop.signoff_paths(header, netlist, folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -293,23 +280,18 @@ def run_cycles(header, netlist, folder, corner, n, state=None):
     # The ten cycles start within two feedback periods of ALIGN_AFTER_S, so this end leaves room
     # for a ring 20% slow.
     longest = ALIGN_AFTER_S + (CYCLES + 6) / REFERENCE_HZ
-    text = loop.deck(header, netlist, n, state, vdd, longest, False, control=control_lines(vdd), saved=SAVED,
-                     driven={"verr_preset": "preset", "cp_en": "pump_enable"})
     edge = loop.EDGE_S
-    sources = [
+    preset = [
         "* VERR PRESET DURING THE START, THROUGH KIT INVERTERS",
         f"vpreset presetsrc 0 pulse({{vdd}} 0 {PRESET_RELEASE_S:.4g} {edge:.4g} {edge:.4g} 1 2)",
         "xpreseta VSS VDD presetsrc presetb INVx2_ASAP7_75t_R",
         "xpresetb VSS VDD presetb preset INVx2_ASAP7_75t_R",
         "",
-        "* PUMP ENABLE THROUGH KIT INVERTERS",
-        "* Held low until the control block sets its edge.",
-        f"vpump pumpsrc 0 pulse(0 {{vdd}} 1 {edge:.4g} {edge:.4g} 1 2)",
-        "xpumpa VSS VDD pumpsrc pumpb INVx2_ASAP7_75t_R",
-        "xpumpb VSS VDD pumpb pump_enable INVx2_ASAP7_75t_R",
     ]
-    text = text.replace("* CONTROL BITS THROUGH TIE CELLS", "\n".join(sources) + "\n\n* CONTROL BITS THROUGH TIE CELLS")
-    text = with_max_step(text, CORNER_MAX_STEP_S.get(corner))
+    # The pump enable is held low until the control block sets its edge.
+    text = loop.deck(header, netlist, n, state, vdd, longest, False, control=control_lines(vdd), saved=SAVED,
+                     driven={"verr_preset": "preset", "cp_en": "pump_enable"},
+                     sources=preset + loop.pump_enable_lines(1), max_step_s=loop.CORNER_MAX_STEP_S.get(corner))
     log = loop.run_paused(text, folder, "cycles")
     loop.add_cost(cost, ngspice.statistics(log))
     reference_start = loop.printed(log, "reference_start")

@@ -128,7 +128,7 @@ def settle_deck(header, cells, n, state, fit, delay_s, vdd, window):
         ".save " + " ".join(SAVED),
         f".tran 1p {LONGEST_S:.6g} 0 {MAX_STEP_S:.4g} uic",
         ".control",
-        *(line.replace("v(fbclk)", "v(fbfree)") for line in loop.align_lines(vdd, state["phase_s"])),
+        *loop.align_lines(vdd, state["phase_s"], feedback="v(fbfree)"),
         *release_lines(vdd),
         *loop.watch_lines(vdd, LONGEST_S),
         *loop.output_lines("settle.dat", SAVED),

@@ -27,18 +27,18 @@ C {lab_pin.sym} 280 -30 0 0 {name=l1d lab=enb}
 C {lab_pin.sym} 240 0 0 0 {name=l1g lab=en}
 C {lab_pin.sym} 280 30 0 0 {name=l1s lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l1b lab=VSS}
-C {pfet.sym} 520 0 0 0 {name=N3 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 520 0 0 0 {name=N3 model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 540 -30 0 0 {name=l2s lab=VDD}
 C {lab_pin.sym} 500 0 0 0 {name=l2g lab=enb}
 C {lab_pin.sym} 540 30 0 0 {name=l2d lab=supply}
 C {lab_pin.sym} 540 0 0 0 {name=l2b lab=VDD}
-T {off while en=0} 560 -60 0 0 0.15 0.15 {}
-C {pfet.sym} 1040 0 0 0 {name=N5 model=pmos_lvt l=60n nfin=4}
+T {off while en=0, 12 fins for both stages' 15 uA within about 7 mV} 560 -60 0 0 0.15 0.15 {}
+C {pfet.sym} 1040 0 0 0 {name=N5 model=pmos_lvt l=60n nfin=1}
 C {lab_pin.sym} 1060 -30 0 0 {name=l4s lab=supply}
 C {lab_pin.sym} 1020 0 0 0 {name=l4g lab=vbp}
 C {lab_pin.sym} 1060 30 0 0 {name=l4d lab=tail}
 C {lab_pin.sym} 1060 0 0 0 {name=l4b lab=VDD}
-T {5 uA from vbp} 1080 -60 0 0 0.15 0.15 {}
+T {5 uA from vbp, 4 unit devices with N94 to N96} 1080 -60 0 0 0.15 0.15 {}
 C {pfet.sym} 1300 0 0 0 {name=N6 model=pmos_lvt l=60n nfin=1}
 C {lab_pin.sym} 1320 -30 0 0 {name=l5s lab=tail}
 C {lab_pin.sym} 1280 0 0 0 {name=l5g lab=ina}
@@ -361,18 +361,18 @@ C {lab_pin.sym} 540 2170 0 0 {name=l68d lab=stage1}
 C {lab_pin.sym} 500 2200 0 0 {name=l68g lab=mirror}
 C {lab_pin.sym} 540 2230 0 0 {name=l68s lab=VSS}
 C {lab_pin.sym} 540 2200 0 0 {name=l68b lab=VSS}
-C {pfet.sym} 780 2200 0 0 {name=N70 model=pmos_lvt l=60n nfin=4}
+C {pfet.sym} 780 2200 0 0 {name=N70 model=pmos_lvt l=60n nfin=1}
 C {lab_pin.sym} 800 2170 0 0 {name=l69s lab=supply}
 C {lab_pin.sym} 760 2200 0 0 {name=l69g lab=vbp}
 C {lab_pin.sym} 800 2230 0 0 {name=l69d lab=verr}
 C {lab_pin.sym} 800 2200 0 0 {name=l69b lab=VDD}
-T {5 uA second stage} 820 2140 0 0 0.15 0.15 {}
-C {nfet.sym} 1040 2200 0 0 {name=N71 model=nmos_lvt l=60n nfin=32}
+T {10 uA second stage, 8 unit devices with N97 to N103. Twice the tail, so at a release with the detectors far apart stage1 cannot drag verr down} 820 2140 0 0 0.15 0.15 {}
+C {nfet.sym} 1040 2200 0 0 {name=N71 model=nmos_lvt l=60n nfin=16}
 C {lab_pin.sym} 1060 2170 0 0 {name=l70d lab=verr}
 C {lab_pin.sym} 1020 2200 0 0 {name=l70g lab=stage1}
 C {lab_pin.sym} 1060 2230 0 0 {name=l70s lab=VSS}
 C {lab_pin.sym} 1060 2200 0 0 {name=l70b lab=VSS}
-T {twice a load group, no systematic offset} 1080 2140 0 0 0.15 0.15 {}
+T {four load groups with N104 to N106, no systematic offset against the 8-fin source} 1080 2140 0 0 0.15 0.15 {}
 C {res.sym} 1300 2200 0 0 {name=R1 value="\{10k*rfactor\}" m=1}
 C {lab_pin.sym} 1300 2170 0 0 {name=l71p lab=stage1}
 C {lab_pin.sym} 1300 2230 0 0 {name=l71m lab=comp}
@@ -521,3 +521,71 @@ C {lab_pin.sym} 1060 3170 0 0 {name=l100s lab=mirror}
 C {lab_pin.sym} 1020 3200 0 0 {name=l100g lab=reset_b}
 C {lab_pin.sym} 1060 3230 0 0 {name=l100d lab=stage1}
 C {lab_pin.sym} 1060 3200 0 0 {name=l100b lab=VDD}
+T {tail units} 40 3340 0 0 0.15 0.15 {}
+C {pfet.sym} 0 3400 0 0 {name=N94 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 20 3370 0 0 {name=l101s lab=supply}
+C {lab_pin.sym} -20 3400 0 0 {name=l101g lab=vbp}
+C {lab_pin.sym} 20 3430 0 0 {name=l101d lab=tail}
+C {lab_pin.sym} 20 3400 0 0 {name=l101b lab=VDD}
+C {pfet.sym} 260 3400 0 0 {name=N95 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 280 3370 0 0 {name=l102s lab=supply}
+C {lab_pin.sym} 240 3400 0 0 {name=l102g lab=vbp}
+C {lab_pin.sym} 280 3430 0 0 {name=l102d lab=tail}
+C {lab_pin.sym} 280 3400 0 0 {name=l102b lab=VDD}
+C {pfet.sym} 520 3400 0 0 {name=N96 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 540 3370 0 0 {name=l103s lab=supply}
+C {lab_pin.sym} 500 3400 0 0 {name=l103g lab=vbp}
+C {lab_pin.sym} 540 3430 0 0 {name=l103d lab=tail}
+C {lab_pin.sym} 540 3400 0 0 {name=l103b lab=VDD}
+T {second-stage source units} 820 3340 0 0 0.15 0.15 {}
+C {pfet.sym} 780 3400 0 0 {name=N97 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 800 3370 0 0 {name=l104s lab=supply}
+C {lab_pin.sym} 760 3400 0 0 {name=l104g lab=vbp}
+C {lab_pin.sym} 800 3430 0 0 {name=l104d lab=verr}
+C {lab_pin.sym} 800 3400 0 0 {name=l104b lab=VDD}
+C {pfet.sym} 1040 3400 0 0 {name=N98 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 1060 3370 0 0 {name=l105s lab=supply}
+C {lab_pin.sym} 1020 3400 0 0 {name=l105g lab=vbp}
+C {lab_pin.sym} 1060 3430 0 0 {name=l105d lab=verr}
+C {lab_pin.sym} 1060 3400 0 0 {name=l105b lab=VDD}
+C {pfet.sym} 1300 3400 0 0 {name=N99 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 1320 3370 0 0 {name=l106s lab=supply}
+C {lab_pin.sym} 1280 3400 0 0 {name=l106g lab=vbp}
+C {lab_pin.sym} 1320 3430 0 0 {name=l106d lab=verr}
+C {lab_pin.sym} 1320 3400 0 0 {name=l106b lab=VDD}
+C {pfet.sym} 1560 3400 0 0 {name=N100 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 1580 3370 0 0 {name=l107s lab=supply}
+C {lab_pin.sym} 1540 3400 0 0 {name=l107g lab=vbp}
+C {lab_pin.sym} 1580 3430 0 0 {name=l107d lab=verr}
+C {lab_pin.sym} 1580 3400 0 0 {name=l107b lab=VDD}
+C {pfet.sym} 0 3600 0 0 {name=N101 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 20 3570 0 0 {name=l108s lab=supply}
+C {lab_pin.sym} -20 3600 0 0 {name=l108g lab=vbp}
+C {lab_pin.sym} 20 3630 0 0 {name=l108d lab=verr}
+C {lab_pin.sym} 20 3600 0 0 {name=l108b lab=VDD}
+C {pfet.sym} 260 3600 0 0 {name=N102 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 280 3570 0 0 {name=l109s lab=supply}
+C {lab_pin.sym} 240 3600 0 0 {name=l109g lab=vbp}
+C {lab_pin.sym} 280 3630 0 0 {name=l109d lab=verr}
+C {lab_pin.sym} 280 3600 0 0 {name=l109b lab=VDD}
+C {pfet.sym} 520 3600 0 0 {name=N103 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 540 3570 0 0 {name=l110s lab=supply}
+C {lab_pin.sym} 500 3600 0 0 {name=l110g lab=vbp}
+C {lab_pin.sym} 540 3630 0 0 {name=l110d lab=verr}
+C {lab_pin.sym} 540 3600 0 0 {name=l110b lab=VDD}
+T {second-stage units} 1080 3540 0 0 0.15 0.15 {}
+C {nfet.sym} 780 3600 0 0 {name=N104 model=nmos_lvt l=60n nfin=16}
+C {lab_pin.sym} 800 3570 0 0 {name=l111d lab=verr}
+C {lab_pin.sym} 760 3600 0 0 {name=l111g lab=stage1}
+C {lab_pin.sym} 800 3630 0 0 {name=l111s lab=VSS}
+C {lab_pin.sym} 800 3600 0 0 {name=l111b lab=VSS}
+C {nfet.sym} 1040 3600 0 0 {name=N105 model=nmos_lvt l=60n nfin=16}
+C {lab_pin.sym} 1060 3570 0 0 {name=l112d lab=verr}
+C {lab_pin.sym} 1020 3600 0 0 {name=l112g lab=stage1}
+C {lab_pin.sym} 1060 3630 0 0 {name=l112s lab=VSS}
+C {lab_pin.sym} 1060 3600 0 0 {name=l112b lab=VSS}
+C {nfet.sym} 1300 3600 0 0 {name=N106 model=nmos_lvt l=60n nfin=16}
+C {lab_pin.sym} 1320 3570 0 0 {name=l113d lab=verr}
+C {lab_pin.sym} 1280 3600 0 0 {name=l113g lab=stage1}
+C {lab_pin.sym} 1320 3630 0 0 {name=l113s lab=VSS}
+C {lab_pin.sym} 1320 3600 0 0 {name=l113b lab=VSS}

@@ -23,8 +23,9 @@ CORRECTOR_CELLS = ["div2", "dcc_alter", "dcc_mux", "clk_buffer", "dcc_detector",
 REFCLK_NS = 4.0
 MAX_STEP_PS = 4
 # At ff and -40 C a 4 ps step stops with "Timestep too small" on the first input clock edges, so that
-# corner runs with 3 ps.
+# corner runs with 3 ps. At ff and 2.0 GHz 3 ps also stopped, on a comparator strobe of the trim.
 CORNER_STEP_PS = {"ff": 3}
+FREQUENCY_STEP_PS = {("ff", 2.0e9): 2}
 EDGE_PS = 20
 PRESET_NS = 6 * REFCLK_NS
 WINDOW_NS = 10.0
@@ -41,10 +42,13 @@ class BenchError(RuntimeError):
 
 # SCHEDULE
 
-def step_for(corner):
-    """Largest time step in ps for the named corner."""
+def step_for(corner, f_out=None):
+    """Largest time step in ps for the named corner, and for its f_out where that needs its own."""
     if not corner:
         raise BenchError("no corner name for the time step")
+    for (name, frequency), step in FREQUENCY_STEP_PS.items():
+        if name == corner and f_out is not None and abs(f_out - frequency) < 1e6:
+            return step
     return CORNER_STEP_PS.get(corner, MAX_STEP_PS)
 
 
@@ -118,12 +122,34 @@ def compile_trim(folder):
     return name
 
 
+def clock_start_ns(plan, f_out):
+    """First input edge: 0.5 ns, or later within one period where 0.5 ns puts input edges on the 1 ns grid.
+
+    refclk has its edges on whole ns and the trim module's outputs follow them by 1 ns. At 2.0 GHz every
+    input edge then met one of those edges exactly, and the ff run stopped with "Timestep too small" on two
+    such meetings, so the clock is moved to the start that keeps its edges furthest from the grid.
+    """
+    period = 1e9 / f_out
+    duties = sorted({phase.input_duty for phase in plan.phases})
+    cycles = np.arange(int(round(REFCLK_NS * f_out / 1e9)))   # one refclk period holds every edge position
+
+    def clearance(start):
+        edges = np.concatenate([start + cycles * period] + [start + (cycles + duty / 100.0) * period
+                                                            for duty in duties])
+        return np.min(np.abs(edges - np.round(edges)))
+
+    if clearance(0.5) > 1e-3:
+        return 0.5
+    starts = 0.5 + np.arange(0.0, period, 0.0025)
+    return float(starts[np.argmax([clearance(start) for start in starts])])
+
+
 def clock_source(plan, f_out, vdd):
     """PWL points of the input clock, one pulse a cycle at each phase's duty, with 20 ps edges."""
     period = 1e9 / f_out
     edge = EDGE_PS * 1e-3
     points = ["0 0"]
-    time = 0.5
+    time = clock_start_ns(plan, f_out)
     for phase in plan.phases:
         while time + period <= phase.stop_ns + 1e-9 or (time < phase.stop_ns and phase is plan.phases[-1]):
             high = phase.input_duty / 100.0 * period

@@ -10,6 +10,18 @@ import corrector  # noqa: E402
 
 UNTRIMMED_NS = 94
 RUNNING = [(35.0, 104.0), (50.0, 92.0), (65.0, 80.0)]
+# The duty-alter moves the edges by a delay, so its gain per volt of verr, and with it the loop's tail, falls
+# with f_out. At ss and 2.0 GHz the untrimmed and 50% phases were still moving after 98 and 92 ns, so there
+# they run longer.
+LONGER = {("ss", 2.0e9): (122, [(35.0, 104.0), (50.0, 108.0), (65.0, 80.0)])}
+
+
+def lengths(corner, f_out):
+    """Untrimmed length and running phases for the corner and f_out."""
+    for (name, frequency), plan in LONGER.items():
+        if name == corner and abs(f_out - frequency) < 1e6:
+            return plan
+    return UNTRIMMED_NS, RUNNING
 
 
 def environment():
@@ -25,9 +37,9 @@ def main():
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     f_out = float(env["SIGNOFF_F_OUT"])
-    plan = corrector.schedule(UNTRIMMED_NS, RUNNING)
+    plan = corrector.schedule(*lengths(env["SIGNOFF_CORNER"], f_out))
     waves, statistics = corrector.run(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], plan,
-                                      f_out, vdd, step_ps=corrector.step_for(env["SIGNOFF_CORNER"]))
+                                      f_out, vdd, step_ps=corrector.step_for(env["SIGNOFF_CORNER"], f_out))
 
     trim, trials = corrector.trim_figures(waves, plan, vdd)
     for trial in trials:

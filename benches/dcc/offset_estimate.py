@@ -34,7 +34,7 @@ def main():
     errors, detector_part, ota_part = [], [], []
     cpu = 0.0
     for seed in range(1, args.seeds + 1):
-        folder = pathlib.Path(args.folder) / f"seed{seed}"
+        folder = pathlib.Path(args.folder).resolve() / f"seed{seed}"
         folder.mkdir(parents=True, exist_ok=True)
         mismatched, _ = dcc_mismatch.with_mismatch(text, corrector.CORRECTOR_CELLS, args.sigma, seed)
         netlist = folder / "cells.spice"

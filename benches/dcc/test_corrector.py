@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import corrector  # noqa: E402
+import dcc  # noqa: E402
 import dcc_mismatch  # noqa: E402
 
 NETLIST = """.subckt dcc_ota a b VDD VSS
@@ -57,6 +58,15 @@ def test_clock_source_has_the_phase_duty():
     assert np.mean(late) == pytest.approx(0.65 * 0.5, abs=0.001)
 
 
+def test_input_edges_keep_off_the_reference_grid():
+    plan = corrector.schedule(40, [(35.0, 100.0), (50.0, 80.0), (65.0, 80.0)])
+    assert corrector.clock_start_ns(plan, 3.25e9) == 0.5
+    for f_out in (2.0e9, 3.25e9):
+        text = corrector.clock_source(plan, f_out, 0.7)
+        times = np.array([float(item[:-1]) for item in text.split() if item.endswith("n")])
+        assert np.min(np.abs(times - np.round(times))) > 0.005
+
+
 def test_schedule_places_the_trim_on_refclk_edges():
     plan = corrector.schedule(40, [(35.0, 100.0), (65.0, 80.0)])
     cycles = corrector.settle_cycles()
@@ -86,6 +96,21 @@ def test_step_is_smaller_only_at_the_fast_corner():
     assert corrector.step_for("ss") == corrector.MAX_STEP_PS
     with pytest.raises(corrector.BenchError):
         corrector.step_for("")
+
+
+def test_step_at_ff_follows_f_out():
+    assert corrector.step_for("ff", 2.0e9) < corrector.step_for("ff", 3.25e9) == corrector.step_for("ff")
+    assert corrector.step_for("tt", 2.0e9) == corrector.MAX_STEP_PS
+
+
+def test_only_the_slow_corner_at_the_low_f_out_runs_longer():
+    base = corrector.schedule(*dcc.lengths("tt", 2.0e9))
+    assert dcc.lengths("ss", 3.25e9) == dcc.lengths("ff", 2.0e9) == (dcc.UNTRIMMED_NS, dcc.RUNNING)
+    longer = corrector.schedule(*dcc.lengths("ss", 2.0e9))
+    assert [phase.input_duty for phase in longer.phases] == [phase.input_duty for phase in base.phases]
+    assert all(new.stop_ns - new.start_ns >= old.stop_ns - old.start_ns
+               for new, old in zip(longer.phases, base.phases))
+    assert longer.stop_ns > base.stop_ns
 
 
 def test_deck_carries_the_step_it_is_given():

@@ -46,8 +46,8 @@ best figure in `signoff/pending`, which CI prints.
 | Reference spur over ten mismatch seeds (worst) | -75.2 dBc | | | schematic | `signoff sim … spur_mismatch --corner tt` |
 | Pump step, Icp·R1 against tt | 1.47 µA, ×1 | ×0.977 | ×1.059 | schematic | `benches/cp/currents.py` |
 | Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 50.02% | | | schematic | `signoff sim … dcc_preset --corner tt` |
-| Duty after trim, least to greatest over 35, 50 and 65% input | 49.96 to 50.02% (2.0 GHz), 49.94 to 50.07% (3.25 GHz) | 51.21 to 51.30% (3.25 GHz); 50.60 to 50.98% at 2.0 GHz, but two phases still moved by 0.16 and 0.28% in their last 10 ns, so no figure | 49.61 to 49.72% (3.25 GHz); 2.0 GHz stopped in the trim | schematic | `make dcc CORNER=C` (long run, 1,292 to 1,828 CPU s a run) |
-| Corrector settling, verr preset release to within 50 ±1.5% | 30.8 ns (2.0 GHz), 25.1 ns (3.25 GHz) | 42.0 ns (3.25 GHz) | 25.1 ns (3.25 GHz) | schematic | same |
+| Duty after trim, least to greatest over 35, 50 and 65% input | 49.96 to 50.02% (2.0 GHz), 49.94 to 50.07% (3.25 GHz) | 51.21 to 51.30% (3.25 GHz), 50.76 to 50.98% (2.0 GHz) | 49.61 to 49.72% (3.25 GHz), 49.79 to 49.81% (2.0 GHz) | schematic | `make dcc CORNER=C` (long run, 883 to 1,828 CPU s a run) |
+| Corrector settling, verr preset release to within 50 ±1.5% | 30.8 ns (2.0 GHz), 25.1 ns (3.25 GHz) | 42.0 ns (3.25 GHz), 36.4 ns (2.0 GHz) | 25.1 ns (3.25 GHz), 32.9 ns (2.0 GHz) | schematic | same |
 | Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | `make cycles CORNER=C` (long run, 737 to 1,192 CPU s a run) |
 | Duty after trim over ten mismatch seeds, 35 and 65% input | eight seeds 49.23 to 50.79%; two seeds at 3.25 GHz 59.19% and 75.59% at 35% input (D-13) | | | schematic | `benches/dcc/dcc_mismatch.py` outside signoff, five seeds at a time (7,689 CPU s) |
 | Supply power in lock at 3.25 GHz, corrector and buffer included | 0.422 mW | | | schematic | same, N = 13 |
@@ -56,11 +56,11 @@ best figure in `signoff/pending`, which CI prints.
 | Unknown outputs after reset | 0 | | | RTL in Icarus | `signoff sim … reset` |
 
 The whole transistor loop costs 30 to 45 CPU minutes a corner, so CI runs it at tt alone and
-the loop bench gives no figure at ss and ff. The corrector bench (1,300 to 1,800 CPU s a run), its
+the loop bench gives no figure at ss and ff. The corrector bench (880 to 1,830 CPU s a run), its
 mismatch run, the settling run (510 to 2,384 CPU s) and the ten-cycle run (737 to 1,192 CPU s) are
 make targets outside CI for the same reason. Their rows stay in `signoff/pending` with the
 figures above, also where the long run meets them (lock_count, lock_correction, power, and the
-duty rows at tt and at 3.25 GHz). model_agreement, lock_settle at ss, the duty rows at 2.0 GHz at ss and ff, the
+duty rows). model_agreement, lock_settle at ss, the
 mismatch rows, jitter and the logic's flow rows are not met or not built. The figures in the
 table are from the runs named in its last column, made on the present schematics, and each is a
 single run.

@@ -41,4 +41,24 @@ Both runs still failed, because the untrimmed and 35% phases were moving after t
 ## Slow corner
 At ss and 3.25 GHz (build/signoff-dcc-ss-3g25-a4, same phase lengths as the tt runs) the loop left a tail with a time constant of about 12 ns after each step, against about 5 ns at tt. The 35% phase settled at 51.30%. The 50% and 65% phases ended at 51.05% and 51.15% and were still rising by 0.18% and 0.22% over their last 10 ns, towards about 51.3%, and the untrimmed phase was still falling (51.34%, -0.43%). The trim loaded code 15 there, at 0.39% a code.
 
-The untrimmed, 50% and 65% phases were lengthened to 98, 92 and 80 ns, which leaves about 20 ns more than the ss run needed. A design run at ss and 3.25 GHz with the trim held at code 15 and the new 35%, 50% and 65% phases (104, 92 and 80 ns, 610 CPU s, build/run/dcc/ss_lengths) settled every phase within the 0.15% rule, at 51.29%, 51.21% and 51.26%. The dcc bench itself has not been run with these lengths.
+The untrimmed, 50% and 65% phases were lengthened to 98, 92 and 80 ns, which leaves about 20 ns more than the ss run needed. A design run at ss and 3.25 GHz with the trim held at code 15 and the new 35%, 50% and 65% phases (104, 92 and 80 ns, 610 CPU s, build/run/dcc/ss_lengths) settled every phase within the 0.15% rule, at 51.29%, 51.21% and 51.26%. The dcc bench with these lengths then met the rows at ss and 3.25 GHz (dcc-corrector.md).
+
+## Slow corner at 2.0 GHz
+With the same lengths the dcc bench at ss and 2.0 GHz gave no figure (1,380 CPU s). The untrimmed and 50% phases were still moving by -0.28% and +0.16% over their last 10 ns. The duty-alter moves the edges by a delay, so its gain in duty per volt of verr, and with it the loop gain, falls with f_out, and the tail at 2.0 GHz is slower than at 3.25 GHz.
+
+At ss and 2.0 GHz alone the untrimmed phase is now 126 ns and the 50% phase 108 ns (`LONGER` in benches/dcc/dcc.py). The added 28 and 16 ns were sized to bring the drift of each phase to about half the 0.15% rule for a tail near 20 ns. The run is 610 ns long there. The other corners and f_out keep their 566 ns.
+
+The rerun (build/signoff-dcc-ss-2g0-a5, 167,324 points, 545,385 Newton iterations, 858 CPU s) trimmed to code 15 (7 + 7) and settled every phase, with a settle time of 36.3 ns. The 10 ns window duties of its last 50 ns, read from the run's saved waveforms (schematic), were fitted with a single exponential:
+
+| Phase | Duty printed | Drift over the last 10 ns | Fitted end value | Time constant | Fit residual (rms) |
+|---|---|---|---|---|---|
+| Untrimmed, 50% input | 50.66% | -0.087% | 50.49% | 24.2 ns | 0.001% |
+| 35% input, after the preset | 50.98% | -0.042% | 51.00% | 8.8 ns | 0.026% |
+| 50% input | 50.75% | +0.086% | 50.91% | 23.4 ns | 0.002% |
+| 65% input | 50.87% | +0.093% | 51.01% | 14.4 ns | 0.010% |
+
+verr follows the same exponentials (24.2 and 24.0 ns in the untrimmed and 50% phases). The duty of single cycles over the last 30 ns of each phase varies by 0.07 to 0.14% (standard deviation), with no swing about the mean. The duty therefore approaches its end value, with no limit cycle and no drift, and the phases had only been too short for a 24 ns tail, twice that at ss and 3.25 GHz.
+
+With a 24 ns tail the 0.15% rule leaves about twice the last window's drift between the printed duty and the end value. The 50% and 65% phases printed 50.75% and 50.87% and head for 50.91% and 51.00 to 51.01% (the fits of the a5 and a6 runs), so the highest end value sits on the 51% stretch row, while the printed 50.98% meets it. Both stay well inside the 51.5% row.
+
+The untrimmed phase (mid code 16) heads for 50.49% and the 50% phase after the trim (code 15) for 50.91% at the same input, so at ss the trim moves the duty one code away from 50%, as at 3.25 GHz (51.00% untrimmed, 51.21 to 51.30% after the trim). A rerun with the input clock started 87.5 ps later (build/signoff-dcc-ss-2g0-a6, 169,223 points, 553,823 Newton iterations, 883 CPU s, dcc-timestep.md) gave the same codes and duties within 0.004%.

@@ -44,5 +44,18 @@ One run of benches/dcc/dcc_mismatch.py was made outside signoff with the corner 
 | 9 | 2.0 GHz | 7 + 8, 16 | 49.23 / 49.23% |
 | 10 | 3.25 GHz | 7 + 6, 14 | 75.59 / 49.99%, both moving |
 
-Eight seeds hold 50 ±1.5% and no seed ends at an end of the trim range, so the trim itself reaches. Seeds 6 and 10 fail at 35% input. There verr sat near 0.39 and 0.32 V late in the phase, while 35% input needs about 0.51 V (seed 1), so the loop rested on the wrong side rather than at the end of its range. The same two seeds held 50% at 65% input. The cause has not been found. A false balance at high output duty, such as a detector source running out of headroom (dcc-detector-headroom.md), is suspected and not shown. The bench's own untrimmed figures (3.93% sigma, 11.70% worst) are derived from the after-trim duties, so they rest on these two seeds and do not stand for an offset.
+Eight seeds hold 50 ±1.5% and no seed ends at an end of the trim range, so the trim itself reaches. Seeds 6 and 10 fail at 35% input. There verr sat near 0.39 and 0.32 V late in the phase, while 35% input needs about 0.51 V (seed 1). The same two seeds held 50% at 65% input. No false balance was involved. The OTA's second-stage source was a single device, and its weak draw in these two seeds let the preset release drag verr below the duty-alter window, from where it climbed back too slowly (note "verr dragged out of the alter window at the preset release"). In the short runs below that reproduce it, verr was still climbing when the 35% phase ended. The bench's own untrimmed figures (3.93% sigma, 11.70% worst) are derived from the after-trim duties, so they rest on these two seeds and do not stand for an offset.
 
+## Seeds 6 and 10 with the present OTA
+The OTA's tail and second-stage source are now unit devices, with the source at twice the tail current (note "verr dragged out of the alter window at the preset release"). Short design runs of benches/dcc/preset_check.py start each seed from the code that its trim loaded in the run above, with the verr preset, and step the input as the mismatch bench does (35% for 104 ns, then 65% for 96 ns, tt, 3.25 GHz, schematic). Every device present before keeps its draw.
+
+| Seed, code | OTA | 35% / 65% input | Run | CPU s |
+|---|---|---|---|---|
+| 6, 16 | before | 53.91% (moving by -9.31%) / 50.78% | build/run/d13/check/before-seed6 | 359 |
+| 10, 14 | before | 72.00% (moving by -8.11%) / 49.98% (moving by +0.31%) | build/run/d13/check/before-seed10 | 359 |
+| 6, 16 | present | 51.06% / 50.85% | build/run/d13/check/a2-seed6 | 390 |
+| 10, 14 | present | 49.90% / 49.90% | build/run/d13/check/a2-seed10 | 391 |
+
+Both seeds now settle within 50 ±1.5% in both phases. The trim and the ten-seed bench have not been run with the present OTA, so the table of the transient mismatch run above still stands for the earlier OTA.
+
+The operating-point estimate hardly moves with the new OTA. benches/dcc/offset_estimate.py over seeds 1 to 20 gives an OTA share of 0.533% sigma and an untrimmed error of 0.853% sigma (2.65% at worst), against 0.527, 0.856 and 2.66% on the OTA just before the change (43 and 38 CPU s). These differ from the first table of this note, which has not been remade. The DAC step stays at 0.55% a code at tt.

@@ -43,6 +43,6 @@ let hold_drift_mv_per_us = (hold_b - hold_a) / 150n * 1e-3
 meas tran isup avg i(vsup) from=50n to=99n
 let ladder_ua = -isup * 1e6
 print level_lo level_mid level_hi settle_hi_ns settle_lo_ns settle_mid_ns vctrl_err_mv hold_drift_mv_per_us ladder_ua
-rusage time
+rusage all
 .endc
 .end

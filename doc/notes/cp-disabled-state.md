@@ -5,7 +5,7 @@ The preset testbench, with the pump disabled as a load, aborted with "timestep t
 
 With enable low the first replica loop had its amplifier tail switched off and both replica devices off, so the replica node, its two switch nodes and the amplifier tail were held by nothing but leakage. The trapezoidal rule could not converge on them once vctrl moved.
 
-The tail switch was removed, so the amplifier always draws its 5 uA, and a small pmos parks the replica node at VDD when the pump is disabled. The amplifier then drives vpa to VDD itself, helped by the pull-up on vpa. No node of the pump floats in either state, and the preset testbench runs with plain trap at tt, ss and ff.
+The tail switch was removed, so the amplifier always draws its 5 uA. The pump now keeps its bias chain and replica loop running while disabled and cuts only the output branches, with keepers on the two nodes between its supply switches and the output devices (note "Charge pump wake after cp_en"). No node of the pump floats in either state, and the preset testbench runs with plain trap at tt, ss and ff.
 
 ## Source leakage at 125 C
-The up source is pmos_slvt with 64 fins. With enable low and up held on, 565 nA flowed into vctrl at ss and 125 C. A pmos_rvt switch (nfin=48, gate enb) now sits between VDD and the up source, with a quarter-size copy in the replica. The same case gives 31 nA at ss and 1.4 nA at tt. The switch drop costs some headroom, so the worst up/down difference at ss (code 15, vctrl 0.465 V) went from 1.2 % to 2.3 %.
+The up source is pmos_slvt. With enable low and up held on, 565 nA flowed into vctrl at ss and 125 C before it had a switch. A switch between VDD and the up source (now pmos_sram, 20 fins, gate enb) cuts it, with a copy that is always on in the replica. With the pump disabled at code 15 and vctrl from 0.25 to 0.5 V, 5.5 nA flows into vctrl at ss and 125 C with up held on and 5.3 nA flows out of it with dn held on (note "Charge pump wake after cp_en").

@@ -157,6 +157,14 @@ def test_step_start_places_the_reference_after_the_feedback():
         loop_bench.step_lines(0.7, 0.3e-9)
 
 
+def test_release_follows_the_first_reference_edge():
+    lines = loop_bench.release_lines(0.7)
+    assert lines[0] == "let release = reference_start + 5e-11"
+    assert lines[1].startswith("alter @vpump[pulse] = [ 0 0.7 $&release ")
+    assert loop_bench.release_lines(0.7, "venable", 1e-10)[1].startswith("alter @venable[pulse]")
+    assert lines[-1] == "echo release = $&release"
+
+
 def test_deck_drives_the_pump_enable_from_its_source():
     state = {"band": 5, "cp_code": 11, "vctrl": 0.41, "phase_s": -0.3e-9}
     text = loop_bench.deck("h.spice", "c.spice", 13, state, 0.7, 2e-7, True, control=[".control", ".endc"],

@@ -43,12 +43,11 @@ STEP_OFFSET_V = -0.004
 STEP_ALIGN_AFTER_S = 60e-9
 
 # cp_en stays low while the reference is held, as the sequencer holds it, because a pump that is on
-# lets the latched dn drag vctrl down. At tt the pump does almost nothing for about 12 ns after its
-# enable and acts fully from about 16 ns, so it is enabled before the reference starts and the
-# model comparison begins PUMP_WAKE_S after the enable. At ff it woke before the reference started
-# and dragged the ring 7% slow.
-PUMP_LEAD_S = 10e-9
-PUMP_WAKE_S = 20e-9
+# lets the latched dn drag vctrl down. The sequencer raises it one flip-flop delay after the
+# reference edge that ends the preset, and the pump carries its full current from its first pulse.
+# The model comparison begins at the first reference edge after the release.
+RELEASE_DELAY_S = 50e-12
+PUMP_WAKE_S = 0.0
 STEP_LONGEST_S = 300e-9
 
 # RUN LENGTH
@@ -316,6 +315,15 @@ def pump_enable_lines(start_s):
     ]
 
 
+def release_lines(vdd, source="vpump", delay_s=RELEASE_DELAY_S):
+    """Control lines that raise the enable source delay_s after the first reference edge."""
+    return [
+        f"let release = reference_start + {delay_s:.4g}",
+        f"alter @{source}[pulse] = [ 0 {vdd:.6g} $&release {EDGE_S:.4g} {EDGE_S:.4g} 1 2 ]",
+        "echo release = $&release",
+    ]
+
+
 def watch_lines(vdd, stop_s, feedback="v(fbclk)"):
     """Control lines that end the run once lock has held WATCH_CYCLES cycles, or at stop_s.
 
@@ -565,16 +573,16 @@ def run_transistor(header, netlist, folder, corner, n, stop_s=None, state=None, 
     cells = folder / "loop_cells.spice"
     cells.write_text(drop_subcircuits(cells_text, set(standins)))
 
-    pump_start = STEP_ALIGN_AFTER_S - PUMP_LEAD_S
-    control = [".control", *step_lines(vdd, state["phase_s"])]
+    control = [".control", *step_lines(vdd, state["phase_s"]), *release_lines(vdd)]
     control += watch_lines(vdd, stop_s) if watch else ["resume"]
     control += output_lines("loop.dat", STEP_SAVED) + [".endc"]
     text = deck(header, cells, n, state, vdd, stop_s, watch, standins, control=control, saved=STEP_SAVED,
-                driven={"cp_en": "pump_enable"}, sources=pump_enable_lines(pump_start),
+                driven={"cp_en": "pump_enable"}, sources=pump_enable_lines(1),
                 max_step_s=CORNER_MAX_STEP_S.get(corner, MAX_STEP_S))
     log = run_paused(text, folder, "loop")
     add_cost(cost, ngspice.statistics(log))
     reference_start = printed(log, "reference_start")
+    pump_start = printed(log, "release")
     if watch and printed(log, "watch_stalled"):
         raise ngspice.SimulationError(f"the transient stopped short of a lock check; see {folder / 'loop.log'}")
     data = measure.read_wrdata(folder / "loop.dat", STEP_SAVED)

@@ -30,9 +30,9 @@ LEAST_ERROR_S = 100e-12
 # FOLLOW_LAG_S behind it instead, so the detector stays within a reset pulse of lock while the
 # ring's frequency settles.
 # cp_en is held low as the sequencer holds it during the preset, and rises PUMP_DELAY_S after
-# the first following pulse. The up source's gate starts parked at VDD and reaches its level only
-# 36 to 40 ns after the supply start at tt and ss, so the ten cycles wait for the second feedback
-# edge after ALIGN_AFTER_S.
+# the first following pulse. The bias starts from zero with the supply, and the up source's gate
+# reaches its level 30 to 41 ns after the supply start at tt and ss, so the ten cycles wait for the
+# second feedback edge after ALIGN_AFTER_S.
 FOLLOW_AFTER_S = 2e-9
 FOLLOW_LAG_S = 50e-12
 FOLLOW_WIDTH_S = 1e-9
@@ -42,7 +42,7 @@ ALIGN_AFTER_S = 40e-9
 # cycles. The preset is released when the ten cycles are placed.
 PRESET_RELEASE_S = ALIGN_AFTER_S
 IDLE_CHECK_S = 0.1e-9
-# The up source's gate slews at about 10 mV/ns while the pump starts and moves by under
+# The up source's gate slews at about 10 mV/ns while the bias starts and moves by under
 # 0.1 mV/ns once settled.
 PUMP_SPAN_S = 4e-9
 PUMP_SLEW_LIMIT = 1e6

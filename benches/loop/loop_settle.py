@@ -21,11 +21,13 @@ LONGEST_S = 800e-9
 MAX_STEP_S = 3e-12
 # Feedback phase at t = 0, in feedback cycles: low at the start, first rising edge at 1.8 ns
 START_PHASE_CYCLES = 0.55
+# The bias starts from zero with the supply, and the pump's up current settles 21 to 41 ns later
+# (ff to ss). The product releases the pump long after its bias has settled, so the reference
+# waits for the feedback edges after this time.
+ALIGN_AFTER_S = 45e-9
 # Slope of the feedback edges, in units of the largest slope of the cosine that shapes them,
 # about 20 ps at 250 MHz
 EDGE_GAIN = 32
-# The logic raises cp_en one flip-flop delay after the reference edge that releases the preset.
-RELEASE_DELAY_S = 50e-12
 SAVED = ["v(refclk)", "v(fbclk)", "v(fbfree)", "v(vctrl)", "v(phase)", "v(cpen)"]
 
 
@@ -42,15 +44,6 @@ def oscillator_fit(vctrls, frequencies):
     if np.any(slopes <= 0):
         raise measure.MeasureError("the fitted tuning curve does not rise over the window")
     return float(c0), float(c1), float(c2)
-
-
-def release_lines(vdd):
-    """Control lines that raise cp_en after the first reference edge, as the sequencer does."""
-    return [
-        f"let release = reference_start + {RELEASE_DELAY_S:.4g}",
-        f"alter @venable[pulse] = [ 0 {vdd:.6g} $&release {loop.EDGE_S:.4g} {loop.EDGE_S:.4g} 1 2 ]",
-        "echo release = $&release",
-    ]
 
 
 def settle_deck(header, cells, n, state, fit, delay_s, vdd, window):
@@ -128,8 +121,8 @@ def settle_deck(header, cells, n, state, fit, delay_s, vdd, window):
         ".save " + " ".join(SAVED),
         f".tran 1p {LONGEST_S:.6g} 0 {MAX_STEP_S:.4g} uic",
         ".control",
-        *loop.align_lines(vdd, state["phase_s"], feedback="v(fbfree)"),
-        *release_lines(vdd),
+        *loop.align_lines(vdd, state["phase_s"], ALIGN_AFTER_S, feedback="v(fbfree)"),
+        *loop.release_lines(vdd, source="venable"),
         *loop.watch_lines(vdd, LONGEST_S),
         *loop.output_lines("settle.dat", SAVED),
         ".endc",

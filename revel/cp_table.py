@@ -14,8 +14,11 @@ GENERATOR = "revel/cp_table.py"
 
 
 def table(params, target_hz=TARGET_BANDWIDTH_HZ):
-    """The 48 codes in index order (N - 8) * 8 + band."""
-    return [model.choose_code(params, n, band, target_hz) for n in model.DIVIDER_RATIOS for band in model.BANDS]
+    """The 48 codes in index order (N - 8) * 8 + band, none below LEAST_CODE."""
+    # A band that misses N x fref at its window end can ask for a small code; it is never chosen,
+    # and the least code keeps the pump's rounding within 6% wherever a write lands there.
+    return [max(LEAST_CODE, model.choose_code(params, n, band, target_hz))
+            for n in model.DIVIDER_RATIOS for band in model.BANDS]
 
 
 def package(codes, source):
@@ -54,12 +57,12 @@ def main(argv=None):
     except ValueError:
         pass
     pathlib.Path(args.out).write_text(package(codes, source))
-    low = [(n, band, code) for n in model.DIVIDER_RATIOS for band in model.BANDS
-           for code in [codes[(n - 8) * 8 + band]] if code < LEAST_CODE]
+    raised = [(n, band) for n in model.DIVIDER_RATIOS for band in model.BANDS
+              if model.choose_code(params, n, band, args.target_mhz * 1e6) < LEAST_CODE]
     print(f"cp_table: wrote {args.out}, codes {min(codes)} to {max(codes)}")
-    if low:
-        print(f"cp_table: {len(low)} of 48 entries are below code {LEAST_CODE}, the least that keeps rounding "
-              f"within 6%: " + ", ".join(f"N={n} band {band}: {code}" for n, band, code in low))
+    if raised:
+        print(f"cp_table: {len(raised)} of 48 entries raised to code {LEAST_CODE}: "
+              + ", ".join(f"N={n} band {band}" for n, band in raised))
     return 0
 
 

@@ -140,6 +140,14 @@ def test_chosen_code_follows_n_over_kvco():
     assert high > low
 
 
+def test_table_raises_small_codes_to_least(monkeypatch):
+    picks = iter([3, 12] + [9] * 46)
+    monkeypatch.setattr(model, "choose_code", lambda *args: next(picks))
+    codes = cp_table.table(synthetic())
+    assert codes[:2] == [cp_table.LEAST_CODE, 12]
+    assert min(codes) == cp_table.LEAST_CODE
+
+
 def test_committed_table_reads():
     codes = model.read_cp_table(model.CP_TABLE)
     assert len(codes) == 48

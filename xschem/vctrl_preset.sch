@@ -171,7 +171,7 @@ C {lab_pin.sym} 660 910 0 0 {name=l105 sig_type=std_logic lab=ltop}
 C {lab_pin.sym} 620 880 0 0 {name=l106 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 660 850 0 0 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 880 0 0 {name=l108 sig_type=std_logic lab=VDD}
-T {ladder off in code 00, taps then rest at VSS so none floats} 680 915 0 0 0.15 0.15 {}
+T {ladder off in code 00, with the footer} 680 915 0 0 0.15 0.15 {}
 C {res.sym} 960 880 0 0 {name=Rtop value="\{140*2.1*rfactor\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 960 850 0 0 {name=l109 sig_type=std_logic lab=ltop}
 C {lab_pin.sym} 960 910 0 0 {name=l110 sig_type=std_logic lab=tap_hi}
@@ -184,10 +184,10 @@ C {res.sym} 1600 880 0 0 {name=Rmidlo value="\{140*rfactor\}" footprint=1206 dev
 C {lab_pin.sym} 1600 850 0 0 {name=l113 sig_type=std_logic lab=tap_mid}
 C {lab_pin.sym} 1600 910 0 0 {name=l114 sig_type=std_logic lab=tap_lo}
 T {one ladder unit} 1640 915 0 0 0.15 0.15 {}
-C {res.sym} 0 1100 0 0 {name=Rbot value="\{140*2.5*rfactor\}" footprint=1206 device=resistor m=1}
+C {res.sym} 0 1100 0 0 {name=Rbot value="\{(140*2.5-4.2)*rfactor\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 0 1070 0 0 {name=l115 sig_type=std_logic lab=tap_lo}
-C {lab_pin.sym} 0 1130 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {2.5:1:1 gives 0.25, 0.35, 0.45 V} 40 1135 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 1130 0 0 {name=l116 sig_type=std_logic lab=lbot}
+T {2.5 units less the footer, matched at ss} 40 1135 0 0 0.15 0.15 {}
 C {nfet.sym} 320 1100 0 0 {name=Nlo1n model=nmos_rvt l=20n nfin=64}
 C {lab_pin.sym} 340 1070 0 0 {name=l117 sig_type=std_logic lab=vc1}
 C {lab_pin.sym} 300 1100 0 0 {name=l118 sig_type=std_logic lab=sel_lo}
@@ -260,3 +260,29 @@ C {lab_pin.sym} -20 1540 0 0 {name=l162 sig_type=std_logic lab=sel_hib}
 C {lab_pin.sym} 20 1510 0 0 {name=l163 sig_type=std_logic lab=tap_hi}
 C {lab_pin.sym} 20 1540 0 0 {name=l164 sig_type=std_logic lab=VDD}
 T {small, C2 only} 40 1575 0 0 0.15 0.15 {}
+C {pfet.sym} 320 1540 0 0 {name=Ninvidlep model=pmos_lvt l=20n nfin=32}
+C {lab_pin.sym} 340 1570 0 0 {name=l165 sig_type=std_logic lab=ladder_on}
+C {lab_pin.sym} 300 1540 0 0 {name=l166 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 340 1510 0 0 {name=l167 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 340 1540 0 0 {name=l168 sig_type=std_logic lab=VDD}
+T {footer on close behind the header} 360 1575 0 0 0.15 0.15 {}
+C {nfet.sym} 640 1540 0 0 {name=Ninvidlen model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 660 1510 0 0 {name=l169 sig_type=std_logic lab=ladder_on}
+C {lab_pin.sym} 620 1540 0 0 {name=l170 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 660 1570 0 0 {name=l171 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 1540 0 0 {name=l172 sig_type=std_logic lab=VSS}
+T {turn-off is not critical} 680 1575 0 0 0.15 0.15 {}
+C {nfet.sym} 960 1540 0 0 {name=Nladbot model=nmos_sram l=20n nfin=2048}
+C {lab_pin.sym} 980 1510 0 0 {name=l173 sig_type=std_logic lab=lbot}
+C {lab_pin.sym} 940 1540 0 0 {name=l174 sig_type=std_logic lab=ladder_on}
+C {lab_pin.sym} 980 1570 0 0 {name=l175 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 1540 0 0 {name=l176 sig_type=std_logic lab=VSS}
+T {sram for low leak, 3.3 ohm at tt so its spread moves no level by 1 mV} 1000 1575 0 0 0.15 0.15 {}
+C {res.sym} 1280 1540 0 0 {name=Rholdhi value="\{250k*rfactor\}" footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1280 1510 0 0 {name=l177 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 1570 0 0 {name=l178 sig_type=std_logic lab=tap_mid}
+T {holds the idle ladder near VDD/2, against the header's leak at ss} 1320 1575 0 0 0.15 0.15 {}
+C {res.sym} 1600 1540 0 0 {name=Rholdlo value="\{250k*rfactor\}" footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 1600 1510 0 0 {name=l179 sig_type=std_logic lab=tap_mid}
+C {lab_pin.sym} 1600 1570 0 0 {name=l180 sig_type=std_logic lab=VSS}
+T {idle hold, lower half} 1640 1575 0 0 0.15 0.15 {}

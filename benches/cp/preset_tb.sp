@@ -2,6 +2,11 @@ vctrl_preset: levels, settling of the filter capacitor and leakage when off
 .include header.spice
 .include cells.spice
 .option method=trap
+* At -40 C a code step stopped with a time step too small (reported at vbn) after small edits of
+* the driver, such as the width of one inverter. The tighter truncation tolerance
+* runs the present and the previous driver at every corner and crossing. reltol=1e-4 made the
+* operating point fail there instead.
+.option trtol=3
 
 vsup VDD 0 {vdd}
 vss VSS 0 0

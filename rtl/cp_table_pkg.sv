@@ -3,7 +3,7 @@ package cp_table_pkg;
 
   // Reset pump code for each N and band, index (N - 8) * 8 + band
   localparam logic [3:0] CP_CODE_RESET [48] = '{
-    4'd12, 4'd11, 4'd11, 4'd11, 4'd11, 4'd10, 4'd8, 4'd8,  // N = 8, bands 0 to 7
+    4'd12, 4'd11, 4'd11, 4'd11, 4'd10, 4'd10, 4'd8, 4'd8,  // N = 8, bands 0 to 7
     4'd13, 4'd12, 4'd11, 4'd11, 4'd10, 4'd11, 4'd9, 4'd8,  // N = 9, bands 0 to 7
     4'd15, 4'd13, 4'd12, 4'd12, 4'd11, 4'd11, 4'd10, 4'd9,  // N = 10, bands 0 to 7
     4'd15, 4'd15, 4'd13, 4'd12, 4'd11, 4'd11, 4'd11, 4'd10,  // N = 11, bands 0 to 7

@@ -267,20 +267,29 @@ Findings of the design runs
        cycle after release in every settling run, and the sequencer and the model assume a pump
        that acts at once.
      - serious
-     - Open. Keeping the replica amplifier biased while the legs are off, or parking vpa near its
-       working level, would remove it. The benches wait for it (40 and 60 ns).
-     - The ten-cycle run fails when vpa still moves by more than 1 mV/ns at its first reference
-       edge. Listed in ``signoff/pending`` (pump_wake).
+     - The pump keeps its bias chain and replica loop running while cp_en is low and cuts only
+       its output branches: a pmos_sram header on the up source and an nmos_rvt footer on the
+       down sink, each with a keeper on the node it opens, and always-on copies in the replica
+       and the sink diode. With the bias settled, the first up and dn pulses after cp_en carry
+       98.9 to 100.1% of their final current at tt, ss and ff. The whole-loop bench now raises
+       cp_en 50 ps after the first reference edge, as the sequencer does, and the settling run's
+       reference waits 45 ns for the bias, which starts from zero in the benches.
+     - benches/cp/wake.py at tt, ss and ff, codes 8, 11 and 15 (design runs, note "Charge pump
+       wake after cp_en") and its tests; the loop bench at tt in CI with the new release; the
+       ten-cycle run still waits 40 ns because the bias starts from zero with the supply.
    * - D-9
      - At ss and 125 °C the filter leaks about 69 nA, 49 nA of it through the preset driver's
        pass gates, against the 13.3 µA pump current at code 11. The loop settles to a static
        phase offset of 21 ps (69 nA / 13.3 µA × 4 ns), just outside the 20 ps lock window, so the
        settling run at ss never locks.
      - serious
-     - Open. The pass gates' leakage, or its ratio to the pump current, must come down by about
-       a half.
-     - loop_settle at ss (long run, 21.5 ps at 800 ns) and the spur bench's static phase offset
-       (21.2 ps at ss). Listed in ``signoff/pending`` (revel_duty:spec:lock_settle).
+     - The ladder's foot is switched by an nmos_sram footer (2048 fins, Rbot trimmed by its
+       on-resistance at ss), and in code 00 a 250 kΩ pair holds the open ladder near VDD/2, so
+       every pass gate is reverse biased. At ss and 125 °C the driver draws at most 1.5 nA from
+       vc1 over 0.25 to 0.5 V (57 nA before), and the levels move by at most 0.63 mV.
+     - benches/cp/preset_leak.py at ss and tt (note "Preset driver leakage in code 00"), the spur
+       bench's static phase offset (5.4 ps at ss, 21.2 ps before), and loop_settle at tt, ss and
+       ff (locked at every corner).
    * - D-10
      - The ring inside the whole core runs 0.4 to 0.75% faster than the ring bench predicts at the
        same control voltage, with a gain of 5.7 to 6.4 against 5.47 GHz/V at tt, and the
@@ -313,7 +322,14 @@ Findings of the design runs
        needs about 0.51 V, while the same seeds gave 50.8% and 50.0% at 65% input. The other
        eight seeds gave 49.2 to 50.8%.
      - serious
-     - Open. A false balance of the loop at high output duty, such as a detector source out
-       of headroom, is suspected and not shown.
-     - The dcc_mismatch bench (long run, one run outside signoff with five seeds at a time).
-       Listed in ``signoff/pending`` (duty_mismatch_low and duty_mismatch_high).
+     - The OTA's second-stage source was one 4-fin PMOS, and seeds 6 and 10 drew -32 and -38 mV
+       on it, so it fell below the sink of the stage1 load. At the preset release stage1 then
+       dragged verr through the Miller capacitor below the duty-alter window (0.19 V in seed 10),
+       clkout stopped high for about 50 ns, and verr climbed back at 2.8 mV/ns. No false balance
+       was involved. The second-stage source is now 8 unit PMOS at twice the tail current, the
+       second-stage NMOS four 16-fin devices, the tail 4 unit PMOS, and the supply switch has 12
+       fins (note "verr dragged out of the alter window at the preset release").
+     - Short runs from each seed's trim code and the verr preset (benches/dcc/preset_check.py,
+       tt, 3.25 GHz): seed 6 51.06 and 50.85%, seed 10 49.90 and 49.90% at 35 and 65% input.
+       duty_preset 50.04%. The dcc_mismatch bench has not been rerun with the new OTA; listed in
+       ``signoff/pending`` (duty_mismatch_low and duty_mismatch_high).

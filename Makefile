@@ -38,18 +38,19 @@ model: netlist
 logic:
 	signoff sim $(CONFIG) logic reset --out build/signoff-logic
 
+# LOOP ON TRANSISTORS AT ONE CORNER (CI runs every corner)
+settle: netlist
+	signoff sim $(CONFIG) loop_settle --corner $(CORNER) --out build/signoff-settle-$(CORNER)
+
+cycles: netlist
+	signoff sim $(CONFIG) loop_cycles --corner $(CORNER) --out build/signoff-cycles-$(CORNER) -j 2
+
 # LONG RUNS (outside CI)
 dcc: netlist
 	signoff sim $(LONG) dcc --corner $(CORNER) --out build/signoff-dcc-$(CORNER) -j 2
 
 dcc-mismatch: netlist
 	signoff sim $(LONG) dcc_mismatch --corner tt --out build/signoff-dcc-mismatch
-
-settle: netlist
-	signoff sim $(LONG) loop_settle --corner $(CORNER) --out build/signoff-settle-$(CORNER)
-
-cycles: netlist
-	signoff sim $(LONG) loop_cycles --corner $(CORNER) --out build/signoff-cycles-$(CORNER) -j 2
 
 crossings: netlist
 	$(PYTHON) benches/crossings/run.py -j 2

@@ -11,8 +11,8 @@ of the repaired blocks found on their own.
 Each row names the test or run that covers it. Figures are from the schematics. Where a test
 is not built, or a row is still missed, the row says so and the item is listed in
 ``signoff/pending``. Runs named "long run" are make targets outside CI (``make dcc``,
-``make dcc-mismatch``, ``make settle``, ``make cycles``, and ``make loop`` at ss and ff), because
-one run costs more than the CI budget allows.
+``make dcc-mismatch`` and ``make loop`` at ss and ff), because one run costs more than the CI
+budget allows.
 
 Findings of the plan reviews
 ----------------------------
@@ -188,13 +188,15 @@ Findings of the plan reviews
      - serious
      - A 3 ps step (1.42 times cheaper), a lock watch that ends the run once lock has held,
        a phase-step start from the ring run's lock voltage that serves lock_typical and the
-       model comparison in one run, the transistor loop at tt alone in CI, and the corrector,
-       settling and ten-cycle benches moved to long runs.
+       model comparison in one run, the transistor loop at tt alone in CI, and the corrector
+       and its mismatch run moved to long runs. The settling and ten-cycle benches run in CI at
+       every corner since the pump acts at once after cp_en (D-8) and the settling run locks at
+       ss (D-9).
      - The cost table that CI prints. The tt loop bench still costs 2,255 to 3,071 CPU s (block
-       runs and the whole loop, lock at 258.0 ns), over its 20 minutes, and a whole CI run
-       printed 85.7 CPU minutes. One dcc run costs
-       1,300 to 1,800 CPU s, one settling run 510 to 2,384 and one ten-cycle run 737 to 1,192.
-       All are in ``signoff/pending``.
+       runs and the whole loop), over its 20 minutes. The three settling runs cost 2,588 CPU s
+       and the six ten-cycle runs 3,605 CPU s in their design runs, which puts a CI run above its
+       150 CPU minutes. One dcc run costs 900 to 1,300 CPU s. These are in ``signoff/pending``
+       (loop_run_cost, dcc_cpu_budget).
 
 Findings of the design runs
 ---------------------------
@@ -258,8 +260,8 @@ Findings of the design runs
        it (whole loop), or the detector is kept clear by a reference pulse after each feedback
        edge (ten-cycle run). The ten-cycle run fails when up or dn is high just before its first
        reference edge.
-     - loop_cycles at N = 8 and 13 at tt, ss and ff (long run: count_error 0, correction_ok 1 in
-       all six), loop_settle at tt and ff (long run), the loop bench at tt.
+     - loop_cycles at N = 8 and 13 at tt, ss and ff (count_error 0, correction_ok 1 in all six),
+       loop_settle at tt, ss and ff, and the loop bench at tt, all in CI.
    * - D-8
      - While cp_en is low the pump holds the up source's gate (vpa) at VDD. After cp_en rises the
        replica amplifier slews it into its 0.5 pF capacitor at about 10 mV/ns, so for 20 to 40 ns
@@ -295,9 +297,12 @@ Findings of the design runs
        same control voltage, with a gain of 5.7 to 6.4 against 5.47 GHz/V at tt, and the
        transistor loop corrects 10 to 30% faster a cycle than the model.
      - serious
-     - Open. The model's ring gain comes from the ring bench, whose loads differ from the core's.
-     - model_agreement (33.8% at tt in the loop bench, 34.9% at ss in a long run). Listed in
-       ``signoff/pending``.
+     - The faster correction was mostly the pump's wake (D-8): with a pump that acts at once and
+       cp_en raised after the first reference edge, the model and the transistors agree within
+       5.5% at tt. The ring's offset in the core is absorbed by starting the model from the
+       transistor state.
+     - model_agreement in CI at tt (5.5%). ss and ff are long runs (``make loop``) and are
+       listed in ``signoff/pending``.
    * - D-11
      - After each 15% step of input duty the corrector's first stage slewed its 1.5 pF Miller
        capacitor, verr moved at about 2.5 mV/ns, and the 50 and 65% phases were still moving

@@ -33,37 +33,36 @@ best figure in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Whole loop on transistors, N = 13, from the ring run's lock voltage less 4 mV and the feedback 200 ps ahead | locked at 258.0 ns, 3.2505 GHz (+0.015%), phase error 13.6 ps last and 18.8 ps worst of the last ten, 49.97% duty at the load | not locked 150 ns after the first reference edge (53 ps and falling) | lock held, but the pump woke before the reference and pulled the ring 7.2% slow, so the response never crossed zero | schematic | `signoff sim … loop --corner tt --at n=13` (100,191 points, 368,092 Newton iterations, 2,685 CPU s, blocks 386 s more); ss and ff by `make loop CORNER=C` |
-| Model against transistors on the same phase step, worst of zero crossing, overshoot and settling | 33.8% | 34.9% | no figure | model and schematic | same runs |
+| Whole loop on transistors, N = 13, from the ring run's lock voltage less 4 mV and the feedback 200 ps ahead, cp_en 50 ps after the first reference edge | locked at 258.1 ns, 3.2505 GHz (+0.015%), phase error 14.0 ps last and 19.5 ps worst of the last ten, 49.97% duty at the load | not locked 150 ns after the first reference edge (40.7 ps and falling) | locked at 161.9 ns, 3.2507 GHz, 11.0 ps last and 18.5 ps worst | schematic | `signoff sim … loop --corner tt --at n=13` (100,193 points, 370,186 Newton iterations, 1,444 CPU s, blocks 108 s more); ss and ff by `make loop CORNER=C` (1,035 and 1,423 CPU s) |
+| Model against transistors on the same phase step, worst of zero crossing, overshoot and settling | 5.5% | 8.2% | 10.1% | model and schematic | same runs |
 | Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.294 to 4.695 GHz | 0.934 to 3.529 GHz | 1.853 to 6.155 GHz | schematic | `signoff sim … ring --corner C` |
 | Least overlap of adjacent bands | 34.9% | 26.0% | 43.1% | schematic | same |
 | Kvco at 3.25 GHz | 6.21 GHz/V (band 6) | 4.85 GHz/V (band 7, 125 °C) | 6.49 GHz/V (band 4, -40 °C) | schematic | `benches/ring/ring_bench.py --corner C --points 7` |
-| Loop bandwidth over every N and band | 8.64 to 9.40 MHz | 6.75 to 8.65 MHz | 10.30 to 13.33 MHz | model | `signoff sim … model --corner C` |
-| Least phase margin | 68.4° | 68.7° | 65.8° | model | same |
-| Cold start, reset to ready, worst N | 2.61 µs | 2.10 µs | 2.61 µs | model with the RTL in Icarus | same |
-| Reference spur, N = 13 | -82.0 dBc | -55.6 dBc | -82.8 dBc | schematic | `signoff sim … spur --corner C` |
-| Static phase offset | 7.2 ps | 21.2 ps | 6.3 ps | schematic | same |
+| Loop bandwidth over every N and band | 8.68 to 9.40 MHz | 6.81 to 8.72 MHz | 10.31 to 13.31 MHz | model | `signoff sim … model --corner C` |
+| Least phase margin | 68.4° | 68.6° | 65.8° | model | same |
+| Cold start, reset to ready, worst N | 2.61 µs | 2.10 µs | 2.10 µs | model with the RTL in Icarus | same |
+| Reference spur, N = 13 | -90.4 dBc | -84.3 dBc | -82.8 dBc | schematic | `signoff sim … spur --corner C` |
+| Static phase offset | 6.9 ps | 5.7 ps | 6.3 ps | schematic | same |
 | Reference spur over ten mismatch seeds (worst) | -75.2 dBc | | | schematic | `signoff sim … spur_mismatch --corner tt` |
 | Pump step, Icp·R1 against tt | 1.47 µA, ×1 | ×0.977 | ×1.059 | schematic | `benches/cp/currents.py` |
 | Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 50.02% | | | schematic | `signoff sim … dcc_preset --corner tt` |
 | Duty after trim, least to greatest over 35, 50 and 65% input | 49.96 to 50.02% (2.0 GHz), 49.94 to 50.07% (3.25 GHz) | 51.21 to 51.30% (3.25 GHz), 50.76 to 50.98% (2.0 GHz) | 49.61 to 49.72% (3.25 GHz), 49.79 to 49.81% (2.0 GHz) | schematic | `make dcc CORNER=C` (long run, 883 to 1,828 CPU s a run) |
 | Corrector settling, verr preset release to within 50 ±1.5% | 30.8 ns (2.0 GHz), 25.1 ns (3.25 GHz) | 42.0 ns (3.25 GHz), 36.4 ns (2.0 GHz) | 25.1 ns (3.25 GHz), 32.9 ns (2.0 GHz) | schematic | same |
-| Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | `make cycles CORNER=C` (long run, 737 to 1,192 CPU s a run) |
+| Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | `signoff sim … loop_cycles --corner C` (469 to 694 CPU s a run) |
 | Duty after trim over ten mismatch seeds, 35 and 65% input | eight seeds 49.23 to 50.79%; two seeds at 3.25 GHz 59.19% and 75.59% at 35% input (D-13) | | | schematic | `benches/dcc/dcc_mismatch.py` outside signoff, five seeds at a time (7,689 CPU s) |
-| Supply power in lock at 3.25 GHz, corrector and buffer included | 0.422 mW | | | schematic | same, N = 13 |
-| Settling run, behavioural oscillator and dividers fitted at the corner | locked at 305.8 ns | not locked at 800 ns, 21.5 ps static offset (D-9) | locked at 113.8 ns | schematic | `make settle CORNER=C` (long run, 510 to 2,384 CPU s) |
+| Supply power in lock at 3.25 GHz, corrector and buffer included | 0.426 mW | | | schematic | same, N = 13 |
+| Settling run, behavioural oscillator and dividers fitted at the corner | locked at 384.7 ns | locked at 544.3 ns | locked at 240.8 ns | schematic | `signoff sim … loop_settle --corner C` (607 to 1,140 CPU s) |
 | Logic bench cases / failures | 42 / 0 | | | RTL in Icarus around the model | `signoff sim … logic` |
 | Unknown outputs after reset | 0 | | | RTL in Icarus | `signoff sim … reset` |
 
-The whole transistor loop costs 30 to 45 CPU minutes a corner, so CI runs it at tt alone and
-the loop bench gives no figure at ss and ff. The corrector bench (880 to 1,830 CPU s a run), its
-mismatch run, the settling run (510 to 2,384 CPU s) and the ten-cycle run (737 to 1,192 CPU s) are
-make targets outside CI for the same reason. Their rows stay in `signoff/pending` with the
-figures above, also where the long run meets them (lock_count, lock_correction, power, and the
-duty rows). model_agreement, lock_settle at ss, the
-mismatch rows, jitter and the logic's flow rows are not met or not built. The figures in the
-table are from the runs named in its last column, made on the present schematics, and each is a
-single run.
+The whole transistor loop costs 20 to 30 CPU minutes a corner, so CI runs it at tt alone and the
+loop bench gives no figure at ss and ff in CI; `make loop CORNER=C` gives them. The settling run
+and the ten reference cycles on transistors run in CI at every corner. The corrector bench (900
+to 1,400 CPU s a run) and its mismatch run are make targets outside CI for their cost, and their
+rows stay in `signoff/pending` with the figures above, also where the long run meets them.
+model_agreement at ss and ff, the mismatch rows, jitter and the logic's flow rows are not met in
+CI or not built. The figures in the table are from the runs named in its last column, made on
+the present schematics, and each is a single run.
 
 The tuning curves at the three corners are `doc/ring_tuning_tt.png`, `doc/ring_tuning_ss.png`
 and `doc/ring_tuning_ff.png`, drawn by `tools/plot_tuning.py --corner C` from the table that
@@ -150,7 +149,8 @@ make loop N=13 CORNER=tt           # the whole transistor loop at one corner (af
 | `make benches CORNER=ff` | the block benches at that corner, writing the model's parameters to `build/params_ff.json` |
 | `make model CORNER=ss` | the block benches and the sampled model through signoff (bandwidth, margin, cold start) |
 | `make logic` | the cocotb bench around the model and the Icarus reset test |
-| `make dcc CORNER=tt`, `make dcc-mismatch`, `make settle CORNER=ss`, `make cycles CORNER=ff` | the corrector bench, its ten-seed mismatch run, the settling run with behavioural oscillator and dividers, and the ten reference cycles on transistors started in lock (long runs, `benches/long/revel_duty_long.toml`) |
+| `make dcc CORNER=tt`, `make dcc-mismatch` | the corrector bench and its ten-seed mismatch run (long runs, `benches/long/revel_duty_long.toml`) |
+| `make settle CORNER=ss`, `make cycles CORNER=ff` | the settling run with behavioural oscillator and dividers, and the ten reference cycles on transistors started in lock, at one corner (CI runs every corner) |
 | `make crossings` | the blocks' shortest benches at the range crossings (`doc/notes/crossings.md`) |
 | `make trim-mc CORNER=ss` | the Monte Carlo of the two-pass trim in the model, with that corner's DAC step (`doc/notes/trim-monte-carlo.md`) |
 
@@ -158,11 +158,12 @@ The targets `noise`, `wires` and `datasheet` are not built yet and exit with an 
 The logic's OpenROAD flow is not built either.
 
 Every bench prints its accepted time points, Newton iterations and CPU seconds, and CI prints
-the table of every run with their sum (`tools/cpu_table.py`). A CI run on a clean clone printed
-85.7 CPU minutes in all and took 44 minutes on eight cores, of which the tt loop bench took
-2,255 CPU s (block runs and the whole loop at a 3 ps largest step, ended once lock had held ten
-cycles). That loop is still over its 20 CPU minutes, and the item stays in `signoff/pending`
-(loop_run_cost).
+the table of every run with their sum (`tools/cpu_table.py`). Before the settling and ten-cycle
+runs joined CI, a CI run on a clean clone printed 85.7 CPU minutes and took 44 minutes on eight
+cores. Their design runs on the present schematics add 2,588 CPU s (three settling runs) and
+3,605 CPU s (six ten-cycle runs), while the tt loop bench fell to 1,552 CPU s, so a CI run now
+sums to about 170 CPU minutes, above the 150 it aims at, and the tt whole loop is still over its
+20 CPU minutes. Both stay in `signoff/pending` (loop_run_cost).
 
 ## Sign-off
 

@@ -74,8 +74,9 @@ point (below) 15.5. The ring rows add 320 CPU seconds from the ring's own runs.
   passives the step takes 26.2 ns, and the driver's design note (Control-voltage preset levels and
   settling) gives 37 ns at the ss corner. The smaller steps
   in the deck, from high to low and from low to middle, took 30.2 and 32.7 ns. The step from the low
-  to the high level, which the band search makes, is not in the deck and was not run. The driver has
-  not been changed, and the case is listed as `crossing_preset_ss_cold`.
+  to the high level, which the band search makes, is not in the deck and was not run. The driver's
+  switched foot and idle hold (note "Preset driver leakage in code 00") left the step at 43.3 ns
+  there, and the case is listed as `crossing_preset_ss_cold`.
 
 - Corrector, slow passives and cold. The short preset check (`benches/dcc/dcc_preset.py`: trim
   code 16, verr preset, input duty 35% at 3.25 GHz, judged 90 ns after the start) ends at 57.09%

@@ -23,16 +23,13 @@ next one, and the reference becomes a 250 MHz clock whose first edge is placed 0
 that prediction. The feedback then lags and the pump must raise the control voltage. The run ends
 half a period after the eleventh reference edge.
 
-The 40 ns wait is set by the pump. Its sink reference (vnl) reaches its level about 12 ns after
-the supply starts at tt. The up source's gate (vpa) is parked at VDD while the pump is off, and
-it only starts to fall once the sink reference is up. It then slews at about 10 mV/ns into its
-0.5 pF compensation capacitor and settles near 0.45 V at 36 to 39 ns at tt and 38 to 40 ns at ss,
-6 to 10 ns before the first reference edge.
-
-Note that the pump does the same after every rise of cp_en. In a design run with cp_en raised at
-12 ns the sink current came up at about 25 ns and vpa was still 0.17 V above its level at 35 ns,
-so in the product the first 20 ns or more of the lock state have the sink current without the up
-current.
+The 40 ns wait is set by the bias, which starts from zero with the supply in this deck. The
+pump's up current settles 30.5 ns after the supply start at tt, 40.5 ns at ss and 21.5 ns at ff
+(note "Charge pump wake after cp_en"). Before the pump kept its bias running with cp_en low, the
+wait was set by the pump itself: it parked the up source's gate (vpa) at VDD, and after cp_en the
+replica amplifier slewed it at about 10 mV/ns, so in the product the first 20 ns or more after
+cp_en had the sink current without the up current (design review D-8). The pump now carries its
+full current from its first pulse after cp_en, and the wait only covers the deck's bias start.
 
 ## Figures
 
@@ -115,58 +112,46 @@ described under Design, so the wait is 40 ns.
 
 ## Run cost
 
-A run costs 740 to 900 CPU s at tt and ss, 24 s of it in the ring's tuning points, and 1,120 to
-1,280 CPU s at ff, where the largest step is 2 ps. The budget allows 2 minutes a run. The ten
-cycles alone are 42 ns at about 9.5 CPU s a nanosecond (3 ps largest step), about 400 CPU s, so no
-start brings a run near the budget, and the bench stays a long run (make cycles,
-benches/long/revel_duty_long.toml). The six runs of the results below cost about 91 CPU minutes.
+A run costs 470 to 700 CPU s with the present pump and preset driver, 24 s of it in the ring's
+tuning points (ff has a 2 ps largest step). The ten cycles alone are 42 ns at about 9.5 CPU s a
+nanosecond (3 ps largest step), so no start brings a run near 2 minutes. The six runs of the
+results below cost 3,605 CPU s (60 CPU minutes), and CI runs all six (loop_cycles in
+signoff/revel_duty.toml).
 
 | Start at tt | First reference edge (N = 13, N = 8) | CPU (N = 13, N = 8) | Result |
 |---|---|---|---|
 | reference held low, wait 30 ns (former deck) | 44.4, 40.8 ns | 766 s (ngspice alone), 699 s | N = 13 ended short, N = 8 count_error 8 |
 | following pulses, wait 20 ns | 25.4, 26.6 ns | 656, 588 s | count_error 0, correction_ok 0 |
 | following pulses, wait 40 ns | 45.4, 46.7 ns | 853, 826 s | both rows met |
-| the same, with the vpa check and the present corrector | 45.4, 46.7 ns | 823, 793 s | both rows met |
+| the same, with the vpa check and the previous corrector | 45.4, 46.7 ns | 823, 793 s | both rows met |
+| the same, present pump, preset driver and corrector | 45.4, 46.7 ns | 655, 648 s | both rows met |
 
-Each row is one `signoff sim benches/long/revel_duty_long.toml loop_cycles --corner tt -j 2` on
-the schematics. The first three rows used the OTA with a 1.5 pF Miller capacitor.
-
-The wait can lose a few nanoseconds at most, because vpa settles 6 to 10 ns before the first
-reference edge at tt and ss. A shorter start would need vpa set near its level from the start,
-which the disabled pump does not allow, because it parks vpa at VDD.
+Each row is one `signoff sim ... loop_cycles --corner tt -j 2` on the schematics. The first three
+rows used the OTA with a 1.5 pF Miller capacitor. The wait can shrink only with a bias that starts
+faster than the deck's, which the bench does not model.
 
 ## Results
 
-Schematic, `signoff sim benches/long/revel_duty_long.toml loop_cycles --corner C -j 2` (both N in
-one command), with the start described above, the bench as it stands and the present corrector.
-Earlier runs of the same start at ss and ff with the OTA before its latest preset change gave the
-same counts and signs, with first-cycle changes within 0.003 mV of these.
+Schematic, `signoff sim signoff/revel_duty.toml loop_cycles --corner C -j 2` (both N in one
+command), with the start described above, the pump that keeps its bias with cp_en low, the preset
+driver with its switched foot and the OTA with its unit second stage. The runs of the previous
+pump and corrector gave the same counts and signs.
 
 | Figure | tt, N = 13 | tt, N = 8 | ss, N = 13 | ss, N = 8 | ff, N = 13 | ff, N = 8 |
 |---|---|---|---|---|---|---|
 | Band, pump code | 5, 11 | 2, 11 | 6, 11 | 3, 11 | 3, 14 | 0, 12 |
-| Start voltage | 0.411 V | 0.370 V | 0.393 V | 0.402 V | 0.423 V | 0.359 V |
-| Ring edges per reference cycle | 13 in every cycle | 8 in every cycle | 13 in every cycle | 8 in every cycle | 13 in every cycle | 8 in every cycle |
 | count_error, correction_ok | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
-| Phase error, first and tenth cycle | 238, -33 ps | 236, 2 ps | 236, -38 ps | 235, -68 ps | 239, -57 ps | 238, -34 ps |
-| Filter voltage change, first cycle | 0.333 mV | 0.328 mV | 0.213 mV | 0.212 mV | 0.705 mV | 0.597 mV |
-| Ring frequency at the start | -0.07% | -0.38% | +0.26% | +0.38% | -0.13% | -0.34% |
-| Supply power | 0.422 mW | 0.373 mW | 0.356 mW | 0.324 mW | 0.555 mW | 0.480 mW |
-| Tap frequency | 3.2727 GHz | 2.0121 GHz | 3.2731 GHz | 2.0158 GHz | 3.2742 GHz | 2.0139 GHz |
-| clkout duty | 50.2% | 50.3% | 52.6% | 52.3% | 49.7% | 49.9% |
-| Accepted points | 32,907 | 34,459 | 33,104 | 35,678 | 49,591 | 50,464 |
-| Newton iterations | 121,950 | 119,030 | 118,495 | 119,813 | 186,603 | 178,176 |
-| CPU | 823 s | 793 s | 780 s | 737 s | 1,192 s | 1,124 s |
+| Phase error, first and tenth cycle | 238, -33 ps | 237, 1 ps | 237, -44 ps | 236, -74 ps | 239, -74 ps | 238, -45 ps |
+| Filter voltage change, first cycle | 0.904 mV | 1.198 mV | 0.611 mV | 0.444 mV | 0.411 mV | 1.018 mV |
+| Ring frequency at the start | -0.04% | -0.34% | +0.28% | +0.41% | +0.05% | -0.24% |
+| Supply power | 0.426 mW | 0.377 mW | 0.360 mW | 0.327 mW | 0.559 mW | 0.484 mW |
+| Tap frequency | 3.2728 GHz | 2.0122 GHz | 3.2736 GHz | 2.0161 GHz | 3.2756 GHz | 2.0144 GHz |
+| clkout duty | 50.4% | 50.4% | 52.9% | 52.5% | 49.8% | 49.9% |
+| Accepted points | 32,906 | 34,462 | 33,108 | 35,682 | 49,696 | 50,448 |
+| Newton iterations | 122,082 | 119,083 | 118,386 | 119,830 | 187,087 | 178,241 |
+| CPU | 655 s | 648 s | 472 s | 469 s | 694 s | 667 s |
 
-Per cycle at tt, N = 13 the phase error was 238, 191, 140, 95, 58, 29, 7, -10, -23 and -33 ps,
-and the filter voltage moved by 0.333, 0.267, 0.192, 0.127, 0.073, 0.031, -0.001, -0.023, -0.039
-and -0.054 mV. Every judged cycle in each of these runs moved the filter voltage with the sign
-of its error.
-
-The first-cycle change at tt is 16 uA times 238 ps over C1 + C2, as expected for code 11. At ss
-it is 0.66 of that, as the pump's VDD/(16 Rset) current and the 1.2 times larger capacitors
-give. At ff the codes are 14 and 12 and the capacitors 0.8 times smaller, and vpa settled at 31
-to 34 ns.
-
-The clkout duty is printed only. The corrector's preset is released when the ten cycles are
-placed, so the corrector is still settling over them.
+The first-cycle change of the filter voltage is larger than with the previous pump (0.333 mV at
+tt, N = 13), because the up source now carries its full current from the first pulse. The clkout
+duty is the corrector's in the ten cycles that follow the release of its verr preset, with the
+trim code that the deck ties, not a trimmed figure.

@@ -77,6 +77,14 @@ the bias has had its 100 ns wait long before the release. The slew itself, about
 remove the bias part at about 130 CPU s a corner. It has not been run, so every figure below
 includes it.
 
+The pump now keeps its bias and replica loop running while cp_en is low and carries its full
+current from its first pulse after cp_en (note "Charge pump wake after cp_en", design review D-8).
+What remains is the deck's bias start, so the reference now waits for the feedback edges after
+45 ns (ALIGN_AFTER_S in the bench), by which time the pump's up current has settled at every
+corner, and the first reference edge comes at 56.3 to 56.7 ns. The loop no longer slips after
+the release: the phase error grows from 0.96 ns to its peak of 1.13 ns (tt), 1.19 ns (ss) and
+0.96 ns (ff) within four cycles and then falls.
+
 ## Static phase offset at ss
 
 At ss the phase error settles towards about 21 ps of lag rather than zero, so the 20 ps window is
@@ -97,6 +105,11 @@ code 11, note "Reference spur bench"). With both inputs in phase the filter lose
 and 125 C, 49 nA of it through the preset driver's pass gates, and the pump must replace that
 charge once a cycle, which takes 69 nA / 13.3 uA x 4 ns = 21 ps of lag. The row can be met at ss
 only once that leakage, or its ratio to the pump current, is cut in the preset driver or the pump.
+
+The preset driver now switches its ladder's foot off in code 00 and holds the open ladder near
+mid-supply, so its pass gates are reverse biased and draw at most 1.5 nA from vc1 at ss and 125 C
+(note "Preset driver leakage in code 00", design review D-9). The spur bench's static phase
+offset at ss fell from 21.2 to 5.7 ps, and the settling run locks at ss (Results).
 
 ## Time step and cost
 
@@ -126,11 +139,12 @@ time by one cycle. A run that stops before the alignment leaves the control bloc
 reference_start, and ngspice then kept restarting the transient, so the trtol=1 run was ended by
 hand and printed no statistics.
 
-Even at 5 ps a corner would cost about 350 (ff) to 1,400 CPU s (ss), far above its 2 minutes, and 5
-ps has been run to lock only at tt. The 4 ps case that stopped at 25 ns in an earlier start state
+Even at 5 ps a corner would cost about 350 (ff) to 1,400 CPU s (ss), far above its 2 minutes. A
+5 ps run of the bench at ff through signoff stopped with "Timestep too small" at 19.8 ns, at the
+first reference edge (xrefa, 3,993 points, 19.9 CPU s), so 5 ps is not usable there. The 4 ps case that stopped at 25 ns in an earlier start state
 (note "Whole loop: time step too small above a few picoseconds") shows that one start does not
-prove a step, so the bench keeps 3 ps until 5 ps has run at ss and ff. The bench therefore stays a
-long run.
+prove a step, so the bench keeps 3 ps. Its three corners cost 2,588 CPU s (Results), about 43 of
+CI's CPU minutes.
 
 ## A false stall in the lock watch
 
@@ -141,20 +155,31 @@ more than 1 ns short of its check as a restarted transient.
 
 ## Results
 
-Schematic, `signoff sim benches/long/revel_duty_long.toml loop_settle --corner CORNER`, N = 13. The
-CPU seconds include the ring tuning points and the divider run, and were measured on a machine that
-other runs shared.
+Schematic, `signoff sim signoff/revel_duty.toml loop_settle --corner CORNER`, N = 13, with the
+pump that keeps its bias while cp_en is low, the preset driver with its switched foot and the
+reference after 45 ns. CI runs the bench at every corner. The CPU seconds include the ring tuning
+points and the divider run.
 
-| Corner | Band, pump code | Preset, lock voltage (V) | Locked | Run | Last error, worst of ten | Accepted points | Newton iterations | CPU s |
-|---|---|---|---|---|---|---|---|---|
-| tt | 5, 11 | 0.371, 0.411 | at 305.8 ns | 347.8 ns | 13.3 ps, 18.8 ps | 128,464 | 284,849 | 981.1 |
-| ss | 6, 11 | 0.353, 0.393 | no | 800 ns | 21.5 ps, 21.8 ps | 279,502 | 609,176 | 2,384.4 |
-| ff | 3, 14 | 0.383, 0.423 | at 113.8 ns | 155.8 ns | -7.4 ps, 8.6 ps | 66,472 | 167,166 | 510.3 |
+| Corner | Band, pump code | Preset, lock voltage (V) | First reference edge | Locked | Run | Last error, worst of ten | Accepted points | Newton iterations | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5, 11 | 0.371, 0.411 | 56.6 ns | at 384.7 ns | 426.6 ns | 13.1 ps, 18.6 ps | 154,767 | 339,360 | 840.3 |
+| ss | 6, 11 | 0.353, 0.393 | 56.3 ns | at 544.3 ns | 586.3 ns | 14.7 ps, 19.2 ps | 208,099 | 455,843 | 1,140.4 |
+| ff | 3, 14 | 0.383, 0.423 | 56.7 ns | at 240.8 ns | 282.7 ns | 10.2 ps, 17.7 ps | 108,836 | 255,755 | 607.2 |
 
-The feedback slipped one reference cycle after the release at every corner (see above). The sampled
-model locks at 296 ns at tt from the same start without the pump's start delay. The fitted slope at
-the lock voltage was 5.46, 4.99 and 5.63 GHz/V at tt, ss and ff, and the divider delay 22.6, 30.1
-and 17.7 ps. The ss run took about 40 minutes on a shared machine, so the bench allows 60.
+The fitted slope at the lock voltage was 5.46, 4.99 and 5.63 GHz/V at tt, ss and ff, and the
+divider delay 22.6, 30.1 and 17.7 ps. Lock now comes 328 ns (tt), 488 ns (ss) and 184 ns (ff)
+after the first reference edge. It came sooner in the runs before the pump was mended (below),
+because there the slip after the release removed most of the starting error. At ss the worst of
+the last ten cycles is 19.2 ps against the 20 ps window, because the loop's tail (R1 C1 is 127 ns
+at ss) is still settling when lock is first held.
+
+Runs with the previous pump and preset driver (reference at 13.9 ns, one slip after the release):
+
+| Corner | Locked | Run | Last error, worst of ten | Accepted points | Newton iterations | CPU s |
+|---|---|---|---|---|---|---|
+| tt | at 305.8 ns | 347.8 ns | 13.3 ps, 18.8 ps | 128,464 | 284,849 | 981.1 |
+| ss | no | 800 ns | 21.5 ps, 21.8 ps | 279,502 | 609,176 | 2,384.4 |
+| ff | at 113.8 ns | 155.8 ns | -7.4 ps, 8.6 ps | 66,472 | 167,166 | 510.3 |
 
 Earlier runs, of which only the first reached its end:
 

@@ -120,11 +120,27 @@ Two causes were found:
   --points 7`) gives 5.6 GHz/V there, so the three-point curve of the model bench is not the
   cause.
 
-model_agreement therefore stays unmet, at 33.8% (tt) and 34.9% (ss) with no figure at ff. Closing
-it needs the model's ring gain and offset measured on the ring as it runs in the core, which the
-ring run does not give. The first runs used the corrector's OTA before its Miller capacitor was
-halved, the second tt run the halved capacitor, and the configured runs the OTA whose preset no
-longer switches its supply.
+These runs left model_agreement at 33.8% (tt) and 34.9% (ss) with no figure at ff. The first runs
+used the corrector's OTA before its Miller capacitor was halved, the second tt run the halved
+capacitor, and the configured runs the OTA whose preset no longer switches its supply.
+
+### With a pump that acts at once
+
+Every run above had the pump that parked its up source's gate at VDD while cp_en was low and woke
+over 20 to 40 ns (design review D-8), so the first cycles of each response had a pump current
+that the model does not have. Once the pump kept its bias with cp_en low, the bench raises cp_en
+50 ps after the first reference edge, as the sequencer does, and compares from the first
+reference edge after that. The same start otherwise (60 ns wait, preset 4 mV below the lock
+voltage, 200 ps lead) gave:
+
+| Corner | Transistor zero crossing, overshoot | Model zero crossing, overshoot | Agreement error | Run |
+|---|---|---|---|---|
+| tt | 19.6 ns, 38.0% | 20.7 ns, 34.0% | 5.5% (5% settling not reached) | 300.0 ns, 100,193 points, 1,444 CPU s |
+
+The tt figure is from `signoff sim signoff/revel_duty.toml loop --corner tt` on the present
+schematics (lock at 258.1 ns), so the part of the difference that the earlier runs laid on the
+ring's gain in the core was mostly the pump's wake. model_agreement is met at tt. CI runs the
+transistor loop at tt alone, so the row stays listed for ss and ff.
 
 ## Pump code table
 

@@ -310,9 +310,9 @@ Findings of the design runs
      - serious
      - The Miller capacitor is 0.75 pF, and the dcc bench fails any phase whose last two 10 ns
        windows differ by more than 0.15%.
-     - The dcc bench (long run): settled 49.94 to 50.07% at tt at both frequencies and 49.61 to
-       49.72% at ff 3.25 GHz. At ss the tail is about 12 ns a step and the bench's phases were
-       lengthened; ss is not yet met.
+     - The dcc bench (long run): 49.997 to 50.58% at tt, 50.78 to 51.31% at ss (5 kOhm nulling
+       resistor) and 49.77 to 50.44% at ff (10 kOhm), every phase judged settled, at both
+       frequencies.
    * - D-12
      - At the end of the verr preset the OTA's second-stage source came on while stage1 still
        sat at VSS, so verr jumped from 0.41 to 0.59 V and clkout stopped for about 6 ns.
@@ -336,5 +336,8 @@ Findings of the design runs
        fins (note "verr dragged out of the alter window at the preset release").
      - Short runs from each seed's trim code and the verr preset (benches/dcc/preset_check.py,
        tt, 3.25 GHz): seed 6 51.06 and 50.85%, seed 10 49.90 and 49.90% at 35 and 65% input.
-       duty_preset 50.04%. The dcc_mismatch bench has not been rerun with the new OTA; listed in
-       ``signoff/pending`` (duty_mismatch_low and duty_mismatch_high).
+       duty_preset 50.04%. The dcc_mismatch bench (long run) with the new OTA gave every seed
+       49.57 to 51.24% after trim, seeds 6 and 10 included, but two 35% phases were still moving,
+       so it printed no figure; the OTA's nulling resistor was then halved to shorten that tail
+       (note "Slow loop tail at ss after the second-stage change") and the run has not been
+       repeated. Listed in ``signoff/pending`` (duty_mismatch_low and duty_mismatch_high).

@@ -373,10 +373,10 @@ C {lab_pin.sym} 1020 2200 0 0 {name=l70g lab=stage1}
 C {lab_pin.sym} 1060 2230 0 0 {name=l70s lab=VSS}
 C {lab_pin.sym} 1060 2200 0 0 {name=l70b lab=VSS}
 T {four load groups with N104 to N106, no systematic offset against the 8-fin source} 1080 2140 0 0 0.15 0.15 {}
-C {res.sym} 1300 2200 0 0 {name=R1 value="\{10k*rfactor\}" m=1}
+C {res.sym} 1300 2200 0 0 {name=R1 value="\{5k*rfactor\}" m=1}
 C {lab_pin.sym} 1300 2170 0 0 {name=l71p lab=stage1}
 C {lab_pin.sym} 1300 2230 0 0 {name=l71m lab=comp}
-T {zero nulling} 1340 2140 0 0 0.15 0.15 {}
+T {zero nulling. With 1/gm2 near 1.6k, 5k puts the zero near half the detector RC and keeps the loop tail short at ss} 1340 2140 0 0 0.15 0.15 {}
 C {capa.sym} 0 2400 0 0 {name=C1 value="\{0.75p*cfactor\}" m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l72p lab=comp}
 C {lab_pin.sym} 0 2430 0 0 {name=l72m lab=comp_sw}

@@ -45,11 +45,11 @@ best figure in `signoff/pending`, which CI prints.
 | Static phase offset | 6.9 ps | 5.7 ps | 6.3 ps | schematic | same |
 | Reference spur over ten mismatch seeds (worst) | -75.2 dBc | | | schematic | `signoff sim … spur_mismatch --corner tt` |
 | Pump step, Icp·R1 against tt | 1.47 µA, ×1 | ×0.977 | ×1.059 | schematic | `benches/cp/currents.py` |
-| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 50.02% | | | schematic | `signoff sim … dcc_preset --corner tt` |
-| Duty after trim, least to greatest over 35, 50 and 65% input | 49.96 to 50.02% (2.0 GHz), 49.94 to 50.07% (3.25 GHz) | 51.21 to 51.30% (3.25 GHz), 50.76 to 50.98% (2.0 GHz) | 49.61 to 49.72% (3.25 GHz), 49.79 to 49.81% (2.0 GHz) | schematic | `make dcc CORNER=C` (long run, 883 to 1,828 CPU s a run) |
-| Corrector settling, verr preset release to within 50 ±1.5% | 30.8 ns (2.0 GHz), 25.1 ns (3.25 GHz) | 42.0 ns (3.25 GHz), 36.4 ns (2.0 GHz) | 25.1 ns (3.25 GHz), 32.9 ns (2.0 GHz) | schematic | same |
+| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 50.06% | | | schematic | `signoff sim … dcc_preset --corner tt` |
+| Duty after trim, least to greatest over 35, 50 and 65% input | 49.997 to 50.017% (2.0 GHz), 50.46 to 50.58% (3.25 GHz) | 50.78 to 50.96% (2.0 GHz), 51.23 to 51.31% (3.25 GHz) | 49.77 to 49.81% (2.0 GHz), 50.32 to 50.44% (3.25 GHz), before the nulling resistor was halved | schematic | `make dcc CORNER=C` (long run, 883 to 1,399 CPU s a run) |
+| Corrector settling, verr preset release to within 50 ±1.5% | 24.4 ns (2.0 GHz), 16.2 ns (3.25 GHz) | 38.4 ns (2.0 GHz), 42.6 ns (3.25 GHz) | 16.9 ns (2.0 GHz), 16.1 ns (3.25 GHz) | schematic | same |
 | Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | `signoff sim … loop_cycles --corner C` (469 to 694 CPU s a run) |
-| Duty after trim over ten mismatch seeds, 35 and 65% input | eight seeds 49.23 to 50.79%; two seeds at 3.25 GHz 59.19% and 75.59% at 35% input (D-13) | | | schematic | `benches/dcc/dcc_mismatch.py` outside signoff, five seeds at a time (7,689 CPU s) |
+| Duty after trim over ten mismatch seeds, 35 and 65% input | 49.57 to 51.24% over all ten seeds, but two 35% phases still moving (no figure); run before the nulling resistor was halved | | | schematic | `make dcc-mismatch` (6,445 CPU s) |
 | Supply power in lock at 3.25 GHz, corrector and buffer included | 0.426 mW | | | schematic | same, N = 13 |
 | Settling run, behavioural oscillator and dividers fitted at the corner | locked at 384.7 ns | locked at 544.3 ns | locked at 240.8 ns | schematic | `signoff sim … loop_settle --corner C` (607 to 1,140 CPU s) |
 | Logic bench cases / failures | 42 / 0 | | | RTL in Icarus around the model | `signoff sim … logic` |

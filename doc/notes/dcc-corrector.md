@@ -7,7 +7,7 @@ The corrector follows the negative-feedback scheme of "Duty Cycle Correction Usi
 - dcc_mux is a pass-gate mux. It passes the alter output while cal=0 and the half-rate trim clock (div2 qb) while cal=1.
 - clk_buffer is three tapered inverters into the 40 fF load. clkout is inverted with respect to clkin. A small inverter at the load node gives clkout_n, which the detectors use only while swap=1.
 - dcc_detector holds both detectors. A cross-coupled NOR pair makes two gate signals that are never both high. Detector A steers its source current into its RC while the selected phase is high, detector B while it is low. swap=1 selects clkout_n instead of clkout.
-- dcc_ota is a two-stage amplifier with a Miller capacitor (0.75 pF) and zero-nulling resistor (10 kOhm). The capacitor connects on the verr side through a switch that opens while cal=1. The second stage runs at twice the tail current, so that under mismatch it still outruns the tail and stage1 cannot drag verr down when the preset releases (note "verr dragged out of the alter window at the preset release").
+- dcc_ota is a two-stage amplifier with a Miller capacitor (0.75 pF) and zero-nulling resistor (5 kOhm, which keeps the zero near half the detector time constant, note "Slow loop tail at ss after the second-stage change"). The capacitor connects on the verr side through a switch that opens while cal=1. The second stage runs at twice the tail current, so that under mismatch it still outruns the tail and stage1 cannot drag verr down when the preset releases (note "verr dragged out of the alter window at the preset release").
 
 Detector B feeds the mirror side of the OTA. A clkout duty above 50% raises detector A, which raises verr and so lowers the clkout duty.
 
@@ -62,11 +62,15 @@ Schematic figures from the dcc bench (benches/dcc/dcc.py through `signoff sim`, 
 | ff, 3.25 GHz | build/signoff-dcc-ff-3g25-a4 | 7 + 8 | 16 | 50.14 / 50.15% | 49.73% | 49.73 / 49.71 / 49.61% | 25.1 ns | 1,828 |
 | ss, 2.0 GHz | build/signoff-dcc-ss-2g0-a6 (126 and 108 ns phases) | 7 + 7 | 15 | 50.10 / 50.11% | 50.66% | 50.98 / 50.76 / 50.87% | 36.4 ns | 883 |
 | ff, 2.0 GHz | build/signoff-dcc-ff-2g0-a6 (2 ps step) | 7 + 8 | 16 | 50.10 / 50.10% | 49.81% | 49.81 / 49.79 / 49.79% | 32.9 ns | 1,381 |
+| tt, 2.0 GHz | build/signoff-dcc-tt-b1 (present OTA) | 7 + 8 | 16 | 50.08 / 50.08% | 50.02% | 50.00 / 50.02 / 50.02% | 24.4 ns | 945 |
+| tt, 3.25 GHz | build/signoff-dcc-tt-b1 (present OTA) | 7 + 7 | 15 | 50.13 / 50.14% | 50.04% | 50.58 / 50.50 / 50.46% | 16.2 ns | 1,164 |
+| ss, 2.0 GHz | build/signoff-dcc-ss-b1 (present OTA) | 7 + 7 | 15 | 50.11 / 50.11% | 50.64% | 50.96 / 50.78 / 50.92% | 38.4 ns | 883 |
+| ss, 3.25 GHz | build/signoff-dcc-ss-b1 (present OTA) | 7 + 7 | 15 | 50.19 / 50.20% | 51.00% | 51.31 / 51.23 / 51.29% | 42.6 ns | 949 |
 
 These runs used phases of 78 ns untrimmed and 72 and 60 ns at 50 and 65% input. At ss the loop's tail is slower (dcc-loop-slew.md), so the ss run failed its settling judgement, and the untrimmed, 50% and 65% phases are now 98, 92 and 80 ns. With these lengths ss at 3.25 GHz settled and met the rows, while at 2.0 GHz the untrimmed and 50% phases still moved by 0.28 and 0.16% in their last window, so that run gave no figure. At ss and 2.0 GHz the loop's tail is about 24 ns, so there the untrimmed and 50% phases are 126 and 108 ns, and that run met the rows (dcc-loop-slew.md). ff runs with a 3 ps step, and with 2 ps at 2.0 GHz, where the input clock also starts 87.5 ps later so that its edges keep off the edges of refclk and of the trim module (dcc-timestep.md). The two 2.0 GHz rows at the bottom were run with that start. The tt row at 2.0 GHz comes from the earlier start. At ss the two starts gave the same codes and duties within 0.004%.
 
 The final code is the sum of the pass codes plus one. The settle time runs from the preset release after the trim until every later cycle stays within 50 ±1.5%.
 
-The runs above used the OTA with a single 4-fin second-stage source and tail, and the dcc bench has not been run with the present OTA.
+The runs above the b1 rows used the OTA with a single 4-fin second-stage source and tail. The b1 rows are the present OTA with the 5 kOhm nulling resistor, and the ff bench has not been run with it. At 3.25 GHz the trim loads code 15 where 16 leaves less error (note "Trim one code from the better code at 3.25 GHz").
 
 A short run from a verr preset at mid-code and input duty 35% (benches/dcc/dcc_preset.py, tt, 3.25 GHz, build/signoff-dcc-preset-a3) gives 50.02% after 90 ns (258 CPU s), and 50.04% with the present OTA (build/signoff-d13-mend-a2, 131 CPU s). With tests/faults/dcc_detector_phase.patch applied to a copy it gave 0% with the single-device second stage (239 CPU s, a design run of the same bench), 18.82% with the present OTA (`signoff sim` on a patched copy, 117 CPU s) and 42.20% with the earlier design, so the row is missed in every case. CI reruns the fault.

@@ -192,11 +192,11 @@ Findings of the plan reviews
        and its mismatch run moved to long runs. The settling and ten-cycle benches run in CI at
        every corner since the pump acts at once after cp_en (D-8) and the settling run locks at
        ss (D-9).
-     - The cost table that CI prints. The tt loop bench still costs 2,255 to 3,071 CPU s (block
-       runs and the whole loop), over its 20 minutes. The three settling runs cost 2,588 CPU s
-       and the six ten-cycle runs 3,605 CPU s in their design runs, which puts a CI run above its
-       150 CPU minutes. One dcc run costs 900 to 1,300 CPU s. These are in ``signoff/pending``
-       (loop_run_cost, dcc_cpu_budget).
+     - The cost table that CI prints. In a CI run on a clean clone the tt loop bench cost 1,968
+       CPU s (block runs and the whole loop), over its 20 minutes, the three settling runs 2,690
+       and the six ten-cycle runs 4,275, and the sum was 190.6 CPU minutes against 150, in 38
+       minutes on eight cores. One dcc run costs 880 to 1,950 CPU s. These are in
+       ``signoff/pending`` (loop_run_cost, dcc_cpu_budget).
 
 Findings of the design runs
 ---------------------------
@@ -310,9 +310,8 @@ Findings of the design runs
      - serious
      - The Miller capacitor is 0.75 pF, and the dcc bench fails any phase whose last two 10 ns
        windows differ by more than 0.15%.
-     - The dcc bench (long run): 49.997 to 50.58% at tt, 50.78 to 51.31% at ss (5 kOhm nulling
-       resistor) and 49.77 to 50.44% at ff (10 kOhm), every phase judged settled, at both
-       frequencies.
+     - The dcc bench (long run): 49.997 to 50.58% at tt, 50.78 to 51.31% at ss and 49.78 to
+       50.40% at ff, every phase judged settled, at both frequencies.
    * - D-12
      - At the end of the verr preset the OTA's second-stage source came on while stage1 still
        sat at VSS, so verr jumped from 0.41 to 0.59 V and clkout stopped for about 6 ns.
@@ -341,3 +340,25 @@ Findings of the design runs
        so it printed no figure; the OTA's nulling resistor was then halved to shorten that tail
        (note "Slow loop tail at ss after the second-stage change") and the run has not been
        repeated. Listed in ``signoff/pending`` (duty_mismatch_low and duty_mismatch_high).
+   * - D-14
+     - With the OTA's second stage at twice the tail (D-13), the dcc bench at ss gave no figure:
+       the 35% and 65% phases at 2.0 GHz and the untrimmed phase at 3.25 GHz still moved by
+       0.157 to 0.284% over their last 10 ns. The higher second-stage gm moved the Miller zero
+       from 5.4 to 9.4 ns at ss, past the detector's 7.1 ns RC, and the loop's tail grew from 24
+       to 29 ns.
+     - serious
+     - The nulling resistor is 5 kOhm, so the zero sits near half the detector's time constant
+       at every corner (note "Slow loop tail at ss after the second-stage change").
+     - The dcc bench (long run): every phase settled at tt, ss and ff at both frequencies.
+       duty_preset in CI (50.06% at tt). benches/dcc/ota_slew.py: source over sink 1.48 at the
+       worst of seeds 1 to 20.
+   * - D-15
+     - At 3.25 GHz the trim loads code 15 at tt, ss and ff where code 16 leaves less error (tt
+       50.46 to 50.58% against 50.04% untrimmed). The pass-mean rule resolves only the 2-code
+       interval that both passes share, and the first trial of pass 1 decides on the stage1
+       kick at the rise of cal, before any one-shot reset.
+     - minor (inside the 1.5% row, misses the 1% stretch row at ss 3.25 GHz)
+     - Open. A discarded first strobe after cal rises and single-code resolution (a sixth DAC
+       bit at half the step) are proposed; the logic and the model's trim are unchanged.
+     - The dcc bench's printed codes and the balance runs of note "Trim one code from the
+       better code at 3.25 GHz". Listed in ``signoff/pending`` (trim_landing).

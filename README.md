@@ -46,8 +46,8 @@ best figure in `signoff/pending`, which CI prints.
 | Reference spur over ten mismatch seeds (worst) | -75.2 dBc | | | schematic | `signoff sim … spur_mismatch --corner tt` |
 | Pump step, Icp·R1 against tt | 1.47 µA, ×1 | ×0.977 | ×1.059 | schematic | `benches/cp/currents.py` |
 | Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 50.06% | | | schematic | `signoff sim … dcc_preset --corner tt` |
-| Duty after trim, least to greatest over 35, 50 and 65% input | 49.997 to 50.017% (2.0 GHz), 50.46 to 50.58% (3.25 GHz) | 50.78 to 50.96% (2.0 GHz), 51.23 to 51.31% (3.25 GHz) | 49.77 to 49.81% (2.0 GHz), 50.32 to 50.44% (3.25 GHz), before the nulling resistor was halved | schematic | `make dcc CORNER=C` (long run, 883 to 1,399 CPU s a run) |
-| Corrector settling, verr preset release to within 50 ±1.5% | 24.4 ns (2.0 GHz), 16.2 ns (3.25 GHz) | 38.4 ns (2.0 GHz), 42.6 ns (3.25 GHz) | 16.9 ns (2.0 GHz), 16.1 ns (3.25 GHz) | schematic | same |
+| Duty after trim, least to greatest over 35, 50 and 65% input | 49.997 to 50.017% (2.0 GHz), 50.46 to 50.58% (3.25 GHz) | 50.78 to 50.96% (2.0 GHz), 51.23 to 51.31% (3.25 GHz) | 49.78 to 49.81% (2.0 GHz), 50.34 to 50.40% (3.25 GHz) | schematic | `make dcc CORNER=C` (long run, 883 to 1,948 CPU s a run) |
+| Corrector settling, verr preset release to within 50 ±1.5% | 24.4 ns (2.0 GHz), 16.2 ns (3.25 GHz) | 38.4 ns (2.0 GHz), 42.6 ns (3.25 GHz) | 23.9 ns (2.0 GHz), 18.0 ns (3.25 GHz) | schematic | same |
 | Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | `signoff sim … loop_cycles --corner C` (469 to 694 CPU s a run) |
 | Duty after trim over ten mismatch seeds, 35 and 65% input | 49.57 to 51.24% over all ten seeds, but two 35% phases still moving (no figure); run before the nulling resistor was halved | | | schematic | `make dcc-mismatch` (6,445 CPU s) |
 | Supply power in lock at 3.25 GHz, corrector and buffer included | 0.426 mW | | | schematic | same, N = 13 |
@@ -57,8 +57,8 @@ best figure in `signoff/pending`, which CI prints.
 
 The whole transistor loop costs 20 to 30 CPU minutes a corner, so CI runs it at tt alone and the
 loop bench gives no figure at ss and ff in CI; `make loop CORNER=C` gives them. The settling run
-and the ten reference cycles on transistors run in CI at every corner. The corrector bench (900
-to 1,400 CPU s a run) and its mismatch run are make targets outside CI for their cost, and their
+and the ten reference cycles on transistors run in CI at every corner. The corrector bench (880
+to 1,950 CPU s a run) and its mismatch run are make targets outside CI for their cost, and their
 rows stay in `signoff/pending` with the figures above, also where the long run meets them.
 model_agreement at ss and ff, the mismatch rows, jitter and the logic's flow rows are not met in
 CI or not built. The figures in the table are from the runs named in its last column, made on
@@ -158,12 +158,11 @@ The targets `noise`, `wires` and `datasheet` are not built yet and exit with an 
 The logic's OpenROAD flow is not built either.
 
 Every bench prints its accepted time points, Newton iterations and CPU seconds, and CI prints
-the table of every run with their sum (`tools/cpu_table.py`). Before the settling and ten-cycle
-runs joined CI, a CI run on a clean clone printed 85.7 CPU minutes and took 44 minutes on eight
-cores. Their design runs on the present schematics add 2,588 CPU s (three settling runs) and
-3,605 CPU s (six ten-cycle runs), while the tt loop bench fell to 1,552 CPU s, so a CI run now
-sums to about 170 CPU minutes, above the 150 it aims at, and the tt whole loop is still over its
-20 CPU minutes. Both stay in `signoff/pending` (loop_run_cost).
+the table of every run with their sum (`tools/cpu_table.py`). With the settling and ten-cycle
+runs at every corner, a CI run on a clean clone printed 11,438 CPU s (190.6 CPU minutes) and took
+38 minutes on eight cores: the tt loop bench 1,968 CPU s, the three settling runs 2,690 and the six
+ten-cycle runs 4,275. That is above the 150 CPU minutes that CI aims at, and the tt whole loop is
+still over its 20 CPU minutes, so both stay in `signoff/pending` (loop_run_cost).
 
 ## Sign-off
 

@@ -66,11 +66,13 @@ Schematic figures from the dcc bench (benches/dcc/dcc.py through `signoff sim`, 
 | tt, 3.25 GHz | build/signoff-dcc-tt-b1 (present OTA) | 7 + 7 | 15 | 50.13 / 50.14% | 50.04% | 50.58 / 50.50 / 50.46% | 16.2 ns | 1,164 |
 | ss, 2.0 GHz | build/signoff-dcc-ss-b1 (present OTA) | 7 + 7 | 15 | 50.11 / 50.11% | 50.64% | 50.96 / 50.78 / 50.92% | 38.4 ns | 883 |
 | ss, 3.25 GHz | build/signoff-dcc-ss-b1 (present OTA) | 7 + 7 | 15 | 50.19 / 50.20% | 51.00% | 51.31 / 51.23 / 51.29% | 42.6 ns | 949 |
+| ff, 2.0 GHz | build/signoff-dcc-ff-b1 (present OTA, 2 ps step) | 7 + 8 | 16 | 50.10 / 50.10% | 49.81% | 49.81 / 49.78 / 49.79% | 23.9 ns | 1,948 |
+| ff, 3.25 GHz | build/signoff-dcc-ff-b1 (present OTA) | 7 + 7 | 15 | 50.15 / 50.15% | 49.77% | 50.40 / 50.34 / 50.36% | 18.0 ns | 1,693 |
 
 These runs used phases of 78 ns untrimmed and 72 and 60 ns at 50 and 65% input. At ss the loop's tail is slower (dcc-loop-slew.md), so the ss run failed its settling judgement, and the untrimmed, 50% and 65% phases are now 98, 92 and 80 ns. With these lengths ss at 3.25 GHz settled and met the rows, while at 2.0 GHz the untrimmed and 50% phases still moved by 0.28 and 0.16% in their last window, so that run gave no figure. At ss and 2.0 GHz the loop's tail is about 24 ns, so there the untrimmed and 50% phases are 126 and 108 ns, and that run met the rows (dcc-loop-slew.md). ff runs with a 3 ps step, and with 2 ps at 2.0 GHz, where the input clock also starts 87.5 ps later so that its edges keep off the edges of refclk and of the trim module (dcc-timestep.md). The two 2.0 GHz rows at the bottom were run with that start. The tt row at 2.0 GHz comes from the earlier start. At ss the two starts gave the same codes and duties within 0.004%.
 
 The final code is the sum of the pass codes plus one. The settle time runs from the preset release after the trim until every later cycle stays within 50 ±1.5%.
 
-The runs above the b1 rows used the OTA with a single 4-fin second-stage source and tail. The b1 rows are the present OTA with the 5 kOhm nulling resistor, and the ff bench has not been run with it. At 3.25 GHz the trim loads code 15 where 16 leaves less error (note "Trim one code from the better code at 3.25 GHz").
+The runs above the b1 rows used the OTA with a single 4-fin second-stage source and tail. The b1 rows are the present OTA with the 5 kOhm nulling resistor, and every phase of them settled. At 3.25 GHz the trim loads code 15 where 16 leaves less error (note "Trim one code from the better code at 3.25 GHz").
 
 A short run from a verr preset at mid-code and input duty 35% (benches/dcc/dcc_preset.py, tt, 3.25 GHz, build/signoff-dcc-preset-a3) gives 50.02% after 90 ns (258 CPU s), and 50.04% with the present OTA (build/signoff-d13-mend-a2, 131 CPU s). With tests/faults/dcc_detector_phase.patch applied to a copy it gave 0% with the single-device second stage (239 CPU s, a design run of the same bench), 18.82% with the present OTA (`signoff sim` on a patched copy, 117 CPU s) and 42.20% with the earlier design, so the row is missed in every case. CI reruns the fault.

@@ -52,7 +52,7 @@ With 5 kOhm, `signoff sim signoff/revel_duty.toml dcc_preset --corner tt` gives 
 The AC runs, the replay of the recorded detector outputs and the preset impedance were built by the same deck pieces from scratch scripts (about 480 CPU s in all). They are design runs and were not kept.
 
 ## Result
-The dcc bench with 5 kOhm (`signoff sim benches/long/revel_duty_long.toml dcc --corner C -j 2`, schematic) settled every phase at ss and tt:
+The dcc bench with 5 kOhm (`signoff sim benches/long/revel_duty_long.toml dcc --corner C -j 2`, schematic) settled every phase at ss, tt and ff:
 
 | Corner, f_out | Run | Passes, final | Untrimmed (drift) | After trim, 35% / 50% / 65% | Worst drift after trim | Settle | Points | Iterations | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
@@ -60,9 +60,11 @@ The dcc bench with 5 kOhm (`signoff sim benches/long/revel_duty_long.toml dcc --
 | ss, 3.25 GHz | build/signoff-dcc-ss-b1 | 7 + 7, 15 | 51.00% (-0.133%) | 51.31 / 51.23 / 51.29% | 0.037% | 42.6 ns | 165,564 | 597,913 | 949 |
 | tt, 2.0 GHz | build/signoff-dcc-tt-b1 | 7 + 8, 16 | 50.02% (-0.005%) | 50.00 / 50.02 / 50.02% | 0.002% | 24.4 ns | 159,066 | 494,743 | 945 |
 | tt, 3.25 GHz | build/signoff-dcc-tt-b1 | 7 + 7, 15 | 50.04% (+0.003%) | 50.58 / 50.50 / 50.46% | 0.001% | 16.2 ns | 168,637 | 603,282 | 1,164 |
+| ff, 2.0 GHz (2 ps step) | build/signoff-dcc-ff-b1 | 7 + 8, 16 | 49.81% (-0.012%) | 49.81 / 49.78 / 49.79% | 0.006% | 23.9 ns | 298,638 | 816,315 | 1,948 |
+| ff, 3.25 GHz (3 ps step) | build/signoff-dcc-ff-b1 | 7 + 7, 15 | 49.77% (+0.000%) | 50.40 / 50.34 / 50.36% | 0.001% | 18.0 ns | 217,389 | 712,473 | 1,693 |
 
 With 10 kOhm the same benches (build/signoff-dcc-ss and -tt) gave settle times of 50.4 and 61.1 ns at ss and 14.9 and 14.3 ns at tt (2.0 and 3.25 GHz). At tt and 2.0 GHz the first entry into 50 ±1.5% after the preset now comes 9.5 ns later. Its cause has not been traced, and the figure stays far inside 300 ns.
 
-duty_low, duty_high and duty_settle are met at ss and tt. duty_high_stretch (51%) is missed at ss and 3.25 GHz with 51.31%, one code above the untrimmed 51.00% (note "Trim one code from the better code at 3.25 GHz").
+duty_low, duty_high and duty_settle are met at every corner and f_out. duty_high_stretch (51%) is missed at ss and 3.25 GHz with 51.31%, one code above the untrimmed 51.00% (note "Trim one code from the better code at 3.25 GHz").
 
-The untrimmed phase at ss and 3.25 GHz has the least margin of the run, -0.133% against the 0.15% rule, because of its starting error after the power-up preset. A preset that does not charge the Miller capacitor against the second stage, or a stiffer one, would remove most of it. Neither has been tried, and the ff bench has not been run with 5 kOhm.
+The untrimmed phase at ss and 3.25 GHz has the least margin of the run, -0.133% against the 0.15% rule, because of its starting error after the power-up preset. A preset that does not charge the Miller capacitor against the second stage, or a stiffer one, would remove most of it. Neither has been tried.

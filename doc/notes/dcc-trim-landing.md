@@ -1,13 +1,13 @@
 # Trim one code from the better code at 3.25 GHz
 
 ## What failed
-At 3.25 GHz the dcc bench loaded code 15 (passes 7 and 7) at tt, ss and ff, although code 16 leaves less duty error at each of them. All figures are schematic.
+At 3.25 GHz the dcc bench loaded code 15 (passes 7 and 7) at tt, ss and ff, although code 16 leaves less duty error at each of them. The figures are schematic, from `signoff sim benches/long/revel_duty_long.toml dcc` with the 5 kOhm nulling resistor (note "Slow loop tail at ss after the second-stage change"). The runs with 10 kOhm loaded the same codes.
 
 | Corner | Run | Untrimmed, code 16 | After trim, code 15 |
 |---|---|---|---|
-| tt | build/signoff-dcc-tt (R1 10k) | 50.06% | 50.45 to 50.61% |
-| ss | build/signoff-dcc-ss-b1 (R1 5k) | 51.00% | 51.23 to 51.31% |
-| ff | build/signoff-dcc-ff (R1 10k) | 49.72% | 50.32 to 50.44% |
+| tt | build/signoff-dcc-tt-b1 | 50.04% | 50.46 to 50.58% |
+| ss | build/signoff-dcc-ss-b1 | 51.00% | 51.23 to 51.31% |
+| ff | build/signoff-dcc-ff-b1 | 49.77% | 50.34 to 50.40% |
 
 At 2.0 GHz tt and ff loaded 16 (7 and 8) and ss loaded 15.
 

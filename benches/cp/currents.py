@@ -21,6 +21,19 @@ NODESET = {"vpu": 0.47, "bout": 0.53, "vset": 0.25, "vnl": 0.47, "vpa": 0.62, "d
            "bmirror": 0.47, "btail": 0.71, "amirror": 0.64, "atail": 0.14}
 
 
+def nodeset_line(vdd, vctrl):
+    """Starting guesses for the pump's inner nodes and the bias, with rep at vctrl."""
+    return (".nodeset " + " ".join(f"v(xcp.{node})={share * vdd:.4g}" for node, share in NODESET.items())
+            + f" v(xcp.rep)={vctrl} v(vbn)={0.43 * vdd:.4g} v(vbp)={0.54 * vdd:.4g}")
+
+
+def sweep_line(vctrls):
+    """DC sweep of vctl from the top of the window down to its bottom."""
+    # The sweep ends a quarter step past the last point, so rounding can't drop it.
+    step = (vctrls[-1] - vctrls[0]) / (len(vctrls) - 1)
+    return f"dc vctl {vctrls[-1]:.10g} {vctrls[0] - step / 4:.10g} {-step:.10g}"
+
+
 def deck(header, netlist, vctrls, codes, vdd):
     # Each sweep runs from the top of the window down, because an operating point at 0.2 V
     # fell back to gmin stepping and cost ten times the rest of the sweep. Sources change
@@ -42,16 +55,13 @@ def deck(header, netlist, vctrls, codes, vdd):
         "* A 1 TOhm shunt on every node lets the fast cold corner's operating points converge, where the",
         "* bias otherwise failed at some codes. It draws under a picoampere.",
         ".option rshunt=1e12",
-        ".nodeset " + " ".join(f"v(xcp.{node})={share * vdd:.4g}" for node, share in NODESET.items())
-        + f" v(xcp.rep)={vctrls[-1]} v(vbn)={0.43 * vdd:.4g} v(vbp)={0.54 * vdd:.4g}",
+        nodeset_line(vdd, vctrls[-1]),
         "",
         ".control",
         "set appendwrite",
         "set wr_singlescale",
     ]
-    # The sweep ends a quarter step past the last point, so rounding can't drop it.
-    step = (vctrls[-1] - vctrls[0]) / (len(vctrls) - 1)
-    sweep = f"dc vctl {vctrls[-1]:.10g} {vctrls[0] - step / 4:.10g} {-step:.10g}"
+    sweep = sweep_line(vctrls)
 
     def state(upon):
         return [f"alter vup dc = {level(upon)}", f"alter vupb dc = {level(1 - upon)}",

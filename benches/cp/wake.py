@@ -149,15 +149,13 @@ def leak_deck(header, netlist, vdd, vctrls):
         "xcp up upb dn dnb cp0 cp1 cp2 cp3 en vbn vbp vctrl VDDP VSS cp",
         "* Shunt and starting guesses as in the currents deck. The shunt draws under a picoampere.",
         ".option rshunt=1e12",
-        ".nodeset " + " ".join(f"v(xcp.{node})={share * vdd:.4g}" for node, share in currents.NODESET.items())
-        + f" v(xcp.rep)={vctrls[-1]:.6g} v(vbn)={0.43 * vdd:.4g} v(vbp)={0.54 * vdd:.4g}",
+        currents.nodeset_line(vdd, float(f"{vctrls[-1]:.6g}")),
         "",
         ".control",
         "set appendwrite",
         "set wr_singlescale",
     ]
-    step = (vctrls[-1] - vctrls[0]) / (len(vctrls) - 1)
-    sweep = f"dc vctl {vctrls[-1]:.10g} {vctrls[0] - step / 4:.10g} {-step:.10g}"
+    sweep = currents.sweep_line(vctrls)
     for on, off in (("vup", "vupb"), ("vdn", "vdnb")):
         lines += [f"alter {on} dc = {vdd:.6g}", f"alter {off} dc = 0", sweep, "wrdata leak.dat i(vctl) i(vpump)",
                   f"alter {on} dc = 0", f"alter {off} dc = {vdd:.6g}"]

@@ -10,10 +10,10 @@ Xcell3 clk3 VDD sel2 spare mod3 VDD VSS div23
 
 * OUTPUT BUFFER
 * mod1 is high for one input cycle per output cycle and its rising edge is retimed by fin
-Nbufp1 fbn mod1 VDD VDD pmos_lvt l=20n nfin=2
-Nbufn1 fbn mod1 VSS VSS nmos_lvt l=20n nfin=2
-Nbufp2 fbclk fbn VDD VDD pmos_lvt l=20n nfin=4
-Nbufn2 fbclk fbn VSS VSS nmos_lvt l=20n nfin=4
+Nbufp1 fbn mod1 VDD VDD pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nbufn1 fbn mod1 VSS VSS nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nbufp2 fbclk fbn VDD VDD pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
+Nbufn2 fbclk fbn VSS VSS nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
 
 * WIRE LOAD
 Cwire1 mod1 0 {cwire}

@@ -8,6 +8,9 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from revel import junction  # noqa: E402
+
 GLOBAL_NETS = {"0", "VDD", "VSS", "GND"}
 DEVICE_NODES = {"n": 4, "r": 2, "c": 2, "x": None, "v": 2, "i": 2}
 
@@ -20,6 +23,19 @@ def device_nodes(line):
         return nodes
     count = DEVICE_NODES.get(kind)
     return fields[1:1 + count] if count else []
+
+
+def add_junctions(text, source="netlist"):
+    """Every transistor line with its junction areas and perimeters from revel.junction."""
+    out = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line[:1] in ("n", "N"):
+            try:
+                line = junction.annotate(line)
+            except ValueError as error:
+                raise SystemExit(f"netlist: {source} line {number}: {error}")
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def add_wire_load(text):
@@ -64,6 +80,7 @@ def netlist(schematic, outdir):
     if re.search(r"^\s*[xX]\S*\s.*\bm\s*=", text, re.M):
         raise SystemExit(f"netlist: {schematic} puts m= on a subcircuit instance")
     header = f"* {cell}: generated from xschem/{schematic.name} by tools/netlist.py\n"
+    text = add_junctions(text, schematic.name)
     (outdir / f"{cell}.spice").write_text(header + add_wire_load(text))
 
 

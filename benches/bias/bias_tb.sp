@@ -12,13 +12,13 @@ xslow vbns vbps VDDS VSS bias
 
 * UNIT LOADS
 vdn dn 0 0.35
-nunit_n dn vbn VSS VSS nmos_lvt l=60n nfin=4
+nunit_n dn vbn VSS VSS nmos_lvt l=60n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
 vdp dp 0 0.35
-nunit_p dp vbp VDD VDD pmos_lvt l=60n nfin=4
+nunit_p dp vbp VDD VDD pmos_lvt l=60n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
 vdn2 dn2 0 0.2
-nunit_n2 dn2 vbn VSS VSS nmos_lvt l=60n nfin=4
+nunit_n2 dn2 vbn VSS VSS nmos_lvt l=60n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
 vdp2 dp2 0 {vdd-0.2}
-nunit_p2 dp2 vbp VDD VDD pmos_lvt l=60n nfin=4
+nunit_p2 dp2 vbp VDD VDD pmos_lvt l=60n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
 
 .control
 tran 10p 1200n 0 0.2n uic

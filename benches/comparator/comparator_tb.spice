@@ -13,8 +13,8 @@ Vss VSS 0 0
 * CLOCK DRIVER
 * 250 MHz, rising edges at 1, 5, 9, 13, 17 and 21 ns
 Vclk clkin 0 pulse({vdd} 0 1n 20p 20p 2n 4n)
-Ndrvp clk clkin VDD VDD pmos_lvt l=20n nfin=2
-Ndrvn clk clkin VSS VSS nmos_lvt l=20n nfin=2
+Ndrvp clk clkin VDD VDD pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Ndrvn clk clkin VSS VSS nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cclk clk 0 {cwire}
 
 * INPUTS
@@ -29,8 +29,8 @@ Cinn inn 0 2f
 
 * COMPARATOR AND LOAD
 Xcmp clk inp inn out VDD VSS dcc_comparator
-Nldp outload out VDD VDD pmos_lvt l=20n nfin=2
-Nldn outload out VSS VSS nmos_lvt l=20n nfin=2
+Nldp outload out VDD VDD pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nldn outload out VSS VSS nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cout out 0 {cwire}
 
 .option method=trap

@@ -89,17 +89,17 @@ vss VSS 0 0
 
 * INPUT CLOCK THROUGH KIT INVERTERS
 vsrc src 0 pulse(0 {{vdd}} 0.2n {edge} {edge} {high} {period})
-Nsrc1 src_b src VDD VDD pmos_lvt l=20n nfin=3
-Nsrc2 src_b src VSS VSS nmos_lvt l=20n nfin=2
-Nsrc3 clkin src_b VDD VDD pmos_lvt l=20n nfin=6
-Nsrc4 clkin src_b VSS VSS nmos_lvt l=20n nfin=4
+Nsrc1 src_b src VDD VDD pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
+Nsrc2 src_b src VSS VSS nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nsrc3 clkin src_b VDD VDD pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=2.754e-15 psej=2.62e-07 pdej=6.8e-08
+Nsrc4 clkin src_b VSS VSS nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
 cw_clkin clkin 0 {{cwire}}
 
 * BIAS
 ibp vbp 0 5u
-Nbp vbp vbp VDD VDD pmos_lvt l=60n nfin=4
+Nbp vbp vbp VDD VDD pmos_lvt l=60n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
 ibn VDD vbn 5u
-Nbn vbn vbn VSS VSS nmos_lvt l=60n nfin=4
+Nbn vbn vbn VSS VSS nmos_lvt l=60n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
 
 * CONTROLS
 {chr(10).join(controls)}

@@ -11,12 +11,12 @@ import dcc  # noqa: E402
 import dcc_mismatch  # noqa: E402
 
 NETLIST = """.subckt dcc_ota a b VDD VSS
-N1 a b VDD VDD pmos_lvt l=60n nfin=1
+N1 a b VDD VDD pmos_lvt l=60n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
 R1 a VSS 10k
-N2 b a VSS VSS nmos_lvt l=60n nfin=1
+N2 b a VSS VSS nmos_lvt l=60n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=7.7e-08 pdej=7.7e-08
 .ends
 .subckt bias vbn vbp VDD VSS
-N1 vbn vbn VSS VSS nmos_lvt l=60n nfin=4
+N1 vbn vbn VSS VSS nmos_lvt l=60n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
 .ends
 """
 

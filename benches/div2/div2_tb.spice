@@ -13,16 +13,16 @@ Vss VSS 0 0
 
 * CLOCK DRIVER
 Vclk clkin 0 pulse(0 {vdd} 0 20p 20p {tclk/2-20p} {tclk})
-Ndrvp clk clkin VDD VDD pmos_lvt l=20n nfin=2
-Ndrvn clk clkin VSS VSS nmos_lvt l=20n nfin=2
+Ndrvp clk clkin VDD VDD pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Ndrvn clk clkin VSS VSS nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cclk clk 0 {cwire}
 
 * DIVIDER AND LOADS
 Xdiv clk q qb VDD VSS div2
-Nqp qload q VDD VDD pmos_lvt l=20n nfin=2
-Nqn qload q VSS VSS nmos_lvt l=20n nfin=2
-Nqbp qbload qb VDD VDD pmos_lvt l=20n nfin=2
-Nqbn qbload qb VSS VSS nmos_lvt l=20n nfin=2
+Nqp qload q VDD VDD pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nqn qload q VSS VSS nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nqbp qbload qb VDD VDD pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nqbn qbload qb VSS VSS nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cq q 0 {cwire}
 Cqb qb 0 {cwire}
 Cql qload 0 {cwire}

@@ -19,14 +19,14 @@ Vsel2 sel2 0 {s2*vdd}
 * CLOCK DRIVER
 * pulse source through a kit inverter, as the ring output stage would drive it
 Vclk clkin 0 pulse(0 {vdd} 0 20p 20p {tclk/2-20p} {tclk})
-Ndrvp fin clkin VDD VDD pmos_lvt l=20n nfin=2
-Ndrvn fin clkin VSS VSS nmos_lvt l=20n nfin=2
+Ndrvp fin clkin VDD VDD pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Ndrvn fin clkin VSS VSS nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cfin fin 0 {cwire}
 
 * DIVIDER AND LOAD
 Xdiv fin sel0 sel1 sel2 fbclk VDD VSS divider
-Nldp fbload fbclk VDD VDD pmos_lvt l=20n nfin=2
-Nldn fbload fbclk VSS VSS nmos_lvt l=20n nfin=2
+Nldp fbload fbclk VDD VDD pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+Nldn fbload fbclk VSS VSS nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cfb fbclk 0 {cwire}
 Cld fbload 0 {cwire}
 

@@ -9,8 +9,8 @@ vss VSS 0 0
 
 * CLOCK DRIVERS
 .subckt clkdrv in out VDD VSS
-nn out in VSS VSS nmos_lvt l=20n nfin=2
-np out in VDD VDD pmos_lvt l=20n nfin=3
+nn out in VSS VSS nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
+np out in VDD VDD pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=1.31e-07 pdej=1.31e-07
 .ends
 
 * PUMP LOAD AT CODE 7

@@ -12,7 +12,7 @@ vaux vdd_aux 0 {vdd}
 
 * BIAS
 ibias vdd_aux vbn 5u
-Nref vbn vbn 0 0 nmos_lvt l=60n nfin=4
+Nref vbn vbn 0 0 nmos_lvt l=60n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
 
 * CONTROL AND BAND
 vctl vctrl 0 {vctrl}
@@ -30,10 +30,10 @@ cw_out out 0 {cwire}
 * LOAD
 * first divider cell and corrector input, with their route
 cw_route out 0 0.5f
-Nlp1 l1 out vdd_aux vdd_aux pmos_lvt l=20n nfin=4
-Nln1 l1 out 0 0 nmos_lvt l=20n nfin=4
-Nlp2 l2 out vdd_aux vdd_aux pmos_lvt l=20n nfin=4
-Nln2 l2 out 0 0 nmos_lvt l=20n nfin=4
+Nlp1 l1 out vdd_aux vdd_aux pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
+Nln1 l1 out 0 0 nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
+Nlp2 l2 out vdd_aux vdd_aux pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
+Nln2 l2 out 0 0 nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=1.836e-15 psej=2.08e-07 pdej=6.8e-08
 cl1 l1 0 1f
 cl2 l2 0 1f
 

@@ -29,57 +29,90 @@ def _check(step_pct, *values):
 # Every figure is a duty error of the output in percent. A pass sees the half-rate trim clock
 # instead of the output, and the clock's own duty error d moves the balance that the comparator
 # finds to E = d in the first pass and to E = -d in the second, with the detector phases
-# swapped, so the mean of the two codes cancels it.
+# swapped. The comparator's inputs are exchanged in the second pass and its decision inverted,
+# so its offset o enters as +o and -o. The load counts the half codes under the mean of the
+# two balances, which holds neither d nor o.
 
 def error_at(code, untrimmed_pct, step_pct):
-    """Output duty error (%) with DAC code `code` loaded: E(D) = u - s (D - 16)."""
+    """Output duty error (%) at DAC value `code`: E(D) = u - s (D - 16). D may hold the half step."""
     return untrimmed_pct - step_pct * (code - MID_CODE)
 
 
-def sar_pass(untrimmed_pct, step_pct, balance_pct, offset_pct=0.0):
-    """One 4-bit pass: the pass code and whether its end compare asks to go beyond the DAC.
+def trial_dac(code, swapped):
+    """DAC value of pass code `code` with the half step: 2c + 0.5 in pass 1, 2c - 0.5 in pass 2."""
+    return 2 * code - 0.5 if swapped else 2 * code + 0.5
 
-    The comparator asks for a higher code while the error at the trial DAC code 2c lies above
-    the pass's balance point, as dcc_trim keeps a bit when cmp_out is 1.
+
+def sequence(strobe):
+    """The compares of dcc_trim in order, and what it loads.
+
+    strobe(dac_value, swapped) answers one compare with True when the code must rise. It is
+    called for the discarded strobe as well, whose answer is ignored. Pass 1 counts its
+    thresholds 0.5, 2.5 .. 30.5 under its balance (the SAR gives those from 2.5, one more
+    compare the one at 0.5) and pass 2 its thresholds 1.5 .. 29.5. A pass that ends on code 15
+    compares at DAC 31.5 and one that ends on code 0 at DAC 0, and fails when its balance lies
+    beyond.
     """
-    def up(dac_code):
-        return error_at(dac_code, untrimmed_pct, step_pct) > balance_pct + offset_pct
-
-    code = 0
-    for bit in reversed(range(PASS_BITS)):
-        trial = code | (1 << bit)
-        if up(2 * trial):
-            code = trial
+    strobe(trial_dac(1 << (PASS_BITS - 1), False), False)
+    compares = 1
+    passes = []
     top = (1 << PASS_BITS) - 1
-    if code == top:
-        return code, up(TOP_CODE)
-    if code == 0:
-        return code, not up(0)
-    return code, False
-
-
-def trim(untrimmed_pct, step_pct, clock_error_pct=0.0, offset_pct=0.0):
-    """Both passes and the loaded code, with the residual error it leaves."""
-    _check(step_pct, untrimmed_pct, clock_error_pct, offset_pct)
-    first, first_beyond = sar_pass(untrimmed_pct, step_pct, clock_error_pct, offset_pct)
-    second, second_beyond = sar_pass(untrimmed_pct, step_pct, -clock_error_pct, offset_pct)
-    code = first + second + 1
-    top = (1 << PASS_BITS) - 1
+    for swapped in (False, True):
+        code = 0
+        for bit in reversed(range(PASS_BITS)):
+            trial = code | (1 << bit)
+            compares += 1
+            if strobe(trial_dac(trial, swapped), swapped):
+                code = trial
+        half = int(not swapped and code != 0)
+        end, beyond = False, False
+        if code == top:
+            compares += 1
+            end, beyond = True, strobe(TOP_CODE + 0.5, swapped)
+        elif code == 0 and not swapped:
+            compares += 1
+            if strobe(0.5, swapped):
+                half = 1
+            else:
+                compares += 1
+                end, beyond = True, not strobe(0, swapped)
+        elif code == 0:
+            compares += 1
+            end, beyond = True, not strobe(0, swapped)
+        passes.append((code, half, end, beyond))
+    (first, half, first_end, first_beyond), (second, _, second_end, second_beyond) = passes
     return {
         "first": first,
         "second": second,
-        "code": code,
+        "code": first + half + second,
         "fail": first_beyond or second_beyond,
-        "end_code": first in (0, top) or second in (0, top),
-        "residual_pct": error_at(code, untrimmed_pct, step_pct),
+        "end_code": first_end or second_end,
+        "compares": compares,
     }
+
+
+def trim(untrimmed_pct, step_pct, clock_error_pct=0.0, offset_pct=0.0):
+    """Both passes and the loaded code, with the residual error it leaves.
+
+    The comparator asks for a higher code while the error at the trial DAC value lies above the
+    pass's balance point.
+    """
+    _check(step_pct, untrimmed_pct, clock_error_pct, offset_pct)
+
+    def strobe(dac_value, swapped):
+        balance = -(clock_error_pct + offset_pct) if swapped else clock_error_pct + offset_pct
+        return error_at(dac_value, untrimmed_pct, step_pct) > balance
+
+    result = sequence(strobe)
+    result["residual_pct"] = error_at(result["code"], untrimmed_pct, step_pct)
+    return result
 
 
 def monte_carlo(step_pct, sigma_pct, clock_error_pct, samples=10000, seed=1, offset_sigma_pct=0.0):
     """Trim of normally drawn untrimmed errors, with the clock error of both signs.
 
-    A sample misses when its residual lies outside 50 +-1.5%, when either pass ends at its end
-    code, or when the trim asserts fail. Returns the shares and the chance that a run of 10 or 50
+    A sample misses when its residual lies outside 50 +-1.5%, when either pass ends with an end
+    compare, or when the trim asserts fail. Returns the shares and the chance that a run of 10 or 50
     seeds holds at least one miss.
     """
     _check(step_pct, sigma_pct, clock_error_pct, offset_sigma_pct)
@@ -132,7 +165,7 @@ def main(argv=None):
     parser.add_argument("--sigma-pct", type=float, required=True, help="untrimmed duty error, one sigma (%%)")
     parser.add_argument("--clock-error-pct", type=float, default=0.8, help="trim clock duty error (%%)")
     parser.add_argument("--offset-sigma-pct", type=float, default=0.0,
-                        help="comparator decision offset referred to duty, one sigma (%%)")
+                        help="comparator offset referred to duty, one sigma (%%)")
     parser.add_argument("--samples", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)

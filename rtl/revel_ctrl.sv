@@ -21,6 +21,7 @@ module revel_ctrl
   output logic [3:0] cp_code,
   output logic [2:0] div_sel,
   output logic [4:0] trim,
+  output logic       trim_half,
   output logic       dcc_swap,
   output logic       cp_en,
   output logic [1:0] pre,
@@ -134,7 +135,7 @@ module revel_ctrl
 
   dcc_trim u_trim (
     .clk(refclk), .rst_n(ref_rst_n), .start(trim_start), .cmp_out, .cmp_clk, .dcc_cal,
-    .dcc_swap, .trim, .busy(trim_busy), .done(trim_done), .fail(trim_fail)
+    .dcc_swap, .trim, .trim_half, .busy(trim_busy), .done(trim_done), .fail(trim_fail)
   );
 
   // SEQUENCER

@@ -6,8 +6,10 @@ package revel_pkg;
   // DUTY TRIM
   // Refclk cycles between a new trial code and the comparator strobe, set by the detector and
   // OTA settling of the corrector.
-  localparam int TRIM_SETTLE_CYCLES = 5;
-  localparam int TRIM_TIMEOUT_CYCLES = 12 * (TRIM_SETTLE_CYCLES + 1) + 16;
+  localparam int TRIM_SETTLE_CYCLES = 10;
+  // Twelve compares at most (the discarded strobe, two passes of four and three end compares),
+  // and two to spare.
+  localparam int TRIM_TIMEOUT_CYCLES = 14 * (TRIM_SETTLE_CYCLES + 1) + 16;
 
   // DIVIDER
   localparam logic [3:0] N_MIN   = 4'd8;

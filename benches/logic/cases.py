@@ -123,14 +123,41 @@ async def check_running(dut, plant, params, n, comparator=None):
         problems.append(f"core controls {controls} while ready")
     comparator = comparator or plant.comparator
     trim = int(dut.trim.value)
-    if abs(trim - comparator.imbalance_codes) > 1:
-        problems.append(f"trim {trim}, ideal {comparator.imbalance_codes:g} (more than one DAC code off)")
+    problems += trim_problems(trim, comparator.imbalance_codes)
     frequency = await mean_frequency(plant)
     if abs(frequency / target - 1) > 1e-3:
         problems.append(f"ring at {frequency / 1e9:.4f} GHz against {target / 1e9:.4f} GHz")
     report(dut, f"running: N = {n}, band {band}, cp_code {int(dut.cp_code.value)}, trim {trim}, "
                 f"{frequency / 1e9:.4f} GHz")
     return problems
+
+
+def trim_problems(trim, balance):
+    """The load must be the code nearest the balance when that lies on a code or half code (a half
+    code may go either way), and one of the two codes around it otherwise."""
+    on_grid = float(2 * balance).is_integer()
+    miss = abs(trim - balance)
+    if (on_grid and miss > 0.5) or (not on_grid and miss >= 1):
+        return [f"trim {trim}, balance {balance:g} ({miss:g} DAC codes off)"]
+    return []
+
+
+async def retrim(dut, plant, balance, clock_error=None, offset_v=None):
+    """A re-trim request at a new comparator balance; returns the trim code, or None on fail."""
+    comparator = plant.comparator
+    comparator.imbalance_codes = balance
+    if clock_error is not None:
+        comparator.clock_error_codes = clock_error
+    if offset_v is not None:
+        comparator.offset_v = offset_v
+    await write(dut, COMMAND, 0x01)
+    if await wait_until(dut, high(dut.dcc_cal), 0.1) is None:
+        raise AssertionError(f"no trim started at balance {balance:g}")
+    ended = await wait_until(dut, lambda: str(dut.ready.value) == "1" or str(dut.fail.value) == "1",
+                             COLD_START_LIMIT_US)
+    if ended is None:
+        raise AssertionError(f"neither ready nor fail after the trim at balance {balance:g}")
+    return None if str(dut.fail.value) == "1" else int(dut.trim.value)
 
 
 async def cold_start(dut, params, n, comparator=None):
@@ -212,9 +239,8 @@ for _corner in CORNERS:
 def trim_case(offset, tie_up):
     async def case(dut):
         params = parameters("tt")
-        # Ties fall on trial codes in both passes: the balance points are even codes.
-        comparator = core.Comparator(imbalance_codes=16 + offset, clock_error_codes=2.0 if offset == 0 else 1.0,
-                                     tie_up=tie_up, rails_v=(0.0, params["vdd"]))
+        # A half-code balance with no clock error lies on a threshold of one pass.
+        comparator = core.Comparator(imbalance_codes=16.5 + offset, clock_error_codes=0.0, tie_up=tie_up)
         _, _, problems = await cold_start(dut, params, 13, comparator)
         verdict(problems)
     return case
@@ -230,7 +256,7 @@ for _offset in (-5, 0, 5):
 @cocotb.test(timeout_time=60, timeout_unit="us")
 async def trim_saturates_high(dut):
     params = parameters("tt")
-    comparator = core.Comparator(imbalance_codes=36.0, rails_v=(0.0, params["vdd"]))
+    comparator = core.Comparator(imbalance_codes=36.0)
     await start(dut, params, comparator, n=13)
     verdict(await expect_fail(dut, STATUS_TRIM_FAIL, 3 * COLD_START_LIMIT_US))
 
@@ -238,18 +264,79 @@ async def trim_saturates_high(dut):
 @cocotb.test(timeout_time=60, timeout_unit="us")
 async def trim_saturates_low(dut):
     params = parameters("tt")
-    comparator = core.Comparator(imbalance_codes=-4.0, rails_v=(0.0, params["vdd"]))
+    comparator = core.Comparator(imbalance_codes=-4.0)
     await start(dut, params, comparator, n=13)
     verdict(await expect_fail(dut, STATUS_TRIM_FAIL, 3 * COLD_START_LIMIT_US))
 
 
 @cocotb.test(timeout_time=60, timeout_unit="us")
 async def trim_end_code_inside(dut):
-    # Pass 1 ends on its last code, and the extra compare at DAC code 31 finds the balance inside.
+    # Pass 1 balances at 30.7 and ends on its last code, and the extra compare at DAC 31.5 finds
+    # the balance inside.
     params = parameters("tt")
-    comparator = core.Comparator(imbalance_codes=29.8, clock_error_codes=0.9, rails_v=(0.0, params["vdd"]))
+    comparator = core.Comparator(imbalance_codes=29.8, clock_error_codes=0.9)
     _, _, problems = await cold_start(dut, params, 13, comparator)
+    if int(dut.trim.value) != 30:
+        problems.append(f"trim {int(dut.trim.value)}, nearest code 30")
     verdict(problems)
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def trim_end_code_inside_low(dut):
+    # Pass 2 balances at 0.3 and ends on code 0, and the extra compare at DAC 0 finds the balance
+    # inside. Pass 1 balances at 2.1 and keeps its threshold at DAC 0.5.
+    params = parameters("tt")
+    comparator = core.Comparator(imbalance_codes=1.2, clock_error_codes=0.9)
+    _, _, problems = await cold_start(dut, params, 13, comparator)
+    if int(dut.trim.value) != 1:
+        problems.append(f"trim {int(dut.trim.value)}, nearest code 1")
+    verdict(problems)
+
+
+def sweep_case(balances):
+    async def case(dut):
+        params = parameters("tt")
+        plant, _, problems = await cold_start(dut, params, 13)
+        for index, balance in enumerate(balances):
+            plant.comparator.tie_up = index % 2 == 0
+            trim = await retrim(dut, plant, balance, clock_error=0.0)
+            if trim is None:
+                # A balance on code 0 lies on the end compare at DAC 0, which may fail.
+                if balance != 0:
+                    problems.append(f"trim failed at balance {balance:g}")
+                break
+            problems += trim_problems(trim, balance)
+            report(dut, f"balance {balance:g}: trim {trim}")
+        verdict(problems)
+    return case
+
+
+# Code 0 comes last, because a fail there ends the run.
+trim_every_code = cocotb.test(name="trim_every_code", timeout_time=120, timeout_unit="us")(
+    sweep_case([float(code) for code in range(31, -1, -1)]))
+trim_every_half_code = cocotb.test(name="trim_every_half_code", timeout_time=120, timeout_unit="us")(
+    sweep_case([code + 0.5 for code in range(31)]))
+
+
+def offset_case(offset_v):
+    async def case(dut):
+        # The trim clock's error and the comparator's offset move the two passes' balances apart
+        # by 1.8 codes and about 0.34 code, and the load holds neither.
+        params = parameters("tt")
+        plant, _, problems = await cold_start(dut, params, 13)
+        for code in (3, 8, 12, 16, 19, 24, 28):
+            trim = await retrim(dut, plant, float(code), clock_error=0.9, offset_v=offset_v)
+            if trim != code:
+                problems.append(f"trim {trim} at balance {code} with the offset")
+            report(dut, f"balance {code}, offset {offset_v * 1e3:g} mV: trim {trim}")
+        verdict(problems)
+    return case
+
+
+trim_offset_cancels_plus = cocotb.test(name="trim_offset_cancels_plus", timeout_time=80, timeout_unit="us")(
+    offset_case(0.04))
+trim_offset_cancels_minus = cocotb.test(name="trim_offset_cancels_minus", timeout_time=80, timeout_unit="us")(
+    offset_case(-0.04))
 
 
 # BAND SEARCH

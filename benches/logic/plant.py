@@ -5,41 +5,119 @@ from dataclasses import dataclass
 
 import numpy as np
 from cocotb.triggers import FallingEdge
+from cocotb.utils import get_sim_time
 
 from revel import model
 
 # Full preset step within 5 mV in 24 to 37 ns (preset driver with the real filter).
 PRESET_TAU_S = 8e-9
-# OTA first stage near balance, per DAC step, in the corrector's trim-path run.
-OTA_VOLTS_PER_CODE = 0.2
 START_PHASE_S = 1.0e-9
+
+# TRIM PATH
+# Detector time constant of the present corrector (150 kOhm, 33 fF).
+DETECTOR_TAU_NS = 5.0
+# stage1 integrates the detector difference with the Miller capacitor switched out. The last
+# trials at tt read 79 mV a code after about 10 ns of integration.
+STAGE1_V_PER_CODE_NS = 0.0079
+STAGE1_SWING_V = 0.19
+# The OTA's one-shot holds stage1 at the mirror gate after each strobe falls.
+STAGE1_RESET_NS = 10.0
+# Without a strobe before it, stage1 falls 75 mV below the mirror gate within 6 ns of the rise
+# of cal and recovers at 3 to 4 mV/ns (the corrector's dcc bench runs).
+KICK_V = -0.075
+KICK_FALL_NS = 6.0
+KICK_RECOVERY_V_PER_NS = 0.0035
+SUBSTEP_NS = 0.1
 
 
 @dataclass
 class Comparator:
-    """Detector balance, OTA and clocked comparator as the trim sees them.
+    """Detectors, OTA first stage and clocked comparator as the trim sees them, in time.
 
-    The DAC code that balances the detectors is imbalance_codes plus the trim clock's duty
-    error, which changes sign with dcc_swap. The OTA output is clipped at its rails.
+    The DAC value that balances the detectors is imbalance_codes plus the trim clock's duty
+    error, which changes sign with dcc_swap. The detector difference follows each new DAC value
+    (trim plus half a step with trim_half) with DETECTOR_TAU_NS. stage1 integrates it, except
+    while the one-shot holds it after a strobe, and the comparator decides at the rising strobe
+    on stage1 against the mirror gate. Its inputs are exchanged while dcc_swap is high, so
+    offset_v enters the two passes with opposite signs. An exact tie resolves to tie_up.
     """
 
     imbalance_codes: float = 16.3
     clock_error_codes: float = 0.9
     tie_up: bool = True
     offset_v: float = 0.0
-    rails_v: tuple = (0.0, 0.7)
 
-    @property
-    def balanced_v(self):
-        return 0.5 * (self.rails_v[0] + self.rails_v[1])
+    def __post_init__(self):
+        self._time_ns = None
+        self._target = 0.0
+        self._difference = 0.0
+        self._stage1 = 0.0
+        self._hold_until_ns = float("-inf")
+        self._kick_from_ns = None
+        self._inputs = (None, 0, 0, 0)
 
-    def decide(self, trim, swap):
-        balance = self.imbalance_codes + (-self.clock_error_codes if swap else self.clock_error_codes)
-        ota = min(max(self.balanced_v + OTA_VOLTS_PER_CODE * (balance - trim), self.rails_v[0]), self.rails_v[1])
-        difference = ota - self.balanced_v - self.offset_v
+    def balance(self, swap):
+        return self.imbalance_codes + (-self.clock_error_codes if swap else self.clock_error_codes)
+
+    def kick_v(self, time_ns):
+        if self._kick_from_ns is None:
+            return 0.0
+        elapsed = time_ns - self._kick_from_ns
+        if elapsed < KICK_FALL_NS:
+            return KICK_V * elapsed / KICK_FALL_NS
+        return min(0.0, KICK_V + KICK_RECOVERY_V_PER_NS * (elapsed - KICK_FALL_NS))
+
+    def _advance(self, time_ns, calibrating):
+        """Detector difference and stage1 from the last event up to time_ns."""
+        if self._time_ns is None:
+            self._time_ns = time_ns
+            return
+        now = self._time_ns
+        if not calibrating:
+            decay = math.exp(-(time_ns - now) / DETECTOR_TAU_NS)
+            self._difference = self._target + (self._difference - self._target) * decay
+            self._time_ns = time_ns
+            return
+        while now < time_ns:
+            step = min(SUBSTEP_NS, time_ns - now)
+            start = self._difference
+            self._difference = self._target + (start - self._target) * math.exp(-step / DETECTOR_TAU_NS)
+            if now >= self._hold_until_ns:
+                self._stage1 += STAGE1_V_PER_CODE_NS * 0.5 * (start + self._difference) * step
+                self._stage1 = min(max(self._stage1, -STAGE1_SWING_V), STAGE1_SWING_V)
+            now += step
+        self._time_ns = time_ns
+
+    def decide_now(self, time_ns, swap):
+        """cmp_out for a strobe rising at time_ns."""
+        stage1 = min(max(self._stage1 + self.kick_v(time_ns), -STAGE1_SWING_V), STAGE1_SWING_V)
+        difference = (-stage1 if swap else stage1) - self.offset_v
         if difference == 0:
             return self.tie_up
         return difference > 0
+
+    def observe(self, time_ns, dac, swap, calibrating, strobe):
+        """Inputs that changed at time_ns (trim plus half step, dcc_swap, dcc_cal, cmp_clk).
+
+        Returns the comparator's decision when cmp_clk rose at time_ns, else None.
+        """
+        _, _, last_calibrating, last_strobe = self._inputs
+        self._advance(time_ns, last_calibrating)
+        if calibrating and not last_calibrating:
+            self._stage1 = 0.0
+            self._kick_from_ns = time_ns
+            self._hold_until_ns = float("-inf")
+        # Outside the trim the loop holds the detectors balanced.
+        self._target = self.balance(swap) - dac if calibrating else 0.0
+        decision = None
+        if strobe and not last_strobe:
+            decision = self.decide_now(time_ns, swap)
+        if last_strobe and not strobe:
+            self._stage1 = 0.0
+            self._kick_from_ns = None
+            self._hold_until_ns = time_ns + STAGE1_RESET_NS
+        self._inputs = (dac, swap, calibrating, strobe)
+        return decision
 
 
 # RING SET-UPS
@@ -100,7 +178,7 @@ class Plant:
     def __init__(self, dut, params, comparator=None):
         self.dut = dut
         self.params = with_pump_compliance(params)
-        self.comparator = comparator or Comparator(rails_v=(0.0, params["vdd"]))
+        self.comparator = comparator or Comparator()
         self.vctrl = model.preset_voltage(params, 2)
         self.loop = None
         self.frequency_hz = float("nan")
@@ -127,6 +205,10 @@ class Plant:
             self._frequencies[key] = model.ring_frequency(self.params, band, vctrl)
         return self._frequencies[key]
 
+    def edge_ns(self):
+        """Time of the last rising refclk edge."""
+        return get_sim_time("ns") - 0.5e9 / self.params["reference_hz"]
+
     async def run(self):
         while True:
             await FallingEdge(self.dut.refclk)
@@ -141,9 +223,13 @@ class Plant:
         code = int(dut.cp_code.value)
 
         # TRIM COMPARATOR
-        # It resolves while cmp_clk is high and is sampled at the edge that lowers it.
-        if int(dut.cmp_clk.value):
-            dut.cmp_out.value = int(self.comparator.decide(int(dut.trim.value), int(dut.dcc_swap.value)))
+        # The logic changed its outputs at the rising edge half a period ago. The decision is
+        # sampled at the edge that lowers cmp_clk.
+        dac = int(dut.trim.value) + 0.5 * int(dut.trim_half.value)
+        decision = self.comparator.observe(self.edge_ns(), dac, int(dut.dcc_swap.value), int(dut.dcc_cal.value),
+                                           int(dut.cmp_clk.value))
+        if decision is not None:
+            dut.cmp_out.value = int(decision)
 
         # LOOP OR PRESET
         phase = float("nan")

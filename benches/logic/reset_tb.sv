@@ -26,7 +26,7 @@ module reset_tb;
   always #2500 if (clocks_on) fbclk = ~fbclk;
 
   // UNKNOWN OUTPUTS
-  localparam int OUTPUTS = 15;
+  localparam int OUTPUTS = 16;
   bit unknown [OUTPUTS];
   int unknown_count = 0;
 
@@ -54,6 +54,7 @@ module reset_tb;
     check(12, "dcc_en", dcc_en);
     check(13, "dcc_cal", dcc_cal);
     check(14, "cmp_clk", cmp_clk);
+    check(15, "trim_half", trim_half);
   endtask
 
   initial begin

@@ -7,6 +7,7 @@
   logic [3:0] cp_code;
   logic [2:0] div_sel;
   logic [4:0] trim;
+  logic       trim_half;
   logic       dcc_swap;
   logic       cp_en;
   logic [1:0] pre;

@@ -13,6 +13,7 @@ module dcc_trim_tb;
   logic       dcc_cal;
   logic       dcc_swap;
   logic [4:0] trim;
+  logic       trim_half;
   logic       busy;
   logic       done;
   logic       fail;
@@ -22,92 +23,117 @@ module dcc_trim_tb;
   always #2 clk = ~clk;
 
   // PLANT
-  // Balance point in DAC codes: the detector imbalance plus or minus the trim clock's own
-  // duty error, whose sign flips with dcc_swap.
+  // Balance point in DAC codes: the detector imbalance plus or minus the trim clock's duty error,
+  // whose sign flips with dcc_swap. The comparator's inputs are exchanged while dcc_swap is high,
+  // so its offset (in codes) takes the other sign there.
   real imbalance;
   real clock_error;
+  real offset;
   bit  tie_up;
+  bit  first_strobe;
   int  errors = 0;
-  real clock_errors[3] = '{-1.7, 0.0, 1.3};
   int  cases = 0;
-
-  function automatic bit asks_up(real balance, int dac_code);
-    if (balance > dac_code) return 1'b1;
-    if (balance < dac_code) return 1'b0;
-    return tie_up;
-  endfunction
+  real clock_errors[3] = '{-1.7, 0.0, 1.3};
 
   function automatic real balance_of(bit swapped);
     return swapped ? imbalance - clock_error : imbalance + clock_error;
   endfunction
 
-  always @(posedge cmp_clk)
-    cmp_out <= #0.1 asks_up(balance_of(dcc_swap), trim);
-
-  // REFERENCE
-  // For a monotonic comparator the SAR result is the number of even codes 2..30 that ask up, and
-  // the loaded code is the sum of the two results plus one.
-  function automatic int pass_code(bit swapped);
-    int count = 0;
-    for (int k = 1; k <= 15; k++)
-      count += asks_up(balance_of(swapped), 2 * k);
-    return count;
+  function automatic real dac_value();
+    return trim + (trim_half ? 0.5 : 0.0);
   endfunction
 
-  function automatic bit pass_fails(bit swapped);
-    int c = pass_code(swapped);
-    if (c == 15) return asks_up(balance_of(swapped), 31);
-    if (c == 0) return !asks_up(balance_of(swapped), 0);
-    return 1'b0;
+  function automatic bit raw_decision(bit swapped);
+    real input_difference = swapped ? dac_value() - balance_of(swapped) : balance_of(swapped) - dac_value();
+    input_difference += offset;
+    if (input_difference > 0) return 1'b1;
+    if (input_difference < 0) return 1'b0;
+    return tie_up;
   endfunction
 
-  // STROBE TIMING
-  int  since_change = 0;
-  logic [4:0] last_trim = 5'd16;
-  logic last_swap = 1'b0;
+  // The first strobe after start reads the unreset stage1, so the bench answers it wrongly.
+  always @(posedge cmp_clk) begin
+    cmp_out <= #0.1 first_strobe ? !raw_decision(dcc_swap) : raw_decision(dcc_swap);
+    first_strobe = 1'b0;
+  end
+
+  // STROBE TIMING AND HALF STEP
+  int         since_change = 0;
+  logic [5:0] last_dac = '0;
+  logic       last_swap = 1'b0;
+  logic       last_strobe = 1'b0;
   always @(posedge clk) begin
     if (start) since_change = -1;
-    else if (trim != last_trim || dcc_swap != last_swap) since_change = 0;
+    else if ({trim, trim_half} != last_dac || dcc_swap != last_swap || (last_strobe && !cmp_clk))
+      since_change = 0;
     else since_change++;
-    last_trim = trim;
+    last_dac = {trim, trim_half};
     last_swap = dcc_swap;
+    last_strobe = cmp_clk;
     if (cmp_clk && busy && since_change != TRIM_SETTLE_CYCLES) begin
       $display("strobe after %0d cycles of code %0d", since_change, trim);
       errors++;
     end
+    if (trim_half && !dcc_cal) begin
+      $display("trim_half high outside the trim");
+      errors++;
+    end
   end
 
-  task automatic run_case(real imbalance_codes, real error_codes, bit tie);
-    int expected_trim;
-    bit expected_fail;
-    int cycles = 0;
+  // REFERENCE
+  // The load is the code nearest the mean balance: exact for a balance on a code or half code, or
+  // with the passes' balances equal, and within one code otherwise. A pass fails when its balance
+  // lies outside the DAC's reach during trim, 0 to 31.5. Ties on a threshold may go either way.
+  function automatic bit on_threshold(real value);
+    real scaled = 2.0 * value;
+    return scaled == $floor(scaled) && $rtoi($floor(scaled)) % 2 != 0;
+  endfunction
+
+  task automatic run_case(real imbalance_codes, real error_codes, real offset_codes, bit tie);
+    real first_balance;
+    real second_balance;
+    real miss;
+    bit  beyond;
+    bit  on_end;
+    bit  tied;
+    bit  exact;
+    int  cycles = 0;
     imbalance = imbalance_codes;
     clock_error = error_codes;
+    offset = offset_codes;
     tie_up = tie;
-    expected_trim = pass_code(1'b0) + pass_code(1'b1) + 1;
-    expected_fail = pass_fails(1'b0) || pass_fails(1'b1);
+    first_balance = imbalance + clock_error + offset;
+    second_balance = imbalance - clock_error - offset;
+    beyond = first_balance < 0 || first_balance > 31.5 || second_balance < 0 || second_balance > 31.5;
+    on_end = first_balance == 0 || first_balance == 31.5 || second_balance == 0 || second_balance == 31.5;
+    tied = on_threshold(first_balance) || on_threshold(second_balance);
+    exact = 2.0 * imbalance == $floor(2.0 * imbalance) || first_balance == second_balance;
 
+    first_strobe = 1'b1;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     if (!dcc_cal || !busy) begin
       $display("dcc_cal or busy low after start");
       errors++;
     end
-    while (!done && cycles < 2000) begin
+    while (!done && cycles < TRIM_TIMEOUT_CYCLES) begin
       @(negedge clk);
       cycles++;
     end
     cases++;
-    if (!done || busy || dcc_cal || dcc_swap || trim != expected_trim || fail != expected_fail) begin
-      $display("imbalance %0.2f, clock error %0.2f, tie %0d: trim %0d fail %0b done %0b, expected %0d fail %0b",
-               imbalance_codes, error_codes, tie, trim, fail, done, expected_trim, expected_fail);
+    miss = trim - imbalance;
+    if (miss < 0) miss = -miss;
+    if (!done || busy || dcc_cal || dcc_swap || trim_half || (!on_end && fail != beyond)
+        || (!beyond && !on_end && miss > (tied ? 1.0 : exact ? 0.5 : 0.999))) begin
+      $display("imbalance %0.2f, clock error %0.2f, offset %0.2f, tie %0d: trim %0d fail %0b done %0b",
+               imbalance_codes, error_codes, offset_codes, tie, trim, fail, done);
       errors++;
     end
   endtask
 
   initial begin
     repeat (3) @(negedge clk);
-    if (trim !== 5'd16 || cmp_clk !== 1'b0 || dcc_cal !== 1'b0 || fail !== 1'b0) begin
+    if (trim !== 5'd16 || trim_half !== 1'b0 || cmp_clk !== 1'b0 || dcc_cal !== 1'b0 || fail !== 1'b0) begin
       $display("wrong reset state");
       errors++;
     end
@@ -116,8 +142,10 @@ module dcc_trim_tb;
 
     for (int step = -16; step <= 144; step++)
       for (int error = 0; error < 3; error++)
-        for (int tie = 0; tie < 2; tie++)
-          run_case(step / 4.0, clock_errors[error], tie[0]);
+        for (int tie = 0; tie < 2; tie++) begin
+          run_case(step / 4.0, clock_errors[error], 0.0, tie[0]);
+          run_case(step / 4.0, clock_errors[error], (step % 2 == 0) ? 0.45 : -0.35, tie[0]);
+        end
 
     $display("cases = %0d", cases);
     $display("errors = %0d", errors);

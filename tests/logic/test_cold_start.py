@@ -11,7 +11,7 @@ import cold_start  # noqa: E402
 
 def test_cold_start_at_tt_lies_between_the_fixed_sequence_and_the_budget(tmp_path):
     # Bias wait, five counts, preset, four lock windows, trim and corrector settling take
-    # about 2.1 us at N = 8, and 0.5 us more where the lock count restarts once. The start-up
+    # about 2.3 us at N = 8, and 0.5 us more where the lock count restarts once. The start-up
     # budget sums to 3.3 us.
     time_us = cold_start.cold_start_us(ROOT / "tests" / "cases" / "params_tt.json", tmp_path, ratios=[8])
     assert 1.8 < time_us < 3.3

@@ -16,5 +16,5 @@ def test_trim_against_reference(tmp_path):
     cases = re.search(r"^cases = (\d+)$", run.stdout, re.M)
     errors = re.search(r"^errors = (\d+)$", run.stdout, re.M)
     assert cases and errors, run.stdout
-    assert int(cases.group(1)) == 966
+    assert int(cases.group(1)) == 1932
     assert int(errors.group(1)) == 0, run.stdout

@@ -12,6 +12,7 @@ import icarus  # noqa: E402
 import plant  # noqa: E402
 import reset  # noqa: E402
 import run  # noqa: E402
+import trim_timing  # noqa: E402
 from revel import model  # noqa: E402
 
 
@@ -83,19 +84,65 @@ def test_reset_test_finds_a_register_without_reset(tmp_path):
 
 # PLANT
 
+def strobe(comparator, dac, swap, settle_ns, start_ns=100.0, previous_dac=None):
+    """Decision of a strobe settle_ns after the DAC moved to dac (from previous_dac), with the
+    one-shot fired by a strobe that fell as the code changed."""
+    comparator.observe(0.0, 16.0, 0, 0, 0)
+    comparator.observe(start_ns - 50.0, previous_dac if previous_dac is not None else dac, swap, 1, 0)
+    comparator.observe(start_ns - 4.0, previous_dac if previous_dac is not None else dac, swap, 1, 1)
+    comparator.observe(start_ns, dac, swap, 1, 0)
+    return comparator.observe(start_ns + settle_ns, dac, swap, 1, 1)
+
+
 def test_comparator_follows_the_balance_and_swap():
-    comparator = plant.Comparator(imbalance_codes=20.0, clock_error_codes=3.0)
-    assert comparator.decide(22, swap=0) and not comparator.decide(24, swap=0)
-    assert comparator.decide(16, swap=1) and not comparator.decide(18, swap=1)
+    # Balance 23 without the swap, 17 with it. The comparator's inputs are exchanged in the swap,
+    # so its output there is high below the balance.
+    assert strobe(plant.Comparator(imbalance_codes=20.0, clock_error_codes=3.0), 22.5, 0, 40.0)
+    assert not strobe(plant.Comparator(imbalance_codes=20.0, clock_error_codes=3.0), 23.5, 0, 40.0)
+    assert not strobe(plant.Comparator(imbalance_codes=20.0, clock_error_codes=3.0), 16.5, 1, 40.0)
+    assert strobe(plant.Comparator(imbalance_codes=20.0, clock_error_codes=3.0), 17.5, 1, 40.0)
 
 
-def test_comparator_breaks_ties_both_ways_and_holds_its_rails():
-    assert plant.Comparator(imbalance_codes=16.0, clock_error_codes=0.0, tie_up=True).decide(16, 0)
-    assert not plant.Comparator(imbalance_codes=16.0, clock_error_codes=0.0, tie_up=False).decide(16, 0)
-    railed = plant.Comparator(imbalance_codes=40.0, clock_error_codes=0.0, offset_v=0.2, rails_v=(0.0, 0.7))
-    assert railed.decide(0, 0) and railed.decide(31, 0)
-    beyond = plant.Comparator(imbalance_codes=40.0, clock_error_codes=0.0, offset_v=0.4, rails_v=(0.0, 0.7))
-    assert not beyond.decide(31, 0)
+def test_comparator_offset_takes_opposite_signs_in_the_two_passes():
+    # 40 mV is about a sixth of a code after 30 ns of integration. It lowers the unswapped
+    # balance and raises the swapped one.
+    for offset, first, second in ((0.0, True, True), (0.04, False, False)):
+        assert strobe(plant.Comparator(imbalance_codes=16.1, clock_error_codes=0.0, offset_v=offset),
+                      16.0, 0, 40.0) == first
+        assert strobe(plant.Comparator(imbalance_codes=15.9, clock_error_codes=0.0, offset_v=offset),
+                      16.0, 1, 40.0) == second
+
+
+def test_comparator_strobed_during_the_reset_sees_a_tie():
+    assert strobe(plant.Comparator(imbalance_codes=2.0, clock_error_codes=0.0, tie_up=True), 16.5, 0, 4.0)
+    assert not strobe(plant.Comparator(imbalance_codes=30.0, clock_error_codes=0.0, tie_up=False), 16.5, 0, 4.0)
+
+
+def test_comparator_strobed_before_the_detectors_settle_follows_the_old_code():
+    # Eight codes down from a trial that asked up, with the balance 0.3 code under the new trial.
+    settled = plant.Comparator(imbalance_codes=16.2, clock_error_codes=0.0)
+    assert not strobe(settled, 16.5, 0, 40.0, previous_dac=8.5)
+    hasty = plant.Comparator(imbalance_codes=16.2, clock_error_codes=0.0)
+    assert strobe(hasty, 16.5, 0, 14.0, previous_dac=8.5)
+
+
+def test_first_trial_without_a_reset_carries_the_kick():
+    # cal rises with no strobe before the first decision: a balance 0.1 code above the trial
+    # still reads down 20 ns later, and up 44 ns later once the kick has recovered.
+    def first(settle_ns):
+        comparator = plant.Comparator(imbalance_codes=16.6, clock_error_codes=0.0)
+        comparator.observe(0.0, 16.0, 0, 0, 0)
+        comparator.observe(100.0, 16.5, 0, 1, 0)
+        return comparator.observe(100.0 + settle_ns, 16.5, 0, 1, 1)
+    assert not first(20.0)
+    assert first(44.0)
+
+
+def test_trim_in_time_loads_the_nearest_code_and_fails_when_strobed_early():
+    settled = trim_timing.run_trim(plant.Comparator(imbalance_codes=17.0, clock_error_codes=0.9), 10)
+    assert (settled["code"], settled["fail"], settled["compares"]) == (17, False, 9)
+    early = trim_timing.run_trim(plant.Comparator(imbalance_codes=17.0, clock_error_codes=0.9), 1)
+    assert early["fail"] or early["code"] != 17
 
 
 def test_pump_compliance_ends_each_current_at_its_rail():

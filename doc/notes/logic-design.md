@@ -52,9 +52,29 @@ A refclk counter and the synchronised fbclk count both run free and are never cl
 
 ## Duty trim
 
-dcc_trim runs two 4-bit passes, the second with dcc_swap = 1. Pass code c drives DAC code 2c and starts at 8. At each trial code the module waits TRIM_SETTLE_CYCLES (revel_pkg), raises cmp_clk for one cycle and samples cmp_out at the edge that lowers it. cmp_out = 1 keeps the trial bit. A pass that ends at code 15 or 0 compares once more at DAC code 31 or 0, and fail is asserted only when that compare still asks to go beyond the end. The sum of the two pass codes plus one is loaded at the end. dcc_cal is high from start until the load, and done stays high until the next start.
+dcc_trim runs two 4-bit SAR passes on the trim DAC, the second with dcc_swap = 1. While the trim runs, trim_half adds half a DAC step, so that every decision threshold lies half a code from the loadable codes, and pass 2 tries codes one below pass 1's. Both passes start at pass code 8.
 
-Each pass returns the largest trial code below its balance point, so its balance lies between DAC codes 2c and 2c + 2. The plain sum c1 + c2 left the corrector up to two DAC steps low (0.88% of duty at tt) and one step low on average, against the 0.4% of the duty budget's quantisation line. Adding one loads the middle of that interval, which leaves the loaded code within one DAC step of the balance.
+| Compare | trim | trim_half | DAC value |
+|---|---|---|---|
+| Discarded strobe, start of pass 1 | 16 | 1 | 16.5 |
+| Pass 1, pass code c | 2c | 1 | 2c + 0.5 |
+| Pass 2, pass code c | 2c - 1 | 1 | 2c - 0.5 |
+| Pass 1 ended on code 0 | 0 | 1 | 0.5 |
+| End compare, pass ended on code 15 | 31 | 1 | 31.5 |
+| End compare, pass ended on code 0 | 0 | 0 | 0 |
+
+For each compare the module sets the DAC, waits TRIM_SETTLE_CYCLES (revel_pkg), raises cmp_clk for one cycle and samples cmp_out at the edge that lowers it. The first strobe of pass 1 is discarded. It only fires the OTA's one-shot, so that stage1 is reset before the first decision instead of carrying the kick from the rise of cal. The comparator's inputs are exchanged while dcc_swap is high, so the module reads cmp_out inverted in pass 2. In pass 1, cmp_out = 1 asks for a higher code and keeps the trial bit.
+
+Pass 1 counts its thresholds 0.5, 2.5 to 30.5 that lie under its balance b1, with the SAR giving the fifteen from 2.5 and one more compare the threshold at 0.5. Pass 2 counts its thresholds 1.5 to 29.5 under b2. The sum of the two counts is loaded, which is 0 to 31 without any wrap, and trim_half goes low with the load. dcc_cal is high from start until the load, and done stays high until the next start.
+
+With b the detector balance, d the trim clock's duty error and o the comparator's offset (all in DAC codes), pass 1 settles at b1 = b + d + o and pass 2 at b2 = b - d - o, so the mean of the two holds b alone:
+- When b1 = b2 the two grids interleave into every half code from 0.5 to 30.5, and the load is b rounded to the nearest code.
+- For any d + o the load is one of the two codes around b. A balance on a code loads that code, because b1 and b2 then lie symmetrically about it and together count exactly b thresholds. A balance on a half code loads one of its neighbours.
+- The two passes only place b within a 2-code interval when d + o is unknown, and the load is its centre. Where d + o is near half a code (mod 1), the loads keep one parity and can lie up to one code from b.
+
+A pass that ends on code 15 compares once more at DAC 31.5, which is the DAC's reach during trim and the last balance that rounds to code 31. A pass that ends on code 0 (pass 1 after its threshold at 0.5) compares once more at DAC 0. fail is asserted only when a pass's balance lies beyond these ends, and the code is still loaded. The DAC cannot reach -0.5, so at the bottom a pass's balance between -0.5 and 0 fails although code 0 would hold it within half a code, and a balance exactly on code 0 is a tie of the end compare.
+
+A trim in the middle of the range takes nine compares (the discarded strobe and two passes of four), each of TRIM_SETTLE_CYCLES + 1 cycles, so 99 cycles (396 ns) with TRIM_SETTLE_CYCLES = 10. The ends add up to three compares (132 cycles). The sequencer's time-out is 14 (TRIM_SETTLE_CYCLES + 1) + 16 cycles. TRIM_SETTLE_CYCLES is set by the detectors' settling after the one-shot (note "Trim trials shorter than the detectors' settling").
 
 ## Registers
 
@@ -82,9 +102,9 @@ A stopped refclk freezes every refclk register. The watchdog counts count_clk cy
 | logic (benches/logic/run.py) | cocotb cases of revel_ctrl in Icarus around the sampled loop model, printing failures |
 | reset (benches/logic/reset.py) | Icarus test that counts outputs ever unknown during and after reset and compares the table's reset values with rtl/cp_table_pkg.sv |
 | benches/logic/cold_start.py | Reset release to ready at every N for one parameter file, printing cold_start_us |
-| tests/logic/ | pytest: the trim against a reference model of the SAR, the bench's helpers, and a reset test of a register left without reset |
+| tests/logic/ | pytest: the trim against the nearest-code rule and the DAC's reach, with clock errors, offsets, strobe timing and a wrong first decision, the bench's helpers, and a reset test of a register left without reset |
 
-The plant is a behavioural ring in the bench's own Verilog, whose half period is set once a reference cycle from Python. count_clk and fbclk are divided from it, so both counters see the same ring. With the pump on, the model's SampledLoop advances one period at each falling refclk edge. With the pump off, vctrl follows the preset driver with an 8 ns time constant or holds, and the ring runs at the model's ring_frequency. The model's pump tables keep their end currents outside the window, so the plant ends the source current 2 mV above the window and the sink current 2 mV below it, as the pump runs out of headroom there. Without this no band could ever be too short. The trim comparator sees the detector balance plus or minus the trim clock's duty error (the sign follows dcc_swap), amplified by 0.2 V per DAC step (the OTA first stage near balance in the corrector's trim-path run) and clipped at the rails 0 and VDD, against the OTA's balanced level.
+The plant is a behavioural ring in the bench's own Verilog, whose half period is set once a reference cycle from Python. count_clk and fbclk are divided from it, so both counters see the same ring. With the pump on, the model's SampledLoop advances one period at each falling refclk edge. With the pump off, vctrl follows the preset driver with an 8 ns time constant or holds, and the ring runs at the model's ring_frequency. The model's pump tables keep their end currents outside the window, so the plant ends the source current 2 mV above the window and the sink current 2 mV below it, as the pump runs out of headroom there. Without this no band could ever be too short. The trim comparator follows the corrector in time. The detector difference moves to each new DAC value (trim plus half a step with trim_half) with a 5 ns time constant, and its balance is the detector balance plus or minus the trim clock's duty error (the sign follows dcc_swap). stage1 integrates the difference at 7.9 mV/ns a code and is held at ±0.19 V. The one-shot holds it at the mirror gate for 10 ns after each strobe falls, and the first decision after the rise of cal carries the kick (75 mV down within 6 ns, recovering at 3.5 mV/ns). The comparator decides at the rising strobe, with its inputs exchanged while dcc_swap is high and its offset in volts.
 
 Icarus has no array parameters, so its builds use a copy of cp_table_pkg with the table as one 192-bit vector, selected by CP_TABLE_FLAT in reg_block.sv. The copy is made from what Yosys (slang) reads in rtl/cp_table_pkg.sv, and the reset test checks the result against the model's own reader of the same file.
 
@@ -92,28 +112,34 @@ cocotb rewrites the asserts of every imported module by default, which made the 
 
 ## Results
 
-These figures come from the RTL in Icarus around the sampled loop model, with the model's parameter files of the final ring and pump (tests/cases/params_tt.json, params_ss.json and params_ff.json), the rtl/cp_table_pkg.sv generated from params_tt.json, TRIM_SETTLE_CYCLES = 5 and PRESET_SETTLE_CYCLES = 12.
+These figures come from the RTL in Icarus around the sampled loop model, with the model's parameter files of the final ring and pump (tests/cases/params_tt.json, params_ss.json and params_ff.json), the rtl/cp_table_pkg.sv generated from params_tt.json, TRIM_SETTLE_CYCLES = 10 and PRESET_SETTLE_CYCLES = 12.
 
 | Figure | Value | Run |
 |---|---|---|
-| Logic bench | 42 cases, no failure, 49 CPU s | `signoff sim signoff/revel_duty.toml logic` |
-| Logic bench with tests/faults/band_search_direction.patch | 33 of 42 cases fail (band search of 9 to 19 counts), 67 CPU s | `signoff sim signoff/revel_duty.toml logic` on a patched copy of the tree |
-| Reset test | no unknown output, all 48 table entries equal to rtl/cp_table_pkg.sv, 2.6 CPU s | `signoff sim signoff/revel_duty.toml reset` |
-| Cold start, worst over N = 8 to 13 | 2.611 us (tt, at N = 9), 2.099 us (ss), 2.611 us (ff, at N = 9) | `benches/logic/cold_start.py --params tests/cases/params_CORNER.json`, 10 to 11 CPU s each |
+| Logic bench | 47 cases, no failure, 108 CPU s | `signoff sim signoff/revel_duty.toml logic --out build/h1-logic` |
+| Logic bench with tests/faults/band_search_direction.patch | 38 of 47 cases fail (band search of 7 to 19 counts), 126 CPU s | `python3 benches/logic/run.py` on a patched copy of the tree |
+| Logic bench with tests/faults/trim_early_strobe.patch | 39 of 47 cases fail (trim fail), 87 CPU s | `python3 benches/logic/run.py` on a patched copy of the tree |
+| Reset test | no unknown output, all 48 table entries equal to rtl/cp_table_pkg.sv, 3.2 CPU s | `python3 benches/logic/reset.py` |
+| Cold start, worst over N = 8 to 13 | 2.815 us (tt, at N = 8), 2.303 us (ss), 2.303 us (ff) | `benches/logic/cold_start.py --params tests/cases/params_CORNER.json`, 11 to 12 CPU s each |
+| Trim | 99 cycles (396 ns) in the middle of the range, 132 cycles at most | dcc_trim, nine to twelve compares of 11 cycles |
 | Band search | 5 counts in every case with the model's parameters, 7 where a neighbour is checked | logic bench |
-| Loss of lock after the band shift | 111 cycles | logic bench, band_shift_after_lock |
-| Synthesis | 519 flip-flops, 3214 generic cells, no warning | `yosys -p "read_slang rtl/*.sv; synth -top revel_ctrl"` |
+| Loss of lock after the band shift | 82 cycles | logic bench, band_shift_after_lock |
+| Synthesis | 525 flip-flops, 3411 generic cells, no warning from slang (ABC notes a combinational network) | `yosys -p "read_slang rtl/*.sv; synth -top revel_ctrl"` |
 
-The cold start follows from fixed cycle counts where the loop settles within its first lock attempt: 25 cycles of bias wait, five counts of 44 cycles, 12 cycles of preset, 128 cycles of lock detection, the trim, 10 cycles of verr preset and 75 cycles of corrector settling. A neighbour check adds 88 cycles and a second lock attempt 128. The OpenROAD flow has not been run on the logic.
+The cold start follows from fixed cycle counts where the loop settles within its first lock attempt: 25 cycles of bias wait, five counts of 44 cycles, 12 cycles of preset, 128 cycles of lock detection, the trim (99 cycles), 10 cycles of verr preset and 75 cycles of corrector settling. A neighbour check adds 88 cycles and a second lock attempt 128. The OpenROAD flow has not been run on the logic.
 
 ## Cases of the logic bench
 
 | Case | Pass condition |
 |---|---|
-| every_n_{tt,ss,ff}_{8..13} | Ready within 4 us, lock, no fail, a band whose window holds N x 250 MHz, the table's cp_code, trim within one pass code of the balance, ring within 0.1% of N x 250 MHz. Where no band holds the target at that corner, fail instead |
-| trim_offset_{minus5,zero,plus5}_ties_{up,down} | Balance at 11, 16 or 21 DAC codes with the trim clock's error set so that ties fall on trial codes in both passes. The running checks above |
+| every_n_{tt,ss,ff}_{8..13} | Ready within 4 us, lock, no fail, a band whose window holds N x 250 MHz, the table's cp_code, the trim code nearest the balance (either neighbour of a half code, either of the two codes around any other balance), ring within 0.1% of N x 250 MHz. Where no band holds the target at that corner, fail instead |
+| trim_offset_{minus5,zero,plus5}_ties_{up,down} | Balance at 11.5, 16.5 or 21.5 DAC codes with no trim clock error, so that it lies on a threshold of one pass, and exact ties resolved up or down. The running checks above |
 | trim_saturates_high, trim_saturates_low | Balance at 36 or -4: fail with the trim flag, no ready |
-| trim_end_code_inside | Pass 1 ends at code 15 with its balance at 30.7: no fail |
+| trim_end_code_inside | Balance 29.8, clock error 0.9 code: pass 1 ends on code 15 with its balance at 30.7, no fail, code 30 |
+| trim_end_code_inside_low | Balance 1.2, clock error 0.9 code: pass 2 ends on code 0 with its balance at 0.3, no fail, code 1 |
+| trim_every_code | N = 13 ready, then a re-trim at every balance from 31 down to 0 with no clock error: each loads its own code. Code 0 comes last and may instead fail, because it lies on the end compare at DAC 0 |
+| trim_every_half_code | The same at every balance from 0.5 to 30.5, with exact ties resolved up and down in turn: each loads one of its two neighbours |
+| trim_offset_cancels_plus, trim_offset_cancels_minus | Re-trims at balances 3, 8, 12, 16, 19, 24 and 28 with a clock error of 0.9 code and a comparator offset of +40 or -40 mV: each loads its own code |
 | band_above_top_of_middle_band | N = 11 at the ss shape, band 6 ends 1.5% below the target and band 7 holds it above its middle: lock on band 7 |
 | band_gap_fails | N = 11, band 6 ends 2% below and band 7 starts 2% above the target: fail with the band flag |
 | band_overlap_five_percent | N = 12, bands 5 and 6 overlap by 5% with the target 2.5% inside each: lock on 5 or 6 |

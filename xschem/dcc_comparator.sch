@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=clk}
+C {ipin.sym} -400 20 0 0 {name=p7 lab=swap}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=inp}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=inn}
 C {opin.sym} -400 120 0 0 {name=p4 lab=out}
@@ -30,13 +31,13 @@ C {lab_pin.sym} 620 0 0 0 {name=l2b lab=VDD}
 T {tail on while clk is high, wide to keep headroom at 0.5 V input} 640 40 0 0 0.15 0.15 {}
 C {pfet.sym} 900 0 0 0 {name=N4 model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 920 30 0 0 {name=l3d lab=dn}
-C {lab_pin.sym} 880 0 0 1 {name=l3g lab=inp}
+C {lab_pin.sym} 880 0 0 1 {name=l3g lab=gate_p}
 C {lab_pin.sym} 920 -30 0 0 {name=l3s lab=tail}
 C {lab_pin.sym} 920 0 0 0 {name=l3b lab=VDD}
 T {slvt and 16 fins, the pair is subthreshold at 0.5 V input, ss cold} 940 40 0 0 0.15 0.15 {}
 C {pfet.sym} 1200 0 0 0 {name=N5 model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 1220 30 0 0 {name=l4d lab=dp}
-C {lab_pin.sym} 1180 0 0 1 {name=l4g lab=inn}
+C {lab_pin.sym} 1180 0 0 1 {name=l4g lab=gate_n}
 C {lab_pin.sym} 1220 -30 0 0 {name=l4s lab=tail}
 C {lab_pin.sym} 1220 0 0 0 {name=l4b lab=VDD}
 T {matched to N4} 1240 40 0 0 0.15 0.15 {}
@@ -148,3 +149,56 @@ C {lab_pin.sym} 1180 600 0 1 {name=l22g lab=qb}
 C {lab_pin.sym} 1220 630 0 0 {name=l22s lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l22b lab=VSS}
 T {2 fins, as N22} 1240 640 0 0 0.15 0.15 {}
+C {pfet.sym} 0 800 0 0 {name=N24 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 770 0 0 {name=l40s lab=VDD}
+C {lab_pin.sym} -20 800 0 1 {name=l40g lab=swap}
+C {lab_pin.sym} 20 830 0 0 {name=l40d lab=swap_b}
+C {lab_pin.sym} 20 800 0 0 {name=l40b lab=VDD}
+T {swap inverter} 40 840 0 0 0.15 0.15 {}
+C {nfet.sym} 300 800 0 0 {name=N25 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 320 770 0 0 {name=l44d lab=swap_b}
+C {lab_pin.sym} 280 800 0 1 {name=l44g lab=swap}
+C {lab_pin.sym} 320 830 0 0 {name=l44s lab=VSS}
+C {lab_pin.sym} 320 800 0 0 {name=l44b lab=VSS}
+C {nfet.sym} 600 800 0 0 {name=N26 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 620 770 0 0 {name=l48d lab=inp}
+C {lab_pin.sym} 580 800 0 1 {name=l48g lab=swap_b}
+C {lab_pin.sym} 620 830 0 0 {name=l48s lab=gate_p}
+C {lab_pin.sym} 620 800 0 0 {name=l48b lab=VSS}
+T {straight while swap is low} 640 840 0 0 0.15 0.15 {}
+C {pfet.sym} 900 800 0 0 {name=N27 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 920 770 0 0 {name=l52s lab=inp}
+C {lab_pin.sym} 880 800 0 1 {name=l52g lab=swap}
+C {lab_pin.sym} 920 830 0 0 {name=l52d lab=gate_p}
+C {lab_pin.sym} 920 800 0 0 {name=l52b lab=VDD}
+C {nfet.sym} 1200 800 0 0 {name=N28 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 770 0 0 {name=l56d lab=inn}
+C {lab_pin.sym} 1180 800 0 1 {name=l56g lab=swap_b}
+C {lab_pin.sym} 1220 830 0 0 {name=l56s lab=gate_n}
+C {lab_pin.sym} 1220 800 0 0 {name=l56b lab=VSS}
+C {pfet.sym} 1500 800 0 0 {name=N29 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1520 770 0 0 {name=l60s lab=inn}
+C {lab_pin.sym} 1480 800 0 1 {name=l60g lab=swap}
+C {lab_pin.sym} 1520 830 0 0 {name=l60d lab=gate_n}
+C {lab_pin.sym} 1520 800 0 0 {name=l60b lab=VDD}
+C {nfet.sym} 0 1000 0 0 {name=N30 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 970 0 0 {name=l64d lab=inp}
+C {lab_pin.sym} -20 1000 0 1 {name=l64g lab=swap}
+C {lab_pin.sym} 20 1030 0 0 {name=l64s lab=gate_n}
+C {lab_pin.sym} 20 1000 0 0 {name=l64b lab=VSS}
+T {exchanged while swap is high, the logic inverts the decision} 40 1040 0 0 0.15 0.15 {}
+C {pfet.sym} 300 1000 0 0 {name=N31 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 320 970 0 0 {name=l68s lab=inp}
+C {lab_pin.sym} 280 1000 0 1 {name=l68g lab=swap_b}
+C {lab_pin.sym} 320 1030 0 0 {name=l68d lab=gate_n}
+C {lab_pin.sym} 320 1000 0 0 {name=l68b lab=VDD}
+C {nfet.sym} 600 1000 0 0 {name=N32 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 620 970 0 0 {name=l72d lab=inn}
+C {lab_pin.sym} 580 1000 0 1 {name=l72g lab=swap}
+C {lab_pin.sym} 620 1030 0 0 {name=l72s lab=gate_p}
+C {lab_pin.sym} 620 1000 0 0 {name=l72b lab=VSS}
+C {pfet.sym} 900 1000 0 0 {name=N33 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 920 970 0 0 {name=l76s lab=inn}
+C {lab_pin.sym} 880 1000 0 1 {name=l76g lab=swap_b}
+C {lab_pin.sym} 920 1030 0 0 {name=l76d lab=gate_p}
+C {lab_pin.sym} 920 1000 0 0 {name=l76b lab=VDD}

@@ -12,6 +12,7 @@ C {ipin.sym} -400 -320 0 0 {name=p_trim1 lab=trim1}
 C {ipin.sym} -400 -300 0 0 {name=p_trim2 lab=trim2}
 C {ipin.sym} -400 -280 0 0 {name=p_trim3 lab=trim3}
 C {ipin.sym} -400 -260 0 0 {name=p_trim4 lab=trim4}
+C {ipin.sym} -400 -250 0 0 {name=p_trim_half lab=trim_half}
 C {ipin.sym} -400 -240 0 0 {name=p_vbn lab=vbn}
 C {opin.sym} -400 -220 0 0 {name=p_outa lab=outa}
 C {opin.sym} -400 -200 0 0 {name=p_outb lab=outb}
@@ -361,3 +362,10 @@ C {res.sym} 260 2400 0 0 {name=R17 value="\{5meg*rfactor/16\}" m=1}
 C {lab_pin.sym} 260 2370 0 0 {name=l73p lab=VDD}
 C {lab_pin.sym} 260 2430 0 0 {name=l73m lab=source_b}
 T {mid-code copy on B} 300 2340 0 0 0.15 0.15 {}
+C {res.sym} 520 2400 0 0 {name=R18 value="\{10meg*rfactor\}" m=1}
+C {lab_pin.sym} 520 2370 0 0 {name=l74p lab=trim_half}
+C {lab_pin.sym} 520 2430 0 0 {name=l74m lab=source_a}
+T {half a bit-0 step, used during trim} 560 2340 0 0 0.15 0.15 {}
+C {res.sym} 780 2400 0 0 {name=R19 value="\{10meg*rfactor\}" m=1}
+C {lab_pin.sym} 780 2370 0 0 {name=l75p lab=VSS}
+C {lab_pin.sym} 780 2430 0 0 {name=l75m lab=source_b}

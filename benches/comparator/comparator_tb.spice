@@ -2,6 +2,7 @@ dcc_comparator testbench: decisions on +-2 mV at one common-mode level
 
 .param cm=0.35 dv=2m
 .param hi={cm+dv/2} lo={cm-dv/2}
+.param exchange=0
 
 .include header.spice
 .include dcc_comparator.spice
@@ -28,7 +29,8 @@ Cinp inp 0 2f
 Cinn inn 0 2f
 
 * COMPARATOR AND LOAD
-Xcmp clk inp inn out VDD VSS dcc_comparator
+Vswap swap 0 {exchange*vdd}
+Xcmp clk swap inp inn out VDD VSS dcc_comparator
 Nldp outload out VDD VDD pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Nldn outload out VSS VSS nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 Cout out 0 {cwire}

@@ -58,9 +58,9 @@ def detector_deck(header, netlist, vdd):
     """
     lines = ["* detector currents against trim code"] + header_lines(header, netlist) + [
         "vinp inp 0 0", "vinn inn 0 0", "vswap swap 0 0",
-        *(f"vtrim{bit} trim{bit} 0 0" for bit in range(5)),
+        *(f"vtrim{bit} trim{bit} 0 0" for bit in range(5)), "vtrim_half trim_half 0 0",
         f"vouta outa 0 {OUTPUT_V}", f"voutb outb 0 {OUTPUT_V}",
-        "xdetector inp inn swap trim0 trim1 trim2 trim3 trim4 vbn outa outb VDD VSS dcc_detector",
+        "xdetector inp inn swap trim0 trim1 trim2 trim3 trim4 trim_half vbn outa outb VDD VSS dcc_detector",
         ".control",
     ]
     for code in CODES:

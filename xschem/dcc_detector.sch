@@ -101,18 +101,18 @@ C {lab_pin.sym} 760 400 0 0 {name=l15g lab=gate_a}
 C {lab_pin.sym} 800 430 0 0 {name=l15s lab=VSS}
 C {lab_pin.sym} 800 400 0 0 {name=l15b lab=VSS}
 C {nfet.sym} 1040 400 0 0 {name=N17 model=nmos_lvt l=60n nfin=4}
-C {lab_pin.sym} 1060 370 0 0 {name=l16d lab=pbias}
+C {lab_pin.sym} 1060 370 0 0 {name=l16d lab=amp_bias}
 C {lab_pin.sym} 1020 400 0 0 {name=l16g lab=vbn}
 C {lab_pin.sym} 1060 430 0 0 {name=l16s lab=VSS}
 C {lab_pin.sym} 1060 400 0 0 {name=l16b lab=VSS}
-T {one bias unit sets the detector current} 1080 340 0 0 0.15 0.15 {}
+T {one bias unit feeds the reference amplifier} 1080 340 0 0 0.15 0.15 {}
 C {pfet.sym} 1300 400 0 0 {name=N18 model=pmos_lvt l=60n nfin=16}
 C {lab_pin.sym} 1320 370 0 0 {name=l17s lab=source_r}
 C {lab_pin.sym} 1280 400 0 0 {name=l17g lab=pbias}
-C {lab_pin.sym} 1320 430 0 0 {name=l17d lab=pbias}
+C {lab_pin.sym} 1320 430 0 0 {name=l17d lab=vset}
 C {lab_pin.sym} 1320 400 0 0 {name=l17b lab=VDD}
-T {replica of one source group} 1340 340 0 0 0.15 0.15 {}
-C {res.sym} 0 600 0 0 {name=R1 value="\{30k*rfactor\}" m=1}
+T {replica of one source group, carries the reference current} 1340 340 0 0 0.15 0.15 {}
+C {res.sym} 0 600 0 0 {name=R1 value="\{20k*rfactor\}" m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l18p lab=VDD}
 C {lab_pin.sym} 0 630 0 0 {name=l18m lab=source_r}
 T {same degeneration as the sources} 40 540 0 0 0.15 0.15 {}
@@ -123,14 +123,14 @@ T {DAC at mid-code} 300 540 0 0 0.15 0.15 {}
 C {res.sym} 520 600 0 0 {name=R3 value="\{5meg*rfactor/15\}" m=1}
 C {lab_pin.sym} 520 570 0 0 {name=l20p lab=source_r}
 C {lab_pin.sym} 520 630 0 0 {name=l20m lab=VSS}
-C {capa.sym} 780 600 0 0 {name=C1 value="\{50f*cfactor\}" m=1}
+C {capa.sym} 780 600 0 0 {name=C1 value="\{100f*cfactor\}" m=1}
 C {lab_pin.sym} 780 570 0 0 {name=l21p lab=VDD}
 C {lab_pin.sym} 780 630 0 0 {name=l21m lab=pbias}
 T {holds pbias against drain kickback} 820 540 0 0 0.15 0.15 {}
-C {res.sym} 1040 600 0 0 {name=R4 value="\{30k*rfactor\}" m=1}
+C {res.sym} 1040 600 0 0 {name=R4 value="\{20k*rfactor\}" m=1}
 C {lab_pin.sym} 1040 570 0 0 {name=l22p lab=VDD}
 C {lab_pin.sym} 1040 630 0 0 {name=l22m lab=source_a}
-T {about 130 mV, which divides down each source offset} 1080 540 0 0 0.15 0.15 {}
+T {about 120 mV, which divides down each source offset} 1080 540 0 0 0.15 0.15 {}
 C {pfet.sym} 1300 600 0 0 {name=N19 model=pmos_lvt l=60n nfin=1}
 C {lab_pin.sym} 1320 570 0 0 {name=l23s lab=source_a}
 C {lab_pin.sym} 1280 600 0 0 {name=l23g lab=pbias}
@@ -212,25 +212,25 @@ C {lab_pin.sym} 540 1170 0 0 {name=l38s lab=source_a}
 C {lab_pin.sym} 500 1200 0 0 {name=l38g lab=pbias}
 C {lab_pin.sym} 540 1230 0 0 {name=l38d lab=drain_a}
 C {lab_pin.sym} 540 1200 0 0 {name=l38b lab=VDD}
-C {pfet.sym} 780 1200 0 0 {name=N35 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 780 1200 0 0 {name=N35 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 800 1170 0 0 {name=l39s lab=drain_a}
 C {lab_pin.sym} 760 1200 0 0 {name=l39g lab=gate_b}
 C {lab_pin.sym} 800 1230 0 0 {name=l39d lab=outa}
 C {lab_pin.sym} 800 1200 0 0 {name=l39b lab=VDD}
 T {steer into RC while gate_a is high} 820 1140 0 0 0.15 0.15 {}
-C {pfet.sym} 1040 1200 0 0 {name=N36 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 1040 1200 0 0 {name=N36 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1060 1170 0 0 {name=l40s lab=drain_a}
 C {lab_pin.sym} 1020 1200 0 0 {name=l40g lab=gate_a}
 C {lab_pin.sym} 1060 1230 0 0 {name=l40d lab=VSS}
 C {lab_pin.sym} 1060 1200 0 0 {name=l40b lab=VDD}
-C {res.sym} 1300 1200 0 0 {name=R5 value="\{150k*rfactor\}" m=1}
+C {res.sym} 1300 1200 0 0 {name=R5 value="\{100k*rfactor\}" m=1}
 C {lab_pin.sym} 1300 1170 0 0 {name=l41p lab=outa}
 C {lab_pin.sym} 1300 1230 0 0 {name=l41m lab=VSS}
-C {capa.sym} 0 1400 0 0 {name=C2 value="\{33f*cfactor\}" m=1}
+C {capa.sym} 0 1400 0 0 {name=C2 value="\{50f*cfactor\}" m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l42p lab=outa}
 C {lab_pin.sym} 0 1430 0 0 {name=l42m lab=VSS}
-T {time constant near 5 ns} 40 1340 0 0 0.15 0.15 {}
-C {res.sym} 260 1400 0 0 {name=R6 value="\{30k*rfactor\}" m=1}
+T {time constant 5 ns} 40 1340 0 0 0.15 0.15 {}
+C {res.sym} 260 1400 0 0 {name=R6 value="\{20k*rfactor\}" m=1}
 C {lab_pin.sym} 260 1370 0 0 {name=l43p lab=VDD}
 C {lab_pin.sym} 260 1430 0 0 {name=l43m lab=source_b}
 C {pfet.sym} 520 1400 0 0 {name=N37 model=pmos_lvt l=60n nfin=1}
@@ -313,20 +313,20 @@ C {lab_pin.sym} 1320 1770 0 0 {name=l59s lab=source_b}
 C {lab_pin.sym} 1280 1800 0 0 {name=l59g lab=pbias}
 C {lab_pin.sym} 1320 1830 0 0 {name=l59d lab=drain_b}
 C {lab_pin.sym} 1320 1800 0 0 {name=l59b lab=VDD}
-C {pfet.sym} 0 2000 0 0 {name=N53 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 0 2000 0 0 {name=N53 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 1970 0 0 {name=l60s lab=drain_b}
 C {lab_pin.sym} -20 2000 0 0 {name=l60g lab=gate_a}
 C {lab_pin.sym} 20 2030 0 0 {name=l60d lab=outb}
 C {lab_pin.sym} 20 2000 0 0 {name=l60b lab=VDD}
-C {pfet.sym} 260 2000 0 0 {name=N54 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 260 2000 0 0 {name=N54 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 280 1970 0 0 {name=l61s lab=drain_b}
 C {lab_pin.sym} 240 2000 0 0 {name=l61g lab=gate_b}
 C {lab_pin.sym} 280 2030 0 0 {name=l61d lab=VSS}
 C {lab_pin.sym} 280 2000 0 0 {name=l61b lab=VDD}
-C {res.sym} 520 2000 0 0 {name=R7 value="\{150k*rfactor\}" m=1}
+C {res.sym} 520 2000 0 0 {name=R7 value="\{100k*rfactor\}" m=1}
 C {lab_pin.sym} 520 1970 0 0 {name=l62p lab=outb}
 C {lab_pin.sym} 520 2030 0 0 {name=l62m lab=VSS}
-C {capa.sym} 780 2000 0 0 {name=C3 value="\{33f*cfactor\}" m=1}
+C {capa.sym} 780 2000 0 0 {name=C3 value="\{50f*cfactor\}" m=1}
 C {lab_pin.sym} 780 1970 0 0 {name=l63p lab=outb}
 C {lab_pin.sym} 780 2030 0 0 {name=l63m lab=VSS}
 C {res.sym} 1040 2000 0 0 {name=R8 value="\{5meg*rfactor/1\}" m=1}
@@ -369,3 +369,91 @@ T {half a bit-0 step, used during trim} 560 2340 0 0 0.15 0.15 {}
 C {res.sym} 780 2400 0 0 {name=R19 value="\{10meg*rfactor\}" m=1}
 C {lab_pin.sym} 780 2370 0 0 {name=l75p lab=VSS}
 C {lab_pin.sym} 780 2430 0 0 {name=l75m lab=source_b}
+C {res.sym} 0 2600 0 0 {name=R20 value="\{10meg*rfactor\}" m=1}
+C {lab_pin.sym} 0 2570 0 0 {name=l76p lab=VSS}
+C {lab_pin.sym} 0 2630 0 0 {name=l76m lab=source_r}
+T {mid-code copy of the half step} 40 2540 0 0 0.15 0.15 {}
+C {res.sym} 260 2600 0 0 {name=R21 value="\{3*50k*rfactor\}" m=1}
+C {lab_pin.sym} 260 2570 0 0 {name=l77p lab=VDD}
+C {lab_pin.sym} 260 2630 0 0 {name=l77m lab=vref}
+T {vref at VDD/4} 300 2540 0 0 0.15 0.15 {}
+C {res.sym} 520 2600 0 0 {name=R22 value="\{50k*rfactor\}" m=1}
+C {lab_pin.sym} 520 2570 0 0 {name=l78p lab=vref}
+C {lab_pin.sym} 520 2630 0 0 {name=l78m lab=VSS}
+C {res.sym} 780 2600 0 0 {name=R23 value="\{35k*rfactor\}" m=1}
+C {lab_pin.sym} 780 2570 0 0 {name=l79p lab=vset}
+C {lab_pin.sym} 780 2630 0 0 {name=l79m lab=VSS}
+T {same kind as R5, so the detector current times R5 follows VDD} 820 2540 0 0 0.15 0.15 {}
+C {pfet.sym} 1040 2600 0 0 {name=N56 model=pmos_lvt l=60n nfin=8}
+C {lab_pin.sym} 1060 2570 0 0 {name=l80s lab=VDD}
+C {lab_pin.sym} 1020 2600 0 0 {name=l80g lab=amp_bias}
+C {lab_pin.sym} 1060 2630 0 0 {name=l80d lab=amp_bias}
+C {lab_pin.sym} 1060 2600 0 0 {name=l80b lab=VDD}
+T {reference amplifier bias} 1080 2540 0 0 0.15 0.15 {}
+C {pfet.sym} 1300 2600 0 0 {name=N57 model=pmos_lvt l=60n nfin=8}
+C {lab_pin.sym} 1320 2570 0 0 {name=l81s lab=VDD}
+C {lab_pin.sym} 1280 2600 0 0 {name=l81g lab=amp_bias}
+C {lab_pin.sym} 1320 2630 0 0 {name=l81d lab=amp_tail}
+C {lab_pin.sym} 1320 2600 0 0 {name=l81b lab=VDD}
+C {pfet.sym} 0 2800 0 0 {name=N58 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 20 2770 0 0 {name=l82s lab=amp_tail}
+C {lab_pin.sym} -20 2800 0 0 {name=l82g lab=vset}
+C {lab_pin.sym} 20 2830 0 0 {name=l82d lab=amp_mirror}
+C {lab_pin.sym} 20 2800 0 0 {name=l82b lab=VDD}
+T {reference amplifier pair} 40 2740 0 0 0.15 0.15 {}
+C {pfet.sym} 260 2800 0 0 {name=N59 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 280 2770 0 0 {name=l83s lab=amp_tail}
+C {lab_pin.sym} 240 2800 0 0 {name=l83g lab=vset}
+C {lab_pin.sym} 280 2830 0 0 {name=l83d lab=amp_mirror}
+C {lab_pin.sym} 280 2800 0 0 {name=l83b lab=VDD}
+C {pfet.sym} 520 2800 0 0 {name=N60 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 540 2770 0 0 {name=l84s lab=amp_tail}
+C {lab_pin.sym} 500 2800 0 0 {name=l84g lab=vset}
+C {lab_pin.sym} 540 2830 0 0 {name=l84d lab=amp_mirror}
+C {lab_pin.sym} 540 2800 0 0 {name=l84b lab=VDD}
+C {pfet.sym} 780 2800 0 0 {name=N61 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 800 2770 0 0 {name=l85s lab=amp_tail}
+C {lab_pin.sym} 760 2800 0 0 {name=l85g lab=vset}
+C {lab_pin.sym} 800 2830 0 0 {name=l85d lab=amp_mirror}
+C {lab_pin.sym} 800 2800 0 0 {name=l85b lab=VDD}
+C {pfet.sym} 1040 2800 0 0 {name=N62 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 1060 2770 0 0 {name=l86s lab=amp_tail}
+C {lab_pin.sym} 1020 2800 0 0 {name=l86g lab=vref}
+C {lab_pin.sym} 1060 2830 0 0 {name=l86d lab=pbias}
+C {lab_pin.sym} 1060 2800 0 0 {name=l86b lab=VDD}
+C {pfet.sym} 1300 2800 0 0 {name=N63 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 1320 2770 0 0 {name=l87s lab=amp_tail}
+C {lab_pin.sym} 1280 2800 0 0 {name=l87g lab=vref}
+C {lab_pin.sym} 1320 2830 0 0 {name=l87d lab=pbias}
+C {lab_pin.sym} 1320 2800 0 0 {name=l87b lab=VDD}
+C {pfet.sym} 0 3000 0 0 {name=N64 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 20 2970 0 0 {name=l88s lab=amp_tail}
+C {lab_pin.sym} -20 3000 0 0 {name=l88g lab=vref}
+C {lab_pin.sym} 20 3030 0 0 {name=l88d lab=pbias}
+C {lab_pin.sym} 20 3000 0 0 {name=l88b lab=VDD}
+C {pfet.sym} 260 3000 0 0 {name=N65 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 280 2970 0 0 {name=l89s lab=amp_tail}
+C {lab_pin.sym} 240 3000 0 0 {name=l89g lab=vref}
+C {lab_pin.sym} 280 3030 0 0 {name=l89d lab=pbias}
+C {lab_pin.sym} 280 3000 0 0 {name=l89b lab=VDD}
+C {nfet.sym} 520 3000 0 0 {name=N66 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 540 2970 0 0 {name=l90d lab=amp_mirror}
+C {lab_pin.sym} 500 3000 0 0 {name=l90g lab=amp_mirror}
+C {lab_pin.sym} 540 3030 0 0 {name=l90s lab=VSS}
+C {lab_pin.sym} 540 3000 0 0 {name=l90b lab=VSS}
+T {slvt mirror load leaves the pair drain headroom at ss} 560 2940 0 0 0.15 0.15 {}
+C {nfet.sym} 780 3000 0 0 {name=N67 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 800 2970 0 0 {name=l91d lab=amp_mirror}
+C {lab_pin.sym} 760 3000 0 0 {name=l91g lab=amp_mirror}
+C {lab_pin.sym} 800 3030 0 0 {name=l91s lab=VSS}
+C {lab_pin.sym} 800 3000 0 0 {name=l91b lab=VSS}
+C {nfet.sym} 1040 3000 0 0 {name=N68 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 1060 2970 0 0 {name=l92d lab=pbias}
+C {lab_pin.sym} 1020 3000 0 0 {name=l92g lab=amp_mirror}
+C {lab_pin.sym} 1060 3030 0 0 {name=l92s lab=VSS}
+C {lab_pin.sym} 1060 3000 0 0 {name=l92b lab=VSS}
+C {nfet.sym} 1300 3000 0 0 {name=N69 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 1320 2970 0 0 {name=l93d lab=pbias}
+C {lab_pin.sym} 1280 3000 0 0 {name=l93g lab=amp_mirror}
+C {lab_pin.sym} 1320 3030 0 0 {name=l93s lab=VSS}
+C {lab_pin.sym} 1320 3000 0 0 {name=l93b lab=VSS}

@@ -24,6 +24,23 @@ F_OUT_HZ = 3.25e9
 START_ERROR_PCT = 15.0
 BAND_PCT = 1.5
 DETECTOR_TAU_S = 10e-9
+SLOPE_CODES = [15, 16, 17]
+TOP_CODE = 31
+RIPPLE_V = 0.02   # detector ripple above its mean at the half-rate trim clock
+STACK_PROBES = [
+    ("source_vds", "v(xdetector.source_a) - v(xdetector.drain_a)"),
+    ("source_vdssat", "@n.xdetector.n19[vdssat]"),
+    ("switch_vds", "v(xdetector.drain_a) - v(outa)"),
+    ("switch_vdssat", "@n.xdetector.n35[vdssat]"),
+    ("replica_vds", "v(xdetector.source_r) - v(xdetector.vset)"),
+    ("replica_vdssat", "@n.xdetector.n18[vdssat]"),
+    ("load_vds", "v(xdetector.pbias)"),
+    ("load_vdssat", "@n.xdetector.n68[vdssat]"),
+    ("pair_vds", "v(xdetector.amp_tail) - v(xdetector.amp_mirror)"),
+    ("pair_vdssat", "@n.xdetector.n58[vdssat]"),
+    ("tail_vds", "v(VDD) - v(xdetector.amp_tail)"),
+    ("tail_vdssat", "@n.xdetector.n57[vdssat]"),
+]
 
 
 def parameter(header_text, name):
@@ -50,36 +67,107 @@ def header_lines(header, netlist):
             "xbias vbn vbp VDD VSS bias", "cw_vbn vbn 0 {cwire}", "cw_vbp vbp 0 {cwire}"]
 
 
-def detector_deck(header, netlist, vdd):
+def detector_deck(header, netlist, vdd, output_v=OUTPUT_V, codes=CODES, half=False, probes=()):
     """Operating points of both detectors with their outputs held at the running level.
 
     Each source current is the held output's current with the detector steering in, less that with
-    it dumping, so the RC's own resistor drops out.
+    it dumping, so the RC's own resistor drops out. With half set, each code is also run with
+    trim_half high (names ending in _h). Probes are printed in the steering state of detector A.
     """
     lines = ["* detector currents against trim code"] + header_lines(header, netlist) + [
         "vinp inp 0 0", "vinn inn 0 0", "vswap swap 0 0",
         *(f"vtrim{bit} trim{bit} 0 0" for bit in range(5)), "vtrim_half trim_half 0 0",
-        f"vouta outa 0 {OUTPUT_V}", f"voutb outb 0 {OUTPUT_V}",
+        f"vouta outa 0 {output_v}", f"voutb outb 0 {output_v}",
         "xdetector inp inn swap trim0 trim1 trim2 trim3 trim4 trim_half vbn outa outb VDD VSS dcc_detector",
         ".control",
     ]
-    for code in CODES:
-        lines += [f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
-        lines += [f"alter vinp dc = {vdd}", "alter vinn dc = 0", "op",
-                  f"echo \"a_on_{code} = $&i(vouta)\"", f"echo \"b_off_{code} = $&i(voutb)\"",
-                  "alter vinp dc = 0", f"alter vinn dc = {vdd}", "op",
-                  f"echo \"a_off_{code} = $&i(vouta)\"", f"echo \"b_on_{code} = $&i(voutb)\""]
+    for code in codes:
+        for suffix in ("", "_h") if half else ("",):
+            name = f"{code}{suffix}"
+            lines += [f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
+            lines += [f"alter vtrim_half dc = {vdd if suffix else 0}"]
+            lines += [f"alter vinp dc = {vdd}", "alter vinn dc = 0", "op",
+                      f"echo \"a_on_{name} = $&i(vouta)\"", f"echo \"b_off_{name} = $&i(voutb)\""]
+            for probe, expression in probes:
+                lines += [f"let {probe} = {expression}", f"echo \"{probe}_{name} = $&{probe}\""]
+            lines += ["alter vinp dc = 0", f"alter vinn dc = {vdd}", "op",
+                      f"echo \"a_off_{name} = $&i(vouta)\"", f"echo \"b_on_{name} = $&i(voutb)\""]
     lines += ["rusage all", "echo run completed", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def detector_currents(log, code):
-    """Source currents of detectors A and B at a trim code, from a detector_deck log."""
+    """Source currents of detectors A and B at a trim code (or code_h), from a detector_deck log."""
     current_a = echoed(log, f"a_on_{code}") - echoed(log, f"a_off_{code}")
     current_b = echoed(log, f"b_on_{code}") - echoed(log, f"b_off_{code}")
     if current_a <= 0 or current_b <= 0:
         raise clock.MeasureError(f"detector currents at code {code} are not positive")
     return current_a, current_b
+
+
+def element_value(netlist_text, cell, name, header_text):
+    """A passive's value in a cell netlist, with the corner's rfactor and cfactor applied."""
+    body = re.search(rf"(?ms)^\.subckt {cell}\b.*?^\.ends", netlist_text)
+    found = body and re.search(rf"(?m)^{name}\s+\S+\s+\S+\s+\{{(\S+)\}}", body.group(0))
+    if not found:
+        raise clock.MeasureError(f"{cell} has no {name}")
+    scale = {"meg": 1e6, "k": 1e3, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    expression = re.sub(r"(\d+(?:\.\d+)?)(meg|k|f|p|n|u)\b",
+                        lambda m: f"({m.group(1)}*{scale[m.group(2)]})", found.group(1).lower())
+    factors = {key: parameter(header_text, key) for key in ("rfactor", "cfactor")}
+    if not re.fullmatch(r"[\d.e*/()+\-a-z]*", expression) or set(re.findall(r"[a-z]+", expression)) - {"e", *factors}:
+        raise clock.MeasureError(f"{cell} {name} has an unreadable value {found.group(1)}")
+    return float(eval(expression, {"__builtins__": {}}, factors))
+
+
+def detector_figures(header, netlist, folder):
+    """Detector slope in mV of detect_a - detect_b a code, the half step and the stack's headroom.
+
+    Each detector output is held at its running level at 50% duty, half its source current times R5.
+    The stack is probed at the top code with the output held at that code's level plus the ripple.
+    """
+    folder = pathlib.Path(folder)
+    header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
+    header_text, netlist_text = header.read_text(), netlist.read_text()
+    vdd = parameter(header_text, "vdd")
+    resistance = element_value(netlist_text, "dcc_detector", "R5", header_text)
+    capacitance = element_value(netlist_text, "dcc_detector", "C2", header_text)
+    totals = {"accepted_points": 0.0, "newton_iterations": 0.0, "cpu_s": 0.0}
+
+    # running level
+    log = ngspice.run(detector_deck(header, netlist, vdd, OUTPUT_V, [16]), folder / "level", "detector")
+    add(totals, log)
+    output_v = 0.5 * resistance * detector_currents(log, 16)[0]
+    log = ngspice.run(detector_deck(header, netlist, vdd, output_v, [16]), folder / "level", "detector")
+    add(totals, log)
+    output_v = 0.5 * resistance * detector_currents(log, 16)[0]
+
+    # slope and half step
+    log = ngspice.run(detector_deck(header, netlist, vdd, output_v, SLOPE_CODES, half=True), folder / "slope",
+                      "detector")
+    add(totals, log)
+    current = {name: detector_currents(log, name)[0] for name in ("15", "16", "17", "16_h")}
+    step = (current["17"] - current["15"]) / 2
+
+    # headroom at the top code
+    top_v = 0.5 * resistance * (current["16"] + (TOP_CODE - 16) * step) + RIPPLE_V
+    log = ngspice.run(detector_deck(header, netlist, vdd, top_v, [TOP_CODE], probes=STACK_PROBES),
+                      folder / "headroom", "detector")
+    add(totals, log)
+    margins = {}
+    for device in ("source", "switch", "replica", "pair", "tail", "load"):
+        vds = echoed(log, f"{device}_vds_{TOP_CODE}")
+        margins[f"{device}_margin_mv"] = 1e3 * (abs(vds) - echoed(log, f"{device}_vdssat_{TOP_CODE}"))
+    return {
+        "detector_slope_mv_per_code": 1e3 * 0.5 * resistance * step,
+        "half_step_lsb": (current["16_h"] - current["16"]) / step,
+        "detector_output_v": output_v,
+        "detector_top_v": top_v,
+        "detector_current_ua": 1e6 * current["16"],
+        "detector_tau_ns": 1e9 * resistance * capacitance,
+        **margins,
+        **totals,
+    }
 
 
 def ota_deck(header, netlist, vdd, differential):
@@ -185,3 +273,18 @@ def measure_figures(header, netlist, folder):
 def measure(header, netlist, folder):
     """Model figures of the corrector at the header's corner."""
     return measure_figures(header, netlist, folder)
+
+
+def main():
+    import argparse
+    parser = argparse.ArgumentParser(description="detector figures at one corner")
+    parser.add_argument("--header", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--folder", required=True)
+    args = parser.parse_args()
+    for key, value in detector_figures(args.header, args.netlist, args.folder).items():
+        print(f"{key} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -101,11 +101,11 @@ C {lab_pin.sym} 760 400 0 0 {name=l15g lab=gate_a}
 C {lab_pin.sym} 800 430 0 0 {name=l15s lab=VSS}
 C {lab_pin.sym} 800 400 0 0 {name=l15b lab=VSS}
 C {nfet.sym} 1040 400 0 0 {name=N17 model=nmos_lvt l=60n nfin=4}
-C {lab_pin.sym} 1060 370 0 0 {name=l16d lab=amp_bias}
+C {lab_pin.sym} 1060 370 0 0 {name=l16d lab=amp_tail}
 C {lab_pin.sym} 1020 400 0 0 {name=l16g lab=vbn}
 C {lab_pin.sym} 1060 430 0 0 {name=l16s lab=VSS}
 C {lab_pin.sym} 1060 400 0 0 {name=l16b lab=VSS}
-T {one bias unit feeds the reference amplifier} 1080 340 0 0 0.15 0.15 {}
+T {one bias unit is the reference amplifier tail} 1080 340 0 0 0.15 0.15 {}
 C {pfet.sym} 1300 400 0 0 {name=N18 model=pmos_lvt l=60n nfin=16}
 C {lab_pin.sym} 1320 370 0 0 {name=l17s lab=source_r}
 C {lab_pin.sym} 1280 400 0 0 {name=l17g lab=pbias}
@@ -126,11 +126,11 @@ C {lab_pin.sym} 520 630 0 0 {name=l20m lab=VSS}
 C {capa.sym} 780 600 0 0 {name=C1 value="\{100f*cfactor\}" m=1}
 C {lab_pin.sym} 780 570 0 0 {name=l21p lab=VDD}
 C {lab_pin.sym} 780 630 0 0 {name=l21m lab=pbias}
-T {holds pbias against drain kickback} 820 540 0 0 0.15 0.15 {}
+T {dominant pole of the reference loop, holds pbias against drain kickback} 820 540 0 0 0.15 0.15 {}
 C {res.sym} 1040 600 0 0 {name=R4 value="\{20k*rfactor\}" m=1}
 C {lab_pin.sym} 1040 570 0 0 {name=l22p lab=VDD}
 C {lab_pin.sym} 1040 630 0 0 {name=l22m lab=source_a}
-T {about 120 mV, which divides down each source offset} 1080 540 0 0 0.15 0.15 {}
+T {about 100 mV, which divides down each source offset} 1080 540 0 0 0.15 0.15 {}
 C {pfet.sym} 1300 600 0 0 {name=N19 model=pmos_lvt l=60n nfin=1}
 C {lab_pin.sym} 1320 570 0 0 {name=l23s lab=source_a}
 C {lab_pin.sym} 1280 600 0 0 {name=l23g lab=pbias}
@@ -373,87 +373,116 @@ C {res.sym} 0 2600 0 0 {name=R20 value="\{10meg*rfactor\}" m=1}
 C {lab_pin.sym} 0 2570 0 0 {name=l76p lab=VSS}
 C {lab_pin.sym} 0 2630 0 0 {name=l76m lab=source_r}
 T {mid-code copy of the half step} 40 2540 0 0 0.15 0.15 {}
-C {res.sym} 260 2600 0 0 {name=R21 value="\{3*50k*rfactor\}" m=1}
+C {res.sym} 260 2600 0 0 {name=R21 value="\{90k*rfactor\}" m=1}
 C {lab_pin.sym} 260 2570 0 0 {name=l77p lab=VDD}
 C {lab_pin.sym} 260 2630 0 0 {name=l77m lab=vref}
-T {vref at VDD/4} 300 2540 0 0 0.15 0.15 {}
-C {res.sym} 520 2600 0 0 {name=R22 value="\{50k*rfactor\}" m=1}
+T {vref at 0.55 VDD} 300 2540 0 0 0.15 0.15 {}
+C {res.sym} 520 2600 0 0 {name=R22 value="\{110k*rfactor\}" m=1}
 C {lab_pin.sym} 520 2570 0 0 {name=l78p lab=vref}
 C {lab_pin.sym} 520 2630 0 0 {name=l78m lab=VSS}
-C {res.sym} 780 2600 0 0 {name=R23 value="\{35k*rfactor\}" m=1}
+C {res.sym} 780 2600 0 0 {name=R23 value="\{77k*rfactor\}" m=1}
 C {lab_pin.sym} 780 2570 0 0 {name=l79p lab=vset}
 C {lab_pin.sym} 780 2630 0 0 {name=l79m lab=VSS}
 T {same kind as R5, so the detector current times R5 follows VDD} 820 2540 0 0 0.15 0.15 {}
-C {pfet.sym} 1040 2600 0 0 {name=N56 model=pmos_lvt l=60n nfin=8}
-C {lab_pin.sym} 1060 2570 0 0 {name=l80s lab=VDD}
-C {lab_pin.sym} 1020 2600 0 0 {name=l80g lab=amp_bias}
-C {lab_pin.sym} 1060 2630 0 0 {name=l80d lab=amp_bias}
-C {lab_pin.sym} 1060 2600 0 0 {name=l80b lab=VDD}
-T {reference amplifier bias} 1080 2540 0 0 0.15 0.15 {}
-C {pfet.sym} 1300 2600 0 0 {name=N57 model=pmos_lvt l=60n nfin=8}
-C {lab_pin.sym} 1320 2570 0 0 {name=l81s lab=VDD}
-C {lab_pin.sym} 1280 2600 0 0 {name=l81g lab=amp_bias}
-C {lab_pin.sym} 1320 2630 0 0 {name=l81d lab=amp_tail}
-C {lab_pin.sym} 1320 2600 0 0 {name=l81b lab=VDD}
-C {pfet.sym} 0 2800 0 0 {name=N58 model=pmos_lvt l=60n nfin=1}
-C {lab_pin.sym} 20 2770 0 0 {name=l82s lab=amp_tail}
+C {nfet.sym} 1040 2600 0 0 {name=N55 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 1060 2570 0 0 {name=l80d lab=amp_mirror}
+C {lab_pin.sym} 1020 2600 0 0 {name=l80g lab=vset}
+C {lab_pin.sym} 1060 2630 0 0 {name=l80s lab=amp_tail}
+C {lab_pin.sym} 1060 2600 0 0 {name=l80b lab=VSS}
+T {reference amplifier pair, slvt for tail headroom at ss, -40 C} 1080 2540 0 0 0.15 0.15 {}
+C {nfet.sym} 1300 2600 0 0 {name=N56 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 1320 2570 0 0 {name=l81d lab=amp_mirror}
+C {lab_pin.sym} 1280 2600 0 0 {name=l81g lab=vset}
+C {lab_pin.sym} 1320 2630 0 0 {name=l81s lab=amp_tail}
+C {lab_pin.sym} 1320 2600 0 0 {name=l81b lab=VSS}
+C {nfet.sym} 0 2800 0 0 {name=N57 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 20 2770 0 0 {name=l82d lab=amp_mirror}
 C {lab_pin.sym} -20 2800 0 0 {name=l82g lab=vset}
-C {lab_pin.sym} 20 2830 0 0 {name=l82d lab=amp_mirror}
-C {lab_pin.sym} 20 2800 0 0 {name=l82b lab=VDD}
-T {reference amplifier pair} 40 2740 0 0 0.15 0.15 {}
-C {pfet.sym} 260 2800 0 0 {name=N59 model=pmos_lvt l=60n nfin=1}
-C {lab_pin.sym} 280 2770 0 0 {name=l83s lab=amp_tail}
+C {lab_pin.sym} 20 2830 0 0 {name=l82s lab=amp_tail}
+C {lab_pin.sym} 20 2800 0 0 {name=l82b lab=VSS}
+C {nfet.sym} 260 2800 0 0 {name=N58 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 280 2770 0 0 {name=l83d lab=amp_mirror}
 C {lab_pin.sym} 240 2800 0 0 {name=l83g lab=vset}
-C {lab_pin.sym} 280 2830 0 0 {name=l83d lab=amp_mirror}
-C {lab_pin.sym} 280 2800 0 0 {name=l83b lab=VDD}
-C {pfet.sym} 520 2800 0 0 {name=N60 model=pmos_lvt l=60n nfin=1}
-C {lab_pin.sym} 540 2770 0 0 {name=l84s lab=amp_tail}
+C {lab_pin.sym} 280 2830 0 0 {name=l83s lab=amp_tail}
+C {lab_pin.sym} 280 2800 0 0 {name=l83b lab=VSS}
+C {nfet.sym} 520 2800 0 0 {name=N59 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 540 2770 0 0 {name=l84d lab=amp_mirror}
 C {lab_pin.sym} 500 2800 0 0 {name=l84g lab=vset}
-C {lab_pin.sym} 540 2830 0 0 {name=l84d lab=amp_mirror}
-C {lab_pin.sym} 540 2800 0 0 {name=l84b lab=VDD}
-C {pfet.sym} 780 2800 0 0 {name=N61 model=pmos_lvt l=60n nfin=1}
-C {lab_pin.sym} 800 2770 0 0 {name=l85s lab=amp_tail}
+C {lab_pin.sym} 540 2830 0 0 {name=l84s lab=amp_tail}
+C {lab_pin.sym} 540 2800 0 0 {name=l84b lab=VSS}
+C {nfet.sym} 780 2800 0 0 {name=N60 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 800 2770 0 0 {name=l85d lab=amp_mirror}
 C {lab_pin.sym} 760 2800 0 0 {name=l85g lab=vset}
-C {lab_pin.sym} 800 2830 0 0 {name=l85d lab=amp_mirror}
-C {lab_pin.sym} 800 2800 0 0 {name=l85b lab=VDD}
-C {pfet.sym} 1040 2800 0 0 {name=N62 model=pmos_lvt l=60n nfin=1}
-C {lab_pin.sym} 1060 2770 0 0 {name=l86s lab=amp_tail}
-C {lab_pin.sym} 1020 2800 0 0 {name=l86g lab=vref}
-C {lab_pin.sym} 1060 2830 0 0 {name=l86d lab=pbias}
-C {lab_pin.sym} 1060 2800 0 0 {name=l86b lab=VDD}
-C {pfet.sym} 1300 2800 0 0 {name=N63 model=pmos_lvt l=60n nfin=1}
-C {lab_pin.sym} 1320 2770 0 0 {name=l87s lab=amp_tail}
-C {lab_pin.sym} 1280 2800 0 0 {name=l87g lab=vref}
-C {lab_pin.sym} 1320 2830 0 0 {name=l87d lab=pbias}
-C {lab_pin.sym} 1320 2800 0 0 {name=l87b lab=VDD}
-C {pfet.sym} 0 3000 0 0 {name=N64 model=pmos_lvt l=60n nfin=1}
-C {lab_pin.sym} 20 2970 0 0 {name=l88s lab=amp_tail}
+C {lab_pin.sym} 800 2830 0 0 {name=l85s lab=amp_tail}
+C {lab_pin.sym} 800 2800 0 0 {name=l85b lab=VSS}
+C {nfet.sym} 1040 2800 0 0 {name=N61 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 1060 2770 0 0 {name=l86d lab=amp_mirror}
+C {lab_pin.sym} 1020 2800 0 0 {name=l86g lab=vset}
+C {lab_pin.sym} 1060 2830 0 0 {name=l86s lab=amp_tail}
+C {lab_pin.sym} 1060 2800 0 0 {name=l86b lab=VSS}
+C {nfet.sym} 1300 2800 0 0 {name=N62 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 1320 2770 0 0 {name=l87d lab=amp_mirror}
+C {lab_pin.sym} 1280 2800 0 0 {name=l87g lab=vset}
+C {lab_pin.sym} 1320 2830 0 0 {name=l87s lab=amp_tail}
+C {lab_pin.sym} 1320 2800 0 0 {name=l87b lab=VSS}
+C {nfet.sym} 0 3000 0 0 {name=N63 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 20 2970 0 0 {name=l88d lab=pbias}
 C {lab_pin.sym} -20 3000 0 0 {name=l88g lab=vref}
-C {lab_pin.sym} 20 3030 0 0 {name=l88d lab=pbias}
-C {lab_pin.sym} 20 3000 0 0 {name=l88b lab=VDD}
-C {pfet.sym} 260 3000 0 0 {name=N65 model=pmos_lvt l=60n nfin=1}
-C {lab_pin.sym} 280 2970 0 0 {name=l89s lab=amp_tail}
+C {lab_pin.sym} 20 3030 0 0 {name=l88s lab=amp_tail}
+C {lab_pin.sym} 20 3000 0 0 {name=l88b lab=VSS}
+C {nfet.sym} 260 3000 0 0 {name=N64 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 280 2970 0 0 {name=l89d lab=pbias}
 C {lab_pin.sym} 240 3000 0 0 {name=l89g lab=vref}
-C {lab_pin.sym} 280 3030 0 0 {name=l89d lab=pbias}
-C {lab_pin.sym} 280 3000 0 0 {name=l89b lab=VDD}
-C {nfet.sym} 520 3000 0 0 {name=N66 model=nmos_slvt l=60n nfin=1}
-C {lab_pin.sym} 540 2970 0 0 {name=l90d lab=amp_mirror}
-C {lab_pin.sym} 500 3000 0 0 {name=l90g lab=amp_mirror}
-C {lab_pin.sym} 540 3030 0 0 {name=l90s lab=VSS}
+C {lab_pin.sym} 280 3030 0 0 {name=l89s lab=amp_tail}
+C {lab_pin.sym} 280 3000 0 0 {name=l89b lab=VSS}
+C {nfet.sym} 520 3000 0 0 {name=N65 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 540 2970 0 0 {name=l90d lab=pbias}
+C {lab_pin.sym} 500 3000 0 0 {name=l90g lab=vref}
+C {lab_pin.sym} 540 3030 0 0 {name=l90s lab=amp_tail}
 C {lab_pin.sym} 540 3000 0 0 {name=l90b lab=VSS}
-T {slvt mirror load leaves the pair drain headroom at ss} 560 2940 0 0 0.15 0.15 {}
-C {nfet.sym} 780 3000 0 0 {name=N67 model=nmos_slvt l=60n nfin=1}
-C {lab_pin.sym} 800 2970 0 0 {name=l91d lab=amp_mirror}
-C {lab_pin.sym} 760 3000 0 0 {name=l91g lab=amp_mirror}
-C {lab_pin.sym} 800 3030 0 0 {name=l91s lab=VSS}
+C {nfet.sym} 780 3000 0 0 {name=N66 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 800 2970 0 0 {name=l91d lab=pbias}
+C {lab_pin.sym} 760 3000 0 0 {name=l91g lab=vref}
+C {lab_pin.sym} 800 3030 0 0 {name=l91s lab=amp_tail}
 C {lab_pin.sym} 800 3000 0 0 {name=l91b lab=VSS}
-C {nfet.sym} 1040 3000 0 0 {name=N68 model=nmos_slvt l=60n nfin=1}
+C {nfet.sym} 1040 3000 0 0 {name=N67 model=nmos_slvt l=60n nfin=1}
 C {lab_pin.sym} 1060 2970 0 0 {name=l92d lab=pbias}
-C {lab_pin.sym} 1020 3000 0 0 {name=l92g lab=amp_mirror}
-C {lab_pin.sym} 1060 3030 0 0 {name=l92s lab=VSS}
+C {lab_pin.sym} 1020 3000 0 0 {name=l92g lab=vref}
+C {lab_pin.sym} 1060 3030 0 0 {name=l92s lab=amp_tail}
 C {lab_pin.sym} 1060 3000 0 0 {name=l92b lab=VSS}
-C {nfet.sym} 1300 3000 0 0 {name=N69 model=nmos_slvt l=60n nfin=1}
+C {nfet.sym} 1300 3000 0 0 {name=N68 model=nmos_slvt l=60n nfin=1}
 C {lab_pin.sym} 1320 2970 0 0 {name=l93d lab=pbias}
-C {lab_pin.sym} 1280 3000 0 0 {name=l93g lab=amp_mirror}
-C {lab_pin.sym} 1320 3030 0 0 {name=l93s lab=VSS}
+C {lab_pin.sym} 1280 3000 0 0 {name=l93g lab=vref}
+C {lab_pin.sym} 1320 3030 0 0 {name=l93s lab=amp_tail}
 C {lab_pin.sym} 1320 3000 0 0 {name=l93b lab=VSS}
+C {nfet.sym} 0 3200 0 0 {name=N69 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 20 3170 0 0 {name=l94d lab=pbias}
+C {lab_pin.sym} -20 3200 0 0 {name=l94g lab=vref}
+C {lab_pin.sym} 20 3230 0 0 {name=l94s lab=amp_tail}
+C {lab_pin.sym} 20 3200 0 0 {name=l94b lab=VSS}
+C {nfet.sym} 260 3200 0 0 {name=N70 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 280 3170 0 0 {name=l95d lab=pbias}
+C {lab_pin.sym} 240 3200 0 0 {name=l95g lab=vref}
+C {lab_pin.sym} 280 3230 0 0 {name=l95s lab=amp_tail}
+C {lab_pin.sym} 280 3200 0 0 {name=l95b lab=VSS}
+C {pfet.sym} 520 3200 0 0 {name=N71 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 540 3170 0 0 {name=l96s lab=VDD}
+C {lab_pin.sym} 500 3200 0 0 {name=l96g lab=amp_mirror}
+C {lab_pin.sym} 540 3230 0 0 {name=l96d lab=amp_mirror}
+C {lab_pin.sym} 540 3200 0 0 {name=l96b lab=VDD}
+T {mirror load} 560 3140 0 0 0.15 0.15 {}
+C {pfet.sym} 780 3200 0 0 {name=N72 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 800 3170 0 0 {name=l97s lab=VDD}
+C {lab_pin.sym} 760 3200 0 0 {name=l97g lab=amp_mirror}
+C {lab_pin.sym} 800 3230 0 0 {name=l97d lab=amp_mirror}
+C {lab_pin.sym} 800 3200 0 0 {name=l97b lab=VDD}
+C {pfet.sym} 1040 3200 0 0 {name=N73 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 1060 3170 0 0 {name=l98s lab=VDD}
+C {lab_pin.sym} 1020 3200 0 0 {name=l98g lab=amp_mirror}
+C {lab_pin.sym} 1060 3230 0 0 {name=l98d lab=pbias}
+C {lab_pin.sym} 1060 3200 0 0 {name=l98b lab=VDD}
+C {pfet.sym} 1300 3200 0 0 {name=N74 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 1320 3170 0 0 {name=l99s lab=VDD}
+C {lab_pin.sym} 1280 3200 0 0 {name=l99g lab=amp_mirror}
+C {lab_pin.sym} 1320 3230 0 0 {name=l99d lab=pbias}
+C {lab_pin.sym} 1320 3200 0 0 {name=l99b lab=VDD}

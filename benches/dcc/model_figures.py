@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches" / "dcc"))
 from revel import measure as clock, ngspice  # noqa: E402
 
 CODES = [14, 15, 16, 17, 18]
-OUTPUT_V = 0.33   # detector output at 50% duty
+OUTPUT_V = 0.25   # detector output at 50% duty, tt
 COMMON_MODE_V = 0.25
 VERR_V = [0.41, 0.43]
 F_OUT_HZ = 3.25e9
@@ -31,15 +31,14 @@ STACK_PROBES = [
     ("source_vds", "v(xdetector.source_a) - v(xdetector.drain_a)"),
     ("source_vdssat", "@n.xdetector.n19[vdssat]"),
     ("switch_vds", "v(xdetector.drain_a) - v(outa)"),
-    ("switch_vdssat", "@n.xdetector.n35[vdssat]"),
     ("replica_vds", "v(xdetector.source_r) - v(xdetector.vset)"),
     ("replica_vdssat", "@n.xdetector.n18[vdssat]"),
-    ("load_vds", "v(xdetector.pbias)"),
-    ("load_vdssat", "@n.xdetector.n68[vdssat]"),
-    ("pair_vds", "v(xdetector.amp_tail) - v(xdetector.amp_mirror)"),
-    ("pair_vdssat", "@n.xdetector.n58[vdssat]"),
-    ("tail_vds", "v(VDD) - v(xdetector.amp_tail)"),
-    ("tail_vdssat", "@n.xdetector.n57[vdssat]"),
+    ("pair_vds", "v(xdetector.pbias) - v(xdetector.amp_tail)"),
+    ("pair_vdssat", "@n.xdetector.n63[vdssat]"),
+    ("tail_vds", "v(xdetector.amp_tail)"),
+    ("tail_vdssat", "@n.xdetector.n17[vdssat]"),
+    ("load_vds", "v(VDD) - v(xdetector.pbias)"),
+    ("load_vdssat", "@n.xdetector.n73[vdssat]"),
 ]
 
 
@@ -154,8 +153,9 @@ def detector_figures(header, netlist, folder):
     log = ngspice.run(detector_deck(header, netlist, vdd, top_v, [TOP_CODE], probes=STACK_PROBES),
                       folder / "headroom", "detector")
     add(totals, log)
-    margins = {}
-    for device in ("source", "switch", "replica", "pair", "tail", "load"):
+    # The steering switch is driven fully on, so it sits in its linear region and only its drop is kept.
+    margins = {"switch_drop_mv": 1e3 * echoed(log, f"switch_vds_{TOP_CODE}")}
+    for device in ("source", "replica", "pair", "tail", "load"):
         vds = echoed(log, f"{device}_vds_{TOP_CODE}")
         margins[f"{device}_margin_mv"] = 1e3 * (abs(vds) - echoed(log, f"{device}_vdssat_{TOP_CODE}"))
     return {
@@ -276,13 +276,24 @@ def measure(header, netlist, folder):
 
 
 def main():
+    """Detector figures at one corner from the cell netlists in build/netlist."""
     import argparse
-    parser = argparse.ArgumentParser(description="detector figures at one corner")
-    parser.add_argument("--header", required=True)
-    parser.add_argument("--netlist", required=True)
+    sys.path.insert(0, str(ROOT / "tools"))
+    import header as corner_header
+    parser = argparse.ArgumentParser(description="detector slope, half step and stack headroom at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--set", action="append", default=[], help="header override, name=value")
     parser.add_argument("--folder", required=True)
     args = parser.parse_args()
-    for key, value in detector_figures(args.header, args.netlist, args.folder).items():
+    folder = pathlib.Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    overrides = dict(item.split("=", 1) for item in args.set)
+    (folder / "header.spice").write_text(corner_header.header(args.corner, overrides))
+    cells = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("bias", "dcc_detector")]
+    (folder / "cells.spice").write_text("".join(path.read_text() for path in cells))
+    figures = detector_figures(folder / "header.spice", folder / "cells.spice", folder)
+    print(f"corner {args.corner} {' '.join(args.set)}")
+    for key, value in figures.items():
         print(f"{key} = {value:.4g}")
 
 

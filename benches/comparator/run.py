@@ -19,9 +19,11 @@ def first_crossing(time, wave, level, start, stop):
     return found[0] if found.size else None
 
 
-def measure(rundir, cm, dv, vdd):
+def measure(rundir, cm, dv, vdd, exchange=0):
     deck = common.bench_deck(BENCH / "comparator_tb.spice", r"^\.param cm=\S+ dv=\S+", f".param cm={cm} dv={dv}")
-    name = f"comparator_cm{cm}_dv{dv}"
+    # while the inputs are exchanged the logic reads the decision inverted
+    deck = deck.replace(".param exchange=0", f".param exchange={exchange}")
+    name = f"comparator_cm{cm}_dv{dv}_swap{exchange}"
     log = common.simulate(rundir, name, deck.replace("comparator_wave.txt", f"{name}_wave.txt"))
     data = np.loadtxt(rundir / f"{name}_wave.txt")
     time, clk, out, outp, outn = data[:, 0], data[:, 1], data[:, 3], data[:, 9], data[:, 11]
@@ -32,8 +34,8 @@ def measure(rundir, cm, dv, vdd):
         latch = [first_crossing(time, node, vdd / 2, edge, edge + 1.9e-9) for node in (outp, outn)]
         resolved = [t for t in latch if t is not None]
         latch_delay = min(resolved) - edge if resolved else None
-        settled = np.interp(edge + 1.0e-9, time, out) > vdd / 2
-        held = np.interp(edge + 3.9e-9, time, out) > vdd / 2
+        settled = (np.interp(edge + 1.0e-9, time, out) > vdd / 2) != bool(exchange)
+        held = (np.interp(edge + 3.9e-9, time, out) > vdd / 2) != bool(exchange)
         change = first_crossing(time, out, vdd / 2, edge, edge + 1.9e-9)
         rows.append(dict(sign=sign, decision=int(settled), held=int(held), latch_delay=latch_delay,
                          out_delay=(change - edge) if change is not None else None,
@@ -45,13 +47,14 @@ def main():
     parser = common.arguments("divider/comparator")
     parser.add_argument("--cms", default="0.2,0.35,0.5")
     parser.add_argument("--dv", default="2m")
+    parser.add_argument("--exchange", type=int, choices=(0, 1), default=0, help="level of swap")
     args, rundir, vdd = common.start(parser, ["dcc_comparator"])
     failures = 0
-    print(f"{common.title(args)}  input step +-{args.dv}V differential")
+    print(f"{common.title(args)}  input step +-{args.dv}V differential, swap {args.exchange}")
     print("cm_V  cycle sign decision held  latch_ps  out_ps")
     for cm in args.cms.split(","):
         try:
-            rows, cpu = measure(rundir, cm, args.dv, vdd)
+            rows, cpu = measure(rundir, cm, args.dv, vdd, args.exchange)
         except common.SimulationError as error:
             print(f"{cm:<5} fail ({error})")
             failures += 1

@@ -135,16 +135,16 @@ def detector_figures(header, netlist, folder):
 
     # running level
     log = ngspice.run(detector_deck(header, netlist, vdd, OUTPUT_V, [16]), folder / "level", "detector")
-    add(totals, log)
+    add_operating_point(totals, log)
     output_v = 0.5 * resistance * detector_currents(log, 16)[0]
     log = ngspice.run(detector_deck(header, netlist, vdd, output_v, [16]), folder / "level", "detector")
-    add(totals, log)
+    add_operating_point(totals, log)
     output_v = 0.5 * resistance * detector_currents(log, 16)[0]
 
     # slope and half step
     log = ngspice.run(detector_deck(header, netlist, vdd, output_v, SLOPE_CODES, half=True), folder / "slope",
                       "detector")
-    add(totals, log)
+    add_operating_point(totals, log)
     current = {name: detector_currents(log, name)[0] for name in ("15", "16", "17", "16_h")}
     step = (current["17"] - current["15"]) / 2
 
@@ -152,7 +152,7 @@ def detector_figures(header, netlist, folder):
     top_v = 0.5 * resistance * (current["16"] + (TOP_CODE - 16) * step) + RIPPLE_V
     log = ngspice.run(detector_deck(header, netlist, vdd, top_v, [TOP_CODE], probes=STACK_PROBES),
                       folder / "headroom", "detector")
-    add(totals, log)
+    add_operating_point(totals, log)
     # The steering switch is driven fully on, so it sits in its linear region and only its drop is kept.
     margins = {"switch_drop_mv": 1e3 * echoed(log, f"switch_vds_{TOP_CODE}")}
     for device in ("source", "replica", "pair", "tail", "load"):
@@ -223,6 +223,15 @@ def echoed(log, name):
 def add(totals, log):
     for key, value in ngspice.statistics(log).items():
         totals[key] += value
+
+
+def add_operating_point(totals, log):
+    """Totals for a deck of operating points only, whose Newton iterations are not transient ones."""
+    add(totals, log)
+    found = re.findall(r"Total iterations\s*=\s*(\d+)", log)
+    if not found:
+        raise clock.MeasureError("run printed no iteration count (rusage all missing?)")
+    totals["newton_iterations"] += float(found[-1])
 
 
 def measure_figures(header, netlist, folder):

@@ -48,7 +48,9 @@ The same function on the previous detector (150 kOhm, 33 fF, current from the bi
 
 With the lower output level the DAC step at tt is 0.479% of duty (`measure` in benches/dcc/model_figures.py on the dcc_preset netlist at tt), and the model's detector gain falls from 1.32 to 1.0 V for 100% of duty.
 The corrector loop therefore slows by about a quarter, to an estimated loop time constant of 7.2 ns.
-At ss the OTA input pair now has 94 mV of margin and its tail 36 mV, at an input level of 0.24 V (operating point of dcc_ota alone). At the previous 0.34 V level its tail was 54 mV short.
+At ss the OTA input pair now has 94 mV of margin and its tail 36 mV, at an input level of 0.24 V (operating point of dcc_ota alone). At the previous 0.34 V level its tail was 54 mV short. At ss, -40 C and 0.235 V the pair has 174 mV and the tail 53 mV.
+
+The smaller drop across R4 passes a little more of each source group's threshold offset. With a threshold offset drawn for every transistor of the corrector (15 mV sigma, 30 fixed seeds, tt), the detectors' share of the untrimmed duty error is 1.04% sigma against 0.94% for the previous detector (`benches/dcc/offset_estimate.py --seeds 30` on the dcc_preset netlist, operating points, a design run).
 
 The reference settles within 20 ns of a start from zero, with no ringing and 0.3 mV of ripple on pbias at a 1.625 GHz clock. This comes from a 60 ns transient of the bias cell and detector alone at ss, ff and ss at -40 C, a design run outside the benches. In that run vset sat within 0.6 mV of vref at ss and within 2.2 mV at ff.
 With this detector, duty_preset at tt is 49.89% (`signoff sim signoff/revel_duty.toml dcc_preset --corner tt`, 381 CPU s, run with the corrector deck's trim_half tied low).

@@ -1,7 +1,7 @@
 * revel-duty PLL core: every analog block, with the logic's control bits as ports
 
 .subckt pll_core refclk band0 band1 band2 cp0 cp1 cp2 cp3 sel0 sel1 sel2
-+ trim0 trim1 trim2 trim3 trim4 dcc_swap cp_en pre0 pre1 verr_preset dcc_en dcc_cal cmp_clk
++ trim0 trim1 trim2 trim3 trim4 trim_half dcc_swap cp_en pre0 pre1 verr_preset dcc_en dcc_cal cmp_clk
 + fbclk count_clk cmp_out clkout VDD VSS
 
 * BIAS
@@ -21,7 +21,7 @@ xring vpr vnr band0 band1 band2 tap VDD VSS ring
 xdiv tap sel0 sel1 sel2 fbclk VDD VSS divider
 
 * DUTY-CYCLE CORRECTOR
-xdcc tap dcc_en dcc_cal dcc_swap verr_preset cmp_clk trim0 trim1 trim2 trim3 trim4 vbn vbp
+xdcc tap dcc_en dcc_cal dcc_swap verr_preset cmp_clk trim0 trim1 trim2 trim3 trim4 trim_half vbn vbp
 + clkout count_clk cmp_out VDD VSS dcc
 
 * WIRE LOAD OF THE CORE NETS

@@ -71,7 +71,7 @@ SPICE_LEVELS = ["divider", "dcc", "pll_core"]
 # The core's single control bits after trim0..4, in port order, as the logic leaves them once the
 # corrector runs: gates not swapped, pump on, preset off, error voltage released, corrector on,
 # not calibrating, trim comparator clock low.
-CONTROL_BITS = {"dcc_swap": 0, "cp_en": 1, "pre0": 0, "pre1": 0, "verr_preset": 0, "dcc_en": 1,
+CONTROL_BITS = {"trim_half": 0, "dcc_swap": 0, "cp_en": 1, "pre0": 0, "pre1": 0, "verr_preset": 0, "dcc_en": 1,
                 "dcc_cal": 0, "cmp_clk": 0}
 KIT_CELLS = ["TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 SAVED = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xcore.vctrl)", "v(xcore.tap)", "i(vsupply)"]

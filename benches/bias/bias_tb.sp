@@ -25,25 +25,27 @@ tran 10p 1200n 0 0.2n uic
 meas tran vbn_final avg v(vbn) from=180n to=200n
 meas tran vbp_final avg v(vbp) from=180n to=200n
 meas tran vbn_slow avg v(vbns) from=1180n to=1200n
-let vbn_settle = vbn_final * 0.99
-let vbn_slow_settle = vbn_slow * 0.99
-meas tran t_start when v(vbn)=$&vbn_settle rise=1
-meas tran t_start_slow when v(vbns)=$&vbn_slow_settle rise=1
-let startup_ns = max(t_start - 2.95n, 0) * 1e9
-let startup_slow_ns = max(t_start_slow - 952n, 0) * 1e9
 meas tran in_unit avg i(vdn) from=180n to=200n
 meas tran ip_unit avg i(vdp) from=180n to=200n
 meas tran in_unit_02 avg i(vdn2) from=180n to=200n
 meas tran ip_unit_02 avg i(vdp2) from=180n to=200n
 meas tran isupply avg i(vsup) from=180n to=200n
 meas tran vkick avg v(xbias.kick) from=180n to=200n
-print vbn_final vbp_final vbn_slow startup_ns startup_slow_ns vkick
 let in_ua = -in_unit * 1e6
 let ip_ua = ip_unit * 1e6
 let in_ua_02 = -in_unit_02 * 1e6
 let ip_ua_02 = ip_unit_02 * 1e6
 let bias_ua = -isupply * 1e6 - in_ua - in_ua_02 + ip_ua + ip_ua_02
 print in_ua ip_ua in_ua_02 ip_ua_02 bias_ua
-rusage time
+
+* START TIME
+* Last time either unit current lies more than 1% from its final value, counted from the start
+* of the supply ramp (2 ns), so a current that overshoots and comes back is timed to its return.
+let late_n = vecmax((abs(i(vdn) / in_unit - 1) gt 0.01) * time)
+let late_p = vecmax((abs(i(vdp) / ip_unit - 1) gt 0.01) * time)
+let startup_ns = (late_n + late_p + abs(late_n - late_p)) / 2 * 1e9 - 2
+let slow_end_ns = vecmax((abs(v(vbns) / vbn_slow - 1) gt 0.01) * time) * 1e9 - 1002
+print vbn_final vbp_final vbn_slow vkick startup_ns slow_end_ns
+rusage all
 .endc
 .end

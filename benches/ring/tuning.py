@@ -24,7 +24,9 @@ DIVIDER_SELECT = 1  # sel0 of N = 13, the divider state in lock at 3.25 GHz
 VERR_V = 0.35  # duty-alter gate bias near its settled value
 JOBS = 2
 LOADS = ["vi", "ring", "bias", "div23", "div2", "dcc_alter"]
-BIAS_NETS = ["vbn", "vbp", "vpr", "vnr"]
+# The internal nodes start at their operating point too, because at zero they pull the bias and
+# V-to-I through a slow recovery that moves the ring by about 1% a cycle.
+BIAS_NETS = ["vbn", "vbp", "vpr", "vnr", "xbias.nr", "xbias.kick", "xvi.vdeg"]
 
 # TIME STEP
 # At ff, runs with a 3 ps step stop now and then with 'Timestep too small' on the bias node vbn,
@@ -34,17 +36,25 @@ METHOD = "gear"
 MAX_STEPS_S = (3e-12, 2e-12)
 
 # RUN LENGTH
-# The ring starts from a state of its own cycle and its first period is already within 0.2% of
-# the settled one, so one edge is skipped and LEAST_CYCLES whole cycles are measured. Each control
-# voltage runs its bands from the fastest down, and each run is made long enough for the last
-# band's frequency divided by LEAST_STEP. A run that still ends short is run once more, long
-# enough for the frequency that it showed.
-SKIP_EDGES = 1
+# The ring starts from a state of its own cycle, but the bottom plates behind open band switches
+# float and start at zero, and with the larger band capacitors the first whole period came up to
+# 1.5% long (band 1 at ss and 125 C). Two edges are therefore skipped and LEAST_CYCLES whole cycles
+# are measured. Each control voltage runs its bands from the fastest down, and each run is made
+# long enough for the last band's frequency divided by LEAST_STEP. A run that still ends short is
+# run once more, long enough for the frequency that it showed.
+SKIP_EDGES = 2
 LEAST_CYCLES = 2
 SETTLED_SPREAD = 0.01  # largest relative period spread of a settled run
 FIRST_GUESS_HZ = 2.0e9  # for the fastest band of each control voltage
 LEAST_STEP = 1.2
 RUN_MARGIN = 1.1
+
+# START CLAMP
+# Under uic the device charges move vbn by about 14 mV and pull the bias's source node to zero on
+# the first step, and the constant-gm loop then takes several ns to return. Each bias and V-to-I
+# node is therefore pulled to its operating point through HOLD_SIEMENS for the first HOLD_S.
+HOLD_S = 20e-12
+HOLD_SIEMENS = 0.1
 
 
 class TuningError(RuntimeError):
@@ -105,7 +115,8 @@ def bias_deck(header, netlist, vctrls, temp=None):
 
 def bias_points(log, count):
     """The printed bias voltages of each operating point, in order."""
-    values = {net: [float(v) for v in re.findall(rf"(?im)^v\({net}\)\s*=\s*(\S+)", log)] for net in BIAS_NETS}
+    values = {net: [float(v) for v in re.findall(rf"(?im)^v\({re.escape(net)}\)\s*=\s*(\S+)", log)]
+              for net in BIAS_NETS}
     if any(len(found) != count for found in values.values()):
         raise TuningError(f"expected {count} bias points in the log")
     return [{net: values[net][k] for net in BIAS_NETS} for k in range(count)]
@@ -155,6 +166,8 @@ def deck(header, netlist, band, vctrl, vdd, bias, stop_s, step_s, temp=None):
         "* at zero and its step would couple through the gate and bias capacitors. The ring starts",
         "* with one edge in flight, since all-low nodes launch several edges that take cycles to merge.",
         ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in start.items()),
+        *(f"bhold{k} {net} 0 i = time < {HOLD_S:.4g} ? {HOLD_SIEMENS:g} * (v({net}) - {bias[net]:.6g}) : 0"
+          for k, net in enumerate(BIAS_NETS)),
         f".option method={METHOD}",
         ".save v(tap) i(vvdd_ring)",
         ".control",
@@ -173,14 +186,14 @@ def deck(header, netlist, band, vctrl, vdd, bias, stop_s, step_s, temp=None):
 
 # MEASUREMENT
 
-def whole_cycles(time, value, level, skip=SKIP_EDGES, least=LEAST_CYCLES, spread=SETTLED_SPREAD):
+def whole_cycles(time, value, level, skip=None, least=LEAST_CYCLES, spread=SETTLED_SPREAD):
     """Frequency over the whole cycles after the first `skip` rising crossings, with their span.
 
     Fewer than `least` cycles raise ShortRun, carrying the frequency seen so far (or None);
     periods that differ by more than `spread` raise MeasureError.
     """
     rises = clock.crossings(time, value, level, "rise")
-    measured = rises[skip:]
+    measured = rises[SKIP_EDGES if skip is None else skip:]
     if measured.size < least + 1:
         seen = (rises.size - 1) / (rises[-1] - rises[0]) if rises.size >= 2 else None
         raise ShortRun(f"{max(measured.size - 1, 0)} whole cycles after the start-up edges, fewer than {least}",

@@ -35,3 +35,22 @@
   differ by up to 0.6% with a 3 ps step.
 - The bench runs gear with a 3 ps step, which gave the periods of trap at 2 ps within 0.1%. A run
   that stops on the step is run once more at 2 ps, and the bench prints how many were.
+
+## Bias hold at the start
+
+With the bias built from units (note Constant-gm bias loop and start-up), the ring at ss and -40 C
+drifted by about 1% a cycle and failed the settled-period check. Under `uic` the first step moved
+vbn by 14 mV and pulled the bias's source node from 90 mV to zero, even though both were given in
+`.ic`, and the constant-gm loop then took several ns to return. The bench now adds a
+behavioural source on each bias and V-to-I node (vbn, vbp, vpr, vnr, and the internal nodes
+xbias.nr, xbias.kick and xvi.vdeg), which pulls the node to its operating point through 0.1 S for
+the first 20 ps and carries no current after that. The internal nodes are in `.ic` too.
+
+## Second skipped edge
+
+With the larger band capacitors of the unit-device ring, band 1 at ss and 125 C gave whole periods
+of 670.5, 661.4 and 660.6 ps, so the first one was 1.5% long and the run failed the 1% check. The
+bottom plates behind open band switches float and start at zero. Starting them at VDD instead
+gave 650.7, 654.4 and 658.1 ps, which is worse, because those nodes then settle through the
+switch junctions over several cycles. The bench now skips two start-up edges, which costs one
+more period in each run.

@@ -4,22 +4,26 @@
 
 The oscillator is three current-starved inverters (xschem/ring.sch) fed by the V-to-I
 (xschem/vi.sch). The V-to-I adds a vctrl share, from a low-VT device with a source resistor, to a
-fixed share from a resistor of the same kind and a small mirror of the bias current. It drives a
+fixed share from a resistor of the same kind and a mirror of the bias current. It drives a
 PMOS diode (vpr) and, through a copy, an NMOS diode (vnr), which the starve devices of every stage
-mirror. The ring current is set there alone and is the same in every band, so Kvco stays close to a
+mirror. Every mirror device of the V-to-I and every starve device is a row of repeated unit
+instances, so that the threshold mismatch of the units averages (note Ring range under mismatch). The ring current is set there alone and is the same in every band, so Kvco stays close to a
 fixed share of the frequency and Kvco/N is nearly the same for every N.
 
 | Device | Size | Reason |
 |---|---|---|
-| Starve, P and N | 66 fins, 40 nm | Sets the ring current, twice minimum length against flicker |
+| Starve, P and N | 11 units of 6 fins, 40 nm | Sets the ring current, twice minimum length against flicker |
+| V-to-I diodes and copy (NPD, NPM, NND) | 24 units of 2 fins, 40 nm each | The mirror ratio to the starve devices is 66:48 |
+| V-to-I control device (NNC) | 12 units of 4 fins, slvt, 80 nm, 2.667 kOhm degeneration | vctrl share |
+| V-to-I fixed share | 6 units of 2 fins (bias mirror) and 5 kOhm (RFIX) | Fixed share |
 | Inverter P / N | 100 / 80 fins, 20 nm | Stronger than the starve devices, at minimum length for the speed of band 7 |
-| Fixed load | 7 fF × cfactor on each stage | Sets the top of band 7 |
+| Fixed load | 3.5 fF × cfactor on each stage | Sets the top of band 7 |
 | Band bank | seven capacitors and seven PMOS switches on each stage | Equal band steps (below) |
 | Tap buffer | 4-fin then 6-fin inverter | Drives the divider, half-rate divider and duty-alter input |
 
 ## Band bank
 
-Band k loads each stage with the band 7 load times r^(7-k), r near 1.15, band 0 slowest. The
+Band k loads each stage with the band 7 load times r^(7-k), r near 1.19, band 0 slowest. The
 load is a product of one factor for each band bit, and its expansion gives three single
 capacitors and four cross terms. A cross term is switched by series PMOS switches to VDD, so it is
 on only when all of its bits are low, and the code is decoded by the switch network itself with no
@@ -27,13 +31,13 @@ logic beside the ring. The note Ring band steps gives the derivation and the tri
 
 | Capacitor (stage 1) | Term | Value × cfactor |
 |---|---|---|
-| C1A | band0 | 3.72 fF |
-| C1B | band1 | 7.65 fF |
-| C1C | band2 | 16.82 fF |
-| C1AB | band0 and band1 | 1.26 fF |
-| C1AC | band0 and band2 | 2.72 fF |
-| C1BC | band1 and band2 | 5.54 fF |
-| C1ABC | all three | 0.97 fF |
+| C1A | band0 | 4.43 fF |
+| C1B | band1 | 9.28 fF |
+| C1C | band2 | 21.19 fF |
+| C1AB | band0 and band1 | 1.94 fF |
+| C1AC | band0 and band2 | 4.35 fF |
+| C1BC | band1 and band2 | 9.02 fF |
+| C1ABC | all three | 2.00 fF |
 
 ## Control-voltage window
 

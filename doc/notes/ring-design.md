@@ -48,35 +48,41 @@ reads.
 
 ## Results
 
-All figures are from the schematic, from `signoff sim signoff/revel_duty.toml ring --corner C`
-(each corner's own vdd, rfactor and cfactor, at -40, 25 and 125 C). Band 0 is read at 0.20 V and
-band 7 at vdd - 0.20 V. Kvco is the two-point slope of the band that holds 3.25 GHz with the
-larger margin.
+All figures are from the schematic, from `signoff sim -j 1 signoff/revel_duty.toml ring --corner C`
+(each corner's own vdd, rfactor and cfactor, at -40, 25 and 125 C), with junction areas on every
+device and the unit-device V-to-I and bias. Band 0 is read at 0.20 V and band 7 at vdd - 0.20 V.
+Kvco is the two-point slope of the band that holds 3.25 GHz with the larger margin, and the lock
+voltage is where that line reaches 3.25 GHz.
 
-| Corner, temperature | Band 0 low (GHz) | Band 7 high (GHz) | Least overlap | Least tuning | Steps | Kvco at 3.25 GHz (GHz/V) | CPU (s) |
+| Corner, temperature | Band 0 low (GHz) | Band 7 high (GHz) | Least overlap | Least tuning | Steps | Kvco at 3.25 GHz (GHz/V), band, lock | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt, -40 C | 0.988 | 4.695 | 51.5% | 71.4% | 1.152 to 1.167 | 6.12 (band 6) | 60.7 |
-| tt, 25 C | 1.100 | 4.828 | 45.2% | 63.5% | 1.140 to 1.163 | 5.98 (band 6) | 65.3 |
-| tt, 125 C | 1.294 | 5.030 | 34.9% | 52.3% | 1.122 to 1.162 | 4.89 (band 5) | 55.6 |
-| ss, -40 C | 0.688 | 3.529 | 40.7% | 62.6% | 1.171 to 1.200 | 5.13 (band 7) | 90.4 |
-| ss, 25 C | 0.777 | 3.679 | 35.5% | 55.6% | 1.157 to 1.197 | 4.96 (band 7) | 78.0 |
-| ss, 125 C | 0.934 | 3.900 | 26.0% | 46.0% | 1.130 to 1.202 | 4.63 (band 7) | 80.6 |
-| ff, -40 C | 1.460 | 6.155 | 62.0% | 79.4% | 1.121 to 1.136 | 6.22 (band 4) | 106.9 |
-| ff, 25 C | 1.605 | 6.287 | 54.4% | 70.8% | 1.116 to 1.132 | 6.06 (band 4) | 87.0 |
-| ff, 125 C | 1.853 | 6.448 | 43.1% | 57.8% | 1.104 to 1.126 | 4.81 (band 3) | 69.2 |
+| tt, -40 C | 0.822 | 5.332 | 45.9% | 73.6% | 1.199 to 1.243 | 7.29, band 6, 0.295 V | 204.3 |
+| tt, 25 C | 0.922 | 5.434 | 40.2% | 65.8% | 1.176 to 1.236 | 5.51, band 5, 0.381 V | 179.2 |
+| tt, 125 C | 1.099 | 5.595 | 29.5% | 54.2% | 1.141 to 1.230 | 5.35, band 5, 0.323 V | 157.5 |
+| ss, -40 C | 0.571 | 4.141 | 32.4% | 63.2% | 1.216 to 1.307 | 6.05, band 7, 0.318 V | 261.4 |
+| ss, 25 C | 0.651 | 4.291 | 28.0% | 56.8% | 1.189 to 1.306 | 6.27, band 6, 0.351 V | 265.0 |
+| ss, 125 C | 0.794 | 4.500 | 18.0% | 47.2% | 1.135 to 1.303 | 6.12, band 6, 0.291 V | 208.5 |
+| ff, -40 C | 1.222 | 6.740 | 59.2% | 83.0% | 1.159 to 1.182 | 6.51, band 4, 0.344 V | 224.0 |
+| ff, 25 C | 1.354 | 6.795 | 51.6% | 73.5% | 1.144 to 1.175 | 6.41, band 4, 0.312 V | 183.4 |
+| ff, 125 C | 1.582 | 6.918 | 39.8% | 60.2% | 1.123 to 1.172 | 4.72, band 3, 0.364 V | 164.0 |
 
 The local slope at 3.25 GHz, from seven control voltages over the window
-(`benches/ring/ring_bench.py --corner C --points 7`, each corner at its own temperature), is
-6.21 GHz/V at tt (band 6, 0.324 V), 4.85 GHz/V at ss (band 7, 0.330 V) and 6.49 GHz/V at ff
-(band 4, 0.354 V). The same runs draw doc/ring_tuning_tt.png, doc/ring_tuning_ss.png and
-doc/ring_tuning_ff.png. At the middle of the window Kvco is 1.74 to 1.95 times the frequency per volt over the eight
-bands at tt (1.50 to 1.87 at ss, 1.85 to 2.01 at ff), with band 7 lowest, so Kvco/N stays within
-about 6% of its mean at tt for lock points at the same place in their bands.
+(`benches/ring/ring_bench.py --corner C --points 7`, each corner at its own temperature, 670.8,
+739.5 and 556.1 CPU s), is 6.02 GHz/V at tt (band 5, 0.391 V), 6.36 GHz/V at ss (band 6, 0.301 V)
+and 6.72 GHz/V at ff (band 4, 0.364 V). The same runs draw doc/ring_tuning_tt.png,
+doc/ring_tuning_ss.png and doc/ring_tuning_ff.png. At the middle of the window Kvco is 1.79 to
+2.13 times the frequency per volt over the eight bands at tt (1.54 to 2.25 at ss, 1.93 to 2.12 at
+ff), with band 7 lowest.
 
-The specification's range is covered in every case: band 0 starts at most at 1.853 GHz (ff,
-125 C) and band 7 reaches at least 3.529 GHz (ss, -40 C). The ring and V-to-I draw 125 to 545 uA
-over the cases (201 to 326 uA at tt and 25 C). The nine runs took 694 CPU seconds in all, against
-the ring bench's 14 minutes.
+The specification's range is covered in every case: band 0 starts at most at 1.582 GHz (ff,
+125 C) and band 7 reaches at least 4.141 GHz (ss, -40 C), which leaves 5% plus three sigmas of
+the mismatch run at both ends (note Ring range under mismatch). The ring and V-to-I draw 233 to
+964 uA over the cases (364 to 608 uA at tt and 25 C). The nine runs took 1,847 CPU seconds in all.
+
+The steps are less even than with the first bank. The band 5 to band 6 step and the band 3 to
+band 4 step reach 1.30 at ss, against 1.19 to 1.23 for the others, because the bank was scaled
+from the product rule with the trims found for r = 1.15 and not trimmed again. The least overlap
+is still 18.0% (ss, 125 C).
 
 ## Bench
 
@@ -84,7 +90,7 @@ benches/ring/ring_bench.py runs every band at both ends of the window through
 benches/ring/tuning.py, whose `measure()` the model and loop benches call too. The tap carries the
 first two divider cells as wired in the divider, the half-rate divider and the duty-alter input.
 The bias is the bias cell, and each run starts from its operating point (see the note Ring bench
-start-up and time step). Frequency comes from two whole cycles after one start-up edge, and each
-run is made just long enough to hold them, so the sixteen points of one case cost 56 to 107 CPU
+start-up and time step). Frequency comes from two whole cycles after two start-up edges, and each
+run is made just long enough to hold them, so the sixteen points of one case cost 158 to 265 CPU
 seconds. A design run outside signoff takes `--corner C [--set name=value] [--points N] [--table
 FILE]`, and tools/plot_tuning.py draws the tuning plots from such a table.

@@ -3,13 +3,13 @@ import pytest
 import ring_mismatch
 
 NETLIST = """.subckt bias vbn vbp VDD VSS
-N1_1 vbn vbn VSS VSS nmos_lvt l=60n nfin=2
+N1_1 vbn vbn VSS VSS nmos_lvt l=60n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 .ends
 .subckt div2 in out VDD VSS
-Nd out in VSS VSS nmos_lvt l=20n nfin=2
+Nd out in VSS VSS nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=1.04e-07 pdej=1.04e-07
 .ends
 .subckt ring vpr vnr out VDD VSS
-NPS1_1 ps1 vpr VDD VDD pmos_lvt l=40n nfin=6
+NPS1_1 ps1 vpr VDD VDD pmos_lvt l=40n nfin=6 asej=4.05e-15 adej=2.754e-15 psej=2.62e-07 pdej=6.8e-08
 .ends
 """
 

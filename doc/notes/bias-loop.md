@@ -14,7 +14,8 @@ percent (design review DR-25).
   point).
 - N1, N3 and N4 are eight units of 2 fins each (four times the 4-fin consumer), N2 is 16 units of
   32 fins, and R1 is 5.95 kOhm. Each consumer's 4-fin mirror still sees the same current.
-- The bias draws 40 uA at tt in place of about 10 uA.
+- The bias's own supply current, as bias_tb prints it (bias_ua), went from 20.0 to 49.2 uA at tt
+  (21.6 to 53.8 uA at ss, 20.9 to 49.6 uA at ff).
 - With four times the diode gm the decoupling capacitors went from 0.2 pF to 0.1 pF, and the
   start-up pull-down on vbp from 2 to 6 fins, because the slow tail of the loop had put the start
   time at 9.5 ns at ss.

@@ -45,12 +45,14 @@ settle: netlist
 cycles: netlist
 	signoff sim $(CONFIG) loop_cycles --corner $(CORNER) --out build/signoff-cycles-$(CORNER) -j 2
 
-# LONG RUNS (outside CI)
+# CORRECTOR AT ONE CORNER, BOTH OUTPUT FREQUENCIES (CI runs every corner)
 dcc: netlist
-	signoff sim $(LONG) dcc --corner $(CORNER) --out build/signoff-dcc-$(CORNER) -j 2
+	signoff sim $(CONFIG) dcc --corner $(CORNER) --out build/signoff-dcc-$(CORNER) -j 2
 
+# LONG RUNS (outside CI)
+SEEDS ?= 50
 dcc-mismatch: netlist
-	signoff sim $(LONG) dcc_mismatch --corner tt --out build/signoff-dcc-mismatch
+	signoff sim $(LONG) dcc_mismatch_long --corner tt -D seeds=$(SEEDS) --out build/signoff-dcc-mismatch
 
 crossings: netlist
 	$(PYTHON) benches/crossings/run.py -j 2

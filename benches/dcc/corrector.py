@@ -15,6 +15,7 @@ from revel import measure, ngspice  # noqa: E402
 
 RTL = [ROOT / "rtl" / "revel_pkg.sv", ROOT / "rtl" / "dcc_trim.sv"]
 WRAPPER = ROOT / "benches" / "dcc" / "trim_cosim.sv"
+TEMPLATE = ROOT / "benches" / "dcc" / "dcc.sp"
 LEVELS = [ROOT / "spice" / "dcc.spice"]
 CELLS = ["bias", "div2", "dcc_alter", "dcc_mux", "clk_buffer", "dcc_detector", "dcc_ota", "dcc_comparator",
          "INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
@@ -31,9 +32,14 @@ PRESET_NS = 6 * REFCLK_NS
 WINDOW_NS = 10.0
 GUARD_NS = 2.0
 SETTLED_PCT = 0.15      # largest duty change between the last two windows of a judged phase
-SAVED = ["clkin", "clkout", "xdcc.verr", "cal", "swap", "trim0", "trim1", "trim2", "trim3", "trim4",
-         "verr_preset", "busy", "done", "fail", "first0", "first1", "first2", "first3", "cmp_clk", "cmp_out",
-         "xdcc.stage1", "xdcc.mirror"]
+SAVED = ["clkin", "clkout", "xdcc.verr", "xdcc.detect_a", "xdcc.detect_b", "xdcc.stage1", "xdcc.mirror", "cal",
+         "swap", "trim0", "trim1", "trim2", "trim3", "trim4", "trim_half", "verr_preset", "cmp_clk", "cmp_out",
+         "busy", "done", "fail", "first0", "first1", "first2", "first3"]
+CONTROLS = ["cal", "swap", "cmp_clk", "trim0", "trim1", "trim2", "trim3", "trim4", "trim_half", "verr_preset",
+            "en"]
+PLACEHOLDERS = ["@HEADER@", "@NETLIST@", "@ROOT@", "@DCC@"]
+# Nets of benches/dcc/dcc.sp that a corrector port may name
+BENCH_NETS = CONTROLS + ["clkin", "vbn", "vbp", "clkout", "count_clk", "cmp_out", "VDD", "VSS"]
 
 
 class BenchError(RuntimeError):
@@ -57,6 +63,67 @@ def settle_cycles():
     found = re.search(r"TRIM_SETTLE_CYCLES\s*=\s*(\d+)", text)
     if not found:
         raise BenchError("rtl/revel_pkg.sv sets no TRIM_SETTLE_CYCLES")
+    return int(found.group(1))
+
+
+# HALF-STEP BIT
+# The corrector's trim_half port and the trim module's trim_half output are found here and nowhere else.
+# Without the port the bench leaves the net unconnected, and without the output the wrapper holds it low.
+
+def dcc_ports():
+    """Ports of the corrector subcircuit in spice/dcc.spice, in order."""
+    text = LEVELS[0].read_text()
+    found = re.search(r"(?im)^\.subckt\s+dcc\s+(.*(?:\n\+.*)*)", text)
+    if not found:
+        raise BenchError(f"{LEVELS[0]} holds no .subckt dcc")
+    return found.group(1).replace("\n+", " ").split()
+
+
+def half_step_logic():
+    """True when rtl/dcc_trim.sv drives a trim_half output."""
+    return re.search(r"output\s+logic\s+trim_half\b", RTL[1].read_text()) is not None
+
+
+def trim_cycles():
+    """Reference cycles from the edge that samples start to the edge that raises done, with no end compare.
+
+    The trim module runs alone in Icarus with cmp_out alternating at every strobe, so no pass ends at an
+    end code, and the count follows the module and TRIM_SETTLE_CYCLES as they are.
+    """
+    bench = """`timescale 1ns / 1ps
+module trim_length;
+  logic clk = 0, rst_n = 0, start = 0, cmp_out = 0;
+  logic cmp_clk, dcc_cal, dcc_swap, busy, done, fail;
+  logic [4:0] trim;
+  integer cycles = 0;
+  dcc_trim dut (.clk, .rst_n, .start, .cmp_out, .cmp_clk, .dcc_cal, .dcc_swap, .trim, .busy, .done, .fail);
+  always #2 clk = ~clk;
+  always @(negedge cmp_clk) cmp_out <= ~cmp_out;
+  initial begin
+    #5 rst_n = 1;
+    @(negedge clk) start = 1;
+    @(posedge clk) #0.1 start = 0;
+    while (!done && cycles < 1000) begin
+      @(posedge clk) #0.1 cycles = cycles + 1;
+    end
+    $display("trim_cycles = %0d", cycles);
+    $finish;
+  end
+endmodule
+"""
+    import tempfile
+    with tempfile.TemporaryDirectory() as folder:
+        source = pathlib.Path(folder) / "trim_length.sv"
+        source.write_text(bench)
+        build = subprocess.run(["iverilog", "-g2012", "-o", str(pathlib.Path(folder) / "trim_length")]
+                               + [str(path) for path in RTL] + [str(source)], capture_output=True, text=True)
+        if build.returncode != 0:
+            raise BenchError(f"iverilog failed on the trim length bench:\n{build.stdout}{build.stderr}")
+        result = subprocess.run(["vvp", "-n", str(pathlib.Path(folder) / "trim_length")], capture_output=True,
+                                text=True)
+    found = re.search(r"trim_cycles = (\d+)", result.stdout)
+    if result.returncode != 0 or not found or int(found.group(1)) >= 1000:
+        raise BenchError(f"the trim module did not finish in its length bench:\n{result.stdout}{result.stderr}")
     return int(found.group(1))
 
 
@@ -96,7 +163,7 @@ def schedule(untrimmed_ns, running, trim=True):
     plan = Schedule(phases)
     if trim:
         plan.start_ns = time
-        plan.done_ns = time + 8 * (settle_cycles() + 1) * REFCLK_NS
+        plan.done_ns = time + trim_cycles() * REFCLK_NS
         phases.append(Phase("trim", running[0][0], time, plan.done_ns, False))
         time = plan.done_ns
     for index, (input_duty, length) in enumerate(running):
@@ -115,7 +182,8 @@ def saved_vectors(plan):
 def compile_trim(folder):
     """Build the trim module and its wrapper into folder for d_cosim; returns the vvp name."""
     name = "trim_cosim"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(pathlib.Path(folder) / name)]
+    defines = ["-DTRIM_HALF"] if half_step_logic() else []
+    result = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(pathlib.Path(folder) / name)]
                             + [str(path) for path in RTL + [WRAPPER]], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed on the trim module:\n{result.stdout}{result.stderr}")
@@ -162,6 +230,81 @@ def clock_source(plan, f_out, vdd):
     return "vsource source 0 pwl(\n" + "\n".join(lines) + ")"
 
 
+def clock_cycles(plan, f_out):
+    """Input cycles of each phase, counted as clock_source places them: [(phase name, duty, cycles)]."""
+    period = 1e9 / f_out
+    time = clock_start_ns(plan, f_out)
+    counts = []
+    for phase in plan.phases:
+        cycles = 0
+        while time + period <= phase.stop_ns + 1e-9 or (time < phase.stop_ns and phase is plan.phases[-1]):
+            cycles += 1
+            time += period
+        counts.append((phase.name, phase.input_duty, cycles))
+    return counts
+
+
+def clock_params(plan, f_out):
+    """Duty and cycle count of the deck's four input sources: untrimmed, trim with run0, run1 and run2."""
+    counts = clock_cycles(plan, f_out)
+    names = [name for name, _, _ in counts]
+    if names[:2] != ["untrimmed", "trim"] or not 2 <= len(names) - 2 <= 3:
+        raise BenchError(f"the deck takes an untrimmed phase, the trim and two or three running phases, not {names}")
+    if counts[1][1] != counts[2][1]:
+        raise BenchError("the trim must run at the duty of the first running phase")
+    sources = [("untrimmed", counts[0][1], counts[0][2]), ("run0", counts[2][1], counts[1][2] + counts[2][2])]
+    sources += [(f"run{index}", duty, cycles) for index, (_, duty, cycles) in enumerate(counts[3:], start=1)]
+    if len(sources) == 3:
+        # A source with no cycles would run on for ever (ngspice reads np = 0 so), so the unused one gets a
+        # single cycle that starts after the run's end.
+        sources.append(("run2", sources[-1][1], 1))
+    if any(cycles < 1 for _, _, cycles in sources):
+        raise BenchError(f"a phase holds no whole input cycle: {sources}")
+    return sources
+
+
+def fill(template, values, placeholders):
+    """Template text with every "@NAME@" and every ".param name = value" of values replaced.
+
+    A placeholder or parameter that the template lacks, or a placeholder left over, is an error.
+    """
+    text = template
+    for key, value in placeholders.items():
+        if key not in text:
+            raise BenchError(f"the deck has no placeholder {key}")
+        text = text.replace(key, str(value))
+    for name, value in values.items():
+        pattern = re.compile(rf"(?m)(^\.param\b.*?\b{re.escape(name)}\s*=\s*)(\S+)")
+        text, count = pattern.subn(lambda found: found.group(1) + str(value), text, count=1)
+        if count != 1:
+            raise BenchError(f"the deck sets no .param {name}")
+    left = sorted(set(re.findall(r"@[A-Z_]+@", text)))
+    if left:
+        raise BenchError(f"placeholders left in the deck: {', '.join(left)}")
+    return text
+
+
+def trim_deck(header, netlist, folder, plan, f_out, step_ps=None):
+    """benches/dcc/dcc.sp filled for the plan, with the trim module compiled into folder."""
+    if plan.start_ns is None or not plan.phases or plan.phases[0].name != "untrimmed":
+        raise BenchError("the trim deck needs an untrimmed phase and the trim")
+    compile_trim(folder)
+    step_ps = step_ps or MAX_STEP_PS
+    values = {"f_out": f"{f_out:.6g}", "max_step": f"{step_ps:g}p", "stop": f"{plan.stop_ns:.6g}n",
+              "clock_start": f"{clock_start_ns(plan, f_out):.6g}n", "trim_start": f"{plan.start_ns:.6g}n",
+              "preset_on": "0.5n", "preset_off": f"{0.5 + PRESET_NS:.6g}n"}
+    for name, duty, cycles in clock_params(plan, f_out):
+        values[f"{name}_duty"] = f"{duty:g}"
+        values[f"{name}_cycles"] = str(cycles)
+    ports = dcc_ports()
+    unknown = [port for port in ports if port not in BENCH_NETS]
+    if unknown:
+        raise BenchError(f"the bench drives no net for corrector port {', '.join(unknown)}")
+    instance = "xdcc " + " ".join(ports) + " dcc"
+    placeholders = {"@HEADER@": header, "@NETLIST@": netlist, "@ROOT@": ROOT, "@DCC@": instance}
+    return fill(TEMPLATE.read_text(), values, placeholders)
+
+
 def preset_request(plan, vdd):
     """verr preset pulses that the bench asks for; the wrapper adds its own at the end of the trim."""
     points = ["0 0"]
@@ -173,11 +316,18 @@ def preset_request(plan, vdd):
     return "vpreset_request preset_request 0 pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, folder, plan, f_out, vdd, extra_lines=(), title="corrector with trim", trim_code=16,
+def deck(header, netlist, folder, plan, f_out, vdd, extra_lines=(), title="corrector at a fixed code", trim_code=16,
          step_ps=None):
+    """Corrector deck at a fixed trim code with the loop closed, for the short checks (no trim module)."""
+    if plan.start_ns is not None:
+        raise BenchError("a plan with the trim runs on benches/dcc/dcc.sp")
     step_ps = step_ps or MAX_STEP_PS
-    cosim = compile_trim(folder) if plan.start_ns is not None else None
-    edge = EDGE_PS * 1e-12
+    levels = {"trim_half": 0, "cal": 0, "swap": 0, "cmp_clk": 0, "en": 1}
+    levels.update({f"trim{bit}": (trim_code >> bit) & 1 for bit in range(5)})
+    ports = dcc_ports()
+    unknown = [port for port in ports if port not in BENCH_NETS]
+    if unknown:
+        raise BenchError(f"the bench drives no net for corrector port {', '.join(unknown)}")
     lines = [
         f"* revel-duty {title}, {f_out / 1e9:.4g} GHz",
         f".include {header}",
@@ -200,53 +350,19 @@ def deck(header, netlist, folder, plan, f_out, vdd, extra_lines=(), title="corre
         "cw_source_b source_b 0 {cwire}",
         "cw_clkin clkin 0 {cwire}",
         "",
-        "* REFERENCE THROUGH KIT INVERTERS",
-        f"vref refsrc 0 pulse(0 {{vdd}} 2n {edge:.3g} {edge:.3g} {REFCLK_NS / 2 * 1e-9 - edge:.6g}"
-        f" {REFCLK_NS * 1e-9:.6g})",
-        "xrefa VSS VDD refsrc refb INVx2_ASAP7_75t_R",
-        "xrefb VSS VDD refb refclk INVx2_ASAP7_75t_R",
-        "cw_refsrc refsrc 0 {cwire}",
-        "cw_refb refb 0 {cwire}",
-        "cw_refclk refclk 0 {cwire}",
-        "",
-        "* BENCH CONTROLS",
-        f"vrst rst_n 0 pwl(0 0 5n 0 {5 + EDGE_PS * 1e-3}n {{vdd}})",
-        "ven en 0 {vdd}",
+        "* CONTROL BITS THROUGH KIT INVERTERS",
+        "* Each source drives its bit inverted, and one kit inverter restores it at the corrector.",
+        preset_request(plan, vdd).replace("vpreset_request preset_request", "vverr_preset verr_preset_src"),
+        "xverr_preset_b VSS VDD verr_preset_src verr_preset_b INVx2_ASAP7_75t_R",
     ]
-    if cosim:
-        start = plan.start_ns - REFCLK_NS / 2
-        lines += [
-            f"vstart start 0 pwl(0 0 {start}n 0 {start + 0.02}n {{vdd}} {start + REFCLK_NS}n {{vdd}}"
-            f" {start + REFCLK_NS + 0.02}n 0)",
-            preset_request(plan, vdd),
-            "",
-            "* TRIM MODULE (rtl/dcc_trim.sv) IN ICARUS",
-            "abridge_in [refclk rst_n start cmp_out preset_request] [d_refclk d_rst_n d_start d_cmp_out d_preset]"
-            " bridge_in",
-            "atrim [d_refclk d_rst_n d_start d_cmp_out d_preset] [d_cmp_clk d_cal d_swap d_trim0 d_trim1 d_trim2"
-            " d_trim3 d_trim4 d_verr_preset d_busy d_done d_fail d_first3 d_first2 d_first1 d_first0] trim_module",
-            "abridge_out [d_cmp_clk d_cal d_swap d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_verr_preset d_busy d_done"
-            " d_fail d_first3 d_first2 d_first1 d_first0] [cmp_clk cal swap trim0 trim1 trim2 trim3 trim4"
-            " verr_preset busy done fail first3 first2 first1 first0] bridge_out",
-            f".model bridge_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p",
-            f".model bridge_out dac_bridge out_low=0 out_high={vdd:.4g} t_rise={edge:.3g} t_fall={edge:.3g}",
-            f'.model trim_module d_cosim simulation="ivlng" sim_args=["{cosim}"]',
-        ]
-    else:
-        lines += [
-            "",
-            "* FIXED TRIM CODE AND CONTROLS",
-            *(f"vtrim{bit} trim{bit} 0 {{{'vdd' if (trim_code >> bit) & 1 else '0'}}}" for bit in range(5)),
-            "vcal cal 0 0",
-            "vswap swap 0 0",
-            "vcmp_clk cmp_clk 0 0",
-            preset_request(plan, vdd).replace("vpreset_request preset_request", "vverr_preset verr_preset"),
-        ]
+    for name in [control for control in CONTROLS if control != "verr_preset"]:
+        lines.append(f"v{name}_b {name}_b 0 {'0' if levels[name] else '{vdd}'}")
+    for name in CONTROLS:
+        lines += [f"x{name} VSS VDD {name}_b {name} INVx2_ASAP7_75t_R", f"cw_{name} {name} 0 {{cwire}}"]
     lines += [
         "",
         "* CORRECTOR, PHY CLOCK-TREE LOAD AND LOGIC INPUTS",
-        "xdcc clkin en cal swap verr_preset cmp_clk trim0 trim1 trim2 trim3 trim4 vbn vbp",
-        "+ clkout count_clk cmp_out VDD VSS dcc",
+        "xdcc " + " ".join(ports) + " dcc",
         "cload clkout 0 40f",
         "xcount VSS VDD count_clk count_load INVx2_ASAP7_75t_R",
         "cw_count count_clk 0 {cwire}",
@@ -312,8 +428,11 @@ def run(header, netlist, folder, plan, f_out, vdd, extra_lines=(), title="correc
     """Simulate the plan; returns the waveforms and the run's statistics."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    log = ngspice.run(deck(header, netlist, folder, plan, f_out, vdd, extra_lines, title, trim_code, step_ps),
-                      folder, "corrector")
+    if plan.start_ns is not None:
+        text = trim_deck(header, netlist, folder, plan, f_out, step_ps)
+    else:
+        text = deck(header, netlist, folder, plan, f_out, vdd, extra_lines, title, trim_code, step_ps)
+    log = ngspice.run(text, folder, "corrector")
     statistics = ngspice.statistics(log)
     names = [f"v({name})" for name in saved_vectors(plan)]
     data = read_data(folder / "corrector.dat", names + ["i(vsupply)"])
@@ -333,14 +452,34 @@ def level(waves, name, time_s, vdd):
 
 
 def code_at(waves, time_s, vdd):
-    return sum(level(waves, f"trim{bit}", time_s, vdd) << bit for bit in range(5))
+    """DAC code in whole steps, with the half-step bit as 0.5."""
+    code = sum(level(waves, f"trim{bit}", time_s, vdd) << bit for bit in range(5))
+    return code + 0.5 * level(waves, "trim_half", time_s, vdd)
+
+
+def detector_slope(trials):
+    """detect_a - detect_b against the trial code in mV a code, a line fitted to each pass and averaged.
+
+    Each value is read 50 ps before its strobe, so the slope reads low by what the detectors have not
+    settled within a trial.
+    """
+    slopes = []
+    for swap in (0, 1):
+        codes = np.array([trial["code"] for trial in trials if trial["swap"] == swap])
+        values = np.array([trial["detect_mv"] for trial in trials if trial["swap"] == swap])
+        if np.unique(codes).size >= 2:
+            slopes.append(np.polyfit(codes, values, 1)[0])
+    if not slopes:
+        raise BenchError("no pass tried two codes, so the detector slope is unknown")
+    return float(np.mean(slopes))
 
 
 def trim_figures(waves, plan, vdd):
-    """Codes of both passes, each trial's decision, the final code and the trim clock's duty."""
+    """Codes, each trial's decision and detector reading, the loaded code and the trim clock's duty."""
     time = waves["time"]
     strobes = measure.crossings(time, waves["cmp_clk"], vdd / 2, "fall")
     strobes = strobes[strobes > plan.start_ns * 1e-9]
+    strobe_rises = measure.crossings(time, waves["cmp_clk"], vdd / 2, "rise")
     rises = measure.crossings(time, waves["done"], vdd / 2, "rise")
     if rises.size == 0:
         raise BenchError("the trim module never raised done")
@@ -348,20 +487,24 @@ def trim_figures(waves, plan, vdd):
     strobes = strobes[strobes <= done + 1e-12]
     trials = []
     for strobe in strobes:
-        trials.append({"time_ns": strobe * 1e9, "code": code_at(waves, strobe - 0.5e-9, vdd),
-                       "swap": level(waves, "swap", strobe - 0.5e-9, vdd),
-                       "cmp_out": level(waves, "cmp_out", strobe - 0.1e-9, vdd)})
+        rise = strobe_rises[strobe_rises < strobe][-1]
+        index = min(np.searchsorted(time, rise - 50e-12), time.size - 1)
+        trials.append({"time_ns": rise * 1e9, "code": code_at(waves, rise - 0.5e-9, vdd),
+                       "swap": level(waves, "swap", rise - 0.5e-9, vdd),
+                       "cmp_out": level(waves, "cmp_out", strobe - 0.1e-9, vdd),
+                       "detect_mv": (waves["xdcc.detect_a"][index] - waves["xdcc.detect_b"][index]) * 1e3})
     after = done + 1e-9
-    final = code_at(waves, after, vdd)
-    first = sum(level(waves, f"first{bit}", after, vdd) << bit for bit in range(4))
     figures = {
         "trim_done_ns": done * 1e9,
         "trim_steps": len(trials),
-        "pass1_code": first,
-        "pass2_code": final - first - 1,   # the module loads the sum of the pass codes plus one
-        "final_code": final,
+        "pass1_code": sum(level(waves, f"first{bit}", after, vdd) << bit for bit in range(4)),
+        "trim_code": code_at(waves, after, vdd),
         "trim_fail": level(waves, "fail", after, vdd),
+        "detector_slope_mv_per_code": detector_slope(trials),
     }
+    if done > (plan.done_ns + 0.5 * REFCLK_NS) * 1e-9:
+        raise BenchError(f"the trim ended at {done * 1e9:.1f} ns, after the planned {plan.done_ns:.1f} ns"
+                         " (an end-code compare), so the first running phase is short")
     swap_rise = measure.crossings(time, waves["swap"], vdd / 2, "rise")
     if swap_rise.size == 0:
         raise BenchError("the trim module never swapped the detector gates")
@@ -417,3 +560,12 @@ def preset_release(waves, after_s, vdd):
 
 def power_mw(waves, start_s, stop_s, vdd):
     return -measure.mean(*measure.window(waves["time"], waves["supply"], start_s, stop_s)) * vdd * 1e3
+
+
+def enable_time(waves, plan, vdd):
+    """The rise of cal that starts the trim, where the product raises dcc_en."""
+    rises = measure.crossings(waves["time"], waves["cal"], vdd / 2, "rise")
+    rises = rises[rises > (plan.start_ns - REFCLK_NS) * 1e-9]
+    if rises.size == 0:
+        raise BenchError("cal never rose for the trim")
+    return rises[0]

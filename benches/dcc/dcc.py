@@ -8,8 +8,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "dcc"))
 import corrector  # noqa: E402
 
-UNTRIMMED_NS = 94
-RUNNING = [(35.0, 104.0), (50.0, 92.0), (65.0, 80.0)]
+# PHASE LENGTHS (ns)
+# The untrimmed phase starts from the bench's verr preset, and the first running phase from the preset
+# that follows the trim. Each length is the measured settling into the judged band plus the two judging
+# windows and a margin (doc/notes/dcc-run-cost.md).
+UNTRIMMED_NS = 68
+RUNNING = [(35.0, 88.0), (50.0, 68.0), (65.0, 68.0)]
 # The duty-alter moves the edges by a delay, so its gain per volt of verr, and with it the loop's tail, falls
 # with f_out. At ss and 2.0 GHz the untrimmed and 50% phases were still moving after 98 and 92 ns, so there
 # they run longer.
@@ -43,8 +47,8 @@ def main():
 
     trim, trials = corrector.trim_figures(waves, plan, vdd)
     for trial in trials:
-        print(f"trial at {trial['time_ns']:.1f} ns: swap {trial['swap']}, code {trial['code']},"
-              f" cmp_out {trial['cmp_out']}")
+        print(f"trial at {trial['time_ns']:.1f} ns: swap {trial['swap']}, code {trial['code']:g},"
+              f" detect_a - detect_b {trial['detect_mv']:+.2f} mV, cmp_out {trial['cmp_out']}")
     phases = corrector.phase_figures(waves, plan, vdd)
     for phase in plan.phases:
         if phase.name in phases:
@@ -64,10 +68,19 @@ def main():
         figures.update(untrimmed_duty_pct=phases["untrimmed"]["duty_pct"],
                        untrimmed_error_pct=abs(phases["untrimmed"]["duty_pct"] - 50.0))
 
-    # The other figures are printed before the settling time, which fails the run when it can't be measured.
+    # The other figures are printed before the settling times, which fail the run when they can't be measured.
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    print(f"settle_ns = {corrector.settle_ns(waves, running[0], vdd, release):.6g}")
+
+    # SETTLING
+    # settle_ns runs from the release of the verr preset that follows the trim, when the loop closes at
+    # the loaded code, to the first cycle after which every cycle stays within 50 +-1.5%. In the product
+    # dcc_en rises with the trim's start, when cal rises, so enable_to_settle_ns runs from that edge and
+    # holds the trim and the preset as well.
+    settle = corrector.settle_ns(waves, running[0], vdd, release)
+    print(f"settle_ns = {settle:.6g}")
+    enable = corrector.enable_time(waves, plan, vdd)
+    print(f"enable_to_settle_ns = {(release - enable) * 1e9 + settle:.6g}")
 
     # A duty read from a phase that is still moving is no result, so the run fails.
     if moving:

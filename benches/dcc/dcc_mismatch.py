@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Corrector mismatch run: ten fixed seeds at tt, each trimmed and then run at input duty 35 and 65%."""
+"""Corrector mismatch run: fixed seeds at tt, each trimmed and then run at input duty 35 and 65%."""
+import argparse
 import concurrent.futures
 import os
 import pathlib
@@ -10,12 +11,11 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "dcc"))
 import corrector  # noqa: E402
-import model_figures  # noqa: E402
+import dcc  # noqa: E402
 
-SEEDS = range(1, 11)
+SEEDS = 4
 FREQUENCIES = [2.0e9, 3.25e9]   # seeds alternate between the two
-RUNNING = [(35.0, 104.0), (65.0, 96.0)]
-PARALLEL_RUNS = 2
+RUNNING = [(35.0, dcc.RUNNING[0][1]), (65.0, dcc.RUNNING[2][1])]
 
 
 def with_mismatch(text, cells, sigma, seed):
@@ -47,7 +47,14 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="seeds 1 to N")
+    parser.add_argument("--parallel", type=int, default=0, help="ngspice runs side by side, 0 for one a seed")
+    args = parser.parse_args(argv)
+    if args.seeds < 2:
+        raise SystemExit("dcc_mismatch: two seeds or more, one at each f_out")
+
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     sigma = float(env["SIGNOFF_VTSIGMA"])
@@ -55,55 +62,45 @@ def main():
     netlist_text = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
     totals = {"accepted_points": 0.0, "newton_iterations": 0.0, "cpu_s": 0.0}
 
-    # DAC step without mismatch, for each seed's ideal code
-    step = model_figures.measure(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "dac_step")
-    for key in totals:
-        totals[key] += step[key]
-    print(f"dac_step_pct = {step['dac_step_pct']:.4g}")
-
-    plan = corrector.schedule(0, RUNNING)
     jobs = []
-    for index, seed in enumerate(SEEDS):
+    for index, seed in enumerate(range(1, args.seeds + 1)):
         f_out = FREQUENCIES[index % len(FREQUENCIES)]
         text, count = with_mismatch(netlist_text, corrector.CORRECTOR_CELLS, sigma, seed)
         seed_folder = folder / f"seed{seed}"
         seed_folder.mkdir(parents=True, exist_ok=True)
         netlist = seed_folder / "cells_mismatch.spice"
         netlist.write_text(text)
-        jobs.append((seed, f_out, count, seed_folder, netlist))
+        plan = corrector.schedule(dcc.lengths(env["SIGNOFF_CORNER"], f_out)[0], RUNNING)
+        jobs.append((seed, f_out, count, seed_folder, netlist, plan))
 
     def simulate(job):
-        seed, f_out, _, seed_folder, netlist = job
-        return corrector.run(env["SIGNOFF_HEADER"], netlist, seed_folder, plan, f_out, vdd,
-                             title=f"corrector mismatch seed {seed}",
-                             step_ps=corrector.step_for(env["SIGNOFF_CORNER"]))
+        seed, f_out, _, seed_folder, netlist, plan = job
+        return corrector.run(env["SIGNOFF_HEADER"], netlist.resolve(), seed_folder, plan, f_out, vdd,
+                             step_ps=corrector.step_for(env["SIGNOFF_CORNER"], f_out))
 
-    # Two seeds run side by side, each ngspice on one thread.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+    # Every seed is its own ngspice process with one thread and its own folder, all side by side.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.parallel or len(jobs)) as pool:
         results = list(pool.map(simulate, jobs))
 
     duties, untrimmed = [], []
     failures = 0
     moving = []
-    for (seed, f_out, count, _, _), (waves, statistics) in zip(jobs, results):
+    for (seed, f_out, count, _, _, plan), (waves, statistics) in zip(jobs, results):
         for key in totals:
             totals[key] += statistics[key]
         trim, _ = corrector.trim_figures(waves, plan, vdd)
         phases = corrector.phase_figures(waves, plan, vdd)
         after = [phases[name]["duty_pct"] for name in ("run0", "run1")]
-        moving += [f"seed {seed} {name}" for name in corrector.unsettled(phases, ["run0", "run1"])]
-
-        # A higher code lowers the output duty by one DAC step, so the residual points at the ideal code.
-        residual = float(np.mean(after)) - 50.0
-        ideal = trim["final_code"] + residual / step["dac_step_pct"]
-        error = (ideal - 16) * step["dac_step_pct"]
-        at_end = trim["final_code"] in (1, 31) or bool(trim["trim_fail"])
+        moving += [f"seed {seed} {name}" for name in corrector.unsettled(phases, ["untrimmed", "run0", "run1"])]
+        before = phases["untrimmed"]["duty_pct"]
+        at_end = trim["trim_code"] in (0, 31) or bool(trim["trim_fail"])
         failures += int(at_end)
         duties += after
-        untrimmed.append(error)
-        print(f"seed {seed} at {f_out / 1e9:g} GHz ({count} devices): codes {trim['pass1_code']} + "
-              f"{trim['pass2_code']} + 1 = {trim['final_code']}, ideal {ideal:.2f}, duty {after[0]:.3f}% / "
-              f"{after[1]:.3f}%, untrimmed error {error:+.2f}%{', at the end of the range' if at_end else ''}")
+        untrimmed.append(before - 50.0)
+        print(f"seed {seed} at {f_out / 1e9:g} GHz ({count} devices): pass 1 code {trim['pass1_code']},"
+              f" loaded {trim['trim_code']:g}, slope {trim['detector_slope_mv_per_code']:.2f} mV a code,"
+              f" duty before trim {before:.3f}%, after {after[0]:.3f}% / {after[1]:.3f}%"
+              f" (input 35 / 65%), {statistics['cpu_s']:.0f} CPU s{', at the end of the range' if at_end else ''}")
 
     figures = {
         "duty_min_pct": min(duties),
@@ -111,6 +108,7 @@ def main():
         "untrimmed_sigma_pct": float(np.std(untrimmed, ddof=1)),
         "untrimmed_worst_pct": max(abs(value) for value in untrimmed),
         "trim_end_failures": failures,
+        "seeds": len(jobs),
         **totals,
     }
     # A duty read from a phase that is still moving is no result.

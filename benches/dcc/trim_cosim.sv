@@ -3,13 +3,15 @@
 
 module dcc_trim_cosim (
   input  logic [4:0]  in,
-  output logic [15:0] out
+  output logic [16:0] out
 );
 
   localparam int PRESET_CYCLES = 6;
 
   logic       cmp_clk, dcc_cal, dcc_swap, busy, done, fail;
   logic [4:0] trim;
+  logic       trim_half;
+  logic       verr_preset;
   logic       done_seen;
   logic [2:0] preset_count;
 
@@ -17,8 +19,15 @@ module dcc_trim_cosim (
   dcc_trim trim_module (
     .clk(in[4]), .rst_n(in[3]), .start(in[2]), .cmp_out(in[1]),
     .cmp_clk(cmp_clk), .dcc_cal(dcc_cal), .dcc_swap(dcc_swap), .trim(trim),
+`ifdef TRIM_HALF
+    .trim_half(trim_half),
+`endif
     .busy(busy), .done(done), .fail(fail)
   );
+
+`ifndef TRIM_HALF
+  assign trim_half = 1'b0;
+`endif
 
   // PRESET AT CORRECTOR ENABLE
   // verr is preset for a few cycles once the trim is loaded, and whenever the bench asks (in[0]).
@@ -35,7 +44,10 @@ module dcc_trim_cosim (
     end
   end
 
-  assign out = {cmp_clk, dcc_cal, dcc_swap, trim[0], trim[1], trim[2], trim[3], trim[4],
-                (preset_count != 0) | in[0], busy, done, fail, trim_module.first_code};
+  assign verr_preset = (preset_count != 0) | in[0];
+
+  // The corrector's control bits leave inverted, and the bench's kit inverters restore them.
+  assign out = {~cmp_clk, ~dcc_cal, ~dcc_swap, ~trim[0], ~trim[1], ~trim[2], ~trim[3], ~trim[4], ~trim_half,
+                ~verr_preset, busy, done, fail, trim_module.first_code};
 
 endmodule

@@ -7,6 +7,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "dcc"))
 import corrector  # noqa: E402
+import model_figures  # noqa: E402
 
 # PHASE LENGTHS (ns)
 # The untrimmed phase starts from the bench's verr preset, and the first running phase from the preset
@@ -46,6 +47,15 @@ def main():
                                       f_out, vdd, step_ps=corrector.step_for(env["SIGNOFF_CORNER"], f_out))
 
     trim, trials = corrector.trim_figures(waves, plan, vdd)
+    trim["detector_slope_trials_mv_per_code"] = trim.pop("detector_slope_mv_per_code")
+
+    # DETECTOR SLOPE AT THE CORNER
+    # From the detectors' operating points with their outputs held at the running level.
+    detector = model_figures.detector_figures(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                              pathlib.Path(env["SIGNOFF_DIR"]) / "detector")
+    trim["detector_slope_mv_per_code"] = detector["detector_slope_mv_per_code"]
+    for key in statistics:
+        statistics[key] += detector[key]
     for trial in trials:
         print(f"trial at {trial['time_ns']:.1f} ns: swap {trial['swap']}, code {trial['code']:g},"
               f" detect_a - detect_b {trial['detect_mv']:+.2f} mV, cmp_out {trial['cmp_out']}")

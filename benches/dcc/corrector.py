@@ -480,11 +480,15 @@ def trim_figures(waves, plan, vdd):
     strobes = measure.crossings(time, waves["cmp_clk"], vdd / 2, "fall")
     strobes = strobes[strobes > plan.start_ns * 1e-9]
     strobe_rises = measure.crossings(time, waves["cmp_clk"], vdd / 2, "rise")
+    # The restoring inverters follow the supply ramp, so edges before the trim's start are no events.
+    start = plan.start_ns * 1e-9
     rises = measure.crossings(time, waves["done"], vdd / 2, "rise")
+    rises = rises[rises > start]
     if rises.size == 0:
         raise BenchError("the trim module never raised done")
     done = rises[0]
-    strobes = strobes[strobes <= done + 1e-12]
+    # done and the last strobe's fall leave on the same refclk edge, in either order
+    strobes = strobes[strobes <= done + REFCLK_NS / 2 * 1e-9]
     trials = []
     for strobe in strobes:
         rise = strobe_rises[strobe_rises < strobe][-1]
@@ -506,9 +510,9 @@ def trim_figures(waves, plan, vdd):
         raise BenchError(f"the trim ended at {done * 1e9:.1f} ns, after the planned {plan.done_ns:.1f} ns"
                          " (an end-code compare), so the first running phase is short")
     swap_rise = measure.crossings(time, waves["swap"], vdd / 2, "rise")
+    swap_rise = swap_rise[swap_rise > start]
     if swap_rise.size == 0:
         raise BenchError("the trim module never swapped the detector gates")
-    start = plan.start_ns * 1e-9
     for name, begin, end in (("trim_clock_duty_pass1_pct", start + 10e-9, swap_rise[0]),
                              ("trim_clock_duty_pass2_pct", swap_rise[0] + 10e-9, done)):
         figures[name] = measure.duty(*measure.window(time, waves["clkout"], begin, end), vdd / 2)

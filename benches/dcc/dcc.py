@@ -11,14 +11,15 @@ import model_figures  # noqa: E402
 
 # PHASE LENGTHS (ns)
 # The untrimmed phase starts from the bench's verr preset, and the first running phase from the preset
-# that follows the trim. Each length is the measured settling into the judged band plus the two judging
-# windows and a margin (doc/notes/dcc-run-cost.md).
+# that follows the trim. At tt and 3.25 GHz the 10 ns means came within 0.1% of their final duty 58, 64,
+# 42 and 24 ns into the untrimmed, 35, 50 and 65% phases (doc/notes/dcc-run-cost.md), so each length
+# below leaves at least 10 ns beyond that.
 UNTRIMMED_NS = 68
 RUNNING = [(35.0, 88.0), (50.0, 68.0), (65.0, 68.0)]
 # The duty-alter moves the edges by a delay, so its gain per volt of verr, and with it the loop's tail, falls
-# with f_out. At ss and 2.0 GHz the untrimmed and 50% phases were still moving after 98 and 92 ns, so there
-# they run longer.
-LONGER = {("ss", 2.0e9): (122, [(35.0, 104.0), (50.0, 108.0), (65.0, 80.0)])}
+# with f_out and is slowest at ss. There the phases keep the lengths with which both ss runs settled.
+LONGER = {("ss", 2.0e9): (122, [(35.0, 104.0), (50.0, 108.0), (65.0, 80.0)]),
+          ("ss", 3.25e9): (94, [(35.0, 104.0), (50.0, 92.0), (65.0, 80.0)])}
 
 
 def lengths(corner, f_out):

@@ -109,14 +109,15 @@ def test_step_at_ff_follows_f_out():
     assert corrector.step_for("tt", 2.0e9) == corrector.MAX_STEP_PS
 
 
-def test_only_the_slow_corner_at_the_low_f_out_runs_longer():
-    base = corrector.schedule(*dcc.lengths("tt", 2.0e9))
-    assert dcc.lengths("ss", 3.25e9) == dcc.lengths("ff", 2.0e9) == (dcc.UNTRIMMED_NS, dcc.RUNNING)
-    longer = corrector.schedule(*dcc.lengths("ss", 2.0e9))
-    assert [phase.input_duty for phase in longer.phases] == [phase.input_duty for phase in base.phases]
-    assert all(new.stop_ns - new.start_ns >= old.stop_ns - old.start_ns
-               for new, old in zip(longer.phases, base.phases))
-    assert longer.stop_ns > base.stop_ns
+def test_only_the_slow_corner_runs_longer():
+    assert dcc.lengths("tt", 3.25e9) == dcc.lengths("ff", 2.0e9) == (dcc.UNTRIMMED_NS, dcc.RUNNING)
+    for f_out in (2.0e9, 3.25e9):
+        base = corrector.schedule(*dcc.lengths("tt", f_out))
+        longer = corrector.schedule(*dcc.lengths("ss", f_out))
+        assert [phase.input_duty for phase in longer.phases] == [phase.input_duty for phase in base.phases]
+        assert all(new.stop_ns - new.start_ns >= old.stop_ns - old.start_ns
+                   for new, old in zip(longer.phases, base.phases))
+        assert longer.stop_ns > base.stop_ns
 
 
 def test_fixed_deck_carries_the_step_it_is_given():
@@ -238,3 +239,16 @@ def test_read_data_fails_on_garbled_or_missing_files(tmp_path):
             corrector.read_data(cases / name, ["v(ref)", "v(fb)"])
     with pytest.raises(corrector.BenchError):
         corrector.read_data(cases / "wrdata_good.txt", ["v(clkout)"])
+
+
+def test_mismatch_plan_fits_the_deck(tmp_path):
+    for f_out in dcc_mismatch.FREQUENCIES:
+        plan = corrector.schedule(dcc.lengths("tt", f_out)[0], dcc_mismatch.RUNNING)
+        assert [phase.input_duty for phase in plan.phases if phase.name.startswith("run")] == [35.0, 65.0]
+        text = corrector.trim_deck("h.spice", "n.spice", tmp_path, plan, f_out)
+        assert re.search(r"^\.param run2_duty = 65 run2_cycles = 1$", text, re.M)
+
+
+def test_mismatch_needs_two_seeds():
+    with pytest.raises(SystemExit):
+        dcc_mismatch.main(["--seeds", "1"])

@@ -110,7 +110,8 @@ def test_step_at_ff_follows_f_out():
 
 
 def test_only_the_slow_corner_runs_longer():
-    assert dcc.lengths("tt", 3.25e9) == dcc.lengths("ff", 2.0e9) == (dcc.UNTRIMMED_NS, dcc.RUNNING)
+    assert dcc.lengths("tt", 3.25e9) == dcc.lengths("ff", 3.25e9) == (dcc.UNTRIMMED_NS, dcc.RUNNING)
+    assert dcc.lengths("tt", 2.0e9) == dcc.lengths("ff", 2.0e9) == (dcc.UNTRIMMED_LOW_F_NS, dcc.RUNNING)
     for f_out in (2.0e9, 3.25e9):
         base = corrector.schedule(*dcc.lengths("tt", f_out))
         longer = corrector.schedule(*dcc.lengths("ss", f_out))

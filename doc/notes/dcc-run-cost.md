@@ -28,7 +28,7 @@ With the nearest-code trim a run at tt therefore costs about 2,600 to 3,000 CPU 
 ## Still open
 - The trim's length (dcc-trim-length.md).
 - An idle measurement of one run, which this machine did not give while it was shared.
-- The ss and ff runs and the mismatch run with the nearest-code trim.
+- The ss and ff runs and the mismatch run with the nearest-code trim. The ss run at 3.25 GHz (build/dccb-dcc-ss-3g25, 770 ns planned) was stopped by the 50 minute limit at about 691 ns after about 2,800 CPU s.
 
 ## Figures of the tt run at 2.0 GHz
 build/dccb-dcc-tt-2g0 (schematic, nearest-code trim, detectors with the VDD-over-R reference) discarded its first strobe and then tried 8.5, 12.5 and 14.5 in pass 1 and 23.5, 19.5 and 17.5 in pass 2 after 16.5 and 15.5. It loaded code 16 (pass 1 code 7) without fail. After trim the output was 49.916, 49.827 and 49.911% at 35, 50 and 65% input, settle_ns 24.9 ns from the preset release and enable_to_settle_ns 448.9 ns from the rise of cal. The detector slope was 4.80 mV a code from the operating points and 4.42 mV a code from the trials. The untrimmed phase ended at 50.04% but still moved by 0.20%, so the bench printed no untrimmed error and failed.

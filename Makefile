@@ -45,14 +45,19 @@ settle: netlist
 cycles: netlist
 	signoff sim $(CONFIG) loop_cycles --corner $(CORNER) --out build/signoff-cycles-$(CORNER) -j 2
 
-# CORRECTOR AT ONE CORNER, BOTH OUTPUT FREQUENCIES (CI runs every corner)
-dcc: netlist
-	signoff sim $(CONFIG) dcc --corner $(CORNER) --out build/signoff-dcc-$(CORNER) -j 2
-
 # LONG RUNS (outside CI)
+# The corrector at one corner and both output frequencies, and its mismatch run. SEEDS=4 runs the
+# four seeds side by side as the dcc_mismatch bench.
+dcc: netlist
+	signoff sim $(LONG) dcc --corner $(CORNER) --out build/signoff-dcc-$(CORNER) -j 2
+
 SEEDS ?= 50
 dcc-mismatch: netlist
-	signoff sim $(LONG) dcc_mismatch_long --corner tt -D seeds=$(SEEDS) --out build/signoff-dcc-mismatch
+	if [ "$(SEEDS)" = 4 ]; then \
+	  signoff sim $(LONG) dcc_mismatch --corner tt --out build/signoff-dcc-mismatch; \
+	else \
+	  signoff sim $(LONG) dcc_mismatch_long --corner tt -D seeds=$(SEEDS) --out build/signoff-dcc-mismatch; \
+	fi
 
 crossings: netlist
 	$(PYTHON) benches/crossings/run.py -j 2

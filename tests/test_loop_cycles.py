@@ -78,7 +78,7 @@ def test_control_block_follows_the_feedback_then_places_the_offset():
     assert "let follow_start = last_feedback + 4e-11" in text
     assert "alter @vref[pulse] = [ 0 0.7 $&follow_start 2e-11 2e-11 1e-09 1 ]" in text
     assert "let pump_start = follow_start + 1e-10" in text
-    assert "if last_feedback gt 4e-08" in text
+    assert "if last_feedback gt 5e-08" in text
     assert "let reference_start = 2 * last_feedback - earlier_feedback - 2.6e-10" in text
     assert "let stop_time = reference_start + 4.2e-08" in text
     assert text.index("let placed") < text.index("let reference_start")

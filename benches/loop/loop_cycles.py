@@ -31,13 +31,13 @@ LEAST_ERROR_S = 100e-12
 # ring's frequency settles.
 # cp_en is held low as the sequencer holds it during the preset, and rises PUMP_DELAY_S after
 # the first following pulse. The bias starts from zero with the supply, and the up source's gate
-# reaches its level 30 to 41 ns after the supply start at tt and ss, so the ten cycles wait for the
-# second feedback edge after ALIGN_AFTER_S.
+# slews to its level, which it reached 44.5 ns after the supply start at ss and N = 13 with the
+# unit-device bias, so the ten cycles wait for the second feedback edge after ALIGN_AFTER_S.
 FOLLOW_AFTER_S = 2e-9
 FOLLOW_LAG_S = 50e-12
 FOLLOW_WIDTH_S = 1e-9
 PUMP_DELAY_S = 0.1e-9
-ALIGN_AFTER_S = 40e-9
+ALIGN_AFTER_S = 50e-9
 # The logic presets verr while the loop starts, so the corrector and buffer run from the first
 # cycles. The preset is released when the ten cycles are placed.
 PRESET_RELEASE_S = ALIGN_AFTER_S

@@ -23,7 +23,7 @@ next one, and the reference becomes a 250 MHz clock whose first edge is placed 0
 that prediction. The feedback then lags and the pump must raise the control voltage. The run ends
 half a period after the eleventh reference edge.
 
-The 40 ns wait is set by the bias, which starts from zero with the supply in this deck. The
+The wait (40 ns, now 50 ns, see below) is set by the bias, which starts from zero with the supply in this deck. The
 pump's up current settles 30.5 ns after the supply start at tt, 40.5 ns at ss and 21.5 ns at ff
 (note "Charge pump wake after cp_en"). Before the pump kept its bias running with cp_en low, the
 wait was set by the pump itself: it parked the up source's gate (vpa) at VDD, and after cp_en the
@@ -109,6 +109,16 @@ although the feedback lagged by 258 ps. The up current grew over the next three 
 reached its size (1.40 mV per ns of error) in the fourth or fifth cycle, so correction_ok was 0.
 The sink side had been at its level since 16 ns. The up source's gate was still slewing, as
 described under Design, so the wait is 40 ns.
+
+### Up current not yet built at ss with the unit-device bias
+
+With the unit-device bias and the junction fields, the ss run at N = 13 (`signoff sim
+signoff/revel_duty.toml loop_cycles --corner ss -j 2`, schematic) stopped at the bench's check of
+the up source's gate: vpa still fell by 2.61 mV/ns over the 4 ns before the first reference edge,
+which came just after the 40 ns wait. The saved vpa of that run slews at about 7.4 mV/ns from
+0.639 V at 20 ns to 0.463 V at 44 ns and holds 0.461 V from 48 ns on. In the N = 8 run of the
+same command it settled near 41 ns, and that run met both rows (count_error 0, correction_ok 1,
+1,044 CPU s). The wait is now 50 ns. The six runs with the longer wait have not been made yet.
 
 ## Run cost
 

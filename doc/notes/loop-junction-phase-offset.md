@@ -43,6 +43,16 @@ for the last 40 cycles). Either the in-phase charge of the detector and pump mus
 the level it had before the junctions, about 0.1 fC, or the lock window must be met by other
 means in the circuit. The window of 20 ps is the row's and stays.
 
+## Whole loop
+
+The whole transistor loop at tt (`signoff sim signoff/revel_duty.toml loop --corner tt`, band 5,
+code 11, preset 0.390 V, 200 ps lead) shows the same offset. The error peaked at 116 ps and fell
+to 28.8 ps at the 364 ns end (31.8 ps worst of the last ten), so lock_typical was missed, while
+the comparison with the sampled model gave 13.7% (row model_agreement met). The model, which has no
+in-phase charge, fell to 3 ps over the same cycles. A fit of the transistor tail gave an offset of
+24 ps. The transistor loop cost 121,559 points, 441,551 Newton iterations and 4,284 CPU s on the
+shared machine (block runs 354 CPU s more).
+
 ## Other corners
 
 The settling run at ff (band and lock voltage from its ring run, lock voltage 0.458 V) locked at

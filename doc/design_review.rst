@@ -358,7 +358,177 @@ Findings of the design runs
        interval that both passes share, and the first trial of pass 1 decides on the stage1
        kick at the rise of cal, before any one-shot reset.
      - minor (inside the 1.5% row, misses the 1% stretch row at ss 3.25 GHz)
-     - Open. A discarded first strobe after cal rises and single-code resolution (a sixth DAC
-       bit at half the step) are proposed; the logic and the model's trim are unchanged.
+     - Mended in the logic by the nearest-code trim of DR-20 (half-step grid, a discarded first
+       strobe); the landing on transistors at 3.25 GHz is recorded under DR-20.
      - The dcc bench's printed codes and the balance runs of note "Trim one code from the
        better code at 3.25 GHz". Listed in ``signoff/pending`` (trim_landing).
+
+Findings of the review of the corner work
+-----------------------------------------
+
+The built design was read again at the end of its corner work, and the findings below
+(DR-20 to DR-33) were checked against the files before they were folded into the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-20
+     - Each trim pass tried only even DAC codes and the load was c1 + c2 + 1, so a part whose
+       passes agree could load only an odd code (a part balanced at 16.0 loaded 15 or 17). The
+       first trial of pass 1 integrated from the rise of cal with stage1 never reset.
+     - serious
+     - The passes stay 4-bit, but trim_half adds half a DAC step during trim, so pass 1 tries
+       2c + 0.5 and pass 2 tries 2c - 0.5. The load is c1 + c2, plus one when pass 1's
+       balance lies above 0.5, saturated at 0 and 31 with no wrap. One discarded strobe resets
+       stage1 before the first decision of pass 1. The end rule of DR-18 compares at DAC 0
+       and 31.5 (note "Trim loading one code off a balanced part").
+     - Logic bench sweeps that put the comparator balance on every code (31 down to 0) and
+       every half code (0.5 to 30.5), each loading within half a code (47 cases, 0 failures);
+       tests/test_trim.py and tests/logic/dcc_trim_tb.sv (1,932 cases) on revel/trim.py and
+       rtl/dcc_trim.sv. A balance exactly on code 0 ends in fail on its end compare, which is
+       a tie. On transistors the dcc bench (long runs) loaded code 16 with pass 1 code 7 at tt at 2.0
+       and 3.25 GHz (49.83 to 49.92% and 49.82 to 49.90% after trim, where the old rule
+       loaded 15 at 3.25 GHz) and at ss at 3.25 GHz (50.54 to 50.61%). ff and ss at 2.0 GHz
+       were not run on the present corrector (``signoff/pending``, trim_landing).
+   * - DR-21
+     - Lock accepts about 0.5% of steady frequency error and nothing limits relocks, so with
+       N = 13 and an override band whose top lies 0.3% under 3.25 GHz the sequencer relocks
+       forever with fail low.
+     - serious
+     - Open. An override band is to be checked by the search's two end counts, and repeated
+       losses of lock on the same N and band are to be bounded, asserting fail until a register
+       write.
+     - Not built. Listed in ``signoff/pending`` (dr21_override_relock).
+   * - DR-22
+     - A write of N on the trim's last cycle is lost, because the restart request is read only
+       in the trim state. Ready returns at the new N in the band searched for the old one.
+     - serious
+     - Open. The restart request is to be honoured at trim_done and cleared when served.
+     - Not built. Listed in ``signoff/pending`` (dr22_write_at_trim_done).
+   * - DR-23
+     - The logic bench's comparator answered from the code alone, so a trim that strobes one
+       cycle after the code change passed, and ties on even codes passed only through a
+       one-code tolerance.
+     - serious
+     - The bench's comparator follows the detectors' settling (5 ns time constant of the
+       present detector), the OTA's one-shot reset and the first-trial kick measured on
+       transistors. TRIM_SETTLE_CYCLES is 10, because five cycles left six loads one code off
+       in the offset cases (note "Trim trials shorter than the detectors' settling").
+     - The same sweeps and offset cases, and the planted patch tests/faults/trim_early_strobe.patch
+       (a [[fault]] of the configuration), which the logic bench catches (39 of 47 cases fail
+       on the patched copy).
+   * - DR-24
+     - The count window opens 8 reference cycles (32 ns) after a preset change, while the
+       preset driver needs 37 ns at ss and 43.3 ns slow and cold.
+     - minor
+     - Open. The window is to open 16 cycles after a change, and the bench's preset time
+       constant is to come from the preset bench at the corner.
+     - Not built. Listed in ``signoff/pending`` (dr24_count_window).
+   * - DR-25
+     - The ring current passed single-instance mirrors in the V-to-I and the ring's starve
+       devices, so 15 mV per device moved the frequency by 10 to 19% sigma. The constant-gm
+       bias closed its loop across 57 mV with single 4-fin devices.
+     - serious
+     - The V-to-I's mirrors (24 units of 2 fins), the ring's starve devices (11 units of 6
+       fins) and the bias loop devices (8 and 16 units) are repeated instances. The bias ratio
+       is 32:1 and its loop closes across 115 mV at tt (153 mV ss, 90 mV ff). The bias starts
+       within 4.5 ns at tt (6.1 ss, 2.8 ff). The ring was sized so that each end keeps 5% plus
+       three measured sigmas (notes "Constant-gm bias loop and start-up", "Ring range under mismatch").
+     - The ring_mismatch bench (ten seeds, delvtrand on bias, V-to-I and ring) with its two
+       rows of the configuration: band 7's high end at ss and -40 °C, worst seed 3.858 GHz
+       (sigma of ln f 5.26%), band 0's low end at ff and 125 °C, worst seed 1.732 GHz
+       (5.29%). range_low, range_high and band_overlap at every corner and temperature. The
+       sigma of the whole ring stays near 5.3%, above the few percent the plan aimed at,
+       because the shared diodes and the near-threshold bias keep it up; the range is sized
+       for it.
+   * - DR-26
+     - detect_a - detect_b moved 6.8 mV a code at tt, 7.7 at ff and 3.3 at ss, because the
+       detector stack ran out of headroom at 0.665 V.
+     - serious
+     - The detectors take their current from a VDD-over-R reference (0.55 VDD over 77 kOhm,
+       closed on the replica's drain), R5 is 100 kOhm with 50 fF (5.0 ns at tt), R4 20 kOhm,
+       and the steering and dump switches have 4 fins (note "Detector current reference").
+     - Operating points (benches/dcc/model_figures.py): 4.80, 4.12, 5.41 and 4.76 mV a code
+       at tt, ss, ff and ss -40 °C; the sources keep 55 mV of margin at code 31 at ss. The
+       steering switch, driven fully on, sits in its linear region with a 28 to 36 mV drop.
+       The dcc bench prints detector_slope_mv_per_code at every corner. The dcc bench's trials gave 4.42 and 3.61 mV a code at tt (2.0 and 3.25 GHz) and
+       3.40 at ss (3.25 GHz), and ss 3.25 GHz held 50.54 to 50.61% after trim against 51.23 to
+       51.31% with the earlier detectors.
+   * - DR-27
+     - The comparator's input pair was two single devices, about 1.7 codes sigma at ss, and the
+       trim wrote that offset into the code.
+     - serious
+     - The comparator's inputs are exchanged while swap is high and the trim reads the
+       decision inverted in pass 2, so the offset enters the two passes with opposite signs
+       and cancels in the load (note "Comparator input exchange").
+     - benches/comparator/offset.py at ss (1,082 CPU s): with +30 and -30 mV of delvtrand on
+       the input pair the trip point moves by +57.7 and -57.4 mV in the two swap states,
+       leaving 0.15 mV in the mean, against a fifth of a code (0.82 mV). The whole-trim case on transistors at ss with +-2 sigma on the pair alone has not been run; listed in ``signoff/pending`` (comparator_offset_trim_case).
+   * - DR-28
+     - No netlist set ASEJ, ADEJ, PSEJ or PDEJ, and the ASAP7 cards use bulkmod = 1, so every
+       drain lacked its junction capacitance.
+     - serious
+     - tools/netlist.py gives every transistor its junction areas and perimeters from its fin
+       and finger counts (revel/junction.py: 27 nm fin pitch, 54 nm gate pitch, 20 nm gate,
+       25 nm end extension, three fins a finger by default as in the kit's cells). Hand-written
+       bench devices carry them too.
+     - tests/test_junction.py checks the areas against hand values for 1, 2 and 8 fins in one,
+       two and three fingers, fails on a garbled device line, and checks every committed deck.
+       Every figure of the present README comes from netlists with junctions.
+   * - DR-29
+     - The whole transistor loop starts 4 mV under the ring run's lock voltage, and the settling
+       run 40 mV under it, so acquisition from the product's own preset level (about 5% of
+       frequency away at tt, N = 13) is never simulated on transistors.
+     - serious
+     - Open. The settling run is to start from the band the search picks and the preset level
+       the sequencer applies, the whole loop from that start becomes a make target, and
+       model_agreement is to be measured at every corner in CI.
+     - Not built. Listed in ``signoff/pending`` (dr29_product_start, and
+       revel_duty:spec:model_agreement for ss and ff).
+   * - DR-30
+     - loop_cycles applies only a lagging error, so only the up path is judged and a pump whose
+       sink never conducts would pass lock_correction.
+     - serious
+     - Open. The ten cycles are to hold a lagging and a leading error, correction_ok needing the
+       right sign on each, with a planted sink-open patch.
+     - Not built. Listed in ``signoff/pending`` (dr30_both_signs).
+   * - DR-31
+     - The spur bench starts at band 6 with its filter typed into the script, while the search
+       keeps band 5 at tt and band 3 at ff.
+     - minor
+     - Open. The bench is to take band and pump code from the band search and the cp_code
+       table, and the filter from the netlist.
+     - Not built. Listed in ``signoff/pending`` (dr31_spur_band).
+   * - DR-32
+     - Records contradicted their runs (the dcc_cpu_budget row, the ten-cycle note, the README's
+       bandwidth, three cold-start figures), and the corrector deck drove cmp_clk, cal, swap and
+       the trim bits straight from ideal bridges.
+     - minor
+     - Every control bit of the dcc and dcc_preset decks (cmp_clk, cal, swap, trim0 to trim4,
+       trim_half, verr_preset, en) now reaches the corrector through a kit inverter
+       (INVx2_ASAP7_75t_R), as in the loop bench. The README's results table now gives the
+       figures of this round's runs, each with its run. The ten-cycle note and the cold-start
+       figures of the older notes are not yet brought in line.
+     - The dcc_preset bench in CI (49.908% at tt in its design run) and the dcc bench (long
+       run) use the kit-inverter controls. The remaining records are listed in
+       ``signoff/pending`` (dr32_records).
+   * - DR-33
+     - The corrector's rows, its mismatch run and the agreement at ss and ff were measured only
+       in long runs outside CI.
+     - serious
+     - The CI budget of the plan (eight cores, 90 minutes, 640 CPU minutes, no run above 55,
+       a share for each bench) is printed by CI beside each bench's CPU cost, with the core
+       count and the wall time. The dcc bench runs from a plain deck (benches/dcc/dcc.sp), with
+       phases cut to their measured settling, and the mismatch bench runs its four seeds side by
+       side as separate ngspice processes.
+     - Not met. With the nearest-code trim (396 ns, DR-20 and DR-23) and the junction fields a
+       corrector run costs 2,600 to 3,000 CPU s on a shared machine against its 30 CPU minutes,
+       so the dcc and dcc_mismatch benches stay in the long configuration and their rows in
+       ``signoff/pending`` (dcc_cpu_budget, duty_low and the others). The agreement at ss and
+       ff is listed under revel_duty:spec:model_agreement (DR-29).

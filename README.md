@@ -25,49 +25,54 @@ second pass, removes the detectors' own offset and the trim clock's duty error.
 
 ## Results
 
-All figures come from schematics, because nothing analog is drawn on ASAP7, or from the sampled
-loop model with parameters measured on the schematics at the same corner. tt is 0.70 V and
-25 °C, ss 0.665 V and 125 °C with passives ×1.2, ff 0.735 V and -40 °C with passives ×0.8.
-Every row of the specification that is not met, and every part not yet built, is listed with its
-best figure in `signoff/pending`, which CI prints.
+All figures come from schematics with junction areas on every transistor, because nothing analog
+is drawn on ASAP7, or from the sampled loop model with parameters measured on the schematics at
+the same corner. tt is 0.70 V and 25 °C, ss 0.665 V and 125 °C with passives ×1.2, ff 0.735 V and
+-40 °C with passives ×0.8. "CI" names the CI run on a clean clone of commit 7dd861b, and "design
+run" a single run of the named command on a machine shared with other runs. Every row of the
+specification that is not met, and every part not yet built, is listed with its best figure in
+`signoff/pending`, which CI prints.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Whole loop on transistors, N = 13, from the ring run's lock voltage less 4 mV and the feedback 200 ps ahead, cp_en 50 ps after the first reference edge | locked at 258.1 ns, 3.2505 GHz (+0.015%), phase error 14.0 ps last and 19.5 ps worst of the last ten, 49.97% duty at the load | not locked 150 ns after the first reference edge (40.7 ps and falling) | locked at 161.9 ns, 3.2507 GHz, 11.0 ps last and 18.5 ps worst | schematic | `signoff sim … loop --corner tt --at n=13` (100,193 points, 370,186 Newton iterations, 1,444 CPU s, blocks 108 s more); ss and ff by `make loop CORNER=C` (1,035 and 1,423 CPU s) |
-| Model against transistors on the same phase step, worst of zero crossing, overshoot and settling | 5.5% | 8.2% | 10.1% | model and schematic | same runs |
-| Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.294 to 4.695 GHz | 0.934 to 3.529 GHz | 1.853 to 6.155 GHz | schematic | `signoff sim … ring --corner C` |
-| Least overlap of adjacent bands | 34.9% | 26.0% | 43.1% | schematic | same |
-| Kvco at 3.25 GHz | 6.21 GHz/V (band 6) | 4.85 GHz/V (band 7, 125 °C) | 6.49 GHz/V (band 4, -40 °C) | schematic | `benches/ring/ring_bench.py --corner C --points 7` |
-| Loop bandwidth over every N and band | 8.68 to 9.40 MHz | 6.81 to 8.72 MHz | 10.31 to 13.31 MHz | model | `signoff sim … model --corner C` |
-| Least phase margin | 68.4° | 68.6° | 65.8° | model | same |
-| Cold start, reset to ready, worst N | 2.61 µs | 2.10 µs | 2.10 µs | model with the RTL in Icarus | same |
-| Reference spur, N = 13 | -90.4 dBc | -84.3 dBc | -82.8 dBc | schematic | `signoff sim … spur --corner C` |
-| Static phase offset | 6.9 ps | 5.7 ps | 6.3 ps | schematic | same |
-| Reference spur over ten mismatch seeds (worst) | -75.2 dBc | | | schematic | `signoff sim … spur_mismatch --corner tt` |
-| Pump step, Icp·R1 against tt | 1.47 µA, ×1 | ×0.977 | ×1.059 | schematic | `benches/cp/currents.py` |
-| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 50.06% | | | schematic | `signoff sim … dcc_preset --corner tt` |
-| Duty after trim, least to greatest over 35, 50 and 65% input | 49.997 to 50.017% (2.0 GHz), 50.46 to 50.58% (3.25 GHz) | 50.78 to 50.96% (2.0 GHz), 51.23 to 51.31% (3.25 GHz) | 49.78 to 49.81% (2.0 GHz), 50.34 to 50.40% (3.25 GHz) | schematic | `make dcc CORNER=C` (long run, 883 to 1,948 CPU s a run) |
-| Corrector settling, verr preset release to within 50 ±1.5% | 24.4 ns (2.0 GHz), 16.2 ns (3.25 GHz) | 38.4 ns (2.0 GHz), 42.6 ns (3.25 GHz) | 23.9 ns (2.0 GHz), 18.0 ns (3.25 GHz) | schematic | same |
-| Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | `signoff sim … loop_cycles --corner C` (469 to 694 CPU s a run) |
-| Duty after trim over ten mismatch seeds, 35 and 65% input | 49.57 to 51.24% over all ten seeds, but two 35% phases still moving (no figure); run before the nulling resistor was halved | | | schematic | `make dcc-mismatch` (6,445 CPU s) |
-| Supply power in lock at 3.25 GHz, corrector and buffer included | 0.426 mW | | | schematic | same, N = 13 |
-| Settling run, behavioural oscillator and dividers fitted at the corner | locked at 384.7 ns | locked at 544.3 ns | locked at 240.8 ns | schematic | `signoff sim … loop_settle --corner C` (607 to 1,140 CPU s) |
-| Logic bench cases / failures | 42 / 0 | | | RTL in Icarus around the model | `signoff sim … logic` |
-| Unknown outputs after reset | 0 | | | RTL in Icarus | `signoff sim … reset` |
+| Whole loop on transistors, N = 13, band 5, from 4 mV under the ring run's lock voltage with the feedback 200 ps ahead | not locked: 3.2503 GHz, feedback lagging 28.8 ps last and 31.8 ps worst of the last ten cycles at the 364 ns end, 49.75% duty, 0.617 mW | not run | not run | schematic | CI, `signoff sim … loop --corner tt` (155,171 points, 563,581 Newton iterations, 4,532 CPU s with its block runs); ss and ff by `make loop CORNER=C`, not run this round |
+| Model against transistors on the same phase step | 13.7% | | | model and schematic | same run |
+| Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.099 to 5.332 GHz | 0.794 to 4.141 GHz | 1.582 to 6.740 GHz | schematic | CI, `signoff sim … ring --corner C` (three temperatures a corner, 4,114 CPU s for the nine) |
+| Least overlap of adjacent bands | 29.5% | 18.0% | 39.8% | schematic | same |
+| Range end over ten mismatch seeds (worst seed, sigma of ln f) | | band 7 high end at -40 °C: 3.858 GHz, 5.26% | band 0 low end at 125 °C: 1.732 GHz, 5.29% | schematic | CI, `signoff sim … ring_mismatch` (79 and 208 CPU s) |
+| Kvco at 3.25 GHz (two-point line of the band, lock voltage) | 5.51 GHz/V (band 5, 0.381 V) | 6.12 GHz/V (band 6, 0.291 V) | 6.51 GHz/V (band 4, 0.344 V) | schematic | `signoff sim … ring --corner C` (design runs) |
+| Bias start, supply ramp to within 1% of the final current | 4.5 ns | 6.1 ns | 2.8 ns | schematic | `benches/run_block.sh benches/bias C` (design runs) |
+| Loop bandwidth over every N and band | 8.88 to 10.17 MHz | 7.57 to 10.69 MHz | 10.51 to 12.55 MHz | model | CI, `signoff sim … model --corner C` (450, 475, 409 CPU s) |
+| Least phase margin | 68.3° | 67.2° | 65.9° | model | same |
+| Cold start, reset to ready, worst N | 2.815 µs | 3.167 µs | 2.815 µs | model with the RTL in Icarus | same |
+| Reference spur | -79.1 dBc, static phase offset 8.8 ps (band 6) | -81.8 dBc, 13.3 ps | -80.7 dBc, 7.5 ps | schematic | CI, `signoff sim … spur --corner C` (100, 66, 132 CPU s) |
+| Reference spur over ten mismatch seeds (worst) | -71.5 dBc, static phase offset up to -32.3 ps | | | schematic | -71.5 dBc, static phase offset up to -32.3 ps_RUN |
+| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 49.91% | | | schematic | 49.91%_RUN |
+| Duty after trim, least to greatest over 35, 50 and 65% input | 49.827 to 49.916% (2.0 GHz), 49.817 to 49.901% (3.25 GHz), code 16 at both | 50.539 to 50.606% (3.25 GHz), code 16; 2.0 GHz not run | not run | schematic | `make dcc CORNER=tt` and `signoff sim benches/long/revel_duty_long.toml dcc --corner ss --at f_out=3.25e9` (long runs, 3,011, 3,473 and 3,846 CPU s beside a CI run) |
+| Duty before trim, mid code | 0.093% (2.0 GHz), 0.189% (3.25 GHz) | 0.570% (3.25 GHz) | | schematic | same |
+| Corrector settling from the verr preset release after trim, and from the rise of cal with the trim | 24.9 and 448.9 ns (2.0 GHz), 14.6 and 438.6 ns (3.25 GHz) | 14.6 and 438.6 ns (3.25 GHz) | | schematic | same |
+| Detector slope, operating point (trials) | 4.80 mV a code (4.42 at 2.0 GHz, 3.61 at 3.25 GHz) | 4.12 mV a code (3.40 at 3.25 GHz) | 5.41 mV a code | schematic | `benches/dcc/model_figures.py --corner C` and the dcc runs |
+| Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | CI, `signoff sim … loop_cycles --corner C` (1,351 to 1,558 CPU s a run) |
+| Supply power in lock at 3.25 GHz, corrector and buffer included | 0.619 mW | | | schematic | same, N = 13 |
+| Settling run, behavioural oscillator and dividers fitted at the corner | not locked: 22.2 ps last and worst of the last ten cycles at the 800 ns end | locked at 632.7 ns, 17.2 ps last and 19.4 ps worst | locked at 348.8 ns, 19.1 ps last and 19.6 ps worst | schematic | CI, `signoff sim … loop_settle --corner C` (2,904, 2,658 and 1,747 CPU s) |
+| Logic bench cases / failures | 47 / 0 | | | RTL in Icarus around the model | CI, `signoff sim … logic` |
+| Unknown outputs after reset | 0 | | | RTL in Icarus | CI, `signoff sim … reset` |
 
-The whole transistor loop costs 20 to 30 CPU minutes a corner, so CI runs it at tt alone and the
-loop bench gives no figure at ss and ff in CI; `make loop CORNER=C` gives them. The settling run
-and the ten reference cycles on transistors run in CI at every corner. The corrector bench (880
-to 1,950 CPU s a run) and its mismatch run are make targets outside CI for their cost, and their
-rows stay in `signoff/pending` with the figures above, also where the long run meets them.
-model_agreement at ss and ff, the mismatch rows, jitter and the logic's flow rows are not met in
-CI or not built. The figures in the table are from the runs named in its last column, made on
-the present schematics, and each is a single run.
+The phase detector and pump leave a net charge on the filter when both inputs arrive in phase,
+and the junction capacitance of their internal nodes raised it from about -0.10 to -0.27 fC at
+0.35 V, so the loop settles with the feedback lagging by 22 to 29 ps at tt, outside the 20 ps
+lock window (doc/notes/loop-junction-phase-offset.md). lock_typical and lock_settle, met before on
+netlists without junction capacitance, are therefore listed as missed. The corrector bench (2,600
+to 3,800 CPU s a run with the nearest-code trim) and its mismatch run are long runs outside CI for
+their cost, and their rows stay in `signoff/pending` with the figures above, also where the long
+run meets them. model_agreement at ss and ff, the mismatch rows, jitter and the logic's flow rows
+are not met in CI or not built.
 
 The tuning curves at the three corners are `doc/ring_tuning_tt.png`, `doc/ring_tuning_ss.png`
 and `doc/ring_tuning_ff.png`, drawn by `tools/plot_tuning.py --corner C` from the table that
 `benches/ring/ring_bench.py --corner C --points 7 --table FILE` writes. The lock transient at tt
-is `doc/lock_transient_tt.png`, drawn by `tools/plot_lock.py` from the same whole-loop run.
+is `doc/lock_transient_tt.png`, drawn by `tools/plot_lock.py` from the design run of the tt whole
+loop named above, which shows the static lag.
 
 ## Blocks
 
@@ -86,18 +91,26 @@ is `doc/lock_transient_tt.png`, drawn by `tools/plot_lock.py` from the same whol
 | Duty-alter | `xschem/dcc_alter.sch` | `clk verr out VDD VSS` |
 | Clock mux | `xschem/dcc_mux.sch` | `run trim sel out selb VDD VSS` |
 | Output buffer | `xschem/clk_buffer.sch` | `in out outn VDD VSS` |
-| Detectors | `xschem/dcc_detector.sch` | `inp inn swap trim0 trim1 trim2 trim3 trim4 vbn outa outb VDD VSS` |
+| Detectors | `xschem/dcc_detector.sch` | `inp inn swap trim0 trim1 trim2 trim3 trim4 trim_half vbn outa outb VDD VSS` |
 | OTA | `xschem/dcc_ota.sch` | `ina inb en cal calb preset strobe vbp verr stage1 mirror VDD VSS` |
-| Comparator | `xschem/dcc_comparator.sch` | `clk inp inn out VDD VSS` |
-| Corrector | `spice/dcc.spice` | `clkin en cal swap verr_preset cmp_clk trim0..trim4 vbn vbp clkout count_clk cmp_out VDD VSS` |
+| Comparator | `xschem/dcc_comparator.sch` | `clk swap inp inn out VDD VSS` |
+| Corrector | `spice/dcc.spice` | `clkin en cal swap verr_preset cmp_clk trim0..trim4 trim_half vbn vbp clkout count_clk cmp_out VDD VSS` |
 | PLL core | `spice/pll_core.spice` | every block, with the logic's control bits as ports |
 | Control logic | `rtl/*.sv` (top `revel_ctrl`) | see below |
 
-`tools/netlist.py` netlists each leaf with xschem and adds the estimated wire load `{cwire}`
-(0.15 fF) from every local net to ground. Resistors and capacitors are ideal and scale with
+`tools/netlist.py` netlists each leaf with xschem, gives every transistor its source and drain
+junction areas and perimeters (ASEJ, ADEJ, PSEJ, PDEJ) from its fin and finger counts and the
+kit's fin and gate pitch (`revel/junction.py`, three fins a finger unless the device sets
+`fingers=`), because the ASAP7 cards use bulkmod = 1, and adds the estimated wire load `{cwire}`
+(0.15 fF) from every local net to ground. Hand-written device lines in the benches carry the same
+fields, and a test checks every committed deck. Resistors and capacitors are ideal and scale with
 `{rfactor}` and `{cfactor}`. The core adds `{cwire}` on the nets between blocks. The ring's band
 steps are switched capacitors decoded by series switches, so band k carries the band-7 load times
-about 1.15 to the power 7 - k with the same ring current in every band. The pump makes its own
+about 1.19 to the power 7 - k with the same ring current in every band. The bias loop, the
+V-to-I's mirrors and the ring's starve devices are repeated unit instances, and the bias loop
+closes across 115 mV at tt. The detectors take their current from a VDD-over-R reference, and
+the trim comparator's inputs are exchanged while swap is high, so its offset cancels between the
+two trim passes. The pump makes its own
 reference current of VDD/(16·Rset), so Icp·R1 follows the supply, and every current-setting
 device is a row of repeated units. Each PFD output is held in a static latch until the reset.
 
@@ -149,7 +162,7 @@ make loop N=13 CORNER=tt           # the whole transistor loop at one corner (af
 | `make benches CORNER=ff` | the block benches at that corner, writing the model's parameters to `build/params_ff.json` |
 | `make model CORNER=ss` | the block benches and the sampled model through signoff (bandwidth, margin, cold start) |
 | `make logic` | the cocotb bench around the model and the Icarus reset test |
-| `make dcc CORNER=tt`, `make dcc-mismatch` | the corrector bench and its ten-seed mismatch run (long runs, `benches/long/revel_duty_long.toml`) |
+| `make dcc CORNER=tt`, `make dcc-mismatch SEEDS=50` | the corrector bench at both output frequencies, and its mismatch run (`SEEDS=4` is the four-seed bench, run side by side), long runs in `benches/long/revel_duty_long.toml` |
 | `make settle CORNER=ss`, `make cycles CORNER=ff` | the settling run with behavioural oscillator and dividers, and the ten reference cycles on transistors started in lock, at one corner (CI runs every corner) |
 | `make crossings` | the blocks' shortest benches at the range crossings (`doc/notes/crossings.md`) |
 | `make trim-mc CORNER=ss` | the Monte Carlo of the two-pass trim in the model, with that corner's DAC step (`doc/notes/trim-monte-carlo.md`) |
@@ -158,11 +171,15 @@ The targets `noise`, `wires` and `datasheet` are not built yet and exit with an 
 The logic's OpenROAD flow is not built either.
 
 Every bench prints its accepted time points, Newton iterations and CPU seconds, and CI prints
-the table of every run with their sum (`tools/cpu_table.py`). With the settling and ten-cycle
-runs at every corner, a CI run on a clean clone printed 11,438 CPU s (190.6 CPU minutes) and took
-38 minutes on eight cores: the tt loop bench 1,968 CPU s, the three settling runs 2,690 and the six
-ten-cycle runs 4,275. That is above the 150 CPU minutes that CI aims at, and the tt whole loop is
-still over its 20 CPU minutes, so both stay in `signoff/pending` (loop_run_cost).
+the table of every run with its CPU minutes, each run's cap and each bench's share of the CI
+budget (eight cores, 90 minutes, 640 CPU minutes, no run above 55), with the core count and CI's
+wall time (`tools/cpu_table.py`). The CI run on a clean clone of 7dd861b took 98 minutes on eight
+cores, over the 90 of the budget, and its runs summed to 481 CPU minutes without the corrector
+bench and its mismatch run. The tt whole loop (75.5 CPU minutes) is over its 55, and the ten-cycle,
+settling and block benches are over their shares (`signoff/pending`: loop_run_cost,
+ci_budget_block_benches, dcc_cpu_budget). That run ended in SIGNOFF FAIL, because the pump
+half-leg fault no longer pushed the bandwidth below its floor (5.05 MHz at ss). The miss is listed
+in `signoff/pending`, and a whole CI run has not been repeated since.
 
 ## Sign-off
 

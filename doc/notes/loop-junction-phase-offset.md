@@ -14,7 +14,7 @@ the same bench locked at 384.7 ns, and a fit to an earlier tt run's tail gave 7.
 
 The offset is the charge that the detector and pump leave on the filter when both inputs come in
 phase, which the loop must cancel with a lag. It grew when every transistor was given its junction
-areas and perimeters. The lead-sign bench (`signoff sim ... pfd --corner tt`, vctrl 0.35 V, code
+areas and perimeters. The phase detector bench (`signoff sim ... pfd --corner tt`, vctrl 0.35 V, code
 11) gives the in-phase charge and the reset pulse:
 
 | Netlist | In-phase charge | Offset at 16.2 uA | Reset pulse |
@@ -28,7 +28,7 @@ Both blocks add to it. The PFD's junctions widen the reset pulse by 9 ps, and th
 larger share of the charge at the same pulse width.
 
 The charge also grows with the control voltage. The spur bench at tt (band 6, 0.278 V) gives
--0.123 fC and a static offset of 8.8 ps (13.3 ps at ss, 0.301 V, and 7.5 ps at ff, 0.296 V), the lead-sign bench at 0.35 V gives -0.271 fC, and the
+-0.123 fC and a static offset of 8.8 ps (13.3 ps at ss, 0.301 V, and 7.5 ps at ff, 0.296 V), the phase detector bench at 0.35 V gives -0.271 fC, and the
 settling run's 22 ps at 0.394 V stands for about -0.36 fC. The band search of the logic keeps band
 5 at tt, so the loop locks in the upper half of the window, where the charge is largest.
 

@@ -253,44 +253,40 @@ for _offset in (-5, 0, 5):
         globals()[_name] = cocotb.test(name=_name, timeout_time=60, timeout_unit="us")(trim_case(_offset, _tie))
 
 
+async def trim_fails(dut, comparator):
+    await start(dut, parameters("tt"), comparator, n=13)
+    verdict(await expect_fail(dut, STATUS_TRIM_FAIL, 3 * COLD_START_LIMIT_US))
+
+
+async def trim_loads(dut, comparator, nearest):
+    _, _, problems = await cold_start(dut, parameters("tt"), 13, comparator)
+    if int(dut.trim.value) != nearest:
+        problems.append(f"trim {int(dut.trim.value)}, nearest code {nearest}")
+    verdict(problems)
+
+
 @cocotb.test(timeout_time=60, timeout_unit="us")
 async def trim_saturates_high(dut):
-    params = parameters("tt")
-    comparator = core.Comparator(imbalance_codes=36.0)
-    await start(dut, params, comparator, n=13)
-    verdict(await expect_fail(dut, STATUS_TRIM_FAIL, 3 * COLD_START_LIMIT_US))
+    await trim_fails(dut, core.Comparator(imbalance_codes=36.0))
 
 
 @cocotb.test(timeout_time=60, timeout_unit="us")
 async def trim_saturates_low(dut):
-    params = parameters("tt")
-    comparator = core.Comparator(imbalance_codes=-4.0)
-    await start(dut, params, comparator, n=13)
-    verdict(await expect_fail(dut, STATUS_TRIM_FAIL, 3 * COLD_START_LIMIT_US))
+    await trim_fails(dut, core.Comparator(imbalance_codes=-4.0))
 
 
 @cocotb.test(timeout_time=60, timeout_unit="us")
 async def trim_end_code_inside(dut):
     # Pass 1 balances at 30.7 and ends on its last code, and the extra compare at DAC 31.5 finds
     # the balance inside.
-    params = parameters("tt")
-    comparator = core.Comparator(imbalance_codes=29.8, clock_error_codes=0.9)
-    _, _, problems = await cold_start(dut, params, 13, comparator)
-    if int(dut.trim.value) != 30:
-        problems.append(f"trim {int(dut.trim.value)}, nearest code 30")
-    verdict(problems)
+    await trim_loads(dut, core.Comparator(imbalance_codes=29.8, clock_error_codes=0.9), 30)
 
 
 @cocotb.test(timeout_time=60, timeout_unit="us")
 async def trim_end_code_inside_low(dut):
     # Pass 2 balances at 0.3 and ends on code 0, and the extra compare at DAC 0 finds the balance
     # inside. Pass 1 balances at 2.1 and keeps its threshold at DAC 0.5.
-    params = parameters("tt")
-    comparator = core.Comparator(imbalance_codes=1.2, clock_error_codes=0.9)
-    _, _, problems = await cold_start(dut, params, 13, comparator)
-    if int(dut.trim.value) != 1:
-        problems.append(f"trim {int(dut.trim.value)}, nearest code 1")
-    verdict(problems)
+    await trim_loads(dut, core.Comparator(imbalance_codes=1.2, clock_error_codes=0.9), 1)
 
 
 def sweep_case(balances):

@@ -122,16 +122,16 @@ C {lab_pin.sym} 1620 440 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {balances the nfin 4 pull-up} 1640 475 0 0 0.15 0.15 {}
 C {nfet.sym} 0 660 0 0 {name=Nup19 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 20 630 0 0 {name=l73 sig_type=std_logic lab=upb}
-C {lab_pin.sym} -20 660 0 0 {name=l74 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 690 0 0 {name=l75 sig_type=std_logic lab=upb_int}
+C {lab_pin.sym} -20 660 0 0 {name=l74 sig_type=std_logic lab=up}
+C {lab_pin.sym} 20 690 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 660 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {pass gate matches inverter delay} 40 695 0 0 0.15 0.15 {}
-C {pfet.sym} 320 660 0 0 {name=Nup20 model=pmos_lvt l=20n nfin=3}
+T {upb inverter, sharp edge for the up switch} 40 695 0 0 0.15 0.15 {}
+C {pfet.sym} 320 660 0 0 {name=Nup20 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 340 690 0 0 {name=l77 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 300 660 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 630 0 0 {name=l79 sig_type=std_logic lab=upb_int}
+C {lab_pin.sym} 300 660 0 0 {name=l78 sig_type=std_logic lab=up}
+C {lab_pin.sym} 340 630 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 660 0 0 {name=l80 sig_type=std_logic lab=VDD}
-T {sized like the nmos half} 360 695 0 0 0.15 0.15 {}
+T {upb inverter} 360 695 0 0 0.15 0.15 {}
 C {pfet.sym} 640 660 0 0 {name=Ndn1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 660 690 0 0 {name=l81 sig_type=std_logic lab=padn}
 C {lab_pin.sym} 620 660 0 0 {name=l82 sig_type=std_logic lab=rst}
@@ -242,16 +242,16 @@ C {lab_pin.sym} 340 1320 0 0 {name=l152 sig_type=std_logic lab=VSS}
 T {balances the nfin 4 pull-up} 360 1355 0 0 0.15 0.15 {}
 C {nfet.sym} 640 1320 0 0 {name=Ndn19 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 660 1290 0 0 {name=l153 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 620 1320 0 0 {name=l154 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 660 1350 0 0 {name=l155 sig_type=std_logic lab=dnb_int}
+C {lab_pin.sym} 620 1320 0 0 {name=l154 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 660 1350 0 0 {name=l155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 1320 0 0 {name=l156 sig_type=std_logic lab=VSS}
-T {pass gate matches inverter delay} 680 1355 0 0 0.15 0.15 {}
-C {pfet.sym} 960 1320 0 0 {name=Ndn20 model=pmos_lvt l=20n nfin=3}
+T {dnb inverter, drives only the dump switch} 680 1355 0 0 0.15 0.15 {}
+C {pfet.sym} 960 1320 0 0 {name=Ndn20 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 980 1350 0 0 {name=l157 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 940 1320 0 0 {name=l158 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 1290 0 0 {name=l159 sig_type=std_logic lab=dnb_int}
+C {lab_pin.sym} 940 1320 0 0 {name=l158 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 980 1290 0 0 {name=l159 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 1320 0 0 {name=l160 sig_type=std_logic lab=VDD}
-T {sized like the nmos half} 1000 1355 0 0 0.15 0.15 {}
+T {dnb inverter} 1000 1355 0 0 0.15 0.15 {}
 C {pfet.sym} 1280 1320 0 0 {name=Nr1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1300 1350 0 0 {name=l161 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1260 1320 0 0 {name=l162 sig_type=std_logic lab=upb_int}

@@ -12,17 +12,20 @@ STATISTICS = {
 }
 FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation interrupted"
                    r"|could not find|unknown subckt|unable to find definition")
+# Lines that ngspice prints each time a stop condition pauses a transient
+PAUSE_LINES = re.compile(r"(?im)^.*(condition met: stop|doAnalyses: pause requested|simulation interrupted).*$")
 
 
 class SimulationError(RuntimeError):
     """ngspice did not finish the run it was given."""
 
 
-def run(deck, folder, name="run", timeout_s=None):
+def run(deck, folder, name="run", timeout_s=None, paused=False):
     """Run one deck in folder with a single thread and return its log text.
 
     A non-zero exit, an error line or a missing 'run completed' marker raises
-    SimulationError, because ngspice can abort a transient and still exit 0.
+    SimulationError, because ngspice can abort a transient and still exit 0. With paused, the
+    lines that a stop condition prints are set aside before the log is searched for errors.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -37,7 +40,7 @@ def run(deck, folder, name="run", timeout_s=None):
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode}; see {log_path}")
-    fatal = FATAL.search(text)
+    fatal = FATAL.search(PAUSE_LINES.sub("", text) if paused else text)
     if fatal:
         raise SimulationError(f"ngspice reported '{fatal.group(0).strip()}'; see {log_path}")
     if "run completed" not in text:

@@ -329,3 +329,36 @@ def test_oscillator_fit_reproduces_the_points():
         loop_settle.oscillator_fit(vctrls, frequencies[::-1])
     with pytest.raises(measure.MeasureError):
         loop_settle.oscillator_fit(vctrls[:2], frequencies[:2])
+
+
+# BIAS START
+
+def test_bias_nodes_keep_the_three_blocks_and_their_nets():
+    log = "\n".join(["dn = 0.000000e+00", "vbn = 3.031119e-01", "vbp = 3.746523e-01", "vctrl = 3.9e-01",
+                     "vnr = 3.307043e-01", "vpr = 3.396225e-01", "vdd = 7.0e-01", "xbias.nr = 1.146283e-01",
+                     "xcp.vpa = 4.519751e-01", "xvi.vdeg = 1.413782e-01", "n.xbias.n1_1#t = 3.0e-01",
+                     "vsupply#branch = -1.0e-05"])
+    nodes = loop_bench.bias_nodes(log)
+    assert nodes == {"vbn": 0.3031119, "vbp": 0.3746523, "vnr": 0.3307043, "vpr": 0.3396225,
+                     "xbias.nr": 0.1146283, "xcp.vpa": 0.4519751, "xvi.vdeg": 0.1413782}
+    with pytest.raises(ngspice.SimulationError):
+        loop_bench.bias_nodes(log.replace("xcp.vpa", "xcp.vpx"))
+
+
+def test_bias_deck_holds_the_pump_off_at_its_code():
+    text = loop_bench.bias_deck("h.spice", "c.spice", 0.39, 11)
+    assert "xcp VSS VDD VSS VDD VDD VDD VSS VDD VSS vbn vbp vctrl VDD VSS cp" in text
+    assert "vctl vctrl 0 0.39" in text
+    assert "\nop\n" in text and "rusage all" in text
+
+
+def test_start_lines_set_the_supply_and_hold_the_nodes():
+    lines = loop_bench.start_lines({"vbn": 0.3, "xcp.vpa": 0.45}, 0.7, "xcore.")
+    assert lines[0] == ".ic v(VDD)=0.7 v(xcore.vbn)=0.3 v(xcore.xcp.vpa)=0.45"
+    assert lines[1] == "bhold0 xcore.vbn 0 i = time < 2e-11 ? 0.1 * (v(xcore.vbn) - 0.3) : 0"
+    state = {"band": 5, "cp_code": 11, "vctrl": 0.41, "phase_s": -0.3e-9}
+    text = loop_bench.deck("h.spice", "c.spice", 13, state, 0.7, 2e-7, True, control=[".control", ".endc"],
+                           bias={"vbn": 0.3})
+    assert ".ic v(VDD)=0.7 v(xcore.vbn)=0.3" in text
+    assert "bhold" not in loop_bench.deck("h.spice", "c.spice", 13, state, 0.7, 2e-7, True,
+                                          control=[".control", ".endc"])

@@ -78,10 +78,12 @@ def test_control_block_follows_the_feedback_then_places_the_offset():
     assert "let follow_start = last_feedback + 4e-11" in text
     assert "alter @vref[pulse] = [ 0 0.7 $&follow_start 2e-11 2e-11 1e-09 1 ]" in text
     assert "let pump_start = follow_start + 1e-10" in text
-    assert "if last_feedback gt 5e-08" in text
+    assert "if last_feedback gt 8e-09" in text
     assert "let reference_start = 2 * last_feedback - earlier_feedback - 2.6e-10" in text
-    assert "let stop_time = reference_start + 4.2e-08" in text
+    assert "let last_cycle = reference_start + 3.8e-08" in text
+    assert "let stop_time = reference_start + 4.01e-08" in text
     assert text.index("let placed") < text.index("let reference_start")
+    assert text.index("let last_cycle") < text.index("stop when v(fbclk) > 0.35", text.index("let last_cycle"))
 
 
 def test_largest_step_is_set_per_corner(tmp_path, monkeypatch):
@@ -97,12 +99,16 @@ def test_largest_step_is_set_per_corner(tmp_path, monkeypatch):
         raise ngspice.SimulationError("deck captured")
 
     monkeypatch.setattr(loop_cycles.loop, "run_paused", captured)
+    monkeypatch.setattr(loop_cycles.loop, "bias_start", lambda *args: ({"vbn": 0.3, "xcp.vpa": 0.45}, {
+        "accepted_points": 0, "newton_iterations": 0, "cpu_s": 0.1}))
     for corner in ("tt", "ff"):
         with pytest.raises(ngspice.SimulationError):
             loop_cycles.run_cycles(header, netlist, tmp_path, corner, 13, state=state)
     assert re.search(r"(?m)^\.tran 1p \S+ 0 3e-12 uic$", decks[0])
     assert re.search(r"(?m)^\.tran 1p \S+ 0 2e-12 uic$", decks[1])
     assert decks[0].count("xpumpb VSS VDD pumpb pump_enable") == 1
+    assert ".ic v(VDD)=0.7 v(xcore.vbn)=0.3 v(xcore.xcp.vpa)=0.45" in decks[0]
+    assert "bhold1 xcore.xcp.vpa 0 i = time < 2e-11 ? 0.1 * (v(xcore.xcp.vpa) - 0.45) : 0" in decks[0]
 
 
 # PUMP START

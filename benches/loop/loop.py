@@ -37,10 +37,10 @@ DIVIDER_RATIOS = range(8, 14)
 STEP_PHASE_S = -0.2e-9
 STEP_OFFSET_V = -0.004
 
-# The bias starts from zero and settles with a time constant near 10 ns. A ring still 0.1% fast at
-# the first reference edge acts as a frequency step that the model does not see, and a bias started
-# from its operating point is kicked above the supply.
-STEP_ALIGN_AFTER_S = 60e-9
+# A ring still 0.1% fast at the first reference edge acts as a frequency step that the model does
+# not see. With the bias, pump and V-to-I started at their operating point (bias_start) and the
+# pump held off, the ring in the core at tt was within 0.02% of its 42 ns frequency from 10 ns on.
+STEP_ALIGN_AFTER_S = 12e-9
 
 # cp_en stays low while the reference is held, as the sequencer holds it, because a pump that is on
 # lets the latched dn drag vctrl down. The sequencer raises it one flip-flop delay after the
@@ -77,6 +77,18 @@ KIT_CELLS = ["TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", 
 SAVED = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xcore.vctrl)", "v(xcore.tap)", "i(vsupply)"]
 STEP_SAVED = SAVED + ["v(xcore.vc1)"]
 COST_KEYS = ("accepted_points", "newton_iterations", "cpu_s")
+
+# BIAS START
+# Under uic the supply steps from zero at t = 0 and couples through the bias and pump capacitors
+# (vbp was kicked to 1.0 V), and from zero the pump's up-source gate slews at about 10 mV/ns for
+# 40 ns. The supply and every node of the bias, pump and V-to-I therefore start at the operating
+# point of those three blocks alone, at the preset vctrl with the pump disabled and its switches
+# open, and the nodes are held there through HOLD_SIEMENS for the first HOLD_S, as in the ring's
+# tuning runs. The nodes that other blocks drive are left out.
+START_BLOCKS = ("xbias", "xcp", "xvi")
+START_NETS = ("vbn", "vbp", "vpr", "vnr")
+HOLD_S = 20e-12
+HOLD_SIEMENS = 0.1
 
 # Lines that ngspice prints each time a stop condition pauses the run
 PAUSE_LINES = re.compile(r"(?im)^.*(condition met: stop|doAnalyses: pause requested|simulation interrupted).*$")
@@ -253,6 +265,61 @@ def start_state(corner, n, header=None, netlist=None, folder=None, offset_v=PRES
     }
 
 
+# BIAS START
+
+def bias_deck(header, cells, vctrl, cp_code):
+    """Operating point of the bias, pump and V-to-I alone, pump disabled, at control voltage vctrl."""
+    code = " ".join("VDD" if bit else "VSS" for bit in bits(cp_code, 4))
+    lines = [
+        "* revel-duty bias, pump and V-to-I operating point",
+        f".include {header}",
+        f".include {cells}",
+        "vsupply VDD 0 {vdd}",
+        "vground VSS 0 0",
+        f"vctl vctrl 0 {vctrl}",
+        "xbias vbn vbp VDD VSS bias",
+        f"xcp VSS VDD VSS VDD {code} VSS vbn vbp vctrl VDD VSS cp",
+        "xvi vctrl vbn vpr vnr VDD VSS vi",
+        ".control",
+        "op",
+        "print all",
+        "rusage all",
+        "echo run completed",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def bias_nodes(log):
+    """Node voltages of the bias operating point that a whole-loop deck starts from."""
+    nodes = {}
+    for name, value in re.findall(r"(?im)^([a-z][\w.]*)\s*=\s*([-+0-9.e]+)\s*$", log):
+        name = name.lower()
+        if name in START_NETS or name.split(".")[0] in START_BLOCKS:
+            nodes[name] = float(value)
+    missing = [net for net in (*START_NETS, "xcp.vpa") if net not in nodes]
+    if missing:
+        raise ngspice.SimulationError(f"the bias operating point lacks {', '.join(missing)}")
+    return nodes
+
+
+def bias_start(header, cells, folder, vctrl, cp_code):
+    """Bias, pump and V-to-I node voltages at their operating point, and the run's cost."""
+    log = ngspice.run(bias_deck(header, cells, vctrl, cp_code), pathlib.Path(folder) / "bias_start", "bias")
+    return bias_nodes(log), ngspice.statistics(log)
+
+
+def start_lines(nodes, vdd, prefix=""):
+    """.ic of the supply and of the given nodes under prefix, and the sources that hold the nodes."""
+    return [
+        f".ic v(VDD)={vdd:.6g} " + " ".join(f"v({prefix}{net})={value:.6g}" for net, value in nodes.items()),
+        *(f"bhold{k} {prefix}{net} 0 i = time < {HOLD_S:.4g} ? {HOLD_SIEMENS:g} * (v({prefix}{net}) - {value:.6g}) : 0"
+          for k, (net, value) in enumerate(nodes.items())),
+    ]
+
+
 # WHOLE-LOOP DECK
 
 def align_lines(vdd, phase_s, align_after=ALIGN_AFTER_S, spacing=None, feedback="v(fbclk)"):
@@ -388,7 +455,7 @@ def control_block(vdd, phase_s, stop_s, watch):
 
 
 def deck(header, cells, n, state, vdd, stop_s, watch, standins=(), control=None, saved=SAVED, driven=None,
-         sources=(), max_step_s=None):
+         sources=(), max_step_s=None, bias=None):
     tie = {1: "hi", 0: "lo"}
     tied = [tie[b] for b in bits(state["band"], 3) + bits(state["cp_code"], 4) + bits(n - 8, 3) + bits(16, 5)]
     tied += [(driven or {}).get(name, tie[value]) for name, value in CONTROL_BITS.items()]
@@ -427,9 +494,9 @@ def deck(header, cells, n, state, vdd, stop_s, watch, standins=(), control=None,
         "",
         "* START",
         "* The whole loop has no operating point, so it starts from uic with the filter at the preset",
-        "* and one ring node low. Bias nodes set from their operating point were kicked above VDD by the",
-        "* pump's gate coupling at the start, so the bias starts from zero.",
+        "* and one ring node low, and the bias, pump and V-to-I at their own operating point when given.",
         f".ic v(xcore.vctrl)={state['vctrl']} v(xcore.vc1)={state['vctrl']} v(xcore.xring.n1)=0",
+        *(start_lines(bias, vdd, "xcore.") if bias else []),
         ".option method=trap",
         ".save " + " ".join(saved),
         f".tran 1p {stop_s:.6g} 0 {max_step_s or MAX_STEP_S:.4g} uic",
@@ -573,12 +640,14 @@ def run_transistor(header, netlist, folder, corner, n, stop_s=None, state=None, 
     cells = folder / "loop_cells.spice"
     cells.write_text(drop_subcircuits(cells_text, set(standins)))
 
+    bias, bias_cost = bias_start(header, cells, folder, state["vctrl"], state["cp_code"])
+    add_cost(cost, bias_cost)
     control = [".control", *step_lines(vdd, state["phase_s"]), *release_lines(vdd)]
     control += watch_lines(vdd, stop_s) if watch else ["resume"]
     control += output_lines("loop.dat", STEP_SAVED) + [".endc"]
     text = deck(header, cells, n, state, vdd, stop_s, watch, standins, control=control, saved=STEP_SAVED,
                 driven={"cp_en": "pump_enable"}, sources=pump_enable_lines(1),
-                max_step_s=CORNER_MAX_STEP_S.get(corner, MAX_STEP_S))
+                max_step_s=CORNER_MAX_STEP_S.get(corner, MAX_STEP_S), bias=bias)
     log = run_paused(text, folder, "loop")
     add_cost(cost, ngspice.statistics(log))
     reference_start = printed(log, "reference_start")

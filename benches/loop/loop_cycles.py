@@ -30,14 +30,14 @@ LEAST_ERROR_S = 100e-12
 # FOLLOW_LAG_S behind it instead, so the detector stays within a reset pulse of lock while the
 # ring's frequency settles.
 # cp_en is held low as the sequencer holds it during the preset, and rises PUMP_DELAY_S after
-# the first following pulse. The bias starts from zero with the supply, and the up source's gate
-# slews to its level, which it reached 44.5 ns after the supply start at ss and N = 13 with the
-# unit-device bias, so the ten cycles wait for the second feedback edge after ALIGN_AFTER_S.
+# the first following pulse. The bias, pump and V-to-I start at their operating point
+# (loop.bias_start), where from zero the up source's gate took 44.5 ns to reach its level at ss,
+# so the ten cycles start one feedback period after the first feedback edge past ALIGN_AFTER_S.
 FOLLOW_AFTER_S = 2e-9
 FOLLOW_LAG_S = 50e-12
 FOLLOW_WIDTH_S = 1e-9
 PUMP_DELAY_S = 0.1e-9
-ALIGN_AFTER_S = 50e-9
+ALIGN_AFTER_S = 8e-9
 # The logic presets verr while the loop starts, so the corrector and buffer run from the first
 # cycles. The preset is released when the ten cycles are placed.
 PRESET_RELEASE_S = ALIGN_AFTER_S
@@ -46,6 +46,7 @@ IDLE_CHECK_S = 0.1e-9
 # 0.1 mV/ns once settled.
 PUMP_SPAN_S = 4e-9
 PUMP_SLEW_LIMIT = 1e6
+END_MARGIN_S = 100e-12
 SAVED = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xcore.vctrl)", "v(xcore.vc1)", "v(xcore.tap)", "i(vsupply)",
          "v(xcore.up)", "v(xcore.dn)", "v(xcore.xcp.vnl)", "v(xcore.xcp.vpa)"]
 
@@ -96,7 +97,25 @@ def control_lines(vdd):
         f" {period / 2 - edge:.6g} {period:.6g} ]",
         "echo reference_start = $&reference_start",
         "echo pump_start = $&pump_start",
-        f"let stop_time = reference_start + {(CYCLES + 0.5) * period:.6g}",
+        # The tenth cycle ends on the first feedback edge after half a period before the eleventh
+        # reference edge, and the run stops just past that edge and the reference edge.
+        f"let last_cycle = reference_start + {(CYCLES - 0.5) * period:.6g}",
+        "delete all",
+        "stop when time > $&last_cycle",
+        "resume",
+        "delete all",
+        f"stop when v(fbclk) < {half:.6g}",
+        "resume",
+        "delete all",
+        f"stop when v(fbclk) > {half:.6g}",
+        "resume",
+        f"let stop_time = reference_start + {CYCLES * period + END_MARGIN_S:.6g}",
+        "let points = length(time)",
+        "let now = time[points - 1]",
+        "if now gt stop_time",
+        f"  let stop_time = now + {END_MARGIN_S:.6g}",
+        "end",
+        "echo stop_time = $&stop_time",
         "delete all",
         "stop when time > $&stop_time",
         "resume",
@@ -276,6 +295,8 @@ def run_cycles(header, netlist, folder, corner, n, state=None):
     vdd = loop.corner_supply(header)
     state = state or loop.start_state(corner, n, header, netlist, folder, offset_v=0.0, phase_s=OFFSET_S)
     cost = {key: state.get(key, 0) for key in loop.COST_KEYS}
+    bias, bias_cost = loop.bias_start(header, netlist, folder, state["vctrl"], state["cp_code"])
+    loop.add_cost(cost, bias_cost)
 
     # The ten cycles start within two feedback periods of ALIGN_AFTER_S, so this end leaves room
     # for a ring 20% slow.
@@ -291,14 +312,15 @@ def run_cycles(header, netlist, folder, corner, n, state=None):
     # The pump enable is held low until the control block sets its edge.
     text = loop.deck(header, netlist, n, state, vdd, longest, False, control=control_lines(vdd), saved=SAVED,
                      driven={"verr_preset": "preset", "cp_en": "pump_enable"},
-                     sources=preset + loop.pump_enable_lines(1), max_step_s=loop.CORNER_MAX_STEP_S.get(corner))
+                     sources=preset + loop.pump_enable_lines(1), max_step_s=loop.CORNER_MAX_STEP_S.get(corner),
+                     bias=bias)
     log = loop.run_paused(text, folder, "cycles")
     loop.add_cost(cost, ngspice.statistics(log))
     reference_start = loop.printed(log, "reference_start")
     pump_start = loop.printed(log, "pump_start")
     data = measure.read_wrdata(folder / "cycles.dat", SAVED)
-    stop_s = reference_start + (CYCLES + 0.5) / REFERENCE_HZ
-    if data["time"][-1] < 0.999 * stop_s:
+    stop_s = reference_start + CYCLES / REFERENCE_HZ
+    if data["time"][-1] < stop_s or data["time"][-1] < 0.999 * loop.printed(log, "stop_time"):
         raise ngspice.SimulationError(f"run ended at {data['time'][-1] * 1e9:.1f} ns, short of ten cycles "
                                       f"at {stop_s * 1e9:.1f} ns")
     figures = analyse(data, vdd, n, reference_start, filter_capacitors(netlist.read_text()))

@@ -21,10 +21,10 @@ LONGEST_S = 800e-9
 MAX_STEP_S = 3e-12
 # Feedback phase at t = 0, in feedback cycles: low at the start, first rising edge at 1.8 ns
 START_PHASE_CYCLES = 0.55
-# The bias starts from zero with the supply, and the pump's up current settles 21 to 41 ns later
-# (ff to ss). The product releases the pump long after its bias has settled, so the reference
-# waits for the feedback edges after this time.
-ALIGN_AFTER_S = 45e-9
+# The product releases the pump long after its bias has settled. The bias, pump and V-to-I start
+# at their operating point (loop.bias_start), where from zero the pump's up current took 21 to
+# 41 ns (ff to ss) to settle, so the reference waits only a few feedback cycles.
+ALIGN_AFTER_S = 10e-9
 # Slope of the feedback edges, in units of the largest slope of the cosine that shapes them,
 # about 20 ps at 250 MHz
 EDGE_GAIN = 32
@@ -46,7 +46,7 @@ def oscillator_fit(vctrls, frequencies):
     return float(c0), float(c1), float(c2)
 
 
-def settle_deck(header, cells, n, state, fit, delay_s, vdd, window):
+def settle_deck(header, cells, n, state, fit, delay_s, vdd, window, bias=None):
     c0, c1, c2 = fit
     low, high = window
     period = 1 / REFERENCE_HZ
@@ -117,6 +117,7 @@ def settle_deck(header, cells, n, state, fit, delay_s, vdd, window):
         "",
         "* START",
         f".ic v(vctrl)={state['vctrl']} v(vc1)={state['vctrl']} v(phase)=0",
+        *(loop.start_lines(bias, vdd) if bias else []),
         ".option method=trap",
         ".save " + " ".join(SAVED),
         f".tran 1p {LONGEST_S:.6g} 0 {MAX_STEP_S:.4g} uic",
@@ -177,7 +178,9 @@ def run_settle(header, netlist, folder, corner, n, state=None):
     delay = divider_run["delay_s"]
 
     # SETTLING RUN
-    log = loop.run_paused(settle_deck(header, netlist, n, state, fit, delay, vdd, window), folder, "settle")
+    bias, bias_cost = loop.bias_start(header, netlist, folder, state["vctrl"], state["cp_code"])
+    loop.add_cost(cost, bias_cost)
+    log = loop.run_paused(settle_deck(header, netlist, n, state, fit, delay, vdd, window, bias), folder, "settle")
     loop.add_cost(cost, ngspice.statistics(log))
     reference_start = loop.printed(log, "reference_start")
     if loop.printed(log, "watch_stalled"):

@@ -31,8 +31,9 @@ LOW_BAND = 0
 COST_KEYS = ("accepted_points", "newton_iterations", "cpu_s", "retries")
 
 # RUN LENGTH
-# A seed's run is sized from the nominal frequency divided by SEED_SPREAD, so a slow seed still
-# holds its cycles on the first run. The nominal runs start from these guesses.
+# A seed's run is limited from the nominal frequency divided by SEED_SPREAD, so a slow seed still
+# holds its cycles on the first run, and its largest step is sized from the nominal frequency
+# times SEED_SPREAD. The nominal runs start from these guesses, at the shortest step.
 NOMINAL_GUESS_HZ = {HIGH_BAND: 2.0e9, LOW_BAND: 0.6e9}
 SEED_SPREAD = 1.25
 
@@ -51,7 +52,7 @@ def vtsigma(header_text):
     return float(found[-1])
 
 
-def ends(header, netlist, folder, vdd, guesses, which):
+def ends(header, netlist, folder, vdd, guesses, which, bounds=None):
     """Band 7 at the window's top and band 0 at its foot (as which asks) for one netlist, with the run totals."""
     folder.mkdir(parents=True, exist_ok=True)
     low, high = tuning.window(vdd)
@@ -64,18 +65,18 @@ def ends(header, netlist, folder, vdd, guesses, which):
     points = {"high": (HIGH_BAND, high, bias_high), "low": (LOW_BAND, low, bias_low)}
     for band, vctrl, bias in (points[end] for end in which):
         (frequency, _), cost = tuning.run_point(header, netlist, folder, band, vctrl, vdd, bias, None,
-                                                guesses[band])
+                                                guesses[band], (bounds or {}).get(band))
         found[band] = frequency
         for key in COST_KEYS:
             totals[key] += cost[key]
     return found, totals
 
 
-def seed_run(header, netlist_text, folder, vdd, sigma, seed, guesses, which):
+def seed_run(header, netlist_text, folder, vdd, sigma, seed, guesses, which, bounds):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text(with_mismatch(netlist_text, seed, sigma, MISMATCH_CELLS))
-    return ends(header, netlist, folder, vdd, guesses, which)
+    return ends(header, netlist, folder, vdd, guesses, which, bounds)
 
 
 def environment(args):
@@ -112,8 +113,10 @@ def main():
 
     # SEEDS
     guesses = {band: frequency / SEED_SPREAD for band, frequency in nominal.items()}
+    bounds = {band: frequency * SEED_SPREAD for band, frequency in nominal.items()}
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        jobs = {seed: pool.submit(seed_run, header, netlist_text, folder / f"seed{seed}", vdd, sigma, seed, guesses, which)
+        jobs = {seed: pool.submit(seed_run, header, netlist_text, folder / f"seed{seed}", vdd, sigma, seed, guesses,
+                                  which, bounds)
                 for seed in SEEDS}
         results = {seed: job.result() for seed, job in jobs.items()}
     for _, cost in results.values():

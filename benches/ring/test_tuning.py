@@ -158,3 +158,21 @@ def test_stop_time_covers_start_and_cycles():
     edges = tuning.SKIP_EDGES + tuning.LEAST_CYCLES + 1
     assert tuning.stop_time(2e9) == pytest.approx(tuning.RUN_MARGIN * edges / 2e9)
     assert tuning.stop_time(1e9) == pytest.approx(2 * tuning.stop_time(2e9))
+
+
+def test_run_stops_on_the_last_needed_rising_edge():
+    text = "\n".join(tuning.edge_lines(0.7, 5, 5.5e-9))
+    assert "while rises lt 5" in text
+    assert "stop when v(tap) > 0.35" in text and "stop when v(tap) < 0.35" in text
+    assert "if now ge 5.49999e-09" in text
+    assert text.index("if now ge") < text.index("resume")
+    deck = tuning.deck("h.spice", "c.spice", 3, 0.35, 0.7, dict.fromkeys(tuning.BIAS_NETS, 0.3), 5.5e-9, 3e-12)
+    assert ".tran 1p 5.5e-09 0 3e-12 uic" in deck
+    assert deck.index(".tran") < deck.index(".control") < deck.index("while rises lt 5") < deck.index("wrdata")
+
+
+def test_slow_bands_take_a_longer_step_with_fallbacks():
+    assert tuning.largest_steps() == tuning.MAX_STEPS_S
+    assert tuning.largest_steps(5e9) == tuning.MAX_STEPS_S
+    assert tuning.largest_steps(2e9) == (round(1 / 240e9, 15), *tuning.MAX_STEPS_S)
+    assert tuning.largest_steps(0.5e9)[0] == tuning.LONGEST_STEP_S == 6e-12

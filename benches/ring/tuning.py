@@ -32,22 +32,33 @@ BIAS_NETS = ["vbn", "vbp", "vpr", "vnr", "xbias.nr", "xbias.kick", "xvi.vdeg"]
 # At ff, runs with a 3 ps step stop now and then with 'Timestep too small' on the bias node vbn,
 # always at the same time point, with trap and with gear alike. A run that stops so is run again
 # with the next, shorter step. Gear at 3 ps gives the periods of trap at 2 ps within 0.1%.
+# A band slower than a frequency already measured at the same control voltage runs with a step
+# of 1 / (STEPS_PER_CYCLE times that frequency), up to LONGEST_STEP_S, and falls back to the
+# steps above when it stops so. At tt, steps of 8 to 11 ps stopped with 'Timestep too small' in
+# the slow bands and 6.5 ps ran. About 100 steps a cycle moved the frequency by 0.1% against 3 ps,
+# and band overlaps by up to 0.11 points, so a cycle gets about 140.
 METHOD = "gear"
 MAX_STEPS_S = (3e-12, 2e-12)
+STEPS_PER_CYCLE = 120
+LONGEST_STEP_S = 6e-12
 
 # RUN LENGTH
 # The ring starts from a state of its own cycle, but the bottom plates behind open band switches
 # float and start at zero, and with the larger band capacitors the first whole period came up to
 # 1.5% long (band 1 at ss and 125 C). Two edges are therefore skipped and LEAST_CYCLES whole cycles
-# are measured. Each control voltage runs its bands from the fastest down, and each run is made
-# long enough for the last band's frequency divided by LEAST_STEP. A run that still ends short is
-# run once more, long enough for the frequency that it showed.
+# are measured. The run pauses on every rising edge of the tap and stops on the last edge it
+# needs, so its length follows the ring and not a guess. The guess sets only the time limit
+# (LIMIT_MARGIN times the length at the guessed frequency) and the largest step. Each control
+# voltage runs its bands from the fastest down, each guessed from the band above it divided by
+# LEAST_STEP. A run that still ends short is run once more, guessed from the frequency that it
+# showed.
 SKIP_EDGES = 2
 LEAST_CYCLES = 2
 SETTLED_SPREAD = 0.01  # largest relative period spread of a settled run
 FIRST_GUESS_HZ = 2.0e9  # for the fastest band of each control voltage
 LEAST_STEP = 1.2
 RUN_MARGIN = 1.1
+LIMIT_MARGIN = 2.0
 
 # START CLAMP
 # Under uic the device charges move vbn by about 14 mV and pull the bias's source node to zero on
@@ -55,6 +66,7 @@ RUN_MARGIN = 1.1
 # node is therefore pulled to its operating point through HOLD_SIEMENS for the first HOLD_S.
 HOLD_S = 20e-12
 HOLD_SIEMENS = 0.1
+FIRST_PAUSE_S = 30e-12
 
 
 class TuningError(RuntimeError):
@@ -127,8 +139,49 @@ def stop_time(frequency_hz):
     return RUN_MARGIN * (SKIP_EDGES + LEAST_CYCLES + 1) / frequency_hz
 
 
-def deck(header, netlist, band, vctrl, vdd, bias, stop_s, step_s, temp=None):
-    """One tuning point: the ring at one band and control voltage, its tap carrying its loads."""
+def edge_lines(vdd, rises, limit_s):
+    """Control lines that run the transient until the tap has risen `rises` times, or to limit_s.
+
+    The first pause comes after the start clamp, when the vectors hold several points. Each
+    later pause lands on the first time point past a crossing, so the data hold every crossing. A
+    run that reaches its limit, or that went back in time because it aborted and resume started a
+    new transient, is not resumed.
+    """
+    half = vdd / 2
+    lines = [
+        "let rises = 0",
+        "let last = 0",
+        f"stop when time > {FIRST_PAUSE_S:.4g}",
+        "run",
+        f"while rises lt {rises}",
+        "  let points = length(time)",
+        "  let now = time[points - 1]",
+        f"  if now ge {limit_s * (1 - 1e-6):.6g}",
+        "    break",
+        "  end",
+        "  if now lt last",
+        "    break",
+        "  end",
+        "  let last = now",
+        "  delete all",
+        f"  if v(tap)[points - 1] lt {half:.6g}",
+        f"    stop when v(tap) > {half:.6g}",
+        "    let rises = rises + 1",
+        "  else",
+        f"    stop when v(tap) < {half:.6g}",
+        "  end",
+        "  resume",
+        "end",
+        "echo tap_rises = $&rises",
+    ]
+    return lines
+
+
+def deck(header, netlist, band, vctrl, vdd, bias, stop_s, step_s, temp=None, rises=SKIP_EDGES + LEAST_CYCLES + 1):
+    """One tuning point: the ring at one band and control voltage, its tap carrying its loads.
+
+    The run ends on the tap's rising edge number `rises`, or at stop_s.
+    """
     bits = [(band >> k) & 1 for k in range(3)]
     sources = {"vdd_ring": vdd, "VDD": vdd, "vctrl": vctrl, "verr": VERR_V,
                **{f"band{k}": bit * vdd for k, bit in enumerate(bits)},
@@ -170,8 +223,9 @@ def deck(header, netlist, band, vctrl, vdd, bias, stop_s, step_s, temp=None):
           for k, net in enumerate(BIAS_NETS)),
         f".option method={METHOD}",
         ".save v(tap) i(vvdd_ring)",
+        f".tran 1p {stop_s:.4g} 0 {step_s:.4g} uic",
         ".control",
-        f"tran 1p {stop_s:.4g} 0 {step_s:.4g} uic",
+        *edge_lines(vdd, rises, stop_s),
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata point.dat v(tap) i(vvdd_ring)",
@@ -213,13 +267,23 @@ def point(path, vdd):
     return frequency, clock.mean(time, current)
 
 
-def simulate(text_for_step, folder, name, totals):
+def largest_steps(bound_hz=None):
+    """Largest steps to try in turn, for a ring known to run no faster than bound_hz."""
+    if bound_hz is None:
+        return MAX_STEPS_S
+    step_s = round(min(LONGEST_STEP_S, 1 / (STEPS_PER_CYCLE * bound_hz)), 15)
+    if step_s <= MAX_STEPS_S[0]:
+        return MAX_STEPS_S
+    return (step_s, *MAX_STEPS_S)
+
+
+def simulate(text_for_step, folder, name, totals, steps=MAX_STEPS_S):
     """Run the deck at the first time step that completes; add its statistics to totals."""
-    for index, step_s in enumerate(MAX_STEPS_S):
+    for index, step_s in enumerate(steps):
         try:
-            log = ngspice.run(text_for_step(step_s), folder, f"{name}_{index}")
+            log = ngspice.run(text_for_step(step_s), folder, f"{name}_{index}", paused=True)
         except ngspice.SimulationError as error:
-            if "Timestep too small" not in str(error) or index == len(MAX_STEPS_S) - 1:
+            if "Timestep too small" not in str(error) or index == len(steps) - 1:
                 raise
             totals["retries"] += 1
             stopped = (pathlib.Path(folder) / f"{name}_{index}.log").read_text(errors="replace")
@@ -233,16 +297,19 @@ def simulate(text_for_step, folder, name, totals):
     raise AssertionError("unreachable")
 
 
-def run_point(header, netlist, folder, band, vctrl, vdd, bias, temp, guess_hz):
-    """Frequency, current and run statistics of one point, run once more if it ended short."""
+def run_point(header, netlist, folder, band, vctrl, vdd, bias, temp, guess_hz, bound_hz=None):
+    """Frequency, current and run statistics of one point, run once more if it ended short.
+
+    bound_hz, a frequency that the ring does not exceed here, sets the largest step.
+    """
     folder = pathlib.Path(folder) / f"band{band}_v{round(vctrl * 1000)}"
     folder.mkdir(parents=True, exist_ok=True)
     totals = {"accepted_points": 0.0, "newton_iterations": 0.0, "cpu_s": 0.0, "retries": 0}
     for attempt in range(2):
         (folder / "point.dat").unlink(missing_ok=True)
-        stop_s = stop_time(guess_hz)
+        stop_s = LIMIT_MARGIN * stop_time(guess_hz)
         simulate(lambda step_s: deck(header, netlist, band, vctrl, vdd, bias, stop_s, step_s, temp),
-                 folder, f"tuning{attempt}", totals)
+                 folder, f"tuning{attempt}", totals, largest_steps(bound_hz))
         try:
             return point(folder / "point.dat", vdd), totals
         except ShortRun as short:
@@ -258,9 +325,11 @@ def run_chain(header, netlist, folder, bands, vctrl, vdd, bias, temp):
     guess_hz = FIRST_GUESS_HZ
     previous = None
     for band in sorted(bands, reverse=True):
+        bound_hz = None
         if previous is not None:
-            guess_hz = results[previous][0][0] / LEAST_STEP ** (previous - band)
-        results[band] = run_point(header, netlist, folder, band, vctrl, vdd, bias, temp, guess_hz)
+            bound_hz = results[previous][0][0]
+            guess_hz = bound_hz / LEAST_STEP ** (previous - band)
+        results[band] = run_point(header, netlist, folder, band, vctrl, vdd, bias, temp, guess_hz, bound_hz)
         previous = band
     return results
 

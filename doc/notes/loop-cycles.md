@@ -18,18 +18,23 @@ The reference reaches the detector through kit inverters, as in the loop bench. 
 every rising feedback edge gets a 1 ns reference pulse 50 ps behind it. The detector then sees a
 feedback edge that leads by 50 ps in every cycle, whatever the ring's frequency while the bias
 settles, and dn is cleared in every cycle. cp_en rises 0.1 ns after the first of these pulses.
-Once a feedback edge has passed 40 ns, the spacing of the last two feedback edges predicts the
+Once a feedback edge has passed 8 ns, the spacing of the last two feedback edges predicts the
 next one, and the reference becomes a 250 MHz clock whose first edge is placed 0.25 ns before
-that prediction. The feedback then lags and the pump must raise the control voltage. The run ends
-half a period after the eleventh reference edge.
+that prediction. The feedback then lags and the pump must raise the control voltage. The run
+stops 0.1 ns after the first feedback edge that follows the point half a period before the
+eleventh reference edge, or 0.1 ns after that reference edge if it comes later, which is where
+the tenth counted cycle ends.
 
-The wait (40 ns, now 50 ns, see below) is set by the bias, which starts from zero with the supply in this deck. The
-pump's up current settles 30.5 ns after the supply start at tt, 40.5 ns at ss and 21.5 ns at ff
-(note "Charge pump wake after cp_en"). Before the pump kept its bias running with cp_en low, the
-wait was set by the pump itself: it parked the up source's gate (vpa) at VDD, and after cp_en the
-replica amplifier slewed it at about 10 mV/ns, so in the product the first 20 ns or more after
-cp_en had the sink current without the up current (design review D-8). The pump now carries its
-full current from its first pulse after cp_en, and the wait only covers the deck's bias start.
+The supply and every node of the bias, pump and V-to-I start at the operating point of those three
+blocks alone, found by an `op` in the same bench run at the preset vctrl with the pump disabled
+(`bias_start` in benches/loop/loop.py), and are held there for the first 20 ps as in the ring's
+tuning runs. Before, the bias started from zero with the supply, the pump's up current settled
+30.5 ns after the supply start at tt, 40.5 ns at ss and 21.5 ns at ff (note "Charge pump wake
+after cp_en"), and the wait was 50 ns (see below). The up source's gate (vpa) now holds its level
+from the first step, so the wait only covers the ring and divider start and the following pulses.
+Before the pump kept its bias running with cp_en low, the wait was set by the pump itself: it
+parked vpa at VDD, and after cp_en the replica amplifier slewed it at about 10 mV/ns (design
+review D-8).
 
 ## Figures
 
@@ -139,6 +144,11 @@ signoff/revel_duty.toml).
 Each row is one `signoff sim ... loop_cycles --corner tt -j 2` on the schematics. The first three
 rows used the OTA with a 1.5 pF Miller capacitor. The wait can shrink only with a bias that starts
 faster than the deck's, which the bench does not model.
+
+The bias start from its own operating point and the stop at the tenth cycle's end cut the run
+from about 96 to 54 ns and its cost by 45% at tt (N = 13) and ss (N = 8). The runs and their
+figures are in note "Whole loop: run cost" (section Bias start). The clkout duty is now taken
+while the corrector, released at 8 ns, is still settling (53.8% at tt against 50.0% before).
 
 ## Results
 

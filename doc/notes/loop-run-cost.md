@@ -130,3 +130,64 @@ These changes were found to be needed and have not been run:
 - At tt a preset 4 mV below the lock voltage made the ring 0.31% slow at the start and the
   overshoot 81 ps, whose tail sets the lock time. A 2 to 3 mV offset, as the model gives it, would
   still cross zero with less overshoot.
+
+## Bias start
+
+The decks started every node but the filter and one ring node from zero under `uic`, with the
+supply stepping from zero at the first time point. The bias then settled over 20 to 40 ns and the
+pump's up-source gate (vpa) slewed from VDD at about 10 mV/ns, so the ten-cycle run waited 50 ns,
+the settling run 45 ns and the whole loop 60 ns before the reference started. A start with `.ic`
+on the bias nodes alone had been tried and dropped, because the supply step kicked vbp to 1.0 V
+(above).
+
+The three decks now run an `op` of the bias, pump and V-to-I alone in the same bench run, at the
+preset vctrl with the pump disabled and its switches open (`bias_start` in benches/loop/loop.py),
+and start the supply and every node of those blocks from it, held there through 0.1 S for the
+first 20 ps as in the ring's tuning runs. Because the supply no longer steps, nothing is kicked.
+In the ten-cycle runs vpa stayed at 0.4519 V (tt) and 0.4558 V (ss) from the first step, where it
+had taken 40 ns to come down from 0.70 V, and the bench's check on its slope passes. The waits are
+now 8 ns (ten cycles), 10 ns (settling run) and 20 ns (whole loop).
+
+The ten-cycle run also ends at its tenth cycle: it pauses half a period before the eleventh
+reference edge, waits for the next feedback edge, and stops 0.1 ns after that edge or after the
+eleventh reference edge, whichever is later. It used to run to half a period past that reference
+edge.
+
+The ring's tuning points that set the band and the lock voltage in every loop bench stop on their
+fifth rising edge instead of running to a guessed length (note "Ring bench: run cost"), which cut
+them from 50 to 18 CPU s in a ten-cycle run.
+
+| Run | First reference edge | End | Accepted points | Newton iterations | CPU s |
+|---|---|---|---|---|---|
+| loop_cycles tt, N = 13, before | 54.14 ns | 96.14 ns | 36,744 | 134,121 | 1,046.6 |
+| loop_cycles tt, N = 13, bias start | 13.89 ns | 53.99 ns | 20,639 | 74,977 | 572.4 |
+| loop_cycles ss, N = 8, before | 55.41 ns | 97.41 ns | 38,659 | 127,156 | 927.6 |
+| loop_cycles ss, N = 8, bias start | 15.55 ns | 55.65 ns | 22,785 | 74,894 | 520.9 |
+
+Each row is one `signoff sim signoff/revel_duty.toml loop_cycles --corner C --at n=N` on the
+schematics (build/cost-cycles-tt13-before, -tt13-after, -ss8-before, -ss8-after), two runs side
+by side on a machine that other runs loaded to about 7 of its 8 cores (load average 6.6 to 7.3),
+so the CPU seconds are higher than on an idle machine. The other four runs (tt N = 8, ss N = 13,
+ff) were not made with the new start.
+
+The printed figures of those runs:
+
+| Figure | tt N = 13 before | tt N = 13 after | ss N = 8 before | ss N = 8 after |
+|---|---|---|---|---|
+| count_error, correction_ok | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| power_mw | 0.6188 | 0.6181 | 0.5047 | 0.5043 |
+| freq_ghz | 3.2687 | 3.2716 | 2.0143 | 2.0154 |
+| start_freq_error_pct | -0.400 | -0.082 | 0.070 | 0.242 |
+| duty_pct | 50.05 | 53.77 | 51.20 | 55.26 |
+| first_phase_error_ps | 236.6 | 239.3 | 233.0 | 235.3 |
+| last_phase_error_ps | 14.8 | -18.5 | -40.0 | -57.5 |
+| filter_change_mv | 1.064 | 0.774 | 0.458 | 0.377 |
+
+The rows (count, correction, power) keep their values. The clkout duty moved, because the
+corrector's verr preset is released with the wait, at 8 ns, and its detectors and OTA, which
+start from zero, take about 25 ns after the release to bring the duty within 0.3% of 50%. Before,
+they had 50 ns under the preset and the duty over the ten cycles was 50.05%. A settled corrector
+in the ten cycles would need the preset released about 30 ns before them, which costs about 30 ns
+of simulation a run. The ring's frequency before the first reference edge differs by 0.3% between
+the starts (the corrector's load on the tap and vctrl after the following pulses), which moves
+the phase error of the last cycles and the filter change.

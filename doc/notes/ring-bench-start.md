@@ -54,3 +54,6 @@ bottom plates behind open band switches float and start at zero. Starting them a
 gave 650.7, 654.4 and 658.1 ps, which is worse, because those nodes then settle through the
 switch junctions over several cycles. The bench now skips two start-up edges, which costs one
 more period in each run.
+
+Since then the slow bands run a longer step and every point stops on its fifth rising edge (note
+"Ring bench: run cost").

@@ -191,3 +191,13 @@ in the ten cycles would need the preset released about 30 ns before them, which 
 of simulation a run. The ring's frequency before the first reference edge differs by 0.3% between
 the starts (the corrector's load on the tap and vctrl after the following pulses), which moves
 the phase error of the last cycles and the filter change.
+
+The settling run was made once with the new start, at ff, where it locks (`signoff sim
+signoff/revel_duty.toml loop_settle --corner ff`, build/cost-settle-ff-after, beside the tt loop
+run). Its first reference edge came at 18.1 ns and it locked at 314.2 ns, 296.0 ns later, with
+19.2 ps last and 19.8 ps worst of the last ten cycles, and ended at 352.1 ns (129,020 points,
+283,790 Newton iterations, 1,159.1 CPU s, 1,090.1 of them in the settling transient). In the CI
+run on 7dd861b, with the 45 ns wait, it locked at 348.8 ns with 19.1 and 19.6 ps (1,747 CPU s
+under CI's load), and the ff runs of note "Settling run with a behavioural oscillator" had their
+first reference edge at 56.7 ns. The saving is the wait, about 38 ns or 11% of a run that locks. At tt the run does not lock and goes on to 800 ns, so the wait is 5% of it. The
+tt and ss runs were not made.

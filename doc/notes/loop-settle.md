@@ -79,9 +79,11 @@ includes it.
 
 The pump now keeps its bias and replica loop running while cp_en is low and carries its full
 current from its first pulse after cp_en (note "Charge pump wake after cp_en", design review D-8).
-What remains is the deck's bias start, so the reference now waits for the feedback edges after
-45 ns (ALIGN_AFTER_S in the bench), by which time the pump's up current has settled at every
-corner, and the first reference edge comes at 56.3 to 56.7 ns. The loop no longer slips after
+What remains is the deck's bias start, so the reference waited for the feedback edges after
+45 ns, by which time the pump's up current has settled at every corner, and the first reference
+edge came at 56.3 to 56.7 ns. The bias, pump and V-to-I now start at their own operating point
+and the wait (ALIGN_AFTER_S in the bench) is 10 ns (note "Whole loop: run cost", section Bias
+start). The loop no longer slips after
 the release: the phase error grows from 0.96 ns to its peak of 1.13 ns (tt), 1.19 ns (ss) and
 0.96 ns (ff) within four cycles and then falls.
 

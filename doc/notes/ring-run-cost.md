@@ -52,5 +52,19 @@ band end by 0.054% at most. The points fell to 0.59 (tt) and 0.52 (ss) of their 
 Newton iterations to 0.62 and 0.55, because a longer step needs more iterations a point (3.6
 against 3.4 at tt, 3.4 against 3.2 at ss). A run costs about 0.6 of what it did, not the third that the block benches' share
 needs. What remains is about 4.5 cycles a point at 140 to 290 steps a cycle, and the slow bands
-can't take a longer step. The other seven runs, ring_mismatch and the model, spur and loop benches,
-which also measure the ring through benches/ring/tuning.py, were not run for this note.
+can't take a longer step. The other seven ring runs were not made.
+
+The mismatch bench gains more, because its nominal runs were sized from 2 GHz (band 7) and
+0.6 GHz (band 0). Design runs of `benches/ring/ring_mismatch.py --corner C --set temp=T`, one seed
+at a time, before the change in a copy of the committed tree:
+
+| Run | Accepted points | Newton iterations | CPU s | Worst seed | sigma of ln f |
+|---|---|---|---|---|---|
+| ss, -40 C, band 7 high end, before | 6,623 | 24,777 | 56.7 | 3.7786 GHz | 5.839% |
+| ss, -40 C, band 7 high end, after | 4,135 | 15,503 | 37.4 | 3.7788 GHz | 5.842% |
+| ff, 125 C, band 0 low end, before | 17,733 | 57,475 | 111.9 | 1.7537 GHz | 5.650% |
+| ff, 125 C, band 0 low end, after | 7,659 | 26,207 | 61.5 | 1.7532 GHz | 5.648% |
+
+The model, spur and loop benches measure the ring through the same module
+(benches/ring/tuning.py). Their tuning points were not run on their own, but in the ten-cycle
+runs they fell from 50 to 18 CPU s (note "Whole loop: run cost").

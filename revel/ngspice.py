@@ -12,8 +12,9 @@ STATISTICS = {
 }
 FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation interrupted"
                    r"|could not find|unknown subckt|unable to find definition")
-# Lines that ngspice prints each time a stop condition pauses a transient
-PAUSE_LINES = re.compile(r"(?im)^.*(condition met: stop|doAnalyses: pause requested|simulation interrupted).*$")
+# What ngspice prints each time a stop condition pauses a transient. Only the words are removed,
+# because its progress output can put a real error on the same line.
+PAUSE_WORDS = re.compile(r"(?i)simulation interrupted")
 
 
 class SimulationError(RuntimeError):
@@ -24,8 +25,8 @@ def run(deck, folder, name="run", timeout_s=None, paused=False):
     """Run one deck in folder with a single thread and return its log text.
 
     A non-zero exit, an error line or a missing 'run completed' marker raises
-    SimulationError, because ngspice can abort a transient and still exit 0. With paused, the
-    lines that a stop condition prints are set aside before the log is searched for errors.
+    SimulationError, because ngspice can abort a transient and still exit 0. With paused, what a
+    stop condition prints is set aside before the log is searched for errors.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -40,7 +41,7 @@ def run(deck, folder, name="run", timeout_s=None, paused=False):
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode}; see {log_path}")
-    fatal = FATAL.search(PAUSE_LINES.sub("", text) if paused else text)
+    fatal = FATAL.search(PAUSE_WORDS.sub("", text) if paused else text)
     if fatal:
         raise SimulationError(f"ngspice reported '{fatal.group(0).strip()}'; see {log_path}")
     if "run completed" not in text:

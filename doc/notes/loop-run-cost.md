@@ -163,12 +163,15 @@ them from 50 to 18 CPU s in a ten-cycle run.
 | loop_cycles tt, N = 13, bias start | 13.89 ns | 53.99 ns | 20,639 | 74,977 | 572.4 |
 | loop_cycles ss, N = 8, before | 55.41 ns | 97.41 ns | 38,659 | 127,156 | 927.6 |
 | loop_cycles ss, N = 8, bias start | 15.55 ns | 55.65 ns | 22,785 | 74,894 | 520.9 |
+| loop_cycles ff, N = 13, bias start | 13.77 ns | 53.87 ns | 29,818 | 103,520 | 812.8 |
 
 Each row is one `signoff sim signoff/revel_duty.toml loop_cycles --corner C --at n=N` on the
-schematics (build/cost-cycles-tt13-before, -tt13-after, -ss8-before, -ss8-after), two runs side
-by side on a machine that other runs loaded to about 7 of its 8 cores (load average 6.6 to 7.3),
-so the CPU seconds are higher than on an idle machine. The other four runs (tt N = 8, ss N = 13,
-ff) were not made with the new start.
+schematics (build/cost-cycles-tt13-before, -tt13-after, -ss8-before, -ss8-after, -ff13-after),
+two runs side by side on a machine that other runs loaded to about 7 of its 8 cores (load average
+6.6 to 7.3), so the CPU seconds are higher than on an idle machine. The ff run has its 2 ps
+largest step and no run before the change. It met both rows (count_error 0, correction_ok 1,
+0.848 mW, phase error 240 ps in the first cycle and -93 ps in the tenth, clkout duty 50.6%). The
+runs at tt N = 8, ss N = 13 and ff N = 8 were not made with the new start.
 
 The printed figures of those runs:
 

@@ -196,11 +196,38 @@ the starts (the corrector's load on the tap and vctrl after the following pulses
 the phase error of the last cycles and the filter change.
 
 The settling run was made once with the new start, at ff, where it locks (`signoff sim
-signoff/revel_duty.toml loop_settle --corner ff`, build/cost-settle-ff-after, beside the tt loop
-run). Its first reference edge came at 18.1 ns and it locked at 314.2 ns, 296.0 ns later, with
+signoff/revel_duty.toml loop_settle --corner ff`, schematic, build/cost-settle-ff-after, beside
+the tt loop run). Its first reference edge came at 18.1 ns and it locked at 314.2 ns, 296.0 ns later, with
 19.2 ps last and 19.8 ps worst of the last ten cycles, and ended at 352.1 ns (129,020 points,
 283,790 Newton iterations, 1,159.1 CPU s, 1,090.1 of them in the settling transient). In the CI
 run on 7dd861b, with the 45 ns wait, it locked at 348.8 ns with 19.1 and 19.6 ps (1,747 CPU s
 under CI's load), and the ff runs of note "Settling run with a behavioural oscillator" had their
 first reference edge at 56.7 ns. The saving is the wait, about 38 ns or 11% of a run that locks. At tt the run does not lock and goes on to 800 ns, so the wait is 5% of it. The
 tt and ss runs were not made.
+
+The whole loop was run once with the new start, at tt (`signoff sim signoff/revel_duty.toml loop
+--corner tt`, schematic, build/cost-loop-tt-after, N = 13, band 5, code 11, preset 0.3898 V). A
+design run of the same deck with the pump held off (schematic, 45 ns, 507.7 CPU s, a script
+outside the project)
+showed the ring in the core at 3.2352 GHz at 10 ns and 3.2348 +- 0.0002 GHz from 14 to 42 ns, so
+the wait is 12 ns. The first reference edge came at 14.41 ns and the run went to its end at
+316 ns (the wait, one reference period and 300 ns, as before), against 364 ns with the 60 ns wait.
+The CI run's CPU seconds were taken under CI's full load, so the points and Newton iterations
+are the figures to compare (0.84 and 0.85 of the CI run).
+
+| Run | Accepted points | Newton iterations | CPU s |
+|---|---|---|---|
+| loop tt, CI run on 7dd861b (60 ns wait, blocks included) | 155,171 | 563,581 | 4,532 |
+| loop tt, bias start (blocks included) | 129,675 | 476,596 | 3,295.1 |
+| the same, whole-loop transient alone | 105,551 | 384,298 | 3,071.4 |
+
+The loop did not lock, as before: 3.25025 GHz, 29.0 ps last and 31.9 ps worst of the last ten
+cycles at the end, against 28.8 and 31.8 ps in the CI run, 49.75% duty, 0.616 mW. The ring ran
+0.48% slow before the reference started. agreement_error_pct was 14.9% (row limit 20%), worst in
+the overshoot: the transistor loop peaks at 114 ps and the model at 86 ps, and the difference is
+the 29 ps of static phase offset that the transistor loop settles to and the model does not have
+(note "Static phase offset after the junction change"). No run of the 60 ns start on the
+present netlists gave an agreement figure to compare with. The model figures of the same run
+(bw_min_mhz 8.8858, bw_max_mhz 10.170, pm_min_deg 68.35) are within 0.04% of a model bench run at
+tt before the change (build/cost-model-tt-before, 8.8826, 10.169, 68.35), whose ring block cost
+239.9 CPU s against 170.0 s.

@@ -66,5 +66,6 @@ at a time, before the change in a copy of the committed tree:
 | ff, 125 C, band 0 low end, after | 7,659 | 26,207 | 61.5 | 1.7532 GHz | 5.648% |
 
 The model, spur and loop benches measure the ring through the same module
-(benches/ring/tuning.py). Their tuning points were not run on their own, but in the ten-cycle
-runs they fell from 50 to 18 CPU s (note "Whole loop: run cost").
+(benches/ring/tuning.py). The model bench's ring block at tt cost 239.9 CPU s before and 170.0 s
+after, and the ten-cycle runs' tuning points 50 and 18 CPU s (note "Whole loop: run cost"). The
+spur benches were not run.

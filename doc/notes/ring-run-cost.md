@@ -23,7 +23,9 @@ slow bands, where 50 is enough.
 
 - Each point pauses on every rising edge of the tap and stops on the fifth, which holds the two
   skipped start-up edges and the two measured cycles. The guess now only sets a time limit at
-  twice its old length, and a point that reaches it is run again as before.
+  twice its old length, and a point that reaches it is run again as before. The first pause comes
+  at 30 ps, after the start clamp, because a first pause on the tap's level came at the first
+  time point, where `time` is still a scalar and the control block's indexing stopped the run.
 - A band slower than one already measured at the same control voltage runs with a largest step
   of 1/(120 f), where f is the faster band's frequency, so it gets about 140 steps a cycle, up to
   6 ps. It falls back to 3 and then 2 ps on 'Timestep too small', as before. The fastest band of

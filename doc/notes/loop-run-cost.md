@@ -130,3 +130,104 @@ These changes were found to be needed and have not been run:
 - At tt a preset 4 mV below the lock voltage made the ring 0.31% slow at the start and the
   overshoot 81 ps, whose tail sets the lock time. A 2 to 3 mV offset, as the model gives it, would
   still cross zero with less overshoot.
+
+## Bias start
+
+The decks started every node but the filter and one ring node from zero under `uic`, with the
+supply stepping from zero at the first time point. The bias then settled over 20 to 40 ns and the
+pump's up-source gate (vpa) slewed from VDD at about 10 mV/ns, so the ten-cycle run waited 50 ns,
+the settling run 45 ns and the whole loop 60 ns before the reference started. A start with `.ic`
+on the bias nodes alone had been tried and dropped, because the supply step kicked vbp to 1.0 V
+(above).
+
+The three decks now run an `op` of the bias, pump and V-to-I alone in the same bench run, at the
+preset vctrl with the pump disabled and its switches open (`bias_start` in benches/loop/loop.py),
+and start the supply and every node of those blocks from it, held there through 0.1 S for the
+first 20 ps as in the ring's tuning runs. Because the supply no longer steps, nothing is kicked.
+In the ten-cycle runs vpa stayed at 0.4519 V (tt) and 0.4558 V (ss) from the first step, where it
+had taken 40 ns to come down from 0.70 V, and the bench's check on its slope passes. The waits are
+now 8 ns (ten cycles), 10 ns (settling run) and 20 ns (whole loop).
+
+The ten-cycle run also ends at its tenth cycle: it pauses half a period before the eleventh
+reference edge, waits for the next feedback edge, and stops 0.1 ns after that edge or after the
+eleventh reference edge, whichever is later. It used to run to half a period past that reference
+edge.
+
+The ring's tuning points that set the band and the lock voltage in every loop bench stop on their
+fifth rising edge instead of running to a guessed length (note "Ring bench: run cost"), which cut
+them from 50 to 18 CPU s in a ten-cycle run.
+
+| Run | First reference edge | End | Accepted points | Newton iterations | CPU s |
+|---|---|---|---|---|---|
+| loop_cycles tt, N = 13, before | 54.14 ns | 96.14 ns | 36,744 | 134,121 | 1,046.6 |
+| loop_cycles tt, N = 13, bias start | 13.89 ns | 53.99 ns | 20,639 | 74,977 | 572.4 |
+| loop_cycles ss, N = 8, before | 55.41 ns | 97.41 ns | 38,659 | 127,156 | 927.6 |
+| loop_cycles ss, N = 8, bias start | 15.55 ns | 55.65 ns | 22,785 | 74,894 | 520.9 |
+| loop_cycles ff, N = 13, bias start | 13.77 ns | 53.87 ns | 29,818 | 103,520 | 812.8 |
+
+Each row is one `signoff sim signoff/revel_duty.toml loop_cycles --corner C --at n=N` on the
+schematics (build/cost-cycles-tt13-before, -tt13-after, -ss8-before, -ss8-after, -ff13-after),
+two runs side by side on a machine that other runs loaded to about 7 of its 8 cores (load average
+6.6 to 7.3), so the CPU seconds are higher than on an idle machine. The ff run has its 2 ps
+largest step and no run before the change. It met both rows (count_error 0, correction_ok 1,
+0.848 mW, phase error 240 ps in the first cycle and -93 ps in the tenth, clkout duty 50.6%). The
+runs at tt N = 8, ss N = 13 and ff N = 8 were not made with the new start.
+
+The printed figures of those runs:
+
+| Figure | tt N = 13 before | tt N = 13 after | ss N = 8 before | ss N = 8 after |
+|---|---|---|---|---|
+| count_error, correction_ok | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| power_mw | 0.6188 | 0.6181 | 0.5047 | 0.5043 |
+| freq_ghz | 3.2687 | 3.2716 | 2.0143 | 2.0154 |
+| start_freq_error_pct | -0.400 | -0.082 | 0.070 | 0.242 |
+| duty_pct | 50.05 | 53.77 | 51.20 | 55.26 |
+| first_phase_error_ps | 236.6 | 239.3 | 233.0 | 235.3 |
+| last_phase_error_ps | 14.8 | -18.5 | -40.0 | -57.5 |
+| filter_change_mv | 1.064 | 0.774 | 0.458 | 0.377 |
+
+The rows (count, correction, power) keep their values. The clkout duty moved, because the
+corrector's verr preset is released with the wait, at 8 ns, and its detectors and OTA, which
+start from zero, take about 25 ns after the release to bring the duty within 0.3% of 50%. Before,
+they had 50 ns under the preset and the duty over the ten cycles was 50.05%. A settled corrector
+in the ten cycles would need the preset released about 30 ns before them, which costs about 30 ns
+of simulation a run. The ring's frequency before the first reference edge differs by 0.3% between
+the starts (the corrector's load on the tap and vctrl after the following pulses), which moves
+the phase error of the last cycles and the filter change.
+
+The settling run was made once with the new start, at ff, where it locks (`signoff sim
+signoff/revel_duty.toml loop_settle --corner ff`, schematic, build/cost-settle-ff-after, beside
+the tt loop run). Its first reference edge came at 18.1 ns and it locked at 314.2 ns, 296.0 ns later, with
+19.2 ps last and 19.8 ps worst of the last ten cycles, and ended at 352.1 ns (129,020 points,
+283,790 Newton iterations, 1,159.1 CPU s, 1,090.1 of them in the settling transient). In the CI
+run on 7dd861b, with the 45 ns wait, it locked at 348.8 ns with 19.1 and 19.6 ps (1,747 CPU s
+under CI's load), and the ff runs of note "Settling run with a behavioural oscillator" had their
+first reference edge at 56.7 ns. The saving is the wait, about 38 ns or 11% of a run that locks. At tt the run does not lock and goes on to 800 ns, so the wait is 5% of it. The
+tt and ss runs were not made.
+
+The whole loop was run once with the new start, at tt (`signoff sim signoff/revel_duty.toml loop
+--corner tt`, schematic, build/cost-loop-tt-after, N = 13, band 5, code 11, preset 0.3898 V). A
+design run of the same deck with the pump held off (schematic, 45 ns, 507.7 CPU s, a script
+outside the project)
+showed the ring in the core at 3.2352 GHz at 10 ns and 3.2348 +- 0.0002 GHz from 14 to 42 ns, so
+the wait is 12 ns. The first reference edge came at 14.41 ns and the run went to its end at
+316 ns (the wait, one reference period and 300 ns, as before), against 364 ns with the 60 ns wait.
+The CI run's CPU seconds were taken under CI's full load, so the points and Newton iterations
+are the figures to compare (0.84 and 0.85 of the CI run).
+
+| Run | Accepted points | Newton iterations | CPU s |
+|---|---|---|---|
+| loop tt, CI run on 7dd861b (60 ns wait, blocks included) | 155,171 | 563,581 | 4,532 |
+| loop tt, bias start (blocks included) | 129,675 | 476,596 | 3,295.1 |
+| the same, whole-loop transient alone | 105,551 | 384,298 | 3,071.4 |
+
+The loop did not lock, as before: 3.25025 GHz, 29.0 ps last and 31.9 ps worst of the last ten
+cycles at the end, against 28.8 and 31.8 ps in the CI run, 49.75% duty, 0.616 mW. The ring ran
+0.48% slow before the reference started. agreement_error_pct was 14.9% (row limit 20%), worst in
+the overshoot: the transistor loop peaks at 114 ps and the model at 86 ps, and the difference is
+the 29 ps of static phase offset that the transistor loop settles to and the model does not have
+(note "Static phase offset after the junction change"). No run of the 60 ns start on the
+present netlists gave an agreement figure to compare with. The model figures of the same run
+(bw_min_mhz 8.8858, bw_max_mhz 10.170, pm_min_deg 68.35) are within 0.04% of a model bench run at
+tt before the change (build/cost-model-tt-before, 8.8826, 10.169, 68.35), whose ring block cost
+239.9 CPU s against 170.0 s.

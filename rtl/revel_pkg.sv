@@ -6,7 +6,7 @@ package revel_pkg;
   // DUTY TRIM
   // Refclk cycles between a new trial code and the comparator strobe, set by the detector and
   // OTA settling of the corrector.
-  localparam int TRIM_SETTLE_CYCLES = 10;
+  localparam int TRIM_SETTLE_CYCLES = 4;
   // Twelve compares at most (the discarded strobe, two passes of four and three end compares),
   // and two to spare.
   localparam int TRIM_TIMEOUT_CYCLES = 14 * (TRIM_SETTLE_CYCLES + 1) + 16;

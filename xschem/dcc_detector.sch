@@ -226,10 +226,10 @@ C {lab_pin.sym} 1060 1200 0 0 {name=l40b lab=VDD}
 C {res.sym} 1300 1200 0 0 {name=R5 value="\{100k*rfactor\}" m=1}
 C {lab_pin.sym} 1300 1170 0 0 {name=l41p lab=outa}
 C {lab_pin.sym} 1300 1230 0 0 {name=l41m lab=VSS}
-C {capa.sym} 0 1400 0 0 {name=C2 value="\{50f*cfactor\}" m=1}
+C {capa.sym} 0 1400 0 0 {name=C2 value="\{20f*cfactor\}" m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l42p lab=outa}
 C {lab_pin.sym} 0 1430 0 0 {name=l42m lab=VSS}
-T {time constant 5 ns} 40 1340 0 0 0.15 0.15 {}
+T {time constant 2 ns, so a trial settles in four reference cycles} 40 1340 0 0 0.15 0.15 {}
 C {res.sym} 260 1400 0 0 {name=R6 value="\{20k*rfactor\}" m=1}
 C {lab_pin.sym} 260 1370 0 0 {name=l43p lab=VDD}
 C {lab_pin.sym} 260 1430 0 0 {name=l43m lab=source_b}
@@ -326,7 +326,7 @@ C {lab_pin.sym} 280 2000 0 0 {name=l61b lab=VDD}
 C {res.sym} 520 2000 0 0 {name=R7 value="\{100k*rfactor\}" m=1}
 C {lab_pin.sym} 520 1970 0 0 {name=l62p lab=outb}
 C {lab_pin.sym} 520 2030 0 0 {name=l62m lab=VSS}
-C {capa.sym} 780 2000 0 0 {name=C3 value="\{50f*cfactor\}" m=1}
+C {capa.sym} 780 2000 0 0 {name=C3 value="\{20f*cfactor\}" m=1}
 C {lab_pin.sym} 780 1970 0 0 {name=l63p lab=outb}
 C {lab_pin.sym} 780 2030 0 0 {name=l63m lab=VSS}
 C {res.sym} 1040 2000 0 0 {name=R8 value="\{5meg*rfactor/1\}" m=1}

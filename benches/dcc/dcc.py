@@ -11,17 +11,16 @@ import model_figures  # noqa: E402
 
 # PHASE LENGTHS (ns)
 # The untrimmed phase starts from the bench's verr preset, and the first running phase from the preset
-# that follows the trim. At tt and 3.25 GHz the 10 ns means came within 0.1% of their final duty 58, 64,
-# 42 and 24 ns into the untrimmed, 35, 50 and 65% phases (doc/notes/dcc-run-cost.md), so each length
-# below leaves at least 10 ns beyond that. At tt and 2.0 GHz the untrimmed phase still moved by 0.20% over
-# its last window at 74 ns, so at 2.0 GHz it keeps the 98 ns with which it settled before.
-UNTRIMMED_NS = 68
-RUNNING = [(35.0, 88.0), (50.0, 68.0), (65.0, 68.0)]
-UNTRIMMED_LOW_F_NS = 94
+# that follows the trim. Each phase ends about 12 ns after its 10 ns means came within 0.1% of their final
+# duty on the detectors of 2 ns (doc/notes/dcc-run-cost.md). At 2.0 GHz the untrimmed phase settles
+# more slowly, so it is longer there.
+UNTRIMMED_NS = 58
+RUNNING = [(35.0, 80.0), (50.0, 56.0), (65.0, 48.0)]
+UNTRIMMED_LOW_F_NS = 74
 # The duty-alter moves the edges by a delay, so its gain per volt of verr, and with it the loop's tail, falls
-# with f_out and is slowest at ss. There the phases keep the lengths with which both ss runs settled.
-LONGER = {("ss", 2.0e9): (122, [(35.0, 104.0), (50.0, 108.0), (65.0, 80.0)]),
-          ("ss", 3.25e9): (94, [(35.0, 104.0), (50.0, 92.0), (65.0, 80.0)])}
+# with f_out and is slowest at ss.
+LONGER = {("ss", 2.0e9): (94, [(35.0, 88.0), (50.0, 88.0), (65.0, 64.0)]),
+          ("ss", 3.25e9): (78, [(35.0, 88.0), (50.0, 76.0), (65.0, 64.0)])}
 
 
 def lengths(corner, f_out):

@@ -14,8 +14,8 @@ PRESET_TAU_S = 8e-9
 START_PHASE_S = 1.0e-9
 
 # TRIM PATH
-# Detector time constant of the present corrector (150 kOhm, 33 fF).
-DETECTOR_TAU_NS = 5.0
+# Detector time constant of the present corrector (100 kOhm, 20 fF).
+DETECTOR_TAU_NS = 2.0
 # stage1 integrates the detector difference with the Miller capacitor switched out. The last
 # trials at tt read 79 mV a code after about 10 ns of integration.
 STAGE1_V_PER_CODE_NS = 0.0079

@@ -118,8 +118,10 @@ def test_comparator_strobed_during_the_reset_sees_a_tie():
     assert not strobe(plant.Comparator(imbalance_codes=30.0, clock_error_codes=0.0, tie_up=False), 16.5, 0, 4.0)
 
 
-def test_comparator_strobed_before_the_detectors_settle_follows_the_old_code():
+def test_comparator_strobed_before_the_detectors_settle_follows_the_old_code(monkeypatch):
     # Eight codes down from a trial that asked up, with the balance 0.3 code under the new trial.
+    # Detectors of 5 ns still carry the step when the one-shot ends, which those of 2 ns do not.
+    monkeypatch.setattr(plant, "DETECTOR_TAU_NS", 5.0)
     settled = plant.Comparator(imbalance_codes=16.2, clock_error_codes=0.0)
     assert not strobe(settled, 16.5, 0, 40.0, previous_dac=8.5)
     hasty = plant.Comparator(imbalance_codes=16.2, clock_error_codes=0.0)

@@ -462,10 +462,10 @@ C {lab_pin.sym} 1020 2800 0 0 {name=l88g lab=strobe_b}
 C {lab_pin.sym} 1060 2830 0 0 {name=l88d lab=hold}
 C {lab_pin.sym} 1060 2800 0 0 {name=l88b lab=VDD}
 T {charges hold while the strobe is high} 1080 2740 0 0 0.15 0.15 {}
-C {res.sym} 1300 2800 0 0 {name=R4 value="\{150k*rfactor\}" m=1}
+C {res.sym} 1300 2800 0 0 {name=R4 value="\{120k*rfactor\}" m=1}
 C {lab_pin.sym} 1300 2770 0 0 {name=l89p lab=hold}
 C {lab_pin.sym} 1300 2830 0 0 {name=l89m lab=VSS}
-T {hold decays for about 10 ns after the strobe} 1340 2740 0 0 0.15 0.15 {}
+T {hold decays for about 8 ns after the strobe, half of a four-cycle trial} 1340 2740 0 0 0.15 0.15 {}
 C {capa.sym} 0 3000 0 0 {name=C4 value="\{100f*cfactor\}" m=1}
 C {lab_pin.sym} 0 2970 0 0 {name=l90p lab=hold}
 C {lab_pin.sym} 0 3030 0 0 {name=l90m lab=VSS}

@@ -21,7 +21,7 @@ DETECTOR_TAU_NS = 2.0
 STAGE1_V_PER_CODE_NS = 0.0079
 STAGE1_SWING_V = 0.19
 # The OTA's one-shot holds stage1 at the mirror gate after each strobe falls.
-STAGE1_RESET_NS = 10.0
+STAGE1_RESET_NS = 8.0
 # Without a strobe before it, stage1 falls 75 mV below the mirror gate within 6 ns of the rise
 # of cal and recovers at 3 to 4 mV/ns (the corrector's dcc bench runs).
 KICK_V = -0.075

@@ -377,10 +377,10 @@ C {res.sym} 1300 2200 0 0 {name=R1 value="\{5k*rfactor\}" m=1}
 C {lab_pin.sym} 1300 2170 0 0 {name=l71p lab=stage1}
 C {lab_pin.sym} 1300 2230 0 0 {name=l71m lab=comp}
 T {zero nulling. With 1/gm2 near 1.6k, 5k puts the zero near half the detector RC and keeps the loop tail short at ss} 1340 2140 0 0 0.15 0.15 {}
-C {capa.sym} 0 2400 0 0 {name=C1 value="\{0.75p*cfactor\}" m=1}
+C {capa.sym} 0 2400 0 0 {name=C1 value="\{0.5p*cfactor\}" m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l72p lab=comp}
 C {lab_pin.sym} 0 2430 0 0 {name=l72m lab=comp_sw}
-T {dominant capacitor, switched out in trim. 0.75 pF lets the tail (about 4 uA) slew verr at 5 mV/ns} 40 2340 0 0 0.15 0.15 {}
+T {dominant capacitor, switched out in trim. 0.5 pF lets the tail (about 4 uA) slew verr at 8 mV/ns} 40 2340 0 0 0.15 0.15 {}
 C {nfet.sym} 260 2400 0 0 {name=N72 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 280 2370 0 0 {name=l73d lab=comp_sw}
 C {lab_pin.sym} 240 2400 0 0 {name=l73g lab=calb}

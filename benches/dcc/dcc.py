@@ -11,16 +11,17 @@ import model_figures  # noqa: E402
 
 # PHASE LENGTHS (ns)
 # The untrimmed phase starts from the bench's verr preset, and the first running phase from the preset
-# that follows the trim. Each phase ends about 12 ns after its 10 ns means came within 0.1% of their final
-# duty on the detectors of 2 ns (doc/notes/dcc-run-cost.md). At 2.0 GHz the untrimmed phase settles
-# more slowly, so it is longer there.
-UNTRIMMED_NS = 58
-RUNNING = [(35.0, 80.0), (50.0, 56.0), (65.0, 48.0)]
+# that follows the trim. At tt (3.25 and 2.0 GHz) the 10 ns means came within 0.1% of their final duty
+# 54 and 64 ns into the untrimmed phase, 56 and 54 ns into the 35% phase, 38 and 46 ns into the 50% phase
+# and 26 and 28 ns into the 65% phase (doc/notes/dcc-run-cost.md). Each phase ends about 10 ns or more
+# after the later of the two, and at 2.0 GHz the untrimmed phase is longer.
+UNTRIMMED_NS = 66
+RUNNING = [(35.0, 72.0), (50.0, 64.0), (65.0, 44.0)]
 UNTRIMMED_LOW_F_NS = 74
 # The duty-alter moves the edges by a delay, so its gain per volt of verr, and with it the loop's tail, falls
-# with f_out and is slowest at ss.
-LONGER = {("ss", 2.0e9): (94, [(35.0, 88.0), (50.0, 88.0), (65.0, 64.0)]),
-          ("ss", 3.25e9): (78, [(35.0, 88.0), (50.0, 76.0), (65.0, 64.0)])}
+# with f_out and is slowest at ss, where the phases are longer.
+LONGER = {("ss", 2.0e9): (94, [(35.0, 88.0), (50.0, 92.0), (65.0, 64.0)]),
+          ("ss", 3.25e9): (78, [(35.0, 84.0), (50.0, 80.0), (65.0, 60.0)])}
 
 
 def lengths(corner, f_out):

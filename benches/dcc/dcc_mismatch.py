@@ -15,7 +15,8 @@ import dcc  # noqa: E402
 
 SEEDS = 4
 FREQUENCIES = [2.0e9, 3.25e9]   # seeds alternate between the two
-RUNNING = [(35.0, dcc.RUNNING[0][1]), (65.0, dcc.RUNNING[2][1])]
+# The 65% phase starts from the 35% one, a step twice that of the dcc bench, so it is longer.
+RUNNING = [(35.0, dcc.RUNNING[0][1]), (65.0, 56.0)]
 
 
 def with_mismatch(text, cells, sigma, seed):

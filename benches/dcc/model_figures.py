@@ -26,7 +26,7 @@ BAND_PCT = 1.5
 DETECTOR_TAU_S = 10e-9
 SLOPE_CODES = [15, 16, 17]
 TOP_CODE = 31
-RIPPLE_V = 0.02   # detector ripple above its mean at the half-rate trim clock
+RIPPLE_V = 0.03   # detector ripple above its mean at the half-rate trim clock, 2.0 GHz
 STACK_PROBES = [
     ("source_vds", "v(xdetector.source_a) - v(xdetector.drain_a)"),
     ("source_vdssat", "@n.xdetector.n19[vdssat]"),

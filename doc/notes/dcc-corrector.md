@@ -7,7 +7,7 @@ The corrector follows the negative-feedback scheme of "Duty Cycle Correction Usi
 - dcc_mux is a pass-gate mux. It passes the alter output while cal=0 and the half-rate trim clock (div2 qb) while cal=1.
 - clk_buffer is three tapered inverters into the 40 fF load. clkout is inverted with respect to clkin. A small inverter at the load node gives clkout_n, which the detectors use only while swap=1.
 - dcc_detector holds both detectors. A cross-coupled NOR pair makes two gate signals that are never both high. Detector A steers its source current into its RC while the selected phase is high, detector B while it is low. swap=1 selects clkout_n instead of clkout.
-- dcc_ota is a two-stage amplifier with a Miller capacitor (0.75 pF) and zero-nulling resistor (5 kOhm, which keeps the zero near half the detector time constant, note "Slow loop tail at ss after the second-stage change"). The capacitor connects on the verr side through a switch that opens while cal=1. The second stage runs at twice the tail current, so that under mismatch it still outruns the tail and stage1 cannot drag verr down when the preset releases (note "verr dragged out of the alter window at the preset release").
+- dcc_ota is a two-stage amplifier with a Miller capacitor (0.5 pF) and zero-nulling resistor (5 kOhm, note "Slow loop tail at ss after the second-stage change"). The capacitor connects on the verr side through a switch that opens while cal=1. The second stage runs at twice the tail current, so that under mismatch it still outruns the tail and stage1 cannot drag verr down when the preset releases (note "verr dragged out of the alter window at the preset release").
 
 Detector B feeds the mirror side of the OTA. A clkout duty above 50% raises detector A, which raises verr and so lowers the clkout duty.
 
@@ -22,17 +22,17 @@ Threshold mismatch is held down by averaging and degeneration, so that the untri
 | OTA load | 16 unit NMOS (l=60n, 1 fin) per side, in weak inversion so the mirror level stays near 0.22 V |
 | OTA second stage | 8 unit PMOS (l=60n, 1 fin) as the source at twice the tail current, and four 16-fin NMOS, four load groups, so there is no systematic offset |
 
-The replica's own mismatch moves both detectors together and cancels. The detector resistors are 150 kOhm and the capacitors 33 fF, so the outputs sit near 0.33 V at 50% duty with a time constant near 5 ns.
+The replica's own mismatch moves both detectors together and cancels. The detector resistors are 100 kOhm and the capacitors 20 fF, so the outputs sit near 0.24 V at 50% duty with a time constant near 2 ns (note "Trim trials shorter than the detectors' settling").
 
 ## Trim
 The trim DAC is a set of ideal resistors (5 MOhm for the LSB, halving up to bit 4) from trim[4:0] into the source node of detector A, with a fixed mid-code copy (code 16) on detector B. A higher code raises detector A's current and lowers the output duty. Because the DAC moves the source bias, its step follows the same degeneration as the threshold offsets it cancels.
 
 The logic's dcc_trim runs two 4-bit SAR passes on the half-rate clock, the second with swap=1, and loads the sum of the two pass codes. During trim:
 - the mux sends the trim clock to the buffer, the Miller capacitor is switched out, and stage1 integrates the detector difference;
-- after each strobe falls, a one-shot in the OTA shorts stage1 to the mirror gate for about 10 ns while the detectors settle to the new code, so each decision sees only the new residual;
+- after each strobe falls, a one-shot in the OTA shorts stage1 to the mirror gate for about 8 ns at tt (about 12 ns at ss) while the detectors settle to the new code, so each decision sees only the new residual;
 - the comparator decides on stage1 against the mirror gate (the OTA's own balanced level) at the rising edge of cmp_clk.
 
-cmp_out is 1 when stage1 is above the mirror gate, that is, when detector B reads above detector A. The code must then rise, which is the trim module's rule. TRIM_SETTLE_CYCLES is 5, so a trial takes 24 ns with its strobe cycle and both passes take 192 ns.
+cmp_out is 1 when stage1 is above the mirror gate, that is, when detector B reads above detector A. The code must then rise, which is the trim module's rule. TRIM_SETTLE_CYCLES is 4, so a trial takes 20 ns with its strobe cycle, and the discarded strobe and both passes take 180 ns.
 
 ## Control
 

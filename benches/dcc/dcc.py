@@ -19,14 +19,17 @@ UNTRIMMED_NS = 66
 RUNNING = [(35.0, 72.0), (50.0, 64.0), (65.0, 44.0)]
 UNTRIMMED_LOW_F_NS = 74
 # The duty-alter moves the edges by a delay, so its gain per volt of verr, and with it the loop's tail, falls
-# with f_out and is slowest at ss, where the phases are longer.
-LONGER = {("ss", 2.0e9): (94, [(35.0, 88.0), (50.0, 92.0), (65.0, 64.0)]),
-          ("ss", 3.25e9): (78, [(35.0, 84.0), (50.0, 80.0), (65.0, 60.0)])}
+# with f_out and is slowest at ss, where the phases are longer. At ff the loop is faster, and the shorter
+# phases there pay for the shorter time step.
+CORNER_PHASES = {("ss", 2.0e9): (82, [(35.0, 76.0), (50.0, 68.0), (65.0, 52.0)]),
+                 ("ss", 3.25e9): (74, [(35.0, 76.0), (50.0, 60.0), (65.0, 48.0)]),
+                 ("ff", 2.0e9): (66, [(35.0, 72.0), (50.0, 64.0), (65.0, 36.0)]),
+                 ("ff", 3.25e9): (58, [(35.0, 68.0), (50.0, 52.0), (65.0, 36.0)])}
 
 
 def lengths(corner, f_out):
     """Untrimmed length and running phases for the corner and f_out."""
-    for (name, frequency), plan in LONGER.items():
+    for (name, frequency), plan in CORNER_PHASES.items():
         if name == corner and abs(f_out - frequency) < 1e6:
             return plan
     if abs(f_out - 2.0e9) < 1e6:

@@ -109,16 +109,16 @@ def test_step_at_ff_follows_f_out():
     assert corrector.step_for("tt", 2.0e9) == corrector.MAX_STEP_PS
 
 
-def test_only_the_slow_corner_runs_longer():
-    assert dcc.lengths("tt", 3.25e9) == dcc.lengths("ff", 3.25e9) == (dcc.UNTRIMMED_NS, dcc.RUNNING)
-    assert dcc.lengths("tt", 2.0e9) == dcc.lengths("ff", 2.0e9) == (dcc.UNTRIMMED_LOW_F_NS, dcc.RUNNING)
+def test_corner_phases_keep_the_duties_and_ss_runs_longest():
+    assert dcc.lengths("tt", 3.25e9) == (dcc.UNTRIMMED_NS, dcc.RUNNING)
+    assert dcc.lengths("tt", 2.0e9) == (dcc.UNTRIMMED_LOW_F_NS, dcc.RUNNING)
     for f_out in (2.0e9, 3.25e9):
-        base = corrector.schedule(*dcc.lengths("tt", f_out))
-        longer = corrector.schedule(*dcc.lengths("ss", f_out))
-        assert [phase.input_duty for phase in longer.phases] == [phase.input_duty for phase in base.phases]
-        assert all(new.stop_ns - new.start_ns >= old.stop_ns - old.start_ns
-                   for new, old in zip(longer.phases, base.phases))
-        assert longer.stop_ns > base.stop_ns
+        plans = {corner: corrector.schedule(*dcc.lengths(corner, f_out)) for corner in ("tt", "ss", "ff")}
+        duties = {corner: [phase.input_duty for phase in plan.phases] for corner, plan in plans.items()}
+        assert duties["ss"] == duties["tt"] == duties["ff"]
+        assert all(slow.stop_ns - slow.start_ns >= fast.stop_ns - fast.start_ns
+                   for slow, fast in zip(plans["ss"].phases, plans["ff"].phases))
+        assert plans["ss"].stop_ns > plans["tt"].stop_ns > plans["ff"].stop_ns
 
 
 def test_fixed_deck_carries_the_step_it_is_given():

@@ -8,3 +8,5 @@ The hold ends when the one-shot's RC node (150 kOhm, 100 fF) falls through the i
 
 ## Fix
 The one-shot's resistor is 120 kOhm. The hold is then about 8 ns at tt and about 12 ns at ss, leaving about 8 and 4 ns of integration in a 16 ns trial. The comparator model of the logic bench holds stage1 for 8 ns (`STAGE1_RESET_NS` in benches/logic/plant.py).
+
+With 120 kOhm, stage1 left the mirror gate by more than 3 mV 8.6 to 8.9 ns after the strobe fell at tt (build/dcc-dcc-tt-3g25-c05), 11.2 to 12.2 ns at ss (build/dcc-dcc-ss-2g0 and -3g25) and 5.6 to 5.8 ns at ff (build/dcc-dcc-ff-2g0 and -3g25), read from the saved waveforms where a trial's residual was large enough to show the end of the hold.

@@ -27,6 +27,8 @@ Schematic, `signoff sim benches/long/revel_duty_long.toml dcc --corner C --at f_
 | build/dcc-dcc-ss-3g25 | ss, 3.25 GHz | 0.5 pF, 82, 84, 80, 60 ns | 486 ns | met, 50.544 to 50.615%, code 16 | 142,312 | 496,278 | 1,775 |
 | build/dcc-dcc-ff-2g0 | ff, 2.0 GHz, 2 ps step | 0.5 pF, 78, 72, 64, 44 ns | 438 ns | met, 50.215 to 50.256%, code 15 | 231,057 | 650,548 | 2,345 |
 | build/dcc-dcc-ff-3g25 | ff, 3.25 GHz, 3 ps step | 0.5 pF, 70, 72, 64, 44 ns | 430 ns | met, 50.045 to 50.092%, code 15 | 164,806 | 553,040 | 1,919 |
+| build/dcc-dcc-tt-2g0-b | tt, 2.0 GHz | 0.5 pF, 78, 72, 64, 44 ns | 438 ns | met, 50.327 to 50.376%, code 15 | 122,802 | 388,397 | 1,423 |
+| build/dcc-dcc-tt-3g25-b | tt, 3.25 GHz | 0.5 pF, 70, 72, 64, 44 ns | 430 ns | met, 50.264 to 50.331%, code 15 | 127,694 | 453,703 | 1,635 |
 
 The trim is the same in every run of one corner and f_out, since the Miller capacitor is switched out during it.
 

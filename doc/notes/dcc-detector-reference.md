@@ -13,8 +13,8 @@ Sensing the replica's drain rather than a pass device below a diode keeps the re
 | Element | Value |
 |---|---|
 | R5, R7 (detector RC) | 100 kOhm |
-| C2, C3 | 50 fF |
-| Time constant | 5.0 ns at tt, 7.2 ns with passives x1.2, 3.2 ns with passives x0.8 |
+| C2, C3 | 20 fF (50 fF when this reference was built, note "Trim trials shorter than the detectors' settling") |
+| Time constant | 2.0 ns at tt, 2.9 ns with passives x1.2, 1.3 ns with passives x0.8 (5.0, 7.2 and 3.2 ns with 50 fF) |
 | R23 (reference) | 77 kOhm |
 | R21, R22 (vref divider) | 90 kOhm, 110 kOhm |
 | R1, R4, R6 (source degeneration) | 20 kOhm, about 100 mV at tt |

@@ -62,3 +62,6 @@ verr follows the same exponentials (24.2 and 24.0 ns in the untrimmed and 50% ph
 With a 24 ns tail the 0.15% rule leaves about twice the last window's drift between the printed duty and the end value. The 50% and 65% phases printed 50.75% and 50.87% and head for 50.91% and 51.00 to 51.01% (the fits of the a5 and a6 runs), so the highest end value sits on the 51% stretch row, while the printed 50.98% meets it. Both stay well inside the 51.5% row.
 
 The untrimmed phase (mid code 16) heads for 50.49% and the 50% phase after the trim (code 15) for 50.91% at the same input, so at ss the trim moves the duty one code away from 50%, as at 3.25 GHz (51.00% untrimmed, 51.21 to 51.30% after the trim). A rerun with the input clock started 87.5 ps later (build/signoff-dcc-ss-2g0-a6, 169,223 points, 553,823 Newton iterations, 883 CPU s, dcc-timestep.md) gave the same codes and duties within 0.004%.
+
+## With the faster detectors
+With the detectors at 2 ns the Miller capacitor is 0.5 pF again (note "Cost of the corrector runs"). The detector pole now lies well beyond the loop's crossover, so the loop no longer rings at 35% input. In the dcc bench at every corner and both f_out the 35% phase from the preset came to its final duty with at most 0.11% of undershoot in its 10 ns means (ff, 2.0 GHz, build/dcc-dcc-ff-2g0).

@@ -29,6 +29,8 @@ Schematic, `signoff sim benches/long/revel_duty_long.toml dcc --corner C --at f_
 | build/dcc-dcc-ff-3g25 | ff, 3.25 GHz, 3 ps step | 0.5 pF, 70, 72, 64, 44 ns | 430 ns | met, 50.045 to 50.092%, code 15 | 164,806 | 553,040 | 1,919 |
 | build/dcc-dcc-tt-2g0-b | tt, 2.0 GHz | 0.5 pF, 78, 72, 64, 44 ns | 438 ns | met, 50.327 to 50.376%, code 15 | 122,802 | 388,397 | 1,423 |
 | build/dcc-dcc-tt-3g25-b | tt, 3.25 GHz | 0.5 pF, 70, 72, 64, 44 ns | 430 ns | met, 50.264 to 50.331%, code 15 | 127,694 | 453,703 | 1,635 |
+| build/dcc-dcc-ss-2g0-b | ss, 2.0 GHz | 0.5 pF, 86, 76, 68, 52 ns | 462 ns | met, 50.333 to 50.390%, code 16 | 128,126 | 413,356 | 1,517 |
+| build/dcc-dcc-ss-3g25-b | ss, 3.25 GHz | 0.5 pF, 78, 76, 60, 48 ns | 442 ns | met, 50.949 to 51.050%, code 15 (duty_high_stretch missed) | 129,410 | 448,806 | 1,614 |
 
 The trim is the same in every run of one corner and f_out, since the Miller capacitor is switched out during it.
 

@@ -11,22 +11,25 @@ import model_figures  # noqa: E402
 
 # PHASE LENGTHS (ns)
 # The untrimmed phase starts from the bench's verr preset, and the first running phase from the preset
-# that follows the trim. At tt and 3.25 GHz the 10 ns means came within 0.1% of their final duty 58, 64,
-# 42 and 24 ns into the untrimmed, 35, 50 and 65% phases (doc/notes/dcc-run-cost.md), so each length
-# below leaves at least 10 ns beyond that. At tt and 2.0 GHz the untrimmed phase still moved by 0.20% over
-# its last window at 74 ns, so at 2.0 GHz it keeps the 98 ns with which it settled before.
-UNTRIMMED_NS = 68
-RUNNING = [(35.0, 88.0), (50.0, 68.0), (65.0, 68.0)]
-UNTRIMMED_LOW_F_NS = 94
+# that follows the trim. At tt (3.25 and 2.0 GHz) the 10 ns means came within 0.1% of their final duty
+# 54 and 64 ns into the untrimmed phase, 56 and 54 ns into the 35% phase, 38 and 46 ns into the 50% phase
+# and 26 and 28 ns into the 65% phase (doc/notes/dcc-run-cost.md). Each phase ends about 10 ns or more
+# after the later of the two, and at 2.0 GHz the untrimmed phase is longer.
+UNTRIMMED_NS = 66
+RUNNING = [(35.0, 72.0), (50.0, 64.0), (65.0, 44.0)]
+UNTRIMMED_LOW_F_NS = 74
 # The duty-alter moves the edges by a delay, so its gain per volt of verr, and with it the loop's tail, falls
-# with f_out and is slowest at ss. There the phases keep the lengths with which both ss runs settled.
-LONGER = {("ss", 2.0e9): (122, [(35.0, 104.0), (50.0, 108.0), (65.0, 80.0)]),
-          ("ss", 3.25e9): (94, [(35.0, 104.0), (50.0, 92.0), (65.0, 80.0)])}
+# with f_out and is slowest at ss, where the phases are longer. At ff the loop is faster, and the shorter
+# phases there pay for the shorter time step.
+CORNER_PHASES = {("ss", 2.0e9): (82, [(35.0, 76.0), (50.0, 68.0), (65.0, 52.0)]),
+                 ("ss", 3.25e9): (74, [(35.0, 76.0), (50.0, 60.0), (65.0, 48.0)]),
+                 ("ff", 2.0e9): (66, [(35.0, 72.0), (50.0, 64.0), (65.0, 36.0)]),
+                 ("ff", 3.25e9): (58, [(35.0, 68.0), (50.0, 52.0), (65.0, 36.0)])}
 
 
 def lengths(corner, f_out):
     """Untrimmed length and running phases for the corner and f_out."""
-    for (name, frequency), plan in LONGER.items():
+    for (name, frequency), plan in CORNER_PHASES.items():
         if name == corner and abs(f_out - frequency) < 1e6:
             return plan
     if abs(f_out - 2.0e9) < 1e6:

@@ -14,14 +14,14 @@ PRESET_TAU_S = 8e-9
 START_PHASE_S = 1.0e-9
 
 # TRIM PATH
-# Detector time constant of the present corrector (150 kOhm, 33 fF).
-DETECTOR_TAU_NS = 5.0
+# Detector time constant of the present corrector (100 kOhm, 20 fF).
+DETECTOR_TAU_NS = 2.0
 # stage1 integrates the detector difference with the Miller capacitor switched out. The last
 # trials at tt read 79 mV a code after about 10 ns of integration.
 STAGE1_V_PER_CODE_NS = 0.0079
 STAGE1_SWING_V = 0.19
 # The OTA's one-shot holds stage1 at the mirror gate after each strobe falls.
-STAGE1_RESET_NS = 10.0
+STAGE1_RESET_NS = 8.0
 # Without a strobe before it, stage1 falls 75 mV below the mirror gate within 6 ns of the rise
 # of cal and recovers at 3 to 4 mV/ns (the corrector's dcc bench runs).
 KICK_V = -0.075

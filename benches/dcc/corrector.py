@@ -24,9 +24,8 @@ CORRECTOR_CELLS = ["div2", "dcc_alter", "dcc_mux", "clk_buffer", "dcc_detector",
 REFCLK_NS = 4.0
 MAX_STEP_PS = 4
 # At ff and -40 C a 4 ps step stops with "Timestep too small" on the first input clock edges, so that
-# corner runs with 3 ps. At ff and 2.0 GHz 3 ps also stopped, on a comparator strobe of the trim.
+# corner runs with 3 ps.
 CORNER_STEP_PS = {"ff": 3}
-FREQUENCY_STEP_PS = {("ff", 2.0e9): 2}
 EDGE_PS = 20
 PRESET_NS = 6 * REFCLK_NS
 WINDOW_NS = 10.0
@@ -48,13 +47,10 @@ class BenchError(RuntimeError):
 
 # SCHEDULE
 
-def step_for(corner, f_out=None):
-    """Largest time step in ps for the named corner, and for its f_out where that needs its own."""
+def step_for(corner):
+    """Largest time step in ps for the named corner."""
     if not corner:
         raise BenchError("no corner name for the time step")
-    for (name, frequency), step in FREQUENCY_STEP_PS.items():
-        if name == corner and f_out is not None and abs(f_out - frequency) < 1e6:
-            return step
     return CORNER_STEP_PS.get(corner, MAX_STEP_PS)
 
 

@@ -52,7 +52,7 @@ def main():
     f_out = float(env["SIGNOFF_F_OUT"])
     plan = corrector.schedule(*lengths(env["SIGNOFF_CORNER"], f_out))
     waves, statistics = corrector.run(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"], plan,
-                                      f_out, vdd, step_ps=corrector.step_for(env["SIGNOFF_CORNER"], f_out))
+                                      f_out, vdd, step_ps=corrector.step_for(env["SIGNOFF_CORNER"]))
 
     trim, trials = corrector.trim_figures(waves, plan, vdd)
     trim["detector_slope_trials_mv_per_code"] = trim.pop("detector_slope_mv_per_code")

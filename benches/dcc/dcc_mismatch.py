@@ -77,7 +77,7 @@ def main(argv=None):
     def simulate(job):
         seed, f_out, _, seed_folder, netlist, plan = job
         return corrector.run(env["SIGNOFF_HEADER"], netlist.resolve(), seed_folder, plan, f_out, vdd,
-                             step_ps=corrector.step_for(env["SIGNOFF_CORNER"], f_out))
+                             step_ps=corrector.step_for(env["SIGNOFF_CORNER"]))
 
     # Every seed is its own ngspice process with one thread and its own folder, all side by side.
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.parallel or len(jobs)) as pool:

@@ -104,11 +104,6 @@ def test_step_is_smaller_only_at_the_fast_corner():
         corrector.step_for("")
 
 
-def test_step_at_ff_follows_f_out():
-    assert corrector.step_for("ff", 2.0e9) < corrector.step_for("ff", 3.25e9) == corrector.step_for("ff")
-    assert corrector.step_for("tt", 2.0e9) == corrector.MAX_STEP_PS
-
-
 def test_corner_phases_keep_the_duties_and_ss_runs_longest():
     assert dcc.lengths("tt", 3.25e9) == (dcc.UNTRIMMED_NS, dcc.RUNNING)
     assert dcc.lengths("tt", 2.0e9) == (dcc.UNTRIMMED_LOW_F_NS, dcc.RUNNING)

@@ -12,7 +12,7 @@ The trim is 45 reference cycles (180 ns) since TRIM_SETTLE_CYCLES is 4 (note "Tr
 - A faster loop. With the 2 ns detectors and the 0.75 pF Miller capacitor the tails were about 15 ns at tt (build/dcc-dcc-tt-2g0 and -3g25, below), because the zero of the compensation now lay beyond the detector pole (note "Slow loop tail at ss after the second-stage change"). With 0.5 pF every running phase at tt came within 0.1% of its final duty in 26 to 56 ns.
 - Phases that end once settled, planned from the 10 ns means of the runs below (`CORNER_PHASES` and `RUNNING` in benches/dcc/dcc.py).
 - The verr preset starts the untrimmed and the first running phase near their final level, as before.
-- The largest step stays 4 ps at tt and ss, 3 ps at ff and 2 ps at ff and 2.0 GHz. A longer step was not tried on the closed loop.
+- The largest step is 4 ps at tt and ss and 3 ps at ff at both f_out. At ff and 2.0 GHz it was 2 ps, and 3 ps now holds there with the input clock off the 1 ns grid (dcc-timestep.md). A step above 4 ps was not tried on the closed loop.
 
 ## Runs
 Schematic, `signoff sim benches/long/revel_duty_long.toml dcc --corner C --at f_out=F`, one ngspice thread each, four runs of this bench side by side with other benches on the eight cores (load average 7 to 8). No figure here is an idle one.
@@ -31,6 +31,7 @@ Schematic, `signoff sim benches/long/revel_duty_long.toml dcc --corner C --at f_
 | build/dcc-dcc-tt-3g25-b | tt, 3.25 GHz | 0.5 pF, 70, 72, 64, 44 ns | 430 ns | met, 50.264 to 50.331%, code 15 | 127,694 | 453,703 | 1,635 |
 | build/dcc-dcc-ss-2g0-b | ss, 2.0 GHz | 0.5 pF, 86, 76, 68, 52 ns | 462 ns | met, 50.333 to 50.390%, code 16 | 128,126 | 413,356 | 1,517 |
 | build/dcc-dcc-ss-3g25-b | ss, 3.25 GHz | 0.5 pF, 78, 76, 60, 48 ns | 442 ns | met, 50.949 to 51.050%, code 15 (duty_high_stretch missed) | 129,410 | 448,806 | 1,614 |
+| build/dcc-dcc-ff-2g0-b | ff, 2.0 GHz, 3 ps step | 0.5 pF, 70, 72, 64, 36 ns | 422 ns | met, 50.192 to 50.260%, code 15 | 154,482 | 459,489 | 1,698 |
 
 The trim is the same in every run of one corner and f_out, since the Miller capacitor is switched out during it.
 
@@ -45,3 +46,11 @@ Window end, from the start of the phase, after which the 10 ns means stay within
 | ss, 3.25 GHz | 64 ns | 62 ns | 44 ns | 32 ns |
 | ff, 2.0 GHz | 58 ns | 56 ns | 50 ns | 22 ns |
 | ff, 3.25 GHz | 50 ns | 52 ns | 36 ns | 22 ns |
+
+## Against the CI share
+With the phases now in benches/dcc/dcc.py the runs are 398 to 462 ns long, against about 700 ns before. Under the full load of this machine they cost 1,423 and 1,635 CPU s at tt and 1,517 and 1,614 CPU s at ss, inside the 1,800 CPU s share if CI's load is like ours, but above the 800 to 1,000 CPU s idle that the share asks for at the heavier end of CI's load. At ff and 2.0 GHz the run cost 2,345 CPU s with the 2 ps step and 1,698 CPU s with 3 ps and its shorter phases.
+
+## Still open
+- The trim loads one code from the better code at tt and wherever the ripple share moves the passes apart (dcc-trim-ripple-window.md).
+- The four-seed mismatch bench on the present corrector.
+- An idle measurement of one run, which this machine did not give while it was shared.

@@ -50,3 +50,6 @@ The input clock now starts where its edges keep off the 1 ns grid (`clock_start_
 The a6 run met the duty rows (passes 7 and 8, code 16, 49.785 to 49.805% after trim, settle 32.9 ns, dcc-corrector.md). The log of a run that stops prints its transient iteration count twice over, so the a5 figure is the log's total iteration count (its transient count reads 1,352,266), and the a4 figure, copied from that run's transient count, may be doubled in the same way.
 
 The 3 ps step with the moved clock start has not been run at ff and 2.0 GHz, so the 2 ps step stays there. At ss the clock start alone was checked. The ss run at 2.0 GHz gave the same trim codes and duties to within 0.004% with either start (build/signoff-dcc-ss-2g0-a5 and -a6).
+
+## ff at 2.0 GHz on the present corrector
+With the input clock off the 1 ns grid, 3 ps holds at ff and 2.0 GHz as well, and the 2 ps step there is dropped. The dcc bench with 3 ps (build/dcc-dcc-ff-2g0-b, 422 ns) ran to its end and gave 50.192 to 50.260% after trim, code 15 and 49.807% untrimmed (154,482 points, 459,489 Newton iterations, 1,698 CPU s under full load). The run with 2 ps and phases 16 ns longer (build/dcc-dcc-ff-2g0) gave 50.215 to 50.256%, the same code and 49.784% untrimmed (231,057 points, 2,345 CPU s).

@@ -32,6 +32,7 @@ Schematic, `signoff sim benches/long/revel_duty_long.toml dcc --corner C --at f_
 | build/dcc-dcc-ss-2g0-b | ss, 2.0 GHz | 0.5 pF, 86, 76, 68, 52 ns | 462 ns | met, 50.333 to 50.390%, code 16 | 128,126 | 413,356 | 1,517 |
 | build/dcc-dcc-ss-3g25-b | ss, 3.25 GHz | 0.5 pF, 78, 76, 60, 48 ns | 442 ns | met, 50.949 to 51.050%, code 15 (duty_high_stretch missed) | 129,410 | 448,806 | 1,614 |
 | build/dcc-dcc-ff-2g0-b | ff, 2.0 GHz, 3 ps step | 0.5 pF, 70, 72, 64, 36 ns | 422 ns | met, 50.192 to 50.260%, code 15 | 154,482 | 459,489 | 1,698 |
+| build/dcc-dcc-ff-3g25-b | ff, 3.25 GHz, 3 ps step | 0.5 pF, 62, 68, 52, 36 ns | 398 ns | met, 50.043 to 50.092%, code 15 | 152,449 | 509,738 | 1,944 |
 
 The trim is the same in every run of one corner and f_out, since the Miller capacitor is switched out during it.
 
@@ -48,7 +49,7 @@ Window end, from the start of the phase, after which the 10 ns means stay within
 | ff, 3.25 GHz | 50 ns | 52 ns | 36 ns | 22 ns |
 
 ## Against the CI share
-With the phases now in benches/dcc/dcc.py the runs are 398 to 462 ns long, against about 700 ns before. Under the full load of this machine they cost 1,423 and 1,635 CPU s at tt and 1,517 and 1,614 CPU s at ss, inside the 1,800 CPU s share if CI's load is like ours, but above the 800 to 1,000 CPU s idle that the share asks for at the heavier end of CI's load. At ff and 2.0 GHz the run cost 2,345 CPU s with the 2 ps step and 1,698 CPU s with 3 ps and its shorter phases.
+With the phases now in benches/dcc/dcc.py the runs are 398 to 462 ns long, against about 700 ns before. Under the full load of this machine they cost 1,423 and 1,635 CPU s at tt and 1,517 and 1,614 CPU s at ss, inside the 1,800 CPU s share if CI's load is like ours, but above the 800 to 1,000 CPU s idle that the share asks for at the heavier end of CI's load. At ff and 2.0 GHz the run cost 2,345 CPU s with the 2 ps step and 1,698 CPU s with 3 ps and its shorter phases. At ff and 3.25 GHz the 398 ns run cost 1,944 CPU s, more than the 430 ns run before it (1,919 CPU s) because the load rose, and it is over the share. The ff runs cost more a ns because of the 3 ps step.
 
 ## Still open
 - The trim loads one code from the better code at tt and wherever the ripple share moves the passes apart (dcc-trim-ripple-window.md).

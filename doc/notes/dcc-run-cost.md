@@ -53,5 +53,5 @@ With the phases now in benches/dcc/dcc.py the runs are 398 to 462 ns long, again
 
 ## Still open
 - The trim loads one code from the better code at tt and wherever the ripple share moves the passes apart (dcc-trim-ripple-window.md).
-- The four-seed mismatch bench on the present corrector.
+- The four-seed mismatch bench on the present corrector. Two seeds ran, two at a time, through `signoff sim benches/long/revel_duty_long.toml dcc_mismatch_long --corner tt -D seeds=2 -D parallel=2` (build/dcc-mismatch-2seeds, schematic, tt). Seed 1 at 2.0 GHz went from 49.572% before trim to 50.053 and 50.042% at 35 and 65% input (code 15, 1,346 CPU s), and seed 2 at 3.25 GHz from 49.231% to 49.861 and 49.788% (code 15, 1,515 CPU s). Every phase settled.
 - An idle measurement of one run, which this machine did not give while it was shared.

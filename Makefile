@@ -45,16 +45,16 @@ settle: netlist
 cycles: netlist
 	signoff sim $(CONFIG) loop_cycles --corner $(CORNER) --out build/signoff-cycles-$(CORNER) -j 2
 
-# LONG RUNS (outside CI)
+# CORRECTOR
 # The corrector at one corner and both output frequencies, and its mismatch run. SEEDS=4 runs the
-# four seeds side by side as the dcc_mismatch bench.
+# four seeds side by side as CI's dcc_mismatch bench, and more seeds run in the long configuration.
 dcc: netlist
-	signoff sim $(LONG) dcc --corner $(CORNER) --out build/signoff-dcc-$(CORNER) -j 2
+	signoff sim $(CONFIG) dcc --corner $(CORNER) --out build/signoff-dcc-$(CORNER) -j 2
 
 SEEDS ?= 50
 dcc-mismatch: netlist
 	if [ "$(SEEDS)" = 4 ]; then \
-	  signoff sim $(LONG) dcc_mismatch --corner tt --out build/signoff-dcc-mismatch; \
+	  signoff sim $(CONFIG) dcc_mismatch --corner tt --out build/signoff-dcc-mismatch; \
 	else \
 	  signoff sim $(LONG) dcc_mismatch_long --corner tt -D seeds=$(SEEDS) --out build/signoff-dcc-mismatch; \
 	fi

@@ -46,8 +46,8 @@ specification that is not met, and every part not yet built, is listed with its 
 | Least phase margin | 68.3° | 67.2° | 65.9° | model | same |
 | Cold start, reset to ready, worst N | 2.815 µs | 3.167 µs | 2.815 µs | model with the RTL in Icarus | same |
 | Reference spur | -79.1 dBc, static phase offset 8.8 ps (band 6) | -81.8 dBc, 13.3 ps | -80.7 dBc, 7.5 ps | schematic | CI, `signoff sim … spur --corner C` (100, 66, 132 CPU s) |
-| Reference spur over ten mismatch seeds (worst) | -71.5 dBc, static phase offset up to -32.3 ps | | | schematic | -71.5 dBc, static phase offset up to -32.3 ps_RUN |
-| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 49.91% | | | schematic | 49.91%_RUN |
+| Reference spur over ten mismatch seeds (worst) | -71.5 dBc, static phase offset up to -32.3 ps | | | schematic | CI, `signoff sim … spur_mismatch` (342 CPU s) |
+| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 49.91% | | | schematic | CI, `signoff sim … dcc_preset` (415 CPU s) |
 | Duty after trim, least to greatest over 35, 50 and 65% input | 49.827 to 49.916% (2.0 GHz), 49.817 to 49.901% (3.25 GHz), code 16 at both | 50.539 to 50.606% (3.25 GHz), code 16; 2.0 GHz not run | not run | schematic | `make dcc CORNER=tt` and `signoff sim benches/long/revel_duty_long.toml dcc --corner ss --at f_out=3.25e9` (long runs, 3,011, 3,473 and 3,846 CPU s beside a CI run) |
 | Duty before trim, mid code | 0.093% (2.0 GHz), 0.189% (3.25 GHz) | 0.570% (3.25 GHz) | | schematic | same |
 | Corrector settling from the verr preset release after trim, and from the rise of cal with the trim | 24.9 and 448.9 ns (2.0 GHz), 14.6 and 438.6 ns (3.25 GHz) | 14.6 and 438.6 ns (3.25 GHz) | | schematic | same |

@@ -85,33 +85,49 @@ def main(argv=None):
 
     duties, untrimmed = [], []
     failures = 0
-    moving = []
+    moving, unsettled_before = [], []
     for (seed, f_out, count, _, _, plan), (waves, statistics) in zip(jobs, results):
         for key in totals:
             totals[key] += statistics[key]
         trim, _ = corrector.trim_figures(waves, plan, vdd)
         phases = corrector.phase_figures(waves, plan, vdd)
         after = [phases[name]["duty_pct"] for name in ("run0", "run1")]
-        moving += [f"seed {seed} {name}" for name in corrector.unsettled(phases, ["untrimmed", "run0", "run1"])]
+        moving += [f"seed {seed} {name}" for name in corrector.unsettled(phases, ["run0", "run1"])]
         before = phases["untrimmed"]["duty_pct"]
         at_end = trim["trim_code"] in (0, 31) or bool(trim["trim_fail"])
         failures += int(at_end)
         duties += after
-        untrimmed.append(before - 50.0)
+
+        # The untrimmed phase is planned for a balanced part, and a seed far from 50% may still be
+        # moving at its end. Its duty before trim is then no figure, while the trim and the phases
+        # after it are judged as usual.
+        if corrector.unsettled(phases, ["untrimmed"]):
+            unsettled_before.append(seed)
+            note = f"duty before trim still moving at {before:.3f}%"
+        else:
+            untrimmed.append(before - 50.0)
+            note = f"duty before trim {before:.3f}%"
         print(f"seed {seed} at {f_out / 1e9:g} GHz ({count} devices): pass 1 code {trim['pass1_code']},"
               f" loaded {trim['trim_code']:g}, slope {trim['detector_slope_mv_per_code']:.2f} mV a code,"
-              f" duty before trim {before:.3f}%, after {after[0]:.3f}% / {after[1]:.3f}%"
+              f" {note}, after {after[0]:.3f}% / {after[1]:.3f}%"
               f" (input 35 / 65%), {statistics['cpu_s']:.0f} CPU s{', at the end of the range' if at_end else ''}")
 
     figures = {
         "duty_min_pct": min(duties),
         "duty_max_pct": max(duties),
-        "untrimmed_sigma_pct": float(np.std(untrimmed, ddof=1)),
-        "untrimmed_worst_pct": max(abs(value) for value in untrimmed),
+        "untrimmed_seeds": len(untrimmed),
         "trim_end_failures": failures,
         "seeds": len(jobs),
         **totals,
     }
+    if len(untrimmed) >= 2:
+        figures["untrimmed_sigma_pct"] = float(np.std(untrimmed, ddof=1))
+    if untrimmed:
+        figures["untrimmed_worst_pct"] = max(abs(value) for value in untrimmed)
+    if unsettled_before:
+        print(f"duty before trim not measured for seed {', '.join(map(str, unsettled_before))}: the untrimmed phase"
+              f" still moved by more than {corrector.SETTLED_PCT}% over its last {corrector.WINDOW_NS:g} ns")
+
     # A duty read from a phase that is still moving is no result.
     if moving:
         del figures["duty_min_pct"], figures["duty_max_pct"]

@@ -392,10 +392,14 @@ The built design was read again at the end of its corner work, and the findings 
        every half code (0.5 to 30.5), each loading within half a code (47 cases, 0 failures);
        tests/test_trim.py and tests/logic/dcc_trim_tb.sv (1,932 cases) on revel/trim.py and
        rtl/dcc_trim.sv. A balance exactly on code 0 ends in fail on its end compare, which is
-       a tie. On transistors the dcc bench (long runs) loaded code 16 with pass 1 code 7 at tt at 2.0
-       and 3.25 GHz (49.83 to 49.92% and 49.82 to 49.90% after trim, where the old rule
-       loaded 15 at 3.25 GHz) and at ss at 3.25 GHz (50.54 to 50.61%). ff and ss at 2.0 GHz
-       were not run on the present corrector (``signoff/pending``, trim_landing).
+       a tie. On transistors, with the 5 ns detectors and the 99-cycle trim, the dcc bench
+       loaded code 16 with pass 1 code 7 at tt at 2.0 and 3.25 GHz (long runs, 49.83 to 49.92%
+       and 49.82 to 49.90% after trim, where the old rule loaded 15 at 3.25 GHz). With the
+       2 ns detectors of the 45-cycle trim (DR-23, DR-33) the design runs loaded 15 at tt, where
+       16 is the better code, 16 or 15 at ss 3.25 GHz by the trim's start, and 15 at ff,
+       because the detector ripple does not average out over the shorter integration (note
+       "Detector ripple in the short trim window"). The better code at every corner is listed in
+       ``signoff/pending`` (trim_landing).
    * - DR-21
      - Lock accepts about 0.5% of steady frequency error and nothing limits relocks, so with
        N = 13 and an override band whose top lies 0.3% under 3.25 GHz the sequencer relocks
@@ -416,10 +420,14 @@ The built design was read again at the end of its corner work, and the findings 
        cycle after the code change passed, and ties on even codes passed only through a
        one-code tolerance.
      - serious
-     - The bench's comparator follows the detectors' settling (5 ns time constant of the
-       present detector), the OTA's one-shot reset and the first-trial kick measured on
-       transistors. TRIM_SETTLE_CYCLES is 10, because five cycles left six loads one code off
-       in the offset cases (note "Trim trials shorter than the detectors' settling").
+     - The bench's comparator follows the detectors' settling, the OTA's one-shot reset and the
+       first-trial kick measured on transistors. With the 5 ns detectors five cycles left six
+       loads one code off in the offset cases, and TRIM_SETTLE_CYCLES went to 10 (99 cycles).
+       The detectors now settle with about 2 ns (20 fF) and the one-shot holds stage1 about
+       8 ns at tt (120 kOhm), so TRIM_SETTLE_CYCLES is 4 and a trim takes 45 cycles. The sweep
+       of benches/logic/trim_timing.py leaves wrong loads only where a pass's balance lies
+       exactly on its threshold (0.05 code with the ss time constants), note "Trim trials
+       shorter than the detectors' settling".
      - The same sweeps and offset cases, and the planted patch tests/faults/trim_early_strobe.patch
        (a [[fault]] of the configuration), which the logic bench catches (39 of 47 cases fail
        on the patched copy).
@@ -452,14 +460,17 @@ The built design was read again at the end of its corner work, and the findings 
        detector stack ran out of headroom at 0.665 V.
      - serious
      - The detectors take their current from a VDD-over-R reference (0.55 VDD over 77 kOhm,
-       closed on the replica's drain), R5 is 100 kOhm with 50 fF (5.0 ns at tt), R4 20 kOhm,
+       closed on the replica's drain), R5 is 100 kOhm with 20 fF (about 2 ns at tt, 2.9 ns at
+       ss, first 50 fF), R4 20 kOhm,
        and the steering and dump switches have 4 fins (note "Detector current reference").
      - Operating points (benches/dcc/model_figures.py): 4.80, 4.12, 5.41 and 4.76 mV a code
        at tt, ss, ff and ss -40 °C; the sources keep 55 mV of margin at code 31 at ss. The
        steering switch, driven fully on, sits in its linear region with a 28 to 36 mV drop.
        The dcc bench prints detector_slope_mv_per_code at every corner. The dcc bench's trials gave 4.42 and 3.61 mV a code at tt (2.0 and 3.25 GHz) and
        3.40 at ss (3.25 GHz), and ss 3.25 GHz held 50.54 to 50.61% after trim against 51.23 to
-       51.31% with the earlier detectors.
+       51.31% with the earlier detectors. With 20 fF the operating points at ss with the top
+       code and 30 mV of ripple keep every stack device in saturation, the OTA pair with the
+       least margin (27 mV, note "Detector outputs too low for the OTA pair").
    * - DR-27
      - The comparator's input pair was two single devices, about 1.7 codes sigma at ss, and the
        trim wrote that offset into the code.
@@ -480,7 +491,15 @@ The built design was read again at the end of its corner work, and the findings 
        bench devices carry them too.
      - tests/test_junction.py checks the areas against hand values for 1, 2 and 8 fins in one,
        two and three fingers, fails on a garbled device line, and checks every committed deck.
-       Every figure of the present README comes from netlists with junctions.
+       Every figure of the present README comes from netlists with junctions. The junction
+       fields raised the charge that the detector and pump leave with both inputs in phase from
+       about -0.10 to -0.27 fC, and the loop settled outside its 20 ps window at tt. A follower
+       of vctrl now drives the pump's dump node and inverters drive upb and dnb, which holds it
+       between +0.01 and +0.10 fC over vctrl 0.25 to 0.45 V at every corner
+       (benches/pfd/inphase.py, note "Static phase offset after the junction change"). In the
+       CI run on fa06732 the pfd bench gave +0.030, +0.062 and +0.018 fC at tt, ss and ff, the
+       tt whole loop locked at 174.4 ns (17.6 ps worst) and the settling runs locked at every
+       corner (17.3 to 18.2 ps worst).
    * - DR-29
      - The whole transistor loop starts 4 mV under the ring run's lock voltage, and the settling
        run 40 mV under it, so acquisition from the product's own preset level (about 5% of
@@ -527,8 +546,14 @@ The built design was read again at the end of its corner work, and the findings 
        count and the wall time. The dcc bench runs from a plain deck (benches/dcc/dcc.sp), with
        phases cut to their measured settling, and the mismatch bench runs its four seeds side by
        side as separate ngspice processes.
-     - Not met. With the nearest-code trim (396 ns, DR-20 and DR-23) and the junction fields a
-       corrector run costs 2,600 to 3,000 CPU s on a shared machine against its 30 CPU minutes,
-       so the dcc and dcc_mismatch benches stay in the long configuration and their rows in
-       ``signoff/pending`` (dcc_cpu_budget, duty_low and the others). The agreement at ss and
-       ff is listed under revel_duty:spec:model_agreement (DR-29).
+     - The dcc bench runs in CI at tt, ss and ff and at 2.0 and 3.25 GHz with the 45-cycle trim
+       (DR-23), and dcc_mismatch runs its four seeds side by side at tt. In the CI run on
+       fa06732 every dcc run met duty_low, duty_high and duty_settle (50.043 to 51.050% after
+       trim, settle_ns 12.8 to 18.6 ns), at 1,839 to 2,279 CPU s a run against 1,800, and the
+       four mismatch seeds held 49.166 to 50.674% after trim (6,980 CPU s against 6,000), but
+       that bench gave no figure, because it failed the whole run when one seed's untrimmed
+       phase was still moving. It now judges the duty after trim on the phases after the trim
+       alone (a replay of that run's waveforms gives 49.166 and 50.674%). The runs over their
+       caps and shares are listed in ``signoff/pending`` (dcc_cpu_budget, loop_run_cost,
+       ci_budget_block_benches). The agreement at ss and ff is listed under
+       revel_duty:spec:model_agreement (DR-29).

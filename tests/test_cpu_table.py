@@ -43,3 +43,9 @@ def test_missing_cost_is_reported(tmp_path, capsys):
 
 def test_empty_folder_fails(tmp_path):
     assert cpu_table.main([str(tmp_path)]) == 1
+
+
+def test_mismatch_bench_capped_by_its_share(tmp_path, capsys):
+    write(tmp_path, "spec/dcc_mismatch/tt", 101 * 60)
+    cpu_table.main([str(tmp_path)])
+    assert "over the CI budget: run spec/dcc_mismatch/tt: 101.0 CPU min against 100" in capsys.readouterr().out

@@ -21,8 +21,10 @@ SHARES = [
     ("block benches", ("ring", "ring_mismatch", "model", "spur", "spur_mismatch", "pfd", "dcc_preset"), 50),
     ("faults and logic", ("faults", "logic", "reset", "flow"), 30),
 ]
-# Runs with a cap of their own below RUN_CAP_MIN, by bench and corner.
-RUN_CAPS = {("loop", "tt"): 55, ("loop", "ss"): 35, ("loop", "ff"): 35, ("dcc", None): 30}
+# Runs with a cap of their own, by bench and corner. The mismatch bench's cpu_s is the sum of its
+# four seeds, which run side by side as separate ngspice processes, so its cap is the bench's share.
+RUN_CAPS = {("loop", "tt"): 55, ("loop", "ss"): 35, ("loop", "ff"): 35, ("dcc", None): 30,
+            ("dcc_mismatch", None): 100}
 
 
 def read_log(path):

@@ -28,51 +28,52 @@ second pass, removes the detectors' own offset and the trim clock's duty error.
 All figures come from schematics with junction areas on every transistor, because nothing analog
 is drawn on ASAP7, or from the sampled loop model with parameters measured on the schematics at
 the same corner. tt is 0.70 V and 25 °C, ss 0.665 V and 125 °C with passives ×1.2, ff 0.735 V and
--40 °C with passives ×0.8. "CI" names the CI run on a clean clone of commit 7dd861b, and "design
-run" a single run of the named command on a machine shared with other runs. Every row of the
-specification that is not met, and every part not yet built, is listed with its best figure in
-`signoff/pending`, which CI prints.
+-40 °C with passives ×0.8. "CI" names the CI run on a clean clone of commit fa06732 (eight cores,
+runs side by side, so its CPU seconds are loaded ones), and "design run" a single run of the named
+command on a machine shared with other runs. Every row of the specification that is not met, and
+every part not yet built, is listed with its best figure in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Whole loop on transistors, N = 13, band 5, from 4 mV under the ring run's lock voltage with the feedback 200 ps ahead | not locked: 3.2503 GHz, feedback lagging 28.8 ps last and 31.8 ps worst of the last ten cycles at the 364 ns end, 49.75% duty, 0.617 mW | not run | not run | schematic | CI, `signoff sim … loop --corner tt` (155,171 points, 563,581 Newton iterations, 4,532 CPU s with its block runs); ss and ff by `make loop CORNER=C`, not run this round |
-| Model against transistors on the same phase step | 13.7% | | | model and schematic | same run |
-| Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.099 to 5.332 GHz | 0.794 to 4.141 GHz | 1.582 to 6.740 GHz | schematic | CI, `signoff sim … ring --corner C` (three temperatures a corner, 4,114 CPU s for the nine) |
-| Least overlap of adjacent bands | 29.5% | 18.0% | 39.8% | schematic | same |
-| Range end over ten mismatch seeds (worst seed, sigma of ln f) | | band 7 high end at -40 °C: 3.858 GHz, 5.26% | band 0 low end at 125 °C: 1.732 GHz, 5.29% | schematic | CI, `signoff sim … ring_mismatch` (79 and 208 CPU s) |
-| Kvco at 3.25 GHz (two-point line of the band, lock voltage) | 5.51 GHz/V (band 5, 0.381 V) | 6.12 GHz/V (band 6, 0.291 V) | 6.51 GHz/V (band 4, 0.344 V) | schematic | `signoff sim … ring --corner C` (design runs) |
+| Whole loop on transistors, N = 13, band 5, from 4 mV under the ring run's lock voltage with the feedback 200 ps ahead | locked at 174.4 ns: 3.2508 GHz, 9.6 ps last and 17.6 ps worst of the last ten cycles, 49.75% duty, 0.617 mW | not run | not run | schematic | CI, `signoff sim … loop --corner tt` (96,404 points, 355,868 Newton iterations, 3,016 CPU s with its block runs); ss and ff by `make loop CORNER=C`, not run on the present netlists |
+| Model against transistors on the same phase step | 2.9% | | | model and schematic | same run |
+| Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.098 to 5.332 GHz | 0.794 to 4.141 GHz | 1.582 to 6.739 GHz | schematic | CI, `signoff sim … ring --corner C` (three temperatures a corner, 1,662 CPU s for the nine) |
+| Least overlap of adjacent bands | 29.5% | 18.1% | 39.8% | schematic | same |
+| Range end over ten mismatch seeds (worst seed, sigma of ln f) | | band 7 high end at -40 °C: 3.858 GHz, 5.26% | band 0 low end at 125 °C: 1.731 GHz, 5.29% | schematic | CI, `signoff sim … ring_mismatch` (67 and 105 CPU s) |
+| Kvco at 3.25 GHz (two-point line of the band, 25 °C) | 5.51 GHz/V | 6.27 GHz/V | 6.41 GHz/V | schematic | CI, ring runs |
 | Bias start, supply ramp to within 1% of the final current | 4.5 ns | 6.1 ns | 2.8 ns | schematic | `benches/run_block.sh benches/bias C` (design runs) |
-| Loop bandwidth over every N and band | 8.88 to 10.17 MHz | 7.57 to 10.69 MHz | 10.51 to 12.55 MHz | model | CI, `signoff sim … model --corner C` (450, 475, 409 CPU s) |
+| Loop bandwidth over every N and band | 8.89 to 10.17 MHz | 7.56 to 10.68 MHz | 10.51 to 12.55 MHz | model | CI, `signoff sim … model --corner C` (221, 205, 210 CPU s) |
 | Least phase margin | 68.3° | 67.2° | 65.9° | model | same |
-| Cold start, reset to ready, worst N | 2.815 µs | 3.167 µs | 2.815 µs | model with the RTL in Icarus | same |
-| Reference spur | -79.1 dBc, static phase offset 8.8 ps (band 6) | -81.8 dBc, 13.3 ps | -80.7 dBc, 7.5 ps | schematic | CI, `signoff sim … spur --corner C` (100, 66, 132 CPU s) |
-| Reference spur over ten mismatch seeds (worst) | -71.5 dBc, static phase offset up to -32.3 ps | | | schematic | CI, `signoff sim … spur_mismatch` (342 CPU s) |
-| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 49.91% | | | schematic | CI, `signoff sim … dcc_preset` (415 CPU s) |
-| Duty after trim, least to greatest over 35, 50 and 65% input | 49.827 to 49.916% (2.0 GHz), 49.817 to 49.901% (3.25 GHz), code 16 at both | 50.539 to 50.606% (3.25 GHz), code 16; 2.0 GHz not run | not run | schematic | `make dcc CORNER=tt` and `signoff sim benches/long/revel_duty_long.toml dcc --corner ss --at f_out=3.25e9` (long runs, 3,011, 3,473 and 3,846 CPU s beside a CI run) |
-| Duty before trim, mid code | 0.093% (2.0 GHz), 0.189% (3.25 GHz) | 0.570% (3.25 GHz) | | schematic | same |
-| Corrector settling from the verr preset release after trim, and from the rise of cal with the trim | 24.9 and 448.9 ns (2.0 GHz), 14.6 and 438.6 ns (3.25 GHz) | 14.6 and 438.6 ns (3.25 GHz) | | schematic | same |
-| Detector slope, operating point (trials) | 4.80 mV a code (4.42 at 2.0 GHz, 3.61 at 3.25 GHz) | 4.12 mV a code (3.40 at 3.25 GHz) | 5.41 mV a code | schematic | `benches/dcc/model_figures.py --corner C` and the dcc runs |
-| Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | CI, `signoff sim … loop_cycles --corner C` (1,351 to 1,558 CPU s a run) |
+| Cold start, reset to ready, worst N | 2.599 µs | 2.439 µs | 2.599 µs | model with the RTL in Icarus | same |
+| In-phase charge of the detector and pump, code 11 | +0.030 fC | +0.062 fC | +0.018 fC | schematic | CI, `signoff sim … pfd --corner C` |
+| Reference spur | -86.6 dBc, static phase offset -2.7 ps (band 6) | -80.3 dBc, -6.9 ps | -82.6 dBc, -4.4 ps (band 5) | schematic | CI, `signoff sim … spur --corner C` (57, 47, 71 CPU s) |
+| Reference spur over ten mismatch seeds (worst) | -78.5 dBc, static phase offset up to -35.1 ps | | | schematic | CI, `signoff sim … spur_mismatch` (322 CPU s) |
+| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 49.90% | | | schematic | CI, `signoff sim … dcc_preset` (366 CPU s) |
+| Duty after trim, least to greatest over 35, 50 and 65% input, code loaded | 50.327 to 50.376% at 2.0 GHz, 50.264 to 50.331% at 3.25 GHz, code 15 at both | 50.333 to 50.390% (code 16), 50.949 to 51.050% (code 15) | 50.192 to 50.260%, 50.043 to 50.092%, code 15 at both | schematic | CI, `signoff sim … dcc --corner C --at f_out=F` (1,839 to 2,279 CPU s a run) |
+| Duty before trim, mid code | 0.071% (2.0 GHz), 0.170% (3.25 GHz) | 0.409%, 0.605% | 0.193%, 0.373% | schematic | same |
+| Corrector settling from the verr preset release after trim, and from the rise of cal with the trim | 14.4 and 222.4 ns (2.0 GHz), 12.8 and 220.8 ns (3.25 GHz) | 16.4 and 224.4 ns, 18.6 and 226.6 ns | 14.4 and 222.4 ns, 12.8 and 220.8 ns | schematic | same |
+| Detector slope, operating point (trials) | 4.80 mV a code (4.26 at 2.0 GHz, 3.55 at 3.25 GHz) | 4.12 mV a code (3.62, 3.36) | 5.41 mV a code (4.93, 3.34) | schematic | same |
+| Duty after trim over four mismatch seeds, 35 and 65% input | 49.166 to 50.674%, codes 15, 15, 12 and 8 | | | schematic | CI, `signoff sim … dcc_mismatch` (6,980 CPU s for four seeds side by side); the bench stopped without its figure because the untrimmed phase of seed 4 (45.9%) was still moving, the duties here are the per-seed lines of that run |
+| Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | CI, `signoff sim … loop_cycles --corner C` (571 to 961 CPU s a run) |
 | Supply power in lock at 3.25 GHz, corrector and buffer included | 0.619 mW | | | schematic | same, N = 13 |
-| Settling run, behavioural oscillator and dividers fitted at the corner | not locked: 22.2 ps last and worst of the last ten cycles at the 800 ns end | locked at 632.7 ns, 17.2 ps last and 19.4 ps worst | locked at 348.8 ns, 19.1 ps last and 19.6 ps worst | schematic | CI, `signoff sim … loop_settle --corner C` (2,904, 2,658 and 1,747 CPU s) |
+| Settling run, behavioural oscillator and dividers fitted at the corner | locked at 306.2 ns, 8.1 ps last and 17.7 ps worst of the last ten cycles | locked at 454.2 ns, 10.7 and 18.2 ps | locked at 178.1 ns, 4.3 and 17.3 ps | schematic | CI, `signoff sim … loop_settle --corner C` (1,256, 1,715 and 863 CPU s) |
 | Logic bench cases / failures | 47 / 0 | | | RTL in Icarus around the model | CI, `signoff sim … logic` |
 | Unknown outputs after reset | 0 | | | RTL in Icarus | CI, `signoff sim … reset` |
 
-The phase detector and pump leave a net charge on the filter when both inputs arrive in phase,
-and the junction capacitance of their internal nodes raised it from about -0.10 to -0.27 fC at
-0.35 V, so the loop settles with the feedback lagging by 22 to 29 ps at tt, outside the 20 ps
-lock window (doc/notes/loop-junction-phase-offset.md). lock_typical and lock_settle, met before on
-netlists without junction capacitance, are therefore listed as missed. The corrector bench (2,600
-to 3,800 CPU s a run with the nearest-code trim) and its mismatch run are long runs outside CI for
-their cost, and their rows stay in `signoff/pending` with the figures above, also where the long
-run meets them. model_agreement at ss and ff, the mismatch rows, jitter and the logic's flow rows
-are not met in CI or not built.
+The detector and pump now leave under 0.1 fC on the filter with both inputs in phase, since a
+follower of vctrl drives the pump's dump node and inverters drive upb and dnb
+(doc/notes/loop-junction-phase-offset.md), so the loop settles inside the 20 ps lock window at
+every corner. The corrector trims in 45 reference cycles with detectors of about 2 ns, and its
+rows are judged in CI at every corner and both output frequencies. The trim loads code 15 at tt,
+where 16 would leave less error, because the faster detectors' ripple does not average out over
+the shorter integration (`signoff/pending`, trim_landing). model_agreement at ss and ff, jitter
+and the logic's flow rows are not met in CI or not built.
 
 The tuning curves at the three corners are `doc/ring_tuning_tt.png`, `doc/ring_tuning_ss.png`
 and `doc/ring_tuning_ff.png`, drawn by `tools/plot_tuning.py --corner C` from the table that
 `benches/ring/ring_bench.py --corner C --points 7 --table FILE` writes. The lock transient at tt
-is `doc/lock_transient_tt.png`, drawn by `tools/plot_lock.py` from the design run of the tt whole
-loop named above, which shows the static lag.
+is `doc/lock_transient_tt.png`, drawn by `tools/plot_lock.py` from the CI run of the tt whole loop
+named above.
 
 ## Blocks
 
@@ -162,7 +163,7 @@ make loop N=13 CORNER=tt           # the whole transistor loop at one corner (af
 | `make benches CORNER=ff` | the block benches at that corner, writing the model's parameters to `build/params_ff.json` |
 | `make model CORNER=ss` | the block benches and the sampled model through signoff (bandwidth, margin, cold start) |
 | `make logic` | the cocotb bench around the model and the Icarus reset test |
-| `make dcc CORNER=tt`, `make dcc-mismatch SEEDS=50` | the corrector bench at both output frequencies, and its mismatch run (`SEEDS=4` is the four-seed bench, run side by side), long runs in `benches/long/revel_duty_long.toml` |
+| `make dcc CORNER=tt`, `make dcc-mismatch SEEDS=50` | the corrector bench at both output frequencies, and its mismatch run (`SEEDS=4` is CI's four-seed bench, run side by side; more seeds run in `benches/long/revel_duty_long.toml`) |
 | `make settle CORNER=ss`, `make cycles CORNER=ff` | the settling run with behavioural oscillator and dividers, and the ten reference cycles on transistors started in lock, at one corner (CI runs every corner) |
 | `make crossings` | the blocks' shortest benches at the range crossings (`doc/notes/crossings.md`) |
 | `make trim-mc CORNER=ss` | the Monte Carlo of the two-pass trim in the model, with that corner's DAC step (`doc/notes/trim-monte-carlo.md`) |
@@ -173,13 +174,14 @@ The logic's OpenROAD flow is not built either.
 Every bench prints its accepted time points, Newton iterations and CPU seconds, and CI prints
 the table of every run with its CPU minutes, each run's cap and each bench's share of the CI
 budget (eight cores, 90 minutes, 640 CPU minutes, no run above 55), with the core count and CI's
-wall time (`tools/cpu_table.py`). The CI run on a clean clone of 7dd861b took 98 minutes on eight
-cores, over the 90 of the budget, and its runs summed to 481 CPU minutes without the corrector
-bench and its mismatch run. The tt whole loop (75.5 CPU minutes) is over its 55, and the ten-cycle,
-settling and block benches are over their shares (`signoff/pending`: loop_run_cost,
-ci_budget_block_benches, dcc_cpu_budget). That run ended in SIGNOFF FAIL, because the pump
-half-leg fault no longer pushed the bandwidth below its floor (5.05 MHz at ss). The miss is listed
-in `signoff/pending`, and a whole CI run has not been repeated since.
+wall time (`tools/cpu_table.py`). The CI run on a clean clone of fa06732 took 76 min 38 s on
+eight cores, and its runs summed to 586.9 CPU minutes. The corrector's runs (30.7 to 38.0 CPU
+minutes each, 204.1 for the six), its mismatch run (116.3), the ten-cycle runs (75.2) and the
+block benches (56.5) are over their shares (`signoff/pending`: dcc_cpu_budget, loop_run_cost,
+ci_budget_block_benches). That run ended in SIGNOFF FAIL, because the mismatch bench failed the
+whole run when one seed's untrimmed phase was still moving, so the two mismatch rows got no
+figure. The bench now judges the duty after trim on the phases after the trim alone, and a whole
+CI run has not been repeated since.
 
 ## Sign-off
 
@@ -187,8 +189,8 @@ The project's sign-off is `signoff`, a command installed on the development mach
 `signoff help`). Its configuration is `signoff/revel_duty.toml`, which includes the locked
 limits `signoff/revel_duty.limits.toml` unchanged. Only a last line of `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
-`benches/long/revel_duty_long.toml` includes the same configuration and adds the long runs, which
-CI does not make.
+`benches/long/revel_duty_long.toml` includes the same configuration and adds the corrector's
+50-seed mismatch run, which CI does not make.
 
 ## Documents
 

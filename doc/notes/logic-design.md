@@ -74,7 +74,7 @@ With b the detector balance, d the trim clock's duty error and o the comparator'
 
 A pass that ends on code 15 compares once more at DAC 31.5, which is the DAC's reach during trim and the last balance that rounds to code 31. A pass that ends on code 0 (pass 1 after its threshold at 0.5) compares once more at DAC 0. fail is asserted only when a pass's balance lies beyond these ends, and the code is still loaded. The DAC cannot reach -0.5, so at the bottom a pass's balance between -0.5 and 0 fails although code 0 would hold it within half a code, and a balance exactly on code 0 is a tie of the end compare.
 
-A trim in the middle of the range takes nine compares (the discarded strobe and two passes of four), each of TRIM_SETTLE_CYCLES + 1 cycles, so 99 cycles (396 ns) with TRIM_SETTLE_CYCLES = 10. The ends add up to three compares (132 cycles). The sequencer's time-out is 14 (TRIM_SETTLE_CYCLES + 1) + 16 cycles. TRIM_SETTLE_CYCLES is set by the detectors' settling after the one-shot (note "Trim trials shorter than the detectors' settling").
+A trim in the middle of the range takes nine compares (the discarded strobe and two passes of four), each of TRIM_SETTLE_CYCLES + 1 cycles, so 45 cycles (180 ns) with TRIM_SETTLE_CYCLES = 4. The ends add up to three compares (60 cycles). The sequencer's time-out is 14 (TRIM_SETTLE_CYCLES + 1) + 16 cycles. TRIM_SETTLE_CYCLES is set by the detectors' settling after the one-shot (note "Trim trials shorter than the detectors' settling").
 
 ## Registers
 
@@ -112,7 +112,7 @@ cocotb rewrites the asserts of every imported module by default, which made the 
 
 ## Results
 
-These figures come from the RTL in Icarus around the sampled loop model, with the model's parameter files of the final ring and pump (tests/cases/params_tt.json, params_ss.json and params_ff.json), the rtl/cp_table_pkg.sv generated from params_tt.json, TRIM_SETTLE_CYCLES = 10 and PRESET_SETTLE_CYCLES = 12.
+These figures come from the RTL in Icarus around the sampled loop model, with the model's parameter files of the final ring and pump (tests/cases/params_tt.json, params_ss.json and params_ff.json), the rtl/cp_table_pkg.sv generated from params_tt.json, TRIM_SETTLE_CYCLES = 4 and PRESET_SETTLE_CYCLES = 12.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -120,13 +120,13 @@ These figures come from the RTL in Icarus around the sampled loop model, with th
 | Logic bench with tests/faults/band_search_direction.patch | 38 of 47 cases fail (band search of 7 to 19 counts), 126 CPU s | `python3 benches/logic/run.py` on a patched copy of the tree |
 | Logic bench with tests/faults/trim_early_strobe.patch | 39 of 47 cases fail (trim fail), 87 CPU s | `python3 benches/logic/run.py` on a patched copy of the tree |
 | Reset test | no unknown output, all 48 table entries equal to rtl/cp_table_pkg.sv, 3.2 CPU s | `python3 benches/logic/reset.py` |
-| Cold start, worst over N = 8 to 13 | 2.815 us (tt, at N = 8), 2.303 us (ss), 2.303 us (ff) | `benches/logic/cold_start.py --params tests/cases/params_CORNER.json`, 11 to 12 CPU s each |
-| Trim | 99 cycles (396 ns) in the middle of the range, 132 cycles at most | dcc_trim, nine to twelve compares of 11 cycles |
+| Cold start, worst over N = 8 to 13 | 2.599 us (tt), 2.087 us (ss), 2.087 us (ff) | `benches/logic/cold_start.py --params tests/cases/params_CORNER.json`, 11 to 12 CPU s each |
+| Trim | 45 cycles (180 ns) in the middle of the range, 60 cycles at most | dcc_trim, nine to twelve compares of 5 cycles |
 | Band search | 5 counts in every case with the model's parameters, 7 where a neighbour is checked | logic bench |
 | Loss of lock after the band shift | 82 cycles | logic bench, band_shift_after_lock |
 | Synthesis | 525 flip-flops, 3411 generic cells, no warning from slang (ABC notes a combinational network) | `yosys -p "read_slang rtl/*.sv; synth -top revel_ctrl"` |
 
-The cold start follows from fixed cycle counts where the loop settles within its first lock attempt: 25 cycles of bias wait, five counts of 44 cycles, 12 cycles of preset, 128 cycles of lock detection, the trim (99 cycles), 10 cycles of verr preset and 75 cycles of corrector settling. A neighbour check adds 88 cycles and a second lock attempt 128. The OpenROAD flow has not been run on the logic.
+The cold start follows from fixed cycle counts where the loop settles within its first lock attempt: 25 cycles of bias wait, five counts of 44 cycles, 12 cycles of preset, 128 cycles of lock detection, the trim (45 cycles), 10 cycles of verr preset and 75 cycles of corrector settling. A neighbour check adds 88 cycles and a second lock attempt 128. The OpenROAD flow has not been run on the logic.
 
 ## Cases of the logic bench
 

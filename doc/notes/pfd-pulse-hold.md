@@ -18,7 +18,7 @@ Each side is now a static edge-triggered stage with two latches built from compl
 - an output latch, q_b = NOT(arm AND input OR q AND rstb), is set by the rising input of an armed stage and held by its own output until the reset;
 - rst is the NOR of both q_b nodes, and rstb is one inverter behind it.
 
-An output therefore stays high from its input's rising edge until the reset, whatever the input's width. rstb lags rst, so the hold term returns one gate after the reset ends and the output has fallen by then on both sides. The output inverter and the pass gate that aligns the complement are unchanged from the first design.
+An output therefore stays high from its input's rising edge until the reset, whatever the input's width. rstb lags rst, so the hold term returns one gate after the reset ends and the output has fallen by then on both sides. The output inverter is unchanged from the first design. The pass gate that aligned the complement was later replaced by an inverter on each output, because its slow edge shortened the up pulse against dn (note "Static phase offset after the junction change").
 
 The latch adds a gate to the reset loop. With the two delay inverters of the first design kept, the pulse came out at 55 to 64 ps at tt (first inverter at l=20n to 80n), so they were removed. Without them the pulse was 48.7 ps with nfin 2 in the clear path, and nfin 3 there brings it to 41.6 ps. The stacked pull-up of the NOR is the other lever, since nfin 3 there gave 44.6 ps with nfin 2 in the clear path.
 

@@ -67,6 +67,26 @@ module dcc_trim (
   assign decided_sum = 5'(first_code) + 5'(first_half) + 5'(decided_code);
   assign pass_sum    = 5'(first_code) + 5'(first_half) + 5'(code);
 
+  // PASS 2 AND LOAD
+  task automatic start_pass2(input logic [3:0] pass1_code, input logic pass1_half);
+    first_code        <= pass1_code;
+    first_half        <= pass1_half;
+    code              <= '0;
+    trial_bit         <= 4'b1000;
+    compare           <= COMPARE_TRIAL;
+    dcc_swap          <= 1'b1;
+    {trim_half, trim} <= {1'b1, 5'd15};
+  endtask
+
+  task automatic load(input logic [4:0] sum);
+    state             <= TRIM_IDLE;
+    {trim_half, trim} <= {1'b0, sum};
+    dcc_cal           <= 1'b0;
+    dcc_swap          <= 1'b0;
+    busy              <= 1'b0;
+    done              <= 1'b1;
+  endtask
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= TRIM_IDLE;
@@ -139,32 +159,16 @@ module dcc_trim (
                 compare           <= COMPARE_END;
                 {trim_half, trim} <= {1'b0, 5'd0};
               end else if (!dcc_swap) begin
-                first_code        <= decided_code;
-                first_half        <= 1'b1;
-                code              <= '0;
-                trial_bit         <= 4'b1000;
-                compare           <= COMPARE_TRIAL;
-                dcc_swap          <= 1'b1;
-                {trim_half, trim} <= {1'b1, 5'd15};
+                start_pass2(decided_code, 1'b1);
               end else begin
-                state             <= TRIM_IDLE;
-                {trim_half, trim} <= {1'b0, decided_sum};
-                dcc_cal           <= 1'b0;
-                dcc_swap          <= 1'b0;
-                busy              <= 1'b0;
-                done              <= 1'b1;
+                load(decided_sum);
               end
             end
 
             // Pass 1 on code 0 still has its threshold at DAC 0.5 to try.
             COMPARE_BOTTOM: begin
               if (up) begin
-                first_code        <= '0;
-                first_half        <= 1'b1;
-                trial_bit         <= 4'b1000;
-                compare           <= COMPARE_TRIAL;
-                dcc_swap          <= 1'b1;
-                {trim_half, trim} <= {1'b1, 5'd15};
+                start_pass2(4'd0, 1'b1);
               end else begin
                 compare           <= COMPARE_END;
                 {trim_half, trim} <= {1'b0, 5'd0};
@@ -176,22 +180,10 @@ module dcc_trim (
               if (code == 4'd15 ? up : !up)
                 fail <= 1'b1;
 
-              if (!dcc_swap) begin
-                first_code        <= code;
-                first_half        <= code != 4'd0;
-                code              <= '0;
-                trial_bit         <= 4'b1000;
-                compare           <= COMPARE_TRIAL;
-                dcc_swap          <= 1'b1;
-                {trim_half, trim} <= {1'b1, 5'd15};
-              end else begin
-                state             <= TRIM_IDLE;
-                {trim_half, trim} <= {1'b0, pass_sum};
-                dcc_cal           <= 1'b0;
-                dcc_swap          <= 1'b0;
-                busy              <= 1'b0;
-                done              <= 1'b1;
-              end
+              if (!dcc_swap)
+                start_pass2(code, code != 4'd0);
+              else
+                load(pass_sum);
             end
           endcase
         end

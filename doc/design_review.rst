@@ -553,7 +553,8 @@ The built design was read again at the end of its corner work, and the findings 
        four mismatch seeds held 49.166 to 50.674% after trim (6,980 CPU s against 6,000), but
        that bench gave no figure, because it failed the whole run when one seed's untrimmed
        phase was still moving. It now judges the duty after trim on the phases after the trim
-       alone (a replay of that run's waveforms gives 49.166 and 50.674%). The runs over their
+       alone, and its run on 2fff091 met both mismatch rows (49.166 and 50.674%, 5,273 CPU s
+       for the four seeds, ``signoff sim … dcc_mismatch --corner tt``). The runs over their
        caps and shares are listed in ``signoff/pending`` (dcc_cpu_budget, loop_run_cost,
        ci_budget_block_benches). The agreement at ss and ff is listed under
        revel_duty:spec:model_agreement (DR-29).

@@ -53,7 +53,7 @@ every part not yet built, is listed with its best figure in `signoff/pending`, w
 | Duty before trim, mid code | 0.071% (2.0 GHz), 0.170% (3.25 GHz) | 0.409%, 0.605% | 0.193%, 0.373% | schematic | same |
 | Corrector settling from the verr preset release after trim, and from the rise of cal with the trim | 14.4 and 222.4 ns (2.0 GHz), 12.8 and 220.8 ns (3.25 GHz) | 16.4 and 224.4 ns, 18.6 and 226.6 ns | 14.4 and 222.4 ns, 12.8 and 220.8 ns | schematic | same |
 | Detector slope, operating point (trials) | 4.80 mV a code (4.26 at 2.0 GHz, 3.55 at 3.25 GHz) | 4.12 mV a code (3.62, 3.36) | 5.41 mV a code (4.93, 3.34) | schematic | same |
-| Duty after trim over four mismatch seeds, 35 and 65% input | 49.166 to 50.674%, codes 15, 15, 12 and 8 | | | schematic | CI, `signoff sim … dcc_mismatch` (6,980 CPU s for four seeds side by side); the bench stopped without its figure because the untrimmed phase of seed 4 (45.9%) was still moving, the duties here are the per-seed lines of that run |
+| Duty after trim over four mismatch seeds, 35 and 65% input | 49.166 to 50.674%, codes 15, 15, 12 and 8; before trim within 1.22% for seeds 1 to 3, seed 4 still moving at 45.9% at the end of its untrimmed phase | | | schematic | `signoff sim … dcc_mismatch --corner tt` on 2fff091 (design run, 441,141 points, 5,273 CPU s for four seeds side by side); in CI on fa06732 the same seeds gave the same duties at 6,980 CPU s, but the bench then failed the run on seed 4's untrimmed phase and printed no figure |
 | Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | CI, `signoff sim … loop_cycles --corner C` (571 to 961 CPU s a run) |
 | Supply power in lock at 3.25 GHz, corrector and buffer included | 0.619 mW | | | schematic | same, N = 13 |
 | Settling run, behavioural oscillator and dividers fitted at the corner | locked at 306.2 ns, 8.1 ps last and 17.7 ps worst of the last ten cycles | locked at 454.2 ns, 10.7 and 18.2 ps | locked at 178.1 ns, 4.3 and 17.3 ps | schematic | CI, `signoff sim … loop_settle --corner C` (1,256, 1,715 and 863 CPU s) |
@@ -180,8 +180,9 @@ minutes each, 204.1 for the six), its mismatch run (116.3), the ten-cycle runs (
 block benches (56.5) are over their shares (`signoff/pending`: dcc_cpu_budget, loop_run_cost,
 ci_budget_block_benches). That run ended in SIGNOFF FAIL, because the mismatch bench failed the
 whole run when one seed's untrimmed phase was still moving, so the two mismatch rows got no
-figure. The bench now judges the duty after trim on the phases after the trim alone, and a whole
-CI run has not been repeated since.
+figure. The bench now judges the duty after trim on the phases after the trim alone, and its run
+on 2fff091 met both mismatch rows (49.166 and 50.674%). A whole CI run has not been repeated
+since.
 
 ## Sign-off
 

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "ring"))
 
 from revel import measure, ngspice  # noqa: E402
+import tuning  # noqa: E402
 
 REFERENCE_HZ = 250e6
 LOCK_TOLERANCE_S = 20e-12
@@ -83,12 +84,10 @@ COST_KEYS = ("accepted_points", "newton_iterations", "cpu_s")
 # (vbp was kicked to 1.0 V), and from zero the pump's up-source gate slews at about 10 mV/ns for
 # 40 ns. The supply and every node of the bias, pump and V-to-I therefore start at the operating
 # point of those three blocks alone, at the preset vctrl with the pump disabled and its switches
-# open, and the nodes are held there through HOLD_SIEMENS for the first HOLD_S, as in the ring's
-# tuning runs. The nodes that other blocks drive are left out.
+# open, and the nodes are held there for the first 20 ps by the same sources as in the ring's tuning
+# runs. The nodes that other blocks drive are left out.
 START_BLOCKS = ("xbias", "xcp", "xvi")
 START_NETS = ("vbn", "vbp", "vpr", "vnr")
-HOLD_S = 20e-12
-HOLD_SIEMENS = 0.1
 
 # Lines that ngspice prints each time a stop condition pauses the run
 PAUSE_LINES = re.compile(r"(?im)^.*(condition met: stop|doAnalyses: pause requested|simulation interrupted).*$")
@@ -220,8 +219,6 @@ def start_state(corner, n, header=None, netlist=None, folder=None, offset_v=PRES
     the tuning points and their cost. Tuning points already measured at this corner can be given
     as points, a dict of frequencies keyed by (band, vctrl); only the missing ones are run.
     """
-    import tuning
-
     # One ngspice run at a time, so that a loop bench holds a single worker of the pool.
     tuning.JOBS = 1
     header, netlist, folder = signoff_paths(header, netlist, folder)
@@ -315,8 +312,7 @@ def start_lines(nodes, vdd, prefix=""):
     """.ic of the supply and of the given nodes under prefix, and the sources that hold the nodes."""
     return [
         f".ic v(VDD)={vdd:.6g} " + " ".join(f"v({prefix}{net})={value:.6g}" for net, value in nodes.items()),
-        *(f"bhold{k} {prefix}{net} 0 i = time < {HOLD_S:.4g} ? {HOLD_SIEMENS:g} * (v({prefix}{net}) - {value:.6g}) : 0"
-          for k, (net, value) in enumerate(nodes.items())),
+        *tuning.hold_lines(nodes, prefix),
     ]
 
 

@@ -177,6 +177,12 @@ def edge_lines(vdd, rises, limit_s):
     return lines
 
 
+def hold_lines(nodes, prefix=""):
+    """Sources that pull each node under prefix to its start value for the first HOLD_S."""
+    return [f"bhold{k} {prefix}{net} 0 i = time < {HOLD_S:.4g} ? {HOLD_SIEMENS:g} * (v({prefix}{net}) - {value:.6g}) : 0"
+            for k, (net, value) in enumerate(nodes.items())]
+
+
 def deck(header, netlist, band, vctrl, vdd, bias, stop_s, step_s, temp=None, rises=SKIP_EDGES + LEAST_CYCLES + 1):
     """One tuning point: the ring at one band and control voltage, its tap carrying its loads.
 
@@ -219,8 +225,7 @@ def deck(header, netlist, band, vctrl, vdd, bias, stop_s, step_s, temp=None, ris
         "* at zero and its step would couple through the gate and bias capacitors. The ring starts",
         "* with one edge in flight, since all-low nodes launch several edges that take cycles to merge.",
         ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in start.items()),
-        *(f"bhold{k} {net} 0 i = time < {HOLD_S:.4g} ? {HOLD_SIEMENS:g} * (v({net}) - {bias[net]:.6g}) : 0"
-          for k, net in enumerate(BIAS_NETS)),
+        *hold_lines({net: bias[net] for net in BIAS_NETS}),
         f".option method={METHOD}",
         ".save v(tap) i(vvdd_ring)",
         f".tran 1p {stop_s:.4g} 0 {step_s:.4g} uic",

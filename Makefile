@@ -59,6 +59,11 @@ dcc-mismatch: netlist
 	  signoff sim $(LONG) dcc_mismatch_long --corner tt -D seeds=$(SEEDS) --out build/signoff-dcc-mismatch; \
 	fi
 
+# The trim at ss with the comparator's input pair shifted by +-2 vtsigma, against the drawn pair.
+.PHONY: dcc-offset-case
+dcc-offset-case: netlist
+	signoff sim $(LONG) comparator_offset --corner ss --out build/signoff-dcc-offset-case
+
 crossings: netlist
 	$(PYTHON) benches/crossings/run.py -j 2
 

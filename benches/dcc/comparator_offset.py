@@ -27,7 +27,7 @@ CASES = {"nominal": (0.0, 0.0), "plus": (SHIFT_SIGMAS, -SHIFT_SIGMAS), "minus": 
 # PAIR SHIFT
 
 def input_pair(text, cell="dcc_comparator", gates=GATES):
-    """Names of the transistors of cell whose gates are the named nets, one for each net, in order."""
+    """Transistors of cell gated by each of the named nets, a list for each net, in order."""
     inside, found = False, {gate: [] for gate in gates}
     for line in text.splitlines():
         words = line.split()
@@ -38,21 +38,25 @@ def input_pair(text, cell="dcc_comparator", gates=GATES):
             inside = False
         elif inside and head.startswith("n") and len(words) > 5 and words[2] in found:
             found[words[2]].append(words[0])
-    wrong = [gate for gate, names in found.items() if len(names) != 1]
-    if wrong:
-        raise corrector.BenchError(f"{cell}: expected one transistor gated by each of {', '.join(gates)},"
-                                   f" found {found}")
-    return [found[gate][0] for gate in gates]
+    sizes = {len(names) for names in found.values()}
+    if 0 in sizes or len(sizes) != 1:
+        raise corrector.BenchError(f"{cell}: expected the same number of transistors gated by each of"
+                                   f" {', '.join(gates)}, found {found}")
+    return [found[gate] for gate in gates]
 
 
 def with_pair_shift(text, shifts, cell="dcc_comparator", gates=GATES):
-    """Netlist text with delvtrand (V) on the transistors of cell gated by each net of shifts.
+    """Netlist text with the input pair's sides shifted by the given threshold offsets (V).
 
-    Only the input pair is touched. A line that already carries a delvtrand, or a pair device that is
-    not found exactly once, is an error.
+    A side drawn as n unit devices, each with its own mismatch, has a mean offset of sigma over root n,
+    so every unit of that side gets the side's shift over root n. One device a side gets it whole. A line
+    that already carries a delvtrand is an error.
     """
-    names = dict(zip(gates, input_pair(text, cell, gates)))
-    targets = {names[gate]: value for gate, value in shifts.items() if value}
+    sides = dict(zip(gates, input_pair(text, cell, gates)))
+    targets = {}
+    for gate, value in shifts.items():
+        for name in sides[gate] if value else []:
+            targets[name] = value / len(sides[gate]) ** 0.5
     out, inside, done = [], False, []
     for line in text.splitlines():
         words = line.split()
@@ -164,7 +168,8 @@ def main(argv=None):
     step_ps = corrector.step_for(env["SIGNOFF_CORNER"])
     plan = trim_plan()
     pair = input_pair(netlist_text)
-    print(f"input pair {pair[0]} ({GATES[0]}) and {pair[1]} ({GATES[1]}), vtsigma {sigma * 1e3:g} mV,"
+    print(f"input pair {' '.join(pair[0])} ({GATES[0]}) and {' '.join(pair[1])} ({GATES[1]}),"
+          f" vtsigma {sigma * 1e3:g} mV a device,"
           f" f_out {args.f_out / 1e9:g} GHz, trim {plan.start_ns:g} to {plan.done_ns:g} ns, stop {plan.stop_ns:g} ns")
 
     jobs = []
@@ -173,8 +178,8 @@ def main(argv=None):
         case_folder.mkdir(parents=True, exist_ok=True)
         netlist = case_folder / "cells_shifted.spice"
         netlist.write_text(with_pair_shift(netlist_text, {GATES[0]: first * sigma, GATES[1]: second * sigma}))
-        title = (f"corrector trim, comparator pair {pair[0]} {first * sigma * 1e3:+g} mV,"
-                 f" {pair[1]} {second * sigma * 1e3:+g} mV, {args.f_out / 1e9:g} GHz")
+        title = (f"corrector trim, comparator pair sides {GATES[0]} {first * sigma * 1e3:+g} mV and"
+                 f" {GATES[1]} {second * sigma * 1e3:+g} mV, {args.f_out / 1e9:g} GHz")
         jobs.append((case, case_folder, netlist, title))
 
     def simulate(job):

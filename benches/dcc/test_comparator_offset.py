@@ -68,7 +68,29 @@ def test_nominal_case_leaves_the_netlist_as_it_is():
 
 
 def test_pair_is_found_by_its_gates():
-    assert comparator_offset.input_pair(NETLIST) == ["N4", "N5"]
+    assert comparator_offset.input_pair(NETLIST) == [["N4"], ["N5"]]
+
+
+def test_unit_devices_share_the_side_shift_over_root_n():
+    units = NETLIST.replace(f"N5 dp gate_n tail VDD pmos_slvt l=20n nfin=16 {JUNCTION}\n",
+                            f"N5 dp gate_n tail VDD pmos_slvt l=20n nfin=16 {JUNCTION}\n"
+                            f"N7 dn gate_p tail VDD pmos_slvt l=20n nfin=16 {JUNCTION}\n"
+                            f"N8 dn gate_p tail VDD pmos_slvt l=20n nfin=16 {JUNCTION}\n"
+                            f"N9 dn gate_p tail VDD pmos_slvt l=20n nfin=16 {JUNCTION}\n"
+                            f"N10 dp gate_n tail VDD pmos_slvt l=20n nfin=16 {JUNCTION}\n"
+                            f"N11 dp gate_n tail VDD pmos_slvt l=20n nfin=16 {JUNCTION}\n"
+                            f"N12 dp gate_n tail VDD pmos_slvt l=20n nfin=16 {JUNCTION}\n")
+    assert comparator_offset.input_pair(units) == [["N4", "N7", "N8", "N9"], ["N5", "N10", "N11", "N12"]]
+    lines = shifted_lines(comparator_offset.with_pair_shift(units, {"gate_p": 0.03, "gate_n": -0.03}))
+    assert sorted(lines) == sorted(["N4", "N7", "N8", "N9", "N5", "N10", "N11", "N12"])
+    assert all(lines[name].endswith("delvtrand=0.015") for name in ("N4", "N7", "N8", "N9"))
+    assert all(lines[name].endswith("delvtrand=-0.015") for name in ("N5", "N10", "N11", "N12"))
+
+
+def test_unequal_sides_fail():
+    extra = NETLIST.replace("Cwire3", f"N40 dn gate_p tail VDD pmos_slvt l=20n nfin=16 {JUNCTION}\nCwire3")
+    with pytest.raises(corrector.BenchError):
+        comparator_offset.input_pair(extra)
 
 
 def test_missing_pair_device_fails():

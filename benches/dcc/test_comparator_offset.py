@@ -9,16 +9,16 @@ import comparator_offset  # noqa: E402
 import corrector  # noqa: E402
 
 JUNCTION = "asej=8.496e-15 adej=7.344e-15 psej=3.8e-07 pdej=2.04e-07"
-NETLIST = f""".subckt dcc_ota ina inb stage1 VDD VSS
-N6 mirror gate_p tail VDD pmos_lvt l=60n nfin=1 {JUNCTION}
+NETLIST = """.subckt dcc_ota ina inb stage1 VDD VSS
+N6 mirror gate_p tail VDD pmos_lvt l=60n nfin=1 asej=8.496e-15 adej=7.344e-15 psej=3.8e-07 pdej=2.04e-07
 .ends
 .subckt dcc_comparator clk swap inp inn out VDD VSS
-N3 tail clkb VDD VDD pmos_lvt l=20n nfin=16 {JUNCTION}
-N4 dn gate_p tail VDD pmos_slvt l=20n nfin=16 {JUNCTION}
-N5 dp gate_n tail VDD pmos_slvt l=20n nfin=16 {JUNCTION}
-N26 inp swap_b gate_p VSS nmos_lvt l=20n nfin=2 {JUNCTION}
-N30 inp swap gate_n VSS nmos_lvt l=20n nfin=2 {JUNCTION}
-Cwire3 gate_p 0 {{cwire}}
+N3 tail clkb VDD VDD pmos_lvt l=20n nfin=16 asej=8.496e-15 adej=7.344e-15 psej=3.8e-07 pdej=2.04e-07
+N4 dn gate_p tail VDD pmos_slvt l=20n nfin=16 asej=8.496e-15 adej=7.344e-15 psej=3.8e-07 pdej=2.04e-07
+N5 dp gate_n tail VDD pmos_slvt l=20n nfin=16 asej=8.496e-15 adej=7.344e-15 psej=3.8e-07 pdej=2.04e-07
+N26 inp swap_b gate_p VSS nmos_lvt l=20n nfin=2 asej=8.496e-15 adej=7.344e-15 psej=3.8e-07 pdej=2.04e-07
+N30 inp swap gate_n VSS nmos_lvt l=20n nfin=2 asej=8.496e-15 adej=7.344e-15 psej=3.8e-07 pdej=2.04e-07
+Cwire3 gate_p 0 {cwire}
 .ends
 """
 

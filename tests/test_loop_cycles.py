@@ -52,37 +52,49 @@ def test_detector_idle_needs_a_whole_trace():
 
 # RING FREQUENCY AT THE START
 
-def test_start_frequency_from_the_last_two_feedback_edges():
-    feedback = np.array([2.0e-9, 6.2e-9, 10.2e-9, 14.2e-9])
-    assert loop_cycles.start_frequency(feedback, 14.0e-9, 13) == pytest.approx(13 / 4.0e-9)
-    slow = np.array([2.0e-9, 6.0e-9, 10.4e-9])
-    assert loop_cycles.start_frequency(slow, 14.0e-9, 8) == pytest.approx(8 / 4.4e-9)
-    assert loop_cycles.start_frequency(slow, 14.0e-9, 8) < 2.0e9
-    fast = np.array([2.0e-9, 6.0e-9, 9.6e-9])
-    assert loop_cycles.start_frequency(fast, 14.0e-9, 8) > 2.0e9
+def test_start_frequency_over_the_last_n_ring_cycles():
+    tap = 1e-9 + np.arange(40) * 0.3e-9
+    assert loop_cycles.start_frequency(tap, 10.0e-9, 13) == pytest.approx(1 / 0.3e-9)
+    slowing = np.concatenate([np.arange(10) * 0.3e-9, 2.7e-9 + np.arange(1, 20) * 0.5e-9])
+    assert loop_cycles.start_frequency(slowing, 9.0e-9, 8) == pytest.approx(2.0e9)
+    assert loop_cycles.start_frequency(slowing, 9.0e-9, 13) < 2.0e9 * 1.2
 
 
-def test_start_frequency_needs_two_edges_in_order():
+def test_start_frequency_needs_n_edges_in_order():
     with pytest.raises(measure.MeasureError):
-        loop_cycles.start_frequency(np.array([2.0e-9, 20e-9]), 14.0e-9, 13)
+        loop_cycles.start_frequency(np.arange(10) * 0.3e-9, 10.0e-9, 13)
     with pytest.raises(measure.MeasureError):
-        loop_cycles.start_frequency(np.array([6.0e-9, 2.0e-9]), 14.0e-9, 13)
+        loop_cycles.start_frequency(np.arange(20)[::-1] * 0.3e-9, 10.0e-9, 13)
+    garbled = np.arange(20) * 0.3e-9
+    garbled[5] = np.nan
     with pytest.raises(measure.MeasureError):
-        loop_cycles.start_frequency(np.array([2.0e-9, np.nan, 6.0e-9]), 14.0e-9, 13)
+        loop_cycles.start_frequency(garbled, 10.0e-9, 13)
+
+
+def test_ring_window_holds_the_cycles_it_was_sized_for():
+    tap = 0.1e-9 + np.arange(20) * 0.3e-9
+    loop_cycles.ring_window(tap, tap[3], tap[6])
+    with pytest.raises(measure.MeasureError, match="holds 4 periods"):
+        loop_cycles.ring_window(tap, tap[2], tap[6])
+    with pytest.raises(measure.MeasureError, match="holds 2 periods"):
+        loop_cycles.ring_window(tap, tap[4], tap[6])
 
 
 # CONTROL BLOCK
 
 def test_control_block_follows_the_feedback_then_places_the_offset():
-    text = "\n".join(loop_cycles.control_lines(0.7))
+    text = "\n".join(loop_cycles.control_lines(0.7, 13))
+    assert "stop when time > 1e-09" in text
     assert "let follow_start = last_feedback + 4e-11" in text
     assert "alter @vref[pulse] = [ 0 0.7 $&follow_start 2e-11 2e-11 1e-09 1 ]" in text
     assert "let pump_start = follow_start + 1e-10" in text
-    assert "if last_feedback gt 8e-09" in text
-    assert "let reference_start = 2 * last_feedback - earlier_feedback - 2.6e-10" in text
+    assert "let ring_window = ring_last - 1.07692e-09" in text
+    assert "meas tran ring_first when v(xcore.tap)=0.35 rise=1 td=$&ring_window" in text
+    assert "let reference_start = last_feedback + 4.33333 * (ring_last - ring_first) - 2.6e-10" in text
     assert "let last_cycle = reference_start + 3.8e-08" in text
     assert "let stop_time = reference_start + 4.01e-08" in text
     assert text.index("let placed") < text.index("let reference_start")
+    assert text.index("meas tran ring_first") < text.index("let reference_start")
     assert text.index("let last_cycle") < text.index("stop when v(fbclk) > 0.35", text.index("let last_cycle"))
 
 

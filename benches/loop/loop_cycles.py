@@ -26,21 +26,22 @@ LEAST_ERROR_S = 100e-12
 # START
 # The detector latches dn on every feedback edge until a reference edge clears it. A reference
 # held low through the start therefore leaves dn asserted, and the pump drags vctrl down (143 mV
-# in 30 ns at tt and N = 8). Every feedback edge after FOLLOW_AFTER_S gets a reference pulse
-# FOLLOW_LAG_S behind it instead, so the detector stays within a reset pulse of lock while the
-# ring's frequency settles.
+# in 30 ns at tt and N = 8). The first feedback edge after FOLLOW_AFTER_S gets a reference pulse
+# FOLLOW_LAG_S behind it instead, so the detector is clear before the ten cycles. That edge is the
+# divider's first whole output edge (2.1 to 3.8 ns after the start), because the one at the start
+# comes from the divider's initial state.
 # cp_en is held low as the sequencer holds it during the preset, and rises PUMP_DELAY_S after
-# the first following pulse. The bias, pump and V-to-I start at their operating point
-# (loop.bias_start), where from zero the up source's gate took 44.5 ns to reach its level at ss,
-# so the ten cycles start one feedback period after the first feedback edge past ALIGN_AFTER_S.
-FOLLOW_AFTER_S = 2e-9
+# the following pulse. The bias, pump and V-to-I start at their operating point (loop.bias_start).
+# The next feedback edge is predicted N ring periods after that edge, with the period taken over
+# the RING_CYCLES tap cycles before it, and the ten cycles start OFFSET_S ahead of it.
+FOLLOW_AFTER_S = 1e-9
 FOLLOW_LAG_S = 50e-12
 FOLLOW_WIDTH_S = 1e-9
 PUMP_DELAY_S = 0.1e-9
-ALIGN_AFTER_S = 8e-9
+RING_CYCLES = 3
 # The logic presets verr while the loop starts, so the corrector and buffer run from the first
-# cycles. The preset is released when the ten cycles are placed.
-PRESET_RELEASE_S = ALIGN_AFTER_S
+# cycles. The preset is released with the first following pulse.
+PRESET_RELEASE_S = FOLLOW_AFTER_S
 IDLE_CHECK_S = 0.1e-9
 # The up source's gate slews at about 10 mV/ns while the bias starts and moves by under
 # 0.1 mV/ns once settled.
@@ -51,52 +52,46 @@ SAVED = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xcore.vctrl)", "v(xcore.vc1)",
          "v(xcore.up)", "v(xcore.dn)", "v(xcore.xcp.vnl)", "v(xcore.xcp.vpa)"]
 
 
-def control_lines(vdd):
-    """Reference pulses that follow the feedback, the pump enable, then the ten offset cycles."""
+def control_lines(vdd, n):
+    """A reference pulse that follows the first feedback edge, the pump enable, then the ten offset cycles."""
     half = vdd / 2
     period = 1 / REFERENCE_HZ
+    ring_period = period / n
     edge = loop.EDGE_S
     return [
         ".control",
         f"stop when time > {FOLLOW_AFTER_S:.6g}",
         "run",
-        "let earlier_feedback = 0",
-        "let last_feedback = 0",
-        "let pump_start = 0",
-        "let following = 1",
-        "while following gt 0",
-        "  delete all",
-        f"  stop when v(fbclk) < {half:.6g}",
-        "  resume",
-        "  delete all",
-        f"  stop when v(fbclk) > {half:.6g}",
-        "  resume",
-        f"  meas tran feedback_edge when v(fbclk)={half:.6g} rise=last",
-        "  let earlier_feedback = last_feedback",
-        "  let last_feedback = feedback_edge",
+        "delete all",
+        f"stop when v(fbclk) < {half:.6g}",
+        "resume",
+        "delete all",
+        f"stop when v(fbclk) > {half:.6g}",
+        "resume",
+        f"meas tran last_feedback when v(fbclk)={half:.6g} rise=last",
         # The source edge is placed half its rise early, so that its crossing lands on the wanted time.
-        f"  let follow_start = last_feedback + {FOLLOW_LAG_S - edge / 2:.6g}",
-        f"  alter @vref[pulse] = [ 0 {vdd:.6g} $&follow_start {edge:.4g} {edge:.4g} {FOLLOW_WIDTH_S:.6g} 1 ]",
-        "  if pump_start eq 0",
-        f"    let pump_start = follow_start + {PUMP_DELAY_S:.6g}",
-        f"    alter @vpump[pulse] = [ 0 {vdd:.6g} $&pump_start {edge:.4g} {edge:.4g} 1 2 ]",
-        "  end",
-        f"  if last_feedback gt {ALIGN_AFTER_S:.6g}",
-        "    if earlier_feedback gt 0",
-        "      let following = 0",
-        "    end",
-        "  end",
-        "end",
-        # The ten cycles are placed once the last following pulse has cleared dn and fallen.
+        f"let follow_start = last_feedback + {FOLLOW_LAG_S - edge / 2:.6g}",
+        f"alter @vref[pulse] = [ 0 {vdd:.6g} $&follow_start {edge:.4g} {edge:.4g} {FOLLOW_WIDTH_S:.6g} 1 ]",
+        f"let pump_start = follow_start + {PUMP_DELAY_S:.6g}",
+        f"alter @vpump[pulse] = [ 0 {vdd:.6g} $&pump_start {edge:.4g} {edge:.4g} 1 2 ]",
+        # The window opens half a nominal ring period before the RING_CYCLES-th last tap edge, so
+        # it holds exactly RING_CYCLES periods of a ring within 15% of N times the reference.
+        f"meas tran ring_last when v(xcore.tap)={half:.6g} rise=last",
+        f"let ring_window = ring_last - {(RING_CYCLES + 0.5) * ring_period:.6g}",
+        f"meas tran ring_first when v(xcore.tap)={half:.6g} rise=1 td=$&ring_window",
+        # The ten cycles are placed once the following pulse has cleared dn and fallen.
         f"let placed = last_feedback + {FOLLOW_LAG_S + FOLLOW_WIDTH_S + 0.3e-9:.6g}",
         "delete all",
         "stop when time > $&placed",
         "resume",
-        f"let reference_start = 2 * last_feedback - earlier_feedback - {OFFSET_S + edge / 2:.6g}",
+        f"let reference_start = last_feedback + {n / RING_CYCLES:.6g} * (ring_last - ring_first)"
+        f" - {OFFSET_S + edge / 2:.6g}",
         f"alter @vref[pulse] = [ 0 {vdd:.6g} $&reference_start {edge:.4g} {edge:.4g}"
         f" {period / 2 - edge:.6g} {period:.6g} ]",
         "echo reference_start = $&reference_start",
         "echo pump_start = $&pump_start",
+        "echo ring_first = $&ring_first",
+        "echo ring_last = $&ring_last",
         # The tenth cycle ends on the first feedback edge after half a period before the eleventh
         # reference edge, and the run stops just past that edge and the reference edge.
         f"let last_cycle = reference_start + {(CYCLES - 0.5) * period:.6g}",
@@ -242,18 +237,27 @@ def pump_started(time, gate, at, span=PUMP_SPAN_S, limit=PUMP_SLEW_LIMIT):
                                    "before the first reference edge")
 
 
-def start_frequency(feedback, reference_start, n):
-    """Ring frequency from the last two feedback edges before the first reference edge."""
-    feedback = np.asarray(feedback, dtype=float)
-    if not np.all(np.isfinite(feedback)) or np.any(np.diff(feedback) <= 0):
-        raise measure.MeasureError("feedback edges must be finite and increase strictly")
-    before = feedback[feedback < reference_start]
-    if before.size < 2:
-        raise measure.MeasureError("need two feedback edges before the first reference edge")
-    return n / (before[-1] - before[-2])
+def start_frequency(tap, reference_start, n):
+    """Ring frequency over the last N ring cycles before the first reference edge, one feedback period."""
+    tap = np.asarray(tap, dtype=float)
+    if not np.all(np.isfinite(tap)) or np.any(np.diff(tap) <= 0):
+        raise measure.MeasureError("ring edges must be finite and increase strictly")
+    before = tap[tap < reference_start]
+    if before.size < n + 1:
+        raise measure.MeasureError(f"need {n + 1} ring edges before the first reference edge")
+    return n / (before[-1] - before[-1 - n])
 
 
-def analyse(data, vdd, n, reference_start, capacitors):
+def ring_window(tap, first, last, cycles=RING_CYCLES):
+    """Raise MeasureError unless the window that predicted the next feedback edge held `cycles` ring periods."""
+    tap = np.asarray(tap, dtype=float)
+    inside = tap[(tap >= first - 1e-13) & (tap <= last + 1e-13)]
+    if inside.size != cycles + 1:
+        raise measure.MeasureError(f"the ring window from {first * 1e9:.3f} to {last * 1e9:.3f} ns holds "
+                                   f"{inside.size - 1} periods, not {cycles}")
+
+
+def analyse(data, vdd, n, reference_start, capacitors, ring_span=None):
     time = data["time"]
     level = vdd / 2
     reference = loop.reference_edges(time, data["v(refclk)"], level, reference_start - 50e-12)
@@ -264,6 +268,8 @@ def analyse(data, vdd, n, reference_start, capacitors):
     detector_idle(time, data["v(xcore.up)"], data["v(xcore.dn)"], reference[0] - IDLE_CHECK_S, level)
     pump_started(time, data["v(xcore.xcp.vpa)"], reference[0])
     tap = measure.crossings(time, data["v(xcore.tap)"], level, "rise")
+    if ring_span:
+        ring_window(tap, *ring_span)
     errors = measure.phase_errors(reference, feedback)
     counts = cycle_counts(reference, feedback, tap)
     changes = corrections(reference[:CYCLES], time, data["v(xcore.vc1)"], data["v(xcore.vctrl)"], capacitors)
@@ -279,7 +285,7 @@ def analyse(data, vdd, n, reference_start, capacitors):
         "freq_ghz": measure.frequency(*measure.window(time, data["v(xcore.tap)"], reference[0], reference[-1]),
                                       level) / 1e9,
         "duty_pct": measure.duty(clock_time, clkout, level),
-        "start_freq_error_pct": 100 * (start_frequency(feedback, reference[0], n) / (n * REFERENCE_HZ) - 1),
+        "start_freq_error_pct": 100 * (start_frequency(tap, reference[0], n) / (n * REFERENCE_HZ) - 1),
         "first_phase_error_ps": errors[0] * 1e12,
         "last_phase_error_ps": errors[CYCLES - 1] * 1e12,
         "filter_change_mv": float(np.sum(changes)) * 1e3,
@@ -298,9 +304,9 @@ def run_cycles(header, netlist, folder, corner, n, state=None):
     bias, bias_cost = loop.bias_start(header, netlist, folder, state["vctrl"], state["cp_code"])
     loop.add_cost(cost, bias_cost)
 
-    # The ten cycles start within two feedback periods of ALIGN_AFTER_S, so this end leaves room
+    # The ten cycles start about two feedback periods after FOLLOW_AFTER_S, so this end leaves room
     # for a ring 20% slow.
-    longest = ALIGN_AFTER_S + (CYCLES + 6) / REFERENCE_HZ
+    longest = FOLLOW_AFTER_S + (CYCLES + 5) / REFERENCE_HZ
     edge = loop.EDGE_S
     preset = [
         "* VERR PRESET DURING THE START, THROUGH KIT INVERTERS",
@@ -310,7 +316,7 @@ def run_cycles(header, netlist, folder, corner, n, state=None):
         "",
     ]
     # The pump enable is held low until the control block sets its edge.
-    text = loop.deck(header, netlist, n, state, vdd, longest, False, control=control_lines(vdd), saved=SAVED,
+    text = loop.deck(header, netlist, n, state, vdd, longest, False, control=control_lines(vdd, n), saved=SAVED,
                      driven={"verr_preset": "preset", "cp_en": "pump_enable"},
                      sources=preset + loop.pump_enable_lines(1), max_step_s=loop.CORNER_MAX_STEP_S.get(corner),
                      bias=bias)
@@ -323,7 +329,8 @@ def run_cycles(header, netlist, folder, corner, n, state=None):
     if data["time"][-1] < stop_s or data["time"][-1] < 0.999 * loop.printed(log, "stop_time"):
         raise ngspice.SimulationError(f"run ended at {data['time'][-1] * 1e9:.1f} ns, short of ten cycles "
                                       f"at {stop_s * 1e9:.1f} ns")
-    figures = analyse(data, vdd, n, reference_start, filter_capacitors(netlist.read_text()))
+    ring_span = (loop.printed(log, "ring_first"), loop.printed(log, "ring_last"))
+    figures = analyse(data, vdd, n, reference_start, filter_capacitors(netlist.read_text()), ring_span)
     return {**figures, **cost, "state": state, "pump_start_s": pump_start, "reference_start_s": reference_start}
 
 

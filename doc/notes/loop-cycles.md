@@ -14,13 +14,15 @@ inverters each. cp_en is held low until the reference starts, as the logic holds
 preset drives the filter, and verr is preset until the ten cycles are placed, so the corrector
 and buffer switch from the first cycle.
 
-The reference reaches the detector through kit inverters, as in the loop bench. From 2 ns on,
-every rising feedback edge gets a 1 ns reference pulse 50 ps behind it. The detector then sees a
-feedback edge that leads by 50 ps in every cycle, whatever the ring's frequency while the bias
-settles, and dn is cleared in every cycle. cp_en rises 0.1 ns after the first of these pulses.
-Once a feedback edge has passed 8 ns, the spacing of the last two feedback edges predicts the
-next one, and the reference becomes a 250 MHz clock whose first edge is placed 0.25 ns before
-that prediction. The feedback then lags and the pump must raise the control voltage. The run
+The reference reaches the detector through kit inverters, as in the loop bench. The first
+feedback edge after 1 ns gets a 1 ns reference pulse 50 ps behind it, so the dn that the divider's
+start edge latched is cleared. That edge is the divider's first whole output edge (2.1 to 3.8 ns
+after the start in the runs below), because the one at the start comes from the divider's initial
+state. cp_en rises 0.1 ns after the pulse, and the verr preset is released at 1 ns. The next
+feedback edge is predicted N ring periods after that edge, with the period taken over the three
+tap cycles before it, and the reference becomes a 250 MHz clock whose first edge is placed 0.25 ns
+before that prediction. The bench checks afterwards that the tap window held exactly three
+periods. The feedback then lags and the pump must raise the control voltage. The run
 stops 0.1 ns after the first feedback edge that follows the point half a period before the
 eleventh reference edge, or 0.1 ns after that reference edge if it comes later, which is where
 the tenth counted cycle ends.
@@ -43,7 +45,7 @@ review D-8).
 | count_error | ring rising edges in each of the ten reference cycles, less N, the one furthest from zero, as a size without sign (the row bounds it from above) |
 | correction_ok | 1 when, in every cycle whose phase error is 100 ps or more, the charge-weighted filter voltage (C1 vc1 + C2 vctrl)/(C1 + C2) moves from half a period before the reference edge to half a period after it in the direction that opposes the error (up for a lagging feedback edge). The first cycle must carry the applied offset |
 | power_mw | mean supply power over the ten cycles, corrector and buffer included |
-| start_freq_error_pct | ring frequency from the last two feedback edges before the first reference edge, against N times 250 MHz (printed only) |
+| start_freq_error_pct | ring frequency over the last N tap cycles before the first reference edge, against N times 250 MHz (printed only) |
 
 A cycle is counted between feedback edges: from the first feedback edge at or after half a
 period before its reference edge to that of the next cycle, both moved half a ring period early.
@@ -149,6 +151,8 @@ The bias start from its own operating point and the stop at the tenth cycle's en
 from about 96 to 54 ns and its cost by 45% at tt (N = 13) and ss (N = 8). The runs and their
 figures are in note "Whole loop: run cost" (section Bias start). The clkout duty is now taken
 while the corrector, released at 8 ns, is still settling (53.8% at tt against 50.0% before).
+The start from the first whole feedback edge cut the run again, from about 54 to 46 ns (note
+"Whole loop: run cost", section Lead-in of the ten-cycle run).
 
 ## Results
 

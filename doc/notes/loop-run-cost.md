@@ -231,3 +231,58 @@ present netlists gave an agreement figure to compare with. The model figures of 
 (bw_min_mhz 8.8858, bw_max_mhz 10.170, pm_min_deg 68.35) are within 0.04% of a model bench run at
 tt before the change (build/cost-model-tt-before, 8.8826, 10.169, 68.35), whose ring block cost
 239.9 CPU s against 170.0 s.
+
+## Lead-in of the ten-cycle run
+
+In the CI run on fa06732 the six ten-cycle runs cost 75.2 CPU minutes against their share of 60.
+Every run spent its points at its largest step from start to end (18,019 to 18,567 points of the
+transient at 3 ps over 54 to 55.5 ns, 26,944 and 27,521 at ff over 55 ns at 2 ps), and its tuning
+points and bias operating point cost 22 to 56 CPU s of the 571 to 961. The ten cycles are 40 ns,
+so the only lever left was the 13.7 to 15.5 ns before the first reference edge. The largest step
+stays at 3 ps (2 ps at ff), and the saved vectors cost nothing measurable.
+
+That lead-in waited for a feedback edge past 8 ns and for the edge after it, and placed the
+reference one more feedback period on. The run now takes the divider's first whole output edge
+(the first after 1 ns), gives it the following pulse, and predicts the next feedback edge from
+the tap's last three periods before that edge. In the CI data that prediction fell 5 to 20 ps
+ahead of the real edge, because the following pulse's dn charge slows the ring a little, so the
+first phase error is 238 to 254 ps instead of 237 to 240 ps. The first reference edge now comes
+at 5.8 to 6.9 ns and the transient ends at 46 to 47 ns.
+
+Schematic, `signoff sim signoff/revel_duty.toml loop_cycles --corner C --at n=N -j 1`, two runs
+side by side on a machine that other runs loaded to 9 or 10 processes on its 8 cores at the
+start. Points are the bench's total, tuning points included, and the transient's alone.
+
+| Run | Points, CI | Points, now | Transient points, CI and now | CPU s, CI (loaded) and now (loaded) |
+|---|---|---|---|---|
+| tt, N = 13 (build/cost-lc-tt13) | 20,630 | 17,958 | 18,019, 15,347 | 571.3, 546.7 |
+| ss, N = 13 (build/cost-lc-ss13) | 21,979 | 19,288 | 18,102, 15,411 | 716.7, 446.0 |
+| ff, N = 13 (build/cost-lc-ff13) | 29,796 | 25,805 | 26,944, 22,953 | 881.1, 680.8 |
+| ff, N = 8 (build/cost-lc-ff8) | 32,151 | 28,165 | 27,521, 23,535 | 961.2, 721.0 |
+
+The points fell by 12 to 13% and the transient's by 15%. The CPU seconds of a run change by up
+to 30% with the load, so the points are the figures to compare. At CI's rate a ten-cycle run
+would now cost about 0.86 of what it did, about 65 CPU minutes for the six, still over the share
+of 60 under CI's load.
+
+| Figure | tt N = 13, CI / now | ss N = 13, CI / now | ff N = 13, CI / now | ff N = 8, CI / now |
+|---|---|---|---|---|
+| count_error, correction_ok | 0, 1 / 0, 1 | 0, 1 / 0, 1 | 0, 1 / 0, 1 | 0, 1 / 0, 1 |
+| power_mw | 0.6194 / 0.6147 | 0.4949 / 0.4849 | 0.8474 / 0.8458 | 0.7864 / 0.7849 |
+| freq_ghz | 3.2743 / 3.2753 | 3.2640 / 3.2643 | 3.2793 / 3.2811 | 2.0184 / 2.0193 |
+| start_freq_error_pct | 0.058 / 0.479 | -0.720 / -0.401 | 0.530 / 1.110 | 0.570 / 1.044 |
+| duty_pct | 50.83 / 55.16 | 52.94 / 56.15 | 49.86 / 52.67 | 50.15 / 51.57 |
+| first_phase_error_ps | 239.6 / 246.2 | 238.9 / 238.4 | 239.8 / 254.4 | 239.3 / 249.0 |
+| last_phase_error_ps | -51.5 / -56.6 | 75.3 / 71.2 | -119.7 / -127.3 | -126.4 / -133.6 |
+| filter_change_mv | 0.850 / 0.802 | 1.495 / 1.429 | -0.354 / -0.413 | -0.358 / -0.431 |
+
+Every cycle counted N and every judged cycle moved the filter against its error. The power fell
+by 0.2 to 2.0%, away from its limit. The cause is the corrector, which starts from zero with the
+rest of the core: its first cycles now come 6 ns after the start instead of 14 ns, and the clkout
+duty of the first reference cycle was 83% at tt (N = 13) against 56% in the CI run, which lowers
+the buffer's share of the power in that cycle (0.579 against 0.619 mW). Over the last three cycles
+of the tt run (N = 13) the duty per cycle is within 0.1 point of the CI run's and the power within
+0.1% (only that run and ff, N = 8, were compared cycle by cycle). The start frequency is now
+taken from the tap over the N ring cycles before the first reference edge, because only the
+divider's start edge and its first whole edge lie before that edge, so it is not the same span as
+in the CI run.

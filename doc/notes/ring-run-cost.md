@@ -71,3 +71,22 @@ The model, spur and loop benches measure the ring through the same module
 (benches/ring/tuning.py). The model bench's ring block at tt cost 239.9 CPU s before and 170.0 s
 after, and the ten-cycle runs' tuning points 50 and 18 CPU s (note "Whole loop: run cost"). The
 spur benches were not run.
+
+## Block benches against their share
+
+In the CI run on fa06732 the block benches cost 56.5 CPU minutes against their share of 50: the
+nine ring runs 1,662 CPU s, the three model runs 635 (about 150 s each in their 24 tuning points),
+dcc_preset 366, spur_mismatch 322, ring_mismatch 172, spur 174 and pfd 56. The tuning points are
+about 2,400 CPU s of that sum. Every other run is pinned at its largest step over a length that
+its row sets (dcc_preset runs 98 ns at 4 ps for the duty 90 ns after the preset, and each spur run
+7.4 ns at 5 ps for one settling and one measured reference cycle).
+
+A tuning point runs at its largest step from start to end (295 points for 0.83 ns at 3 ps in
+band 7 at 0.5 V, tt, 25 C, 822 points for 4.8 ns at 6 ps in band 0 at 0.2 V), so its cost is the
+2.5 periods before the two measured ones. We read the tap of the 144 points of the CI ring runs to
+see whether one skipped edge would do: measuring from the second rising edge instead of the third
+would move the frequency by up to 1.3% (band 0 at 0.465 V, ss, 125 C), and the two periods that
+are measured now still differ by 0.14% in the median and 0.41% at most (ff, 125 C, band 7). The
+bias and V-to-I nodes all start at their operating point, so what still settles is inside the ring
+and its tap loads, which start from uic. No change was made to the tuning points, and the block
+benches were not run again.

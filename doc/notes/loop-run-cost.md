@@ -256,11 +256,13 @@ start. Points are the bench's total, tuning points included, and the transient's
 | Run | Points, CI | Points, now | Transient points, CI and now | CPU s, CI (loaded) and now (loaded) |
 |---|---|---|---|---|
 | tt, N = 13 (build/cost-lc-tt13) | 20,630 | 17,958 | 18,019, 15,347 | 571.3, 546.7 |
+| tt, N = 8 (build/cost-lc-tt8) | 22,528 | 19,867 | 18,524, 15,863 | 690.9, 695.5 |
+| ss, N = 8 (build/cost-lc-ss8) | 22,772 | 20,112 | 18,567, 15,907 | 693.7, 677.7 |
 | ss, N = 13 (build/cost-lc-ss13) | 21,979 | 19,288 | 18,102, 15,411 | 716.7, 446.0 |
 | ff, N = 13 (build/cost-lc-ff13) | 29,796 | 25,805 | 26,944, 22,953 | 881.1, 680.8 |
 | ff, N = 8 (build/cost-lc-ff8) | 32,151 | 28,165 | 27,521, 23,535 | 961.2, 721.0 |
 
-The points fell by 12 to 13% and the transient's by 15%. The CPU seconds of a run change by up
+The points fell by 12 to 13% and the transient's by 14 to 15%. The six runs cost 3,768 CPU s (62.8 minutes) against 4,514 s (75.2 minutes) in CI, both loaded. The CPU seconds of a run change by up
 to 30% with the load, so the points are the figures to compare. At CI's rate a ten-cycle run
 would now cost about 0.86 of what it did, about 65 CPU minutes for the six, still over the share
 of 60 under CI's load.
@@ -286,3 +288,8 @@ of the tt run (N = 13) the duty per cycle is within 0.1 point of the CI run's an
 taken from the tap over the N ring cycles before the first reference edge, because only the
 divider's start edge and its first whole edge lie before that edge, so it is not the same span as
 in the CI run.
+
+The N = 8 runs at tt and ss (build/cost-lc-tt8, build/cost-lc-ss8) gave count_error 0 and
+correction_ok 1, power 0.5916 and 0.5056 mW (CI 0.5926 and 0.5062), first phase error 243.4 and
+238.4 ps, last -108.3 and -97.3 ps (CI -103.5 and -94.6), duty 53.72 and 56.73% (CI 50.74 and
+52.17).

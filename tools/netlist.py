@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Netlist the xschem leaf cells and add the estimated wire load to every local net."""
+"""Netlist the xschem leaf cells, add the estimated wire load to every local net, and write both views."""
 import os
 import pathlib
 import re
@@ -9,7 +9,7 @@ import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from revel import junction  # noqa: E402
+from revel import junction, views  # noqa: E402
 
 GLOBAL_NETS = {"0", "VDD", "VSS", "GND"}
 DEVICE_NODES = {"n": 4, "r": 2, "c": 2, "x": None, "v": 2, "i": 2}
@@ -79,9 +79,19 @@ def netlist(schematic, outdir):
         raise SystemExit(f"netlist: {schematic} gave no .subckt {cell}")
     if re.search(r"^\s*[xX]\S*\s.*\bm\s*=", text, re.M):
         raise SystemExit(f"netlist: {schematic} puts m= on a subcircuit instance")
-    header = f"* {cell}: generated from xschem/{schematic.name} by tools/netlist.py\n"
-    text = add_junctions(text, schematic.name)
-    (outdir / f"{cell}.spice").write_text(header + add_wire_load(text))
+    header = f"* {cell}: generated from xschem/{schematic.name} by tools/netlist.py"
+    text = add_wire_load(add_junctions(text, schematic.name))
+    try:
+        merged = views.merge(text)
+    except views.ViewError as error:
+        raise SystemExit(f"netlist: {schematic.name}: {error}")
+
+    # VIEWS
+    # signoff simulates the merged view. The mismatch benches draw one delvtrand for each unit of the
+    # drawn view.
+    (outdir / f"{cell}.spice").write_text(f"{header}, parallel units merged\n{merged}")
+    (outdir / "drawn").mkdir(exist_ok=True)
+    (outdir / "drawn" / f"{cell}.spice").write_text(f"{header}, as drawn\n{text}")
 
 
 def main(argv):

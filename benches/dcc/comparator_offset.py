@@ -9,6 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "dcc"))
 import corrector  # noqa: E402
+from revel import views  # noqa: E402
 
 F_OUT_HZ = 3.25e9
 TRIM_DUTY = 35.0        # input duty during the trim, as in the dcc bench
@@ -164,7 +165,8 @@ def main(argv=None):
     vdd = float(env["SIGNOFF_VDD"])
     sigma = float(env["SIGNOFF_VTSIGMA"])
     folder = pathlib.Path(env["SIGNOFF_DIR"])
-    netlist_text = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
+    # The shift goes on every unit of the pair, so the case runs on the drawn view of the comparator.
+    netlist_text = views.drawn(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text(), ["dcc_comparator"])
     step_ps = corrector.step_for(env["SIGNOFF_CORNER"])
     plan = trim_plan()
     pair = input_pair(netlist_text)

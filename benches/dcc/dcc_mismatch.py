@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "dcc"))
 import corrector  # noqa: E402
 import dcc  # noqa: E402
+from revel import views  # noqa: E402
 
 SEEDS = 4
 FREQUENCIES = [2.0e9, 3.25e9]   # seeds alternate between the two
@@ -60,7 +61,8 @@ def main(argv=None):
     vdd = float(env["SIGNOFF_VDD"])
     sigma = float(env["SIGNOFF_VTSIGMA"])
     folder = pathlib.Path(env["SIGNOFF_DIR"])
-    netlist_text = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
+    # One delvtrand for each unit, so the seeds run on the drawn view of the corrector's cells.
+    netlist_text = views.drawn(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text(), corrector.CORRECTOR_CELLS)
     totals = {"accepted_points": 0.0, "newton_iterations": 0.0, "cpu_s": 0.0}
 
     jobs = []

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches" / "dcc"))
 import corrector  # noqa: E402
 import dcc_mismatch  # noqa: E402
 import model_figures  # noqa: E402
-from revel import ngspice  # noqa: E402
+from revel import ngspice, views  # noqa: E402
 
 
 def main():
@@ -29,7 +29,7 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build" / "run" / "dcc" / "offset"))
     args = parser.parse_args()
 
-    text = pathlib.Path(args.netlist).read_text()
+    text = views.drawn(pathlib.Path(args.netlist).read_text(), corrector.CORRECTOR_CELLS)
     header = pathlib.Path(args.header).resolve()
     errors, detector_part, ota_part = [], [], []
     cpu = 0.0

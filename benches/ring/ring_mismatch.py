@@ -17,7 +17,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "benches" / "spur"))
 
 import tuning  # noqa: E402
-from revel import ngspice  # noqa: E402
+from revel import ngspice, views  # noqa: E402
 from spur import with_mismatch  # noqa: E402
 
 SEEDS = range(1, 11)
@@ -103,7 +103,8 @@ def main():
     header_text = header.read_text()
     vdd = tuning.supply(header_text)
     sigma = vtsigma(header_text)
-    netlist_text = netlist.read_text()
+    # The seeds draw one delvtrand for each unit, so they run on the drawn view of the cells.
+    netlist_text = views.drawn(netlist.read_text(), MISMATCH_CELLS)
     for cell in MISMATCH_CELLS:
         if not re.search(rf"(?im)^\.subckt\s+{cell}\s", netlist_text):
             raise MismatchError(f"the netlist holds no subcircuit {cell}")

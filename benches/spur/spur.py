@@ -16,7 +16,7 @@ import currents  # noqa: E402
 import pumpsim  # noqa: E402
 import tuning  # noqa: E402
 from revel import measure as clock  # noqa: E402
-from revel import model  # noqa: E402
+from revel import model, views  # noqa: E402
 
 REFERENCE_HZ = 250e6
 N_RATIO = 13
@@ -255,9 +255,11 @@ def main(argv=None):
     print(f"unit_icp_r1_mv = {unit * R1_OHM * conditions['rfactor'] * 1e3:.6g}")
 
     seeds = list(range(1, args.seeds + 1)) or [None]
+    # The seeds draw one delvtrand for each unit, so they run on the drawn view of the cells.
+    drawn_text = views.drawn(netlist_text, MISMATCH_CELLS) if args.seeds else netlist_text
     spurs, offsets = [], []
     for seed in seeds:
-        text = netlist_text if seed is None else with_mismatch(netlist_text, seed, pumpsim.parameter(
+        text = netlist_text if seed is None else with_mismatch(drawn_text, seed, pumpsim.parameter(
             header.read_text(), "vtsigma"))
         name = "nominal" if seed is None else f"seed{seed}"
         result = locked(header, text, folder / name, conditions, code, gain["vctrl"])

@@ -23,14 +23,21 @@ def test_shares_add_to_the_budget():
 
 
 def test_table_flags_a_run_over_its_cap(tmp_path, capsys):
-    write(tmp_path, "spec/dcc/tt", 31 * 60)
+    write(tmp_path, "spec/dcc/tt", 21 * 60)
     write(tmp_path, "spec/loop/ss", 20 * 60)
+    write(tmp_path, "spec/loop/tt", 10 * 60)
     write(tmp_path, "spec/pfd/tt", 12)
     assert cpu_table.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "over the CI budget: run spec/dcc/tt: 31.0 CPU min against 30" in out
+    assert "over the CI budget: run spec/dcc/tt: 21.0 CPU min against 20" in out
     assert "spec/loop/ss" in out and "over the CI budget: run spec/loop/ss" not in out
     assert "sum" in out and "51.2" in out
+
+
+def test_run_over_the_general_cap(tmp_path, capsys):
+    write(tmp_path, "spec/loop_settle/ss", 31 * 60)
+    cpu_table.main([str(tmp_path)])
+    assert "over the CI budget: run spec/loop_settle/ss: 31.0 CPU min against 30" in capsys.readouterr().out
 
 
 def test_missing_cost_is_reported(tmp_path, capsys):
@@ -46,6 +53,6 @@ def test_empty_folder_fails(tmp_path):
 
 
 def test_mismatch_bench_capped_by_its_share(tmp_path, capsys):
-    write(tmp_path, "spec/dcc_mismatch/tt", 101 * 60)
+    write(tmp_path, "spec/dcc_mismatch/tt", 81 * 60)
     cpu_table.main([str(tmp_path)])
-    assert "over the CI budget: run spec/dcc_mismatch/tt: 101.0 CPU min against 100" in capsys.readouterr().out
+    assert "over the CI budget: run spec/dcc_mismatch/tt: 81.0 CPU min against 80" in capsys.readouterr().out

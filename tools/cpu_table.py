@@ -8,23 +8,25 @@ import sys
 FIGURES = ("accepted_points", "newton_iterations", "cpu_s")
 
 # CI BUDGET
-# CPU minutes as CI prints them under full load, from the CI budget of the architecture.
-TOTAL_MIN = 640
-RUN_CAP_MIN = 55
+# CPU minutes as CI prints them under full load, from the CI budget of the architecture. The
+# binding figure is CI's wall time on eight cores.
+WALL_MIN = 75
+TOTAL_MIN = 450
+RUN_CAP_MIN = 30
 SHARES = [
-    ("loop", ("loop",), 120),
-    ("dcc", ("dcc",), 180),
-    ("dcc_mismatch", ("dcc_mismatch",), 100),
-    ("loop_cycles", ("loop_cycles",), 60),
-    ("loop_settle", ("loop_settle",), 80),
+    ("loop", ("loop",), 70),
+    ("dcc", ("dcc",), 120),
+    ("dcc_mismatch", ("dcc_mismatch",), 80),
+    ("loop_cycles", ("loop_cycles",), 35),
+    ("loop_settle", ("loop_settle",), 45),
     ("noise", ("noise",), 20),
-    ("block benches", ("ring", "ring_mismatch", "model", "spur", "spur_mismatch", "pfd", "dcc_preset"), 50),
-    ("faults and logic", ("faults", "logic", "reset", "flow"), 30),
+    ("block benches", ("ring", "ring_mismatch", "model", "spur", "spur_mismatch", "pfd", "dcc_preset"), 35),
+    ("faults and logic", ("faults", "logic", "reset", "flow"), 45),
 ]
 # Runs with a cap of their own, by bench and corner. The mismatch bench's cpu_s is the sum of its
-# four seeds, which run side by side as separate ngspice processes, so its cap is the bench's share.
-RUN_CAPS = {("loop", "tt"): 55, ("loop", "ss"): 35, ("loop", "ff"): 35, ("dcc", None): 30,
-            ("dcc_mismatch", None): 100}
+# seeds, which run side by side as separate ngspice processes, so its cap is the bench's share.
+RUN_CAPS = {("loop", "tt"): 30, ("loop", "ss"): 20, ("loop", "ff"): 20, ("dcc", None): 20,
+            ("dcc_mismatch", None): 80}
 
 
 def read_log(path):

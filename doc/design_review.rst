@@ -558,3 +558,76 @@ The built design was read again at the end of its corner work, and the findings 
        caps and shares are listed in ``signoff/pending`` (dcc_cpu_budget, loop_run_cost,
        ci_budget_block_benches). The agreement at ss and ff is listed under
        revel_duty:spec:model_agreement (DR-29).
+
+Findings of the review of the corrector work
+--------------------------------------------
+
+The corrector work was read again after it was signed off in CI at every corner (DR-34 to
+DR-40). DR-35, DR-36 and DR-39 are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-34
+     - duty_settle was read from the release of the verr preset after the trim, so the trim and
+       the preset lay outside the 300 ns from enable, and the deck held en high from t = 0 with
+       a six-cycle preset against the sequencer's ten.
+     - serious
+     - The deck drives en as the sequencer drives dcc_en and presets verr for
+       VERR_PRESET_CYCLES, read from rtl/revel_pkg.sv. settle_ns runs from the rise of en, and
+       the time from the preset's release is printed under its own name.
+     - duty_settle at tt, ss and ff and at both output frequencies in CI, and a test on a
+       synthetic waveform in which the two times differ (note "Corrector settling from
+       enable").
+   * - DR-35
+     - The trim loads a code off its own passes' balance, because stage1 integrates over a
+       window that is not whole trim-clock cycles while the detectors ripple at the trim clock.
+     - serious
+     - Open.
+     - Listed in ``signoff/pending`` (trim_landing, comparator_offset_trim_case).
+   * - DR-36
+     - One of four mismatch seeds settles untrimmed 3.8 sigma out of the operating-point
+       estimate.
+     - serious
+     - Open. The cause on that seed and a 20-seed untrimmed sigma are still to be found.
+     - Listed in ``signoff/pending`` (dr36_far_seed, trim_range_fail).
+   * - DR-37
+     - The repeated unit devices put about 860 transistors into the core, 2.2 times its
+       distinct devices, and doubled the CPU of every nominal run.
+     - serious (cost)
+     - tools/netlist.py writes a merged view, which signoff simulates (parallel identical units
+       joined into one device of nf units with the junction fields summed), and a drawn view,
+       from which the mismatch benches draw one delvtrand for each unit (revel/views.py).
+     - tests/test_views.py (units join, devices that differ stay apart, a garbled line fails,
+       the drawn substitution), and the two views side by side on the ring and dcc_preset
+       benches at tt (equal figures, 2.3 and 1.7 times less CPU, note "Merged and drawn netlist
+       views"). The CPU table that CI prints.
+   * - DR-38
+     - The README said the last whole CI run failed and was not repeated while the landing's CI
+       passed, the configuration said the tt whole loop runs to its end outside the lock
+       window, and pending rows cited an older commit's CPU.
+     - minor
+     - The configuration's comments carry no run figures. The README and ``signoff/pending``
+       name the CI run that printed each figure.
+     - The README's results and CI cost, and the datasheet once ``make datasheet`` is built.
+   * - DR-39
+     - A part whose passes end on an end code takes twelve compares, and with the ten-cycle
+       preset it overruns 300 ns from enable.
+     - serious
+     - Open.
+     - Listed in ``signoff/pending`` (dr39_end_code_settle).
+   * - DR-40
+     - The CI shares were below the measured costs, and the same commit's CI took 45 minutes on
+       one machine and 98 on another.
+     - serious (cost)
+     - The wall time on eight cores (75 minutes) is the binding figure, with at most 450 CPU
+       minutes as CI prints them, no run above 30 but the mismatch seeds side by side, and a
+       share for each bench (tools/cpu_table.py).
+     - The CPU table and wall time that CI prints, with each bench's share beside it. Benches
+       over their share are listed in ``signoff/pending`` with their figures.

@@ -51,7 +51,9 @@ Each pair below ran side by side on one machine with `signoff sim signoff/revel_
 The mismatch benches keep their statistics on the drawn view. The ring's mismatch run at ss and
 -40 °C on the merged tree, with its seeds on the drawn view, gave a worst band 7 top end of
 3.8581 GHz and 5.26% sigma of ln f, the figures of the CI run before the change
-(`signoff sim … ring_mismatch --corner ss --at temp=-40`, 29.1 CPU s).
+(`signoff sim … ring_mismatch --corner ss --at temp=-40`, 29.1 CPU s). The spur's ten-seed run
+at tt gave -78.548 dBc and a static phase offset of -35.08 ps at worst, as before
+(`signoff sim … spur_mismatch --corner tt`, 95.5 CPU s).
 
 A mismatch bench could also run the merged view with sigma/sqrt(nf) on each merged device, the
 same statistics to first order. We have not compared the two forms on the detector pair, so every

@@ -104,7 +104,11 @@ junction areas and perimeters (ASEJ, ADEJ, PSEJ, PDEJ) from its fin and finger c
 kit's fin and gate pitch (`revel/junction.py`, three fins a finger unless the device sets
 `fingers=`), because the ASAP7 cards use bulkmod = 1, and adds the estimated wire load `{cwire}`
 (0.15 fF) from every local net to ground. Hand-written device lines in the benches carry the same
-fields, and a test checks every committed deck. Resistors and capacitors are ideal and scale with
+fields, and a test checks every committed deck. It writes each leaf in two views
+(`doc/notes/netlist-views.md`). The merged view in `build/netlist`, which signoff simulates, joins
+parallel identical units into one device of nf units with the junction fields summed, which is
+exact in BSIM-CMG and cut the CPU of the ring and dcc_preset benches by 2.3 and 1.7 times. The drawn view in `build/netlist/drawn`
+keeps every unit, and the mismatch benches draw one delvtrand for each unit from it. Resistors and capacitors are ideal and scale with
 `{rfactor}` and `{cfactor}`. The core adds `{cwire}` on the nets between blocks. The ring's band
 steps are switched capacitors decoded by series switches, so band k carries the band-7 load times
 about 1.19 to the power 7 - k with the same ring current in every band. The bias loop, the
@@ -173,8 +177,9 @@ The logic's OpenROAD flow is not built either.
 
 Every bench prints its accepted time points, Newton iterations and CPU seconds, and CI prints
 the table of every run with its CPU minutes, each run's cap and each bench's share of the CI
-budget (eight cores, 90 minutes, 640 CPU minutes, no run above 55), with the core count and CI's
-wall time (`tools/cpu_table.py`). The CI run on a clean clone of fa06732 took 76 min 38 s on
+budget (75 minutes of wall time on eight cores, 450 CPU minutes as CI prints them, no run above 30
+except the mismatch seeds side by side), with the core count and CI's wall time
+(`tools/cpu_table.py`). A machine with fewer than eight cores cannot end CI within its two hours. The CI run on a clean clone of fa06732 took 76 min 38 s on
 eight cores, and its runs summed to 586.9 CPU minutes. The corrector's runs (30.7 to 38.0 CPU
 minutes each, 204.1 for the six), its mismatch run (116.3), the ten-cycle runs (75.2) and the
 block benches (56.5) are over their shares (`signoff/pending`: dcc_cpu_budget, loop_run_cost,

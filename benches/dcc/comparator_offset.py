@@ -91,15 +91,17 @@ def trim_plan(start_ns=TRIM_START_NS):
 def trim_deck(header, netlist, folder, plan, f_out, step_ps, title):
     """benches/dcc/dcc.sp filled for a trim-only plan, with the trim module compiled into folder.
 
-    The two later input sources get one cycle each after the run's end, so they never switch.
+    The two later input sources get one cycle each after the run's end, so they never switch. The bench's
+    en request lasts until the trim module samples start, so en stays high from the lead-in on.
     """
     counts = corrector.clock_cycles(plan, f_out)
     if [name for name, _, _ in counts] != ["untrimmed", "trim"] or any(cycles < 1 for _, _, cycles in counts):
         raise corrector.BenchError(f"a trim-only plan holds a lead-in and the trim, each with whole cycles: {counts}")
     corrector.compile_trim(folder)
     values = {"f_out": f"{f_out:.6g}", "max_step": f"{step_ps:g}p", "stop": f"{plan.stop_ns:.6g}n",
-              "clock_start": f"{corrector.clock_start_ns(plan, f_out):.6g}n", "trim_start": f"{plan.start_ns:.6g}n",
-              "preset_on": "0.5n", "preset_off": f"{0.5 + corrector.PRESET_NS:.6g}n"}
+              "clock_start": f"{corrector.clock_start_ns(plan, f_out):.6g}n", "en_off": f"{plan.start_ns:.6g}n",
+              "trim_start": f"{plan.start_ns:.6g}n", "preset_on": "0.5n",
+              "preset_off": f"{0.5 + corrector.PRESET_NS:.6g}n"}
     for source, (_, duty, cycles) in zip(["untrimmed", "run0"], counts):
         values[f"{source}_duty"] = f"{duty:g}"
         values[f"{source}_cycles"] = str(cycles)

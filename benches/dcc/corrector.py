@@ -27,13 +27,14 @@ MAX_STEP_PS = 4
 # corner runs with 3 ps.
 CORNER_STEP_PS = {"ff": 3}
 EDGE_PS = 20
-PRESET_NS = 6 * REFCLK_NS
+PRESET_NS = 6 * REFCLK_NS   # the bench's own verr preset
+DISABLED_CYCLES = 3         # en low between the untrimmed phase and the trim
 WINDOW_NS = 10.0
 GUARD_NS = 2.0
 SETTLED_PCT = 0.15      # largest duty change between the last two windows of a judged phase
 SAVED = ["clkin", "clkout", "xdcc.verr", "xdcc.detect_a", "xdcc.detect_b", "xdcc.stage1", "xdcc.mirror", "cal",
-         "swap", "trim0", "trim1", "trim2", "trim3", "trim4", "trim_half", "verr_preset", "cmp_clk", "cmp_out",
-         "busy", "done", "fail", "first0", "first1", "first2", "first3"]
+         "swap", "trim0", "trim1", "trim2", "trim3", "trim4", "trim_half", "verr_preset", "en", "cmp_clk",
+         "cmp_out", "busy", "done", "fail", "first0", "first1", "first2", "first3"]
 CONTROLS = ["cal", "swap", "cmp_clk", "trim0", "trim1", "trim2", "trim3", "trim4", "trim_half", "verr_preset",
             "en"]
 PLACEHOLDERS = ["@HEADER@", "@NETLIST@", "@ROOT@", "@DCC@"]
@@ -54,12 +55,21 @@ def step_for(corner):
     return CORNER_STEP_PS.get(corner, MAX_STEP_PS)
 
 
-def settle_cycles():
+def package_constant(name):
     text = (ROOT / "rtl" / "revel_pkg.sv").read_text()
-    found = re.search(r"TRIM_SETTLE_CYCLES\s*=\s*(\d+)", text)
+    found = re.search(rf"\b{name}\s*=\s*(\d+)", text)
     if not found:
-        raise BenchError("rtl/revel_pkg.sv sets no TRIM_SETTLE_CYCLES")
+        raise BenchError(f"rtl/revel_pkg.sv sets no {name}")
     return int(found.group(1))
+
+
+def settle_cycles():
+    return package_constant("TRIM_SETTLE_CYCLES")
+
+
+def preset_cycles():
+    """Reference cycles of the sequencer's verr preset after the trim."""
+    return package_constant("VERR_PRESET_CYCLES")
 
 
 # HALF-STEP BIT
@@ -136,6 +146,7 @@ class Phase:
 class Schedule:
     """Input duty against time, with the trim once and the running phases after it."""
     phases: list
+    enable_ns: float = None  # refclk edge that raises en and the trim's start, as the sequencer does
     start_ns: float = None   # refclk edge that samples the trim start pulse
     done_ns: float = None    # planned end of the trim, no end-code compares
 
@@ -145,9 +156,11 @@ class Schedule:
 
 
 def schedule(untrimmed_ns, running, trim=True):
-    """Phases: an optional untrimmed one at 50%, the trim, then (duty, length) pairs, the first from a preset.
+    """Phases: an optional untrimmed one at 50%, en low, the trim, then (duty, length) pairs, the first
+    from a preset.
 
-    Every boundary falls on a refclk edge, so the trim module sees whole cycles.
+    Every boundary falls on a refclk edge, so the trim module sees whole cycles. The trim phase starts
+    on the cycle that raises en, one cycle before the trim module samples start.
     """
     phases = []
     time = 0.0
@@ -158,9 +171,11 @@ def schedule(untrimmed_ns, running, trim=True):
         time = 10.0
     plan = Schedule(phases)
     if trim:
-        plan.start_ns = time
-        plan.done_ns = time + trim_cycles() * REFCLK_NS
-        phases.append(Phase("trim", running[0][0], time, plan.done_ns, False))
+        plan.enable_ns = time + DISABLED_CYCLES * REFCLK_NS
+        plan.start_ns = plan.enable_ns + REFCLK_NS
+        plan.done_ns = plan.start_ns + trim_cycles() * REFCLK_NS
+        phases.append(Phase("disabled", running[0][0], time, plan.enable_ns, False))
+        phases.append(Phase("trim", running[0][0], plan.enable_ns, plan.done_ns, False))
         time = plan.done_ns
     for index, (input_duty, length) in enumerate(running):
         stop = time + REFCLK_NS * round(length / REFCLK_NS)
@@ -178,7 +193,7 @@ def saved_vectors(plan):
 def compile_trim(folder):
     """Build the trim module and its wrapper into folder for d_cosim; returns the vvp name."""
     name = "trim_cosim"
-    defines = ["-DTRIM_HALF"] if half_step_logic() else []
+    defines = [f"-DVERR_PRESET_CYCLES={preset_cycles()}"] + (["-DTRIM_HALF"] if half_step_logic() else [])
     result = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(pathlib.Path(folder) / name)]
                             + [str(path) for path in RTL + [WRAPPER]], capture_output=True, text=True)
     if result.returncode != 0:
@@ -241,15 +256,18 @@ def clock_cycles(plan, f_out):
 
 
 def clock_params(plan, f_out):
-    """Duty and cycle count of the deck's four input sources: untrimmed, trim with run0, run1 and run2."""
+    """Duty and cycle count of the deck's four input sources: untrimmed, en low and trim with run0, run1
+    and run2."""
     counts = clock_cycles(plan, f_out)
     names = [name for name, _, _ in counts]
-    if names[:2] != ["untrimmed", "trim"] or not 2 <= len(names) - 2 <= 3:
-        raise BenchError(f"the deck takes an untrimmed phase, the trim and two or three running phases, not {names}")
-    if counts[1][1] != counts[2][1]:
-        raise BenchError("the trim must run at the duty of the first running phase")
-    sources = [("untrimmed", counts[0][1], counts[0][2]), ("run0", counts[2][1], counts[1][2] + counts[2][2])]
-    sources += [(f"run{index}", duty, cycles) for index, (_, duty, cycles) in enumerate(counts[3:], start=1)]
+    if names[:3] != ["untrimmed", "disabled", "trim"] or not 2 <= len(names) - 3 <= 3:
+        raise BenchError(f"the deck takes an untrimmed phase, en low, the trim and two or three running phases,"
+                         f" not {names}")
+    if not counts[1][1] == counts[2][1] == counts[3][1]:
+        raise BenchError("en low and the trim must run at the duty of the first running phase")
+    sources = [("untrimmed", counts[0][1], counts[0][2]),
+               ("run0", counts[3][1], sum(cycles for _, _, cycles in counts[1:4]))]
+    sources += [(f"run{index}", duty, cycles) for index, (_, duty, cycles) in enumerate(counts[4:], start=1)]
     if len(sources) == 3:
         # A source with no cycles would run on for ever (ngspice reads np = 0 so), so the unused one gets a
         # single cycle that starts after the run's end.
@@ -287,8 +305,8 @@ def trim_deck(header, netlist, folder, plan, f_out, step_ps=None):
     compile_trim(folder)
     step_ps = step_ps or MAX_STEP_PS
     values = {"f_out": f"{f_out:.6g}", "max_step": f"{step_ps:g}p", "stop": f"{plan.stop_ns:.6g}n",
-              "clock_start": f"{clock_start_ns(plan, f_out):.6g}n", "trim_start": f"{plan.start_ns:.6g}n",
-              "preset_on": "0.5n", "preset_off": f"{0.5 + PRESET_NS:.6g}n"}
+              "clock_start": f"{clock_start_ns(plan, f_out):.6g}n", "en_off": f"{plan.phases[0].stop_ns:.6g}n",
+              "trim_start": f"{plan.start_ns:.6g}n", "preset_on": "0.5n", "preset_off": f"{0.5 + PRESET_NS:.6g}n"}
     for name, duty, cycles in clock_params(plan, f_out):
         values[f"{name}_duty"] = f"{duty:g}"
         values[f"{name}_cycles"] = str(cycles)
@@ -520,7 +538,7 @@ def phase_figures(waves, plan, vdd):
     time = waves["time"]
     figures = {}
     for phase in plan.phases:
-        if phase.name == "trim":
+        if phase.name in ("disabled", "trim"):
             continue
         # The input clock may change up to one cycle before the phase's end, so the window stops short.
         stop = (phase.stop_ns - GUARD_NS) * 1e-9
@@ -542,30 +560,60 @@ def unsettled(phases, names):
     return [name for name in names if not abs(phases[name]["drift_pct"]) <= SETTLED_PCT]
 
 
-def settle_ns(waves, phase, vdd, release_s):
-    """Time from release_s until every later cycle of the phase stays within 50 +-1.5%."""
+def enable_time(waves, plan, vdd):
+    """Rise of en on the trim's first cycle, where the sequencer raises dcc_en.
+
+    en must rise exactly once while the corrector is off ahead of the trim, and stay high to the end of
+    the first running phase.
+    """
     time = waves["time"]
-    stop = (phase.stop_ns - GUARD_NS) * 1e-9
-    starts, duties = cycle_duty.cycle_duties(*measure.window(time, waves["clkout"], release_s, stop), vdd / 2)
-    return cycle_duty.settle_time(starts, duties, release_s, 50.0, 1.5) * 1e9
+    disabled = next((phase for phase in plan.phases if phase.name == "disabled"), None)
+    running = next((phase for phase in plan.phases if phase.name == "run0"), None)
+    if disabled is None or running is None or plan.start_ns is None:
+        raise BenchError("the plan has no phase with en low ahead of the trim")
+    rises = measure.crossings(time, waves["en"], vdd / 2, "rise")
+    rises = rises[(rises > disabled.start_ns * 1e-9) & (rises <= plan.start_ns * 1e-9)]
+    if rises.size != 1:
+        raise BenchError(f"en rose {rises.size} times between {disabled.start_ns:g} and {plan.start_ns:g} ns,"
+                         " not once")
+    falls = measure.crossings(time, waves["en"], vdd / 2, "fall")
+    falls = falls[(falls > rises[0]) & (falls < running.stop_ns * 1e-9)]
+    if falls.size:
+        raise BenchError(f"en fell at {falls[0] * 1e9:.1f} ns, before the end of the first running phase")
+    return rises[0]
 
 
-def preset_release(waves, after_s, vdd):
-    falls = measure.crossings(waves["time"], waves["verr_preset"], vdd / 2, "fall")
-    falls = falls[falls > after_s]
-    if falls.size == 0:
-        raise BenchError("verr preset never released after the trim")
+def preset_release(waves, done_s, vdd):
+    """Fall of the verr preset that follows the trim, which must last VERR_PRESET_CYCLES."""
+    time = waves["time"]
+    rises = measure.crossings(time, waves["verr_preset"], vdd / 2, "rise")
+    falls = measure.crossings(time, waves["verr_preset"], vdd / 2, "fall")
+    rises, falls = rises[rises > done_s], falls[falls > done_s]
+    if rises.size == 0 or falls.size == 0 or falls[0] < rises[0]:
+        raise BenchError("verr preset never set and released after the trim")
+    cycles = (falls[0] - rises[0]) / (REFCLK_NS * 1e-9)
+    if abs(cycles - preset_cycles()) > 0.25:
+        raise BenchError(f"the verr preset after the trim lasted {cycles:.2f} reference cycles, not the"
+                         f" {preset_cycles()} of VERR_PRESET_CYCLES")
     return falls[0]
+
+
+def settle_figures(waves, plan, vdd, done_s):
+    """Settling of the first running phase into 50 +-1.5%, timed from the rise of en and from the preset's
+    release.
+
+    Every cycle from en's rise counts, the half-rate trim clock among them, and both times end at the start
+    of the first cycle after which every cycle of the phase stays within the band.
+    """
+    enable = enable_time(waves, plan, vdd)
+    release = preset_release(waves, done_s, vdd)
+    running = next(phase for phase in plan.phases if phase.name == "run0")
+    stop = (running.stop_ns - GUARD_NS) * 1e-9
+    starts, duties = cycle_duty.cycle_duties(*measure.window(waves["time"], waves["clkout"], enable, stop),
+                                             vdd / 2)
+    settled = enable + cycle_duty.settle_time(starts, duties, enable, 50.0, 1.5)
+    return {"settle_ns": (settled - enable) * 1e9, "settle_from_release_ns": max(settled - release, 0.0) * 1e9}
 
 
 def power_mw(waves, start_s, stop_s, vdd):
     return -measure.mean(*measure.window(waves["time"], waves["supply"], start_s, stop_s)) * vdd * 1e3
-
-
-def enable_time(waves, plan, vdd):
-    """The rise of cal that starts the trim, where the product raises dcc_en."""
-    rises = measure.crossings(waves["time"], waves["cal"], vdd / 2, "rise")
-    rises = rises[rises > (plan.start_ns - REFCLK_NS) * 1e-9]
-    if rises.size == 0:
-        raise BenchError("cal never rose for the trim")
-    return rises[0]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Corrector bench: trim by the logic's own module, then input duty 35, 50 and 65% after a verr preset."""
+"""Corrector bench: enable, trim by the logic's own module, then input duty 35, 50 and 65% after a verr preset."""
 import os
 import pathlib
 import sys
@@ -12,19 +12,21 @@ import model_figures  # noqa: E402
 # PHASE LENGTHS (ns)
 # The untrimmed phase starts from the bench's verr preset, and the first running phase from the preset
 # that follows the trim. At tt (3.25 and 2.0 GHz) the 10 ns means came within 0.1% of their final duty
-# 54 and 64 ns into the untrimmed phase, 56 and 54 ns into the 35% phase, 38 and 46 ns into the 50% phase
-# and 26 and 28 ns into the 65% phase (doc/notes/dcc-run-cost.md). Each phase ends about 10 ns or more
-# after the later of the two, and at 2.0 GHz the untrimmed phase is longer.
+# 54 and 64 ns into the untrimmed phase, 32 and 30 ns after the preset's release in the 35% phase, 38 and
+# 46 ns into the 50% phase and 26 and 28 ns into the 65% phase (doc/notes/dcc-run-cost.md). Each phase ends
+# about 10 ns or more after the later of the two, and at 2.0 GHz the untrimmed phase is longer. The 35%
+# phase holds the sequencer's whole preset (VERR_PRESET_CYCLES) ahead of its time after the release.
+PRESET_RUN_NS = corrector.preset_cycles() * corrector.REFCLK_NS
 UNTRIMMED_NS = 66
-RUNNING = [(35.0, 72.0), (50.0, 64.0), (65.0, 44.0)]
+RUNNING = [(35.0, PRESET_RUN_NS + 48.0), (50.0, 64.0), (65.0, 44.0)]
 UNTRIMMED_LOW_F_NS = 74
 # The duty-alter moves the edges by a delay, so its gain per volt of verr, and with it the loop's tail, falls
 # with f_out and is slowest at ss, where the phases are longer. At ff the loop is faster, and the shorter
 # phases there pay for the shorter time step.
-CORNER_PHASES = {("ss", 2.0e9): (82, [(35.0, 76.0), (50.0, 68.0), (65.0, 52.0)]),
-                 ("ss", 3.25e9): (74, [(35.0, 76.0), (50.0, 60.0), (65.0, 48.0)]),
-                 ("ff", 2.0e9): (66, [(35.0, 72.0), (50.0, 64.0), (65.0, 36.0)]),
-                 ("ff", 3.25e9): (58, [(35.0, 68.0), (50.0, 52.0), (65.0, 36.0)])}
+CORNER_PHASES = {("ss", 2.0e9): (82, [(35.0, PRESET_RUN_NS + 52.0), (50.0, 68.0), (65.0, 52.0)]),
+                 ("ss", 3.25e9): (74, [(35.0, PRESET_RUN_NS + 52.0), (50.0, 60.0), (65.0, 48.0)]),
+                 ("ff", 2.0e9): (66, [(35.0, PRESET_RUN_NS + 48.0), (50.0, 64.0), (65.0, 36.0)]),
+                 ("ff", 3.25e9): (58, [(35.0, PRESET_RUN_NS + 44.0), (50.0, 52.0), (65.0, 36.0)])}
 
 
 def lengths(corner, f_out):
@@ -74,7 +76,6 @@ def main():
             print(f"{phase.name}: input {figures['input_duty_pct']:.2f}%, clkout {figures['duty_pct']:.3f}%,"
                   f" drift over the last window {figures['drift_pct']:+.3f}%, verr {figures['verr_v']:.3f} V")
 
-    release = corrector.preset_release(waves, trim["trim_done_ns"] * 1e-9, vdd)
     running = [phase for phase in plan.phases if phase.name.startswith("run")]
     moving = corrector.unsettled(phases, ["untrimmed"] + [phase.name for phase in running])
     figures = {**trim, **statistics}
@@ -91,14 +92,11 @@ def main():
         print(f"{key} = {value:.6g}")
 
     # SETTLING
-    # settle_ns runs from the release of the verr preset that follows the trim, when the loop closes at
-    # the loaded code, to the first cycle after which every cycle stays within 50 +-1.5%. In the product
-    # dcc_en rises with the trim's start, when cal rises, so enable_to_settle_ns runs from that edge and
-    # holds the trim and the preset as well.
-    settle = corrector.settle_ns(waves, running[0], vdd, release)
-    print(f"settle_ns = {settle:.6g}")
-    enable = corrector.enable_time(waves, plan, vdd)
-    print(f"enable_to_settle_ns = {(release - enable) * 1e9 + settle:.6g}")
+    # settle_ns runs from the rise of en, where the sequencer raises dcc_en on the trim's first cycle, so the
+    # trim and the verr preset after it are inside. settle_from_release_ns ends at the same cycle.
+    settle = corrector.settle_figures(waves, plan, vdd, trim["trim_done_ns"] * 1e-9)
+    for key, value in settle.items():
+        print(f"{key} = {value:.6g}")
 
     # A duty read from a phase that is still moving is no result, so the run fails.
     if moving:

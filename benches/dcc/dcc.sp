@@ -8,8 +8,10 @@
 * header and cell netlist that signoff wrote and of the project's root in the three .include lines, the
 * corrector's instance (xdcc, the port names of .subckt dcc in spice/dcc.spice, then dcc) in place of
 * the DCC placeholder, compile the trim module beside it with
-*   iverilog -g2012 -o trim_cosim rtl/revel_pkg.sv rtl/dcc_trim.sv benches/dcc/trim_cosim.sv
-* (add -DTRIM_HALF when the module has a trim_half output) and run `ngspice -b dcc.sp`.
+*   iverilog -g2012 -DVERR_PRESET_CYCLES=N -o trim_cosim rtl/revel_pkg.sv rtl/dcc_trim.sv
+*   benches/dcc/trim_cosim.sv
+* (N as rtl/revel_pkg.sv sets VERR_PRESET_CYCLES, and -DTRIM_HALF when the module has a trim_half
+* output) and run `ngspice -b dcc.sp`.
 
 .include @HEADER@
 .include @NETLIST@
@@ -20,7 +22,8 @@
 .param max_step = 4p
 .param stop = 400n
 .param clock_start = 0.5n
-.param trim_start = 102n
+.param en_off = 90n
+.param trim_start = 106n
 .param preset_on = 0.5n
 .param preset_off = 24.5n
 
@@ -69,27 +72,29 @@ cw_refb refb 0 {cwire}
 cw_refclk refclk 0 {cwire}
 
 * BENCH REQUESTS
-* The trim module samples start on the refclk edge at trim_start. The bench's own verr preset starts
-* the untrimmed phase, and the wrapper adds one when the trim has loaded its code.
+* The bench enables the corrector for the untrimmed phase and drops en at en_off. The wrapper
+* registers the trim request on the refclk edge one cycle before trim_start and raises en there, as
+* the sequencer raises dcc_en, and the trim module samples start at trim_start. The bench's own verr
+* preset starts the untrimmed phase, and the wrapper presets verr while en is low and after the trim.
 vrst rst_n 0 pwl(0 0 5n 0 5.02n {vdd})
-vstart start 0 pwl(0 0 {trim_start - 2n} 0 {trim_start - 1.98n} {vdd} {trim_start + 2n} {vdd}
-+ {trim_start + 2.02n} 0)
+vstart start 0 pwl(0 0 {trim_start - 6n} 0 {trim_start - 5.98n} {vdd} {trim_start - 2n} {vdd}
++ {trim_start - 1.98n} 0)
 vpreset_request preset_request 0 pwl(0 0 {preset_on} 0 {preset_on + 20p} {vdd} {preset_off} {vdd}
 + {preset_off + 20p} 0)
-ven en_b 0 0
+ven_request en_request 0 pwl(0 {vdd} {en_off} {vdd} {en_off + 20p} 0)
 
 * TRIM MODULE IN ICARUS
 * The wrapper drives every control bit inverted, and one kit inverter for each bit restores it at the
 * corrector's input (design review DR-32).
-abridge_in [refclk rst_n start cmp_out preset_request] [d_refclk d_rst_n d_start d_cmp_out d_preset]
-+ bridge_in
-atrim [d_refclk d_rst_n d_start d_cmp_out d_preset] [d_cmp_clk_b d_cal_b d_swap_b d_trim0_b d_trim1_b
-+ d_trim2_b d_trim3_b d_trim4_b d_trim_half_b d_verr_preset_b d_busy d_done d_fail d_first3 d_first2
-+ d_first1 d_first0] trim_module
+abridge_in [refclk rst_n start cmp_out preset_request en_request] [d_refclk d_rst_n d_start d_cmp_out
++ d_preset d_en] bridge_in
+atrim [d_refclk d_rst_n d_start d_cmp_out d_preset d_en] [d_cmp_clk_b d_cal_b d_swap_b d_trim0_b
++ d_trim1_b d_trim2_b d_trim3_b d_trim4_b d_trim_half_b d_verr_preset_b d_en_b d_busy d_done d_fail
++ d_first3 d_first2 d_first1 d_first0] trim_module
 abridge_out [d_cmp_clk_b d_cal_b d_swap_b d_trim0_b d_trim1_b d_trim2_b d_trim3_b d_trim4_b
-+ d_trim_half_b d_verr_preset_b d_busy d_done d_fail d_first3 d_first2 d_first1 d_first0]
-+ [cmp_clk_b cal_b swap_b trim0_b trim1_b trim2_b trim3_b trim4_b trim_half_b verr_preset_b busy done
-+ fail first3 first2 first1 first0] bridge_out
++ d_trim_half_b d_verr_preset_b d_en_b d_busy d_done d_fail d_first3 d_first2 d_first1 d_first0]
++ [cmp_clk_b cal_b swap_b trim0_b trim1_b trim2_b trim3_b trim4_b trim_half_b verr_preset_b en_b busy
++ done fail first3 first2 first1 first0] bridge_out
 .model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 .model trim_module d_cosim simulation="ivlng" sim_args=["trim_cosim"]
@@ -128,8 +133,8 @@ cw_cmp cmp_out 0 {cwire}
 
 .option method=trap
 .save v(clkin) v(clkout) v(xdcc.verr) v(xdcc.detect_a) v(xdcc.detect_b) v(xdcc.stage1) v(xdcc.mirror)
-+ v(cal) v(swap) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim_half) v(verr_preset) v(cmp_clk)
-+ v(cmp_out) v(busy) v(done) v(fail) v(first0) v(first1) v(first2) v(first3) i(vsupply)
++ v(cal) v(swap) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim_half) v(verr_preset) v(en)
++ v(cmp_clk) v(cmp_out) v(busy) v(done) v(fail) v(first0) v(first1) v(first2) v(first3) i(vsupply)
 .tran 1p {stop} 0 {max_step} uic
 .control
 run
@@ -138,7 +143,8 @@ set wr_vecnames
 option numdgt=7
 wrdata corrector.dat v(clkin) v(clkout) v(xdcc.verr) v(xdcc.detect_a) v(xdcc.detect_b) v(xdcc.stage1)
 + v(xdcc.mirror) v(cal) v(swap) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim_half) v(verr_preset)
-+ v(cmp_clk) v(cmp_out) v(busy) v(done) v(fail) v(first0) v(first1) v(first2) v(first3) i(vsupply)
++ v(en) v(cmp_clk) v(cmp_out) v(busy) v(done) v(fail) v(first0) v(first1) v(first2) v(first3)
++ i(vsupply)
 rusage all
 echo run completed
 .endc

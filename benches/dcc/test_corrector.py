@@ -71,9 +71,13 @@ def test_schedule_places_the_trim_on_refclk_edges():
     plan = corrector.schedule(40, [(35.0, 100.0), (65.0, 80.0)])
     assert (plan.start_ns - 2.0) % corrector.REFCLK_NS == pytest.approx(0.0)
     assert plan.done_ns - plan.start_ns == pytest.approx(corrector.trim_cycles() * corrector.REFCLK_NS)
+    assert plan.start_ns - plan.enable_ns == corrector.REFCLK_NS
     names = [phase.name for phase in plan.phases]
-    assert names == ["untrimmed", "trim", "run0", "run1"]
-    assert [phase.preset for phase in plan.phases] == [True, False, True, False]
+    assert names == ["untrimmed", "disabled", "trim", "run0", "run1"]
+    assert [phase.preset for phase in plan.phases] == [True, False, False, True, False]
+    disabled = plan.phases[1]
+    assert disabled.stop_ns - disabled.start_ns == corrector.DISABLED_CYCLES * corrector.REFCLK_NS
+    assert plan.phases[2].start_ns == plan.enable_ns
 
 
 def test_trim_length_is_whole_trials():

@@ -71,7 +71,7 @@ Schematic figures from the dcc bench (benches/dcc/dcc.py through `signoff sim`, 
 
 These runs used phases of 78 ns untrimmed and 72 and 60 ns at 50 and 65% input. At ss the loop's tail is slower (dcc-loop-slew.md), so the ss run failed its settling judgement, and the untrimmed, 50% and 65% phases are now 98, 92 and 80 ns. With these lengths ss at 3.25 GHz settled and met the rows, while at 2.0 GHz the untrimmed and 50% phases still moved by 0.28 and 0.16% in their last window, so that run gave no figure. At ss and 2.0 GHz the loop's tail is about 24 ns, so there the untrimmed and 50% phases are 126 and 108 ns, and that run met the rows (dcc-loop-slew.md). ff runs with a 3 ps step, and with 2 ps at 2.0 GHz, where the input clock also starts 87.5 ps later so that its edges keep off the edges of refclk and of the trim module (dcc-timestep.md). The two 2.0 GHz rows at the bottom were run with that start. The tt row at 2.0 GHz comes from the earlier start. At ss the two starts gave the same codes and duties within 0.004%.
 
-The final code is the sum of the pass codes plus one. The settle time runs from the preset release after the trim until every later cycle stays within 50 ±1.5%.
+The final code is the sum of the pass codes plus one. The settle times in the table above ran from the preset release after the trim until every later cycle stayed within 50 ±1.5%. The bench now times settle_ns from the rise of en, with the trim and the preset inside it (dcc-settle-from-enable.md).
 
 The runs above the b1 rows used the OTA with a single 4-fin second-stage source and tail. The b1 rows are the present OTA with the 5 kOhm nulling resistor, and every phase of them settled. At 3.25 GHz the trim loads code 15 where 16 leaves less error (note "Trim one code from the better code at 3.25 GHz").
 

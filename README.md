@@ -51,7 +51,7 @@ every part not yet built, is listed with its best figure in `signoff/pending`, w
 | Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 49.90% | | | schematic | CI, `signoff sim … dcc_preset` (366 CPU s) |
 | Duty after trim, least to greatest over 35, 50 and 65% input, code loaded | 50.327 to 50.376% at 2.0 GHz, 50.264 to 50.331% at 3.25 GHz, code 15 at both | 50.333 to 50.390% (code 16), 50.949 to 51.050% (code 15) | 50.192 to 50.260%, 50.043 to 50.092%, code 15 at both | schematic | CI, `signoff sim … dcc --corner C --at f_out=F` (1,839 to 2,279 CPU s a run) |
 | Duty before trim, mid code | 0.071% (2.0 GHz), 0.170% (3.25 GHz) | 0.409%, 0.605% | 0.193%, 0.373% | schematic | same |
-| Corrector settling from the verr preset release after trim, and from the rise of cal with the trim | 14.4 and 222.4 ns (2.0 GHz), 12.8 and 220.8 ns (3.25 GHz) | 16.4 and 224.4 ns, 18.6 and 226.6 ns | 14.4 and 222.4 ns, 12.8 and 220.8 ns | schematic | same |
+| Corrector settling from the rise of en with the trim, and from the verr preset release after it | 241.4 and 13.4 ns (2.0 GHz), 239.5 and 11.5 ns (3.25 GHz) | 241.4 and 13.4 ns, 242.9 and 14.9 ns | 241.9 and 13.9 ns, 240.4 and 12.4 ns | schematic | design runs build/s-C-F of the dcc bench (doc/notes/dcc-settle-from-enable.md, 458 to 562 CPU s a run) |
 | Detector slope, operating point (trials) | 4.80 mV a code (4.26 at 2.0 GHz, 3.55 at 3.25 GHz) | 4.12 mV a code (3.62, 3.36) | 5.41 mV a code (4.93, 3.34) | schematic | same |
 | Duty after trim over four mismatch seeds, 35 and 65% input | 49.166 to 50.674%, codes 15, 15, 12 and 8; before trim within 1.22% for seeds 1 to 3, seed 4 still moving at 45.9% at the end of its untrimmed phase | | | schematic | `signoff sim … dcc_mismatch --corner tt` on 2fff091 (design run, 441,141 points, 5,273 CPU s for four seeds side by side); in CI on fa06732 the same seeds gave the same duties at 6,980 CPU s, but the bench then failed the run on seed 4's untrimmed phase and printed no figure |
 | Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | CI, `signoff sim … loop_cycles --corner C` (571 to 961 CPU s a run) |

@@ -37,5 +37,5 @@ Schematic design runs, `signoff sim signoff/revel_duty.toml dcc --corner C --at 
 Every run met duty_low, duty_high (50 ±1.5% after trim) and duty_settle (at most 300 ns). The worst settle_ns, 243.0 ns at ss and 3.25 GHz, leaves 57 ns to the limit. At ss and 3.25 GHz the stretch row duty_high_stretch is missed at 51.043% against 51%, as in the earlier run of that corner, because the trim loads code 15 where 16 is the better code (trim_landing and duty_high_stretch in signoff/pending).
 
 ## Still open
-- The README's results table gives the settling times of the earlier bench, from the preset release and from the rise of cal. The next CI run gives the figures from en.
+- The README's results table gives these design runs for the settling row, while its other corrector rows come from the earlier CI run. The next CI run replaces both.
 - The mismatch bench shares the deck and the phase lengths and was not rerun.

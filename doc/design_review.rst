@@ -582,8 +582,9 @@ DR-40). DR-35, DR-36 and DR-39 are still open.
      - The deck drives en as the sequencer drives dcc_en and presets verr for
        VERR_PRESET_CYCLES, read from rtl/revel_pkg.sv. settle_ns runs from the rise of en, and
        the time from the preset's release is printed under its own name.
-     - duty_settle at tt, ss and ff and at both output frequencies in CI, and a test on a
-       synthetic waveform in which the two times differ (note "Corrector settling from
+     - duty_settle at tt, ss and ff and at both output frequencies in CI (239.5 to 243.0 ns in
+       the CI run on 2b3bc31, 11.5 to 14.9 ns of it after the preset's release), and a test on
+       a synthetic waveform in which the two times differ (note "Corrector settling judged from
        enable").
    * - DR-35
      - The trim loads a code off its own passes' balance, because stage1 integrates over a
@@ -629,5 +630,8 @@ DR-40). DR-35, DR-36 and DR-39 are still open.
      - The wall time on eight cores (75 minutes) is the binding figure, with at most 450 CPU
        minutes as CI prints them, no run above 30 but the mismatch seeds side by side, and a
        share for each bench (tools/cpu_table.py).
-     - The CPU table and wall time that CI prints, with each bench's share beside it. Benches
-       over their share are listed in ``signoff/pending`` with their figures.
+     - The CPU table and wall time that CI prints, with each bench's share beside it. The CI
+       run on 2b3bc31 (clean clone, empty HOME, eight cores) took 25 min 30 s and 226.0 CPU
+       minutes, with every bench inside its share and every run inside its cap (dcc 11.5 to
+       15.5 CPU minutes a run, dcc_mismatch 69.9 for its four seeds on the drawn view). A bench
+       over its share is to be listed in ``signoff/pending`` with its figure.

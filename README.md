@@ -28,35 +28,35 @@ second pass, removes the detectors' own offset and the trim clock's duty error.
 All figures come from schematics with junction areas on every transistor, because nothing analog
 is drawn on ASAP7, or from the sampled loop model with parameters measured on the schematics at
 the same corner. tt is 0.70 V and 25 °C, ss 0.665 V and 125 °C with passives ×1.2, ff 0.735 V and
--40 °C with passives ×0.8. "CI" names the CI run on a clean clone of commit fa06732 (eight cores,
+-40 °C with passives ×0.8. "CI" names the CI run on a clean clone of commit 2b3bc31 (eight cores,
 runs side by side, so its CPU seconds are loaded ones), and "design run" a single run of the named
 command on a machine shared with other runs. Every row of the specification that is not met, and
 every part not yet built, is listed with its best figure in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Whole loop on transistors, N = 13, band 5, from 4 mV under the ring run's lock voltage with the feedback 200 ps ahead | locked at 174.4 ns: 3.2508 GHz, 9.6 ps last and 17.6 ps worst of the last ten cycles, 49.75% duty, 0.617 mW | not run | not run | schematic | CI, `signoff sim … loop --corner tt` (96,404 points, 355,868 Newton iterations, 3,016 CPU s with its block runs); ss and ff by `make loop CORNER=C`, not run on the present netlists |
-| Model against transistors on the same phase step | 2.9% | | | model and schematic | same run |
-| Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.098 to 5.332 GHz | 0.794 to 4.141 GHz | 1.582 to 6.739 GHz | schematic | CI, `signoff sim … ring --corner C` (three temperatures a corner, 1,662 CPU s for the nine) |
+| Whole loop on transistors, N = 13, band 5, from 4 mV under the ring run's lock voltage with the feedback 200 ps ahead | locked at 174.4 ns: 3.2508 GHz, 17.7 ps worst of the last ten cycles, 49.75% duty, 0.617 mW | not run | not run | schematic | CI, `signoff sim … loop --corner tt` (96,498 points, 359,600 Newton iterations, 985.5 CPU s with its block runs); ss and ff by `make loop CORNER=C`, not run on the present netlists |
+| Model against transistors on the same phase step | 2.7% | | | model and schematic | same run |
+| Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.098 to 5.332 GHz | 0.794 to 4.141 GHz | 1.582 to 6.740 GHz | schematic | CI, `signoff sim … ring --corner C` (three temperatures a corner, 407 CPU s for the nine) |
 | Least overlap of adjacent bands | 29.5% | 18.1% | 39.8% | schematic | same |
-| Range end over ten mismatch seeds (worst seed, sigma of ln f) | | band 7 high end at -40 °C: 3.858 GHz, 5.26% | band 0 low end at 125 °C: 1.731 GHz, 5.29% | schematic | CI, `signoff sim … ring_mismatch` (67 and 105 CPU s) |
+| Range end over ten mismatch seeds (worst seed, sigma of ln f) | | band 7 high end at -40 °C: 3.858 GHz, 5.26% | band 0 low end at 125 °C: 1.731 GHz, 5.29% | schematic | CI, `signoff sim … ring_mismatch` (32.7 and 47.8 CPU s, seeds on the drawn view) |
 | Kvco at 3.25 GHz (two-point line of the band, 25 °C) | 5.51 GHz/V | 6.27 GHz/V | 6.41 GHz/V | schematic | CI, ring runs |
 | Bias start, supply ramp to within 1% of the final current | 4.5 ns | 6.1 ns | 2.8 ns | schematic | `benches/run_block.sh benches/bias C` (design runs) |
-| Loop bandwidth over every N and band | 8.89 to 10.17 MHz | 7.56 to 10.68 MHz | 10.51 to 12.55 MHz | model | CI, `signoff sim … model --corner C` (221, 205, 210 CPU s) |
+| Loop bandwidth over every N and band | 8.89 to 10.17 MHz | 7.56 to 10.68 MHz | 10.51 to 12.55 MHz | model | CI, `signoff sim … model --corner C` (62, 59, 58 CPU s) |
 | Least phase margin | 68.3° | 67.2° | 65.9° | model | same |
 | Cold start, reset to ready, worst N | 2.599 µs | 2.439 µs | 2.599 µs | model with the RTL in Icarus | same |
 | In-phase charge of the detector and pump, code 11 | +0.030 fC | +0.062 fC | +0.018 fC | schematic | CI, `signoff sim … pfd --corner C` |
-| Reference spur | -86.6 dBc, static phase offset -2.7 ps (band 6) | -80.3 dBc, -6.9 ps | -82.6 dBc, -4.4 ps (band 5) | schematic | CI, `signoff sim … spur --corner C` (57, 47, 71 CPU s) |
-| Reference spur over ten mismatch seeds (worst) | -78.5 dBc, static phase offset up to -35.1 ps | | | schematic | CI, `signoff sim … spur_mismatch` (322 CPU s) |
-| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 49.90% | | | schematic | CI, `signoff sim … dcc_preset` (366 CPU s) |
-| Duty after trim, least to greatest over 35, 50 and 65% input, code loaded | 50.327 to 50.376% at 2.0 GHz, 50.264 to 50.331% at 3.25 GHz, code 15 at both | 50.333 to 50.390% (code 16), 50.949 to 51.050% (code 15) | 50.192 to 50.260%, 50.043 to 50.092%, code 15 at both | schematic | CI, `signoff sim … dcc --corner C --at f_out=F` (1,839 to 2,279 CPU s a run) |
+| Reference spur | -86.6 dBc, static phase offset -2.7 ps (band 6) | -80.3 dBc, -6.9 ps | -82.6 dBc, -4.4 ps (band 5) | schematic | CI, `signoff sim … spur --corner C` (14, 10, 14 CPU s) |
+| Reference spur over ten mismatch seeds (worst) | -78.5 dBc, static phase offset up to -35.1 ps | | | schematic | CI, `signoff sim … spur_mismatch` (123 CPU s, seeds on the drawn view) |
+| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 49.90% | | | schematic | CI, `signoff sim … dcc_preset` (112 CPU s) |
+| Duty after trim, least to greatest over 35, 50 and 65% input, code loaded | 50.326 to 50.376% at 2.0 GHz, 50.264 to 50.331% at 3.25 GHz, code 15 at both | 50.333 to 50.385% (code 16), 50.949 to 51.043% (code 15) | 50.192 to 50.260%, 50.042 to 50.090%, code 15 at both | schematic | CI, `signoff sim … dcc --corner C --at f_out=F` (688 to 932 CPU s a run) |
 | Duty before trim, mid code | 0.071% (2.0 GHz), 0.170% (3.25 GHz) | 0.409%, 0.605% | 0.193%, 0.373% | schematic | same |
-| Corrector settling from the rise of en with the trim, and from the verr preset release after it | 241.4 and 13.4 ns (2.0 GHz), 239.5 and 11.5 ns (3.25 GHz) | 241.4 and 13.4 ns, 242.9 and 14.9 ns | 241.9 and 13.9 ns, 240.4 and 12.4 ns | schematic | design runs build/s-C-F of the dcc bench (doc/notes/dcc-settle-from-enable.md, 458 to 562 CPU s a run) |
+| Corrector settling from the rise of en with the trim (duty_settle), and from the verr preset release after it | 241.4 and 13.4 ns (2.0 GHz), 239.5 and 11.5 ns (3.25 GHz) | 241.4 and 13.4 ns, 242.9 and 14.9 ns | 241.9 and 13.9 ns, 240.4 and 12.4 ns | schematic | same (doc/notes/dcc-settle-from-enable.md) |
 | Detector slope, operating point (trials) | 4.80 mV a code (4.26 at 2.0 GHz, 3.55 at 3.25 GHz) | 4.12 mV a code (3.62, 3.36) | 5.41 mV a code (4.93, 3.34) | schematic | same |
-| Duty after trim over four mismatch seeds, 35 and 65% input | 49.166 to 50.674%, codes 15, 15, 12 and 8; before trim within 1.22% for seeds 1 to 3, seed 4 still moving at 45.9% at the end of its untrimmed phase | | | schematic | `signoff sim … dcc_mismatch --corner tt` on 2fff091 (design run, 441,141 points, 5,273 CPU s for four seeds side by side); in CI on fa06732 the same seeds gave the same duties at 6,980 CPU s, but the bench then failed the run on seed 4's untrimmed phase and printed no figure |
-| Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | CI, `signoff sim … loop_cycles --corner C` (571 to 961 CPU s a run) |
-| Supply power in lock at 3.25 GHz, corrector and buffer included | 0.619 mW | | | schematic | same, N = 13 |
-| Settling run, behavioural oscillator and dividers fitted at the corner | locked at 306.2 ns, 8.1 ps last and 17.7 ps worst of the last ten cycles | locked at 454.2 ns, 10.7 and 18.2 ps | locked at 178.1 ns, 4.3 and 17.3 ps | schematic | CI, `signoff sim … loop_settle --corner C` (1,256, 1,715 and 863 CPU s) |
+| Duty after trim over four mismatch seeds, 35 and 65% input | 49.166 to 50.674%, codes 15, 15, 12 and 8; before trim within 1.22% for seeds 1 to 3, seed 4 still moving at 45.9% at the end of its untrimmed phase | | | schematic | CI, `signoff sim … dcc_mismatch --corner tt` (seeds on the drawn view, side by side, 478,163 points, 4,192 CPU s for the four) |
+| Ten reference cycles on transistors started in lock, N = 13 and 8: count error, correction sign | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | CI, `signoff sim … loop_cycles --corner C` (147 to 207 CPU s a run) |
+| Supply power in lock at 3.25 GHz, corrector and buffer included | 0.615 mW | | | schematic | same, N = 13 |
+| Settling run, behavioural oscillator and dividers fitted at the corner | locked at 306.2 ns, 17.7 ps worst of the last ten cycles | locked at 454.2 ns, 18.1 ps | locked at 178.1 ns, 17.3 ps | schematic | CI, `signoff sim … loop_settle --corner C` (357, 459 and 247 CPU s) |
 | Logic bench cases / failures | 47 / 0 | | | RTL in Icarus around the model | CI, `signoff sim … logic` |
 | Unknown outputs after reset | 0 | | | RTL in Icarus | CI, `signoff sim … reset` |
 
@@ -73,7 +73,7 @@ The tuning curves at the three corners are `doc/ring_tuning_tt.png`, `doc/ring_t
 and `doc/ring_tuning_ff.png`, drawn by `tools/plot_tuning.py --corner C` from the table that
 `benches/ring/ring_bench.py --corner C --points 7 --table FILE` writes. The lock transient at tt
 is `doc/lock_transient_tt.png`, drawn by `tools/plot_lock.py` from the CI run of the tt whole loop
-named above.
+on fa06732, whose lock figures the run named above repeats.
 
 ## Blocks
 
@@ -179,15 +179,12 @@ Every bench prints its accepted time points, Newton iterations and CPU seconds, 
 the table of every run with its CPU minutes, each run's cap and each bench's share of the CI
 budget (75 minutes of wall time on eight cores, 450 CPU minutes as CI prints them, no run above 30
 except the mismatch seeds side by side), with the core count and CI's wall time
-(`tools/cpu_table.py`). A machine with fewer than eight cores cannot end CI within its two hours. The CI run on a clean clone of fa06732 took 76 min 38 s on
-eight cores, and its runs summed to 586.9 CPU minutes. The corrector's runs (30.7 to 38.0 CPU
-minutes each, 204.1 for the six), its mismatch run (116.3), the ten-cycle runs (75.2) and the
-block benches (56.5) are over their shares (`signoff/pending`: dcc_cpu_budget, loop_run_cost,
-ci_budget_block_benches). That run ended in SIGNOFF FAIL, because the mismatch bench failed the
-whole run when one seed's untrimmed phase was still moving, so the two mismatch rows got no
-figure. The bench now judges the duty after trim on the phases after the trim alone, and its run
-on 2fff091 met both mismatch rows (49.166 and 50.674%). A whole CI run has not been repeated
-since.
+(`tools/cpu_table.py`). A machine with fewer than eight cores cannot end CI within its two hours. The CI run on a clean clone of 2b3bc31, with an empty HOME, took 25 min 30 s on
+eight cores and ended in SIGNOFF OPEN, and its runs summed to 226.0 CPU minutes: loop 16.4
+(share 70), dcc 79.0 (120, 11.5 to 15.5 a run), dcc_mismatch 69.9 (80), loop_cycles 18.3 (35),
+loop_settle 17.7 (45), block benches 15.8 (35), faults and logic 8.8 (45). Every bench and every
+run is inside its share and cap. The merged netlist view is what brought the cost down from the
+586.9 CPU minutes and 76 min 38 s of the CI run on fa06732.
 
 ## Sign-off
 

@@ -36,6 +36,9 @@ Schematic design runs, `signoff sim signoff/revel_duty.toml dcc --corner C --at 
 
 Every run met duty_low, duty_high (50 ±1.5% after trim) and duty_settle (at most 300 ns). The worst settle_ns, 243.0 ns at ss and 3.25 GHz, leaves 57 ns to the limit. At ss and 3.25 GHz the stretch row duty_high_stretch is missed at 51.043% against 51%, as in the earlier run of that corner, because the trim loads code 15 where 16 is the better code (trim_landing and duty_high_stretch in signoff/pending).
 
-## Still open
-- The README's results table gives these design runs for the settling row, while its other corrector rows come from the earlier CI run. The next CI run replaces both.
-- The mismatch bench shares the deck and the phase lengths and was not rerun.
+## In CI
+The CI run on 2b3bc31 gave the same settling figures at every corner and output frequency as the
+runs above (239.5 to 243.0 ns from enable), at 688 to 932 CPU s a run under full load. The
+mismatch bench shares the deck, and its four seeds in the same run met both mismatch rows
+(49.166 to 50.674% after trim, 4,192 CPU s for the four). The comparator-offset case shares the
+deck too and has not been run since.

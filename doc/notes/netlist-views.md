@@ -58,3 +58,10 @@ at tt gave -78.548 dBc and a static phase offset of -35.08 ps at worst, as befor
 A mismatch bench could also run the merged view with sigma/sqrt(nf) on each merged device, the
 same statistics to first order. We have not compared the two forms on the detector pair, so every
 mismatch bench stays on the drawn view.
+
+## Whole run
+
+The CI run on a clean clone of 2b3bc31 (eight cores, empty HOME) simulated the merged view with
+the mismatch seeds on the drawn view. It took 25 min 30 s and 226.0 CPU minutes, against 76 min
+38 s and 586.9 CPU minutes for the CI run on fa06732 with the drawn view everywhere, and every
+nominal row gave the figure of that earlier run to its printed digits.

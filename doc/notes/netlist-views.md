@@ -63,5 +63,6 @@ mismatch bench stays on the drawn view.
 
 The CI run on a clean clone of 2b3bc31 (eight cores, empty HOME) simulated the merged view with
 the mismatch seeds on the drawn view. It took 25 min 30 s and 226.0 CPU minutes, against 76 min
-38 s and 586.9 CPU minutes for the CI run on fa06732 with the drawn view everywhere, and every
-nominal row gave the figure of that earlier run to its printed digits.
+38 s and 586.9 CPU minutes for the CI run on fa06732 with the drawn view everywhere. The ring,
+model, spur and mismatch figures of the two runs agree to their printed digits, and the worst
+phase errors of the whole loop and the settling runs moved by 0.1 ps or less.

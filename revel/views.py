@@ -2,11 +2,12 @@
 import pathlib
 import re
 
+from revel import junction
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DRAWN = ROOT / "build" / "netlist" / "drawn"
 
 JUNCTION_FIELDS = ("asej", "adej", "psej", "pdej")
-DEVICE = re.compile(r"^(?P<name>[nN]\S*)\s+(?P<nodes>(\S+\s+){4})(?P<model>[np]mos_\w+)\b(?P<rest>.*)$")
 FIELD = re.compile(r"^(?P<key>[A-Za-z_]\w*)=(?P<value>\S+)$")
 
 
@@ -16,7 +17,7 @@ class ViewError(ValueError):
 
 def parse_device(line):
     """Name, nodes, model and the ordered key=value fields of a transistor line."""
-    match = DEVICE.match(line.strip())
+    match = junction.DEVICE.match(line.strip())
     if not match:
         raise ViewError(f"not a transistor line: {line.strip()!r}")
     fields = []

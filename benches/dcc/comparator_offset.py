@@ -80,7 +80,7 @@ def with_pair_shift(text, shifts, cell="dcc_comparator", gates=GATES):
 # TRIM-ONLY RUN
 
 def trim_plan(start_ns=TRIM_START_NS):
-    """A lead-in at 50% input duty, then the trim at the dcc bench's trim duty up to the run's end."""
+    """An opening phase at 50% input duty, then the trim at the dcc bench's trim duty up to the run's end."""
     plan = corrector.Schedule([corrector.Phase("untrimmed", LEAD_DUTY, 0.0, start_ns, True)])
     plan.start_ns = start_ns
     plan.done_ns = start_ns + corrector.trim_cycles() * corrector.REFCLK_NS
@@ -92,11 +92,11 @@ def trim_deck(header, netlist, folder, plan, f_out, step_ps, title):
     """benches/dcc/dcc.sp filled for a trim-only plan, with the trim module compiled into folder.
 
     The two later input sources get one cycle each after the run's end, so they never switch. The bench's
-    en request lasts until the trim module samples start, so en stays high from the lead-in on.
+    en request lasts until the trim module samples start, so en stays high from the opening phase on.
     """
     counts = corrector.clock_cycles(plan, f_out)
     if [name for name, _, _ in counts] != ["untrimmed", "trim"] or any(cycles < 1 for _, _, cycles in counts):
-        raise corrector.BenchError(f"a trim-only plan holds a lead-in and the trim, each with whole cycles: {counts}")
+        raise corrector.BenchError(f"a trim-only plan holds an opening phase and the trim, each with whole cycles: {counts}")
     corrector.compile_trim(folder)
     values = {"f_out": f"{f_out:.6g}", "max_step": f"{step_ps:g}p", "stop": f"{plan.stop_ns:.6g}n",
               "clock_start": f"{corrector.clock_start_ns(plan, f_out):.6g}n", "en_off": f"{plan.start_ns:.6g}n",

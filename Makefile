@@ -21,10 +21,12 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc tools/netlist.py
 	$(PYTHON) tools/netlist.py $<
 
 # WHOLE LOOP
-# The model bench again, going on to the whole transistor loop and the comparison, at any corner
-# (the signoff loop bench runs it at tt alone).
+# The model bench again, going on to the whole transistor loop from the product's own start (the
+# band the search keeps, vctrl held at the release level until cp_en rises) and the comparison.
+# The signoff loop bench starts halfway to the release level to stay inside one CI run's cap.
 loop: netlist
-	SIGNOFF_N=$(N) $(PYTHON) benches/model/model_bench.py --corner $(CORNER) --loop
+	SIGNOFF_N=$(N) $(PYTHON) benches/model/model_bench.py --corner $(CORNER) --loop --share 1 \
+	  --rundir build/run/loop-product-$(CORNER)-n$(N)
 
 # BLOCK BENCHES AND MODEL
 # benches writes the parameters that the model reads.

@@ -362,3 +362,56 @@ def test_start_lines_set_the_supply_and_hold_the_nodes():
     assert ".ic v(VDD)=0.7 v(xcore.vbn)=0.3" in text
     assert "bhold" not in loop_bench.deck("h.spice", "c.spice", 13, state, 0.7, 2e-7, True,
                                           control=[".control", ".endc"])
+
+
+# PRODUCT START
+
+@pytest.mark.parametrize("target, level", [(3.10e9, 1), (3.20e9, 2), (3.25e9, 2), (3.40e9, 2), (3.50e9, 3)])
+def test_release_level_takes_the_quarter_that_holds_the_target(target, level):
+    # low and high preset levels at 3.0 and 3.6 GHz: quarters end at 3.15 and 3.45 GHz
+    assert loop_bench.release_level(3.0e9, 3.6e9, target) == level
+
+
+def test_release_level_needs_a_rising_band():
+    with pytest.raises(loop_bench.StartError):
+        loop_bench.release_level(3.6e9, 3.0e9, 3.25e9)
+
+
+@pytest.mark.parametrize("level, bits", [(1, ("preset_hold", "lo")), (2, ("lo", "preset_hold")),
+                                         (3, ("preset_hold", "preset_hold"))])
+def test_held_bits_follow_the_level_code(level, bits):
+    assert loop_bench.held_bits(level) == {"pre0": bits[0], "pre1": bits[1]}
+    with pytest.raises(loop_bench.StartError):
+        loop_bench.held_bits(0)
+
+
+def searched_state(*args, **kwargs):
+    # band curve 2.9 GHz at 0.2 V to 3.7 GHz at 0.5 V, straight; 3.25 GHz at 0.33125 V
+    curve = {0.2: 2.9e9, 0.35: 3.3e9, 0.5: 3.7e9}
+    return {"band": 5, "cp_code": 11, "vctrl": 0.33125, "phase_s": kwargs["phase_s"], "lock_vctrl": 0.33125,
+            "band_curve": curve, "accepted_points": 10, "newton_iterations": 20, "cpu_s": 1.0}
+
+
+@pytest.mark.parametrize("share, vctrl, held", [(1.0, 0.44, True), (0.5, 0.3856, False)])
+def test_product_state_starts_at_or_towards_the_release_level(monkeypatch, tmp_path, share, vctrl, held):
+    monkeypatch.setattr(loop_bench, "start_state", searched_state)
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    # levels at 0.244 and 0.44 V give 3.02 and 3.54 GHz, so 3.25 GHz lies in the middle half
+    state = loop_bench.product_state("tt", 13, header, netlist, tmp_path, phase_s=-0.2e-9, share=share,
+                                     levels=[0.244, 0.342, 0.44])
+    assert state["release_level"] == 2 and state["preset_v"] == pytest.approx(0.342)
+    low_levels = loop_bench.product_state("tt", 13, header, netlist, tmp_path, phase_s=-0.2e-9, share=1.0,
+                                          levels=[0.30, 0.44, 0.48])
+    assert low_levels["release_level"] == 1 and low_levels["vctrl"] == pytest.approx(0.30)
+    state = loop_bench.product_state("tt", 13, header, netlist, tmp_path, phase_s=-0.2e-9, share=share,
+                                     levels=[0.30, 0.40, 0.44])
+    assert state["held"] is held
+    assert state["vctrl"] == pytest.approx(0.33125 + share * (0.30 - 0.33125), abs=1e-4)
+
+
+@pytest.mark.parametrize("share, levels", [(0.0, [0.2, 0.3, 0.4]), (1.2, [0.2, 0.3, 0.4]), (1.0, [0.3, 0.2, 0.4]),
+                                           (1.0, [0.2, 0.3])])
+def test_product_state_rejects_a_bad_share_or_levels(monkeypatch, tmp_path, share, levels):
+    monkeypatch.setattr(loop_bench, "start_state", searched_state)
+    with pytest.raises(loop_bench.StartError):
+        loop_bench.product_state("tt", 13, tmp_path / "h", tmp_path / "n", tmp_path, share=share, levels=levels)

@@ -75,3 +75,24 @@ def test_release_follows_the_first_reference_edge():
 def test_a_wrong_release_is_an_error(release_s, stay_high):
     with pytest.raises(measure.MeasureError):
         loop_settle.analyse(waveforms(release_s, stay_high=stay_high), VDD, 13, STATE, 79e-9, 10e-9)
+
+
+# PRODUCT START
+
+@pytest.mark.parametrize("level, pre0, pre1", [(1, "preset_hold", "lo"), (2, "lo", "preset_hold"),
+                                               (3, "preset_hold", "preset_hold")])
+def test_deck_holds_the_release_level_until_the_release(level, pre0, pre1):
+    state = {**STATE, "held": True, "release_level": level}
+    text = loop_settle.settle_deck("header.spice", "cells.spice", 13, state, FIT, 22e-12, VDD, (0.2, 0.5))
+    assert f"xpreset {pre0} {pre1} vctrl vc1 VDD VSS vctrl_preset" in text
+    assert "vhold holdsrc 0 pulse({vdd} 0 1 " in text
+    control = text[text.index(".control"):]
+    release = control.index("let release")
+    assert release < control.index("alter @venable[pulse]") < control.index("let held")
+    assert release < control.index(f"alter @vhold[pulse] = [ {VDD:.6g} 0 $&release") < control.index("let held")
+
+
+def test_deck_without_a_held_level_keeps_the_driver_off():
+    text = deck()
+    assert "xpreset lo lo vctrl vc1 VDD VSS vctrl_preset" in text
+    assert "vhold" not in text

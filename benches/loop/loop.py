@@ -13,8 +13,10 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "ring"))
+sys.path.insert(0, str(ROOT / "benches" / "cp"))
 
 from revel import measure, ngspice  # noqa: E402
+import preset as preset_bench  # noqa: E402
 import tuning  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -23,20 +25,24 @@ LOCK_CYCLES = 10
 LEAST_PHASE_ERROR_S = 0.15e-9
 
 # START STATE
-# Defaults of start_state(), which the settling run keeps: the preset below the lock value and the
-# feedback lagging, so that both errors ask for up pulses.
-PRESET_OFFSET_V = -0.040
+# The settling run's feedback lags at the release.
 START_PHASE_S = 1.0e-9
 BAND_MARGIN_PCT = 3.0
 DIVIDER_RATIOS = range(8, 14)
 
-# PHASE-STEP START
+# PRODUCT START
+# After the band search the sequencer holds vctrl at the release level, the preset level nearest
+# the target in the chosen band, and on one reference edge turns the preset driver off and raises
+# cp_en (rtl/band_search.sv finish(), rtl/sequencer.sv). The whole loop from there costs more than
+# one CI run may, so the CI run of lock_typical starts TYPICAL_SHARE of the way from the lock
+# voltage to that level, with the driver already off, and make loop runs the product's own start.
+TYPICAL_SHARE = 0.5
+PRESET_LEVELS = {1: "low", 2: "middle", 3: "high"}
+
+# WHOLE-LOOP START
 # Only a leading feedback gives the latched detector a known first state: the feedback edges
-# before the first reference edge leave dn set, and that edge clears it. The ring in the core runs
-# 0.4 to 0.75% faster than the ring run predicts, which with a lead never crosses zero, so the
-# preset sits a few mV below the ring run's lock voltage.
+# before the first reference edge leave dn set, and that edge clears it.
 STEP_PHASE_S = -0.2e-9
-STEP_OFFSET_V = -0.004
 
 # A ring still 0.1% fast at the first reference edge acts as a frequency step that the model does
 # not see. With the bias, pump and V-to-I started at their operating point (bias_start) and the
@@ -49,7 +55,7 @@ STEP_ALIGN_AFTER_S = 12e-9
 # The model comparison begins at the first reference edge after the release.
 RELEASE_DELAY_S = 50e-12
 PUMP_WAKE_S = 0.0
-STEP_LONGEST_S = 300e-9
+STEP_LONGEST_S = 500e-9
 
 # RUN LENGTH
 # The reference is held low until two feedback edges have passed ALIGN_AFTER_S, by which time the
@@ -209,7 +215,7 @@ def pump_code(n, band):
     return model.cp_code(n, band)
 
 
-def start_state(corner, n, header=None, netlist=None, folder=None, offset_v=PRESET_OFFSET_V,
+def start_state(corner, n, header=None, netlist=None, folder=None, offset_v=0.0,
                 phase_s=START_PHASE_S, points=None):
     """Band, pump code, preset control voltage and starting phase error for N at this corner.
 
@@ -260,6 +266,68 @@ def start_state(corner, n, header=None, netlist=None, folder=None, offset_v=PRES
         "tuning_points": {f"band{b}_v{v:.3f}": f for (b, v), f in sorted(points.items())},
         **{key: cost.get(key, 0) for key in COST_KEYS},
     }
+
+
+def release_level(f_low, f_high, target_hz):
+    """pre[1:0] that the band search releases from, given the chosen band's frequencies at the low
+    and high preset levels: low in the bottom quarter of their span, high in the top quarter."""
+    quarter = (f_high - f_low) / 4
+    if not quarter > 0:
+        raise StartError("the band's frequency does not rise from the low to the high preset level")
+    if target_hz < f_low + quarter:
+        return 1
+    if target_hz + quarter > f_high:
+        return 3
+    return 2
+
+
+def preset_levels(header, netlist, folder):
+    """The preset driver's three levels on the filter at this corner (V), and the run's cost."""
+    result = preset_bench.measure(header, netlist, pathlib.Path(folder) / "preset")
+    return list(result["levels_v"]), {key: result[key] for key in COST_KEYS}
+
+
+def product_state(corner, n, header=None, netlist=None, folder=None, phase_s=STEP_PHASE_S, share=1.0,
+                  points=None, levels=None):
+    """Start state after the band search: the search's band, its pump code, and vctrl at the release
+    level (share 1, the preset driver holding it until the release) or share of the way there from
+    the lock voltage (driver off). levels are the driver's low, middle and high levels at this
+    corner; the preset run is made when they are not given.
+    """
+    if not 0 < share <= 1:
+        raise StartError(f"the start lies between the lock voltage and the release level, not at share {share}")
+    header, netlist, folder = signoff_paths(header, netlist, folder)
+    state = start_state(corner, n, header, netlist, folder, offset_v=0.0, phase_s=phase_s, points=points)
+    if levels is None:
+        levels, cost = preset_levels(header, netlist, folder)
+        add_cost(state, cost)
+    if len(levels) != 3 or not levels[0] < levels[1] < levels[2]:
+        raise StartError(f"the preset levels {levels} are not three rising voltages")
+    vctrls, frequencies = zip(*sorted(state["band_curve"].items()))
+    fit = np.polyfit(vctrls, frequencies, 2)
+    f_low, f_high = np.polyval(fit, levels[0]), np.polyval(fit, levels[2])
+    level = release_level(f_low, f_high, n * REFERENCE_HZ)
+    level_v = levels[level - 1]
+    state.update({
+        "release_level": level,
+        "preset_v": level_v,
+        "vctrl": round(state["lock_vctrl"] + share * (level_v - state["lock_vctrl"]), 4),
+        "held": share == 1,
+        "share": share,
+        "preset_levels_v": list(levels),
+    })
+    return state
+
+
+def describe_start(state):
+    """One comment line that says where a run started."""
+    level = state.get("release_level")
+    where = (f"the {PRESET_LEVELS[level]} preset level {state['preset_v']:.4f} V, held until the release"
+             if state.get("held") else
+             f"{state['vctrl']:.4f} V, {state['share']:g} of the way to the {PRESET_LEVELS[level]} preset level "
+             f"{state['preset_v']:.4f} V, driver off" if level else f"{state['vctrl']:.4f} V, driver off")
+    return (f"# start: band {state['band']}, pump code {state['cp_code']} (rtl/cp_table_pkg.sv), vctrl at {where}; "
+            f"lock voltage from the ring run {state['lock_vctrl']:.4f} V")
 
 
 # BIAS START
@@ -378,13 +446,35 @@ def pump_enable_lines(start_s):
     ]
 
 
-def release_lines(vdd, source="vpump", delay_s=RELEASE_DELAY_S):
-    """Control lines that raise the enable source delay_s after the first reference edge."""
+def preset_hold_lines():
+    """A hold source, high until the release, through two kit inverters to the net preset_hold."""
     return [
+        "* PRESET HOLD THROUGH KIT INVERTERS",
+        "* High while the sequencer holds the release level, low from the release on.",
+        f"vhold holdsrc 0 pulse({{vdd}} 0 1 {EDGE_S:.4g} {EDGE_S:.4g} 1 2)",
+        "xholda VSS VDD holdsrc holdb INVx2_ASAP7_75t_R",
+        "xholdb VSS VDD holdb preset_hold INVx2_ASAP7_75t_R",
+        "",
+    ]
+
+
+def held_bits(level, low="lo"):
+    """pre0 and pre1 nets for a release level held until the release: preset_hold where a bit is set."""
+    if level not in PRESET_LEVELS:
+        raise StartError(f"no preset level {level!r}")
+    return {f"pre{bit}": "preset_hold" if (level >> bit) & 1 else low for bit in (0, 1)}
+
+
+def release_lines(vdd, source="vpump", delay_s=RELEASE_DELAY_S, hold=None):
+    """Control lines that raise the enable source delay_s after the first reference edge, and lower
+    the hold source at the same time when one is given."""
+    lines = [
         f"let release = reference_start + {delay_s:.4g}",
         f"alter @{source}[pulse] = [ 0 {vdd:.6g} $&release {EDGE_S:.4g} {EDGE_S:.4g} 1 2 ]",
-        "echo release = $&release",
     ]
+    if hold:
+        lines.append(f"alter @{hold}[pulse] = [ {vdd:.6g} 0 $&release {EDGE_S:.4g} {EDGE_S:.4g} 1 2 ]")
+    return lines + ["echo release = $&release"]
 
 
 def watch_lines(vdd, stop_s, feedback="v(fbclk)"):
@@ -612,8 +702,9 @@ def start_frequency(feedback, reference_start, n):
     return n / (before[-1] - before[-2])
 
 
-def run_transistor(header, netlist, folder, corner, n, stop_s=None, state=None, standins=(), watch=True):
-    """The whole loop on transistors from the phase-step start at this corner.
+def run_transistor(header, netlist, folder, corner, n, stop_s=None, state=None, standins=(), watch=True,
+                   share=TYPICAL_SHARE):
+    """The whole loop on transistors at this corner, from state or from product_state() at share.
 
     With stop_s None the run lasts STEP_LONGEST_S from the first reference edge at tt and
     SHORT_RUN_S at ss and ff; with watch it ends earlier, once lock has held. A given stop_s is
@@ -624,7 +715,7 @@ def run_transistor(header, netlist, folder, corner, n, stop_s=None, state=None, 
     header, netlist, folder = signoff_paths(header, netlist, folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner_supply(header)
-    state = state or start_state(corner, n, header, netlist, folder, offset_v=STEP_OFFSET_V, phase_s=STEP_PHASE_S)
+    state = state or product_state(corner, n, header, netlist, folder, phase_s=STEP_PHASE_S, share=share)
     cost = {key: state.get(key, 0) for key in COST_KEYS}
     if stop_s is None:
         stop_s = STEP_ALIGN_AFTER_S + 1 / REFERENCE_HZ + (STEP_LONGEST_S if corner == "tt" else SHORT_RUN_S)
@@ -638,12 +729,16 @@ def run_transistor(header, netlist, folder, corner, n, stop_s=None, state=None, 
 
     bias, bias_cost = bias_start(header, cells, folder, state["vctrl"], state["cp_code"])
     add_cost(cost, bias_cost)
-    control = [".control", *step_lines(vdd, state["phase_s"]), *release_lines(vdd)]
+    driven, sources = {"cp_en": "pump_enable"}, pump_enable_lines(1)
+    held = state.get("held", False)
+    if held:
+        driven.update(held_bits(state["release_level"]))
+        sources += preset_hold_lines()
+    control = [".control", *step_lines(vdd, state["phase_s"]), *release_lines(vdd, hold="vhold" if held else None)]
     control += watch_lines(vdd, stop_s) if watch else ["resume"]
     control += output_lines("loop.dat", STEP_SAVED) + [".endc"]
     text = deck(header, cells, n, state, vdd, stop_s, watch, standins, control=control, saved=STEP_SAVED,
-                driven={"cp_en": "pump_enable"}, sources=pump_enable_lines(1),
-                max_step_s=CORNER_MAX_STEP_S.get(corner, MAX_STEP_S), bias=bias)
+                driven=driven, sources=sources, max_step_s=CORNER_MAX_STEP_S.get(corner, MAX_STEP_S), bias=bias)
     log = run_paused(text, folder, "loop")
     add_cost(cost, ngspice.statistics(log))
     reference_start = printed(log, "reference_start")
@@ -667,6 +762,9 @@ def main():
     parser.add_argument("--stop-ns", type=float, help="absolute stop time (default: lock watch, see run_transistor)")
     parser.add_argument("--standins", default=os.environ.get("LOOP_STANDINS", ""),
                         help="comma-separated blocks replaced by benches/loop/standins (design runs only)")
+    parser.add_argument("--share", type=float, default=TYPICAL_SHARE,
+                        help="start this share of the way from the lock voltage to the release level "
+                             "(1: the product's own start)")
     args = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER")
@@ -676,12 +774,10 @@ def main():
     stop_s = args.stop_ns * 1e-9 if args.stop_ns else None
     standins = [name for name in args.standins.split(",") if name]
 
-    result = run_transistor(None, None, None, corner, n, stop_s, standins=standins)
-    state = result["state"]
+    result = run_transistor(None, None, None, corner, n, stop_s, standins=standins, share=args.share)
     if standins:
         print(f"# stand-ins in this run: {', '.join(standins)} (not a transistor result)")
-    print(f"# start: band {state['band']}, pump code {state['cp_code']} (rtl/cp_table_pkg.sv), "
-          f"preset {state['vctrl']:.4f} V, lock voltage from the ring run {state['lock_vctrl']:.4f} V")
+    print(describe_start(result["state"]))
     for key in [*PRINTED, *COST_KEYS]:
         print(f"{key} = {result[key]:.6g}")
     check_start(result)

@@ -52,6 +52,8 @@ def settle_deck(header, cells, n, state, fit, delay_s, vdd, window, bias=None):
     period = 1 / REFERENCE_HZ
     tie = {1: "hi", 0: "lo"}
     code = loop.bits(state["cp_code"], 4)
+    held = state.get("held", False)
+    pre = loop.held_bits(state["release_level"]) if held else {"pre0": "lo", "pre1": "lo"}
     # The divider delay becomes a phase lag of the behavioural feedback clock, which is high for
     # one oscillator cycle in N as the divider's own output is.
     lag = delay_s * REFERENCE_HZ
@@ -85,12 +87,13 @@ def settle_deck(header, cells, n, state, fit, delay_s, vdd, window, bias=None):
         "xenablea VSS VDD enablesrc enableb INVx2_ASAP7_75t_R",
         "xenableb VSS VDD enableb cpen INVx2_ASAP7_75t_R",
         "",
-        "* BIAS, PHASE DETECTOR, PUMP, FILTER, PRESET DRIVER OFF",
+        *(loop.preset_hold_lines() if held else []),
+        "* BIAS, PHASE DETECTOR, PUMP, FILTER, PRESET DRIVER",
         "xbias vbn vbp VDD VSS bias",
         "xpfd refclk fbclk up upb dn dnb VDD VSS pfd",
         "xcp up upb dn dnb " + " ".join(tie[b] for b in code) + " cpen vbn vbp vctrl VDD VSS cp",
         "xfilter vctrl vc1 VSS loop_filter",
-        "xpreset lo lo vctrl vc1 VDD VSS vctrl_preset",
+        f"xpreset {pre['pre0']} {pre['pre1']} vctrl vc1 VDD VSS vctrl_preset",
         "",
         "* V-TO-I AS THE LOAD ON VCTRL",
         "xvi vctrl vbn vpr vnr VDD VSS vi",
@@ -113,7 +116,8 @@ def settle_deck(header, cells, n, state, fit, delay_s, vdd, window, bias=None):
         "",
         "* WIRE LOAD OF THE NETS BETWEEN BLOCKS",
         *(f"cw_{net} {net} 0 {{cwire}}" for net in
-          ("up", "upb", "dn", "dnb", "vbn", "vbp", "vctrl", "vc1", "vpr", "vnr", "fbclk", "fbfree", "cpen")),
+          ("up", "upb", "dn", "dnb", "vbn", "vbp", "vctrl", "vc1", "vpr", "vnr", "fbclk", "fbfree", "cpen",
+           *(["preset_hold"] if held else []))),
         "",
         "* START",
         f".ic v(vctrl)={state['vctrl']} v(vc1)={state['vctrl']} v(phase)=0",
@@ -123,7 +127,7 @@ def settle_deck(header, cells, n, state, fit, delay_s, vdd, window, bias=None):
         f".tran 1p {LONGEST_S:.6g} 0 {MAX_STEP_S:.4g} uic",
         ".control",
         *loop.align_lines(vdd, state["phase_s"], ALIGN_AFTER_S, feedback="v(fbfree)"),
-        *loop.release_lines(vdd, source="venable"),
+        *loop.release_lines(vdd, source="venable", hold="vhold" if held else None),
         *loop.watch_lines(vdd, LONGEST_S),
         *loop.output_lines("settle.dat", SAVED),
         ".endc",
@@ -166,7 +170,7 @@ def run_settle(header, netlist, folder, corner, n, state=None):
     header, netlist, folder = loop.signoff_paths(header, netlist, folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = loop.corner_supply(header)
-    state = state or loop.start_state(corner, n, header, netlist, folder)
+    state = state or loop.product_state(corner, n, header, netlist, folder, phase_s=loop.START_PHASE_S)
     cost = {key: state.get(key, 0) for key in loop.COST_KEYS}
 
     # OSCILLATOR AND DIVIDER FITS
@@ -202,8 +206,7 @@ def main():
     result = run_settle(None, None, None, corner, n)
     state = result["state"]
     print(f"# behavioural oscillator and divider fitted at {corner}; PFD, pump, filter, bias and V-to-I on transistors")
-    print(f"# start: band {state['band']}, pump code {state['cp_code']} (rtl/cp_table_pkg.sv), "
-          f"preset {state['vctrl']:.4f} V, lock voltage from the ring run {state['lock_vctrl']:.4f} V")
+    print(loop.describe_start(state))
     for key in ["locked", "lock_time_ns", "phase_error_ps", "worst_phase_error_ps", "vctrl_final_v",
                 "vctrl_offset_mv", "initial_phase_error_ps", "release_delay_ps", "kvco_ghz_per_v",
                 "divider_delay_ps", "run_ns", *loop.COST_KEYS]:

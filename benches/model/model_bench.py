@@ -187,13 +187,19 @@ def compare(params, n, transistor, wake_s=0.0):
     worst, name = agreement.worst(found)
     figures = {"agreement_error_pct": worst, "compared_from_ns": reference[0] * 1e9}
     for label, features in (("transistor", on_transistors), ("model", in_model)):
-        figures[f"zero_crossing_ns_{label}"] = features["zero_crossing_s"] * 1e9
-        figures[f"overshoot_pct_{label}"] = features["overshoot_pct"]
-        if features["settle_s"] is not None:
-            figures[f"settle_ns_{label}"] = features["settle_s"] * 1e9
+        figures[f"peak_ps_{label}"] = features["peak_s"] * 1e12
+        for key in ("peak_time", "recovery", "zero_crossing", "settle"):
+            if features[f"{key}_s"] is not None:
+                figures[f"{key}_ns_{label}"] = features[f"{key}_s"] * 1e9
+        if features["overshoot_pct"] is not None:
+            figures[f"overshoot_pct_{label}"] = features["overshoot_pct"]
+    unreached = [key for key in ("recovery", "zero_crossing", "settle")
+                 if (on_transistors[f"{key}_s"] is None) != (in_model[f"{key}_s"] is None)]
     print(f"# agreement over {reference.size} reference cycles: worst difference in {name}; "
           + ", ".join(f"{key} {value:.1f}%" for key, value in found.items())
-          + ("" if "settle" in found else "; the 5% settling is not reached in both, so it is not compared"))
+          + "".join(f"; {key} is reached in one record only, so its figure is a lower bound" for key in unreached)
+          + "".join(f"; {key} is reached in neither record" for key in ("recovery", "zero_crossing", "settle")
+                    if key not in found))
     print("# phase error (ps), transistors: " + " ".join(f"{e * 1e12:.0f}" for e in errors))
     print("# phase error (ps), model:       " + " ".join(f"{e * 1e12:.0f}" for e in modelled))
     return figures
@@ -206,17 +212,18 @@ def ring_points(params):
             for v, f in zip(vctrls, curve)}
 
 
-def transistor_loop(params, corner, header_path, netlist, folder, n):
+def transistor_loop(params, corner, header_path, netlist, folder, n, share):
     loop = blocks.load("benches/loop/loop.py", "run_transistor")
     if loop is None:
         raise SystemExit("model_bench: benches/loop/loop.py has no run_transistor()")
-    state = loop.start_state(corner, n, header_path, netlist, folder / "loop", offset_v=loop.STEP_OFFSET_V,
-                             phase_s=loop.STEP_PHASE_S, points=ring_points(params))
+    share = loop.TYPICAL_SHARE if share is None else share
+    state = loop.product_state(corner, n, header_path, netlist, folder / "loop", phase_s=loop.STEP_PHASE_S,
+                               share=share, points=ring_points(params), levels=params["preset"]["levels_v"])
     result = loop.run_transistor(header_path, netlist, folder / "loop", corner, n, state=state)
     loop.check_start(result)
-    print(f"# transistor start: band {state['band']}, pump code {state['cp_code']}, preset {state['vctrl']:.4f} V, "
-          f"ring {result['start_freq_hz'] / 1e9:.4f} GHz before the reference started, pump enabled at "
-          f"{result['pump_start_s'] * 1e9:.2f} ns, run {result['run_ns']:.1f} ns")
+    print(loop.describe_start(state))
+    print(f"# transistor run: ring {result['start_freq_hz'] / 1e9:.4f} GHz before the reference started, "
+          f"pump enabled at {result['pump_start_s'] * 1e9:.2f} ns, run {result['run_ns']:.1f} ns")
     print("# transistor loop cost: " + ", ".join(f"{key} {result[key]:.6g}" for key in blocks.STATISTICS))
     figures = {key: result[key] for key in loop.PRINTED}
     # A response that can't be compared leaves agreement_error_pct unprinted, so its row fails,
@@ -238,16 +245,14 @@ def main(argv=None):
     parser.add_argument("--params", help="judge this parameter file instead of measuring the blocks")
     parser.add_argument("--loop", action="store_true",
                         help="go on to the whole transistor loop and compare it with the model")
-    parser.add_argument("--loop-corners", help="comma-separated corners at which --loop runs; the bench fails "
-                                               "at once elsewhere (default: every corner)")
+    parser.add_argument("--share", type=float, default=None,
+                        help="with --loop, start this share of the way from the lock voltage to the release "
+                             "level (1: the product's own start; default benches/loop/loop.py TYPICAL_SHARE)")
     args = parser.parse_args(argv)
+    if args.share is not None and not 0 < args.share <= 1:
+        raise SystemExit(f"model_bench: --share must lie in (0, 1], not {args.share}")
 
     corner, header_path, netlist, folder = corner_files(args)
-    # The whole loop costs 30 to 45 CPU minutes a corner, so CI runs it at tt alone and make loop
-    # runs the other corners. A corner left out fails here, before any block is simulated.
-    if args.loop and args.loop_corners and corner not in args.loop_corners.split(","):
-        raise SystemExit(f"model_bench: the whole transistor loop at {corner} is a long run outside CI "
-                         f"(make loop CORNER={corner}), so this bench gives no figure here")
     params_path = folder / "params.json"
     if args.params:
         data = json.loads(pathlib.Path(args.params).read_text())
@@ -273,7 +278,7 @@ def main(argv=None):
         figures["cold_start_us"] = startup
     if args.loop:
         n = int(float(os.environ.get("SIGNOFF_N", "13")))
-        loop_figures, loop_statistics = transistor_loop(params, corner, header_path, netlist, folder, n)
+        loop_figures, loop_statistics = transistor_loop(params, corner, header_path, netlist, folder, n, args.share)
         figures.update(loop_figures)
         statistics = {key: statistics[key] + loop_statistics[key] for key in blocks.STATISTICS}
     figures.update(statistics)

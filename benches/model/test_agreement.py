@@ -52,16 +52,57 @@ def test_frequency_step_peak_comes_first():
     assert result["zero_crossing_s"] == pytest.approx(150e-9, rel=0.01)
 
 
+def test_overdamped_response_has_peak_and_recovery_but_no_crossing():
+    times = np.arange(0, 200e-9, PERIOD_S)
+    errors = -1e-9 * (np.exp(-times / 60e-9) - np.exp(-times / 10e-9))
+    result = agreement.features(times, errors)
+    peak_time = math.log(6) * 60e-9 * 10e-9 / 50e-9
+    assert result["peak_time_s"] == pytest.approx(peak_time, abs=PERIOD_S)
+    assert result["peak_s"] < 0
+    assert result["zero_crossing_s"] is None and result["overshoot_pct"] is None
+    # exp(-t/60) - exp(-t/10) peaks at 0.58 near 21.5 ns and falls to half that near 74 ns
+    assert result["recovery_s"] == pytest.approx(74.0e-9, rel=0.01)
+
+
+def test_phase_step_recovers_at_half_its_first_error():
+    times = np.arange(0, 400e-9, PERIOD_S)
+    result = agreement.features(times, 0.2e-9 * np.exp(-times / 50e-9))
+    assert result["peak_time_s"] == 0
+    assert result["recovery_s"] == pytest.approx(50e-9 * math.log(2), rel=0.03)
+
+
+def record(peak, recovery, crossing, overshoot, settle, end=400e-9):
+    return {"peak_s": peak, "recovery_s": recovery, "zero_crossing_s": crossing, "overshoot_pct": overshoot,
+            "settle_s": settle, "end_s": end}
+
+
 def test_differences_and_worst_in_both_orders():
-    slow = {"zero_crossing_s": 60e-9, "overshoot_pct": 20.0, "settle_s": 300e-9}
-    fast = {"zero_crossing_s": 50e-9, "overshoot_pct": 26.0, "settle_s": None}
+    slow = record(1.0e-9, 30e-9, 60e-9, 20.0, 300e-9)
+    fast = record(0.8e-9, 33e-9, 50e-9, 26.0, None)
     found = agreement.differences(fast, slow)
-    assert found == pytest.approx({"zero_crossing": 20.0, "overshoot": 6.0})
+    assert found == pytest.approx({"peak": 25.0, "recovery": 100 * 3 / 33, "zero_crossing": 20.0,
+                                   "overshoot": 6.0, "settle": 25.0})
+    found = agreement.differences(slow, fast)
+    assert found == pytest.approx({"peak": 20.0, "recovery": 10.0, "zero_crossing": 100 / 6,
+                                   "overshoot": 6.0, "settle": 100 / 3})
     assert agreement.worst({"a": 3.0, "b": 7.0}) == (7.0, "b")
     assert agreement.worst({"a": 7.0, "b": 3.0}) == (7.0, "a")
 
 
-@pytest.mark.parametrize("damage", ["nan", "short", "unsorted", "no_crossing", "flat"])
+def test_peak_of_the_wrong_sign_differs_by_over_100_percent():
+    found = agreement.differences(record(1e-9, None, None, None, None), record(-0.5e-9, None, None, None, None))
+    assert found == pytest.approx({"peak": 150.0})
+
+
+def test_a_crossing_in_one_record_only_is_a_lower_bound():
+    crossing = record(1e-9, 30e-9, 60e-9, 10.0, None, end=150e-9)
+    none = record(1e-9, 30e-9, None, None, None, end=150e-9)
+    assert agreement.differences(crossing, none)["zero_crossing"] == pytest.approx(150.0)
+    assert agreement.differences(none, crossing)["zero_crossing"] == pytest.approx(60.0)
+    assert "overshoot" not in agreement.differences(crossing, none)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "unsorted", "flat"])
 def test_unusable_records_fail(damage):
     times, errors = damped(1e-9)
     if damage == "nan":
@@ -70,8 +111,6 @@ def test_unusable_records_fail(damage):
         times, errors = times[:3], errors[:3]
     elif damage == "unsorted":
         times[[3, 4]] = times[[4, 3]]
-    elif damage == "no_crossing":
-        errors = 1e-9 * np.exp(-times / DECAY_S)
     else:
         errors = np.zeros_like(times)
     with pytest.raises(agreement.ResponseError):

@@ -97,12 +97,13 @@ def test_comparison_starts_after_the_wake():
     assert figures["compared_from_ns"] == pytest.approx((transistor["reference_edges_s"][3]) * 1e9)
 
 
-def test_loop_left_out_at_a_corner_fails_before_any_run(tmp_path, monkeypatch):
+@pytest.mark.parametrize("share", ["0", "1.5", "-0.5"])
+def test_start_share_outside_the_span_fails_before_any_run(tmp_path, monkeypatch, share):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
 
     def measured(*args):
         raise AssertionError("blocks were simulated")
 
     monkeypatch.setattr(model_bench, "measure_blocks", measured)
-    with pytest.raises(SystemExit, match="long run outside CI"):
-        model_bench.main(["--corner", "ss", "--rundir", str(tmp_path), "--loop", "--loop-corners", "tt"])
+    with pytest.raises(SystemExit, match="--share must lie"):
+        model_bench.main(["--corner", "ss", "--rundir", str(tmp_path), "--loop", "--share", share])

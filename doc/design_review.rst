@@ -521,9 +521,13 @@ The built design was read again at the end of its corner work, and the findings 
      - The spur bench starts at band 6 with its filter typed into the script, while the search
        keeps band 5 at tt and band 3 at ff.
      - minor
-     - Open. The bench is to take band and pump code from the band search and the cp_code
-       table, and the filter from the netlist.
-     - Not built. Listed in ``signoff/pending`` (dr31_spur_band).
+     - The bench takes band and pump code at N = 13 from the band search on the ring and the
+       cp_code table (``start_state`` of the loop bench), and R1, C1 and C2 from the
+       loop_filter netlist at the corner's rfactor and cfactor.
+     - reference_spur at every corner. Design runs on the schematic (``signoff sim … spur
+       --corner C``): band 5, code 11, -79.2 dBc at tt, band 6, code 11, -80.8 dBc at ss and
+       band 3, code 14, -79.3 dBc at ff. spur_mismatch at tt (``signoff sim … spur_mismatch``,
+       ten seeds on the drawn view, band 5): -73.4 dBc.
    * - DR-32
      - Records contradicted their runs (the dcc_cpu_budget row, the ten-cycle note, the README's
        bandwidth, three cold-start figures), and the corrector deck drove cmp_clk, cal, swap and

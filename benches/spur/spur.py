@@ -9,25 +9,23 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches" / "cp"))
-sys.path.insert(0, str(ROOT / "benches" / "ring"))
+for bench in ("cp", "ring", "loop", "model"):
+    sys.path.insert(0, str(ROOT / "benches" / bench))
 
+import blocks  # noqa: E402
 import currents  # noqa: E402
+import loop  # noqa: E402
 import pumpsim  # noqa: E402
 import tuning  # noqa: E402
 from revel import measure as clock  # noqa: E402
-from revel import model, views  # noqa: E402
+from revel import views  # noqa: E402
 
 REFERENCE_HZ = 250e6
-N_RATIO = 13
+N_RATIO = 13  # judged at 3.25 GHz
 FIRST_EDGE_S = 0.3e-9
 SETTLE_EDGES = 1
 PROBE_DELAY_S = 25e-12
 MAX_STEP_S = 5e-12
-R1_OHM = 8e3
-C1_F = 11e-12
-C2_F = 0.35e-12
-SEARCH_START_BAND = 6
 KVCO_SPAN_V = 0.04
 MISMATCH_CELLS = ("pfd", "cp", "vctrl_preset")
 
@@ -38,53 +36,32 @@ class SpurError(RuntimeError):
 
 # RING GAIN
 
-def ring_gain(header, netlist, folder, vdd, target_hz=N_RATIO * REFERENCE_HZ):
-    """Band, lock control voltage and Kvco (Hz/V) where the ring reaches target_hz.
+def ring_gain(header, netlist, folder, corner=None, n=N_RATIO):
+    """Band and pump code that the logic keeps for N, with the lock control voltage and Kvco (Hz/V).
 
-    A band is run KVCO_SPAN_V either side of the middle of the control window, starting at
-    band 6. Where the line through the two points reaches the target outside the window, the
-    next band towards it is run. A band that reaches it in the outer quarters of the window
-    gives way to its neighbour when that one reaches it nearer the middle. Where the chosen
-    band reaches it more than KVCO_SPAN_V from the middle, it is run again about that voltage,
-    and Kvco is the slope of the last pair.
+    Band and code come from loop.start_state, which runs the logic's band search on the ring
+    and reads the cp_code table. Kvco is the slope of the line through that band run
+    KVCO_SPAN_V either side of the lock voltage (moved inward where the lock voltage lies
+    nearer a window end), and the lock voltage is where that line reaches the target.
     """
     # One ngspice process at a time, so that the bench keeps to a single worker.
     tuning.JOBS = 1
-    low, high = tuning.window(vdd)
-    middle = (low + high) / 2
-    cost = dict.fromkeys(pumpsim.COST_KEYS, 0)
-
-    def line(band, centre):
-        points = [round(centre - KVCO_SPAN_V, 4), round(centre + KVCO_SPAN_V, 4)]
-        result = tuning.measure(header, netlist, folder / f"band{band}", bands=[band], vctrl=points)
-        pumpsim.add_cost(cost, result)
-        f_low, f_high = result["freq_hz"][band]
-        kvco = (f_high - f_low) / (points[1] - points[0])
-        if kvco <= 0:
-            raise SpurError(f"band {band} does not rise with vctrl")
-        return kvco, points[0] + (target_hz - f_low) / kvco
-
-    band, tried = SEARCH_START_BAND, set()
-    while True:
-        tried.add(band)
-        kvco, lock = line(band, middle)
-        step = -1 if lock < low else 1 if lock > high else 0
-        if step == 0:
-            break
-        if band + step not in model.BANDS or band + step in tried:
-            raise SpurError(f"no band reaches {target_hz / 1e9:.3g} GHz inside the control window")
-        band += step
-
-    # Like the band search, prefer the neighbour that holds the target nearer the middle.
-    if abs(lock - middle) > (high - low) / 4:
-        other = band - 1 if lock < middle else band + 1
-        if other in model.BANDS and other not in tried:
-            other_kvco, other_lock = line(other, middle)
-            if low <= other_lock <= high and abs(other_lock - middle) < abs(lock - middle):
-                band, kvco, lock = other, other_kvco, other_lock
-    if abs(lock - middle) > KVCO_SPAN_V:
-        kvco, lock = line(band, min(max(lock, low + KVCO_SPAN_V), high - KVCO_SPAN_V))
-    return {"band": band, "vctrl": lock, "kvco_hz_per_v": kvco, **cost}
+    state = loop.start_state(corner, n, header, netlist, folder, offset_v=0.0)
+    cost = {key: state[key] for key in pumpsim.COST_KEYS}
+    band = state["band"]
+    low, high = state["window_v"]
+    centre = min(max(state["lock_vctrl"], low + KVCO_SPAN_V), high - KVCO_SPAN_V)
+    points = [round(centre - KVCO_SPAN_V, 4), round(centre + KVCO_SPAN_V, 4)]
+    result = tuning.measure(header, netlist, pathlib.Path(folder) / "kvco", bands=[band], vctrl=points)
+    pumpsim.add_cost(cost, result)
+    f_low, f_high = result["freq_hz"][band]
+    kvco = (f_high - f_low) / (points[1] - points[0])
+    if kvco <= 0:
+        raise SpurError(f"band {band} does not rise with vctrl")
+    target = n * REFERENCE_HZ
+    return {"band": band, "cp_code": state["cp_code"], "band_margin_pct": state["band_margin_pct"],
+            "window_lock_v": state["lock_vctrl"], "vctrl": points[0] + (target - f_low) / kvco,
+            "kvco_hz_per_v": kvco, **cost}
 
 
 # LOCKED DETECTOR, PUMP AND FILTER
@@ -132,11 +109,12 @@ def deck(header, netlist, vdd, code, vctrl, offset_s):
     ]) + "\n"
 
 
-def cycle(table, vdd, cfactor):
+def cycle(table, vdd, passives):
     """Net charge (C) and vctrl ripple fundamental (complex, V) over the last whole cycle.
 
     The cycle runs from a quarter period before the last reference edge to a quarter period
-    before the next one, which the run never reaches, so it holds exactly one edge.
+    before the next one, which the run never reaches, so it holds exactly one edge. passives
+    gives C1 and C2 at the corner (c1_f, c2_f), as blocks.loop_filter reads them.
     """
     time = table["time"]
     edges = clock.crossings(time, table["v(ref)"], vdd / 2, "rise")
@@ -148,8 +126,8 @@ def cycle(table, vdd, cfactor):
     if time[-1] < stop:
         raise clock.MeasureError("the run ended inside the last cycle")
     ends = np.array([start, stop])
-    charge = cfactor * (C1_F * np.diff(np.interp(ends, time, table["v(vc1)"]))[0]
-                        + C2_F * np.diff(np.interp(ends, time, table["v(vctrl)"]))[0])
+    charge = (passives["c1_f"] * np.diff(np.interp(ends, time, table["v(vc1)"]))[0]
+              + passives["c2_f"] * np.diff(np.interp(ends, time, table["v(vctrl)"]))[0])
     return charge, fundamental(time, table["v(vctrl)"], start, stop)
 
 
@@ -183,7 +161,7 @@ def lock_offset(first, second):
     return delay_a - charge_a * (delay_b - delay_a) / (charge_b - charge_a)
 
 
-def locked(header, netlist_text, folder, conditions, code, vctrl):
+def locked(header, netlist_text, folder, conditions, passives, code, vctrl):
     """Static phase offset and vctrl ripple of the loop held where its net charge is zero.
 
     The first run puts both inputs in phase, the second delays the feedback by PROBE_DELAY_S
@@ -207,7 +185,7 @@ def locked(header, netlist_text, folder, conditions, code, vctrl):
         pumpsim.add_cost(cost, part)
         table = pumpsim.read_table(run_folder / "lock.dat", ["v(vctrl)", "v(vc1)", "v(ref)", "v(up)", "v(dn)"])
         idle_start(table, conditions["vdd"])
-        charge, phasor = cycle(table, conditions["vdd"], conditions["cfactor"])
+        charge, phasor = cycle(table, conditions["vdd"], passives)
         runs.append((delay, charge, phasor))
         delay = -PROBE_DELAY_S if charge > 0 else PROBE_DELAY_S
     offset = lock_offset(runs[0][:2], runs[1][:2])
@@ -234,10 +212,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     header, netlist, folder = environment()
     conditions = pumpsim.corner(header)
+    passives = blocks.loop_filter(header, netlist)
     netlist_text = netlist.read_text()
 
-    gain = ring_gain(header, netlist, folder / "ring", conditions["vdd"])
-    code = model.cp_code(N_RATIO, gain["band"])
+    gain = ring_gain(header, netlist, folder / "ring", os.environ.get("SIGNOFF_CORNER"))
+    code = gain["cp_code"]
     total = pumpsim.add_cost(dict.fromkeys(pumpsim.COST_KEYS, 0), gain)
 
     pump = currents.measure(header, netlist, folder / "pump", codes=sorted({code, 15}), points=3)
@@ -245,14 +224,18 @@ def main(argv=None):
     unit = (pump["up_a"][15][1] + pump["down_a"][15][1]) / 30
     icp = (pump["up_a"][code][1] + pump["down_a"][code][1]) / 2
 
+    print(f"# band search at N = {N_RATIO}: band {gain['band']} ({gain['band_margin_pct']:.2f}% inside its window), "
+          f"lock voltage {gain['window_lock_v']:.4f} V from the window's three points")
+    print(f"# filter at the corner from the netlist: R1 {passives['r1_ohm'] / 1e3:.4g} kOhm, "
+          f"C1 {passives['c1_f'] * 1e12:.4g} pF, C2 {passives['c2_f'] * 1e12:.4g} pF")
     print(f"band = {gain['band']}")
     print(f"cp_code = {code}")
     print(f"kvco_ghz_per_v = {gain['kvco_hz_per_v'] / 1e9:.6g}")
     print(f"vctrl_lock_v = {gain['vctrl']:.6g}")
     print(f"unit_step_ua = {unit * 1e6:.6g}")
     print(f"icp_ua = {icp * 1e6:.6g}")
-    print(f"icp_r1_mv = {icp * R1_OHM * conditions['rfactor'] * 1e3:.6g}")
-    print(f"unit_icp_r1_mv = {unit * R1_OHM * conditions['rfactor'] * 1e3:.6g}")
+    print(f"icp_r1_mv = {icp * passives['r1_ohm'] * 1e3:.6g}")
+    print(f"unit_icp_r1_mv = {unit * passives['r1_ohm'] * 1e3:.6g}")
 
     seeds = list(range(1, args.seeds + 1)) or [None]
     # The seeds draw one delvtrand for each unit, so they run on the drawn view of the cells.
@@ -262,7 +245,7 @@ def main(argv=None):
         text = netlist_text if seed is None else with_mismatch(drawn_text, seed, pumpsim.parameter(
             header.read_text(), "vtsigma"))
         name = "nominal" if seed is None else f"seed{seed}"
-        result = locked(header, text, folder / name, conditions, code, gain["vctrl"])
+        result = locked(header, text, folder / name, conditions, passives, code, gain["vctrl"])
         pumpsim.add_cost(total, result)
         spur = spur_dbc(result["ripple_v"], gain["kvco_hz_per_v"])
         spurs.append(spur)

@@ -5,12 +5,14 @@ import numpy as np
 import pytest
 
 from revel import measure as clock
+from revel import model
 
 SPEC = importlib.util.spec_from_file_location("spur_bench", pathlib.Path(__file__).with_name("spur.py"))
 spur = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(spur)
 
 PERIOD = 1 / spur.REFERENCE_HZ
+PASSIVES = {"r1_ohm": 8e3, "c1_f": 11e-12, "c2_f": 0.35e-12}
 
 
 def locked_table(amplitude, drift_v_per_s=0.0, vc1_step=0.0):
@@ -42,18 +44,27 @@ def test_lock_offset_in_both_orders():
 
 
 def test_cycle_charge_sign_and_ripple():
-    charge, phasor = spur.cycle(locked_table(1e-4, vc1_step=1e-3), 0.7, 1.0)
+    charge, phasor = spur.cycle(locked_table(1e-4, vc1_step=1e-3), 0.7, PASSIVES)
     assert charge > 0
     assert abs(phasor) == pytest.approx(1e-4, rel=0.02)
-    charge, _ = spur.cycle(locked_table(1e-4, vc1_step=-1e-3), 0.7, 1.0)
+    charge, _ = spur.cycle(locked_table(1e-4, vc1_step=-1e-3), 0.7, PASSIVES)
     assert charge < 0
+
+
+def test_cycle_charge_takes_the_corner_capacitors():
+    table = locked_table(1e-4, vc1_step=1e-3)
+    step = 1e-3 * PERIOD / table["time"][-1]
+    charge, _ = spur.cycle(table, 0.7, PASSIVES)
+    assert charge == pytest.approx(11e-12 * step, rel=0.01)
+    scaled, _ = spur.cycle(table, 0.7, {**PASSIVES, "c1_f": 13.2e-12})
+    assert scaled == pytest.approx(13.2e-12 * step, rel=0.01)
 
 
 def test_cycle_needs_a_settling_edge():
     table = locked_table(1e-4)
     keep = table["time"] < spur.FIRST_EDGE_S + 0.9 * PERIOD
     with pytest.raises(clock.MeasureError):
-        spur.cycle({key: value[keep] for key, value in table.items()}, 0.7, 1.0)
+        spur.cycle({key: value[keep] for key, value in table.items()}, 0.7, PASSIVES)
 
 
 def test_mismatch_reaches_only_the_named_cells():
@@ -66,36 +77,61 @@ def test_mismatch_reaches_only_the_named_cells():
     assert spur.with_mismatch(text, 2, 0.015) != first
 
 
-def fake_ring(monkeypatch, start_hz, ratio=1.15, slope=2.0):
-    """Bands as straight lines, f = start * ratio**band * (1 + slope * (v - 0.2))."""
+def fake_ring(monkeypatch, start_hz, ratio=1.15, slope=2.0, kvco_flat=False):
+    """Bands as straight lines, f = start * ratio**band * (1 + slope * (v - 0.2)); returns the runs made."""
+    runs = []
+
     def measure(header, netlist, folder, bands, vctrl):
         band = bands[0]
-        return {"freq_hz": {band: [start_hz * ratio ** band * (1 + slope * (v - 0.2)) for v in vctrl]},
+        runs.append((pathlib.Path(folder).name, band, list(vctrl)))
+        flat = kvco_flat and pathlib.Path(folder).name == "kvco"
+        return {"freq_hz": {band: [start_hz * ratio ** band * (1 + (0 if flat else slope) * (v - 0.2))
+                                   for v in vctrl]},
                 "cpu_s": 1.0, "accepted_points": 10, "newton_iterations": 20}
     monkeypatch.setattr(spur.tuning, "measure", measure)
+    return runs
 
 
-def test_ring_gain_finds_the_band_and_its_slope(monkeypatch, tmp_path):
-    fake_ring(monkeypatch, 3.25e9 / 1.15 ** 6 / (1 + 2.0 * 0.12))
-    gain = spur.ring_gain("h", "n", tmp_path, 0.7)
-    assert gain["band"] == 6
-    assert gain["vctrl"] == pytest.approx(0.32, abs=1e-6)
-    assert gain["kvco_hz_per_v"] == pytest.approx(3.25e9 / (1 + 2.0 * 0.12) * 2.0, rel=1e-6)
-    assert gain["cpu_s"] == pytest.approx(1.0)
+def corner_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n.param rfactor=1\n.param cfactor=1\n")
+    return header
 
 
-def test_ring_gain_moves_down_and_prefers_the_middle(monkeypatch, tmp_path):
-    # Band 4 reaches the target near the window's foot, band 3 nearer its middle.
-    fake_ring(monkeypatch, 3.25e9 / 1.15 ** 4 / (1 + 2.0 * 0.03))
-    gain = spur.ring_gain("h", "n", tmp_path, 0.7)
-    assert gain["band"] == 3
-    assert 0.25 < gain["vctrl"] < 0.45
+def test_ring_gain_keeps_the_band_of_the_search(monkeypatch, tmp_path):
+    # Band 2 holds 3.25 GHz at 0.32 V, but the search keeps band 1, which is slow at mid-window
+    # and holds the target 12% inside its window, at 0.413 V.
+    start = 3.25e9 / 1.15 ** 2 / (1 + 2.0 * 0.12)
+    runs = fake_ring(monkeypatch, start)
+    gain = spur.ring_gain(corner_header(tmp_path), tmp_path / "cells.spice", tmp_path, "tt")
+    assert gain["band"] == 1
+    assert gain["cp_code"] == model.cp_code(13, 1)
+    assert gain["vctrl"] == pytest.approx(0.2 + (1.15 * 1.24 - 1) / 2.0, abs=1e-6)
+    assert gain["kvco_hz_per_v"] == pytest.approx(start * 1.15 * 2.0, rel=1e-6)
+    assert runs[-1] == ("kvco", 1, [0.373, 0.453])
+    assert gain["cpu_s"] == pytest.approx(len(runs))
+
+
+def test_ring_gain_keeps_the_line_inside_the_window(monkeypatch, tmp_path):
+    # Band 7 reaches the target at 0.48 V, 20 mV under the window's top.
+    start = 3.25e9 / 1.15 ** 7 / (1 + 2.0 * 0.28)
+    runs = fake_ring(monkeypatch, start)
+    gain = spur.ring_gain(corner_header(tmp_path), tmp_path / "cells.spice", tmp_path, "tt")
+    assert gain["band"] == 7
+    assert runs[-1] == ("kvco", 7, [0.42, 0.5])
+    assert gain["vctrl"] == pytest.approx(0.48, abs=1e-6)
 
 
 def test_ring_gain_fails_when_no_band_reaches(monkeypatch, tmp_path):
     fake_ring(monkeypatch, 1e9, ratio=1.01)
+    with pytest.raises(spur.loop.StartError):
+        spur.ring_gain(corner_header(tmp_path), tmp_path / "cells.spice", tmp_path, "tt")
+
+
+def test_ring_gain_fails_on_a_flat_band(monkeypatch, tmp_path):
+    fake_ring(monkeypatch, 3.25e9 / 1.15 ** 2 / (1 + 2.0 * 0.12), kvco_flat=True)
     with pytest.raises(spur.SpurError):
-        spur.ring_gain("h", "n", tmp_path, 0.7)
+        spur.ring_gain(corner_header(tmp_path), tmp_path / "cells.spice", tmp_path, "tt")
 
 
 def test_idle_start_passes_with_both_outputs_low():

@@ -93,3 +93,38 @@ noise wires datasheet:
 
 clean:
 	rm -rf build
+
+# ARGUMENT CHECKS
+# Made while the makefile is read, so that a wrong N, CORNER or SEEDS stops make with one line
+# before any netlist or simulation starts.
+CORNER_GOALS := loop benches model settle cycles dcc trim-mc
+N_GOALS := loop
+SEEDS_GOALS := dcc-mismatch
+DIGITS := 0 1 2 3 4 5 6 7 8 9
+one_word = $(filter 1,$(words $(1)))
+one_of = $(and $(call one_word,$(1)),$(filter $(2),$(1)))
+strip_digits = $(if $(2),$(call strip_digits,$(subst $(firstword $(2)),,$(1)),$(wordlist 2,10,$(2))),$(1))
+positive_whole = $(and $(call one_word,$(1)),$(if $(call strip_digits,$(1),$(DIGITS)),,$(subst 0,,$(1))))
+
+ifneq ($(filter $(N_GOALS),$(MAKECMDGOALS)),)
+ifeq ($(call one_of,$(N),8 9 10 11 12 13),)
+$(error N must be 8, 9, 10, 11, 12 or 13, not '$(N)')
+endif
+endif
+
+ifneq ($(filter $(CORNER_GOALS),$(MAKECMDGOALS)),)
+ifeq ($(call one_of,$(CORNER),tt ss ff),)
+$(error CORNER must be tt, ss or ff, not '$(CORNER)')
+endif
+endif
+
+PARAMS_CORNERS := $(patsubst build/params_%.json,%,$(filter build/params_%.json,$(MAKECMDGOALS)))
+ifneq ($(filter-out tt ss ff,$(PARAMS_CORNERS)),)
+$(error build/params_CORNER.json takes CORNER tt, ss or ff, not '$(filter-out tt ss ff,$(PARAMS_CORNERS))')
+endif
+
+ifneq ($(filter $(SEEDS_GOALS),$(MAKECMDGOALS)),)
+ifeq ($(call positive_whole,$(SEEDS)),)
+$(error SEEDS must be a positive whole number, not '$(SEEDS)')
+endif
+endif

@@ -64,6 +64,10 @@ Each `run.py` above is `python3 benches/crossings/run.py`. The runs of this scri
 seconds in all, of which the divider took 1,143 and the two preset runs that found no operating
 point (below) 15.5. The ring rows add 320 CPU seconds from the ring's own runs.
 
+The output of the two loop-model runs no longer exists, so their cold start (2.56 us) can't be
+checked against it, and no CI run covers the crossings. The CI run on 6bc3882 gives 2.599 us
+(tt), 2.439 us (ss) and 2.599 us (ff) with the model bench at the corners.
+
 ## Failure
 
 - Preset driver, slow and cold. The step from 0 V to the high level comes within 5 mV after

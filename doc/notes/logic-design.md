@@ -120,13 +120,13 @@ These figures come from the RTL in Icarus around the sampled loop model, with th
 | Logic bench with tests/faults/band_search_direction.patch | 38 of 47 cases fail (band search of 7 to 19 counts), 126 CPU s | `python3 benches/logic/run.py` on a patched copy of the tree |
 | Logic bench with tests/faults/trim_early_strobe.patch | 39 of 47 cases fail (trim fail), 87 CPU s | `python3 benches/logic/run.py` on a patched copy of the tree |
 | Reset test | no unknown output, all 48 table entries equal to rtl/cp_table_pkg.sv, 3.2 CPU s | `python3 benches/logic/reset.py` |
-| Cold start, worst over N = 8 to 13 | 2.599 us (tt), 2.087 us (ss), 2.087 us (ff) | `benches/logic/cold_start.py --params tests/cases/params_CORNER.json`, 11 to 12 CPU s each |
+| Cold start, worst over N = 8 to 13 | 2.599 us (tt), 2.087 us (ss), 2.087 us (ff) | `benches/logic/cold_start.py --params tests/cases/params_CORNER.json`, run again on 6bc3882 with the same figures (4.5, 3.3 and 3.2 CPU s) |
 | Trim | 45 cycles (180 ns) in the middle of the range, 60 cycles at most | dcc_trim, nine to twelve compares of 5 cycles |
 | Band search | 5 counts in every case with the model's parameters, 7 where a neighbour is checked | logic bench |
 | Loss of lock after the band shift | 82 cycles | logic bench, band_shift_after_lock |
 | Synthesis | 525 flip-flops, 3411 generic cells, no warning from slang (ABC notes a combinational network) | `yosys -p "read_slang rtl/*.sv; synth -top revel_ctrl"` |
 
-The cold start follows from fixed cycle counts where the loop settles within its first lock attempt: 25 cycles of bias wait, five counts of 44 cycles, 12 cycles of preset, 128 cycles of lock detection, the trim (45 cycles), 10 cycles of verr preset and 75 cycles of corrector settling. A neighbour check adds 88 cycles and a second lock attempt 128. The OpenROAD flow has not been run on the logic.
+The cold start follows from fixed cycle counts where the loop settles within its first lock attempt: 25 cycles of bias wait, five counts of 44 cycles, 12 cycles of preset, 128 cycles of lock detection, the trim (45 cycles), 10 cycles of verr preset and 75 cycles of corrector settling. A neighbour check adds 88 cycles and a second lock attempt 128. With the parameters that the model bench measures on the schematics at each corner instead of the committed files, the CI run on 6bc3882 gives 2.599 us (tt), 2.439 us (ss) and 2.599 us (ff). The OpenROAD flow has not been run on the logic.
 
 ## Cases of the logic bench
 

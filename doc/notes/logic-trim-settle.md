@@ -30,4 +30,4 @@ A trim now takes 45 reference cycles (180 ns).
 
 The 43 wrong loads that remain at 4 cycles all have a pass's balance exactly on its threshold, where the tie goes the wrong way. With the time constant and hold scaled for ss (2.9 ns and 12 ns, a design run of the same sweep) the wrong loads reach 0.05 code from a threshold.
 
-The logic bench (`python3 benches/logic/run.py`, 47 cases) has no failure with 4 cycles (58 CPU s). The planted patch tests/faults/trim_early_strobe.patch strobes one cycle after each code change, inside the one-shot, and 39 of the 47 cases fail with it (on a copy of the tree, 57 CPU s). The cold start (benches/logic/cold_start.py on tests/cases/params_*.json) is 2.599 us at tt and 2.087 us at ss and ff, worst over N = 8 to 13.
+The logic bench (`python3 benches/logic/run.py`, 47 cases) has no failure with 4 cycles (58 CPU s). The planted patch tests/faults/trim_early_strobe.patch strobes one cycle after each code change, inside the one-shot, and 39 of the 47 cases fail with it (on a copy of the tree, 57 CPU s). The cold start (benches/logic/cold_start.py on tests/cases/params_*.json) is 2.599 us at tt and 2.087 us at ss and ff, worst over N = 8 to 13, and a run of the same command on 6bc3882 printed the same figures.

@@ -91,8 +91,9 @@ Other runs at tt on the new schematics:
   pump wake after cp_en" gives 1.4954, 1.2329 and 1.9700 uA and -0.113, +0.517 and -0.062% for the
   pump before this change.
 - Model bench (`signoff sim ... model --corner tt`): bandwidth 8.88 to 10.17 MHz, phase margin
-  68.3 degrees, cold start 2.815 us, as before (33,612 points, 122,440 Newton iterations, 292 CPU
-  s).
+  68.3 degrees (33,612 points, 122,440 Newton iterations, 292 CPU s). The output of this run no
+  longer exists, so its cold-start figure is not given here. The CI run on 6bc3882 gives 2.599 us
+  at tt (model bench).
 
 Settling runs (`signoff sim signoff/revel_duty.toml loop_settle --corner C`, schematic, start 40 mV
 under the lock voltage), each stopped once lock had held ten reference cycles:

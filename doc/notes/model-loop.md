@@ -155,11 +155,14 @@ final ring and the redesigned pump (VDD over R, about 1.5 µA a code), with the 
 from the typical run. Every figure comes from the model, with parameters from schematic runs of
 the blocks.
 
-| Corner | Bandwidth (MHz) | Least phase margin | Cold start | Block runs (CPU s) |
+| Corner | Bandwidth (MHz) | Least phase margin | Cold start (CI run on 6bc3882) | Block runs (CPU s) |
 |---|---|---|---|---|
-| tt | 8.64 (N = 9, band 4) to 9.35 (N = 8, band 4) | 68.4° (N = 9, band 4) | 2.051 µs | 122 |
-| ss | 6.75 (N = 11, band 7) to 8.65 (N = 8, band 4) | 68.7° (N = 8, band 4) | 2.051 µs | 178 |
-| ff | 10.30 (N = 13, band 4) to 13.33 (N = 10, band 0) | 65.8° (N = 13, band 4) | 2.563 µs | 197 |
+| tt | 8.64 (N = 9, band 4) to 9.35 (N = 8, band 4) | 68.4° (N = 9, band 4) | 2.599 µs | 122 |
+| ss | 6.75 (N = 11, band 7) to 8.65 (N = 8, band 4) | 68.7° (N = 8, band 4) | 2.439 µs | 178 |
+| ff | 10.30 (N = 13, band 4) to 13.33 (N = 10, band 0) | 65.8° (N = 13, band 4) | 2.599 µs | 197 |
+
+The output of these runs no longer exists, so the cold-start column gives the CI run on 6bc3882
+(model bench at each corner, present blocks and logic) in place of their own figures.
 
 The table holds codes 8 to 15, so one code step moves the loop gain by 12% at most. The ring
 run takes most of the cost (82 to 124 CPU s for eight bands at three control voltages).

@@ -28,7 +28,7 @@ Schematic, N = 13, design runs of `signoff sim signoff/revel_duty.toml spur --co
 | ss | 6 | 11 | 0.300 V | 6.22 GHz/V | 13.3 uA | 7.4 uV | -80.8 dBc | -6.9 ps | 7,917 | 25,494 | 17.3 s |
 | ff | 3 | 14 | 0.454 V | 5.71 GHz/V | 27.1 uA | 9.5 uV | -79.3 dBc | -1.7 ps | 6,868 | 25,264 | 16.3 s |
 
-The filter read from the netlist was 8 kOhm, 11 pF and 0.35 pF at tt, 9.6 kOhm, 13.2 pF and 0.42 pF at ss, and 6.4 kOhm, 8.8 pF and 0.28 pF at ff. The band search kept each band with its target 20.3% (tt), 17.1% (ss) and 14.0% (ff) inside the window.
+The filter read from the netlist was 8 kOhm, 11 pF and 0.35 pF at tt, 9.6 kOhm, 13.2 pF and 0.42 pF at ss, and 6.4 kOhm, 8.8 pF and 0.28 pF at ff. In the kept band the target lay 20.3% (tt), 17.1% (ss) and 14.0% (ff) inside the nearer end of the band's range.
 
 Over ten mismatch seeds at tt (`signoff sim signoff/revel_duty.toml spur_mismatch --corner tt --out build/spur-mm-tt`, drawn view, band 5, code 11) the worst spur was -73.4 dBc (seed 5) and the static phase offsets ran from -34.8 ps (seed 6) to +6.8 ps (seed 10), in 34,031 accepted points, 90,566 Newton iterations and 110.6 CPU s.
 

@@ -195,6 +195,13 @@ def locked(header, netlist_text, folder, conditions, passives, code, vctrl):
             "charge_probe_c": runs[1][1], **cost}
 
 
+def worst(spurs, offsets):
+    """Highest spur (dBc) and the static phase offset (s) of largest magnitude, with its sign."""
+    if not spurs or len(spurs) != len(offsets):
+        raise SpurError("no run, or a run without its static phase offset")
+    return max(spurs), max(offsets, key=abs)
+
+
 # BENCH
 
 def environment():
@@ -258,8 +265,8 @@ def main(argv=None):
             print(f"charge_in_phase_fc = {result['charge_in_phase_c'] * 1e15:.6g}")
             print(f"charge_probe_fc = {result['charge_probe_c'] * 1e15:.6g}")
 
-    worst_offset = max(offsets, key=abs)
-    print(f"ref_spur_dbc = {max(spurs):.6g}")
+    worst_spur, worst_offset = worst(spurs, offsets)
+    print(f"ref_spur_dbc = {worst_spur:.6g}")
     print(f"static_phase_offset_ps = {worst_offset * 1e12:.6g}")
     for key in pumpsim.COST_KEYS:
         print(f"{key} = {total[key]:.6g}")

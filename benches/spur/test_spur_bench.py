@@ -43,6 +43,16 @@ def test_lock_offset_in_both_orders():
         spur.lock_offset((0.0, 1e-16), (25e-12, 1e-16))
 
 
+def test_worst_in_both_orders():
+    assert spur.worst([-80.0, -70.0], [5e-12, -30e-12]) == (-70.0, -30e-12)
+    assert spur.worst([-70.0, -80.0], [-30e-12, 5e-12]) == (-70.0, -30e-12)
+    assert spur.worst([-75.0], [12e-12]) == (-75.0, 12e-12)
+    with pytest.raises(spur.SpurError):
+        spur.worst([], [])
+    with pytest.raises(spur.SpurError):
+        spur.worst([-70.0, -80.0], [1e-12])
+
+
 def test_cycle_charge_sign_and_ripple():
     charge, phasor = spur.cycle(locked_table(1e-4, vc1_step=1e-3), 0.7, PASSIVES)
     assert charge > 0

@@ -230,7 +230,7 @@ def transistor_loop(params, corner, header_path, netlist, folder, n, share):
     # while the lock figures of the same run still stand.
     try:
         figures.update(compare(params, n, result, loop.PUMP_WAKE_S))
-    except SystemExit as error:
+    except (SystemExit, agreement.ResponseError) as error:
         print(f"# agreement: no figure, {error}", file=sys.stderr)
     return figures, {key: result[key] for key in blocks.STATISTICS}
 

@@ -405,16 +405,29 @@ The built design was read again at the end of its corner work, and the findings 
        N = 13 and an override band whose top lies 0.3% under 3.25 GHz the sequencer relocks
        forever with fail low.
      - serious
-     - Open. An override band is to be checked by the search's two end counts, and repeated
-       losses of lock on the same N and band are to be bounded, asserting fail until a register
-       write.
-     - Not built. Listed in ``signoff/pending`` (dr21_override_relock).
+     - The band search counts an override band at the low and high preset levels and fails
+       when its window does not hold the target. The sequencer counts the losses of lock it
+       serves on the same band, and the third goes to fail with its own flag (LOCK_LOSS
+       register, bit 2). Only a write of N or of the band override clears the count (note
+       "Override band just short of the target never failed").
+     - Logic bench cases override_band_short_fails (0.3% short: fails in the search, ready
+       low), override_band_outside_fails_search, lock_loss_limit (a band moving 1% short at
+       each ready: three ready pulses, then fail until a write of the override) and
+       n_and_override_written_in_turn (six pairs of writes, each locks). 62 cases, 0 failures
+       (``signoff sim … logic reset``, model).
    * - DR-22
      - A write of N on the trim's last cycle is lost, because the restart request is read only
        in the trim state. Ready returns at the new N in the band searched for the old one.
      - serious
-     - Open. The restart request is to be honoured at trim_done and cleared when served.
-     - Not built. Listed in ``signoff/pending`` (dr22_write_at_trim_done).
+     - On the trim's last cycle a write of that cycle or a pending one goes to the band
+       search, and restart_pending is cleared whenever the search start is the next state
+       (note "Write of N lost on the trim's last cycle").
+     - Logic bench cases write_n_at_trim_done_minus4 to _plus4: N written on each cycle from
+       four before to four after the trim's last cycle starts a new band search within two
+       cycles of the write or of that cycle, ready returns at the new N with no restart
+       pending, and a re-trim afterwards runs no search (``signoff sim … logic reset``,
+       model). On a copy with the RTL before the fix the offset 0 case failed (verr preset
+       entered, search 8 cycles later through a loss of lock).
    * - DR-23
      - The logic bench's comparator answered from the code alone, so a trim that strobes one
        cycle after the code change passed, and ties on even codes passed only through a
@@ -435,9 +448,17 @@ The built design was read again at the end of its corner work, and the findings 
      - The count window opens 8 reference cycles (32 ns) after a preset change, while the
        preset driver needs 37 ns at ss and 43.3 ns slow and cold.
      - minor
-     - Open. The window is to open 16 cycles after a change, and the bench's preset time
-       constant is to come from the preset bench at the corner.
-     - Not built. Listed in ``signoff/pending`` (dr24_count_window).
+     - The search waits COUNT_SETTLE_CYCLES = 20 before it takes the start count, which with
+       the one-cycle register to the core and the three-cycle-old count opens the window 16
+       cycles (64 ns) after the change. The logic bench's preset time constant is preset.tau_s
+       of the parameter file, fitted by benches/cp/preset.py (5.48 ns tt, 8.13 ns ss, 3.25 ns
+       ff, schematic) and written by the model bench (note "Count window opened 8 cycles after
+       a change").
+     - Logic bench case count_window_after_change at ss, N = 13: 15.70 to 15.93 cycles after
+       each change (``signoff sim … logic reset``, model), against 7.70 to 7.93 on a copy with
+       the RTL before the fix, and the every_n cases at ss. Cold start from the model's
+       parameter files (``benches/logic/cold_start.py``) 2.759 us tt, 2.759 us ss and
+       2.247 us ff, against 4 us (2.599, 2.087 and 2.087 us before).
    * - DR-25
      - The ring current passed single-instance mirrors in the V-to-I and the ring's starve
        devices, so 15 mV per device moved the frequency by 10 to 19% sigma. The constant-gm

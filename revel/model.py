@@ -98,6 +98,8 @@ def validate(data):
     params["preset"] = {"levels_v": _numbers(preset.get("levels_v"), "preset.levels_v", 3, positive=True)}
     if np.any(np.diff(params["preset"]["levels_v"]) <= 0):
         raise ParameterError("preset.levels_v must rise from low to high")
+    if "tau_s" in preset:
+        params["preset"]["tau_s"] = _number(preset["tau_s"], "preset.tau_s")
 
     divider = _section(data, "divider")
     params["divider"] = {"delay_s": _number(divider.get("delay_s"), "divider.delay_s")}
@@ -188,6 +190,13 @@ def pump_currents(params, code, vctrl):
     pump = params["pump"]
     return (float(np.interp(vctrl, pump["vctrl"], pump["up_a"][code])),
             float(np.interp(vctrl, pump["vctrl"], pump["down_a"][code])))
+
+
+def preset_tau_s(params):
+    """Settling time constant of the preset driver on the filter (s)."""
+    if "tau_s" not in params["preset"]:
+        raise ParameterError("no preset.tau_s (parameters written before the preset bench fitted it)")
+    return params["preset"]["tau_s"]
 
 
 def preset_voltage(params, level):

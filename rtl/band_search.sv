@@ -7,6 +7,8 @@ module band_search
   input  logic                   clk,
   input  logic                   rst_n,
   input  logic                   start,         // restarts the search from any state
+  input  logic                   override_enable,
+  input  logic [2:0]             override_band,
   input  logic [3:0]             n,
   input  logic [COUNT_WIDTH-1:0] count,         // synchronised count_clk count
   output logic [2:0]             band,
@@ -18,7 +20,7 @@ module band_search
 );
 
   localparam int MARGIN_WIDTH = COUNT_WIDTH + 4;
-  localparam int TIMER_WIDTH  = $clog2(WINDOW_CYCLES + PRESET_SETTLE_CYCLES + 1);
+  localparam int TIMER_WIDTH  = $clog2(WINDOW_CYCLES + COUNT_SETTLE_CYCLES + 1);
 
   typedef enum logic [1:0] {
     SEARCH_IDLE,
@@ -40,6 +42,7 @@ module band_search
   logic [2:0]                     trial_bit;
   logic [COUNT_WIDTH-1:0]         low_count;
   logic [7:0]                     checked;       // bands whose ends were counted
+  logic                           forced;        // band under override, only its ends counted
   logic                           have_best;
   logic [2:0]                     best_band;
   logic signed [MARGIN_WIDTH-1:0] best_margin;
@@ -94,6 +97,7 @@ module band_search
       trial_bit     <= '0;
       low_count     <= '0;
       checked       <= '0;
+      forced        <= 1'b0;
       have_best     <= 1'b0;
       best_band     <= '0;
       best_margin   <= '0;
@@ -107,23 +111,31 @@ module band_search
       fail          <= 1'b0;
     end else if (start) begin
       state     <= SEARCH_SETTLE;
-      step      <= STEP_BINARY;
       timer     <= '0;
       kept      <= '0;
       trial_bit <= 3'b100;
       checked   <= '0;
+      forced    <= override_enable;
       have_best <= 1'b0;
-      band      <= 3'b100;
-      pre       <= PRE_MIDDLE;
       busy      <= 1'b1;
       done      <= 1'b0;
       fail      <= 1'b0;
+      // An override band is not searched, but its window must hold the target as well.
+      if (override_enable) begin
+        step <= STEP_LOW_END;
+        band <= override_band;
+        pre  <= PRE_LOW;
+      end else begin
+        step <= STEP_BINARY;
+        band <= 3'b100;
+        pre  <= PRE_MIDDLE;
+      end
     end else begin
       case (state)
 
         // PRESET AND BAND SETTLING
         SEARCH_SETTLE: begin
-          if (timer == TIMER_WIDTH'(PRESET_SETTLE_CYCLES - 1)) begin
+          if (timer == TIMER_WIDTH'(COUNT_SETTLE_CYCLES - 1)) begin
             state       <= SEARCH_WINDOW;
             timer       <= '0;
             count_start <= count;
@@ -172,7 +184,9 @@ module band_search
                   best_high   <= window_count;
                 end
 
-                if (well_inside) begin
+                if (forced) begin
+                  finish(band, low_count, window_count, margin < 0);
+                end else if (well_inside) begin
                   finish(band, low_count, window_count, 1'b0);
                 end else if (neighbour_open) begin
                   band <= neighbour;

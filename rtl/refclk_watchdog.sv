@@ -16,6 +16,7 @@ module refclk_watchdog (
   logic                   ref_toggle;
   logic [2:0]             toggle_sync;
   logic [TIMER_WIDTH-1:0] timer;
+  logic                   ref_started;   // refclk has run since reset
 
   // REFERENCE SIDE
   always_ff @(posedge refclk or negedge ref_rst_n) begin
@@ -24,20 +25,26 @@ module refclk_watchdog (
   end
 
   // COUNT_CLK SIDE
-  // The flag is sticky until reset, because the reference domain may be frozen and can't clear it.
+  // A flag raised after refclk has run is sticky until reset, because the reference domain is
+  // frozen in whatever state it had and can't clear it. A flag raised before refclk ever ran
+  // clears with its first toggle, because the reference domain then leaves reset only now.
   always_ff @(posedge count_clk or negedge count_rst_n) begin
     if (!count_rst_n) begin
       toggle_sync <= '0;
       timer       <= '0;
+      ref_started <= 1'b0;
       refclk_lost <= 1'b0;
     end else begin
       toggle_sync <= {toggle_sync[1:0], ref_toggle};
-      if (toggle_sync[2] != toggle_sync[1])
-        timer <= '0;
-      else if (timer == TIMER_WIDTH'(REFCLK_LOST_CYCLES))
+      if (toggle_sync[2] != toggle_sync[1]) begin
+        timer       <= '0;
+        ref_started <= 1'b1;
+        if (!ref_started) refclk_lost <= 1'b0;
+      end else if (timer == TIMER_WIDTH'(REFCLK_LOST_CYCLES)) begin
         refclk_lost <= 1'b1;
-      else
+      end else begin
         timer <= timer + 1'b1;
+      end
     end
   end
 

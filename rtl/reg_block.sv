@@ -18,6 +18,8 @@ module reg_block
   input  logic       band_fail,
   input  logic       lock_timeout,
   input  logic       trim_fail,
+  input  logic       relock_fail,
+  input  logic [1:0] lock_losses,
   input  logic       refclk_lost,
   input  logic [3:0] state,
   input  logic [2:0] band,
@@ -104,6 +106,7 @@ module reg_block
       ADDR_TRIM:          reg_rdata = {3'd0, trim};
       ADDR_CP_INDEX:      reg_rdata = {2'd0, cp_index};
       ADDR_CP_DATA:       reg_rdata = index_valid ? {4'd0, cp_table[cp_index]} : 8'd0;
+      ADDR_LOCK_LOSS:     reg_rdata = {5'd0, relock_fail, lock_losses};
       default:            reg_rdata = 8'd0;
     endcase
   end

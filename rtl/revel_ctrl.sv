@@ -92,12 +92,15 @@ module revel_ctrl
   logic       band_failed;
   logic       lock_timed_out;
   logic       trim_failed;
+  logic       relock_failed;
+  logic [1:0] lock_losses;
 
   reg_block u_regs (
     .clk(refclk), .rst_n(ref_rst_n),
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .ready(ready_sequenced), .lock(lock_detected), .fail,
     .band_fail(band_failed), .lock_timeout(lock_timed_out), .trim_fail(trim_failed),
+    .relock_fail(relock_failed), .lock_losses,
     .refclk_lost(refclk_lost_sync), .state(state_code), .band, .trim,
     .n, .override_enable, .override_band, .n_written, .override_written, .retrim_request,
     .cp_code
@@ -113,7 +116,7 @@ module revel_ctrl
   logic       search_fail;
 
   band_search u_search (
-    .clk(refclk), .rst_n(ref_rst_n), .start(search_start), .n, .count,
+    .clk(refclk), .rst_n(ref_rst_n), .start(search_start), .override_enable, .override_band, .n, .count,
     .band(search_band), .pre(search_pre), .release_level,
     .busy(search_busy), .done(search_done), .fail(search_fail)
   );
@@ -141,24 +144,26 @@ module revel_ctrl
   // SEQUENCER
   sequencer u_sequencer (
     .clk(refclk), .rst_n(ref_rst_n),
-    .n_written, .override_written, .override_enable, .retrim_request,
+    .n_written, .override_written, .retrim_request, .band,
     .search_start, .search_done, .search_fail, .search_pre, .release_level,
     .lock_enable, .lock(lock_detected), .lock_lost,
     .trim_start, .trim_done, .trim_fail,
     .cp_en, .pre, .verr_preset, .dcc_en,
-    .state_code, .ready(ready_sequenced), .band_failed(band_failed), .lock_timed_out, .trim_failed
+    .state_code, .ready(ready_sequenced), .band_failed(band_failed), .lock_timed_out, .trim_failed,
+    .relock_failed, .lock_losses
   );
 
   // BAND AND DIVIDER
+  // The band search loads an override band itself, so that its window is counted as well.
   always_ff @(posedge refclk or negedge ref_rst_n) begin
     if (!ref_rst_n) band <= BAND_RESET;
-    else            band <= override_enable ? override_band : search_band;
+    else            band <= search_band;
   end
 
   // STATUS OUTPUTS
   // A lost refclk freezes the reference domain, so the watchdog's flag masks its flags here.
   assign div_sel = n[2:0];  // N = 8 + div_sel
-  assign fail    = band_failed || lock_timed_out || trim_failed || refclk_lost;
+  assign fail    = band_failed || lock_timed_out || trim_failed || relock_failed || refclk_lost;
   assign ready   = ready_sequenced && !refclk_lost;
   assign lock    = lock_detected && !refclk_lost;
 

@@ -31,19 +31,27 @@ package revel_pkg;
 
   // BAND SEARCH
   localparam logic [2:0] BAND_RESET           = 3'd4;
-  // The preset driver settles within 5 mV in 24 to 37 ns at the corners and in 43 ns at the
-  // slow, cold crossing with slow passives, so 48 ns are allowed.
+  // Cycles from a new band or preset level to the capture of the window's start count. pre and
+  // band reach the core one cycle after the search sets them, and the captured count is three
+  // cycles old (two synchroniser stages and the Gray-to-binary register), so the window opens
+  // 16 cycles (64 ns) after the change. The preset driver settles within 5 mV in 24 to 37 ns at
+  // the corners and in 43 ns at the slow, cold crossing with slow passives.
+  localparam int         COUNT_SETTLE_CYCLES  = 20;
+  // Preset at the release level before the pump is enabled, 48 ns at the core.
   localparam int         PRESET_SETTLE_CYCLES = 12;
   localparam int         INSIDE_MARGIN_PCT    = 3;
   // Extension of the low and high preset counts to the ends of the 0.2 V to VDD - 0.2 V control
   // window, in sixteenths of the count span, from the preset levels at the typical corner.
   localparam int         WINDOW_EXTEND_LOW_16THS  = 4;
   localparam int         WINDOW_EXTEND_HIGH_16THS = 5;
-  localparam int         BAND_TIMEOUT_CYCLES  = 1024;
+  // Nineteen counts at most (three binary steps and both ends of all eight bands), and one to spare.
+  localparam int         BAND_TIMEOUT_CYCLES  = 20 * (COUNT_SETTLE_CYCLES + WINDOW_CYCLES);
 
   // LOCK DETECTOR
   localparam int LOCK_WINDOWS        = 4;
   localparam int LOCK_TIMEOUT_CYCLES = 512;
+  // Losses of lock on one N and band that end in fail, until a write of N or of the band override.
+  localparam int LOCK_LOSS_LIMIT     = 3;
 
   // SEQUENCER
   localparam int BIAS_WAIT_CYCLES   = 25;  // 100 ns
@@ -63,6 +71,7 @@ package revel_pkg;
   localparam logic [3:0] ADDR_TRIM          = 4'h5;
   localparam logic [3:0] ADDR_CP_INDEX      = 4'h6;
   localparam logic [3:0] ADDR_CP_DATA       = 4'h7;
+  localparam logic [3:0] ADDR_LOCK_LOSS     = 4'h8;
 
   localparam int CP_ENTRIES = 48;
 

@@ -4,6 +4,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
+from scipy import optimize  # noqa: E402
 
 import pumpsim  # noqa: E402
 from revel import measure as clock  # noqa: E402
@@ -15,6 +16,10 @@ MAX_STEP_S = 100e-12
 # pre[1:0] for the low, middle and high levels, in the order the run takes them: high from
 # 0 V first, as the largest step, then low and middle.
 ORDER = [("high", 3), ("low", 1), ("middle", 2)]
+# A step must be four times this to be fitted. The fit runs on a uniform grid, so that the
+# simulator's steps carry no weight.
+FIT_FLOOR_V = 5e-3
+FIT_GRID_S = 0.1e-9
 
 
 def waveform(bit, vdd):
@@ -88,19 +93,65 @@ def levels(table):
     return found
 
 
+def step_time_constant(time, value, start, stop):
+    """Time constant (s) of one step from start, fitted to an exponential with a free end value
+    from half the step to the end of the hold."""
+    grid = np.arange(start, stop - 2 * EDGE_S, FIT_GRID_S)
+    trace = np.interp(grid, time, value)
+    size = abs(trace[0] - trace[-1])
+    if size < 4 * FIT_FLOOR_V:
+        raise clock.MeasureError(f"the step at {start * 1e9:.1f} ns is only {size * 1e3:.1f} mV")
+    first = np.nonzero(np.abs(trace - trace[-1]) < 0.5 * size)[0][0]
+    settled = np.nonzero(np.abs(trace - trace[-1]) < FIT_FLOOR_V)[0][0]
+    if settled - first < 10:
+        raise clock.MeasureError(f"the step at {start * 1e9:.1f} ns settles too fast to fit")
+    elapsed = grid[first:] - start
+    # First guess from the log of the distance to the hold's end value, then the end value free.
+    slope = np.polyfit(elapsed[:settled - first], np.log(np.abs(trace[first:settled] - trace[-1])), 1)[0]
+    if slope >= 0:
+        raise clock.MeasureError(f"the step at {start * 1e9:.1f} ns does not settle")
+
+    def curve(t, final, amplitude, tau):
+        return final + amplitude * np.exp(-t / tau)
+
+    guess = (trace[-1], trace[first] - trace[-1], -1.0 / slope)
+    try:
+        (final, _, tau), _ = optimize.curve_fit(curve, elapsed, trace[first:], p0=guess)
+    except RuntimeError as error:
+        raise clock.MeasureError(f"the step at {start * 1e9:.1f} ns fits no exponential ({error})") from None
+    if not 0 < tau < stop - start or abs(final - trace[-1]) > FIT_FLOOR_V:
+        raise clock.MeasureError(f"the step at {start * 1e9:.1f} ns does not settle within its hold")
+    return float(tau)
+
+
+def time_constants(table):
+    """Settling time constant (s) of vctrl after each code change, keyed by level name."""
+    time = table["time"]
+    if time[-1] < START_S + len(ORDER) * HOLD_S * 0.999:
+        raise clock.MeasureError("the run ended before the last hold")
+    return {name: step_time_constant(time, table["v(vctrl)"], START_S + index * HOLD_S,
+                                     START_S + (index + 1) * HOLD_S)
+            for index, (name, _) in enumerate(ORDER)}
+
+
 def measure(header, netlist, folder):
-    """The three preset levels on the filter 40 ns after each code change."""
+    """The three preset levels on the filter 40 ns after each code change, and the driver's
+    settling time constant, the largest of the three steps'."""
     vdd = pumpsim.corner(header)["vdd"]
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "preset.dat").unlink(missing_ok=True)
     _, cost = pumpsim.run(deck(pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve(), vdd),
                           folder, "preset")
-    found = levels(pumpsim.read_table(folder / "preset.dat", ["v(vctrl)", "v(vc1)"]))
+    table = pumpsim.read_table(folder / "preset.dat", ["v(vctrl)", "v(vc1)"])
+    found = levels(table)
+    settling = time_constants(table)
     return {
         "levels_v": [found[name][0] for name in ("low", "middle", "high")],
         "vctrl_levels_v": [found[name][1] for name in ("low", "middle", "high")],
         "hold_s": HOLD_S,
+        "tau_s": float(max(settling.values())),
+        "step_tau_s": [float(settling[name]) for name in ("low", "middle", "high")],
         **cost,
     }
 

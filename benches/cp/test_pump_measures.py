@@ -97,6 +97,50 @@ def test_preset_short_run_fails():
         preset.levels({key: value[keep] for key, value in table.items()})
 
 
+def settling_table(taus, values=(0.44, 0.245, 0.342)):
+    """Exponential steps in run order from 0 V, each with its own time constant."""
+    time = np.linspace(0, preset.START_S + 3 * preset.HOLD_S, 12001)
+    vctrl = np.zeros_like(time)
+    previous = 0.0
+    for index, (tau, value) in enumerate(zip(taus, values)):
+        start = preset.START_S + index * preset.HOLD_S
+        inside = (time >= start) & (time < start + preset.HOLD_S + (index == 2))
+        vctrl[inside] = value + (previous - value) * np.exp(-(time[inside] - start) / tau)
+        previous = value
+    return {"time": time, "v(vctrl)": vctrl, "v(vc1)": vctrl}
+
+
+def test_preset_time_constant_of_each_step():
+    for taus in ((4e-9, 7e-9, 5.5e-9), (7e-9, 4e-9, 5.5e-9)):
+        found = preset.time_constants(settling_table(taus))
+        assert [found[name] for name, _ in preset.ORDER] == pytest.approx(taus, rel=0.03)
+
+
+def test_preset_measure_gives_the_slowest_step(tmp_path, monkeypatch):
+    def fake_run(deck, folder, name):
+        table = settling_table(taus)
+        rows = np.column_stack([table["time"], table["v(vctrl)"], table["v(vc1)"]])
+        np.savetxt(folder / "preset.dat", rows, header="time v(vctrl) v(vc1)", comments="")
+        return "", {"cpu_s": 0.0, "accepted_points": 0, "newton_iterations": 0}
+
+    monkeypatch.setattr(pumpsim, "corner", lambda header: {"vdd": 0.7})
+    monkeypatch.setattr(pumpsim, "run", fake_run)
+    for taus, slowest in (((4e-9, 7e-9, 5.5e-9), 7e-9), ((8e-9, 4e-9, 5.5e-9), 8e-9)):
+        found = preset.measure("header.spice", "cells.spice", tmp_path)
+        assert found["tau_s"] == pytest.approx(slowest, rel=0.03)
+        assert found["step_tau_s"] == pytest.approx([taus[1], taus[2], taus[0]], rel=0.03)
+
+
+def test_preset_time_constant_without_a_step_fails():
+    flat = settling_table((4e-9, 7e-9, 5.5e-9), values=(0.44, 0.441, 0.342))
+    with pytest.raises(clock.MeasureError):
+        preset.time_constants(flat)
+    table = settling_table((4e-9, 7e-9, 5.5e-9))
+    keep = table["time"] < 2 * preset.HOLD_S
+    with pytest.raises(clock.MeasureError):
+        preset.time_constants({key: value[keep] for key, value in table.items()})
+
+
 def test_preset_code_waveform():
     assert preset.waveform(1, 0.7).split()[:6] == ["0", "0", "1e-09", "0", "1.02e-09", "0.7"]
 

@@ -13,14 +13,18 @@ PARAMS_DIR = pathlib.Path(os.environ.get("LOGIC_PARAMS_DIR", "tests/cases"))
 CORNERS = ("tt", "ss", "ff")
 PERIOD_NS = 4.0
 COLD_START_LIMIT_US = 4.0
-# Start-up budget of the band search: up to seven counts, each of 12 settling and 32 counting cycles.
+# Start-up budget of the band search: up to seven counts, each of 20 settling and 32 counting cycles.
 SEARCH_COUNTS_LIMIT = 7
 PRESET_CYCLES = 12
-COUNT_CYCLES = PRESET_CYCLES + 32
+COUNT_CYCLES = 20 + 32
 BIAS_CYCLES = 25
-DIV_N, BAND_OVERRIDE, COMMAND, STATUS, STATE, TRIM, CP_INDEX, CP_DATA = range(8)
+LOCK_LOSS_LIMIT = 3
+DIV_N, BAND_OVERRIDE, COMMAND, STATUS, STATE, TRIM, CP_INDEX, CP_DATA, LOCK_LOSS = range(9)
 STATUS_READY, STATUS_LOCK, STATUS_FAIL, STATUS_N_REFUSED = 0x01, 0x02, 0x04, 0x08
 STATUS_BAND_FAIL, STATUS_LOCK_TIMEOUT, STATUS_TRIM_FAIL, STATUS_REFCLK_LOST = 0x10, 0x20, 0x40, 0x80
+LOCK_LOSS_FAIL = 0x04
+SEQ_TRIM, SEQ_VERR_PRESET = 6, 7  # sequencer.sv
+SEARCH_WINDOW = 2  # band_search.sv
 
 
 def parameters(corner):
@@ -212,6 +216,63 @@ async def expect_fail(dut, flag, limit_us):
     return problems
 
 
+class Trace:
+    """Sequencer signals inside revel_ctrl at every falling refclk edge, once the case starts it."""
+
+    def __init__(self, dut):
+        self.writes = {}   # register writes, by the cycle on which the write pulse is wanted
+        core = dut.dut
+        self.signals = {"state": core.u_sequencer.state, "trim_done": core.trim_done,
+                        "n_written": core.n_written, "search_start": core.search_start,
+                        "restart_pending": core.u_sequencer.restart_pending, "dcc_cal": core.dcc_cal}
+        self.rows = []
+        self.task = cocotb.start_soon(self.run(dut))
+
+    async def run(self, dut):
+        while True:
+            await FallingEdge(dut.refclk)
+            row = {}
+            for name, signal in self.signals.items():
+                value = signal.value
+                row[name] = int(value) if value.is_resolvable else None
+            self.rows.append(row)
+            # reg_we is sampled at the next rising edge, and the pulse is seen on the next row.
+            cycle = len(self.rows)
+            if cycle in self.writes:
+                dut.reg_addr.value, dut.reg_wdata.value = self.writes[cycle]
+                dut.reg_we.value = 1
+            elif cycle - 1 in self.writes:
+                dut.reg_we.value = 0
+
+    def cycles_where(self, condition, first=0):
+        return [index for index in range(first, len(self.rows)) if condition(self.rows[index])]
+
+
+def last_trim_cycles(trace):
+    """Cycles on which the sequencer is in the trim with trim_done high."""
+    return trace.cycles_where(lambda row: row["state"] == SEQ_TRIM and row["trim_done"] == 1)
+
+
+async def count_pulses(signal, stop_us):
+    """Rising edges of signal until stop_us."""
+    pulses = 0
+    while now_us() < stop_us:
+        await cycles(1)
+        if str(signal.value) == "1":
+            pulses += 1
+            while str(signal.value) == "1" and now_us() < stop_us:
+                await cycles(1)
+    return pulses
+
+
+def best_band(params, target_hz):
+    """The band that holds target_hz farthest from both ends of its window."""
+    def inside(band):
+        low, top = model.band_window(params, band)
+        return min(target_hz - low, top - target_hz)
+    return max(model.BANDS, key=inside)
+
+
 # EVERY N AT EACH CORNER
 
 def every_n_case(corner, n):
@@ -375,6 +436,63 @@ async def band_overlap_five_percent(dut):
 
 
 @cocotb.test(timeout_time=60, timeout_unit="us")
+async def count_window_after_change(dut):
+    # Every count of the search at ss, N = 13, that follows a change of band or preset level at
+    # the core's inputs must start counting ring edges 16 reference cycles after the change, and
+    # count for 32 cycles. The count_clk counter is read at every falling refclk edge, and the
+    # time at which it held the window's start count is interpolated between two readings.
+    params = parameters("ss")
+    await start(dut, params, n=13)
+    search = dut.dut.u_search
+    counter = dut.dut.u_count_counter.count
+    rows = []
+    problems = []
+    while len(rows) < 2 or str(dut.cp_en.value) != "1":
+        await FallingEdge(dut.refclk)
+        rows.append((now_us(), int(dut.pre.value), int(dut.band.value), int(search.state.value),
+                     int(search.count_start.value), int(counter.value)))
+        if len(rows) > 3000:
+            raise AssertionError("the pump was never enabled")
+
+    # The 10-bit counter wraps, so its readings are unwrapped first.
+    counts = [rows[0][5]]
+    for row in rows[1:]:
+        counts.append(counts[-1] + (row[5] - counts[-1]) % 1024)
+
+    def crossing(value, first, last):
+        for row in range(first, last):
+            if counts[row] <= value < counts[row + 1]:
+                fraction = (value - counts[row]) / (counts[row + 1] - counts[row])
+                return rows[row][0] + (rows[row + 1][0] - rows[row][0]) * fraction
+        raise AssertionError(f"the count_clk counter never held the window's start count {value}")
+
+    judged = 0
+    previous = 0
+    for index in range(1, len(rows)):
+        if not (rows[index][3] == SEARCH_WINDOW and rows[index - 1][3] != SEARCH_WINDOW):
+            continue
+        changes = [row for row in range(previous + 1, index) if rows[row][1:3] != rows[row - 1][1:3]]
+        previous = index
+        if not changes:
+            continue
+        judged += 1
+        change = changes[-1]
+        # The core sees the change at the rising edge half a period before the row that shows it.
+        changed_us = rows[change][0] - PERIOD_NS / 2000
+        start_count = counts[index] - (counts[index] - rows[index][4]) % 1024
+        delay = (crossing(start_count, change - 1, index) - changed_us) * 1000 / PERIOD_NS
+        length = next(row for row in range(index, len(rows)) if rows[row][3] != SEARCH_WINDOW) - index
+        report(dut, f"count after pre {rows[change][1]}, band {rows[change][2]}: opens {delay:.2f} cycles "
+                    f"after the change, {length} cycles long")
+        if not 15.5 <= delay <= 16.5 or length != 32:
+            problems.append(f"count after pre {rows[change][1]}, band {rows[change][2]} opens {delay:.2f} cycles "
+                            f"after the change and lasts {length}")
+    if judged < 4:
+        problems.append(f"{judged} counts after a change before the pump was enabled")
+    verdict(problems)
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
 async def band0_starts_at_1g97(dut):
     base = parameters("ff")
     params = core.with_windows(base, core.geometric_windows(1.97e9, 1.15, 1.21))
@@ -432,19 +550,257 @@ async def band_shift_after_lock(dut):
 
 @cocotb.test(timeout_time=80, timeout_unit="us")
 async def railed_loop_never_locks(dut):
-    # The band override skips the search and forces a band that ends 1.5% short of the target,
-    # so the loop rails 1.5% slow: lock must never be asserted, and the lock time-out fails.
+    # The band override holds band 5, which holds the target while the search counts its ends and
+    # then moves, before the pump is enabled, so that its top ends 1.5% below the target. The loop
+    # rails 1.5% slow: lock must never be asserted, and the lock time-out fails.
     base = parameters("tt")
     target = 13 * base["reference_hz"]
     top5 = target / 1.015
-    params = core.with_windows(base, core.geometric_windows(top5 / 1.3 / 1.15 ** 5, 1.15, 1.3))
+    short = core.with_windows(base, core.geometric_windows(top5 / 1.3 / 1.15 ** 5, 1.15, 1.3))
+    params = core.scaled_band(short, 5, 1.05)
+    plant, _ = await start(dut, params)
+    await cycles(3)
+    await write(dut, BAND_OVERRIDE, 0x08 | 5)
+    problems = []
+    if await wait_until(dut, high(dut.dut.search_done), 2.0) is None:
+        problems.append("the override band was never accepted")
+    if str(dut.cp_en.value) != "0":
+        problems.append("the pump was enabled with the search")
+    plant.change_parameters(short)
+    locked = await wait_until(dut, high(dut.lock), 3 * COLD_START_LIMIT_US)
+    if locked is not None:
+        problems.append(f"lock asserted at {locked:.3f} us on a loop railed 1.5% slow")
+    problems += await expect_fail(dut, STATUS_LOCK_TIMEOUT, 1.0)
+    verdict(problems)
+
+
+# OVERRIDE BANDS AND REPEATED LOSSES OF LOCK
+
+def short_top(base, band, n, shortfall):
+    """Parameters whose band ends shortfall (a fraction) below N x fref, at base's band 3 shape."""
+    target = n * base["reference_hz"]
+    top = target * (1 - shortfall)
+    return core.with_windows(base, core.geometric_windows(top / 1.3 / 1.15 ** band, 1.15, 1.3))
+
+
+async def fail_cause(dut):
+    status = await read(dut, STATUS)
+    losses = await read(dut, LOCK_LOSS)
+    causes = [name for name, present in (("band search", status & STATUS_BAND_FAIL),
+                                         ("lock time-out", status & STATUS_LOCK_TIMEOUT),
+                                         ("trim", status & STATUS_TRIM_FAIL),
+                                         ("repeated loss of lock", losses & LOCK_LOSS_FAIL)) if present]
+    return causes, status, losses
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def override_band_short_fails(dut):
+    # N = 13 with the override on band 5, whose top lies 0.3% under 3.25 GHz. Lock accepts about
+    # 0.5% of steady error, so the band's end counts must fail it, or the bound on losses of lock
+    # must end its relocks. Either way fail is asserted, ready stays low and status names the cause.
+    params = short_top(parameters("tt"), 5, 13, 0.003)
     await start(dut, params)
     await cycles(3)
     await write(dut, BAND_OVERRIDE, 0x08 | 5)
-    locked = await wait_until(dut, high(dut.lock), 3 * COLD_START_LIMIT_US)
-    problems = [f"lock asserted at {locked:.3f} us on a loop railed 1.5% slow"] if locked is not None else []
-    problems += await expect_fail(dut, STATUS_LOCK_TIMEOUT, 1.0)
+    ready_task = cocotb.start_soon(count_pulses(dut.ready, now_us() + 60.0))
+    problems = []
+    failed_at = await wait_until(dut, high(dut.fail), 50.0)
+    if failed_at is None:
+        problems.append("fail not asserted within 50 us")
+    else:
+        causes, status, losses = await fail_cause(dut)
+        report(dut, f"fail at {failed_at:.3f} us ({', '.join(causes) or 'no cause'}, status {status:#04x}, "
+                    f"lock losses {losses:#04x})")
+        if len(causes) != 1 or causes[0] not in ("band search", "repeated loss of lock"):
+            problems.append(f"fail with causes {causes} (status {status:#04x}, lock losses {losses:#04x})")
+    await ready_task
+    pulses = ready_task.result()
+    if pulses > LOCK_LOSS_LIMIT:
+        problems.append(f"{pulses} ready pulses, over {LOCK_LOSS_LIMIT}")
+    if str(dut.ready.value) != "0" or str(dut.fail.value) != "1":
+        problems.append(f"ready {dut.ready.value}, fail {dut.fail.value} at {now_us():.1f} us")
     verdict(problems)
+
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def override_band_outside_fails_search(dut):
+    # The override band's top ends 1.5% below the target: its two end counts fail it before the
+    # pump is ever enabled.
+    params = short_top(parameters("tt"), 5, 13, 0.015)
+    await start(dut, params)
+    await cycles(3)
+    await write(dut, BAND_OVERRIDE, 0x08 | 5)
+    pumped = await wait_until(dut, lambda: str(dut.cp_en.value) == "1" or str(dut.fail.value) == "1", 3.0)
+    problems = []
+    if pumped is not None and str(dut.cp_en.value) == "1":
+        problems.append(f"pump enabled at {pumped:.3f} us on a band that does not hold the target")
+    problems += await expect_fail(dut, STATUS_BAND_FAIL, 3.0)
+    if int(dut.band.value) != 5:
+        problems.append(f"band {int(dut.band.value)} with the override at 5")
+    verdict(problems)
+
+
+async def follow_drift(dut, plant, nominal, drifted):
+    """The drifted ring from each rise of ready, the nominal one again once the pump is off."""
+    while True:
+        await dut.ready.value_change
+        if str(dut.ready.value) == "1":
+            plant.change_parameters(drifted)
+            while str(dut.cp_en.value) == "1":
+                await cycles(1)
+            plant.change_parameters(nominal)
+
+
+@cocotb.test(timeout_time=150, timeout_unit="us")
+async def lock_loss_limit(dut):
+    # Band 5 holds the target 5% inside while it is counted and locked, and moves so that its top
+    # lies 1% short of the target whenever ready rises, so each lock is lost about 200 cycles
+    # later. (With the pump's 2 mV of compliance past the window, a band 0.3% short still holds
+    # the loop at the target with a static phase error in the model.) The third loss on the same N
+    # and band fails until a write, and a write of the override clears the count and starts again.
+    base = parameters("tt")
+    target = 13 * base["reference_hz"]
+    nominal = short_top(base, 5, 13, -0.05)
+    drifted = core.scaled_band(nominal, 5, 0.99 * target / model.band_window(nominal, 5)[1])
+    plant, _ = await start(dut, nominal)
+    await cycles(3)
+    await write(dut, BAND_OVERRIDE, 0x08 | 5)
+    drift = cocotb.start_soon(follow_drift(dut, plant, nominal, drifted))
+    ready_task = cocotb.start_soon(count_pulses(dut.ready, now_us() + 40.0))
+    problems = []
+    failed_at = await wait_until(dut, high(dut.fail), 40.0)
+    if failed_at is None:
+        problems.append("fail not asserted within 40 us")
+    else:
+        causes, status, losses = await fail_cause(dut)
+        report(dut, f"fail at {failed_at:.3f} us ({', '.join(causes)}, lock losses {losses:#04x})")
+        if causes != ["repeated loss of lock"] or losses != LOCK_LOSS_FAIL | LOCK_LOSS_LIMIT:
+            problems.append(f"fail with causes {causes}, lock losses {losses:#04x}")
+    await ready_task
+    if ready_task.result() != LOCK_LOSS_LIMIT:
+        problems.append(f"{ready_task.result()} ready pulses, not {LOCK_LOSS_LIMIT}")
+
+    drift.cancel()
+    plant.change_parameters(nominal)
+    await write(dut, BAND_OVERRIDE, 0x08 | 5)
+    await cycles(2)
+    losses = await read(dut, LOCK_LOSS)
+    if losses != 0 or str(dut.fail.value) != "0":
+        problems.append(f"lock losses {losses:#04x}, fail {dut.fail.value} after a write of the override")
+    if await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US) is None:
+        problems.append("no ready after the write")
+    else:
+        problems += await check_running(dut, plant, nominal, 13)
+    verdict(problems)
+
+
+@cocotb.test(timeout_time=150, timeout_unit="us")
+async def n_and_override_written_in_turn(dut):
+    # Writes are not losses of lock: a host that writes N and then the override, again and again,
+    # must lock every time, whether it waits for ready between the two writes or not.
+    params = parameters("tt")
+    plant, _, problems = await cold_start(dut, params, 13)
+    for n in (12, 13, 11, 13):
+        band = best_band(params, n * params["reference_hz"])
+        await write(dut, DIV_N, n)
+        await cycles(2)
+        if await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US) is None:
+            problems.append(f"no ready after the write of N = {n}")
+            break
+        await write(dut, BAND_OVERRIDE, 0x08 | band)
+        await cycles(2)
+        if await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US) is None:
+            problems.append(f"no ready after the override on band {band} at N = {n}")
+            break
+        if int(dut.band.value) != band:
+            problems.append(f"band {int(dut.band.value)} with the override at {band}")
+        problems += await check_running(dut, plant, params, n)
+        report(dut, f"N = {n}, override band {band}: ready")
+    for n in (12, 13):
+        band = best_band(params, n * params["reference_hz"])
+        await write(dut, DIV_N, n)
+        await cycles(2)
+        await write(dut, BAND_OVERRIDE, 0x08 | band)
+        await cycles(2)
+        if await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US) is None:
+            problems.append(f"no ready after N = {n} and the override on band {band} written together")
+            break
+        problems += await check_running(dut, plant, params, n)
+    losses = await read(dut, LOCK_LOSS)
+    if losses != 0:
+        problems.append(f"lock losses {losses:#04x} after writes alone")
+    verdict(problems)
+
+
+# WRITES AROUND THE TRIM'S LAST CYCLE
+
+def write_at_trim_done_case(offset):
+    async def case(dut):
+        # N = 8 is written first and N = 13 is written on the given cycle offset from the
+        # sequencer's last trim cycle. A first cold start measures that cycle from the rise of
+        # dcc_cal, and the second, which repeats it exactly, is the one judged.
+        params = parameters("tt")
+        plant, _ = await start(dut, params, n=8)
+        trace = Trace(dut)
+        await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US)
+        rises = trace.cycles_where(lambda row: row["dcc_cal"] == 1)
+        ends = last_trim_cycles(trace)
+        trace.task.cancel()
+        plant.task.cancel()
+        if not rises or not ends:
+            raise AssertionError("the first cold start had no trim")
+        trim_cycles = ends[0] - rises[0]
+
+        plant, _ = await start(dut, params, n=8)
+        trace = Trace(dut)
+        if await wait_until(dut, lambda: trace.cycles_where(lambda row: row["dcc_cal"] == 1),
+                            2 * COLD_START_LIMIT_US) is None:
+            raise AssertionError("no trim in the second cold start")
+        aim = trace.cycles_where(lambda row: row["dcc_cal"] == 1)[0] + trim_cycles + offset
+        trace.writes[aim] = (DIV_N, 13)
+
+        problems = []
+        ready_at = await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US)
+        written = trace.cycles_where(lambda row: row["n_written"] == 1)
+        last = last_trim_cycles(trace)
+        if len(written) != 1 or len(last) < 1:
+            raise AssertionError(f"writes on cycles {written}, last trim cycles {last}")
+        achieved = written[0] - last[0]
+        if achieved != offset:
+            problems.append(f"N written {achieved} cycles from the trim's last cycle, aimed at {offset}")
+        # The write is served at once, or at the trim's last cycle while the trim runs.
+        served = max(last[0], written[0])
+        searches = trace.cycles_where(lambda row: row["search_start"] == 1, written[0])
+        if not searches or searches[0] > served + 2:
+            problems.append(f"no band search started within two cycles of cycle {served} "
+                            f"(search starts {searches[:3]})")
+        verr = trace.cycles_where(lambda row: row["state"] == SEQ_VERR_PRESET, last[0])
+        if offset <= 0 and verr and (not searches or verr[0] < searches[0]):
+            problems.append(f"verr preset entered on cycle {verr[0]}, after N was written on cycle {written[0]}")
+        if ready_at is None:
+            problems.append("no ready at N = 13")
+        else:
+            problems += await check_running(dut, plant, params, 13)
+            pending = [index for index in range(len(trace.rows)) if trace.rows[index]["restart_pending"]]
+            if trace.rows[-1]["restart_pending"] != 0:
+                problems.append(f"restart still pending while ready (set on cycles {pending[:3]}...)")
+            # A re-trim request must now run the trim alone.
+            before = len(trace.rows)
+            band = int(dut.band.value)
+            trimmed = await retrim(dut, plant, plant.comparator.imbalance_codes)
+            extra = trace.cycles_where(lambda row: row["search_start"] == 1, before)
+            if trimmed is None or extra or int(dut.band.value) != band:
+                problems.append(f"re-trim after the write: code {trimmed}, search starts {extra[:3]}, "
+                                f"band {int(dut.band.value)} from {band}")
+        report(dut, f"N written {achieved} cycles from the trim's last cycle: search started "
+                    f"{searches[0] - written[0] if searches else None} cycles after the write")
+        verdict(problems)
+    return case
+
+
+for _offset in range(-4, 5):
+    _name = f"write_n_at_trim_done_{'minus' if _offset < 0 else 'plus'}{abs(_offset)}"
+    globals()[_name] = cocotb.test(name=_name, timeout_time=80, timeout_unit="us")(write_at_trim_done_case(_offset))
 
 
 @cocotb.test(timeout_time=80, timeout_unit="us")
@@ -559,10 +915,39 @@ async def refclk_missing(dut):
 
 @cocotb.test(timeout_time=60, timeout_unit="us")
 async def refclk_stops_while_ready(dut):
+    # The reference domain is frozen as it was, so the flag holds after refclk runs again.
     params = parameters("tt")
     _, _, problems = await cold_start(dut, params, 13)
     dut.ref_enable.value = 0
     problems += await expect_fail(dut, STATUS_REFCLK_LOST, 1.0)
+    dut.ref_enable.value = 1
+    await cycles(100)
+    if str(dut.fail.value) != "1" or str(dut.ready.value) != "0":
+        problems.append(f"fail {dut.fail.value}, ready {dut.ready.value} after refclk ran again")
+    verdict(problems)
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def refclk_starts_after_reset(dut):
+    # Reset is released with no refclk, which the watchdog flags. The reference domain leaves
+    # reset only when refclk starts, so the flag clears and the PLL starts from reset at N = 13.
+    params = parameters("tt")
+    plant, _ = await start(dut, params, refclk=False)
+    problems = await expect_fail(dut, STATUS_REFCLK_LOST, 2.0)
+    dut.ref_enable.value = 1
+    started = now_us()
+    cleared = await wait_until(dut, lambda: str(dut.fail.value) == "0", 0.5)
+    if cleared is None:
+        problems.append("fail held 0.5 us after refclk started")
+    ready_at = await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US)
+    if ready_at is None:
+        problems.append("no ready after refclk started")
+    else:
+        if ready_at - started > COLD_START_LIMIT_US:
+            problems.append(f"ready {ready_at - started:.3f} us after refclk started")
+        if await read(dut, STATUS) & STATUS_REFCLK_LOST:
+            problems.append("status still flags refclk lost")
+        problems += await check_running(dut, plant, params, 13)
     verdict(problems)
 
 

@@ -9,8 +9,6 @@ from cocotb.utils import get_sim_time
 
 from revel import model
 
-# Full preset step within 5 mV in 24 to 37 ns (preset driver with the real filter).
-PRESET_TAU_S = 8e-9
 START_PHASE_S = 1.0e-9
 
 # TRIM PATH
@@ -184,7 +182,7 @@ class Plant:
         self.frequency_hz = float("nan")
         self.history = []
         self._frequencies = {}
-        self._decay = math.exp(-1 / (params["reference_hz"] * PRESET_TAU_S))
+        self._decay = math.exp(-1 / (params["reference_hz"] * model.preset_tau_s(params)))
 
     def change_parameters(self, params):
         """Swap the ring (a band shift), keeping vctrl, the filter state and the phase."""

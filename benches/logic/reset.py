@@ -43,7 +43,7 @@ def main(argv=None):
     parser.add_argument("--rundir",
                         default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "run" / "logic" / "reset")))
     args = parser.parse_args(argv)
-    folder = pathlib.Path(args.rundir)
+    folder = pathlib.Path(args.rundir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     unknown, entries = run(folder)

@@ -76,7 +76,7 @@ def measure_blocks(corner, header_path, netlist, folder):
                  "down_a": {str(code): curve for code, curve in runs["pump"]["down_a"].items()}},
         "pfd": {"reset_pulse_s": runs["pfd"]["reset_pulse_s"]},
         "filter": blocks.loop_filter(header_path, netlist),
-        "preset": {"levels_v": runs["preset"]["levels_v"]},
+        "preset": {"levels_v": runs["preset"]["levels_v"], "tau_s": runs["preset"]["tau_s"]},
         "divider": {"delay_s": runs["divider"]["delay_s"]},
     }
     if "dcc" in runs:

@@ -1,3 +1,5 @@
+import json
+import math
 import shutil
 import sys
 from pathlib import Path
@@ -145,6 +147,24 @@ def test_trim_in_time_loads_the_nearest_code_and_fails_when_strobed_early():
     assert (settled["code"], settled["fail"], settled["compares"]) == (17, False, 9)
     early = trim_timing.run_trim(plant.Comparator(imbalance_codes=17.0, clock_error_codes=0.9), 1)
     assert early["fail"] or early["code"] != 17
+
+
+def test_preset_follows_the_time_constant_of_the_corner():
+    for corner, tau in (("tt", 5.48e-9), ("ss", 8.13e-9), ("ff", 3.25e-9)):
+        params = model.load_parameters(CASES / f"params_{corner}.json")
+        assert model.preset_tau_s(params) == pytest.approx(tau, rel=1e-3)
+        assert plant.Plant(None, params)._decay == pytest.approx(math.exp(-4e-9 / tau), rel=1e-3)
+
+
+def test_parameters_without_a_preset_time_constant_fail():
+    data = json.loads((CASES / "params_tt.json").read_text())
+    del data["preset"]["tau_s"]
+    with pytest.raises(model.ParameterError):
+        plant.Plant(None, model.validate(data))
+    for garbled in (-5e-9, "8 ns", None):
+        data["preset"]["tau_s"] = garbled
+        with pytest.raises(model.ParameterError):
+            model.validate(data)
 
 
 def test_pump_compliance_ends_each_current_at_its_rail():

@@ -20,7 +20,7 @@ The reset values of the cp_code table come from rtl/cp_table_pkg.sv, which the m
 | State | Core controls | Leaves when |
 |---|---|---|
 | Bias wait | pre middle, pump off, verr preset | 25 cycles (100 ns) |
-| Band search | pre from the search, pump off | search done, or fail, or 1024 cycles |
+| Band search | pre from the search, pump off | search done, or fail, or 1040 cycles |
 | Preset | pre at the release level | 12 cycles (48 ns) |
 | Lock | pre off, pump on | lock, or fail after 512 cycles |
 | Trim | corrector on, dcc_cal from the trim | trim done, or fail after its time-out |
@@ -28,13 +28,15 @@ The reset values of the cp_code table come from rtl/cp_table_pkg.sv, which the m
 | Corrector settle | corrector on | 75 cycles (300 ns) |
 | Run | ready | loss of lock, a write of N or of the band override, a re-trim request |
 
-A loss of lock, a write of N or a write of the band override drops ready and goes back to the band search. The trim has no abort input, so a restart that arrives during the trim waits for it to finish. A re-trim request from the registers is served from the run state. In the fail state the pump is off and vctrl is held at the middle preset. A write of N or of the band override leaves it, and so does a reset.
+A loss of lock, a write of N or a write of the band override drops ready and goes back to the band search. A write is served in every state. The trim has no abort input, so a write that arrives during the trim is held in restart_pending and served on the trim's last cycle (the cycle on which trim_done is seen), together with a write on that very cycle. The request is cleared when it is served. A write during the bias wait needs no restart, because the search reads N when it starts. A re-trim request from the registers is served from the run state. In the fail state the pump is off and vctrl is held at the middle preset. A write of N or of the band override leaves it, and so does a reset.
 
-With the band override enabled the search is skipped and the loop is released from the middle preset in the given band.
+With the band override enabled the binary search and the neighbour walk are skipped, but the override band's ends are counted as in the search (steps 2 and 3 below). The search fails when the band's window does not hold the target, and otherwise the loop is released from the preset level nearest the target in that band.
+
+Repeated losses of lock are bounded. Lock accepts a steady error of about 0.5%, so a band that ends just short of the target can lock, drift, lose lock and be found again without end. The sequencer counts the losses of lock that it serves (at the trim's last cycle, in the verr preset, the corrector settling and the run state) while the band at the core stays the same. A loss on another band starts the count again at one. The third loss on the same N and band (LOCK_LOSS_LIMIT) goes to the fail state with its own flag instead of to the search. Only a write of N or of the band override clears the count, and a loss served together with a write is not counted. A count cleared by a hold of lock would never trip, because lock can hold for microseconds before each loss. Writes are not counted either, so a host may write N and then the override as often as it likes.
 
 ## Band search
 
-Each measurement sets the band and preset level, waits 12 cycles (48 ns) for the preset driver, and counts count_clk over 32 reference cycles. The driver settles within 5 mV in 43.3 ns at the crossing of slow process, -40 °C, 0.665 V and slow passives (benches/crossings/run.py, schematic), so the 40 ns of the start-up budget are not enough there. At the target the window holds 16N counts, so one count is 0.5% to 0.8%. The 10-bit counter holds a window of a 16 GHz ring.
+Each measurement sets the band and preset level, waits COUNT_SETTLE_CYCLES = 20 cycles, takes the start count and counts count_clk over 32 reference cycles, so a count takes 52 cycles. pre and band reach the core one cycle after the search sets them, and the start count is three cycles old when it is taken (two synchroniser stages and the Gray-to-binary register). The window therefore opens 16 cycles (64 ns) after the change at the core. The driver settles within 5 mV in 43.3 ns at the crossing of slow process, -40 °C, 0.665 V and slow passives (benches/crossings/run.py, schematic), and the earlier 12 cycles opened the window after 32 ns (note "Count window opened 8 cycles after a change"). At the target the window holds 16N counts, so one count is 0.5% to 0.8%. The 10-bit counter holds a window of a 16 GHz ring.
 
 1. Three binary steps at the middle preset keep a trial bit while the band counts below 16N.
 2. The chosen band is counted at the low and the high preset.
@@ -88,12 +90,13 @@ A trim in the middle of the range takes nine compares (the discarded strobe and 
 | 0x5 | TRIM | read | [4:0] trim code |
 | 0x6 | CP_INDEX | read, write | [5:0] table index, (N - 8) * 8 + band |
 | 0x7 | CP_DATA | read, write | [3:0] table entry at CP_INDEX (indices from 48 read 0 and ignore writes) |
+| 0x8 | LOCK_LOSS | read | [1:0] losses of lock counted on the running N and band, [2] fail after the third loss |
 
-The N refused flag is cleared by the next valid write of N. The failure flags are cleared by the next restart. cp_code follows the table entry of the running N and band.
+The N refused flag is cleared by the next valid write of N. The failure flags are cleared by the next restart. fail with none of STATUS[4] to STATUS[7] set is a fail after repeated losses of lock, which LOCK_LOSS[2] flags. The loss count is cleared by a write of N or of the band override. cp_code follows the table entry of the running N and band.
 
 ## Missing clocks
 
-A stopped refclk freezes every refclk register. The watchdog counts count_clk cycles between toggles of a refclk flip-flop and sets its flag after 64 of them, which is sticky until reset. The flag drives fail directly and masks ready and lock. The ring keeps running after a loss of refclk because its control voltage is held by the filter or the preset driver. A missing fbclk ends in the lock time-out. If the ring itself stops, the band search counts zero, ends at band 7 and fails.
+A stopped refclk freezes every refclk register. The watchdog counts count_clk cycles between toggles of a refclk flip-flop and sets its flag after 64 of them. The flag drives fail directly and masks ready and lock. Once refclk has run since reset the flag is sticky until reset, because the reference domain is frozen in the state it had. When reset is released with no refclk, the reference domain stays in reset until refclk runs, so the flag clears with the first toggle and the PLL starts from reset (note "refclk flag held after a late reference"). The ring keeps running after a loss of refclk because its control voltage is held by the filter or the preset driver. A missing fbclk ends in the lock time-out. If the ring itself stops, the band search counts zero, ends at band 7 and fails.
 
 ## Testbenches
 
@@ -104,7 +107,7 @@ A stopped refclk freezes every refclk register. The watchdog counts count_clk cy
 | benches/logic/cold_start.py | Reset release to ready at every N for one parameter file, printing cold_start_us |
 | tests/logic/ | pytest: the trim against the nearest-code rule and the DAC's reach, with clock errors, offsets, strobe timing and a wrong first decision, the bench's helpers, and a reset test of a register left without reset |
 
-The plant is a behavioural ring in the bench's own Verilog, whose half period is set once a reference cycle from Python. count_clk and fbclk are divided from it, so both counters see the same ring. With the pump on, the model's SampledLoop advances one period at each falling refclk edge. With the pump off, vctrl follows the preset driver with an 8 ns time constant or holds, and the ring runs at the model's ring_frequency. The model's pump tables keep their end currents outside the window, so the plant ends the source current 2 mV above the window and the sink current 2 mV below it, as the pump runs out of headroom there. Without this no band could ever be too short. The trim comparator follows the corrector in time. The detector difference moves to each new DAC value (trim plus half a step with trim_half) with a 5 ns time constant, and its balance is the detector balance plus or minus the trim clock's duty error (the sign follows dcc_swap). stage1 integrates the difference at 7.9 mV/ns a code and is held at ±0.19 V. The one-shot holds it at the mirror gate for 10 ns after each strobe falls, and the first decision after the rise of cal carries the kick (75 mV down within 6 ns, recovering at 3.5 mV/ns). The comparator decides at the rising strobe, with its inputs exchanged while dcc_swap is high and its offset in volts.
+The plant is a behavioural ring in the bench's own Verilog, whose half period is set once a reference cycle from Python. count_clk and fbclk are divided from it, so both counters see the same ring. With the pump on, the model's SampledLoop advances one period at each falling refclk edge. With the pump off, vctrl follows the preset driver or holds, and the ring runs at the model's ring_frequency. The preset driver's time constant is preset.tau_s of the parameter file. benches/cp/preset.py fits it to each of its three steps on the filter (an exponential with a free end value, from half the step to the end of the 40 ns hold) and gives the largest, and the model bench carries it into the file. A parameter file without it fails the plant. The model's pump tables keep their end currents outside the window, so the plant ends the source current 2 mV above the window and the sink current 2 mV below it, as the pump runs out of headroom there. Without this no band could ever be too short. The trim comparator follows the corrector in time. The detector difference moves to each new DAC value (trim plus half a step with trim_half) with a 2 ns time constant, and its balance is the detector balance plus or minus the trim clock's duty error (the sign follows dcc_swap). stage1 integrates the difference at 7.9 mV/ns a code and is held at ±0.19 V. The one-shot holds it at the mirror gate for 8 ns after each strobe falls, and the first decision after the rise of cal carries the kick (75 mV down within 6 ns, recovering at 3.5 mV/ns). The comparator decides at the rising strobe, with its inputs exchanged while dcc_swap is high and its offset in volts.
 
 Icarus has no array parameters, so its builds use a copy of cp_table_pkg with the table as one 192-bit vector, selected by CP_TABLE_FLAT in reg_block.sv. The copy is made from what Yosys (slang) reads in rtl/cp_table_pkg.sv, and the reset test checks the result against the model's own reader of the same file.
 
@@ -112,21 +115,22 @@ cocotb rewrites the asserts of every imported module by default, which made the 
 
 ## Results
 
-These figures come from the RTL in Icarus around the sampled loop model, with the model's parameter files of the final ring and pump (tests/cases/params_tt.json, params_ss.json and params_ff.json), the rtl/cp_table_pkg.sv generated from params_tt.json, TRIM_SETTLE_CYCLES = 4 and PRESET_SETTLE_CYCLES = 12.
+These figures come from the RTL in Icarus around the sampled loop model, with the model's parameter files of the final ring and pump (tests/cases/params_tt.json, params_ss.json and params_ff.json, with preset.tau_s from benches/cp/preset.py), the rtl/cp_table_pkg.sv generated from params_tt.json, TRIM_SETTLE_CYCLES = 4, COUNT_SETTLE_CYCLES = 20 and PRESET_SETTLE_CYCLES = 12.
 
 | Figure | Value | Run |
 |---|---|---|
-| Logic bench | 47 cases, no failure, 108 CPU s | `signoff sim signoff/revel_duty.toml logic --out build/h1-logic` |
-| Logic bench with tests/faults/band_search_direction.patch | 38 of 47 cases fail (band search of 7 to 19 counts), 126 CPU s | `python3 benches/logic/run.py` on a patched copy of the tree |
-| Logic bench with tests/faults/trim_early_strobe.patch | 39 of 47 cases fail (trim fail), 87 CPU s | `python3 benches/logic/run.py` on a patched copy of the tree |
-| Reset test | no unknown output, all 48 table entries equal to rtl/cp_table_pkg.sv, 3.2 CPU s | `python3 benches/logic/reset.py` |
-| Cold start, worst over N = 8 to 13 | 2.599 us (tt), 2.087 us (ss), 2.087 us (ff) | `benches/logic/cold_start.py --params tests/cases/params_CORNER.json`, 11 to 12 CPU s each |
+| Logic bench | 62 cases, no failure, 45.9 CPU s | `signoff sim signoff/revel_duty.toml logic reset --out build/logic-run` |
+| Logic bench with tests/faults/band_search_direction.patch | 40 of 62 cases fail (band searches of 9 to 19 counts among them), 57.1 CPU s | `python3 benches/logic/run.py` on a patched copy of the tree |
+| Logic bench with tests/faults/trim_early_strobe.patch | 51 of 62 cases fail (trim fail), 48.9 CPU s | `python3 benches/logic/run.py` on a patched copy of the tree |
+| Reset test | no unknown output, all 48 table entries equal to rtl/cp_table_pkg.sv, 1.1 CPU s | `signoff sim signoff/revel_duty.toml logic reset --out build/logic-run` |
+| Cold start, worst over N = 8 to 13 | 2.759 us (tt), 2.759 us (ss), 2.247 us (ff) | `benches/logic/cold_start.py --params tests/cases/params_CORNER.json`, about 4 CPU s each |
 | Trim | 45 cycles (180 ns) in the middle of the range, 60 cycles at most | dcc_trim, nine to twelve compares of 5 cycles |
 | Band search | 5 counts in every case with the model's parameters, 7 where a neighbour is checked | logic bench |
-| Loss of lock after the band shift | 82 cycles | logic bench, band_shift_after_lock |
-| Synthesis | 525 flip-flops, 3411 generic cells, no warning from slang (ABC notes a combinational network) | `yosys -p "read_slang rtl/*.sv; synth -top revel_ctrl"` |
+| Count window | opens 15.70 to 15.93 cycles after a change at the core, 32 cycles long | logic bench, count_window_after_change (ss) |
+| Loss of lock after the band shift | 83 cycles | logic bench, band_shift_after_lock |
+| Synthesis | 532 flip-flops, 3476 generic cells, no warning from slang (ABC notes a combinational network) | `yosys -p "read_slang rtl/*.sv; synth -top revel_ctrl; stat"` |
 
-The cold start follows from fixed cycle counts where the loop settles within its first lock attempt: 25 cycles of bias wait, five counts of 44 cycles, 12 cycles of preset, 128 cycles of lock detection, the trim (45 cycles), 10 cycles of verr preset and 75 cycles of corrector settling. A neighbour check adds 88 cycles and a second lock attempt 128. The OpenROAD flow has not been run on the logic.
+The cold start follows from fixed cycle counts where the loop settles within its first lock attempt: 25 cycles of bias wait, five counts of 52 cycles, 12 cycles of preset, 128 cycles of lock detection, the trim (45 cycles), 10 cycles of verr preset and 75 cycles of corrector settling, 555 cycles (2.22 us) in all. A neighbour check adds 104 cycles and a second lock attempt 128. The OpenROAD flow has not been run on the logic.
 
 ## Cases of the logic bench
 
@@ -144,15 +148,22 @@ The cold start follows from fixed cycle counts where the loop settles within its
 | band_gap_fails | N = 11, band 6 ends 2% below and band 7 starts 2% above the target: fail with the band flag |
 | band_overlap_five_percent | N = 12, bands 5 and 6 overlap by 5% with the target 2.5% inside each: lock on 5 or 6 |
 | band0_starts_at_1g97 | N = 8 at the ff shape, band 0 starts at 1.97 GHz: lock on band 0 |
+| count_window_after_change | N = 13 at ss: every count that follows a change of band or preset level at the core starts counting ring edges 15.5 to 16.5 cycles after the change, interpolated on the count_clk counter, and counts for 32 cycles |
 | top_band_short_fails | N = 13 at the ss shape, band 7 ends 1.5% short: fail |
 | band_shift_after_lock | N = 10, band 4 holds the target 6% inside. After lock it moves so that its top ends 2% below the target: lock drops within 200 cycles, ready drops, relock on a neighbour |
-| railed_loop_never_locks | N = 13 with the band override on band 5, which ends 1.5% below the target: lock never asserted, fail with the lock time-out flag |
+| railed_loop_never_locks | N = 13 with the band override on band 5, which holds the target while its ends are counted and then, before the pump is enabled, moves to end 1.5% below it: lock never asserted, fail with the lock time-out flag |
+| override_band_short_fails | N = 13 with the band override on band 5, whose top lies 0.3% under 3.25 GHz: fail within 50 us with one cause in the status (band search or repeated loss of lock), no more than three ready pulses in 60 us, ready low and fail high at the end |
+| override_band_outside_fails_search | The same with the top 1.5% short: fail with the band search flag, pump never enabled |
+| lock_loss_limit | N = 13, override band 5 holds the target 5% inside and moves 1% short of it at each rise of ready: exactly three ready pulses, fail with LOCK_LOSS = 0x07 and no other cause. A write of the override then clears LOCK_LOSS and fail, and the loop locks |
+| n_and_override_written_in_turn | N = 13 ready, then N and the override (the band that holds the target farthest inside) written in turn six times, with and without waiting for ready between them: ready, the running checks and LOCK_LOSS = 0 every time |
+| write_n_at_trim_done_{minus4..plus4} | Cold start at N = 8, N = 13 written on each cycle offset from the sequencer's last trim cycle, checked on its own signals: a band search within two cycles of the write or of the trim's last cycle, no verr preset first for a write during the trim, ready at N = 13 with the running checks, no restart pending, and a re-trim request afterwards that runs no search and keeps the band |
 | n_rewrite_while_ready | N = 8 ready, then 13 written: ready drops and the loop relocks at 3.25 GHz |
 | band_override | N = 13 ready, then the override set to a neighbour that holds the target: ready drops and the loop relocks in that band |
 | retrim_request | N = 13 ready, the balance moved to 21.3 DAC codes, then a re-trim requested: ready drops, dcc_cal rises, and ready returns with the new code |
 | cp_table_write_read | All 48 reset values read back, all 48 written and read back, cp_code follows the running entry |
 | invalid_n_refused | 7, 14, 0, 0x1D and 0xFF refused and flagged with N and ready kept, flag cleared by a valid N |
-| refclk_missing, refclk_stops_while_ready | fail within 2 us, and within 1 us of the stop, with ready low |
+| refclk_missing, refclk_stops_while_ready | fail within 2 us, and within 1 us of the stop, with ready low. After the stop, fail stays high and ready low 100 cycles after refclk runs again |
+| refclk_starts_after_reset | Reset released with no refclk: fail with the refclk flag, then refclk started: fail low within 0.5 us, ready within 4 us, the refclk flag clear and the running checks at N = 13 |
 | feedback_missing | fail with the lock time-out flag |
 
 Synthetic band set-ups give each band the shape of band 3 of the named corner, scaled to the stated window ends.

@@ -33,18 +33,23 @@ CROSSINGS = {
     "tt": ("tt", {}),
 }
 
-# Top of band 7 at each crossing (GHz), from the ring bench runs at the same conditions. The
-# dividers must count the fastest band during band search, not only the specified 3.25 GHz.
-RING_TOP_GHZ = {"ss_cold": 3.529, "ff_hot_low": 6.069, "ss_fast_passives": 5.800,
-                "ff_slow_passives": 3.901, "tt": 4.828}
+# Top of band 7 at each crossing (GHz), from benches/ring/ring_bench.py at the same conditions on the
+# ring with junction fields. The dividers must count the fastest band during band search, not only the
+# specified 3.25 GHz.
+RING_TOP_GHZ = {"ss_cold": 4.141, "ff_hot_low": 6.540, "ss_fast_passives": 6.299,
+                "ff_slow_passives": 4.470, "tt": 5.434}
 
 BIAS_START_NS = 100.0
 RESET_PS = (30.0, 60.0)
 PRESET_SETTLE_NS = 40.0
+# The band search's count window once it opens 16 reference cycles after a preset change (design review
+# DR-24). Reported beside the driver's own 40 ns line, which it does not replace.
+COUNT_WINDOW_NS = 64.0
 PRESET_ERROR_MV = 5.0
 PUMP_MISMATCH_PCT = 5.0
 TRIM_CLOCK_DUTY_PCT = 0.8
 DUTY_PCT = (48.5, 51.5)
+CORRECTOR_RUN_NS = 300.0    # duty_settle's 300 ns, against the CI check's 90 ns
 BANDWIDTH_MHZ = (5.0, 16.0)
 PHASE_MARGIN_DEG = 50.0
 COLD_START_US = 4.0
@@ -132,11 +137,13 @@ def bias(folder, crossing):
     stage(folder, crossing)
     shutil.copy(NETLIST / "bias.spice", folder / "cells.spice")
     log = design_deck("benches/bias/bias_tb.sp", folder, "bias_tb")
-    v = printed(log, ["startup_ns", "startup_slow_ns", "in_ua", "ip_ua", "in_ua_02", "ip_ua_02", "bias_ua"])
-    ok = v["startup_ns"] <= BIAS_START_NS and v["startup_slow_ns"] <= BIAS_START_NS
-    figure = (f"start {v['startup_ns']:.1f} / {v['startup_slow_ns']:.1f} ns (3 ns / 1 us ramp), "
+    v = printed(log, ["startup_ns", "slow_end_ns", "in_ua", "ip_ua", "in_ua_02", "ip_ua_02", "bias_ua"])
+    ok = v["startup_ns"] <= BIAS_START_NS and v["slow_end_ns"] <= BIAS_START_NS
+    slow = v["slow_end_ns"]
+    figure = (f"within 1% {v['startup_ns']:.1f} ns from the start of the 1 ns ramp and {abs(slow):.1f} ns "
+              f"{'after' if slow > 0 else 'before'} the end of the 1 us ramp, "
               f"unit n/p {v['in_ua']:.2f} / {v['ip_ua']:.2f} uA, own {v['bias_ua']:.1f} uA")
-    return figure, f"start and settle within {BIAS_START_NS:.0f} ns", ok, v
+    return figure, f"within 1% in {BIAS_START_NS:.0f} ns", ok, v
 
 
 def pfd(folder, crossing):
@@ -177,12 +184,20 @@ def preset(folder, crossing):
     log = design_deck("benches/cp/preset_tb.sp", folder, "preset_tb", [".option rshunt=1e12"])
     v = printed(log, ["level_lo", "level_mid", "level_hi", "settle_hi_ns", "settle_lo_ns", "settle_mid_ns",
                       "vctrl_err_mv"])
-    settle = max(v["settle_hi_ns"], v["settle_lo_ns"], v["settle_mid_ns"])
-    ok = settle <= PRESET_SETTLE_NS and abs(v["vctrl_err_mv"]) <= PRESET_ERROR_MV
+    settle, ok, in_window = preset_verdict(v)
     figure = (f"levels {v['level_lo']:.3f} / {v['level_mid']:.3f} / {v['level_hi']:.3f} V, "
               f"within 5 mV after {v['settle_hi_ns']:.1f} / {v['settle_lo_ns']:.1f} / {v['settle_mid_ns']:.1f} ns "
-              f"(0 to high, high to low, low to middle), vctrl off vc1 by {v['vctrl_err_mv']:+.2f} mV")
-    return figure, f"within {PRESET_ERROR_MV:.0f} mV in {PRESET_SETTLE_NS:.0f} ns", ok, v
+              f"(0 to high, high to low, low to middle), vctrl off vc1 by {v['vctrl_err_mv']:+.2f} mV, "
+              f"{'inside' if in_window else 'outside'} the {COUNT_WINDOW_NS:.0f} ns count window")
+    return (figure, f"within {PRESET_ERROR_MV:.0f} mV in {PRESET_SETTLE_NS:.0f} ns", ok,
+            dict(v, settle_ns=settle, count_window_ok=int(in_window)))
+
+
+def preset_verdict(values):
+    """Slowest of the three steps, whether it meets the 40 ns line, and whether it meets the count window."""
+    settle = max(values["settle_hi_ns"], values["settle_lo_ns"], values["settle_mid_ns"])
+    held = abs(values["vctrl_err_mv"]) <= PRESET_ERROR_MV
+    return settle, settle <= PRESET_SETTLE_NS and held, settle <= COUNT_WINDOW_NS and held
 
 
 def divider(folder, crossing):
@@ -237,18 +252,33 @@ def comparator(folder, crossing):
             "every decision right", right == total, {"right": right, "total": total, "latch_ps": slowest})
 
 
-def corrector(folder, crossing):
+def corrector(folder, crossing, run_ns=CORRECTOR_RUN_NS):
     vdd = stage(folder, crossing, combined="cells.spice",
                 leaves=["bias", "div2", "dcc_alter", "dcc_mux", "clk_buffer", "dcc_detector", "dcc_ota",
                         "dcc_comparator"], kit=KIT[2:])
     environment = {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
                    "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{vdd}", "SIGNOFF_CORNER": CROSSINGS[crossing][0]}
-    output = bench_command("benches/dcc/dcc_preset.py", folder, environment)
-    v = printed(output, ["duty_pct", "input_duty_pct", "verr_v", *STATISTICS])
-    ok = DUTY_PCT[0] <= v["duty_pct"] <= DUTY_PCT[1]
-    return (f"duty {v['duty_pct']:.2f}% from input {v['input_duty_pct']:.2f}% at 3.25 GHz, trim 16, "
-            f"verr {v['verr_v']:.3f} V",
-            "50 +-1.5%", ok, v)
+    arguments = ["--run-ns", f"{run_ns:g}", "--settle"]
+    output = bench_command("benches/dcc/dcc_preset.py", folder, environment, arguments)
+    v = printed(output, ["duty_pct", "input_duty_pct", "drift_pct", "verr_v", "settled", "run_ns", *STATISTICS])
+    if v["settled"]:
+        v.update(printed(output, ["settle_ns"]))
+    ok = corrector_verdict(v, run_ns)
+    settling = (f"settled {v['settle_ns']:.1f} ns after the start" if v["settled"]
+                else f"not settled, {v['drift_pct']:+.2f}% over the last 10 ns window")
+    return (f"duty {v['duty_pct']:.2f}% after {v['run_ns']:g} ns from input {v['input_duty_pct']:.2f}% at 3.25 GHz, "
+            f"trim 16, {settling}, verr {v['verr_v']:.3f} V",
+            f"50 +-1.5% within {run_ns:g} ns", ok, v)
+
+
+def corrector_verdict(values, run_ns):
+    """Settled into 50 +-1.5% within run_ns of the start, and still inside at the end."""
+    if abs(values["run_ns"] - run_ns) > 1.0:
+        raise CrossingError(f"the corrector ran {values['run_ns']:g} ns, not {run_ns:g}")
+    inside = DUTY_PCT[0] <= values["duty_pct"] <= DUTY_PCT[1]
+    if values["settled"] not in (0, 1):
+        raise CrossingError(f"settled = {values['settled']:g}, not 0 or 1")
+    return bool(values["settled"]) and values["settle_ns"] <= run_ns and inside
 
 
 def model(folder, crossing):
@@ -268,10 +298,10 @@ def model(folder, crossing):
             ok, v)
 
 
-def bench_command(path, folder, environment):
+def bench_command(path, folder, environment, arguments=()):
     """Run a signoff command bench on the crossing's files; returns its output."""
-    result = subprocess.run([sys.executable, str(ROOT / path)], cwd=ROOT, env=dict(os.environ, **environment),
-                            capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(ROOT / path), *arguments], cwd=ROOT,
+                            env=dict(os.environ, **environment), capture_output=True, text=True)
     (folder / f"{pathlib.Path(path).stem}.out").write_text(result.stdout + result.stderr)
     if result.returncode:
         raise CrossingError(f"{path} exited {result.returncode}: {result.stderr.strip()[-300:]}")
@@ -284,12 +314,15 @@ BLOCKS = {"bias": bias, "pfd": pfd, "pump": pump, "preset": preset, "divider": d
 
 # TABLE
 
-def one(crossing, block, rundir):
+def one(crossing, block, rundir, corrector_ns=CORRECTOR_RUN_NS):
     folder = pathlib.Path(rundir) / crossing / block
-    row = {"block": block, "crossing": crossing,
+    row = {"block": block, "crossing": crossing, "folder": str(folder),
            "command": f"python3 benches/crossings/run.py --crossing {crossing} --block {block}"}
     try:
-        figure, target, ok, values = BLOCKS[block](folder, crossing)
+        if block == "corrector":
+            figure, target, ok, values = corrector(folder, crossing, corrector_ns)
+        else:
+            figure, target, ok, values = BLOCKS[block](folder, crossing)
         row.update(figure=figure, target=target, result="pass" if ok else "fail", values=values)
     except (CrossingError, common.SimulationError, clock.MeasureError, OSError, ValueError) as error:
         row.update(figure=f"error: {error}", target="", result="error", values={})
@@ -312,6 +345,8 @@ def main(argv=None):
     parser.add_argument("--block", action="append", choices=list(BLOCKS))
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--rundir", default=str(RUNS))
+    parser.add_argument("--corrector-ns", type=float, default=CORRECTOR_RUN_NS,
+                        help="length of the corrector run, over which its settling is judged")
     parser.add_argument("--json", help="write the rows to this file")
     args = parser.parse_args(argv)
     crossings = args.crossing or [name for name in CROSSINGS if name != "tt"]
@@ -320,7 +355,8 @@ def main(argv=None):
     rows = []
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
         rundir = str(pathlib.Path(args.rundir).resolve())
-        futures = [pool.submit(one, crossing, block, rundir) for block in blocks for crossing in crossings]
+        futures = [pool.submit(one, crossing, block, rundir, args.corrector_ns)
+                   for block in blocks for crossing in crossings]
         for future in concurrent.futures.as_completed(futures):
             row = future.result()
             rows.append(row)

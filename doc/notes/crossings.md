@@ -2,109 +2,145 @@
 
 The ss corner pairs slow transistors with slow passives, heat and low supply, and the ff corner
 pairs fast transistors with fast passives, cold and high supply. The specification's ranges also
-allow the crossings below. We ran the shortest bench of every block once at each of them, outside CI, and the loop model at the two crossings of passives against transistors:
+allow the crossings below, and we run the shortest bench of every block once at each of them,
+outside CI:
 
 - slow and cold (`ss_cold`): ss models, -40 C, 0.665 V, rfactor and cfactor 1.2
 - fast and hot at low supply (`ff_hot_low`): ff models, 125 C, 0.665 V, rfactor and cfactor 0.8
 - slow transistors with fast passives (`ss_fast_passives`): ss models, 125 C, 0.665 V, rfactor and cfactor 0.8
 - fast transistors with slow passives (`ff_slow_passives`): ff models, -40 C, 0.735 V, rfactor and cfactor 1.2
 
-`benches/crossings/run.py` writes each crossing's header with `tools/header.py`, copies the netlists
-that `make netlist` left in `build/netlist`, runs the block's own bench or measure function, and
-prints one row for each block and crossing with its cost. It runs two ngspice processes at a time
-(`-j`). The ring rows come from the ring's own runs, whose netlist is the one used here.
+`benches/crossings/run.py` writes each crossing's header with `tools/header.py`, copies the merged
+netlists that `make netlist` leaves in `build/netlist`, runs the block's own bench or measure
+function, and prints one row for each block and crossing with its cost. It runs two ngspice
+processes at a time (`-j 2`, which `make crossings` uses). The ring's rows come from
+`benches/ring/ring_bench.py` at the same conditions, and the tops of band 7 that it gives set the
+highest input frequency of the divider and half-rate divider rows.
+
+The corrector row runs `benches/dcc/dcc_preset.py` with `--run-ns 300 --settle`: trim code 16, the
+bench's verr preset, 35% input at 3.25 GHz, and a run of 300 ns from its start, the length of the
+duty_settle row. The row passes when the output's cycle duty enters 50 ±1.5% and every later cycle
+of the run stays inside. The settle time is counted from the run's start, 0.5 ns before the verr
+preset rises, and the preset is released 24.5 ns after the start. CI's own dcc_preset row keeps its
+90 ns run and prints no settle time.
+
+The preset driver's line is its own 40 ns to come within 5 mV. The band search opens its count
+window 8 reference cycles after a preset change today and 16 cycles (64 ns) once the logic is
+mended for design review DR-24, so each preset row also says whether the slowest step fits 64 ns.
 
 ## Results
 
-All figures are from the schematic. A target marked (spec) is a row of the specification, and
-(design) is the block's own design target. The CPU time is the sum over the row's ngspice runs.
+These are the runs on the present blocks: every transistor carries its junction fields, the
+netlists are the merged view, and the pump, preset driver, OTA, detectors, bias, V-to-I, ring and
+comparator are as in the sign-off configuration. Every figure is from the schematic, except the
+loop model's rows, which come from the sampled model with its parameters measured from the
+schematic at the same crossing. The CPU time is the sum of ngspice's analysis time over the row's
+runs, and each run folder is under `build/run/`.
 
-| Block | Crossing | Figure | Target | Result | CPU (s) | Command |
+| Crossing | Block | Figure | Line | Result | Run folder | CPU (s) |
 |---|---|---|---|---|---|---|
-| Ring | ss_cold | band 0 from 0.688 GHz, band 7 to 3.529 GHz, overlap 40.7%, tuning 62.6% | 2.0 to 3.25 GHz, overlap 5% (spec), tuning 35% (design) | pass | 90.4 | `signoff sim signoff/revel_duty.toml ring --corner ss` at -40 C |
-| Ring | ff_hot_low | 1.848 to 6.069 GHz, overlap 32.6%, tuning 47.5% | same | pass | 47.4 | `benches/ring/ring_bench.py --corner ff --set vdd=0.665 --set temp=125` |
-| Ring | ss_fast_passives | 1.814 to 5.800 GHz, overlap 21.0%, tuning 38.6% | same | pass | 50.3 | `benches/ring/ring_bench.py --corner ss --set rfactor=0.8 --set cfactor=0.8` |
-| Ring | ff_slow_passives | 0.732 to 3.901 GHz, overlap 62.6%, tuning 85.9% | same | pass | 132.1 | `benches/ring/ring_bench.py --corner ff --set rfactor=1.2 --set cfactor=1.2` |
-| Bias | ss_cold | settled 4.3 ns after the 3 ns supply ramp, unit currents 3.17 (n) and 3.12 uA (p) | settled within 100 ns (design) | pass | 2.4 | `run.py --crossing ss_cold --block bias` |
-| Bias | ff_hot_low | 2.1 ns, 8.40 and 8.08 uA | same | pass | 2.1 | `run.py --crossing ff_hot_low --block bias` |
-| Bias | ss_fast_passives | 5.1 ns (7.7 ns with the 1 us ramp), 8.84 and 8.75 uA | same | pass | 2.3 | `run.py --crossing ss_fast_passives --block bias` |
-| Bias | ff_slow_passives | 1.9 ns, 2.99 and 2.90 uA | same | pass | 2.0 | `run.py --crossing ff_slow_passives --block bias` |
-| PFD | ss_cold | up 47.2 ps, down 46.7 ps | 30 to 60 ps, no missing pulse (design) | pass | 11.2 | `run.py --crossing ss_cold --block pfd` |
-| PFD | ff_hot_low | 42.5 and 42.0 ps | same | pass | 9.0 | `run.py --crossing ff_hot_low --block pfd` |
-| PFD | ss_fast_passives | 56.9 and 56.1 ps | same | pass | 9.8 | `run.py --crossing ss_fast_passives --block pfd` |
-| PFD | ff_slow_passives | 32.2 and 31.9 ps | same | pass | 9.0 | `run.py --crossing ff_slow_passives --block pfd` |
-| Charge pump | ss_cold | worst up/down -0.05%, unit Icp·R1 10.81 mV | within 5% over 0.20 V to vdd - 0.20 V (design) | pass | 38.7 | `run.py --crossing ss_cold --block pump` |
-| Charge pump | ff_hot_low | +0.61%, 11.91 mV | same | pass | 14.2 | `run.py --crossing ff_hot_low --block pump` |
-| Charge pump | ss_fast_passives | +0.92%, 11.23 mV | same | pass | 24.5 | `run.py --crossing ss_fast_passives --block pump` |
-| Charge pump | ff_slow_passives | -0.04%, 12.79 mV | same | pass | 36.5 | `run.py --crossing ff_slow_passives --block pump` |
-| Preset driver | ss_cold | within 5 mV 43.3 ns after the step from 0 V to high (30.2 ns high to low, 32.7 ns low to middle) | within 5 mV in 40 ns (design) | fail | 33.1 | `run.py --crossing ss_cold --block preset` |
-| Preset driver | ff_hot_low | 15.3, 11.1 and 9.8 ns | same | pass | 29.0 | `run.py --crossing ff_hot_low --block preset` |
-| Preset driver | ss_fast_passives | 20.9, 13.9 and 12.5 ns | same | pass | 28.9 | `run.py --crossing ss_fast_passives --block preset` |
-| Preset driver | ff_slow_passives | 26.2, 20.6 and 18.6 ns | same | pass | 29.4 | `run.py --crossing ff_slow_passives --block preset` |
-| Divider | ss_cold | divides by 8 and 13 at 3.25 and 3.529 GHz | divides by N at 3.25 GHz and the top of band 7 (design) | pass | 319.5 | `run.py --crossing ss_cold --block divider` |
-| Divider | ff_hot_low | by 8 and 13 at 3.25 and 6.069 GHz | same | pass | 257.1 | `run.py --crossing ff_hot_low --block divider` |
-| Divider | ss_fast_passives | by 8 and 13 at 3.25 and 5.800 GHz | same | pass | 284.4 | `run.py --crossing ss_fast_passives --block divider` |
-| Divider | ff_slow_passives | by 8 and 13 at 3.25 and 3.901 GHz | same | pass | 282.3 | `run.py --crossing ff_slow_passives --block divider` |
-| Half-rate divider | ss_cold | divides by 2 at 2.0, 3.25 and 3.529 GHz, q duty 49.87% at 3.25 GHz | divides by 2, q duty within 50 ± 0.8% up to 3.25 GHz (design) | pass | 34.5 | `run.py --crossing ss_cold --block div2` |
-| Half-rate divider | ff_hot_low | by 2 up to 6.069 GHz, 49.89% | same | pass | 28.5 | `run.py --crossing ff_hot_low --block div2` |
-| Half-rate divider | ss_fast_passives | by 2 up to 5.800 GHz, 49.78% | same | pass | 27.8 | `run.py --crossing ss_fast_passives --block div2` |
-| Half-rate divider | ff_slow_passives | by 2 up to 3.901 GHz, 49.94% | same | pass | 27.6 | `run.py --crossing ff_slow_passives --block div2` |
-| Comparator | ss_cold | 18 of 18 decisions right on ±2 mV, slowest latch 327 ps | every decision right at 0.2, 0.35 and 0.5 V (design) | pass | 50.2 | `run.py --crossing ss_cold --block comparator` |
-| Comparator | ff_hot_low | 18 of 18, 44 ps | same | pass | 50.7 | `run.py --crossing ff_hot_low --block comparator` |
-| Comparator | ss_fast_passives | 18 of 18, 56 ps | same | pass | 47.5 | `run.py --crossing ss_fast_passives --block comparator` |
-| Comparator | ff_slow_passives | 18 of 18, 63 ps | same | pass | 49.9 | `run.py --crossing ff_slow_passives --block comparator` |
-| Corrector | ss_cold | duty 57.09% 90 ns after the verr preset, still falling by 5.84% over the last 10 ns window, verr 0.476 V | 50 ±1.5% after 90 ns (design check of duty_preset) | fail | 206.0 | `run.py --crossing ss_cold --block corrector` |
-| Corrector | ff_hot_low | 50.22%, settled, verr 0.477 V | same | pass | 273.0 | `run.py --crossing ff_hot_low --block corrector` |
-| Corrector | ss_fast_passives | 50.90%, settled, verr 0.455 V | same | pass | 251.6 | `run.py --crossing ss_fast_passives --block corrector` |
-| Corrector | ff_slow_passives | 61.91%, still falling by 2.39% over the last window, verr 0.490 V | same | fail | 317.2 | `run.py --crossing ff_slow_passives --block corrector` |
-| Loop model | ss_fast_passives | bandwidth 7.52 to 9.99 MHz, margin 63.0°, cold start 2.56 us | 5 to 16 MHz, 50°, 4 us (spec) | pass | 149.3 | `run.py --crossing ss_fast_passives --block model` |
-| Loop model | ff_slow_passives | 7.86 to 10.19 MHz, 67.7°, 2.56 us | same | pass | 255.1 | `run.py --crossing ff_slow_passives --block model` |
+| ss_cold | Ring | band 0 from 0.571 GHz, band 7 to 4.141 GHz, least overlap 32.4%, least tuning 63.2% | 2.0 to 3.25 GHz and 5% overlap (spec), 35% tuning (design) | pass | ring/ss_temp-40 | 26.3 |
+| ff_hot_low | Ring | 1.585 to 6.540 GHz, 28.4%, 48.8% | same | pass | ring/ff_vdd0.665_temp125 | 25.4 |
+| ss_fast_passives | Ring | 1.577 to 6.299 GHz, 13.9%, 39.2% | same | pass | ring/ss_rfactor0.8_cfactor0.8 | 15.6 |
+| ff_slow_passives | Ring | 0.610 to 4.470 GHz, 58.2%, 91.3% | same | pass | ring/ff_rfactor1.2_cfactor1.2 | 40.1 |
+| ss_cold | Bias | unit currents within 1% 6.7 ns from the start of the 1 ns ramp and 225.3 ns before the end of the 1 us ramp, 3.19 (n) and 3.14 uA (p) | within 1% in 100 ns (design) | pass | crossings-rest/ss_cold/bias | 1.5 |
+| ff_hot_low | Bias | 2.9 ns, 109.9 ns before, 8.35 and 8.03 uA | same | pass | crossings-rest/ff_hot_low/bias | 1.0 |
+| ss_fast_passives | Bias | 3.0 ns, 63.4 ns before, 8.58 and 8.48 uA | same | pass | crossings-rest/ss_fast_passives/bias | 1.0 |
+| ff_slow_passives | Bias | 5.2 ns, 303.4 ns before, 3.08 and 3.00 uA | same | pass | crossings-rest/ff_slow_passives/bias | 1.2 |
+| ss_cold | PFD | reset pulse up 47.4 ps, down 47.8 ps | 30 to 60 ps, no missing pulse (design) | pass | crossings-short/ss_cold/pfd | 2.0 |
+| ff_hot_low | PFD | 40.6 and 41.5 ps | same | pass | crossings-short/ff_hot_low/pfd | 1.7 |
+| ss_fast_passives | PFD | 55.9 and 56.9 ps | same | pass | crossings-short/ss_fast_passives/pfd | 1.7 |
+| ff_slow_passives | PFD | 31.4 and 32.0 ps | same | pass | crossings-short/ff_slow_passives/pfd | 1.7 |
+| ss_cold | Charge pump | worst up/down -0.05% over 0.20 to 0.465 V, codes 1 to 15, unit Icp·R1 11.05 mV | within 5% (design) | pass | crossings-short/ss_cold/pump | 3.3 |
+| ff_hot_low | Charge pump | +0.43%, 11.94 mV | same | pass | crossings-short/ff_hot_low/pump | 2.9 |
+| ss_fast_passives | Charge pump | +0.81%, 11.50 mV | same | pass | crossings-short/ss_fast_passives/pump | 2.0 |
+| ff_slow_passives | Charge pump | -0.04% over 0.20 to 0.535 V, 12.79 mV | same | pass | crossings-short/ff_slow_passives/pump | 3.7 |
+| ss_cold | Preset driver | within 5 mV 43.3 ns after the step from 0 V to high (30.1 ns high to low, 32.6 ns low to middle), inside the 64 ns window | within 5 mV in 40 ns (design) | miss | crossings-preset/ss_cold/preset | 4.5 |
+| ff_hot_low | Preset driver | 15.2, 11.1 and 9.8 ns, inside | same | pass | crossings-preset/ff_hot_low/preset | 4.4 |
+| ss_fast_passives | Preset driver | 20.9, 14.0 and 12.6 ns, inside | same | pass | crossings-preset/ss_fast_passives/preset | 4.3 |
+| ff_slow_passives | Preset driver | 26.2, 20.5 and 18.5 ns, inside | same | pass | crossings-preset/ff_slow_passives/preset | 4.7 |
+| ss_cold | Divider | divides by 8 and 13 at 3.25 and 4.141 GHz | divides by N at 3.25 GHz and the top of band 7 (design) | pass | crossings-rest/ss_cold/divider | 117.0 |
+| ff_hot_low | Divider | by 8 and 13 at 3.25 and 6.540 GHz | same | pass | crossings-rest/ff_hot_low/divider | 95.0 |
+| ss_fast_passives | Divider | by 8 and 13 at 3.25 and 6.299 GHz | same | pass | crossings-rest/ss_fast_passives/divider | 113.2 |
+| ff_slow_passives | Divider | by 8 and 13 at 3.25 and 4.470 GHz | same | pass | crossings-rest/ff_slow_passives/divider | 119.7 |
+| ss_cold | Half-rate divider | divides by 2 at 2.0, 3.25 and 4.141 GHz, q duty 49.82% (2.0 GHz) and 49.72% (3.25 GHz) | divides by 2, q duty within 50 ±0.8% up to 3.25 GHz (design) | pass | crossings-rest/ss_cold/div2 | 12.5 |
+| ff_hot_low | Half-rate divider | by 2 up to 6.540 GHz, 49.83 and 49.75% | same | pass | crossings-rest/ff_hot_low/div2 | 13.7 |
+| ss_fast_passives | Half-rate divider | by 2 up to 6.299 GHz, 49.72 and 49.57% | same | pass | crossings-rest/ss_fast_passives/div2 | 11.9 |
+| ff_slow_passives | Half-rate divider | by 2 up to 4.470 GHz, 49.90 and 49.84% | same | pass | crossings-rest/ff_slow_passives/div2 | 11.1 |
+| ss_cold | Comparator | 18 of 18 decisions right on ±2 mV at 0.2, 0.35 and 0.5 V common mode, slowest latch 439.7 ps | every decision right (design) | pass | crossings-short/ss_cold/comparator | 25.7 |
+| ff_hot_low | Comparator | 18 of 18, 56.1 ps | same | pass | crossings-short/ff_hot_low/comparator | 25.5 |
+| ss_fast_passives | Comparator | 18 of 18, 77.5 ps | same | pass | crossings-short/ss_fast_passives/comparator | 27.5 |
+| ff_slow_passives | Comparator | 18 of 18, 78.2 ps | same | pass | crossings-short/ff_slow_passives/comparator | 29.2 |
+| ss_cold | Corrector | settled 55.1 ns after the start, 49.79% at the end of 300 ns, verr 0.497 V | 50 ±1.5% within 300 ns of the start (design, from duty_settle) | pass | crossings-corrector/ss_cold/corrector | 343.1 |
+| ff_hot_low | Corrector | 32.0 ns, 50.07%, 0.474 V | same | pass | crossings-corrector/ff_hot_low/corrector | 425.0 |
+| ss_fast_passives | Corrector | 31.7 ns, 50.69%, 0.449 V | same | pass | crossings-corrector/ss_fast_passives/corrector | 373.8 |
+| ff_slow_passives | Corrector | 64.9 ns, 49.50%, 0.565 V | same | pass | crossings-corrector/ff_slow_passives/corrector | 410.9 |
+| ss_cold | Loop model | bandwidth 7.83 to 10.21 MHz, margin 67.6°, cold start 2.09 us | 5 to 16 MHz, 50°, 4 us (spec) | pass | crossings-rest/ss_cold/model | 54.0 |
+| ff_hot_low | Loop model | 9.15 to 11.89 MHz, 65.0°, 2.60 us | same | pass | crossings-rest/ff_hot_low/model | 43.5 |
+| ss_fast_passives | Loop model | 8.00 to 12.81 MHz, 63.7°, 2.09 us | same | pass | crossings-rest/ss_fast_passives/model | 42.2 |
+| ff_slow_passives | Loop model | 8.51 to 10.76 MHz, 67.2°, 2.09 us | same | pass | crossings-rest/ff_slow_passives/model | 81.2 |
 
-Each `run.py` above is `python3 benches/crossings/run.py`. The runs of this script took 2,211 CPU
-seconds in all, of which the divider took 1,143 and the two preset runs that found no operating
-point (below) 15.5. The ring rows add 320 CPU seconds from the ring's own runs.
+Every block was run at all four crossings. The loop model was run at all four, not only at the two
+passives crossings. Neither the transistor loop (settling, ten-cycle and whole-loop decks), the
+trim, nor any mismatch run was made at a crossing.
 
-## Failure
+## Runs
 
-- Preset driver, slow and cold. The step from 0 V to the high level comes within 5 mV after
-  43.3 ns, against 40 ns. At the same crossing the preset bench that the model reads
-  (`benches/cp/preset.py`) leaves vc1 at 0.413 V after 40 ns, 7 mV short of the 0.420 V that the
-  level settles to. The slow passives raise the ladder and filter RC by 1.44 times, and the slow
-  pass gates and ladder switch at -40 C and 0.665 V add to it. With fast transistors and the same
-  passives the step takes 26.2 ns, and the driver's design note (Control-voltage preset levels and
-  settling) gives 37 ns at the ss corner. The smaller steps
-  in the deck, from high to low and from low to middle, took 30.2 and 32.7 ns. The step from the low
-  to the high level, which the band search makes, is not in the deck and was not run. The driver's
-  switched foot and idle hold (note "Preset driver leakage in code 00") left the step at 43.3 ns
-  there, and the case is listed as `crossing_preset_ss_cold`.
+Every run used fixed inputs and one thread an ngspice process, two processes at a time.
 
-- Corrector, slow passives and cold. The short preset check (`benches/dcc/dcc_preset.py`: trim
-  code 16, verr preset, input duty 35% at 3.25 GHz, judged 90 ns after the start) ends at 57.09%
-  (ss_cold) and 61.91% (ff_slow_passives), both still falling by 5.8% and 2.4% between its last two
-  10 ns windows. With the passives 1.2 times larger and the devices at -40 C, the corrector's loop
-  has not finished slewing verr from the preset level to the 35% operating point in that window.
-  Both fast-passives crossings settle inside it (50.22 and 50.90%). The check was not lengthened,
-  so whether these two crossings settle within the 300 ns of duty_settle, and where, was not run.
-  The corrector has not been changed, and the case is listed as `crossing_corrector_slow_passives`.
-  These runs used the corrector with its 0.75 pF Miller capacitor and the OTA that no longer
-  switches its supply at the preset (design review D-11 and D-12), 1,047.9 CPU seconds in all.
+| Command | Rows | CPU (s) |
+|---|---|---|
+| `benches/crossings/run.py -j 2 --block bias --block pfd --block pump --block preset --block div2 --block comparator --rundir build/run/crossings-short` | PFD, pump and comparator rows above (its bias rows stopped, and its preset and div2 rows were run again below) | 190.4 |
+| `benches/crossings/run.py -j 2 --block corrector --rundir build/run/crossings-corrector` | corrector | 1,552.8 |
+| `benches/ring/ring_bench.py --corner ss --set temp=-40`, and the same with `--corner ff --set vdd=0.665 --set temp=125`, `--corner ss --set rfactor=0.8 --set cfactor=0.8`, `--corner ff --set rfactor=1.2 --set cfactor=1.2` and `--corner tt` | ring, and the tops of band 7 in `run.py` | 130.5 |
+| `benches/crossings/run.py -j 2 --block div2 --block model --block divider --block bias --rundir build/run/crossings-rest` | half-rate divider, loop model, divider, bias | 719.7 |
+| `benches/crossings/run.py -j 2 --block preset --rundir build/run/crossings-preset` | preset driver | 17.9 |
+| `benches/crossings/run.py -j 1 --block bias --rundir build/run/crossings-bias` and `--crossing tt --block bias --rundir build/run/crossings-tt` | bias before its figure's wording changed (same figures), and the tt reference | 4.9 |
+
+The runs took 2,616 CPU seconds of ngspice analysis in all. The corrector's four 300 ns runs took
+1,553 of them, and the divider's 16 runs 445.
+
+## Preset driver, slow and cold
+
+The step from 0 V to the high level comes within 5 mV after 43.3 ns, against the driver's 40 ns.
+The two smaller steps in the deck take 30.1 and 32.6 ns. The same process with fast passives takes
+20.9 ns, and fast transistors with the same slow passives take 26.2 ns, so the 1.44 times larger
+ladder and filter RC sets most of the time and the slow, cold pass gates and ladder switches add the
+rest. The figure is the same as in the previous round of crossings, before the junction fields and
+the merged view. The driver is not changed here, and the case stays listed as
+`crossing_preset_ss_cold`. All four crossings fit the 64 ns count window that the band search will
+use once design review DR-24 is mended. Today's window of 8 cycles (32 ns) is met at the other three
+crossings and missed at ss_cold. The step
+from the low level to the high level, which the band search also makes, is not in the deck and was
+not run.
+
+## Corrector at the slow-passives crossings
+
+In the previous round the 90 ns check ended at 57.09% (ss_cold) and 61.91% (ff_slow_passives),
+still falling, on the OTA before its second stage of unit devices (design review D-13) and its
+5 kOhm nulling resistor (D-14). On the present OTA both crossings settle well inside 300 ns, at
+55.1 and 64.9 ns from the start, which is 30.6 and 40.4 ns after the preset's release. The 10 ns
+window that ends 2 ns before 90 ns gives 49.79% (ss_cold) and 49.53% (ff_slow_passives) in the same
+runs, so the 90 ns check would now pass there too. The fast-passives crossings settle about 7 ns
+after the release.
 
 ## Notes on the runs
 
-- The preset deck (`benches/cp/preset_tb.sp`) found no operating point at -40 C (both ss_cold and
-  ff_slow_passives). The script adds a 1 TOhm shunt on every node (`.option rshunt=1e12`), as the
-  pump's newer benches do, and the rows above come from that run. The shunt draws under a
-  picoampere.
+- The bias bench now prints the slow ramp's settling as `slow_end_ns`, the last time vbn of the
+  second bias lies more than 1% from its final value, counted from the end of the 1 us ramp. The
+  script still asked for the old `startup_slow_ns` and the first bias runs stopped with "the run
+  printed no startup_slow_ns". The script now reads `slow_end_ns`. A negative value means that vbn
+  followed the supply and came within 1% before the ramp ended. The unit currents span 0.62 to 1.75
+  times their tt values of 4.96 uA (n) and 4.85 uA (p), which the same script gives with
+  `--crossing tt --block bias` (1.0 CPU s).
+- The tops of band 7 that the dividers run at rose with the present ring: 4.141, 6.540, 6.299 and
+  4.470 GHz against 3.529, 6.069, 5.800 and 3.901 GHz before. The first half-rate divider run used
+  the old tops (crossings-short) and was run again at the new ones with the same result.
+- The comparator's slowest latch at ss_cold is 439.7 ps, against 327 ps in the previous round. The
+  row judges decisions only.
+- The preset deck (`benches/cp/preset_tb.sp`) runs with a 1 TOhm shunt on every node
+  (`.option rshunt=1e12`), which the script adds because its operating point found no solution at
+  -40 C. The shunt draws under a picoampere.
 - The PFD rows use `benches/pfd/reset.py`, which counts the second of two reference edges with both
   inputs in phase. An edge without an up or a down pulse, or with a different number of each, fails
   the row.
-  The PFD rows above were run again after the detector was given its static output latches (design
-  review D-1), with the same script and the same four crossings (39.1 CPU seconds in all). The
-  widths moved by under 1.3 ps from the first runs and every row still passes.
-- The bias bench has no current target. The unit currents span 0.60 to 1.78 times the 4.96 uA that
-  the same script gives at tt (`--crossing tt --block bias`, 2.2 CPU seconds).
-- The loop model at the passives crossings also runs the corrector's model figures. The duty step per
-  DAC code came out at 0.66% (ss_fast_passives) and 1.38% (ff_slow_passives), against about 0.44% at
-  tt. These are model inputs, not judged here.
-- The corrector rows come from `benches/dcc/dcc_preset.py`, the corrector's shortest bench, which
-  the script runs with `--block corrector` and the crossing's process name for its time step.

@@ -110,18 +110,18 @@ rest. The figure is the same as in the previous round of crossings, before the j
 the merged view. The driver is not changed here, and the case stays listed as
 `crossing_preset_ss_cold`. All four crossings fit the 64 ns count window that the band search will
 use once design review DR-24 is mended. Today's window of 8 cycles (32 ns) is met at the other three
-crossings and missed at ss_cold. The step
-from the low level to the high level, which the band search also makes, is not in the deck and was
-not run.
+crossings and missed at ss_cold. The step from the low level to the high level, which the band
+search also makes, is not in the deck and was not run.
 
 ## Corrector at the slow-passives crossings
 
 In the previous round the 90 ns check ended at 57.09% (ss_cold) and 61.91% (ff_slow_passives),
 still falling, on the OTA before its second stage of unit devices (design review D-13) and its
 5 kOhm nulling resistor (D-14). On the present OTA both crossings settle well inside 300 ns, at
-55.1 and 64.9 ns from the start, which is 30.6 and 40.4 ns after the preset's release. The 10 ns
-window that ends 2 ns before 90 ns gives 49.79% (ss_cold) and 49.53% (ff_slow_passives) in the same
-runs, so the 90 ns check would now pass there too. The fast-passives crossings settle about 7 ns
+55.1 and 64.9 ns from the start, which is 30.6 and 40.4 ns after the preset's release. We read the
+same runs' saved waveforms over 86 to 96 ns, the window in which the 90 ns check takes its duty,
+and found 49.79% (ss_cold) and 49.48% (ff_slow_passives), so the 90 ns check would now pass there
+too. The fast-passives crossings settle about 7 ns
 after the release.
 
 ## Notes on the runs

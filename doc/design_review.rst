@@ -511,12 +511,23 @@ The built design was read again at the end of its corner work, and the findings 
      - Not built. Listed in ``signoff/pending`` (dr29_product_start, and
        revel_duty:spec:model_agreement for ss and ff).
    * - DR-30
-     - loop_cycles applies only a lagging error, so only the up path is judged and a pump whose
-       sink never conducts would pass lock_correction.
+     - loop_cycles applied only a lagging error and skipped cycles under 100 ps, so only the up
+       path was judged and a pump whose sink never conducts would have passed lock_correction.
      - serious
-     - Open. The ten cycles are to hold a lagging and a leading error, correction_ok needing the
-       right sign on each, with a planted sink-open patch.
-     - Not built. Listed in ``signoff/pending`` (dr30_both_signs).
+     - The first five of the ten cycles lag by 0.25 ns as before. The run then pauses, predicts
+       the next feedback edge from the ring's last three periods and moves the reference 0.25 ns
+       after it, so the last five lead. correction_ok is 1 only when at least two lagging and two
+       leading cycles carry 50 ps of error or more and each of them moves the charge-weighted
+       filter voltage against its error (note "Ten reference cycles on transistors").
+     - lock_correction at N = 8 and 13 at every corner, and its tests in
+       tests/test_loop_cycles.py (a wrong sign on either side alone, too few cycles of one sign,
+       a sink that takes no charge, missing or garbled input). The planted patch
+       tests/faults/cp_sink_open.patch ties the gates of the sixteen sink units to VSS and is a
+       ``[[fault]]`` on spec:lock_correction. In design runs on the schematics
+       (``signoff sim … loop_cycles --corner C -j 2``) the patched copy gave correction_ok 0 at
+       tt, ss and ff and N = 13 and 8, every judged leading cycle moving the wrong way (5 to 7 a
+       run) and every lagging one the right way, and the design as drawn gave correction_ok 1 in
+       all six runs with no judged cycle wrong (3 to 5 lagging and 5 or 6 leading cycles judged).
    * - DR-31
      - The spur bench starts at band 6 with its filter typed into the script, while the search
        keeps band 5 at tt and band 3 at ff.

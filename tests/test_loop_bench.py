@@ -267,49 +267,6 @@ def test_cycle_counts_need_cover():
         loop_cycles.cycle_counts(reference, np.array([2e-9, 1e-9, 3e-9]), tap)
 
 
-FILTER = (11e-12, 0.35e-12)
-
-
-def filter_nodes(reference, errors, current=16e-6, r1=8e3):
-    """vc1 and vctrl of the R1-C1 || C2 filter after an up (positive error) or down pulse at each
-    reference edge, the pulse's charge landing on C2 and reaching C1 through R1."""
-    c1, c2 = FILTER
-    time = np.linspace(0.0, reference[-1] + 4e-9, 40001)
-    step = time[1] - time[0]
-    vc1 = np.empty(time.size)
-    vctrl = np.empty(time.size)
-    node1 = node2 = 0.4
-    for k, now in enumerate(time):
-        pump = sum(current * np.sign(e) for edge, e in zip(reference, errors) if edge <= now < edge + abs(e))
-        flow = (node2 - node1) / r1
-        node2 += (pump - flow) * step / c2
-        node1 += flow * step / c1
-        vc1[k], vctrl[k] = node1, node2
-    return time, vc1, vctrl
-
-
-def test_correction_sign_on_a_leading_and_a_lagging_start():
-    reference = 3e-9 + 4e-9 * np.arange(10)
-    for sign in (-1, 1):
-        errors = sign * 250e-12 * np.exp(-np.arange(10) / 3.0)
-        time, vc1, vctrl = filter_nodes(reference, errors)
-        changes = loop_cycles.corrections(reference, time, vc1, vctrl, FILTER)
-        assert changes[0] == pytest.approx(sign * 16e-6 * 250e-12 / sum(FILTER), rel=0.02)
-        assert loop_cycles.correction_ok(errors, changes) == 1
-        assert loop_cycles.correction_ok(errors, -changes) == 0
-
-
-def test_correction_needs_an_offset_and_a_whole_trace():
-    reference = 3e-9 + 4e-9 * np.arange(10)
-    with pytest.raises(measure.MeasureError):
-        loop_cycles.correction_ok(np.full(10, 50e-12), np.full(10, 1e-4))
-    with pytest.raises(measure.MeasureError):
-        loop_cycles.correction_ok(np.full(10, -150e-12), np.full(9, -1e-4))
-    time, vc1, vctrl = filter_nodes(reference[:3], np.full(3, 150e-12))
-    with pytest.raises(measure.MeasureError):
-        loop_cycles.corrections(reference, time, vc1, vctrl, FILTER)
-
-
 def test_filter_capacitors_from_the_cell():
     text = (".subckt loop_filter vctrl vc1 VSS\nR1 vctrl vc1 {8k*rfactor} m=1\n"
             "C1 vc1 VSS {11p*cfactor} m=1\nC2 vctrl VSS {350f*cfactor} m=1\n.ends\n")

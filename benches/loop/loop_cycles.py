@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ten reference cycles of the whole core on transistors, started in lock with a phase offset."""
+"""Ten reference cycles of the whole core on transistors, started in lock, the feedback lagging then leading."""
 import os
 import pathlib
 import re
@@ -15,13 +15,28 @@ from loop import REFERENCE_HZ  # noqa: E402
 from revel import measure, ngspice  # noqa: E402
 
 CYCLES = 10
-# The first reference edge comes this long before the next feedback edge that the spacing of
-# the last two feedback edges predicts, so the feedback lags and the pump must raise the control
-# voltage.
+# The first reference edge comes this long before the next feedback edge that the ring's rate
+# predicts, so the feedback lags and the pump must raise the control voltage.
 OFFSET_S = 0.25e-9
-# Cycles with less phase error than this are not judged for the correction, because the reset
-# pulse moves vc1 by as much as a 50 ps error does.
-LEAST_ERROR_S = 100e-12
+# LAGGING THEN LEADING
+# After LAG_CYCLES lagging cycles the reference is moved later, so that the next feedback edge
+# leads it by LEAD_S and the pump must lower the control voltage. Moving the reference leaves the
+# loop itself alone, and the move is made while the reference is low, so no pulse is cut short.
+# The lead is placed from the ring's rate at the turn, so the down path starts from as large an
+# error as the up path did. The lagging half comes first so that the start, which places the
+# reference ahead of the first predicted feedback edge, stays as before.
+LAG_CYCLES = 5
+LEAD_S = 0.25e-9
+# The run pauses this long after the last lagging reference edge, after the reference has
+# fallen and the up pulse has ended, and well before the next feedback edge.
+TURN_AFTER_S = 2.4e-9
+# Cycles with less phase error than this are not judged for the correction, because near zero
+# error the charge that the detector and pump leave with both inputs in phase could outweigh the
+# error's own. That charge stays under 0.1 fC in benches/pfd/inphase.py, against about 0.7 fC for
+# 50 ps at code 11 and ss. Each sign needs JUDGED_CYCLES judged cycles, so that each path is
+# judged on its placed error and on at least one error that the loop itself left.
+LEAST_ERROR_S = 50e-12
+JUDGED_CYCLES = 2
 
 # START
 # The detector latches dn on every feedback edge until a reference edge clears it. A reference
@@ -53,7 +68,7 @@ SAVED = ["v(refclk)", "v(fbclk)", "v(clkout)", "v(xcore.vctrl)", "v(xcore.vc1)",
 
 
 def control_lines(vdd, n):
-    """A reference pulse that follows the first feedback edge, the pump enable, then the ten offset cycles."""
+    """A reference pulse that follows the first feedback edge, the pump enable, then the ten cycles."""
     half = vdd / 2
     period = 1 / REFERENCE_HZ
     ring_period = period / n
@@ -92,9 +107,10 @@ def control_lines(vdd, n):
         "echo pump_start = $&pump_start",
         "echo ring_first = $&ring_first",
         "echo ring_last = $&ring_last",
+        *turn_lines(vdd, n),
         # The tenth cycle ends on the first feedback edge after half a period before the eleventh
         # reference edge, and the run stops just past that edge and the reference edge.
-        f"let last_cycle = reference_start + {(CYCLES - 0.5) * period:.6g}",
+        f"let last_cycle = lead_start + {(CYCLES - LAG_CYCLES - 0.5) * period:.6g}",
         "delete all",
         "stop when time > $&last_cycle",
         "resume",
@@ -104,7 +120,7 @@ def control_lines(vdd, n):
         "delete all",
         f"stop when v(fbclk) > {half:.6g}",
         "resume",
-        f"let stop_time = reference_start + {CYCLES * period + END_MARGIN_S:.6g}",
+        f"let stop_time = lead_start + {(CYCLES - LAG_CYCLES) * period + END_MARGIN_S:.6g}",
         "let points = length(time)",
         "let now = time[points - 1]",
         "if now gt stop_time",
@@ -116,6 +132,34 @@ def control_lines(vdd, n):
         "resume",
         *loop.output_lines("cycles.dat", SAVED),
         ".endc",
+    ]
+
+
+def turn_lines(vdd, n):
+    """Control lines that move the reference after LAG_CYCLES cycles so that the feedback leads by LEAD_S.
+
+    As at the start, the next feedback edge is predicted N ring periods after the last one, with
+    the period taken over the RING_CYCLES tap cycles before the pause.
+    """
+    half = vdd / 2
+    period = 1 / REFERENCE_HZ
+    edge = loop.EDGE_S
+    return [
+        f"let turn = reference_start + {(LAG_CYCLES - 1) * period + TURN_AFTER_S:.6g}",
+        "delete all",
+        "stop when time > $&turn",
+        "resume",
+        f"meas tran turn_feedback when v(fbclk)={half:.6g} rise=last",
+        f"meas tran turn_ring_last when v(xcore.tap)={half:.6g} rise=last",
+        f"let turn_window = turn_ring_last - {(RING_CYCLES + 0.5) * period / n:.6g}",
+        f"meas tran turn_ring_first when v(xcore.tap)={half:.6g} rise=1 td=$&turn_window",
+        f"let lead_start = turn_feedback + {n / RING_CYCLES:.6g} * (turn_ring_last - turn_ring_first)"
+        f" + {LEAD_S - edge / 2:.6g}",
+        f"alter @vref[pulse] = [ 0 {vdd:.6g} $&lead_start {edge:.4g} {edge:.4g}"
+        f" {period / 2 - edge:.6g} {period:.6g} ]",
+        "echo lead_start = $&lead_start",
+        "echo turn_ring_first = $&turn_ring_first",
+        "echo turn_ring_last = $&turn_ring_last",
     ]
 
 
@@ -193,21 +237,49 @@ def corrections(reference, time, vc1, vctrl, capacitors):
     return np.interp(reference + period / 2, time, settled) - np.interp(reference - period / 2, time, settled)
 
 
-def correction_ok(errors, changes, least=LEAST_ERROR_S):
-    """1 when the control voltage moves against the phase error in every cycle that has one.
+def sign_tally(errors, changes, least=LEAST_ERROR_S):
+    """Judged cycles of each sign and how many of them move the control voltage the wrong way.
 
-    A lagging feedback edge (positive error) must raise the filter voltage and a leading one
-    lower it. Cycles with less than `least` of error are not judged, and the first cycle must
-    be judged, because it carries the offset applied at the start.
+    A cycle is judged when its phase error is finite and at least `least` in size. A lagging
+    feedback edge (positive error) must raise the filter voltage and a leading one lower it, and
+    a change of exactly zero is wrong on either side.
     """
     errors = np.asarray(errors, dtype=float)
     changes = np.asarray(changes, dtype=float)
-    if errors.size == 0 or errors.size != changes.size or not np.all(np.isfinite(changes)):
+    if errors.ndim != 1 or errors.size == 0 or errors.shape != changes.shape or not np.all(np.isfinite(changes)):
         raise measure.MeasureError("need one finite change for each phase error")
-    if not np.isfinite(errors[0]) or abs(errors[0]) < least:
-        raise measure.MeasureError("the first cycle has no phase offset to correct")
-    judged = np.isfinite(errors) & (np.abs(np.nan_to_num(errors)) >= least)
-    return int(np.all(np.sign(changes[judged]) == np.sign(errors[judged])))
+    size = np.abs(np.nan_to_num(errors, nan=0.0))
+    lagging = np.isfinite(errors) & (size >= least) & (errors > 0)
+    leading = np.isfinite(errors) & (size >= least) & (errors < 0)
+    return {
+        "lag_judged": int(np.count_nonzero(lagging)),
+        "lag_wrong": int(np.count_nonzero(lagging & ~(changes > 0))),
+        "lead_judged": int(np.count_nonzero(leading)),
+        "lead_wrong": int(np.count_nonzero(leading & ~(changes < 0))),
+    }
+
+
+def correction_ok(errors, changes, least=LEAST_ERROR_S, needed=JUDGED_CYCLES):
+    """1 when at least `needed` lagging and `needed` leading cycles are judged and every judged
+    cycle moves the control voltage against its error, else 0."""
+    tally = sign_tally(errors, changes, least)
+    enough = tally["lag_judged"] >= needed and tally["lead_judged"] >= needed
+    return int(enough and tally["lag_wrong"] == 0 and tally["lead_wrong"] == 0)
+
+
+def placed_errors(errors, least=LEAST_ERROR_S, lag_cycles=LAG_CYCLES):
+    """Raise MeasureError unless the first cycle lags and the first cycle after the turn leads by `least` or more.
+
+    Both errors are set by where the reference edges were placed, not by the loop, so a miss means
+    that the placement went wrong and the run can't judge either sign.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size <= lag_cycles:
+        raise measure.MeasureError(f"need more than {lag_cycles} phase errors")
+    if not errors[0] >= least:
+        raise measure.MeasureError(f"the first cycle does not lag by {least * 1e12:.0f} ps or more")
+    if not errors[lag_cycles] <= -least:
+        raise measure.MeasureError(f"cycle {lag_cycles + 1} does not lead by {least * 1e12:.0f} ps or more")
 
 
 def detector_idle(time, up, dn, at, level):
@@ -257,7 +329,7 @@ def ring_window(tap, first, last, cycles=RING_CYCLES):
                                    f"{inside.size - 1} periods, not {cycles}")
 
 
-def analyse(data, vdd, n, reference_start, capacitors, ring_span=None):
+def analyse(data, vdd, n, reference_start, capacitors, ring_spans=()):
     time = data["time"]
     level = vdd / 2
     reference = loop.reference_edges(time, data["v(refclk)"], level, reference_start - 50e-12)
@@ -268,27 +340,40 @@ def analyse(data, vdd, n, reference_start, capacitors, ring_span=None):
     detector_idle(time, data["v(xcore.up)"], data["v(xcore.dn)"], reference[0] - IDLE_CHECK_S, level)
     pump_started(time, data["v(xcore.xcp.vpa)"], reference[0])
     tap = measure.crossings(time, data["v(xcore.tap)"], level, "rise")
-    if ring_span:
-        ring_window(tap, *ring_span)
-    errors = measure.phase_errors(reference, feedback)
+    for span in ring_spans:
+        ring_window(tap, *span)
+    errors = measure.phase_errors(reference, feedback)[:CYCLES]
+    placed_errors(errors)
     counts = cycle_counts(reference, feedback, tap)
     changes = corrections(reference[:CYCLES], time, data["v(xcore.vc1)"], data["v(xcore.vctrl)"], capacitors)
+    tally = sign_tally(errors, changes)
 
     span_time, supply = measure.window(time, data["i(vsupply)"], reference[0], reference[-1])
     clock_time, clkout = measure.window(time, data["v(clkout)"], reference[0], reference[-1])
     if measure.crossings(clock_time, clkout, level, "rise").size < CYCLES:
         raise measure.MeasureError("clkout does not toggle over the ten cycles, so the power lacks the buffer")
     return {
+        # count_error is the largest difference from N, either way, among the ten counts of ring
+        # rising edges from one reference cycle's feedback edge to the next cycle's, so it sees a
+        # wrong division and a cycle with no feedback edge or two, but not the phase error.
         "count_error": count_error(counts, n),
-        "correction_ok": correction_ok(errors[:CYCLES], changes),
+        "correction_ok": correction_ok(errors, changes),
         "power_mw": -measure.mean(span_time, supply) * vdd * 1e3,
         "freq_ghz": measure.frequency(*measure.window(time, data["v(xcore.tap)"], reference[0], reference[-1]),
                                       level) / 1e9,
         "duty_pct": measure.duty(clock_time, clkout, level),
         "start_freq_error_pct": 100 * (start_frequency(tap, reference[0], n) / (n * REFERENCE_HZ) - 1),
+        "lag_cycles_judged": tally["lag_judged"],
+        "lag_cycles_wrong": tally["lag_wrong"],
+        "lead_cycles_judged": tally["lead_judged"],
+        "lead_cycles_wrong": tally["lead_wrong"],
         "first_phase_error_ps": errors[0] * 1e12,
+        "turn_phase_error_ps": errors[LAG_CYCLES] * 1e12,
         "last_phase_error_ps": errors[CYCLES - 1] * 1e12,
-        "filter_change_mv": float(np.sum(changes)) * 1e3,
+        "first_change_mv": changes[0] * 1e3,
+        "turn_change_mv": changes[LAG_CYCLES] * 1e3,
+        "lag_change_mv": float(np.sum(changes[:LAG_CYCLES])) * 1e3,
+        "lead_change_mv": float(np.sum(changes[LAG_CYCLES:])) * 1e3,
         "counts": counts,
         "errors_s": errors,
         "changes_v": changes,
@@ -323,15 +408,18 @@ def run_cycles(header, netlist, folder, corner, n, state=None):
     log = loop.run_paused(text, folder, "cycles")
     loop.add_cost(cost, ngspice.statistics(log))
     reference_start = loop.printed(log, "reference_start")
+    lead_start = loop.printed(log, "lead_start")
     pump_start = loop.printed(log, "pump_start")
     data = measure.read_wrdata(folder / "cycles.dat", SAVED)
-    stop_s = reference_start + CYCLES / REFERENCE_HZ
+    stop_s = lead_start + (CYCLES - LAG_CYCLES) / REFERENCE_HZ
     if data["time"][-1] < stop_s or data["time"][-1] < 0.999 * loop.printed(log, "stop_time"):
         raise ngspice.SimulationError(f"run ended at {data['time'][-1] * 1e9:.1f} ns, short of ten cycles "
                                       f"at {stop_s * 1e9:.1f} ns")
-    ring_span = (loop.printed(log, "ring_first"), loop.printed(log, "ring_last"))
-    figures = analyse(data, vdd, n, reference_start, filter_capacitors(netlist.read_text()), ring_span)
-    return {**figures, **cost, "state": state, "pump_start_s": pump_start, "reference_start_s": reference_start}
+    ring_spans = [(loop.printed(log, "ring_first"), loop.printed(log, "ring_last")),
+                  (loop.printed(log, "turn_ring_first"), loop.printed(log, "turn_ring_last"))]
+    figures = analyse(data, vdd, n, reference_start, filter_capacitors(netlist.read_text()), ring_spans)
+    return {**figures, **cost, "state": state, "pump_start_s": pump_start, "reference_start_s": reference_start,
+            "lead_start_s": lead_start}
 
 
 def main():
@@ -343,12 +431,15 @@ def main():
     state = result["state"]
     print(f"# start: band {state['band']}, pump code {state['cp_code']} (rtl/cp_table_pkg.sv), "
           f"vctrl {state['vctrl']:.4f} V from the ring run, pump enabled at {result['pump_start_s'] * 1e9:.2f} ns, "
-          f"reference {OFFSET_S * 1e9:.2f} ns early from {result['reference_start_s'] * 1e9:.2f} ns (one sign run)")
+          f"reference {OFFSET_S * 1e9:.2f} ns early from {result['reference_start_s'] * 1e9:.2f} ns, "
+          f"{LEAD_S * 1e9:.2f} ns late from {result['lead_start_s'] * 1e9:.2f} ns")
     print("# counts per reference cycle: " + " ".join(str(int(c)) for c in result["counts"]))
-    print("# phase error (ps): " + " ".join(f"{e * 1e12:.0f}" for e in result["errors_s"][:CYCLES]))
+    print("# phase error (ps): " + " ".join(f"{e * 1e12:.0f}" for e in result["errors_s"]))
     print("# filter voltage change (mV): " + " ".join(f"{c * 1e3:.3f}" for c in result["changes_v"]))
-    for key in ["count_error", "correction_ok", "power_mw", "freq_ghz", "start_freq_error_pct", "duty_pct",
-                "first_phase_error_ps", "last_phase_error_ps", "filter_change_mv", *loop.COST_KEYS]:
+    for key in ["count_error", "correction_ok", "lag_cycles_judged", "lag_cycles_wrong", "lead_cycles_judged",
+                "lead_cycles_wrong", "power_mw", "freq_ghz", "start_freq_error_pct", "duty_pct",
+                "first_phase_error_ps", "turn_phase_error_ps", "last_phase_error_ps", "first_change_mv",
+                "turn_change_mv", "lag_change_mv", "lead_change_mv", *loop.COST_KEYS]:
         print(f"{key} = {result[key]:.6g}")
 
 

@@ -526,11 +526,19 @@ The built design was read again at the end of its corner work, and the findings 
        run 40 mV under it, so acquisition from the product's own preset level (about 5% of
        frequency away at tt, N = 13) is never simulated on transistors.
      - serious
-     - Open. The settling run is to start from the band the search picks and the preset level
-       the sequencer applies, the whole loop from that start becomes a make target, and
-       model_agreement is to be measured at every corner in CI.
-     - Not built. Listed in ``signoff/pending`` (dr29_product_start, and
-       revel_duty:spec:model_agreement for ss and ff).
+     - The loop benches start from ``product_state()`` (benches/loop/loop.py): the band the
+       search keeps, its pump code, and the release level that the search's quarter rule picks
+       from the preset driver's levels at the corner. The settling run holds that level through
+       the driver until one reference edge turns the driver off and raises cp_en, as the
+       sequencer does. The whole transistor loop from the same start is ``make loop``. The CI
+       loop bench starts halfway from the lock voltage to the release level (4.5% of frequency
+       at tt) with a 200 ps lead, runs at every corner, and the agreement also compares the peak
+       and the recovery to half of it, which a frequency step without a zero crossing still has.
+     - lock_settle at every corner and lock_typical and model_agreement at tt, ss and ff in CI;
+       the product-start run at tt by ``make loop`` (doc/notes/loop-product-start.md). In
+       design runs on 6b7011f the settling run locked at 326.6 ns (tt) and 192.5 ns (ff), the
+       tt loop bench at 299.0 ns with 3.8% agreement, ss and ff agreed within 9.6 and 8.8%, and
+       make loop at tt locked at 343.8 ns from 9.2% slow with 5.0% agreement.
    * - DR-30
      - loop_cycles applied only a lagging error and skipped cycles under 100 ps, so only the up
        path was judged and a pump whose sink never conducts would have passed lock_correction.

@@ -19,12 +19,12 @@ divider are replaced by one behavioural source, fitted at the corner inside the 
 The V-to-I stays on the filter node, so vctrl carries its real load, and its outputs are left
 without the ring's gates.
 
-The start state is that of the whole loop (note "Whole loop: run cost"): the band that the logic's
-search keeps, the pump code from rtl/cp_table_pkg.sv, the preset 40 mV below the lock voltage of
-the ring run, and the first reference edge 1.0 ns ahead of the feedback edge. The behavioural
-feedback is high for one ring cycle in N, as the divider's output is, because the detector's down
-pulse ends with it. The run pauses half a period after each reference edge and ends once lock has
-held for eleven cycles, or at 800 ns.
+The run starts as the product does after the band search (note "Loop start from the product's
+preset"): the band that the logic's search keeps, the pump code from rtl/cp_table_pkg.sv, the
+preset driver holding the release level, and the first reference edge 1.0 ns ahead of the
+feedback edge. The behavioural feedback is high for one ring cycle in N, as the divider's output
+is, because the detector's down pulse ends with it. The run pauses half a period after each
+reference edge and ends once lock has held for eleven cycles, or at 800 ns.
 
 | Figure | Meaning |
 |---|---|
@@ -38,9 +38,9 @@ held for eleven cycles, or at 800 ns.
 
 In the product the sequencer holds cp_en low while the preset drives the filter, and raises it one
 flip-flop delay after the reference edge that ends the preset (rtl/sequencer.sv). The settling deck
-follows this. The filter starts at the preset voltage with the preset driver off, cp_en comes from
-a source through two kit inverters, and the control block raises that source 50 ps after the first
-reference edge. The bench checks that cp_en rises once, within 0.5 ns after the first reference
+follows this. The filter starts at the release level with the preset driver holding it, cp_en and
+the driver's hold come from two sources through kit inverters, and the control block raises the
+first and lowers the second 50 ps after the first reference edge. The bench checks that cp_en rises once, within 0.5 ns after the first reference
 edge, and stays high.
 
 Before this change the pump was enabled from the start, while the reference was held low for the
@@ -157,6 +157,20 @@ more than 1 ns short of its check as a restarted transient.
 
 ## Results
 
+From the release level, held by the preset driver until the release (design runs on the code of
+6b7011f, schematic, `signoff sim signoff/revel_duty.toml loop_settle --corner CORNER`, N = 13, on a
+machine with three to eight other ngspice runs):
+
+| Corner | Band, pump code | Release level, lock voltage (V) | Locked | Run | Last error, worst of ten | Accepted points | Newton iterations | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5, 11 | middle 0.342, 0.394 | at 326.6 ns | 368.6 ns | 8.1 ps, 17.8 ps | 135,570 | 299,170 | 350.1 |
+| ss | 6, 11 | middle 0.317, 0.299 | at 492.2 ns | 530.1 ns | -15.8 ps, 19.5 ps | 190,790 | 421,940 | 443.3 |
+| ff | 3, 14 | high 0.467, 0.458 | at 192.5 ns | 234.5 ns | -9.3 ps, 16.9 ps | 91,019 | 202,940 | 228.9 |
+
+At ss the worst of the last ten cycles is 19.5 ps against the 20 ps window, for the reason given
+below for the earlier start.
+
+The runs below started 40 mV under the ring run's lock voltage with the preset driver off.
 Schematic, `signoff sim signoff/revel_duty.toml loop_settle --corner CORNER`, N = 13, with the
 pump that keeps its bias while cp_en is low, the preset driver with its switched foot and the
 reference after 45 ns. CI runs the bench at every corner. The CPU seconds include the ring tuning

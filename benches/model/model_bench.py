@@ -263,6 +263,11 @@ def main(argv=None):
 
     points, uncovered = dynamics(params)
     figures = report(points, uncovered)
+    if not args.params:
+        import spread
+        spread_figures, spread_cost = spread.report(params, points, header_path, netlist, folder / "pump_mismatch")
+        figures.update(spread_figures)
+        statistics = {key: statistics[key] + spread_cost[key] for key in blocks.STATISTICS}
     print(f"# preset levels {', '.join(f'{v:.3f}' for v in params['preset']['levels_v'])} V, "
           f"reset pulse {params['pfd']['reset_pulse_s'] * 1e12:.1f} ps, "
           f"divider delay {params['divider']['delay_s'] * 1e12:.1f} ps")

@@ -50,10 +50,11 @@ def test_widest_side_in_both_orders(wide):
     assert spread.current_factors(found)[8] == pytest.approx((0.7, 1.3))
 
 
-def test_factors_take_the_lower_and_higher_side():
+@pytest.mark.parametrize("up_scale, down_scale", [(0.8, 1.2), (1.2, 0.8)])
+def test_factors_take_the_lower_and_higher_side(up_scale, down_scale):
     seeded = seeds()
     up, down = seeded[8]
-    seeded[8] = (up * 0.8, down * 1.2)
+    seeded[8] = (up * up_scale, down * down_scale)
     factors = spread.current_factors(spread.code_spread(NOMINAL, seeded))
     assert factors[8] == pytest.approx((0.8 * 0.7, 1.2 * 1.3))
 

@@ -28,4 +28,4 @@ The spur_mismatch bench covers the spur itself: ten fixed seeds at tt, every tra
 | Static phase offset | 14.6 ps | 4.4 ps |
 
 ## Open point
-The pump current itself still spreads by 19% sigma at code 7 in the 30-seed run (10.7 uA mean, 6.4 to 14.5 uA), made before the pump's output header and sink footer were added. The present pump's spread is measured in the model bench at every corner (14 to 21% sigma, note "Charge pump matching"), and with the current at plus and minus three sigma the loop bandwidth leaves 5 to 16 MHz. Three sizing attempts recorded in that note did not bring it inside, so it stays listed in `signoff/pending` (cp_current_spread).
+The pump current itself still spreads by 19% sigma at code 7 in the 30-seed run (10.7 uA mean, 6.4 to 14.5 uA), made before the pump's output header and sink footer were added. The present pump's spread is measured in the model bench at every corner (14 to 21% sigma, note "Charge pump up/down matching"), and with the current at plus and minus three sigma the loop bandwidth leaves 5 to 16 MHz. Three sizing attempts recorded in that note did not bring it inside, so it stays listed in `signoff/pending` (cp_current_spread).

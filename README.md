@@ -157,14 +157,14 @@ On a fresh machine of this kind, two commands do all the set-up and work:
 
 ```
 bash .ci/run                       # installs the Python packages, builds, runs the tests and signoff
-make loop N=13 CORNER=tt           # the whole transistor loop at one corner (after the first command)
+make loop N=13 CORNER=tt           # the whole transistor loop from the product's start (after the first command)
 ```
 
 | Target | What it runs |
 |---|---|
 | `make test` | the test command that CI runs: netlists, pytest, then `signoff run signoff/revel_duty.toml` whole |
 | `make unit` | pytest alone |
-| `make loop N=13 CORNER=ss` | the block benches and the model, then the whole transistor loop from the ring run's lock voltage with a phase error, printing lock, frequency, phase error, duty and the comparison with the model, at any corner (the signoff loop bench runs it at tt alone) |
+| `make loop N=13 CORNER=ss` | the block benches and the model, then the whole transistor loop from the product's start (the band the search keeps, vctrl held at the release level until cp_en rises, the feedback 200 ps ahead), printing lock, frequency, phase error, duty and the comparison with the model. The signoff loop bench starts halfway to the release level, to stay inside one CI run's cap |
 | `make benches CORNER=ff` | the block benches at that corner, writing the model's parameters to `build/params_ff.json` |
 | `make model CORNER=ss` | the block benches and the sampled model through signoff (bandwidth, margin, cold start) |
 | `make logic` | the cocotb bench around the model and the Icarus reset test |

@@ -35,6 +35,7 @@ every part not yet built, is listed with its best figure in `signoff/pending`, w
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
+| Whole loop on transistors from the product's start, N = 13: band 5, vctrl held at the middle preset level (0.342 V, ring 9.2% slow) until cp_en rises, feedback 200 ps ahead | no slip, peak phase error 1.29 ns, locked at 343.8 ns: 3.2508 GHz, 18.2 ps worst of the last ten cycles, 49.75% duty, 0.617 mW; model against transistors 5.0% (peak) | not run | not run | schematic | `make loop N=13 CORNER=tt` on c24a21a, a design run (128,855 points, 470,074 Newton iterations, 1,015 CPU s in the loop and 1,072 with its block runs, 18 min of wall time) |
 | Whole loop on transistors, N = 13, band 5, from 4 mV under the ring run's lock voltage with the feedback 200 ps ahead | locked at 174.4 ns: 3.2508 GHz, 17.7 ps worst of the last ten cycles, 49.75% duty, 0.617 mW | not run | not run | schematic | CI, `signoff sim … loop --corner tt` (96,498 points, 359,600 Newton iterations, 985.5 CPU s with its block runs); ss and ff by `make loop CORNER=C`, not run on the present netlists |
 | Model against transistors on the same phase step | 2.7% | | | model and schematic | same run |
 | Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.098 to 5.332 GHz | 0.794 to 4.141 GHz | 1.582 to 6.740 GHz | schematic | CI, `signoff sim … ring --corner C` (three temperatures a corner, 407 CPU s for the nine) |
@@ -72,8 +73,8 @@ and the logic's flow rows are not met in CI or not built.
 The tuning curves at the three corners are `doc/ring_tuning_tt.png`, `doc/ring_tuning_ss.png`
 and `doc/ring_tuning_ff.png`, drawn by `tools/plot_tuning.py --corner C` from the table that
 `benches/ring/ring_bench.py --corner C --points 7 --table FILE` writes. The lock transient at tt
-is `doc/lock_transient_tt.png`, drawn by `tools/plot_lock.py` from the CI run of the tt whole loop
-on fa06732, whose lock figures the run named above repeats.
+is `doc/lock_transient_tt.png`, drawn by `tools/plot_lock.py` from the run of `make loop N=13
+CORNER=tt` on c24a21a, from the product's start.
 
 ## Blocks
 

@@ -535,10 +535,11 @@ The built design was read again at the end of its corner work, and the findings 
        at tt) with a 200 ps lead, runs at every corner, and the agreement also compares the peak
        and the recovery to half of it, which a frequency step without a zero crossing still has.
      - lock_settle at every corner and lock_typical and model_agreement at tt, ss and ff in CI;
-       the product-start run at tt by ``make loop`` (doc/notes/loop-product-start.md). In
-       design runs on 6b7011f the settling run locked at 326.6 ns (tt) and 192.5 ns (ff), the
-       tt loop bench at 299.0 ns with 3.8% agreement, ss and ff agreed within 9.6 and 8.8%, and
-       make loop at tt locked at 343.8 ns from 9.2% slow with 5.0% agreement.
+       the product-start run at tt by ``make loop`` (doc/notes/loop-product-start.md). In the
+       CI run on 4114caa the settling run locked at 326.6, 492.1 and 192.5 ns (tt, ss, ff), the
+       tt loop at 299.0 ns from 4.5% slow, and model and transistors agreed within 3.8, 9.6 and
+       8.8%. ``make loop`` at tt on c24a21a locked at 343.8 ns from 9.2% slow with 5.0%
+       agreement.
    * - DR-30
      - loop_cycles applied only a lagging error and skipped cycles under 100 ps, so only the up
        path was judged and a pump whose sink never conducts would have passed lock_correction.
@@ -575,12 +576,14 @@ The built design was read again at the end of its corner work, and the findings 
      - minor
      - Every control bit of the dcc and dcc_preset decks (cmp_clk, cal, swap, trim0 to trim4,
        trim_half, verr_preset, en) now reaches the corrector through a kit inverter
-       (INVx2_ASAP7_75t_R), as in the loop bench. The README's results table now gives the
-       figures of this round's runs, each with its run. The ten-cycle note and the cold-start
-       figures of the older notes are not yet brought in line.
-     - The dcc_preset bench in CI (49.908% at tt in its design run) and the dcc bench (long
-       run) use the kit-inverter controls. The remaining records are listed in
-       ``signoff/pending`` (dr32_records).
+       (INVx2_ASAP7_75t_R), as in the loop bench. The dcc_cpu_budget row is gone, every bench
+       being inside its share. The ten-cycle note gives the first cycle's change as the bench
+       printed it, every cold-start figure in the notes names the run that printed it, and the
+       README's results table gives the figures of the CI run on 4114caa, each with its run.
+     - The dcc and dcc_preset benches in CI use the kit-inverter controls. Every CI figure of the
+       README's results table was compared with what the CI run on 4114caa printed, and the
+       ten-cycle and cold-start figures of doc/notes/loop-cycles.md, logic-design.md and
+       model-loop.md with the runs they name.
    * - DR-33
      - The corrector's rows, its mismatch run and the agreement at ss and ff were measured only
        in long runs outside CI.
@@ -598,10 +601,9 @@ The built design was read again at the end of its corner work, and the findings 
        that bench gave no figure, because it failed the whole run when one seed's untrimmed
        phase was still moving. It now judges the duty after trim on the phases after the trim
        alone, and its run on 2fff091 met both mismatch rows (49.166 and 50.674%, 5,273 CPU s
-       for the four seeds, ``signoff sim … dcc_mismatch --corner tt``). The runs over their
-       caps and shares are listed in ``signoff/pending`` (dcc_cpu_budget, loop_run_cost,
-       ci_budget_block_benches). The agreement at ss and ff is listed under
-       revel_duty:spec:model_agreement (DR-29).
+       for the four seeds, ``signoff sim … dcc_mismatch --corner tt``). In the CI run on 4114caa
+       every bench and run was inside its share and cap (232.3 CPU minutes, 38 min 0 s of wall
+       time on eight cores), and the agreement at ss and ff is measured there (DR-29).
 
 Findings of the review of the corrector work
 --------------------------------------------

@@ -79,7 +79,10 @@ off) lifted vbp to 1.05 V at the supply step, and it came down only after 18 ns 
 
 ## Phase-step start
 
-The start now follows the sequencer. The filter starts 4 mV below the ring run's lock voltage and the pump
+The loop now starts from the product's preset instead (note "Loop start from the product's
+preset"). This section records the phase-step start that came before it.
+
+The start then followed the sequencer. The filter started 4 mV below the ring run's lock voltage and the pump
 is held off (cp_en low, through kit inverters) while the reference is held low. The reference
 waits 60 ns for the bias. Its first edge is placed 200 ps after a feedback edge, so the feedback
 leads and that edge clears the latched dn. cp_en rises 10 ns before the alignment time.

@@ -22,7 +22,7 @@ OFFSET_S = 0.25e-9
 # After LAG_CYCLES lagging cycles the reference is moved later, so that the next feedback edge
 # leads it by LEAD_S and the pump must lower the control voltage. Moving the reference leaves the
 # loop itself alone, and the move is made while the reference is low, so no pulse is cut short.
-# The lead is placed from the ring's rate at the turn, so the down path starts from as large an
+# The leading offset is placed from the ring's rate at the turn, so the down path starts from as large an
 # error as the up path did. The lagging half comes first so that the start, which places the
 # reference ahead of the first predicted feedback edge, stays as before.
 LAG_CYCLES = 5

@@ -28,7 +28,7 @@ edge, when the reference is low and the up pulse has ended, predicts the next fe
 same way from the last feedback edge and the last three tap periods, and moves the reference so
 that its next edge comes 0.25 ns after that prediction. The last five cycles therefore lead, and
 the pump must lower the control voltage. We move the reference rather than the ring or the divider
-so that the loop itself is left alone, and we place the lead from the ring's own rate so that the
+so that the loop itself is left alone, and we place the leading offset from the ring's own rate so that the
 down path starts from the same 0.25 ns as the up path however much of the lag the first half has
 corrected. The lagging half comes first so that the start stays as it was before the move was
 added. The move lengthens the fifth reference cycle by 0.17 to 0.38 ns in the runs below. The
@@ -130,7 +130,7 @@ project with the patch applied and `make netlist` run again:
 The runs are build/sink-open/tree/build/cycles2-sink-open-C, in the patched copy. With the sink
 open every leading cycle raises the filter voltage by about the same 0.12 to 0.22 mV, the charge
 of the up pulse that the detector's reset leaves in each cycle, which no down current balances, and
-the lead grows by 23 to 80 ps a cycle. The lagging cycles keep the right sign, so the fault is
+the feedback's lead grows by 23 to 80 ps a cycle. The lagging cycles keep the right sign, so the fault is
 caught on the leading side alone, at every corner and N.
 
 ### Latched dn during the start

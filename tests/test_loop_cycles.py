@@ -101,8 +101,8 @@ def test_control_block_follows_the_feedback_then_places_the_offset():
 def test_control_block_turns_the_feedback_to_lead_after_the_lagging_cycles():
     text = "\n".join(loop_cycles.control_lines(0.7, 8))
     assert "let turn = reference_start + 1.84e-08" in text
-    assert "let turn_window = turn_ring_last - 1.75e-09" in text
-    assert "meas tran turn_ring_first when v(xcore.tap)=0.35 rise=1 td=$&turn_window" in text
+    assert "let turn_ring_window = turn_ring_last - 1.75e-09" in text
+    assert "meas tran turn_ring_first when v(xcore.tap)=0.35 rise=1 td=$&turn_ring_window" in text
     assert "let lead_start = turn_feedback + 2.66667 * (turn_ring_last - turn_ring_first) + 2.4e-10" in text
     assert "alter @vref[pulse] = [ 0 0.7 $&lead_start 2e-11 2e-11 1.98e-09 4e-09 ]" in text
     order = ["let reference_start", "stop when time > $&turn", "meas tran turn_feedback", "let lead_start",

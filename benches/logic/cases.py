@@ -96,6 +96,11 @@ def high(signal):
     return lambda: str(signal.value) == "1"
 
 
+async def ready_again(dut):
+    """Time (us) at which ready rises within three cold-start limits, or None."""
+    return await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US)
+
+
 def holds_target(params, band, target_hz):
     low, top = model.band_window(params, band)
     return low <= target_hz <= top
@@ -136,6 +141,13 @@ async def check_running(dut, plant, params, n, comparator=None):
     return problems
 
 
+async def running_again(dut, plant, params, n, after):
+    """Problems with the loop once ready rises again after an event, or the lack of ready."""
+    if await ready_again(dut) is None:
+        return [f"no ready after {after}"]
+    return await check_running(dut, plant, params, n)
+
+
 def trim_problems(trim, balance):
     """The load must be the code nearest the balance when that lies on a code or half code (a half
     code may go either way), and one of the two codes around it otherwise."""
@@ -167,7 +179,7 @@ async def retrim(dut, plant, balance, clock_error=None, offset_v=None):
 async def cold_start(dut, params, n, comparator=None):
     """Reset to ready at N; returns the plant, the cold start time (us) and problems."""
     plant, released = await start(dut, params, comparator, n=n)
-    ready_at = await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US)
+    ready_at = await ready_again(dut)
     if ready_at is None:
         status = await read(dut, STATUS)
         return plant, None, [f"no ready within {3 * COLD_START_LIMIT_US:g} us (status {status:#04x}, "
@@ -538,7 +550,7 @@ async def band_shift_after_lock(dut):
         await cycles(2)
         if str(dut.ready.value) != "0":
             problems.append("ready held two cycles after loss of lock")
-        relocked = await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US)
+        relocked = await ready_again(dut)
         if relocked is None:
             problems.append("no relock")
         else:
@@ -687,10 +699,7 @@ async def lock_loss_limit(dut):
     losses = await read(dut, LOCK_LOSS)
     if losses != 0 or str(dut.fail.value) != "0":
         problems.append(f"lock losses {losses:#04x}, fail {dut.fail.value} after a write of the override")
-    if await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US) is None:
-        problems.append("no ready after the write")
-    else:
-        problems += await check_running(dut, plant, nominal, 13)
+    problems += await running_again(dut, plant, nominal, 13, "the write")
     verdict(problems)
 
 
@@ -704,12 +713,12 @@ async def n_and_override_written_in_turn(dut):
         band = best_band(params, n * params["reference_hz"])
         await write(dut, DIV_N, n)
         await cycles(2)
-        if await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US) is None:
+        if await ready_again(dut) is None:
             problems.append(f"no ready after the write of N = {n}")
             break
         await write(dut, BAND_OVERRIDE, 0x08 | band)
         await cycles(2)
-        if await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US) is None:
+        if await ready_again(dut) is None:
             problems.append(f"no ready after the override on band {band} at N = {n}")
             break
         if int(dut.band.value) != band:
@@ -722,7 +731,7 @@ async def n_and_override_written_in_turn(dut):
         await cycles(2)
         await write(dut, BAND_OVERRIDE, 0x08 | band)
         await cycles(2)
-        if await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US) is None:
+        if await ready_again(dut) is None:
             problems.append(f"no ready after N = {n} and the override on band {band} written together")
             break
         problems += await check_running(dut, plant, params, n)
@@ -742,7 +751,7 @@ def write_at_trim_done_case(offset):
         params = parameters("tt")
         plant, _ = await start(dut, params, n=8)
         trace = Trace(dut)
-        await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US)
+        await ready_again(dut)
         rises = trace.cycles_where(lambda row: row["dcc_cal"] == 1)
         ends = last_trim_cycles(trace)
         trace.task.cancel()
@@ -760,7 +769,7 @@ def write_at_trim_done_case(offset):
         trace.writes[aim] = (DIV_N, 13)
 
         problems = []
-        ready_at = await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US)
+        ready_at = await ready_again(dut)
         written = trace.cycles_where(lambda row: row["n_written"] == 1)
         last = last_trim_cycles(trace)
         if len(written) != 1 or len(last) < 1:
@@ -811,7 +820,7 @@ async def n_rewrite_while_ready(dut):
     await cycles(2)
     if str(dut.ready.value) != "0":
         problems.append("ready held after a write of N")
-    relocked = await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US)
+    relocked = await ready_again(dut)
     if relocked is None:
         problems.append("no relock at N = 13")
     else:
@@ -830,7 +839,7 @@ async def band_override(dut):
     await cycles(2)
     if str(dut.ready.value) != "0":
         problems.append("ready held after a write of the band override")
-    if await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US) is None:
+    if await ready_again(dut) is None:
         problems.append(f"no relock on the override band {forced}")
     else:
         if int(dut.band.value) != forced:
@@ -848,10 +857,7 @@ async def retrim_request(dut):
     await cycles(5)
     if str(dut.ready.value) != "0" or str(dut.dcc_cal.value) != "1":
         problems.append(f"ready {dut.ready.value}, dcc_cal {dut.dcc_cal.value} after a re-trim request")
-    if await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US) is None:
-        problems.append("no ready after the re-trim")
-    else:
-        problems += await check_running(dut, plant, params, 13)
+    problems += await running_again(dut, plant, params, 13, "the re-trim")
     verdict(problems)
 
 
@@ -939,7 +945,7 @@ async def refclk_starts_after_reset(dut):
     cleared = await wait_until(dut, lambda: str(dut.fail.value) == "0", 0.5)
     if cleared is None:
         problems.append("fail held 0.5 us after refclk started")
-    ready_at = await wait_until(dut, high(dut.ready), 3 * COLD_START_LIMIT_US)
+    ready_at = await ready_again(dut)
     if ready_at is None:
         problems.append("no ready after refclk started")
     else:

@@ -71,7 +71,6 @@ def control_lines(vdd, n):
     """A reference pulse that follows the first feedback edge, the pump enable, then the ten cycles."""
     half = vdd / 2
     period = 1 / REFERENCE_HZ
-    ring_period = period / n
     edge = loop.EDGE_S
     return [
         ".control",
@@ -89,21 +88,13 @@ def control_lines(vdd, n):
         f"alter @vref[pulse] = [ 0 {vdd:.6g} $&follow_start {edge:.4g} {edge:.4g} {FOLLOW_WIDTH_S:.6g} 1 ]",
         f"let pump_start = follow_start + {PUMP_DELAY_S:.6g}",
         f"alter @vpump[pulse] = [ 0 {vdd:.6g} $&pump_start {edge:.4g} {edge:.4g} 1 2 ]",
-        # The window opens half a nominal ring period before the RING_CYCLES-th last tap edge, so
-        # it holds exactly RING_CYCLES periods of a ring within 15% of N times the reference.
-        f"meas tran ring_last when v(xcore.tap)={half:.6g} rise=last",
-        f"let ring_window = ring_last - {(RING_CYCLES + 0.5) * ring_period:.6g}",
-        f"meas tran ring_first when v(xcore.tap)={half:.6g} rise=1 td=$&ring_window",
+        *ring_rate_lines(half, n, "ring_"),
         # The ten cycles are placed once the following pulse has cleared dn and fallen.
         f"let placed = last_feedback + {FOLLOW_LAG_S + FOLLOW_WIDTH_S + 0.3e-9:.6g}",
         "delete all",
         "stop when time > $&placed",
         "resume",
-        f"let reference_start = last_feedback + {n / RING_CYCLES:.6g} * (ring_last - ring_first)"
-        f" - {OFFSET_S + edge / 2:.6g}",
-        f"alter @vref[pulse] = [ 0 {vdd:.6g} $&reference_start {edge:.4g} {edge:.4g}"
-        f" {period / 2 - edge:.6g} {period:.6g} ]",
-        "echo reference_start = $&reference_start",
+        *place_reference_lines(vdd, n, "reference_start", "last_feedback", "ring_", -OFFSET_S),
         "echo pump_start = $&pump_start",
         "echo ring_first = $&ring_first",
         "echo ring_last = $&ring_last",
@@ -135,6 +126,34 @@ def control_lines(vdd, n):
     ]
 
 
+def ring_rate_lines(half, n, prefix):
+    """Control lines that measure the last RING_CYCLES tap periods into PREFIXfirst and PREFIXlast.
+
+    The window opens half a nominal ring period before the RING_CYCLES-th last tap edge, so it
+    holds exactly RING_CYCLES periods of a ring within 15% of N times the reference.
+    """
+    return [
+        f"meas tran {prefix}last when v(xcore.tap)={half:.6g} rise=last",
+        f"let {prefix}window = {prefix}last - {(RING_CYCLES + 0.5) / (n * REFERENCE_HZ):.6g}",
+        f"meas tran {prefix}first when v(xcore.tap)={half:.6g} rise=1 td=$&{prefix}window",
+    ]
+
+
+def place_reference_lines(vdd, n, name, feedback, prefix, shift_s):
+    """Control lines that start the reference at `name`, shift_s after the feedback edge predicted N
+    ring periods after `feedback`, with the period from ring_rate_lines() under prefix."""
+    period = 1 / REFERENCE_HZ
+    edge = loop.EDGE_S
+    # The source edge is placed half its rise early, so that its crossing lands on the wanted time.
+    offset = shift_s - edge / 2
+    return [
+        f"let {name} = {feedback} + {n / RING_CYCLES:.6g} * ({prefix}last - {prefix}first)"
+        f" {'+' if offset >= 0 else '-'} {abs(offset):.6g}",
+        f"alter @vref[pulse] = [ 0 {vdd:.6g} $&{name} {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g} ]",
+        f"echo {name} = $&{name}",
+    ]
+
+
 def turn_lines(vdd, n):
     """Control lines that move the reference after LAG_CYCLES cycles so that the feedback leads by LEAD_S.
 
@@ -143,21 +162,14 @@ def turn_lines(vdd, n):
     """
     half = vdd / 2
     period = 1 / REFERENCE_HZ
-    edge = loop.EDGE_S
     return [
         f"let turn = reference_start + {(LAG_CYCLES - 1) * period + TURN_AFTER_S:.6g}",
         "delete all",
         "stop when time > $&turn",
         "resume",
         f"meas tran turn_feedback when v(fbclk)={half:.6g} rise=last",
-        f"meas tran turn_ring_last when v(xcore.tap)={half:.6g} rise=last",
-        f"let turn_window = turn_ring_last - {(RING_CYCLES + 0.5) * period / n:.6g}",
-        f"meas tran turn_ring_first when v(xcore.tap)={half:.6g} rise=1 td=$&turn_window",
-        f"let lead_start = turn_feedback + {n / RING_CYCLES:.6g} * (turn_ring_last - turn_ring_first)"
-        f" + {LEAD_S - edge / 2:.6g}",
-        f"alter @vref[pulse] = [ 0 {vdd:.6g} $&lead_start {edge:.4g} {edge:.4g}"
-        f" {period / 2 - edge:.6g} {period:.6g} ]",
-        "echo lead_start = $&lead_start",
+        *ring_rate_lines(half, n, "turn_ring_"),
+        *place_reference_lines(vdd, n, "lead_start", "turn_feedback", "turn_ring_", LEAD_S),
         "echo turn_ring_first = $&turn_ring_first",
         "echo turn_ring_last = $&turn_ring_last",
     ]

@@ -58,3 +58,46 @@ def statistics(log_text):
             raise SimulationError(f"log has no {key} (rusage all missing?)")
         figures[key] = float(found[-1])
     return figures
+
+
+def read_raw(path):
+    """Vectors of an ASCII raw file (set filetype=ascii, write), summed where a name repeats.
+
+    ngspice's noise plot names some device sources twice, so repeated names are added. A
+    missing file, a short table or a value that is not a number raises SimulationError.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path}: not an ASCII raw file") from None
+    complex_values = any(line.startswith("Flags:") and "complex" in line for line in lines)
+    names = [lines[start + k].split()[1].lower() for k in range(count)]
+    numbers = []
+    for line in lines[values_at:]:
+        words = line.split()
+        if not words:
+            continue
+        numbers.append(words[-1])
+    if len(numbers) != count * points:
+        raise SimulationError(f"{path}: {len(numbers)} values for {count} vectors of {points} points")
+    try:
+        if complex_values:
+            table = [complex(*map(float, word.split(","))) for word in numbers]
+        else:
+            table = [float(word) for word in numbers]
+    except ValueError:
+        raise SimulationError(f"{path}: a value that is not a number") from None
+    import numpy as np
+
+    table = np.array(table).reshape(points, count)
+    vectors = {}
+    for index, name in enumerate(names):
+        vectors[name] = vectors.get(name, 0) + table[:, index]
+    return vectors

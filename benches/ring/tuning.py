@@ -183,11 +183,17 @@ def hold_lines(nodes, prefix=""):
             for k, (net, value) in enumerate(nodes.items())]
 
 
-def deck(header, netlist, band, vctrl, vdd, bias, stop_s, step_s, temp=None, rises=SKIP_EDGES + LEAST_CYCLES + 1):
+def deck(header, netlist, band, vctrl, vdd, bias, stop_s, step_s, temp=None, rises=SKIP_EDGES + LEAST_CYCLES + 1,
+         extra=(), saved=("v(tap)", "i(vvdd_ring)"), control=None, method=METHOD):
     """One tuning point: the ring at one band and control voltage, its tap carrying its loads.
 
-    The run ends on the tap's rising edge number `rises`, or at stop_s.
+    The run ends on the tap's rising edge number `rises`, or at stop_s. A caller with its own
+    stimulus passes its element lines as extra, its vectors as saved and its own control lines,
+    which then replace the edge pauses and the data file.
     """
+    if control is None:
+        control = [*edge_lines(vdd, rises, stop_s), "set wr_singlescale", "set wr_vecnames",
+                   "wrdata point.dat v(tap) i(vvdd_ring)"]
     bits = [(band >> k) & 1 for k in range(3)]
     sources = {"vdd_ring": vdd, "VDD": vdd, "vctrl": vctrl, "verr": VERR_V,
                **{f"band{k}": bit * vdd for k, bit in enumerate(bits)},
@@ -226,14 +232,12 @@ def deck(header, netlist, band, vctrl, vdd, bias, stop_s, step_s, temp=None, ris
         "* with one edge in flight, since all-low nodes launch several edges that take cycles to merge.",
         ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in start.items()),
         *hold_lines({net: bias[net] for net in BIAS_NETS}),
-        f".option method={METHOD}",
-        ".save v(tap) i(vvdd_ring)",
+        *extra,
+        f".option method={method}",
+        ".save " + " ".join(saved),
         f".tran 1p {stop_s:.4g} 0 {step_s:.4g} uic",
         ".control",
-        *edge_lines(vdd, rises, stop_s),
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata point.dat v(tap) i(vvdd_ring)",
+        *control,
         "rusage all",
         "echo run completed",
         "quit",

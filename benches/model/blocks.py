@@ -109,7 +109,7 @@ def _value(expression, parameters):
     text = expression.strip().strip("{}'")
 
     def number(match):
-        return repr(float(match.group(1)) * scale.get(match.group(2).lower(), 1.0))
+        return repr(float(match.group(1)) * scale.get((match.group(2) or "").lower(), 1.0))
 
     text = re.sub(r"(?i)(\d+\.?\d*(?:e[+-]?\d+)?)(meg|[fpnumkg])?(?![a-z])", number, text)
     for name, value in parameters.items():

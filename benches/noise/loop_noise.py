@@ -26,9 +26,9 @@ BOLTZMANN = 1.380649e-23
 # RING
 # Stage 1 stands for all three, because each stage runs the same waveform a third of a cycle
 # apart and their sources are independent. The band switches reach the stage node only through
-# their capacitors, so their white noise is taken as injected at the stage node in full (an upper
-# bound at the carrier, where about a fifth passes) and their flicker, which the capacitor blocks,
-# is left out.
+# the band capacitors, so their white noise is passed by the share of switch current that the
+# band network delivers into the stage node at the carrier (switch conductance from its own
+# thermal noise, 4kTg), and their flicker, which the capacitors block, is left out.
 STAGES = 3
 BIAS_PHASES = 32
 HARMONICS = 6
@@ -89,29 +89,98 @@ def ring_copies(table, steps, devices, vdd, phases=BIAS_PHASES):
 
 
 def effective_sensitivity(fits, drain, source, phase):
-    """h(source) - h(drain) of a device (s/C) at each phase, and whether flicker reaches the stage."""
+    """h(source) - h(drain) of a device (s/C) at each phase."""
     def at(node):
         if node in SUPPLIES:
             return np.zeros_like(phase)
         return isf.fourier_eval(fits[STAGE_NODES[node]], phase)
 
-    if drain in SWITCH_NODES or source in SWITCH_NODES:
-        return at("n1"), False
-    return at(source) - at(drain), True
+    return at(source) - at(drain)
 
 
-def ring_rates(fits, devices, phase, spectra, frequency_hz, carrier_hz):
+def band_capacitors(netlist_text, parameters):
+    """Capacitance (F) from each band node to the stage node n1, from the ring's netlist."""
+    found = {}
+    inside = False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "ring"
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] in "Cc" and len(words) >= 4 and "n1" in words[1:3]:
+            other = words[2] if words[1] == "n1" else words[1]
+            if other in SWITCH_NODES:
+                found[other] = blocks_value(words[3], parameters)
+    if set(found) != SWITCH_NODES:
+        raise LoopNoiseError(f"band capacitors found for {sorted(found)} only")
+    return found
+
+
+def blocks_value(expression, parameters):
+    sys.path.insert(0, str(ROOT / "benches" / "model"))
+    import blocks
+
+    return blocks._value(expression, parameters)
+
+
+def switch_transfer(devices, conductance, capacitors, carrier_hz):
+    """Share of each switch's noise current that reaches n1 at the carrier (magnitude).
+
+    The band nodes form a network of the switch conductances, to VDD or between band nodes, and
+    the band capacitors to n1, which is held as the short whose current is wanted.
+    """
+    nodes = sorted(SWITCH_NODES)
+    index = {node: k for k, node in enumerate(nodes)}
+    omega = 2 * math.pi * carrier_hz
+    admittance = np.zeros((len(nodes), len(nodes)), dtype=complex)
+    for node, value in capacitors.items():
+        admittance[index[node], index[node]] += 1j * omega * value
+    for name, (drain, _, source, *_rest) in devices.items():
+        g = conductance[name]
+        ends = [node for node in (drain, source) if node in index]
+        for node in ends:
+            admittance[index[node], index[node]] += g
+        if len(ends) == 2:
+            admittance[index[drain], index[source]] -= g
+            admittance[index[source], index[drain]] -= g
+    admittance += np.eye(len(nodes)) * 1e-15
+    capacitance = np.array([capacitors[node] for node in nodes])
+    transfer = {}
+    for name, (drain, _, source, *_rest) in devices.items():
+        current = np.zeros(len(nodes), dtype=complex)
+        if drain in index:
+            current[index[drain]] -= 1.0
+        if source in index:
+            current[index[source]] += 1.0
+        voltage = np.linalg.solve(admittance, current)
+        transfer[name] = abs(np.sum(1j * omega * capacitance * voltage))
+    return transfer
+
+
+def ring_rates(fits, devices, phase, spectra, frequency_hz, carrier_hz, capacitors, temp_c):
     """White and flicker rates (s) of each stage-1 device, times three for the stages."""
     grid = spectra["frequency"]
+    white, flicker = {}, {}
+    for name in devices:
+        labels = [f"{name.lower()}_{k}" for k in range(phase.size)]
+        white[name] = np.array([log_interp(grid, spectra[label]["white"], carrier_hz) for label in labels])
+        flicker[name] = np.array([log_interp(grid, spectra[label]["flicker"], frequency_hz) for label in labels])
+    switches = {name: line for name, line in devices.items() if {line[0], line[2]} & SWITCH_NODES}
+    thermal = 4 * BOLTZMANN * (temp_c + 273.15)
+    shares = [switch_transfer(switches, {name: white[name][k] / thermal for name in switches}, capacitors,
+                              carrier_hz) for k in range(phase.size)]
     rates = {}
     for name, (drain, _, source, *_rest) in devices.items():
-        h, flicker_passes = effective_sensitivity(fits, drain, source, phase)
-        labels = [f"{name.lower()}_{k}" for k in range(phase.size)]
-        white = np.array([log_interp(grid, spectra[label]["white"], carrier_hz) for label in labels])
-        flicker = np.array([log_interp(grid, spectra[label]["flicker"], frequency_hz) for label in labels])
-        if not flicker_passes:
-            flicker = np.zeros_like(flicker)
-        white_rate, flicker_rate = jitter.oscillator_rates(h[None, :], white[None, :], flicker[None, :, :])
+        if name in switches:
+            h = effective_sensitivity(fits, "n1", "VSS", phase) * np.array([share[name] for share in shares])
+            slow = np.zeros_like(flicker[name])
+        else:
+            h = effective_sensitivity(fits, drain, source, phase)
+            slow = flicker[name]
+        white_rate, flicker_rate = jitter.oscillator_rates(h[None, :], white[name][None, :], slow[None, :, :])
         rates[name] = (STAGES * white_rate[0], STAGES * flicker_rate[0])
     return rates
 

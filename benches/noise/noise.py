@@ -95,7 +95,11 @@ def ring(header, netlist, folder, point, vdd, totals):
     devices = loop_noise.stage_devices(pathlib.Path(netlist).read_text())
     phase, copies = loop_noise.ring_copies(table, steps, devices, vdd)
     spectra, _ = device_noise.run(header, copies, folder / "ring_noise")
-    rates = loop_noise.ring_rates(fits, devices, phase, spectra, FREQUENCIES, CARRIER_HZ)
+    conditions = pumpsim.corner(header)
+    parameters = {"cfactor": conditions["cfactor"], "rfactor": conditions["rfactor"]}
+    capacitors = loop_noise.band_capacitors(pathlib.Path(netlist).read_text(), parameters)
+    rates = loop_noise.ring_rates(fits, devices, phase, spectra, FREQUENCIES, CARRIER_HZ, capacitors,
+                                  conditions["temp"])
     densities = {name: jitter.free_running(FREQUENCIES, white + flicker) for name, (white, flicker) in rates.items()}
     peaks = {node: float(np.max(np.abs(h))) for node, (_, h) in sensitivity.items()}
     return densities, rates, {"steps": steps, "peaks": peaks, "bias": bias, "sensitivity": sensitivity}

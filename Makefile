@@ -10,7 +10,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlist loop benches model logic dcc dcc-mismatch settle cycles crossings trim-mc unit test signoff \
-	noise wires datasheet clean
+	noise noise-check wires datasheet clean
 
 all: netlist
 
@@ -88,8 +88,20 @@ signoff: netlist
 
 test: netlist unit signoff
 
+# JITTER ESTIMATE
+# The CI noise bench at tt, then the phase-noise plot from the densities it leaves in its run folder.
+# noise-check runs the ring alone with seeded noise currents for its period jitter.
+NOISE_RUN := build/signoff-noise
+noise: netlist
+	signoff sim $(CONFIG) noise --corner tt --out $(NOISE_RUN)
+	$(PYTHON) tools/plot_noise.py $(NOISE_RUN)/spec/noise/tt/noise_table.json \
+	  --label "make noise on $$(git rev-parse --short HEAD), estimate from impulse sensitivity and .noise (schematic, loop model)"
+
+noise-check: netlist
+	$(PYTHON) benches/noise/seeded.py --rundir build/run/noise-seeded
+
 # NOT BUILT YET
-noise wires datasheet:
+wires datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

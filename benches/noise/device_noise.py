@@ -75,6 +75,7 @@ def deck(header, copies):
         "setplot noise1",
         "set filetype=ascii",
         "write noise.raw",
+        "rusage all",
         "echo run completed",
         "quit",
         ".endc",

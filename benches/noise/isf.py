@@ -13,10 +13,11 @@ from revel import measure as clock  # noqa: E402
 from revel import ngspice  # noqa: E402
 
 # KICKS
-# Each kick is a 2 ps triangle of KICK_C into one node of the first stage. About 1% of the
-# charge that a stage node swings keeps the phase step linear (doc/notes/noise-ring-isf.md).
-# Kicks go to the three node kinds in turn, each at its own phase, so one transient holds
-# PHASES kicks for every node.
+# Each kick is a 2 ps triangle of KICK_C into one node of the first stage, well under 1% of the
+# charge that a stage node swings. Kicks go to the three node kinds in turn, each at its own
+# phase, so one transient holds PHASES kicks for every node. The corners of the PWL source are
+# breakpoints that move the edges by about 30 fs even at zero charge, so the plan runs with both
+# signs and a kick's shift is half the difference (doc/notes/noise-ring-isf.md).
 KICK_NODES = ("xring.n1", "xring.ps1", "xring.ns1")
 KICK_C = 0.1e-15
 KICK_WIDTH_S = 2e-12
@@ -80,6 +81,24 @@ def run(header, netlist, folder, band, vctrl, vdd, bias, period_s, charge_c=KICK
     log = ngspice.run(text, folder, "kick")
     table = clock.read_wrdata(folder / "kick.dat", vectors)
     return table, {"times": times, "nodes": nodes, "charge_c": charge_c}, ngspice.statistics(log)
+
+
+def measure(header, netlist, folder, band, vctrl, vdd, bias, period_s, charge_c=KICK_C, temp=None):
+    """Phase steps of the kick plan run with both signs, the positive run's table and the statistics."""
+    folder = pathlib.Path(folder)
+    runs, totals = {}, dict.fromkeys(("accepted_points", "newton_iterations", "cpu_s"), 0.0)
+    for name, sign in (("plus", 1.0), ("minus", -1.0)):
+        table, kicks, statistics = run(header, netlist, folder / name, band, vctrl, vdd, bias, period_s,
+                                       sign * charge_c, temp=temp)
+        for key in totals:
+            totals[key] += statistics[key]
+        runs[name] = (table, phase_steps(table, vdd / 2, kicks, period_s))
+    table, steps = runs["plus"]
+    minus = runs["minus"][1]["shift_s"]
+    steps = dict(steps, shift_s=(steps["shift_s"] - minus) / 2,
+                 breakpoint_rms_s=float(np.sqrt(np.mean(((steps["shift_s"] + minus) / 2) ** 2))))
+    kicks = {"times": schedule(period_s)[0], "nodes": schedule(period_s)[1], "charge_c": charge_c}
+    return table, steps, kicks, totals
 
 
 # PHASE STEPS

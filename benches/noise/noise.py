@@ -85,16 +85,16 @@ def ring(header, netlist, folder, point, vdd, totals):
     bias_log = ngspice.run(tuning.bias_deck(header, netlist, [point["vctrl"]]), folder / "bias", "bias")
     add(totals, {"cpu_s": ngspice.statistics(bias_log)["cpu_s"]})
     bias = tuning.bias_points(bias_log, 1)[0]
-    table, kicks, statistics = isf.run(header, netlist, folder / "kick", point["band"], point["vctrl"], vdd, bias,
-                                       1 / CARRIER_HZ)
+    table, steps, kicks, statistics = isf.measure(header, netlist, folder / "kick", point["band"], point["vctrl"],
+                                                  vdd, bias, 1 / CARRIER_HZ)
     add(totals, statistics)
-    steps = isf.phase_steps(table, vdd / 2, kicks, 1 / CARRIER_HZ)
     sensitivity = isf.sensitivity(steps, kicks)
     fits = {node: isf.fourier_fit(phase, h, loop_noise.HARMONICS) for node, (phase, h) in sensitivity.items()}
 
     devices = loop_noise.stage_devices(pathlib.Path(netlist).read_text())
     phase, copies = loop_noise.ring_copies(table, steps, devices, vdd)
-    spectra, _ = device_noise.run(header, copies, folder / "ring_noise")
+    spectra, noise_log = device_noise.run(header, copies, folder / "ring_noise")
+    add(totals, {"cpu_s": ngspice.statistics(noise_log)["cpu_s"]})
     conditions = pumpsim.corner(header)
     parameters = {"cfactor": conditions["cfactor"], "rfactor": conditions["rfactor"]}
     capacitors = loop_noise.band_capacitors(pathlib.Path(netlist).read_text(), parameters)
@@ -207,7 +207,8 @@ def main(argv=None):
           f"Icp {point['icp_a'] * 1e6:.2f} uA, detector pulse {point['on_time_s'] * 1e12:.1f} ps")
     print(f"# loop model: bandwidth {bandwidth / 1e6:.2f} MHz, phase margin {margin:.1f} deg")
     print(f"# kicks: {len(steps['shift_s'])} of {isf.KICK_C * 1e15:.2f} fC, ring period {steps['period_s'] * 1e12:.2f} ps, "
-          f"edge fit residual {steps['residual_rms_s'] * 1e15:.1f} fs, largest |h| "
+          f"edge fit residual {steps['residual_rms_s'] * 1e15:.1f} fs, breakpoint shift {steps['breakpoint_rms_s'] * 1e15:.1f} fs "
+          "removed by the sign pair, largest |h| "
           + ", ".join(f"{node} {value * 1e-3:.2f} ps/fC" for node, value in kick["peaks"].items()))
     print(f"# mirror-gate slopes: {gates['kp_hz_per_v'] / 1e9:.3f} GHz/V (vpr), {gates['kn_hz_per_v'] / 1e9:.3f} GHz/V "
           f"(vnr); through the V-to-I {gates['probe_gain_hz_per_v'] / 1e9:.3f} GHz/V against Kvco "

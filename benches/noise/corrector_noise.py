@@ -836,6 +836,13 @@ def paired_sensitivity(plus, minus, kicks):
     return samples, largest, float(np.sqrt(np.mean(np.square(common))))
 
 
+def _by_instance(names):
+    grouped = {}
+    for name in names:
+        grouped.setdefault(name.split(".")[0], []).append(name)
+    return grouped
+
+
 def _child_cpu():
     import resource
 
@@ -929,8 +936,8 @@ def estimate(header, netlist, folder, frequencies_hz):
         f" {len(KICK_NODES)} nodes, run with both signs; reference spread {floor:.2g} s, breakpoint shift"
         f" {breakpoint_rms:.2g} s rms removed by the pair",
         f"device noise of {len(devices)} transistors at {len(copies)} bias points (.noise); left out: "
-        + ", ".join(f"{name} ({LEFT_OUT[name.split('.')[0]]})" for name in left)
-        + ", the clock source's inverters and the supplies",
+        + "; ".join(f"{', '.join(names)} ({LEFT_OUT[instance]})" for instance, names in _by_instance(left).items())
+        + "; the clock source's inverters and the supplies",
         f"verr: OTA, detectors and bias in one .noise with the duty loop open, an upper bound because the"
         f" loop's suppression below its bandwidth is ignored; detectors held at {verr['level_v']:.4f} V and"
         " averaged over both steering halves (white noise as in the cycle average, the flicker of the steered"

@@ -9,7 +9,7 @@ The worse edge gives the groups' figures, and both edges are kept under `edges`.
 
 ## Bench
 
-The path runs as in spice/dcc.spice with cal low: a 20 ps pulse at 50% through an INVx2 and an INVx4 drives clkin, the real div2 loads clkin and toggles trim_clk behind the mux's off pass gate, and clkout carries the 40 fF load and both detectors at mid code. Every net carries its wire load. verr is an ideal source in this deck, since its own noise comes from the separate .noise run. The runs use trap with a largest step of 1.54 ps (200 a cycle).
+The path runs as in spice/dcc.spice with cal low: a 20 ps pulse at 50% through an INVx2 and an INVx4 drives clkin, the real div2 loads clkin and toggles trim_clk behind the mux's off pass gate, and clkout carries the 40 fF load and both detectors at mid code. The nets carry the wire loads of spice/dcc.spice. verr is an ideal source in this deck, since its own noise comes from the separate .noise run. The runs use trap with a largest step of 1.54 ps (200 a cycle).
 
 verr is set for 50% clkout duty from a pair of 12-cycle runs at 3 mV either side of 0.431 V. The pair moves to the interpolated level until it lies within 1 mV of it, and at tt one pair was enough.
 

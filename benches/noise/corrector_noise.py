@@ -258,7 +258,7 @@ def settled_verr(header, netlist, folder, vdd, totals):
 # node's small-signal capacitance (from an AC run of the path held static). The plan runs twice,
 # with the charge positive and then negative, and a kick's shift is half the difference. The
 # PWL's breakpoints alone moved later edges by up to 70 fs where they fell on a fast clock edge,
-# as much as a kick does, and the difference cancels them (doc/notes/noise-corrector-path.md).
+# as much as a kick does, and the difference cancels them (doc/notes/noise-kick-breakpoints.md).
 # Kicked cycles are SPACING apart, so each kick's edges and the edges of the cycle after it are
 # read, and the cycle after that is a reference. With SPACING odd the kicks fall on both halves
 # of the half-rate divider's pattern, which moves clkout by about 0.27 ps from cycle to cycle.

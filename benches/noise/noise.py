@@ -139,7 +139,7 @@ def pump(header, netlist, folder, point, vdd, totals):
 
 def edge_blocks(header, netlist, folder, totals):
     """Estimates of the blocks that carry edges, or the names of those whose module is missing."""
-    found, missing, notes = {}, [], []
+    found, missing, notes, bounds = {}, [], [], {}
     for name, side in EDGE_BLOCKS:
         path = ROOT / "benches" / "noise" / f"{name}.py"
         if not path.is_file():
@@ -151,9 +151,16 @@ def edge_blocks(header, netlist, folder, totals):
         result = module.estimate(header, netlist, folder / name, FREQUENCIES)
         add(totals, result)
         notes += list(result.get("notes", []))
-        for group, density in result["sources"].items():
+        sources = dict(result["sources"])
+        if name == "corrector_noise":
+            # The duty loop runs closed in the product, so verr enters through it. The open-loop
+            # figure stays printed as the bound it is.
+            edge = result["edges"][result["worse_edge"]]
+            bounds["verr_open_loop"] = np.asarray(sources.pop("verr"), dtype=float)
+            sources["verr"] = edge["verr_closed_loop"]
+        for group, density in sources.items():
             found[group] = (side, np.asarray(density, dtype=float), result.get("edge_rms_s", {}).get(group))
-    return found, missing, notes
+    return found, missing, notes, bounds
 
 
 # BENCH
@@ -185,7 +192,7 @@ def main(argv=None):
     vi_densities, gates = vi_and_bias(header, netlist, folder, point, vdd, kick["bias"], totals)
     filter_density, _ = loop_filter(header, netlist, folder, point, totals)
     pump_densities = pump(header, netlist, folder, point, vdd, totals)
-    edges, missing, notes = edge_blocks(header, netlist, folder, totals)
+    edges, missing, notes, bounds = edge_blocks(header, netlist, folder, totals)
 
     # SHAPING
     parts = {
@@ -218,6 +225,10 @@ def main(argv=None):
     print("# estimate from impulse sensitivity and .noise (schematic, loop model), 10 kHz to 125 MHz:")
     for name in parts:
         print(f"#   {name:<16} {each[name] * 1e12:7.3f} ps  {share[name] * 100:5.1f}%")
+    for name, density in bounds.items():
+        bound = jitter.rms_jitter_s(FREQUENCIES, density)
+        print(f"#   {name:<16} {bound * 1e12:7.3f} ps  (duty loop open, a bound outside the total)")
+        print(f"jitter_{name}_bound_ps = {bound * 1e12:.6g}")
     for name in parts:
         print(f"jitter_{name}_ps = {each[name] * 1e12:.6g}")
         print(f"share_{name}_pct = {share[name] * 100:.6g}")

@@ -179,10 +179,10 @@ def counted_cycles(kicks, group=GROUP):
     return len(kicks) + 1 + -(-len(kicks) // group)
 
 
-def divider_deck(header, netlist, kicks, settle=DIVIDER_SETTLE):
+def divider_deck(header, netlist, kicks, settle=DIVIDER_SETTLE, group=GROUP):
     """The divider at N = 13 from kit inverters, loaded by the detector with its reference running."""
-    anchors = divider_anchors(settle + counted_cycles(kicks))
-    cycles, counted = schedule(kicks, anchors, settle)
+    anchors = divider_anchors(settle + counted_cycles(kicks, group))
+    cycles, counted = schedule(kicks, anchors, settle, group)
     times, nodes, charges = kicked(kicks, cycles, counted)
     period = 1 / INPUT_HZ
     code = RATIO - 8
@@ -248,10 +248,10 @@ def feedback_pwl(anchors, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def detector_deck(header, netlist, vdd, kicks, settle=DETECTOR_SETTLE):
+def detector_deck(header, netlist, vdd, kicks, settle=DETECTOR_SETTLE, group=GROUP):
     """Detector with both inputs in phase at 250 MHz, the pump at its code and the filter as load."""
-    anchors = detector_anchors(settle + counted_cycles(kicks))
-    cycles, counted = schedule(kicks, anchors, settle)
+    anchors = detector_anchors(settle + counted_cycles(kicks, group))
+    cycles, counted = schedule(kicks, anchors, settle, group)
     times, nodes, charges = kicked(kicks, cycles, counted)
     period = 1 / REFERENCE_HZ
     reference = (f"pulse(0 {{vdd}} {DETECTOR_FIRST_S:.6g} {DETECTOR_EDGE_S:.3g} {DETECTOR_EDGE_S:.3g} "

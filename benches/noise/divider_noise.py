@@ -329,7 +329,7 @@ def divider_delays(table, anchors, vdd):
     delays = first_after(edges, anchors, 0.5 / INPUT_HZ) - anchors
     period = np.diff(edges[edges > anchors[0] - 1e-12])
     if np.any(np.abs(period * INPUT_HZ - RATIO) > 0.01):
-        raise KickError("fbclk does not rise every 13 input cycles in the counted cycles")
+        raise KickError(f"fbclk does not rise every {RATIO} input cycles in the counted cycles")
     return delays
 
 

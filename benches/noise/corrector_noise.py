@@ -843,13 +843,6 @@ def _by_instance(names):
     return grouped
 
 
-def _child_cpu():
-    import resource
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def estimate(header, netlist, folder, frequencies_hz):
     """Timing noise that the corrector's clock path and verr add to clkout at F_OUT_HZ.
 
@@ -891,10 +884,8 @@ def estimate(header, netlist, folder, frequencies_hz):
     node_phases = {node: kick_phases[nodes == node] for node in KICK_NODES}
     reference = int(kicks["cycle"][-1]) + 2
     copies, phases_by_device = copies_at(devices, runs["plus"][0], reference, node_phases, vdd)
-    before = _child_cpu()
-    spectra, _ = device_noise.run(header, copies, folder / "device_noise")
-    noise_cpu = _child_cpu() - before
-    totals["cpu_s"] += noise_cpu
+    spectra, noise_log = device_noise.run(header, copies, folder / "device_noise")
+    add_statistics(totals, ngspice.statistics(noise_log))
 
     # error voltage noise
     verr = verr_noise(header, netlist, folder / "verr_noise", vdd, settled["verr_v"], frequencies_hz, totals)
@@ -950,7 +941,6 @@ def estimate(header, netlist, folder, frequencies_hz):
         f"worse edge: clkout {worse} ({edges[worse]['integrated_rms_s']['total'] * 1e12:.3g} ps rms from"
         f" {frequencies_hz[0]:.3g} to {frequencies_hz[-1]:.3g} Hz), an estimate from impulse sensitivity and"
         " .noise on the schematic; edge_rms_s of verr is its rms over these offsets, since it is not white",
-        f"device noise run {noise_cpu:.2f} CPU s from the process accounting, since its deck prints no rusage",
     ]
     return {
         "sources": edges[worse]["sources"],

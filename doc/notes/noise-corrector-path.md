@@ -76,7 +76,7 @@ The fall is the worse edge. Its timing PSD (one-sided, s^2/Hz):
 | 10 MHz | 8.7e-35 | 7.6e-33 | 7.6e-34 |
 | 100 MHz | 8.7e-35 | 8.9e-35 | 9.4e-35 |
 
-The path is white above about 1 MHz (8.7e-35 s^2/Hz on the fall), and its flicker adds about 9 fs in quadrature over the band. The two ratioed stages carry most of it. On the fall N2 and N6 (the verr pull-downs) give 219 and 235 fs of the 376 fs, and on the rise N1, N2, N5 and N6 give 121 to 155 fs each of the 317 fs. The open-loop verr figure alone misses the 1.0 ps line by a wide margin. With the loop's suppression the fall's path and verr together come to about 0.22 ps.
+The path is white above about 1 MHz (8.7e-35 s^2/Hz on the fall), and its flicker adds about 9 fs in quadrature over the band. The two ratioed stages carry most of it. On the fall N2 and N6 (the verr pull-downs) give 219 and 235 fs of the 376 fs, and on the rise N1, N2, N5 and N6 give 121 to 155 fs each of the 317 fs. The open-loop verr figure alone misses the 1.0 ps line by a wide margin. With the loop's suppression the fall's path and verr together come to about 0.22 ps. The product runs with the duty loop closed, so the noise bench (benches/noise/noise.py) takes the closed-loop verr into the jitter total and prints the open-loop figure beside it as a bound.
 
 ## Left out
 

@@ -33,6 +33,13 @@ def main():
     if not parts:
         raise SystemExit(f"plot_noise: {args.table} holds no source")
 
+    print(f"{'source':<16} {'jitter (ps rms)':>16} {'share (%)':>10}")
+    for name in parts:
+        value = table["jitter_ps"][name]
+        print(f"{name:<16} {value:16.3f} {100 * value ** 2 / table['total_ps'] ** 2:10.1f}")
+    print(f"{'total':<16} {table['total_ps']:16.3f} {100.0:10.1f}")
+    print(f"(estimate from impulse sensitivity and .noise, 10 kHz to 125 MHz at {carrier / 1e9:.2f} GHz; {args.label})")
+
     figure, axis = plt.subplots(figsize=(6.4, 4.4))
     for name, density in parts.items():
         shown = np.where(density > 0, density, np.nan)

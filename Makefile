@@ -20,18 +20,27 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc tools/netlist.py
 	$(PYTHON) tools/netlist.py $<
 
+# WIRE LOAD AND TABLE
+# CWIRE replaces the corner's wire load on every net in make loop and make benches, and CP_TABLE the
+# cp_code table that the model, the benches and the logic in Icarus read (REVEL_CP_TABLE). Both are
+# empty by default, which leaves the corner's load and rtl/cp_table_pkg.sv.
+CWIRE ?=
+CP_TABLE ?=
+SET_CWIRE = $(if $(CWIRE), --set cwire=$(CWIRE))
+TABLE_ENV = $(if $(CP_TABLE),REVEL_CP_TABLE=$(CP_TABLE) )
+
 # WHOLE LOOP
 # The model bench again, going on to the whole transistor loop from the product's own start (the
 # band the search keeps, vctrl held at the release level until cp_en rises) and the comparison.
 # The signoff loop bench starts halfway to the release level to stay inside one CI run's cap.
 loop: netlist
-	SIGNOFF_N=$(N) $(PYTHON) benches/model/model_bench.py --corner $(CORNER) --loop --share 1 \
-	  --rundir build/run/loop-product-$(CORNER)-n$(N)
+	$(TABLE_ENV)SIGNOFF_N=$(N) $(PYTHON) benches/model/model_bench.py --corner $(CORNER)$(SET_CWIRE) --loop --share 1 \
+	  --rundir build/run/loop-product-$(CORNER)-n$(N)$(if $(CWIRE),-cwire$(CWIRE))
 
 # BLOCK BENCHES AND MODEL
 # benches writes the parameters that the model reads.
 benches: netlist
-	$(PYTHON) benches/model/model_bench.py --corner $(CORNER) --write build/params_$(CORNER).json
+	$(TABLE_ENV)$(PYTHON) benches/model/model_bench.py --corner $(CORNER)$(SET_CWIRE) --write build/params_$(CORNER).json
 
 model: netlist
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff-model-$(CORNER)
@@ -88,8 +97,38 @@ signoff: netlist
 
 test: netlist unit signoff
 
+# WIRE LOAD DOUBLED
+# Run after a whole signoff run (make signoff or bash .ci/run), whose report is the baseline. The
+# model bench measures the blocks at tt with every wire load doubled and revel/cp_table.py chooses
+# the cp_code table from that ring. Every bench that a spec row reads then runs at its rows' corners
+# with that load and table, and the whole loop from the product's start at tt, N = 13, runs at both
+# loads. tools/wires.py writes doc/wires.md and fails on a missing figure or a row that the doubled
+# load breaks. JOBS is signoff's pool; dcc_mismatch starts its four seeds side by side within one
+# place of it. The runs cost about 220 CPU minutes.
+WIRES := build/wires
+WIRES_CWIRE := 0.30e-15
+BASELINE := build/signoff/revel_duty
+BASELINE_COMMIT ?= $(shell git rev-parse --short HEAD)
+JOBS ?= 4
+WIRES_TOOL := $(PYTHON) tools/wires.py
+
+wires: netlist
+	$(WIRES_TOOL) check $(BASELINE)
+	$(WIRES_TOOL) record $(WIRES)/params -- $(PYTHON) benches/model/model_bench.py --corner tt \
+	  --set cwire=$(WIRES_CWIRE) --rundir $(WIRES)/params/run --write $(WIRES)/params_tt.json
+	$(PYTHON) revel/cp_table.py $(WIRES)/params_tt.json --out $(WIRES)/cp_table_pkg.sv
+	$(WIRES_TOOL) record --keep-going $(WIRES)/sim -- env REVEL_CP_TABLE=$(WIRES)/cp_table_pkg.sv \
+	  signoff sim $(CONFIG) $$($(WIRES_TOOL) benches) --at cwire=$(WIRES_CWIRE) -j $(JOBS) --out $(WIRES)/sim/signoff
+	$(WIRES_TOOL) record --keep-going $(WIRES)/loop -- $(MAKE) --no-print-directory loop N=13 CORNER=tt \
+	  CWIRE=$(WIRES_CWIRE) CP_TABLE=$(WIRES)/cp_table_pkg.sv
+	$(WIRES_TOOL) record --keep-going $(WIRES)/loop-baseline -- $(MAKE) --no-print-directory loop N=13 CORNER=tt \
+	  CWIRE= CP_TABLE=
+	$(WIRES_TOOL) report --baseline $(BASELINE) --baseline-commit $(BASELINE_COMMIT) --params $(WIRES)/params \
+	  --table $(WIRES)/cp_table_pkg.sv --run $(WIRES)/sim --loop $(WIRES)/loop --loop-baseline $(WIRES)/loop-baseline \
+	  --out doc/wires.md
+
 # NOT BUILT YET
-noise wires datasheet:
+noise datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 

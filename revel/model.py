@@ -1,6 +1,7 @@
 """Sampled loop model of the revel-duty PLL, fed by the parameters that the block benches measure."""
 import json
 import math
+import os
 import pathlib
 import re
 
@@ -8,7 +9,10 @@ import numpy as np
 from scipy import interpolate, optimize, signal
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CP_TABLE = ROOT / "rtl" / "cp_table_pkg.sv"
+RTL_CP_TABLE = ROOT / "rtl" / "cp_table_pkg.sv"
+# make wires sets REVEL_CP_TABLE to the table chosen from its own ring run, so that every bench, the
+# model and the logic in Icarus load the same codes. A relative path is taken from the project root.
+CP_TABLE = ROOT / os.environ["REVEL_CP_TABLE"] if os.environ.get("REVEL_CP_TABLE") else RTL_CP_TABLE
 
 REFERENCE_HZ = 250e6
 DIVIDER_RATIOS = range(8, 14)
@@ -207,7 +211,7 @@ def preset_voltage(params, level):
 
 
 def cp_code(n, band, table=None):
-    """Reset value of the pump code for N and band, read from rtl/cp_table_pkg.sv."""
+    """Reset value of the pump code for N and band, read from CP_TABLE (rtl/cp_table_pkg.sv)."""
     if n not in DIVIDER_RATIOS or band not in BANDS:
         raise ValueError(f"no table entry for N = {n}, band {band}")
     codes = read_cp_table(table or CP_TABLE)

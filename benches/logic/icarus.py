@@ -4,10 +4,12 @@ import pathlib
 import shutil
 import subprocess
 
+from revel import model
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 HERE = pathlib.Path(__file__).resolve().parent
 RTL = ROOT / "rtl"
-CP_TABLE = RTL / "cp_table_pkg.sv"
+CP_TABLE = model.CP_TABLE
 ENTRIES = 48
 
 # Compile order: packages first, top last.

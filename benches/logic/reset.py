@@ -53,7 +53,7 @@ def main(argv=None):
         print(f"unknown output: {name}")
     for index in mismatches:
         print(f"cp_code table entry {index} (N = {8 + index // 8}, band {index % 8}) resets to {entries[index]}, "
-              f"rtl/cp_table_pkg.sv gives {expected[index]}")
+              f"{os.path.relpath(model.CP_TABLE, ROOT)} gives {expected[index]}")
     print(f"table_mismatches = {len(mismatches)}")
     print(f"unknown_outputs = {len(unknown)}")
     print("accepted_points = 0")

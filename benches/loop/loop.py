@@ -210,9 +210,14 @@ def choose_band(frequencies, n, window):
 
 
 def pump_code(n, band):
-    """The reset code that the logic loads for N and band, from rtl/cp_table_pkg.sv."""
+    """The reset code that the logic loads for N and band, from the model's CP_TABLE."""
     from revel import model
     return model.cp_code(n, band)
+
+
+def table_name():
+    from revel import model
+    return os.path.relpath(model.CP_TABLE, ROOT)
 
 
 def start_state(corner, n, header=None, netlist=None, folder=None, offset_v=0.0,
@@ -326,7 +331,7 @@ def describe_start(state):
              if state.get("held") else
              f"{state['vctrl']:.4f} V, {state['share']:g} of the way to the {PRESET_LEVELS[level]} preset level "
              f"{state['preset_v']:.4f} V, driver off" if level else f"{state['vctrl']:.4f} V, driver off")
-    return (f"# start: band {state['band']}, pump code {state['cp_code']} (rtl/cp_table_pkg.sv), vctrl at {where}; "
+    return (f"# start: band {state['band']}, pump code {state['cp_code']} ({table_name()}), vctrl at {where}; "
             f"lock voltage from the ring run {state['lock_vctrl']:.4f} V")
 
 

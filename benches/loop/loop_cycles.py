@@ -441,7 +441,7 @@ def main():
     n = int(float(os.environ.get("SIGNOFF_N", "13")))
     result = run_cycles(None, None, None, corner, n)
     state = result["state"]
-    print(f"# start: band {state['band']}, pump code {state['cp_code']} (rtl/cp_table_pkg.sv), "
+    print(f"# start: band {state['band']}, pump code {state['cp_code']} ({loop.table_name()}), "
           f"vctrl {state['vctrl']:.4f} V from the ring run, pump enabled at {result['pump_start_s'] * 1e9:.2f} ns, "
           f"reference {OFFSET_S * 1e9:.2f} ns early from {result['reference_start_s'] * 1e9:.2f} ns, "
           f"{LEAD_S * 1e9:.2f} ns late from {result['lead_start_s'] * 1e9:.2f} ns")

@@ -31,6 +31,8 @@ RING_POINTS = 3
 def corner_files(args):
     """Corner name, header, netlist and run folder, from signoff or from the command line."""
     if os.environ.get("SIGNOFF_NETLIST"):
+        if args.set:
+            raise SystemExit("model_bench: --set is for runs outside signoff; signoff sim takes --at")
         for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
             if not os.environ.get(name):
                 raise SystemExit(f"model_bench: {name} is not set")
@@ -42,7 +44,8 @@ def corner_files(args):
     folder = pathlib.Path(args.rundir or ROOT / "build" / "run" / "model" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header_path = folder / "header.spice"
-    header_path.write_text(header.header(args.corner))
+    overrides = dict(item.split("=", 1) for item in args.set)
+    header_path.write_text(header.header(args.corner, overrides))
     netlist = cells.write(folder / "cells.spice", LEAVES, KIT_CELLS)
     return args.corner, header_path, netlist, folder
 
@@ -241,6 +244,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner outside signoff")
     parser.add_argument("--rundir", help="run folder outside signoff")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="corner header override outside signoff (make loop CWIRE=...)")
     parser.add_argument("--write", help="copy the parameter JSON to this file")
     parser.add_argument("--params", help="judge this parameter file instead of measuring the blocks")
     parser.add_argument("--loop", action="store_true",
@@ -249,10 +254,14 @@ def main(argv=None):
                         help="with --loop, start this share of the way from the lock voltage to the release "
                              "level (1: the product's own start; default benches/loop/loop.py TYPICAL_SHARE)")
     args = parser.parse_args(argv)
+    malformed = [item for item in args.set if "=" not in item or not item.split("=", 1)[1]]
+    if malformed:
+        raise SystemExit(f"model_bench: --set takes NAME=VALUE, not {', '.join(malformed)}")
     if args.share is not None and not 0 < args.share <= 1:
         raise SystemExit(f"model_bench: --share must lie in (0, 1], not {args.share}")
 
     corner, header_path, netlist, folder = corner_files(args)
+    print(f"# corner header {header_path}")
     params_path = folder / "params.json"
     if args.params:
         data = json.loads(pathlib.Path(args.params).read_text())

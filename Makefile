@@ -103,8 +103,10 @@ test: netlist unit signoff
 # the cp_code table from that ring. Every bench that a spec row reads then runs at its rows' corners
 # with that load and table, and the whole loop from the product's start at tt, N = 13, runs at both
 # loads. tools/wires.py writes doc/wires.md and fails on a missing figure or a row that the doubled
-# load breaks. JOBS is signoff's pool; dcc_mismatch starts its four seeds side by side within one
-# place of it. The runs cost about 220 CPU minutes.
+# load breaks. JOBS is the size of signoff's pool, and a few benches start more than one ngspice
+# process within one place of it (dcc_mismatch four, ring and ring_mismatch two). The runs cost
+# about 220 CPU minutes. The loops are started with plain make, not $(MAKE), so that make -n wires
+# neither runs nor records them.
 WIRES := build/wires
 WIRES_CWIRE := 0.30e-15
 BASELINE := build/signoff/revel_duty
@@ -113,15 +115,15 @@ JOBS ?= 4
 WIRES_TOOL := $(PYTHON) tools/wires.py
 
 wires: netlist
-	$(WIRES_TOOL) check $(BASELINE)
+	@$(WIRES_TOOL) check $(BASELINE)
 	$(WIRES_TOOL) record $(WIRES)/params -- $(PYTHON) benches/model/model_bench.py --corner tt \
 	  --set cwire=$(WIRES_CWIRE) --rundir $(WIRES)/params/run --write $(WIRES)/params_tt.json
 	$(PYTHON) revel/cp_table.py $(WIRES)/params_tt.json --out $(WIRES)/cp_table_pkg.sv
 	$(WIRES_TOOL) record --keep-going $(WIRES)/sim -- env REVEL_CP_TABLE=$(WIRES)/cp_table_pkg.sv \
 	  signoff sim $(CONFIG) $$($(WIRES_TOOL) benches) --at cwire=$(WIRES_CWIRE) -j $(JOBS) --out $(WIRES)/sim/signoff
-	$(WIRES_TOOL) record --keep-going $(WIRES)/loop -- $(MAKE) --no-print-directory loop N=13 CORNER=tt \
+	$(WIRES_TOOL) record --keep-going $(WIRES)/loop -- make --no-print-directory loop N=13 CORNER=tt \
 	  CWIRE=$(WIRES_CWIRE) CP_TABLE=$(WIRES)/cp_table_pkg.sv
-	$(WIRES_TOOL) record --keep-going $(WIRES)/loop-baseline -- $(MAKE) --no-print-directory loop N=13 CORNER=tt \
+	$(WIRES_TOOL) record --keep-going $(WIRES)/loop-baseline -- make --no-print-directory loop N=13 CORNER=tt \
 	  CWIRE= CP_TABLE=
 	$(WIRES_TOOL) report --baseline $(BASELINE) --baseline-commit $(BASELINE_COMMIT) --params $(WIRES)/params \
 	  --table $(WIRES)/cp_table_pkg.sv --run $(WIRES)/sim --loop $(WIRES)/loop --loop-baseline $(WIRES)/loop-baseline \

@@ -45,6 +45,10 @@ def test_wrong_argument_stops_make_with_one_line(arguments, message):
     (["dcc-mismatch", "SEEDS=4"], "dcc_mismatch --corner tt"),
     (["dcc-mismatch", "SEEDS=12"], "-D seeds=12"),
     (["logic", "CORNER=xx", "N=99"], "signoff sim signoff/revel_duty.toml logic reset"),
+    (["loop", "CWIRE=0.30e-15", "CP_TABLE=build/wires/cp_table_pkg.sv"],
+     "REVEL_CP_TABLE=build/wires/cp_table_pkg.sv SIGNOFF_N=13 python3 benches/model/model_bench.py --corner tt "
+     "--set cwire=0.30e-15 --loop"),
+    (["benches", "CWIRE=0.30e-15"], "--corner tt --set cwire=0.30e-15 --write build/params_tt.json"),
 ])
 def test_allowed_arguments_pass(arguments, command):
     result = dry_make(*arguments)

@@ -105,7 +105,7 @@ test: netlist unit signoff
 # loads. tools/wires.py writes doc/wires.md and fails on a missing figure or a row that the doubled
 # load breaks. JOBS is the size of signoff's pool, and a few benches start more than one ngspice
 # process within one place of it (dcc_mismatch four, ring and ring_mismatch two). The runs cost
-# about 220 CPU minutes. The loops are started with plain make, not $(MAKE), so that make -n wires
+# about 210 CPU minutes. The loops are started with plain make, not $(MAKE), so that make -n wires
 # neither runs nor records them.
 WIRES := build/wires
 WIRES_CWIRE := 0.30e-15

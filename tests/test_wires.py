@@ -119,12 +119,14 @@ def case(tmp_path):
     (baseline / "spec" / "model" / "tt").mkdir(parents=True)
     shutil.copy(ROOT / "tests" / "cases" / "params_tt.json", baseline / "spec" / "model" / "tt" / "params.json")
     (baseline / "netlists").mkdir()
+    header(baseline / "spec" / "ring" / "tt_temp_-40" / "header.spice", "1.5e-16")
     (baseline / "netlists" / "ring.schematic.spice").write_text(".subckt ring a b\n.ends\n")
 
     run = tmp_path / "sim"
     recorded(run)
     values(run / "signoff" / "spec" / "values.csv", DOUBLED_VALUES)
     (run / "signoff" / "netlists").mkdir(parents=True)
+    header(run / "signoff" / "spec" / "ring" / "tt_cwire_3e-16_temp_-40" / "header.spice", "3e-16")
     (run / "signoff" / "netlists" / "ring.schematic.spice").write_text(".subckt ring a b\n.ends\n")
 
     params = tmp_path / "params"
@@ -252,6 +254,11 @@ def test_run_at_the_corner_load_is_a_problem(case):
     values(case / "sim" / "signoff" / "spec" / "values.csv",
            [(r, w.replace("cwire=3e-16", "cwire=1.5e-16"), v) for r, w, v in DOUBLED_VALUES])
     assert any("cwire 1.5e-16" in problem for problem in build(case).problems)
+
+
+def test_run_folder_with_the_corner_load_in_its_header_is_a_problem(case):
+    header(case / "sim" / "signoff" / "spec" / "ring" / "ss_cwire_3e-16_temp_-40" / "header.spice", "1.5e-16")
+    assert any("ss_cwire_3e-16_temp_-40 ran with cwire 1.5e-16" in problem for problem in build(case).problems)
 
 
 def test_loop_at_the_wrong_load_is_a_problem(case):

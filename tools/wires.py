@@ -27,13 +27,13 @@ LOAD_FACTOR = 2.0
 
 # Figures of the whole loop from the product's start, with the spec row whose limit each shares
 LOOP_FIGURES = [
-    ("locked", "lock_typical", "Locked and held for ten reference cycles"),
-    ("lock_time_ns", None, "Lock reached"),
-    ("worst_phase_error_ps", None, "Worst phase error of the last ten reference cycles"),
-    ("freq_error_pct", None, "Output frequency error in lock"),
-    ("duty_pct", None, "Output duty in lock"),
-    ("core_power_mw", "power", "Core supply power in lock"),
-    ("agreement_error_pct", "model_agreement", "Model against transistors on the same start"),
+    ("locked", "lock_typical", "", "Locked and held for ten reference cycles"),
+    ("lock_time_ns", None, "ns", "Lock reached"),
+    ("worst_phase_error_ps", None, "ps", "Worst phase error of the last ten reference cycles"),
+    ("freq_error_pct", None, "%", "Output frequency error in lock"),
+    ("duty_pct", None, "%", "Output duty in lock"),
+    ("core_power_mw", "power", "mW", "Core supply power in lock"),
+    ("agreement_error_pct", "model_agreement", "%", "Model against transistors on the same start"),
 ]
 LOOP_WHERE = "tt n=13, product start"
 
@@ -224,6 +224,23 @@ def same_load(first, second):
     return first is not None and second is not None and math.isclose(first, second, rel_tol=1e-6)
 
 
+def check_headers(folder, load):
+    """Count of the run folders under folder/spec whose corner header sets cwire, and the problems found."""
+    headers = sorted(pathlib.Path(folder).glob("spec/*/*/header.spice"))
+    if not headers:
+        return 0, [f"{folder} holds no run folder with a corner header"]
+    problems = []
+    for path in headers:
+        try:
+            found = header_load(path)
+        except WiresError as error:
+            problems.append(str(error))
+            continue
+        if not same_load(found, load):
+            problems.append(f"{path.parent} ran with cwire {found:g}, not {load:g}")
+    return len(headers), problems
+
+
 def compare_netlists(baseline, run):
     """Leaf netlists of a wires run that differ from, or are missing in, the baseline's."""
     folder = pathlib.Path(run) / "netlists"
@@ -321,15 +338,24 @@ class Report:
         self.add_run("baseline", "last whole signoff run (spec check)", baseline, baseline_commit, False,
                      stamp.isoformat(timespec="seconds"), spec_seconds, None, 0, self.corner_load)
         self.before = read_values(baseline / "spec" / "values.csv")
+        count, problems = check_headers(baseline, self.corner_load)
+        self.headers = {"baseline": count}
+        self.problems += problems
         for (name, where), figure in self.before.items():
             if figure["load"] is not None and not same_load(figure["load"], self.corner_load):
                 self.problems.append(f"baseline {name} at {where} ran with cwire {figure['load']:g}")
 
         self.after, self.after_label = {}, {}
+        self.netlists_same = True
         for folder in runs:
             label = self.add_record(folder, "benches with the doubled load", self.load)
             signoff = pathlib.Path(folder) / "signoff"
-            self.problems += [f"{label}: {problem}" for problem in compare_netlists(baseline, signoff)]
+            differ = compare_netlists(baseline, signoff)
+            self.netlists_same = self.netlists_same and not differ
+            self.problems += [f"{label}: {problem}" for problem in differ]
+            count, problems = check_headers(signoff, self.load)
+            self.headers[label] = count
+            self.problems += [f"{label}: {problem}" for problem in problems]
             for key, figure in read_values(signoff / "spec" / "values.csv").items():
                 if key in self.after:
                     self.problems.append(f"{key[0]} at {key[1]} is in two runs")
@@ -416,17 +442,17 @@ class Report:
                 entry = {"row": row, "where": where, "before": before["value"] if before else None,
                          "after": after["value"] if after else None}
                 entry.update(judge(row, entry["before"], entry["after"]))
-                for figure, load in ((before, "0.15"), (after, "0.30")):
+                for figure, load in ((before, self.corner_load), (after, self.load)):
                     if figure is not None and figure["value"] is None:
-                        entry["status"] = f"unparsed at {load} fF ({figure['text']!r})"
+                        entry["status"] = f"unparsed at {femto(load)} ({figure['text']!r})"
                 if after is None and before is None:
                     entry["status"] = "missing at both loads"
                 entry["runs"] = ", ".join(label for label in ("baseline" if before else "",
                                                               self.after_label.get((name, where), "")) if label)
                 entries.append(entry)
-        for figure, row_name, about in LOOP_FIGURES:
+        for figure, row_name, unit, about in LOOP_FIGURES:
             row = dict(self.rows[row_name]) if row_name else {}
-            row.update({"name": f"loop_product.{figure}", "about": about})
+            row.update({"name": f"loop_product.{figure}", "about": about, "unit": unit})
             row.pop("stretch", None)
             before = self.loop_before["figures"].get(figure)
             after = self.loop_after["figures"].get(figure)
@@ -460,7 +486,7 @@ class Report:
         missing = status.startswith(("missing", "no bench", "unparsed")) or status.endswith("no baseline figure")
         entry["failed"] = missed or missing
         name = entry["row"]["name"]
-        keys = [key for key in self.pending if key == f"revel_duty:spec:{name}"
+        keys = [key for key in self.pending if key in (f"revel_duty:spec:{name}", name)
                 or (":" not in key and key.startswith(f"wires_{name.replace('.', '_')}"))]
         entry["pending"] = keys
         # A missed row listed under a wires_ key is open; a missing figure is never open.
@@ -527,7 +553,8 @@ def run_table(report):
 
 
 def row_table(report):
-    lines = ["| Row | Where | Limit | Unit | At 0.15 fF | At 0.30 fF | Margin at 0.15 fF | Margin at 0.30 fF | Move "
+    before, after = femto(report.corner_load), femto(report.load)
+    lines = [f"| Row | Where | Limit | Unit | At {before} | At {after} | Margin at {before} | Margin at {after} | Move "
              "| Status | Runs |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for entry in report.entries:
@@ -579,6 +606,20 @@ def cp_table_lines(report):
     return [" ".join(text), "", *lines]
 
 
+def verdict_text(report, verdict, failed):
+    if not failed:
+        return f"Verdict: **{verdict}**. Every entry has both figures and meets its limit at the doubled load."
+    groups = {}
+    for entry in failed:
+        status = entry["status"].split(" (")[0].split(",")[0]
+        groups.setdefault(status, [])
+        if entry["row"]["name"] not in groups[status]:
+            groups[status].append(entry["row"]["name"])
+    parts = [f"{status}: {', '.join(names)}" for status, names in groups.items()]
+    return (f"Verdict: **{verdict}**. {len(failed)} of {len(report.entries)} entries are missing or miss their "
+            f"limit at the doubled load ({'; '.join(parts)}).")
+
+
 def document(report, sources):
     verdict = report.verdict()
     failed = [entry for entry in report.entries if entry["failed"]]
@@ -588,22 +629,31 @@ def document(report, sources):
         "",
         "Nothing analog is drawn on ASAP7, so the layout step of revel-duty doubles every wire load and reports "
         "how each margin moves. Every bench that a spec row reads was run at its rows' own corners and "
-        f"settings with cwire {femto(report.load)} in place of the corners' {femto(report.corner_load)}, which "
-        "loads every local net of the leaf cells and every net between blocks in the SPICE levels and benches. "
-        "The figures at the corners' load are those of the last whole signoff run. The doubled-load benches "
+        f"settings with cwire {femto(report.load)} in place of the corners' {femto(report.corner_load)}, the load "
+        "that tools/netlist.py puts on every local net of the leaf cells and that the SPICE levels and benches put "
+        "on the nets between blocks that carry one. "
+        "The figures at the corners' load are those of the last whole signoff run, whose commit is the one "
+        "given to make wires (BASELINE_COMMIT, by default the checkout's). The doubled-load benches "
         "read a cp_code table that revel/cp_table.py chose from the ring and pump measured at tt with the "
         "doubled load, and the whole loop from the product's start at tt and N = 13 was run at both loads. "
         "Every figure comes from the schematics, or from the sampled loop model with blocks measured on the "
         "schematics at the same load.",
         "",
+        "The corner header of every run folder was read: "
+        + ", ".join(f"{count} of {label}" for label, count in report.headers.items() if label != "baseline")
+        + f" set cwire to {femto(report.load)} and {report.headers.get('baseline', 0)} of the baseline to "
+        f"{femto(report.corner_load)}. "
+        + ("The leaf netlists that signoff handed to the doubled-load runs are the baseline's, byte for byte."
+           if report.netlists_same else "The leaf netlists of the two runs differ (see Problems)."),
+        "",
         "A margin is the distance inside the limit in the row's unit, negative outside, and the move is the "
-        "margin at 0.30 fF less the margin at 0.15 fF, so a negative move is margin lost. Rows of the "
-        "loop_product group are figures of the whole-loop runs, and carry the limit of the spec row named in "
+        f"margin at {femto(report.load)} less the margin at {femto(report.corner_load)}, so a negative move is "
+        "margin lost. The baseline ran on rtl/cp_table_pkg.sv, so the rows that rest on the pump code (the "
+        "model's bandwidth, margin and cold start, the spur and the transistor loops) move with the table as well "
+        "as with the load. Rows of the loop_product group are figures of the whole-loop runs, and carry the limit of the spec row named in "
         "their description where one applies.",
         "",
-        f"Verdict: **{verdict}**. {len(failed)} of {len(report.entries)} entries are missing or miss their limit "
-        "at the doubled load." if failed else f"Verdict: **{verdict}**. Every entry has both figures and meets "
-        "its limit at the doubled load.",
+        verdict_text(report, verdict, failed),
         "",
         "## Runs",
         "",
@@ -619,7 +669,7 @@ def document(report, sources):
         "",
     ]
     descriptions = [f"- loop_product.{figure}: {about}" + (f" (limit of {row})" if row else "")
-                    for figure, row, about in LOOP_FIGURES]
+                    for figure, row, _, about in LOOP_FIGURES]
     lines[lines.index("## cp_code table"):lines.index("## cp_code table")] = [
         "The loop_product rows are:", "", *descriptions, ""]
     if report.problems:

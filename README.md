@@ -71,6 +71,18 @@ where 16 would leave less error, because the faster detectors' ripple does not a
 the shorter integration (`signoff/pending`, trim_landing). Jitter and the logic's flow rows are not
 built yet.
 
+With every wire load doubled (`make wires`, cwire 0.30 fF in place of 0.15 fF), every row that has a
+bench still holds at every corner, and the whole loop from the product's start at tt and N = 13
+locks at 317.7 ns (343.8 ns at the corners' load). The ring's top end falls by 0.24 to 0.33 GHz,
+which leaves band 7 at ss and -40 °C at 3.903 GHz and 3.637 GHz for the worst mismatch seed. The
+least loop bandwidth at ss falls from 7.56 to 6.98 MHz, and the reference spur rises by up to 3.3
+dB. The table with every row, corner, margin and run is `doc/wires.md` (runs on 012bd70 and
+0de9b1f against the CI run on d37ed5c, schematic and model). The ring at the doubled load chooses
+a cp_code table of its own, which differs from `rtl/cp_table_pkg.sv` in 22 of 48 codes, each by
+one to two codes. The table that the same generator chooses from the CI run's own ring at tt
+differs from the committed one in 22 codes too, since the committed table comes from
+`tests/cases/params_tt.json`.
+
 The tuning curves at the three corners are `doc/ring_tuning_tt.png`, `doc/ring_tuning_ss.png`
 and `doc/ring_tuning_ff.png`, drawn by `tools/plot_tuning.py --corner C` from the table that
 `benches/ring/ring_bench.py --corner C --points 7 --table FILE` writes. The lock transient at tt
@@ -176,7 +188,7 @@ make loop N=13 CORNER=tt           # the whole transistor loop from the product'
 | `make settle CORNER=ss`, `make cycles CORNER=ff` | the settling run with behavioural oscillator and dividers, and the ten reference cycles on transistors started in lock, at one corner (CI runs every corner) |
 | `make crossings` | the blocks' shortest benches at the range crossings (`doc/notes/crossings.md`) |
 | `make trim-mc CORNER=ss` | the Monte Carlo of the two-pass trim in the model, with that corner's DAC step (`doc/notes/trim-monte-carlo.md`) |
-| `make wires` | after a whole signoff run (`bash .ci/run` or `make signoff`), every bench that a spec row reads at its rows' corners with every wire load doubled (cwire 0.30 fF), on a cp_code table chosen from the ring at that load, and the whole loop from the product's start at tt and N = 13 at both loads; `tools/wires.py` writes the margins into `doc/wires.md` (about 220 CPU minutes, `JOBS=4` by default) |
+| `make wires` | after a whole signoff run (`bash .ci/run` or `make signoff`), every bench that a spec row reads at its rows' corners with every wire load doubled (cwire 0.30 fF), on a cp_code table chosen from the ring at that load, and the whole loop from the product's start at tt and N = 13 at both loads; `tools/wires.py` writes the margins into `doc/wires.md` (about 210 CPU minutes, `JOBS=4` by default). It exits with an error while a row has no figure, which today holds for the jitter and flow rows, whose benches are not built |
 | `make loop CWIRE=0.30e-15 CP_TABLE=build/wires/cp_table_pkg.sv` | `CWIRE` replaces the corner's wire load in `make loop` and `make benches`, and `CP_TABLE` the cp_code table that the model, the benches and the logic read |
 
 The targets `noise` and `datasheet` are not built yet and exit with an error saying so.

@@ -116,6 +116,7 @@ WIRES_TOOL := $(PYTHON) tools/wires.py
 
 wires: netlist
 	@$(WIRES_TOOL) check $(BASELINE)
+	rm -rf $(WIRES)
 	$(WIRES_TOOL) record $(WIRES)/params -- $(PYTHON) benches/model/model_bench.py --corner tt \
 	  --set cwire=$(WIRES_CWIRE) --rundir $(WIRES)/params/run --write $(WIRES)/params_tt.json
 	$(PYTHON) revel/cp_table.py $(WIRES)/params_tt.json --out $(WIRES)/cp_table_pkg.sv

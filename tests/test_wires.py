@@ -296,3 +296,7 @@ def test_record_keeps_status_output_and_commit(tmp_path):
     data = wires.read_record(tmp_path / "run")
     assert data["status"] == 3 and len(data["commit"]) == 40
     assert (tmp_path / "run" / "output.log").read_text() == "x = 1\n"
+
+
+def test_changed_files_keep_their_first_letter():
+    assert wires.changed_files(" M tools/wires.py\nM  Makefile\n") == ["tools/wires.py", "Makefile"]

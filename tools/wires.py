@@ -6,7 +6,6 @@ import csv
 import datetime
 import json
 import math
-import os
 import pathlib
 import re
 import resource
@@ -90,7 +89,12 @@ def git(*args):
     run = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
     if run.returncode != 0:
         raise WiresError(f"git {' '.join(args)} failed: {run.stderr.strip()}")
-    return run.stdout.strip()
+    return run.stdout
+
+
+def changed_files(porcelain):
+    """Paths that git status --porcelain lists, after their two status letters."""
+    return [line[3:] for line in porcelain.splitlines() if line.strip()]
 
 
 def record(folder, command, keep_going=False):
@@ -100,8 +104,9 @@ def record(folder, command, keep_going=False):
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    commit = git("rev-parse", "HEAD")
-    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines()]
+    (folder / "record.json").unlink(missing_ok=True)
+    commit = git("rev-parse", "HEAD").strip()
+    changed = changed_files(git("status", "--porcelain", "--untracked-files=no"))
     started = datetime.datetime.now(datetime.timezone.utc)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     clock = time.monotonic()
@@ -151,10 +156,9 @@ def check_baseline(folder):
         data = json.loads(report.read_text())
     except ValueError as error:
         raise WiresError(f"{report} can't be read ({error})")
-    if "spec" not in data.get("checks", {}) or data.get("not_run"):
+    if "spec" not in data.get("checks", {}) or data.get("not_run") or data.get("verdict") == "PARTIAL":
         raise WiresError(f"{report} is not the report of a whole signoff run (spec check missing or runs left out)")
     return data
-
 
 
 # FIGURES
@@ -369,8 +373,8 @@ class Report:
                 self.after_label[key] = label
 
         self.table_path = pathlib.Path(table)
-        self.params_label = self.add_record(params, "model bench at tt, parameters for the cp_code table", self.load,
-                                            header=pathlib.Path(params) / "run" / "header.spice")
+        self.add_record(params, "model bench at tt, parameters for the cp_code table", self.load,
+                        header=pathlib.Path(params) / "run" / "header.spice")
         self.loop_after = self.loop_figures(loop, self.load, "whole loop from the product's start, doubled load",
                                             self.table_path)
         self.loop_before = self.loop_figures(loop_baseline, self.corner_load,
@@ -415,7 +419,9 @@ class Report:
         if not header:
             self.problems.append(f"run {label} names no corner header in {log}")
         start = re.findall(r"(?m)^# start: band (\d+), pump code (\d+) \(([^)]+)\)", text)
-        if start and (ROOT / start[-1][2]).resolve() != pathlib.Path(ROOT / table).resolve():
+        if not start:
+            self.problems.append(f"run {label} names no start state in {log}")
+        elif (ROOT / start[-1][2]).resolve() != pathlib.Path(ROOT / table).resolve():
             self.problems.append(f"run {label} read the cp_code table {start[-1][2]}, not {table}")
         figures = printed_figures(log) if text else {}
         return {"label": label, "figures": figures,
@@ -519,7 +525,6 @@ class Report:
         if self.problems or failed:
             return "FAIL"
         return "OPEN" if any(entry["failed"] for entry in self.entries) else "PASS"
-
 
 
 # DOCUMENT

@@ -39,4 +39,6 @@ cw_tap tap 0 {cwire}
 cw_fbclk fbclk 0 {cwire}
 cw_count count_clk 0 {cwire}
 cw_clkout clkout 0 {cwire}
+cw_refclk refclk 0 {cwire}
+cw_cmp_out cmp_out 0 {cwire}
 .ends pll_core

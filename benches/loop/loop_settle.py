@@ -2,6 +2,7 @@
 """Settling run: PFD, pump and filter on transistors, oscillator and divider fitted at this corner."""
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -17,8 +18,12 @@ from revel import measure, ngspice  # noqa: E402
 
 LONGEST_S = 800e-9
 # 7 and 10 ps stopped with 'Timestep too small' at the first edge that a kit inverter passes into
-# the PFD, and 4 ps at 25 ns of one start state, so the run keeps the 3 ps of the whole loop.
+# the PFD, and 4 ps at 25 ns of one start state, so the run keeps the steps of the whole loop
+# (3 ps, and 2 ps at ff, where 3 ps stopped at 42 ns on the reference's kit inverter).
 MAX_STEP_S = 3e-12
+# The behavioural divider's steep edges into the kit inverters can still run Newton away at ff (at
+# 26 to 42 ns with 1, 2 and 3 ps steps on the four-times ring), so a run that stops so is run again.
+RETRY_STEPS_S = (1.5e-12, 2.5e-12)
 # Feedback phase at t = 0, in feedback cycles: low at the start, first rising edge at 1.8 ns
 START_PHASE_CYCLES = 0.55
 # The product releases the pump long after its bias has settled. The bias, pump and V-to-I start
@@ -46,7 +51,7 @@ def oscillator_fit(vctrls, frequencies):
     return float(c0), float(c1), float(c2)
 
 
-def settle_deck(header, cells, n, state, fit, delay_s, vdd, window, bias=None):
+def settle_deck(header, cells, n, state, fit, delay_s, vdd, window, bias=None, max_step_s=MAX_STEP_S):
     c0, c1, c2 = fit
     low, high = window
     period = 1 / REFERENCE_HZ
@@ -124,7 +129,7 @@ def settle_deck(header, cells, n, state, fit, delay_s, vdd, window, bias=None):
         *(loop.start_lines(bias, vdd) if bias else []),
         ".option method=trap",
         ".save " + " ".join(SAVED),
-        f".tran 1p {LONGEST_S:.6g} 0 {MAX_STEP_S:.4g} uic",
+        f".tran 1p {LONGEST_S:.6g} 0 {max_step_s:.4g} uic",
         ".control",
         *loop.align_lines(vdd, state["phase_s"], ALIGN_AFTER_S, feedback="v(fbfree)"),
         *loop.release_lines(vdd, source="venable", hold="vhold" if held else None),
@@ -184,7 +189,20 @@ def run_settle(header, netlist, folder, corner, n, state=None):
     # SETTLING RUN
     bias, bias_cost = loop.bias_start(header, netlist, folder, state["vctrl"], state["cp_code"])
     loop.add_cost(cost, bias_cost)
-    log = loop.run_paused(settle_deck(header, netlist, n, state, fit, delay, vdd, window, bias), folder, "settle")
+    steps = (loop.CORNER_MAX_STEP_S.get(corner, MAX_STEP_S), *RETRY_STEPS_S)
+    for index, step in enumerate(steps):
+        try:
+            log = loop.run_paused(settle_deck(header, netlist, n, state, fit, delay, vdd, window, bias, step),
+                                  folder, "settle")
+            break
+        except ngspice.SimulationError as error:
+            if "Timestep too small" not in str(error) or index == len(steps) - 1:
+                raise
+            stopped = (pathlib.Path(folder) / "settle.log").read_text(errors="replace")
+            loop.add_cost(cost, {key: float(found[-1]) if (found := re.findall(pattern, stopped)) else 0.0
+                                 for key, pattern in ngspice.STATISTICS.items()})
+            print(f"# settling run repeated at {steps[index + 1] * 1e12:g} ps: Newton ran away at the "
+                  f"{step * 1e12:g} ps step")
     loop.add_cost(cost, ngspice.statistics(log))
     reference_start = loop.printed(log, "reference_start")
     if loop.printed(log, "watch_stalled"):

@@ -126,21 +126,31 @@ BASELINE_COMMIT ?= $(shell git rev-parse --short HEAD)
 JOBS ?= 4
 WIRES_TOOL := $(PYTHON) tools/wires.py
 
-wires: netlist
+# make -j 3 wires runs the benches and both loops side by side once the table is chosen.
+.PHONY: wires-table wires-sim wires-loop wires-loop-baseline
+wires: wires-sim wires-loop wires-loop-baseline
+	$(WIRES_TOOL) report --baseline $(BASELINE) --baseline-commit $(BASELINE_COMMIT) --params $(WIRES)/params \
+	  --table $(WIRES)/cp_table_pkg.sv --run $(WIRES)/sim --loop $(WIRES)/loop --loop-baseline $(WIRES)/loop-baseline \
+	  --out doc/wires.md
+
+wires-table: netlist
 	@$(WIRES_TOOL) check $(BASELINE)
 	rm -rf $(WIRES)
 	$(WIRES_TOOL) record $(WIRES)/params -- $(PYTHON) benches/model/model_bench.py --corner tt \
 	  --set cwire=$(WIRES_CWIRE) --rundir $(WIRES)/params/run --write $(WIRES)/params_tt.json
 	$(PYTHON) revel/cp_table.py $(WIRES)/params_tt.json --out $(WIRES)/cp_table_pkg.sv
+
+wires-sim: wires-table
 	$(WIRES_TOOL) record --keep-going $(WIRES)/sim -- env REVEL_CP_TABLE=$(WIRES)/cp_table_pkg.sv \
 	  signoff sim $(CONFIG) $$($(WIRES_TOOL) benches) --at cwire=$(WIRES_CWIRE) -j $(JOBS) --out $(WIRES)/sim/signoff
+
+wires-loop: wires-table
 	$(WIRES_TOOL) record --keep-going $(WIRES)/loop -- make --no-print-directory loop N=13 CORNER=tt \
 	  CWIRE=$(WIRES_CWIRE) CP_TABLE=$(WIRES)/cp_table_pkg.sv
+
+wires-loop-baseline: wires-table
 	$(WIRES_TOOL) record --keep-going $(WIRES)/loop-baseline -- make --no-print-directory loop N=13 CORNER=tt \
 	  CWIRE= CP_TABLE=
-	$(WIRES_TOOL) report --baseline $(BASELINE) --baseline-commit $(BASELINE_COMMIT) --params $(WIRES)/params \
-	  --table $(WIRES)/cp_table_pkg.sv --run $(WIRES)/sim --loop $(WIRES)/loop --loop-baseline $(WIRES)/loop-baseline \
-	  --out doc/wires.md
 
 # NOT BUILT YET
 datasheet:

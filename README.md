@@ -188,11 +188,13 @@ make loop N=13 CORNER=tt           # the whole transistor loop from the product'
 | `make settle CORNER=ss`, `make cycles CORNER=ff` | the settling run with behavioural oscillator and dividers, and the ten reference cycles on transistors started in lock, at one corner (CI runs every corner) |
 | `make crossings` | the blocks' shortest benches at the range crossings (`doc/notes/crossings.md`) |
 | `make trim-mc CORNER=ss` | the Monte Carlo of the two-pass trim in the model, with that corner's DAC step (`doc/notes/trim-monte-carlo.md`) |
+| `make noise` | the noise bench at tt through signoff, then the jitter table by source and `doc/phase_noise_tt.png` from the densities that it leaves in `build/signoff-noise` (an estimate from impulse sensitivity and .noise, about 9 CPU minutes) |
+| `make noise-check` | the ring alone for 200 periods with seeded noise currents sized from .noise, printing its period jitter beside the kick estimate (`doc/notes/noise-ring-isf.md`, about 10 CPU minutes) |
 | `make wires` | after a whole signoff run (`bash .ci/run` or `make signoff`), every bench that a spec row reads at its rows' corners with every wire load doubled (cwire 0.30 fF), on a cp_code table chosen from the ring at that load, and the whole loop from the product's start at tt and N = 13 at both loads; `tools/wires.py` writes the margins into `doc/wires.md` (about 210 CPU minutes, `JOBS=4` by default). It exits with an error while a row has no figure, which today holds for the jitter and flow rows, whose benches are not built |
 | `make loop CWIRE=0.30e-15 CP_TABLE=build/wires/cp_table_pkg.sv` | `CWIRE` replaces the corner's wire load in `make loop` and `make benches`, and `CP_TABLE` the cp_code table that the model, the benches and the logic read |
 
-The targets `noise` and `datasheet` are not built yet and exit with an error saying so.
-The logic's OpenROAD flow is not built either.
+The target `datasheet` is not built yet and exits with an error saying so. The logic's OpenROAD
+flow is not built either.
 
 Every bench prints its accepted time points, Newton iterations and CPU seconds, and CI prints
 the table of every run with its CPU minutes, each run's cap and each bench's share of the CI

@@ -85,7 +85,8 @@ differs from the committed one in 22 codes too, since the committed table comes 
 
 The tuning curves at the three corners are `doc/ring_tuning_tt.png`, `doc/ring_tuning_ss.png`
 and `doc/ring_tuning_ff.png`, drawn by `tools/plot_tuning.py --corner C` from the table that
-`benches/ring/ring_bench.py --corner C --points 7 --table FILE` writes. The lock transient at tt
+`benches/ring/ring_bench.py --corner C --points 7 --table FILE` writes (design runs on 854780c,
+the four-times ring, 62 to 74 CPU s a corner). The lock transient at tt
 is `doc/lock_transient_tt.png`, drawn by `tools/plot_lock.py` from the run of `make loop N=13
 CORNER=tt` on c24a21a, from the product's start.
 

@@ -362,6 +362,44 @@ Findings of the design runs
        strobe); the landing on transistors at 3.25 GHz is recorded under DR-20.
      - The dcc bench's printed codes and the balance runs of note "Trim one code from the
        better code at 3.25 GHz". Listed in ``signoff/pending`` (trim_landing).
+   * - D-16
+     - The first jitter estimate at tt and 3.25 GHz gave 5.8 ps rms from the ring, V-to-I, bias,
+       filter and pump alone, against 4 ps. The V-to-I's mirrors and the ring's starve devices
+       set the frequency one for one, and with about 0.5 mW their noise reached every stage
+       coherently (3.9 ps ring, 3.3 ps V-to-I, 1.9 ps bias through the V-to-I).
+     - serious
+     - The ring (apart from its tap buffer), the V-to-I and the bias carry four times their fins
+       and capacitance and a quarter of their resistance, which keeps every node voltage
+       (note "Ring current set by the jitter row"). Supply power in lock rose from 0.61 to
+       1.70 mW at tt.
+     - The noise bench and its jitter row at tt in CI, and every ring, loop and corrector row
+       at its corners in the same run.
+   * - D-17
+     - The ring's impulse sensitivity from one-sign kicks overstated its white noise by 1.8
+       times in variance, because the PWL corners of the kick sources are breakpoints that
+       moved the edges by 28 fs rms even at zero charge.
+     - serious (estimate)
+     - Every kick plan runs with both signs and a kick's shift is half the difference, in the
+       ring, the divider and detector, and the corrector path (notes "Ring impulse sensitivity
+       and the seeded-noise check", "Kick breakpoints shift the edges after them").
+     - ``make noise-check``: period jitter of the ring with seeded cyclostationary noise
+       currents 256.7 fs (sampling spread 12.9 fs) against 265.7 fs from the paired kicks. The
+       noise bench prints the breakpoint shift that the pair removes.
+   * - D-18
+     - With the four-times ring the whole-loop decks, which start with two stage nodes low,
+       ran the ring in its three-edge mode for 0.9 ns at ff, and two ten-cycle runs at ff gave
+       no figure.
+     - serious
+     - The decks start the ring with one edge in flight (note "Ring start mode in the
+       whole-loop decks").
+     - lock_count, lock_correction and power at ff in CI, and every loop bench run.
+   * - D-19
+     - The settling run at ff stopped with 'Timestep too small' at 1, 2 and 3 ps, on the kit
+       inverters that the behavioural divider drives.
+     - serious
+     - A run that stops so is repeated at 1.5 ps and then 2.5 ps (note "Settling run step at
+       ff").
+     - lock_settle at ff in CI.
 
 Findings of the review of the corner work
 -----------------------------------------
@@ -680,4 +718,6 @@ DR-40). DR-35, DR-36 and DR-39 are still open.
        run on 2b3bc31 (clean clone, empty HOME, eight cores) took 25 min 30 s and 226.0 CPU
        minutes, with every bench inside its share and every run inside its cap (dcc 11.5 to
        15.5 CPU minutes a run, dcc_mismatch 69.9 for its four seeds on the drawn view). A bench
-       over its share is to be listed in ``signoff/pending`` with its figure.
+       over its share is to be listed in ``signoff/pending`` with its figure. The CI run on
+       5aa8cc2, with the noise bench added, took 41 min 44 s and 255.3 CPU minutes, the noise
+       bench 8.5 against its 20 and every run inside its cap.

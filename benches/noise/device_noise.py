@@ -66,12 +66,17 @@ def deck(header, copies):
             f"h{index} o{index} {previous} vd{index} 1",
         ]
         previous = f"o{index}"
-    lines += [
-        "",
+    lines += ["", *noise_lines(f"v({previous})", "vd0")]
+    return "\n".join(lines) + "\n"
+
+
+def noise_lines(output, source, stop_hz=FREQUENCY_STOP_HZ):
+    """Sparse-solver .noise of output against source, written as ASCII noise.raw, and the deck's end."""
+    return [
         ".option sparse",
         ".control",
         "set sqrnoise",
-        f"noise v({previous}) vd0 dec {POINTS_PER_DECADE} {FREQUENCY_START_HZ:g} {FREQUENCY_STOP_HZ:g} 1",
+        f"noise {output} {source} dec {POINTS_PER_DECADE} {FREQUENCY_START_HZ:g} {stop_hz:g} 1",
         "setplot noise1",
         "set filetype=ascii",
         "write noise.raw",
@@ -81,7 +86,6 @@ def deck(header, copies):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def spectra(raw, labels):
@@ -111,6 +115,7 @@ def run(header, copies, folder):
     if len(set(labels)) != len(labels) or not all(re.fullmatch(r"[a-z0-9_]+", label) for label in labels):
         raise NoiseError("copy labels must be distinct lower-case words")
     folder = pathlib.Path(folder)
+    (folder / "noise.raw").unlink(missing_ok=True)
     log = ngspice.run(deck(header, copies), folder, "noise")
     raw = ngspice.read_raw(folder / "noise.raw")
     return spectra(raw, labels), log

@@ -443,15 +443,9 @@ def copies(devices, table, times, vdd, active):
 
 
 def noise_run(header, copies_list, folder):
-    """device_noise's deck over the copies, with ngspice's run statistics added to its log."""
-    labels = [copy["label"] for copy in copies_list]
-    if len(set(labels)) != len(labels):
-        raise device_noise.NoiseError("copy labels must be distinct")
-    text = device_noise.deck(header, copies_list).replace("echo run completed", "rusage all\necho run completed")
-    folder = pathlib.Path(folder)
-    (folder / "noise.raw").unlink(missing_ok=True)
-    log = ngspice.run(text, folder, "noise")
-    return device_noise.spectra(ngspice.read_raw(folder / "noise.raw"), labels), ngspice.statistics(log)
+    """device_noise's run over the copies, with its run statistics."""
+    spectra, log = device_noise.run(header, copies_list, folder)
+    return spectra, ngspice.statistics(log)
 
 
 # ARITHMETIC

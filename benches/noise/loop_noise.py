@@ -244,18 +244,7 @@ def vi_deck(header, netlist, band, vctrl, vdd, kp, kn):
              "* FREQUENCY NOISE PROBE",
              f"eslope_p probe_p 0 vpr 0 {kp:.6g}",
              f"eslope_n probe probe_p vnr 0 {kn:.6g}",
-             ".option sparse",
-             ".control",
-             "set sqrnoise",
-             f"noise v(probe) vctl dec {device_noise.POINTS_PER_DECADE} {device_noise.FREQUENCY_START_HZ:g} 1e9 1",
-             "setplot noise1",
-             "set filetype=ascii",
-             "write noise.raw",
-             "rusage all",
-             "echo run completed",
-             "quit",
-             ".endc",
-             ".end"]
+             *device_noise.noise_lines("v(probe)", "vctl", 1e9)]
     return "\n".join(lines) + "\n"
 
 
@@ -295,18 +284,7 @@ def pump_deck(header, netlist, code, vctrl, vdd):
              f"xcp VDD VSS VDD VSS {bits} VDD vbn vbp vctrl VDD VSS cp",
              *(f"cw_{net} {net} 0 {{cwire}}" for net in ("vbn", "vbp")),
              "hsense probe 0 vhold 1",
-             ".option sparse",
-             ".control",
-             "set sqrnoise",
-             f"noise v(probe) vhold dec {device_noise.POINTS_PER_DECADE} {device_noise.FREQUENCY_START_HZ:g} 1e10 1",
-             "setplot noise1",
-             "set filetype=ascii",
-             "write noise.raw",
-             "rusage all",
-             "echo run completed",
-             "quit",
-             ".endc",
-             ".end"]
+             *device_noise.noise_lines("v(probe)", "vhold", 1e10)]
     return "\n".join(lines) + "\n"
 
 
@@ -332,18 +310,7 @@ def filter_deck(header, netlist):
              "xfilter vctrl vc1 0 loop_filter",
              "rhold vctrl 0 1e12 noisy=0",
              "iin 0 vctrl dc 0 ac 1",
-             ".option sparse",
-             ".control",
-             "set sqrnoise",
-             f"noise v(vctrl) iin dec {device_noise.POINTS_PER_DECADE} {device_noise.FREQUENCY_START_HZ:g} 1e9 1",
-             "setplot noise1",
-             "set filetype=ascii",
-             "write noise.raw",
-             "rusage all",
-             "echo run completed",
-             "quit",
-             ".endc",
-             ".end"]
+             *device_noise.noise_lines("v(vctrl)", "iin", 1e9)]
     return "\n".join(lines) + "\n"
 
 

@@ -28,7 +28,7 @@ second pass, removes the detectors' own offset and the trim clock's duty error.
 All figures come from schematics with junction areas on every transistor, because nothing analog
 is drawn on ASAP7, or from the sampled loop model with parameters measured on the schematics at
 the same corner. tt is 0.70 V and 25 °C, ss 0.665 V and 125 °C with passives ×1.2, ff 0.735 V and
--40 °C with passives ×0.8. "CI" names the CI run on a clean clone of commit 4114caa (eight cores,
+-40 °C with passives ×0.8. "CI" names the CI run on a clean clone of commit 5aa8cc2 (eight cores,
 runs side by side, so its CPU seconds are loaded ones), and "design run" a single run of the named
 command on a machine shared with other runs. Every row of the specification that is not met, and
 every part not yet built, is listed with its best figure in `signoff/pending`, which CI prints.
@@ -36,29 +36,30 @@ every part not yet built, is listed with its best figure in `signoff/pending`, w
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
 | Whole loop on transistors from the product's start, N = 13: band 5, vctrl held at the middle preset level (0.342 V, ring 9.2% slow) until cp_en rises, feedback 200 ps ahead | no slip, peak phase error 1.29 ns, locked at 343.8 ns: 3.2508 GHz, 18.2 ps worst of the last ten cycles, 49.75% duty, 0.617 mW; model against transistors 5.0% (peak) | not run | not run | schematic | `make loop N=13 CORNER=tt` on c24a21a, a design run (128,855 points, 470,074 Newton iterations, 1,015 CPU s in the loop and 1,072 with its block runs, 18 min of wall time) |
-| Whole loop on transistors, N = 13, halfway from the ring run's lock voltage to the release level, feedback 200 ps ahead | band 5, vctrl 0.368 V (ring 4.5% slow): locked at 299.0 ns, 3.2508 GHz, 17.7 ps worst of the last ten cycles, 49.75% duty, 0.617 mW | band 6, 0.308 V (1.2% fast): first 150 ns, -60 ps at the end | band 3, 0.463 V (1.7% fast): first 150 ns, -11 ps at the end | schematic | CI, `signoff sim … loop --corner C` (138,115, 80,567 and 105,588 points, 1,126, 455 and 782 CPU s with their block runs) |
-| Model against transistors on the same start (worst of peak, recovery to half the peak, zero crossing, overshoot and 5% settling, where reached) | 3.8% (peak) | 9.6% (recovery) | 8.8% (settling) | model and schematic | same runs |
-| Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.098 to 5.332 GHz | 0.794 to 4.141 GHz | 1.582 to 6.740 GHz | schematic | CI, `signoff sim … ring --corner C` (three temperatures a corner, 334 CPU s for the nine) |
-| Least overlap of adjacent bands | 29.5% | 18.1% | 39.8% | schematic | same |
-| Range end over ten mismatch seeds (worst seed, sigma of ln f) | | band 7 high end at -40 °C: 3.858 GHz, 5.26% | band 0 low end at 125 °C: 1.731 GHz, 5.29% | schematic | CI, `signoff sim … ring_mismatch` (33.5 and 44.4 CPU s, seeds on the drawn view) |
-| Kvco at 3.25 GHz (two-point line of the band, 25 °C) | 5.51 GHz/V | 6.27 GHz/V | 6.41 GHz/V | schematic | CI, ring runs |
-| Bias start, supply ramp to within 1% of the final current | 4.5 ns | 6.1 ns | 2.8 ns | schematic | `benches/run_block.sh benches/bias C` (design runs) |
-| Loop bandwidth over every N and band | 8.89 to 10.17 MHz | 7.56 to 10.68 MHz | 10.51 to 12.55 MHz | model | CI, `signoff sim … model --corner C` (70, 68, 83 CPU s, the pump's mismatch run included) |
-| Least phase margin | 68.3° | 67.2° | 65.9° | model | same |
-| Cold start, reset to ready, worst N | 2.759 µs | 2.663 µs | 2.759 µs | model with the RTL in Icarus | same |
-| Pump current sigma over 30 mismatch seeds (up, code 8), and the loop bandwidth with the pump current at minus and plus three sigma | 17.6%, 4.48 to 14.83 MHz | 14.4%, 4.44 to 14.40 MHz | 20.6%, 4.71 to 19.41 MHz | model, pump on the schematic (drawn view) | same; outside 5 to 16 MHz, listed in `signoff/pending` (cp_current_spread) |
+| Whole loop on transistors, N = 13, halfway from the ring run's lock voltage to the release level, feedback 200 ps ahead | band 5, vctrl 0.356 V (ring 2.2% slow): locked at 251.1 ns, 3.2509 GHz, 18.1 ps worst of the last ten cycles, 49.75% duty, 1.696 mW | band 5, 0.415 V (0.9% slow): first 150 ns, +99 ps at the end | band 3, 0.454 V (3.6% fast): first 150 ns, -22 ps at the end | schematic | CI, `signoff sim … loop --corner C` (121,935, 80,367 and 105,467 points, 1,003, 515 and 809 CPU s with their block runs) |
+| Model against transistors on the same start (worst of peak, recovery to half the peak, zero crossing, overshoot and 5% settling, where reached) | 5.1% (peak) | 4.0% (overshoot) | 1.6% (peak) | model and schematic | same runs |
+| Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.102 to 5.722 GHz | 0.796 to 4.459 GHz | 1.588 to 7.192 GHz | schematic | CI, `signoff sim … ring --corner C` (three temperatures a corner, 469 CPU s for the nine) |
+| Least overlap of adjacent bands | 29.5% | 17.8% | 40.1% | schematic | same |
+| Range end over ten mismatch seeds (worst seed, sigma of ln f) | | band 7 high end at -40 °C: 4.153 GHz, 5.25% | band 0 low end at 125 °C: 1.738 GHz, 5.28% | schematic | CI, `signoff sim … ring_mismatch` (32.0 and 59.6 CPU s, seeds on the drawn view) |
+| Kvco at 3.25 GHz (two-point line of the band, 25 °C) | 5.82 GHz/V | 6.92 GHz/V | 6.66 GHz/V | schematic | CI, ring runs |
+| Bias start, supply ramp to within 1% of the final current | 4.5 ns | 6.1 ns | 2.9 ns | schematic | `benches/run_block.sh benches/bias C` on e614906 (design runs) |
+| Loop bandwidth over every N and band | 8.97 to 10.37 MHz | 7.86 to 11.38 MHz | 10.59 to 13.11 MHz | model | CI, `signoff sim … model --corner C` (85, 84, 95 CPU s, the pump's mismatch run included) |
+| Least phase margin | 68.3° | 66.6° | 65.9° | model | same |
+| Cold start, reset to ready, worst N | 2.759 µs | 2.759 µs | 2.247 µs | model with the RTL in Icarus | same |
+| Pump current sigma over 30 mismatch seeds (up, code 8), and the loop bandwidth with the pump current at minus and plus three sigma | 17.6%, 4.46 to 15.12 MHz | 14.4%, 4.60 to 15.31 MHz | 20.6%, 4.74 to 20.04 MHz | model, pump on the schematic (drawn view) | same; outside 5 to 16 MHz, listed in `signoff/pending` (cp_current_spread) |
 | In-phase charge of the detector and pump, code 11 | +0.030 fC | +0.062 fC | +0.018 fC | schematic | CI, `signoff sim … pfd --corner C` |
-| Reference spur at the band the search keeps and its pump code | -79.2 dBc, static phase offset -5.2 ps (band 5, code 11) | -80.8 dBc, -6.9 ps (band 6, code 11) | -79.3 dBc, -1.7 ps (band 3, code 14) | schematic | CI, `signoff sim … spur --corner C` (17, 18, 17 CPU s) |
-| Reference spur over ten mismatch seeds (worst) | -73.4 dBc, static phase offset up to -34.8 ps (band 5) | | | schematic | CI, `signoff sim … spur_mismatch` (110 CPU s, seeds on the drawn view) |
-| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 49.90% | | | schematic | CI, `signoff sim … dcc_preset` (134 CPU s) |
-| Duty after trim, least to greatest over 35, 50 and 65% input, code loaded | 50.326 to 50.376% at 2.0 GHz, 50.264 to 50.331% at 3.25 GHz, code 15 at both | 50.333 to 50.385% (code 16), 50.949 to 51.043% (code 15) | 50.192 to 50.260%, 50.042 to 50.090%, code 15 at both | schematic | CI, `signoff sim … dcc --corner C --at f_out=F` (436 to 803 CPU s a run) |
+| Reference spur at the band the search keeps and its pump code | -80.3 dBc, static phase offset -4.6 ps (band 5, code 11) | -77.0 dBc, -6.4 ps (band 5, code 11) | -79.7 dBc, -1.6 ps (band 3, code 14) | schematic | CI, `signoff sim … spur --corner C` (14, 16, 18 CPU s) |
+| Reference spur over ten mismatch seeds (worst) | -74.2 dBc, static phase offset up to -34.7 ps (band 5) | | | schematic | CI, `signoff sim … spur_mismatch` (110 CPU s, seeds on the drawn view) |
+| Duty 90 ns after a verr preset, mid trim code, 35% input at 3.25 GHz | 49.90% | | | schematic | CI, `signoff sim … dcc_preset` (141 CPU s) |
+| Duty after trim, least to greatest over 35, 50 and 65% input, code loaded | 50.327 to 50.376% at 2.0 GHz, 50.264 to 50.331% at 3.25 GHz, code 15 at both | 50.333 to 50.385% (code 16), 50.949 to 51.043% (code 15) | 50.192 to 50.260%, 50.042 to 50.092%, code 15 at both | schematic | CI, `signoff sim … dcc --corner C --at f_out=F` (464 to 860 CPU s a run) |
 | Duty before trim, mid code | 0.071% (2.0 GHz), 0.170% (3.25 GHz) | 0.409%, 0.605% | 0.193%, 0.373% | schematic | same |
 | Corrector settling from the rise of en with the trim (duty_settle), and from the verr preset release after it | 241.4 and 13.4 ns (2.0 GHz), 239.5 and 11.5 ns (3.25 GHz) | 241.4 and 13.4 ns, 242.9 and 14.9 ns | 241.9 and 13.9 ns, 240.4 and 12.4 ns | schematic | same (doc/notes/dcc-settle-from-enable.md) |
 | Detector slope, operating point (trials) | 4.80 mV a code (4.25 at 2.0 GHz, 3.55 at 3.25 GHz) | 4.12 mV a code (3.60, 3.35) | 5.41 mV a code (4.92, 3.33) | schematic | same |
-| Duty after trim over four mismatch seeds, 35 and 65% input | 49.166 to 50.674%, codes 15, 15, 12 and 8; before trim within 1.22% for seeds 1 to 3, seed 4 still moving at 45.9% at the end of its untrimmed phase | | | schematic | CI, `signoff sim … dcc_mismatch --corner tt` (seeds on the drawn view, side by side, 478,163 points, 3,434 CPU s for the four) |
-| Ten reference cycles on transistors started in lock, five lagging and five leading, N = 13 and 8: count error, correction sign on both | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | CI, `signoff sim … loop_cycles --corner C` (151 to 228 CPU s a run) |
-| Supply power in lock at 3.25 GHz, corrector and buffer included | 0.612 mW | | | schematic | same, N = 13 |
-| Settling run from the release level, behavioural oscillator and dividers fitted at the corner | middle level, locked at 326.6 ns, 17.8 ps worst of the last ten cycles | middle level, locked at 492.1 ns, 19.5 ps | high level, locked at 192.5 ns, 16.9 ps | schematic | CI, `signoff sim … loop_settle --corner C` (378, 522 and 264 CPU s) |
+| Duty after trim over four mismatch seeds, 35 and 65% input | 49.166 to 50.674%, codes 15, 15, 12 and 8; before trim within 1.22% for seeds 1 to 3, seed 4 still moving at 45.9% at the end of its untrimmed phase | | | schematic | CI, `signoff sim … dcc_mismatch --corner tt` (seeds on the drawn view, side by side, 478,167 points, 3,611 CPU s for the four) |
+| Ten reference cycles on transistors started in lock, five lagging and five leading, N = 13 and 8: count error, correction sign on both | 0 and 0, right and right | 0 and 0, right and right | 0 and 0, right and right | schematic | CI, `signoff sim … loop_cycles --corner C` (153 to 248 CPU s a run) |
+| Supply power in lock at 3.25 GHz, corrector and buffer included | 1.695 mW | 1.559 mW | 2.393 mW | schematic | same, N = 13 |
+| Random jitter, 10 kHz to 125 MHz at 3.25 GHz, N = 13, corrector and buffer included (estimate from impulse sensitivity and .noise) | 2.86 ps rms | | | schematic and loop model | CI, `signoff sim … noise --corner tt` (271,652 points, 507 CPU s); the sources are in the section below |
+| Settling run from the release level, behavioural oscillator and dividers fitted at the corner | middle level, locked at 273.7 ns, 17.7 ps worst of the last ten cycles | high level, locked at 337.4 ns, 18.8 ps | high level, locked at 211.8 ns, 17.3 ps (run again at a 1.5 ps step) | schematic | CI, `signoff sim … loop_settle --corner C` (341, 405 and 562 CPU s) |
 | Logic bench cases / failures | 62 / 0 | | | RTL in Icarus around the model | CI, `signoff sim … logic` |
 | Unknown outputs after reset | 0 | | | RTL in Icarus | CI, `signoff sim … reset` |
 
@@ -68,8 +69,9 @@ follower of vctrl drives the pump's dump node and inverters drive upb and dnb
 every corner. The corrector trims in 45 reference cycles with detectors of about 2 ns, and its
 rows are judged in CI at every corner and both output frequencies. The trim loads code 15 at tt,
 where 16 would leave less error, because the faster detectors' ripple does not average out over
-the shorter integration (`signoff/pending`, trim_landing). Jitter and the logic's flow rows are not
-built yet.
+the shorter integration (`signoff/pending`, trim_landing). The random jitter estimate at tt is
+2.86 ps rms against the 4 ps row, after the ring, V-to-I and bias were given four times their
+current (doc/notes/noise-ring-current.md). The logic's flow rows are not built yet.
 
 With every wire load doubled (`make wires`, cwire 0.30 fF in place of 0.15 fF), every row that has a
 bench still holds at every corner, and the whole loop from the product's start at tt and N = 13
@@ -89,6 +91,54 @@ and `doc/ring_tuning_ff.png`, drawn by `tools/plot_tuning.py --corner C` from th
 the four-times ring, 62 to 74 CPU s a corner). The lock transient at tt
 is `doc/lock_transient_tt.png`, drawn by `tools/plot_lock.py` from the run of `make loop N=13
 CORNER=tt` on c24a21a, from the product's start.
+
+### Random jitter
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random
+jitter is an estimate from impulse sensitivity and .noise (`benches/noise/noise.py`, bench
+`noise`). The loop runs at N = 13 and 3.25 GHz at tt, at the band, pump code and lock voltage
+that the band search and the ring give. We find each source as follows:
+
+- ring: 48 charge kicks of 0.1 fC into n1, ps1 and ns1 of one stage in one transient (200 steps
+  a cycle), run with both signs, give each node's impulse sensitivity, and .noise at 32 bias
+  points of the cycle gives each device's white and flicker current;
+- V-to-I and bias: .noise at the lock voltage, read at the sum of both mirror gates weighted by
+  the ring's own slopes against them;
+- pump: .noise with up and down both on, as in the reset pulse, passed for the pulse's share of
+  a reference period;
+- loop filter resistor: .noise of the filter;
+- divider, detector, corrector path and buffer: kicks around the edges that they carry and
+  .noise at those bias points;
+- the corrector's verr: .noise of the OTA, detectors and bias, through the closed duty loop and
+  the edge's slope against verr.
+
+The loop model's closed-loop responses high-pass the oscillator's sources and low-pass the
+detector's side, and the corrector and buffer add their timing noise directly. Every .noise run
+uses the Sparse solver and includes flicker. The reference clock is taken as noiseless, and the
+ring's two-inverter tap buffer is not in the estimate. The CI run on 5aa8cc2 (schematic and
+loop model) gives:
+
+| Source, 10 kHz to 125 MHz at 3.25 GHz | Jitter | Share of the variance |
+|---|---|---|
+| Ring | 1.51 ps | 27.9% |
+| V-to-I | 1.68 ps | 34.3% |
+| Bias through the V-to-I | 0.96 ps | 11.3% |
+| Loop filter resistor | 1.42 ps | 24.7% |
+| Pump | 0.31 ps | 1.2% |
+| Bias through the pump | 0.001 ps | 0.0% |
+| Divider | 0.04 ps | 0.0% |
+| Detector | 0.08 ps | 0.1% |
+| Corrector path and buffer | 0.10 ps | 0.1% |
+| Corrector's verr, duty loop closed | 0.19 ps | 0.5% |
+| Total (jitter row, at most 4 ps; stretch row 3 ps) | 2.86 ps rms | |
+
+With the duty loop open, verr would add 8.8 ps. The bench prints that as a bound beside the
+total, because the product runs the duty loop closed (doc/notes/noise-corrector-path.md). The
+ring, V-to-I and bias together (2.46 ps) exceed the 2.0 ps that the plan's jitter table gives
+the ring, while the total stays inside its 2.9 ps. A transient of the ring alone with seeded,
+cyclostationary noise currents sized from .noise (`make noise-check`) gave a period jitter of
+256.7 fs against 265.7 fs from the kicks (doc/notes/noise-ring-isf.md).
+`doc/phase_noise_tt.png` plots each source's phase noise, from NOISE_RUN.
 
 ## Blocks
 
@@ -201,15 +251,14 @@ Every bench prints its accepted time points, Newton iterations and CPU seconds, 
 the table of every run with its CPU minutes, each run's cap and each bench's share of the CI
 budget (75 minutes of wall time on eight cores, 450 CPU minutes as CI prints them, no run above 30
 except the mismatch seeds side by side), with the core count and CI's wall time
-(`tools/cpu_table.py`). A machine with fewer than eight cores cannot end CI within its two hours. The CI run on a clean clone of 4114caa, with an empty HOME, took 38 min 0 s on
-eight cores, and its runs summed to 232.3 CPU minutes: loop 39.4 (share 70; tt 18.8 against its
-cap of 30, ss 7.6 and ff 13.0 against 20), dcc 57.3 (120, 7.3 to 13.4 a run), dcc_mismatch 57.2
-(80), loop_cycles 18.1 (35), loop_settle 19.4 (45), block benches 15.7 (35), faults and logic 25.1
-(45). Every bench and every run is inside its share and cap. That run ended in SIGNOFF FAIL for
-one reason alone: model_agreement, met at every corner, was still listed in `signoff/pending`, and
-signoff fails a pending row under which nothing fails. The row was taken off the list after it.
-The merged netlist view is what brought the cost down from the 586.9 CPU minutes and 76 min 38 s
-of the CI run on fa06732.
+(`tools/cpu_table.py`). A machine with fewer than eight cores cannot end CI within its two hours.
+The CI run on a clean clone of 5aa8cc2, with an empty HOME, took 41 min 44 s on eight cores and
+ended SIGNOFF OPEN with exit 0. Its runs summed to 255.3 CPU minutes: loop 38.8 (share 70; tt 16.7
+against its cap of 30, ss 8.6 and ff 13.5 against 20), dcc 62.0 (120, 7.7 to 14.3 a run),
+dcc_mismatch 60.2 (80), loop_cycles 19.5 (35), loop_settle 21.8 (45), noise 8.5 (20), block
+benches 16.3 (35), faults and logic 28.2 (45). Every bench and every run is inside its share and
+cap. The merged netlist view is what brought the cost down from the 586.9 CPU minutes and 76 min
+38 s of the CI run on fa06732.
 
 ## Sign-off
 

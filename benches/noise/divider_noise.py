@@ -81,9 +81,11 @@ DETECTOR_KICKS = {
 # TIME GRID
 # Spans of offsets, each (start, stop, step), that get a time point at every step in every cycle.
 # They cover the kicks and the edges that are read, and in the detector's deck the falling edges
-# too. Device noise is taken on a grid of GRID_STEP_S from an unkicked cycle.
+# too, with room for the edges to move with the wire load: at 0.30 fF the detector's edges left
+# the first, narrower spans and the unkicked cycles spread by 134 fs. Device noise is taken on a
+# grid of GRID_STEP_S from an unkicked cycle.
 DIVIDER_STEPS_S = ((6e-12, 46e-12, 1e-12),)
-DETECTOR_STEPS_S = ((8e-12, 78e-12, 1e-12), (297e-12, 330e-12, 3e-12), (1997e-12, 2030e-12, 3e-12))
+DETECTOR_STEPS_S = ((0.0, 110e-12, 1e-12), (270e-12, 360e-12, 3e-12), (1970e-12, 2060e-12, 3e-12))
 GRID_STEP_S = 1e-12
 
 

@@ -35,7 +35,7 @@ every part not yet built, is listed with its best figure in `signoff/pending`, w
 
 | Figure | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|
-| Whole loop on transistors from the product's start, N = 13: band 5, vctrl held at the middle preset level (0.342 V, ring 9.2% slow) until cp_en rises, feedback 200 ps ahead | no slip, peak phase error 1.29 ns, locked at 343.8 ns: 3.2508 GHz, 18.2 ps worst of the last ten cycles, 49.75% duty, 0.617 mW; model against transistors 5.0% (peak) | not run | not run | schematic | `make loop N=13 CORNER=tt` on c24a21a, a design run (128,855 points, 470,074 Newton iterations, 1,015 CPU s in the loop and 1,072 with its block runs, 18 min of wall time) |
+| Whole loop on transistors from the product's start, N = 13: band 5, vctrl held at the middle preset level (0.342 V, ring 4.9% slow) until cp_en rises, feedback 200 ps ahead | peak phase error +661 ps, locked at 299.5 ns: 3.2509 GHz, 18.1 ps worst of the last ten cycles, 49.75% duty, 1.696 mW; model against transistors 5.4% (peak) | not run | not run | schematic | `make loop N=13 CORNER=tt` on e614906, a design run made by `make wires` as its corner-load loop (138,119 points, 524,026 Newton iterations, 1,013 CPU s in the loop and 1,099 with its block runs, 18 min 27 s of wall time beside the doubled-load runs) |
 | Whole loop on transistors, N = 13, halfway from the ring run's lock voltage to the release level, feedback 200 ps ahead | band 5, vctrl 0.356 V (ring 2.2% slow): locked at 251.1 ns, 3.2509 GHz, 18.1 ps worst of the last ten cycles, 49.75% duty, 1.696 mW | band 5, 0.415 V (0.9% slow): first 150 ns, +99 ps at the end | band 3, 0.454 V (3.6% fast): first 150 ns, -22 ps at the end | schematic | CI, `signoff sim … loop --corner C` (121,935, 80,367 and 105,467 points, 1,003, 515 and 809 CPU s with their block runs) |
 | Model against transistors on the same start (worst of peak, recovery to half the peak, zero crossing, overshoot and 5% settling, where reached) | 5.1% (peak) | 4.0% (overshoot) | 1.6% (peak) | model and schematic | same runs |
 | Output range, band 0 low end to band 7 high end, worst of -40, 25, 125 °C | 1.102 to 5.722 GHz | 0.796 to 4.459 GHz | 1.588 to 7.192 GHz | schematic | CI, `signoff sim … ring --corner C` (three temperatures a corner, 469 CPU s for the nine) |
@@ -90,7 +90,7 @@ and `doc/ring_tuning_ff.png`, drawn by `tools/plot_tuning.py --corner C` from th
 `benches/ring/ring_bench.py --corner C --points 7 --table FILE` writes (design runs on 854780c,
 the four-times ring, 62 to 74 CPU s a corner). The lock transient at tt
 is `doc/lock_transient_tt.png`, drawn by `tools/plot_lock.py` from the run of `make loop N=13
-CORNER=tt` on c24a21a, from the product's start.
+CORNER=tt` on e614906, from the product's start.
 
 ### Random jitter
 
@@ -138,7 +138,7 @@ ring, V-to-I and bias together (2.46 ps) exceed the 2.0 ps that the plan's jitte
 the ring, while the total stays inside its 2.9 ps. A transient of the ring alone with seeded,
 cyclostationary noise currents sized from .noise (`make noise-check`) gave a period jitter of
 256.7 fs against 265.7 fs from the kicks (doc/notes/noise-ring-isf.md).
-`doc/phase_noise_tt.png` plots each source's phase noise, from NOISE_RUN.
+`doc/phase_noise_tt.png` plots each source's phase noise, drawn by `make noise` on e614906 (a design run after the CI run on the same blocks, 481 CPU s, the same figures).
 
 ## Blocks
 
@@ -241,7 +241,7 @@ make loop N=13 CORNER=tt           # the whole transistor loop from the product'
 | `make trim-mc CORNER=ss` | the Monte Carlo of the two-pass trim in the model, with that corner's DAC step (`doc/notes/trim-monte-carlo.md`) |
 | `make noise` | the noise bench at tt through signoff, then the jitter table by source and `doc/phase_noise_tt.png` from the densities that it leaves in `build/signoff-noise` (an estimate from impulse sensitivity and .noise, about 9 CPU minutes) |
 | `make noise-check` | the ring alone for 200 periods with seeded noise currents sized from .noise, printing its period jitter beside the kick estimate (`doc/notes/noise-ring-isf.md`, about 10 CPU minutes) |
-| `make wires` | after a whole signoff run (`bash .ci/run` or `make signoff`), every bench that a spec row reads at its rows' corners with every wire load doubled (cwire 0.30 fF), on a cp_code table chosen from the ring at that load, and the whole loop from the product's start at tt and N = 13 at both loads; `tools/wires.py` writes the margins into `doc/wires.md` (about 210 CPU minutes, `JOBS=4` by default). It exits with an error while a row has no figure, which today holds for the jitter and flow rows, whose benches are not built |
+| `make wires` | after a whole signoff run (`bash .ci/run` or `make signoff`), every bench that a spec row reads at its rows' corners with every wire load doubled (cwire 0.30 fF), on a cp_code table chosen from the ring at that load, and the whole loop from the product's start at tt and N = 13 at both loads; `tools/wires.py` writes the margins into `doc/wires.md` (about 210 CPU minutes, `JOBS=4` by default; `make -j 3 wires` runs the benches and both loops side by side). It exits with an error while a row has no figure, which today holds for the flow rows, whose bench is not built |
 | `make loop CWIRE=0.30e-15 CP_TABLE=build/wires/cp_table_pkg.sv` | `CWIRE` replaces the corner's wire load in `make loop` and `make benches`, and `CP_TABLE` the cp_code table that the model, the benches and the logic read |
 
 The target `datasheet` is not built yet and exits with an error saying so. The logic's OpenROAD

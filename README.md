@@ -75,15 +75,18 @@ current (doc/notes/noise-ring-current.md). The logic's flow rows are not built y
 
 With every wire load doubled (`make wires`, cwire 0.30 fF in place of 0.15 fF), every row that has a
 bench still holds at every corner, and the whole loop from the product's start at tt and N = 13
-locks at 317.7 ns (343.8 ns at the corners' load). The ring's top end falls by 0.24 to 0.33 GHz,
-which leaves band 7 at ss and -40 °C at 3.903 GHz and 3.637 GHz for the worst mismatch seed. The
-least loop bandwidth at ss falls from 7.56 to 6.98 MHz, and the reference spur rises by up to 3.3
-dB. The table with every row, corner, margin and run is `doc/wires.md` (runs on 012bd70 and
-0de9b1f against the CI run on d37ed5c, schematic and model). The ring at the doubled load chooses
-a cp_code table of its own, which differs from `rtl/cp_table_pkg.sv` in 22 of 48 codes, each by
-one to two codes. The table that the same generator chooses from the CI run's own ring at tt
-differs from the committed one in 22 codes too, since the committed table comes from
-`tests/cases/params_tt.json`.
+locks at 307.7 ns (299.5 ns at the corners' load) with 17.2 ps worst of its last ten cycles. The
+ring's top end falls by 0.08 to 0.11 GHz, which leaves band 7 at ss and -40 °C at 4.381 GHz and
+4.081 GHz for the worst mismatch seed. The least loop bandwidth at ss falls from 7.86 to 7.05 MHz,
+the reference spur at ff rises from -79.7 to -73.3 dBc, every duty row moves by 0.6% or less, and
+the jitter estimate goes from 2.86 to 2.85 ps. The table with every row, corner, margin and run is
+`doc/wires.md`: the doubled-load runs on e614906 against the CI run on 5aa8cc2 (schematic and
+model), with the noise bench run again on 076e673, because in the first run its detector kicks
+left their time grid and the bench stopped on its own floor check (note "Divider and phase
+detector timing noise"). The ring at the doubled load chooses a cp_code table of its own, which differs
+from `rtl/cp_table_pkg.sv` in 23 of 48 codes. The table that the same generator chooses from the
+CI run's own ring at tt differs from the committed one in 24 codes, since the committed table
+comes from `tests/cases/params_tt.json` (`signoff/pending`, cp_table_params).
 
 The tuning curves at the three corners are `doc/ring_tuning_tt.png`, `doc/ring_tuning_ss.png`
 and `doc/ring_tuning_ff.png`, drawn by `tools/plot_tuning.py --corner C` from the table that

@@ -89,3 +89,14 @@ The divider's transient is most of the cost, 23 output cycles of 4 ns at 1.54 ps
 - The reset NOR and rst, rstb (they end both windows alike).
 - Nodes beside kicked ones that are not kicked (a3, paup, naup, armupb and their down-side mirrors), taken as zero sensitivity.
 - The pump's own noise, which belongs to the pump.
+
+## Doubled wire load
+
+Under `make wires` (cwire 0.30 fF) the detector's run stopped on its floor check: the unkicked
+cycles spread by 134 fs against an rms shift of 113 fs (run A of doc/wires.md, on e614906). The
+detector's edges had moved out of the spans of the forced time grid, so the kicked and unkicked
+cycles were no longer solved on the same steps. The spans now run from 0 to 110 ps, 270 to 360 ps
+and 1970 to 2060 ps of each cycle. At tt the estimate then gave 110 and 212 fs per edge for the
+divider and detector at 0.15 fF (against 110 and 206 fs before) and 119 and 283 fs at 0.30 fF,
+for about 180 CPU s a run (design runs on the working tree of 9a08abe).
+
